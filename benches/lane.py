@@ -1,0 +1,310 @@
+#!/usr/bin/env python3
+# Lane bench
+import os
+import subprocess
+import sys
+import tomllib
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure  # noqa: E402
+
+UI = 500e-12
+BIT_RATE = 1 / UI
+WORD = 4e-9
+WORDS = 40
+T_RST = 6.3e-9
+T_RRST = 9.3e-9
+SETTLE_UI = 20
+CODE_SOURCE_OHM = 1000
+DATA_SOURCE_OHM = 1000
+DATA_EDGE = 80e-12
+CLOCK_EDGE = 50e-12
+NEIGHBOUR_EDGE = 50e-12
+TMAX = 25e-12
+
+
+def fail(message):
+    print("lane: %s" % message, file=sys.stderr)
+    sys.exit(1)
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        fail("environment lacks %s" % ", ".join(missing))
+    env = {name: os.environ[name] for name in names}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(env[name]):
+            fail("%s names no file (%s)" % (name, env[name]))
+    return env
+
+
+def lane_codes(corner):
+    with open(os.path.join(ROOT, "benches/lane_codes.toml"), "rb") as f:
+        table = tomllib.load(f)
+    if corner not in table:
+        print("lane: corner %s needs codes trained by the logic on the model, which do not exist yet; "
+              "only %s has hand-chosen codes" % (corner, ", ".join(table)), file=sys.stderr)
+        sys.exit(3)
+    return table[corner]
+
+
+def code_bits(value, width):
+    if not 0 <= value < 1 << width:
+        fail("code %d does not fit in %d bits" % (value, width))
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+class Deck:
+    def __init__(self, title, env):
+        self.lines = [title, ".include %s" % env["SIGNOFF_HEADER"], ".include %s" % env["SIGNOFF_NETLIST"]]
+        self.vdd = float(env["SIGNOFF_VDD"])
+
+    def add(self, *lines):
+        self.lines.extend(lines)
+
+    def include(self, path):
+        self.add(".include %s" % os.path.join(ROOT, path))
+
+    def static(self, net, level):
+        # Tie a control input high or low through a source resistance
+        self.add("v_%s %s_src 0 dc %s" % (net, net, "{vdd}" if level else "0"),
+                 "r_%s %s_src %s %d" % (net, net, net, CODE_SOURCE_OHM))
+
+    def code(self, prefix, value, width):
+        for bit, level in enumerate(code_bits(value, width)):
+            self.static("%s%d" % (prefix, bit), level)
+
+    def pwl(self, net, changes, edge, ohm, high=None):
+        # Drive a level sequence as a PWL source behind a resistor
+        high = self.vdd if high is None else high
+        points = []
+        level = changes[0][1]
+        points.append((0.0, level * high))
+        for when, value in changes[1:]:
+            if value == level:
+                continue
+            points.append((when, level * high))
+            points.append((when + edge, value * high))
+            level = value
+        text = " ".join("%.6g %.6g" % point for point in points)
+        self.add("v_%s %s_src 0 pwl(%s)" % (net, net, text),
+                 "r_%s %s_src %s %g" % (net, net, net, ohm))
+
+    def write(self, path):
+        with open(path, "w") as f:
+            f.write("\n".join(self.lines) + "\n.end\n")
+
+
+def run(deck, path, log):
+    deck.write(path)
+
+    # Run in the deck's folder with the compatibility mode that keeps the kit's
+    # per-instance models from making netlist expansion quadratic in size.
+    folder = os.path.dirname(path)
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write("set ngbehavior=hs\n")
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT,
+                                cwd=folder).returncode
+    with open(log) as f:
+        text = f.read()
+    if status != 0 or "simulation interrupted" in text or "Timestep too small" in text:
+        fail("ngspice failed on %s (status %d), see %s" % (path, status, log))
+
+
+def clocks(deck):
+    # Four 1 GHz phases through 50 ohm
+    for name, delay in (("ck0", 0.0), ("ck90", 250e-12), ("ck180", 500e-12), ("ck270", 750e-12)):
+        deck.add("v_%s %s_src 0 pulse(0 {vdd} %g %g %g %g 1n)" % (name, name, delay + 1e-9, CLOCK_EDGE,
+                                                                 CLOCK_EDGE, 0.5e-9 - CLOCK_EDGE),
+                 "r_%s %s_src %s 50" % (name, name, name))
+
+
+def word_phase(env, run_dir):
+    # Find the word clock's rising edges after reset, as the logic would see them
+    deck = Deck("* lane word clock phase", env)
+    deck.add(".option num_threads=1")
+    clocks(deck)
+    deck.pwl("rst", [(0.0, 1), (T_RST, 0)], DATA_EDGE, DATA_SOURCE_OHM)
+    for bit in range(8):
+        deck.static("d%d" % bit, 0)
+    deck.add("xclk ck0 ck90 ck180 ck270 ck ckb cq cqb vdd 0 txclk",
+             "xser d0 d1 d2 d3 d4 d5 d6 d7 ck ckb rst ev od evp odp ck250 vdd 0 ser8",
+             "cl_ck250 ck250 0 10f",
+             "vdd vdd 0 {vdd}",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "tran 10p 30n 0 10p",
+             "wrdata %s v(ck250)" % os.path.join(run_dir, "phase.dat"),
+             "quit", ".endc")
+    run(deck, os.path.join(run_dir, "phase.sp"), os.path.join(run_dir, "phase.log"))
+    data = measure.read_wrdata(os.path.join(run_dir, "phase.dat"), ["v(ck250)"])
+    rising = measure.edges(data["time"], data["v(ck250)"], deck.vdd / 2, rising=True)
+    rising = rising[rising > T_RST]
+    if rising.size < 3:
+        fail("ser8 gave %d ck250 edges after reset in 30 ns" % rising.size)
+    period = np.diff(rising)
+    if np.any(np.abs(period - WORD) > 50e-12):
+        fail("ck250 period is not 4 ns after reset: %s" % period)
+    return rising[0]
+
+
+def neighbours(deck, tstop):
+    # Seeded PRBS15 aggressors through 50 ohm
+    count = int(tstop / UI) + 2
+    for name, seed in (("an", 0x1ACE), ("bn", 0x2BAD)):
+        stream = measure.prbs(15, count, seed=seed)
+        deck.pwl(name, [(n * UI, bit) for n, bit in enumerate(stream)], NEIGHBOUR_EDGE, 50)
+
+
+def lane(env, codes, run_dir, t_capture):
+    deck = Deck("* jester-dq lane", env)
+    for path in ("slice/txslice.spice", "slice/rxslice.spice", "slice/strobe.spice", "channel/channel.spice"):
+        deck.include(path)
+    deck.add(".option num_threads=1 klu")
+
+    # Supplies
+    for name in ("vdd_tx", "vddq_tx", "vdd_rx", "vddq_rx", "vdd_st", "vddq_st", "vdd_amp", "vdd_load", "vdd_pad"):
+        deck.add("v%s %s 0 {vdd}" % (name, name))
+
+    # Clocks, resets and data
+    clocks(deck)
+    deck.pwl("rst", [(0.0, 1), (T_RST, 0)], DATA_EDGE, DATA_SOURCE_OHM)
+    deck.pwl("rrst", [(0.0, 1), (T_RRST, 0)], DATA_EDGE, DATA_SOURCE_OHM)
+    sent = measure.prbs(7, 8 * WORDS, seed=0x7F)
+    for bit in range(8):
+        changes = [(0.0, sent[bit])]
+        for word in range(1, WORDS):
+            changes.append((t_capture + (word - 1) * WORD + WORD / 2, sent[8 * word + bit]))
+        deck.pwl("d%d" % bit, changes, DATA_EDGE, DATA_SOURCE_OHM)
+    tstop = t_capture + WORDS * WORD + 12e-9
+
+    # Codes
+    for side in ("tx", "rx", "st"):
+        deck.code("%s_zcu" % side, codes["zcu"], 3)
+        deck.code("%s_zcd" % side, codes["zcd"], 3)
+    deck.code("tx_zpu", codes["zpu"], 6)
+    deck.code("tx_zpd", codes["zpd"], 6)
+    deck.code("tx_tap", codes["tap"], 4)
+    deck.code("rx_vsel", codes["vsel"], 5)
+    deck.code("rx_trim0", codes["trim0"], 5)
+    deck.code("rx_trim1", codes["trim1"], 5)
+    deck.code("rx_dly", codes["dly"], 6)
+    for net, level in (("tx_oe", 1), ("tx_odt", 0), ("rx_oe", 0), ("rx_odt", 1), ("rx_cal", 0)):
+        deck.static(net, level)
+
+    # Transmitting slice and strobe transmitters
+    deck.add("xtx d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 rst"
+             " tx_tap0 tx_tap1 tx_tap2 tx_tap3 tx_zcu0 tx_zcu1 tx_zcu2 tx_zcd0 tx_zcd1 tx_zcd2"
+             " tx_zpu0 tx_zpu1 tx_zpu2 tx_zpu3 tx_zpu4 tx_zpu5 tx_zpd0 tx_zpd1 tx_zpd2 tx_zpd3 tx_zpd4 tx_zpd5"
+             " tx_oe tx_odt dqn cq cqb ck250 vctlp vctln vddq_tx vdd_tx 0 txslice",
+             "cl_ck250 ck250 0 10f",
+             "xstx cq cqb st_zcu0 st_zcu1 st_zcu2 st_zcd0 st_zcd1 st_zcd2 vctlp vctln"
+             " stn scn vddq_st vdd_st 0 strobe_tx",
+             "cw_vctlp vctlp 0 50f", "cw_vctln vctln 0 50f")
+
+    # Channel with neighbours and their pads
+    deck.add("xch dqn dqf an af bn bf stn stf scn scf 0 channel",
+             "xpan an an_core vdd_pad 0 pad", "xpaf af af_core vdd_pad 0 pad",
+             "xpbn bn bn_core vdd_pad 0 pad", "xpbf bf bf_core vdd_pad 0 pad",
+             "r_af af 0 50", "r_bf bf 0 50")
+    neighbours(deck, tstop)
+
+    # Strobe receiver and receiving slice
+    deck.add("xsrx stf scf dqs vdd_load vdd_amp 0 strobe_rx",
+             "xrx dqf dqs rx_dly0 rx_dly1 rx_dly2 rx_dly3 rx_dly4 rx_dly5 rrst rx_cal"
+             " rx_vsel0 rx_vsel1 rx_vsel2 rx_vsel3 rx_vsel4 rx_trim00 rx_trim01 rx_trim02 rx_trim03 rx_trim04"
+             " rx_trim10 rx_trim11 rx_trim12 rx_trim13 rx_trim14 rx_zcu0 rx_zcu1 rx_zcu2 rx_zcd0 rx_zcd1 rx_zcd2"
+             " rx_oe rx_odt vctlp vctln rq0 rq1 rq2 rq3 rck vref vddq_rx vdd_rx 0 rxslice")
+    for net in ("rq0", "rq1", "rq2", "rq3", "rck"):
+        deck.add("cl_%s %s 0 10f" % (net, net))
+
+    # Run and write the waves
+    probes = ["v(dqn)", "v(dqf)", "v(vref)", "v(rck)", "v(rq0)", "v(rq1)", "v(rq2)", "v(rq3)", "v(xrx.ckr)"]
+    supplies = ["i(v%s)" % name for name in ("vdd_tx", "vddq_tx", "vdd_rx", "vddq_rx", "vdd_st", "vddq_st", "vdd_amp")]
+    deck.add(".save %s" % " ".join(probes + supplies),
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+             "tran 5p %g 0 %g" % (tstop, TMAX),
+             "wrdata %s %s" % (os.path.join(run_dir, "lane.dat"), " ".join(probes + supplies)),
+             "quit", ".endc")
+    run(deck, os.path.join(run_dir, "lane.sp"), os.path.join(run_dir, "lane.log"))
+    return sent, probes, supplies, tstop
+
+
+def figures(env, run_dir, sent, probes, supplies, t_capture, tstop):
+    data = measure.read_wrdata(os.path.join(run_dir, "lane.dat"), probes + supplies)
+    time = data["time"]
+    if time[-1] < tstop - TMAX:
+        fail("the transient stopped at %.3f ns of %.3f ns" % (time[-1] * 1e9, tstop * 1e9))
+    vdd = float(env["SIGNOFF_VDD"])
+
+    # Received bits at the falling edges of rck
+    instants = measure.edges(time, data["v(rck)"], vdd / 2, rising=False)
+    instants = instants[instants > T_RRST + 4e-9]
+    received = []
+    for when in instants:
+        for bit in range(4):
+            received.append(int(measure.sample(time, data["v(rq%d)" % bit], [when], vdd / 2)[0]))
+    # Words before the third may be lost to the serialiser's start-up, so compare from there.
+    result = measure.align(sent[16:], received, max_shift=len(received) - 16)
+
+    # Eye at the far-end pad
+    vref = float(np.median(data["v(vref)"][time > t_capture]))
+    opening = measure.eye(time, data["v(dqf)"], UI, sent, t_capture, vref, settle_ui=SETTLE_UI,
+                          max_delay_ui=48)
+
+    # Energy over whole words after the start-up
+    t_start = t_capture + 4 * WORD
+    t_stop = t_start + int((tstop - 2e-9 - t_start) / WORD) * WORD
+    def energy(names):
+        pairs = [(vdd, -data["i(v%s)" % name]) for name in names]
+        return measure.energy_pj_bit(time, pairs, BIT_RATE, t_start, t_stop)
+    dq = energy(("vdd_tx", "vddq_tx", "vdd_rx", "vddq_rx"))
+    strobe = energy(("vdd_st", "vddq_st", "vdd_amp"))
+
+    # Strobe placement against the eye centre at the far-end pad
+    centre = t_capture + opening["delay_s"] + 0.5 * UI
+    strobes = measure.edges(time, data["v(xrx.ckr)"], vdd / 2, rising=True)
+    strobes = strobes[strobes > t_capture + SETTLE_UI * UI]
+    if strobes.size == 0:
+        fail("no ckr edge after settling")
+    offset = (strobes - centre + UI / 2) % UI - UI / 2
+
+    print("bits = %d" % result["bits"])
+    print("bit_errors = %d" % result["errors"])
+    print("latency_bits = %d" % result["shift"])
+    print("eye_height_mv = %.2f" % (1e3 * opening["height"]))
+    print("eye_width_ui = %.3f" % opening["width_ui"])
+    print("vref_mv = %.1f" % (1e3 * vref))
+    print("strobe_offset_ps = %.1f" % (1e12 * float(np.median(offset))))
+    print("energy_pj_bit = %.3f" % (dq + strobe / 16))
+    print("energy_dq_pj_bit = %.3f" % dq)
+    print("energy_strobe_pj_bit = %.3f" % strobe)
+
+
+def main():
+    env = environment()
+    codes = lane_codes(env["SIGNOFF_CORNER"])
+    run_dir = env["SIGNOFF_DIR"]
+    print("lane: corner %s, codes %s" % (env["SIGNOFF_CORNER"], codes), flush=True)
+
+    print("lane: finding the word clock phase", flush=True)
+    t_capture = word_phase(env, run_dir)
+    print("lane: first ck250 rising edge after reset at %.3f ns" % (t_capture * 1e9), flush=True)
+
+    print("lane: simulating %d PRBS7 bits" % (8 * WORDS), flush=True)
+    sent, probes, supplies, tstop = lane(env, codes, run_dir, t_capture)
+
+    print("lane: measuring", flush=True)
+    try:
+        figures(env, run_dir, sent, probes, supplies, t_capture, tstop)
+    except ValueError as error:
+        fail("measurement failed: %s" % error)
+
+
+if __name__ == "__main__":
+    main()

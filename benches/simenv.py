@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+# Corner header and cell netlist
+import os
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
+
+
+def corners():
+    with open(os.path.join(ROOT, "signoff/dq.limits.toml"), "rb") as f:
+        return {c["name"]: c for c in tomllib.load(f)["corner"]}
+
+
+def library(only=None):
+    with open(os.path.join(ROOT, "signoff/dq.toml"), "rb") as f:
+        lib = tomllib.load(f)["library"]
+    cells = only or lib["cells"]
+    return [os.path.join(ROOT, lib["schematic"].format(cell=c)) for c in cells]
+
+
+def header(corner, seed):
+    process = corner["process"]
+    res = corner.get("res", "nom")
+    cap = corner.get("cap", "nom")
+    rescap = "res_%s__cap_%s" % ({"nom": "typical"}.get(res, res), {"nom": "typical"}.get(cap, cap))
+    lines = ["* %s" % corner["name"]]
+    lines += [".param %s=%s" % kv for kv in (("MC_MM_SWITCH", 1 if seed else 0), ("MC_PR_SWITCH", 0),
+              ("corner_factor", 1), ("process_mc_factor", 1), ("mismatch_factor", 1))]
+    files = ["continuous/parameters_fet_%s.spice" % process,
+             "continuous/parameters_res_%s.spice" % res,
+             "continuous/parameters_cap_%s.spice" % cap]
+    files += ["continuous/models_%s.spice" % m for m in
+              ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += ["corners/%s.spice" % process, "corners/%s/specialized_cells.spice" % process,
+              "rescap/%s.spice" % rescap, "rescap/%s__lin.spice" % rescap]
+    lines += [".include %s" % os.path.join(MODELS, f) for f in files]
+    lines += [".option seed=%d" % (seed or 1), ".temp %g" % corner["temp"], ".param vdd=%g" % corner["vdd"]]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    args = sys.argv[1:]
+    only = None
+    if "--cells" in args:
+        at = args.index("--cells")
+        only = args[at + 1].split(",")
+        del args[at:at + 2]
+    if len(args) < 2:
+        sys.exit("usage: simenv.py DIR CORNER [SEED] [--cells a,b]")
+    out, name = args[0], args[1]
+    seed = int(args[2]) if len(args) > 2 else 0
+    table = corners()
+    if name not in table:
+        sys.exit("simenv: unknown corner %s (known: %s)" % (name, ", ".join(table)))
+    corner = table[name]
+    os.makedirs(out, exist_ok=True)
+    with open(os.path.join(out, "header.spice"), "w") as f:
+        f.write(header(corner, seed))
+    with open(os.path.join(out, "cells.spice"), "w") as f:
+        for path in library(only):
+            with open(path) as cell:
+                f.write(cell.read() + "\n")
+    env = {"SIGNOFF_DIR": os.path.abspath(out), "SIGNOFF_CORNER": name,
+           "SIGNOFF_HEADER": os.path.abspath(os.path.join(out, "header.spice")),
+           "SIGNOFF_NETLIST": os.path.abspath(os.path.join(out, "cells.spice")),
+           "SIGNOFF_PROCESS": corner["process"], "SIGNOFF_VDD": corner["vdd"],
+           "SIGNOFF_TEMP": corner["temp"], "SIGNOFF_RES": corner.get("res", "nom"),
+           "SIGNOFF_CAP": corner.get("cap", "nom"), "SIGNOFF_SEED": seed or ""}
+    for key, value in env.items():
+        print("export %s=%s" % (key, value))
+
+
+if __name__ == "__main__":
+    main()

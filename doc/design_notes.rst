@@ -1,0 +1,182 @@
+Design notes
+============
+
+Each note gives a failure met while the slice was designed, its cause and the
+fix. Figures are from schematic simulations at the typical corner unless a
+note names another corner.
+
+Lane and benches
+----------------
+
+Netlist expansion grew with the square of the device count
+  The kit's transistors are subcircuits that carry their own binned models, so
+  ngspice copied the models for every instance. A chain of 1000 inverters took
+  113 s before the first time point, and the first lane deck took 8 minutes
+  for its operating point alone. The benches now run ngspice in their own run
+  folder with a ``.spiceinit`` that sets ``ngbehavior=hs``. The same chain then
+  takes 19 s, and an inverter with a kit resistor and MIM capacitor gives
+  identical delays and voltages in both modes.
+
+Three impedance DACs in one lane
+  The first lane had a zqdac in the transmitting slice, in the receiving slice
+  and in the strobe transmitters. zqdac holds about 550 transistors, and every
+  transistor is evaluated at every Newton iteration whether it switches or not,
+  so the DACs took more than half of the lane's load time. One DAC pair now
+  serves every driver and termination of the byte lane, which is also how the
+  calibration works (one set of codes for all units). txslice drives vctlp and
+  vctln, and rxslice and strobe_tx take them as ports.
+
+A subcircuit multiplier on a hierarchical cell
+  ``m=15`` on an instance of dqsdly (to stand for the other fifteen lines on the
+  strobe spine) stopped ngspice with "0 formal but 1 actual params" for every
+  nested instance. The spine load is now fifteen instances of a small
+  subcircuit that keeps each line's input buffer and first stage, which set
+  its load on dqs. txout passes its unit count as a parameter to each device
+  (``m={units}``) for the same reason.
+
+Lane transient stalled on the ESD diodes
+  With the lossy line attached, the lane stopped with "timestep too small" at
+  the kit's pw2nd and pd2nw ESD diodes of the near-end pad (2.9 ns into the
+  run), and before that it took 27 Newton iterations a time point. The same
+  deck with the channel replaced by resistors, or with the diodes removed, ran
+  at 4 to 5 iterations a point. The pad now clamps with a gate-grounded NMOS
+  and a gate-tied PMOS (twelve 10 um fingers each), whose junctions are part
+  of the BSIM4 model, and the pad metal estimate was cut to keep 200 fF at tt.
+
+Sparse solver
+  The default sparse solver spent 23 s of a 93 s transmitting-slice run in
+  factorisation. KLU took that to 4.7 s, so every lane deck sets ``klu``.
+
+Channel
+-------
+
+First ladder too slow
+  A 40-section ladder with five skin and four dielectric branches took 104 s
+  for the check and 466 s for 170 ns. ngspice also caps the step at tstep when
+  no maximum is given. 30 sections and three dielectric branches fitted from
+  100 MHz (the loss below that is under 0.03 dB) bring it to 38 s and 41 s.
+
+Coupling of the whole inductance
+  Coupling 7% of the total inductance put K at 0.13. The skin branches stand
+  for flux inside the conductor, so only the outer inductance is coupled, with
+  K = 0.07.
+
+Impedance over frequency
+  For 8 dB in 3 inches the skin reactance equals R near 1 GHz, so the internal
+  inductance is about as large as the outer one. The line is 50 ohm at 1 GHz
+  and 37 ohm at 10 GHz.
+
+Lopsided ladder
+  With a shunt at every section output the far end got a full shunt and the
+  near end none. A pi ladder with half shunts at the ends fixed this.
+
+Transmitter
+-----------
+
+Pull-up overdrive at ss_cold
+  A standard PMOS control device has about 0.93 V of threshold at ss_cold,
+  which left under 0.8 V of overdrive and 20% spread over the pad levels. The
+  pull-up control fingers are low-Vt PMOS at L = 0.35.
+
+Pull-down saturation at ff_cold
+  An NMOS control finger at L = 0.15 saturated at VDD/2 (60, 65 and 84 ohm with
+  full gate drive). The fingers are L = 0.5.
+
+Coarse range against corner spread
+  The NMOS is about twice as strong at ff_cold as at ss_hot and the poly
+  varies 1.39 times. A 55% ballast made ff_cold too nonlinear (44, 47 and
+  55 ohm), so the ballast stays at 60% and the fingers put ss_hot at coarse
+  code 6 to 7 and ff_cold at code 1.
+
+Kick on the control lines
+  With the switch at the supply, each edge swung the finger sources by about a
+  volt, gp1 moved by -95 mV and took over 500 ps to settle, and the pad's high
+  level sagged to 0.81 V. The control fingers now sit at the supply, the
+  switch between them and the ballast, and each of the eight control lines has
+  a 3.2 pF MIM capacitor. The kick is -20 mV on gp1 and -7 mV on vctlp.
+
+Slow front end and late falling edge
+  The mux and selector outputs had 93 and 86 ps time constants, enlarged to
+  70 and 66 ps. The pad's falling edge was 23 ps late, and a wider pull-down
+  predriver brought it to 15 ps.
+
+Clock receiver duty cycle
+  Receivers with a PMOS to NMOS ratio of 2.0 switched below mid-supply and gave
+  0.70% duty-cycle error. A ratio of 2.25 gives 0.08% at tt and at most 0.55%
+  at every corner.
+
+Capture window that depended on the data direction
+  A shared inverter made the complement of ck250 and lagged it, so rising d
+  needed 89 ps of setup. Each capture flop now has its own clock inverters,
+  and the window is 2.1 ps of setup and 39.8 ps of hold.
+
+Strobe clock lagging the data clock
+  cq ran 4 to 7 ps behind ck because the coupling inverters loaded the smaller
+  strobe receivers more. Resized strobe receivers cut the spread to 0.2 to
+  1.0 ps.
+
+Slow serialiser outputs
+  A two-inverter buffer after each output flop was slow. One driver from the
+  flop's storage node took 30 to 50 ps off the clock-to-output delay.
+
+Receiver
+--------
+
+Kickback onto vr
+  A StrongARM with a 12 x 0.5 um pair and 1.8 pF hold capacitors kicked vr0 by
+  13 mV. The pair is now 11 x 0.35 um and the capacitors 5 pF.
+
+Lopsided selector kick
+  The input selector's series resistance let the kick lift the positive input
+  by 60 mV, so the slicer answered 1 at 10 mV below vr. An always-on gate of
+  the same size in series with vr makes the kick common mode.
+
+Preamplifier
+  A resistor-loaded PMOS preamplifier gave a gain of only 1.2 at 88 uA a side
+  with a pole near 225 ps, so it was dropped.
+
+Slow regeneration at ss_cold
+  Standard cross-coupled NMOS regenerated slowly near 0.6 V at ss_cold, so
+  they are low-Vt. A three-inverter clock buffer cost 100 ps and became one
+  inverter, and the NAND latch became direct set and reset drivers with a weak
+  keeper.
+
+Reference string cost
+  res_xhigh_po took about 40% of transient time because its body resistance is
+  an expression in voltage, so the strings use res_high_po. The tap trees use
+  NMOS switches alone, because every tap lies below 0.7 V, where the PMOS half
+  hardly conducts.
+
+Strobe delay line side nodes
+  The first line switched its loads through series NMOS devices, which left
+  side nodes floating when off, so the first pulse after idle shrank or
+  vanished. Every side net is now driven from a static bit driver.
+
+Duty error along the delay line
+  With four NMOS-only loads per node the node time constants were about
+  200 ps at ss, and the duty error grew stage by stage until pulses vanished
+  at codes 62 and 63. Paired NMOS and PMOS gate loads and 32 stages of two
+  slots fixed it.
+
+Large step at the carry
+  Narrow side-net drivers shared their impedance across stages and gave a
+  31.6 ps step at the code 31 to 32 carry against a 17 ps average. 4 and 8 um
+  drivers bring it to about 20 ps.
+
+Demux divider release
+  Clearing only the output NOR would let rck rise the moment rrst is released
+  while ckf is high. The toggle feedback is also gated by rrst. This was found
+  by reading the netlist and has not been simulated.
+
+Measurement code
+----------------
+
+Eye width cut short
+  The open run at vref was searched only within half a UI of the first
+  tallest phase, which on a flat-topped eye sits at the plateau's edge, so a
+  0.80 UI eye read 0.76 UI. The whole open run through the tallest phase is
+  now taken.
+
+Bit count rounding
+  An interval of exactly one bit computed as 0.99999 bits and was rejected. A
+  tolerance of 1e-9 bit was added.

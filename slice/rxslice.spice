@@ -1,0 +1,33 @@
+* receiving slice
+.subckt rxslice pad dqs dly0 dly1 dly2 dly3 dly4 dly5 rrst cal
++ vsel0 vsel1 vsel2 vsel3 vsel4 trim00 trim01 trim02 trim03 trim04
++ trim10 trim11 trim12 trim13 trim14 zcu0 zcu1 zcu2 zcd0 zcd1 zcd2
++ oe odt vctlp vctln rq0 rq1 rq2 rq3 rck vref vddq vdd vss
+
+* pad and termination
+xpad pad core vdd vss pad
+xodt vss vss vss vss vss vdd vss vss vss vss zcu0 zcu1 zcu2 zcd0 zcd1 zcd2
++ oe odt vctlp vctln core vddq vdd vss txout
+
+* reference and strobe delay
+xref vsel0 vsel1 vsel2 vsel3 vsel4 trim00 trim01 trim02 trim03 trim04
++ trim10 trim11 trim12 trim13 trim14 vref vr0 vr1 vdd vss rxref
+xdly dqs dly0 dly1 dly2 dly3 dly4 dly5 ckr ckf vdd vss dqsdly
+
+* samplers on both strobe edges
+xsr core vr0 vref cal ckr q0 vdd vss slicer
+xsf core vr1 vref cal ckf q1 vdd vss slicer
+
+* demultiplexer
+xdmx q0 q1 ckr ckf rrst rq0 rq1 rq2 rq3 rck vdd vss demux
+
+* routing between blocks
+cw_core core vss 25f
+cw_vctlp vctlp vss 10f
+cw_vctln vctln vss 10f
+cw_vref vref vss 10f
+cw_vr0 vr0 vss 10f
+cw_vr1 vr1 vss 10f
+cw_q0 q0 vss 4f
+cw_q1 q1 vss 4f
+.ends rxslice

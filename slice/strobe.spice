@@ -1,0 +1,52 @@
+* strobe path
+.subckt strobe_tx cq cqb zcu0 zcu1 zcu2 zcd0 zcd1 zcd2 vctlp vctln padt padc vddq vdd vss
+
+* true and complement transmitters
+* Data inputs are tied so that each mux toggles every half period, and the post
+* inputs hold the previous half's level so that the unused tap path stays quiet.
+xtrue vdd vss vss vdd cq cqb vss vss vss vss zcu0 zcu1 zcu2 zcd0 zcd1 zcd2
++ vdd vss vctlp vctln coret vddq vdd vss txout
+xcomp vss vdd vdd vss cq cqb vss vss vss vss zcu0 zcu1 zcu2 zcd0 zcd1 zcd2
++ vdd vss vctlp vctln corec vddq vdd vss txout
+xpadt padt coret vdd vss pad
+xpadc padc corec vdd vss pad
+cw_coret coret vss 15f
+cw_corec corec vss 15f
+cw_vctlp vctlp vss 10f
+cw_vctln vctln vss 10f
+.ends strobe_tx
+
+.subckt strobe_rx padt padc dqs vddl vdd vss
+
+* pads and receiver amplifier
+xpadt padt coret vdd vss pad
+xpadc padc corec vdd vss pad
+xamp coret corec dqs vdd vss dqsamp
+cw_coret coret vss 25f
+cw_corec corec vss 25f
+
+* fifteen other slices' delay lines as load
+* Each spare line keeps its input buffer and first stage, which set its load on
+* dqs. They run from their own supply (vddl) because their energy belongs to the
+* other fifteen slices of the byte lane.
+xload1 dqs vddl vss strobe_spare
+xload2 dqs vddl vss strobe_spare
+xload3 dqs vddl vss strobe_spare
+xload4 dqs vddl vss strobe_spare
+xload5 dqs vddl vss strobe_spare
+xload6 dqs vddl vss strobe_spare
+xload7 dqs vddl vss strobe_spare
+xload8 dqs vddl vss strobe_spare
+xload9 dqs vddl vss strobe_spare
+xload10 dqs vddl vss strobe_spare
+xload11 dqs vddl vss strobe_spare
+xload12 dqs vddl vss strobe_spare
+xload13 dqs vddl vss strobe_spare
+xload14 dqs vddl vss strobe_spare
+xload15 dqs vddl vss strobe_spare
+.ends strobe_rx
+
+.subckt strobe_spare dqs vdd vss
+xin dqs a0 vdd vss dqsdly_input
+xs0 a0 a1 vdd vss vdd vss vdd vss dqsdly_stage
+.ends strobe_spare
