@@ -273,28 +273,34 @@ def search(env, codes, vsel, terminated, folder, name):
     steps = records(log, "STEP")
     if len(steps) != SEARCH_STEPS or any(len(row) != 5 for row in steps):
         fail("%s ran %d of %d search steps" % (name, len(steps), SEARCH_STEPS))
+
+    # Follow the q average on a split within one decision of even, because it steered the
+    # search, and count the step as a tie.
     bounds = [[0, 31], [0, 31]]
+    ties = 0
     for row in steps:
         step = int(row[0])
         counts, _ = decisions(os.path.join(folder, "%s_step%d.dat" % (name, step)), env["vdd"])
         for side in range(2):
             code = int(row[1 + side])
             ones, total = counts[side]
-            high = ones * 2 > total
-            if ones * 2 == total or high != (row[3 + side] > 0.5):
+            high = row[3 + side] > 0.5
+            tie = abs(2 * ones - total) <= 2
+            if not tie and high != (ones * 2 > total):
                 fail("%s step %d: slicer %d made %d ones in %d decisions against a q average of %.3f"
                      % (name, step, side, ones, total, row[3 + side]))
             if code != (bounds[side][0] + bounds[side][1]) // 2:
                 fail("%s step %d: slicer %d tried code %d off the bisection" % (name, step, side, code))
             bounds[side][0 if high else 1] = code
-            progress("%s step %d slicer %s code %d: %d of %d decisions high"
-                     % (name, step, "rf"[side], code, ones, total))
+            ties += tie
+            progress("%s step %d slicer %s code %d: %d of %d decisions high%s"
+                     % (name, step, "rf"[side], code, ones, total, ", a tie" if tie else ""))
 
     found = records(log, "FOUND")
     if len(found) != 1 or [int(x) for x in found[0]] != [bounds[0][1], bounds[1][1]]:
         fail("%s search result does not match the recounted steps" % name)
     result = [bounds[0][1], bounds[1][1]]
-    return result, log
+    return result, ties, log
 
 
 def shift(env, folder, name, log):
@@ -309,11 +315,20 @@ def shift(env, folder, name, log):
     vref_on = np.interp(grid, on["time"], on["v(vref)"])
     vref_off = np.interp(grid, off["time"], off["v(vref)"])
     vref_shift = np.max(np.abs(vref_on - vref_off))
+    vref_mean_shift = abs(np.mean(vref_on - vref_off))
 
+    # Read the slicer inputs over the window and again at each sampling edge
     window = (on["time"] >= T_COUNT) & (on["time"] <= T_STOP)
     ripple = max(np.ptp(on[node][window]) for node in ("v(xrx.xsr.inp)", "v(xrx.xsf.inp)"))
-    vref_ptp = np.ptp(on["v(vref)"][window])
-    return vref_shift, ripple, vref_ptp, counts, float(np.mean(on["v(vref)"][window]))
+    sampled = 0.0
+    for clock, node in (("v(xrx.ckr)", "v(xrx.xsr.inp)"), ("v(xrx.ckf)", "v(xrx.xsf.inp)")):
+        rising = measure.edges(on["time"], on[clock], env["vdd"] / 2, rising=True)
+        rising = rising[(rising >= T_COUNT) & (rising <= T_STOP)]
+        sampled = max(sampled, np.ptp(np.interp(rising, on["time"], on[node])))
+    figures = {"vref_shift": vref_shift, "vref_mean_shift": vref_mean_shift, "ripple": ripple,
+               "sampled_ripple": sampled, "vref_ripple": np.ptp(on["v(vref)"][window]),
+               "vref": float(np.mean(on["v(vref)"][window]))}
+    return figures, counts
 
 
 def main():
@@ -330,24 +345,27 @@ def main():
 
     # Terminated pad and switching neighbours
     progress("trim search with the pad terminated and the neighbours switching")
-    terminated, log = search(env, codes, args.vsel, True, folder, "terminated")
-    vref_shift, ripple, vref_ptp, counts, vref_mean = shift(env, folder, "terminated", log)
+    terminated, terminated_ties, log = search(env, codes, args.vsel, True, folder, "terminated")
+    figures, counts = shift(env, folder, "terminated", log)
 
     # Isolated input
     progress("trim search with the pad off the channel and the neighbours quiet")
-    isolated, _ = search(env, codes, args.vsel, False, folder, "isolated")
+    isolated, isolated_ties, _ = search(env, codes, args.vsel, False, folder, "isolated")
 
-    print("vref_v = %.5f" % vref_mean)
+    print("vref_v = %.5f" % figures["vref"])
     print("trim0_code = %d" % terminated[0])
     print("trim1_code = %d" % terminated[1])
     print("trim0_found_ones = %d" % counts[0][0])
     print("trim1_found_ones = %d" % counts[1][0])
-    print("vref_shift_mv = %.4f" % (vref_shift * 1e3))
-    print("vref_ripple_mv = %.4f" % (vref_ptp * 1e3))
-    print("cal_input_ripple_mv = %.4f" % (ripple * 1e3))
+    print("vref_shift_mv = %.4f" % (figures["vref_shift"] * 1e3))
+    print("vref_mean_shift_mv = %.4f" % (figures["vref_mean_shift"] * 1e3))
+    print("vref_ripple_mv = %.4f" % (figures["vref_ripple"] * 1e3))
+    print("cal_input_ripple_mv = %.4f" % (figures["ripple"] * 1e3))
+    print("cal_input_sampled_ripple_mv = %.4f" % (figures["sampled_ripple"] * 1e3))
     print("trim0_isolated = %d" % isolated[0])
     print("trim1_isolated = %d" % isolated[1])
     print("trim_match = %d" % int(terminated == isolated))
+    print("search_ties = %d" % (terminated_ties + isolated_ties))
 
     # Refuse an end code because the flip then lies outside the trim range
     ends = [code for code in terminated + isolated if code in (0, 31)]

@@ -110,3 +110,53 @@ Cases from a second review
      - Failing case
      - Fix or reason for none
      - Test or run
+   * - 1
+     - Between a write and a read both strobe lines sit at 0 V, so dqsamp has
+       no differential input and can toggle on noise. An odd number of false
+       edges flips the demux divider, and the next read lands two bits out of
+       alignment.
+     - Not built yet. The rule for the strobe path: dqsamp's output is gated
+       to a defined level while the strobe is idle and opened in the read
+       preamble, the demux divider restarts in a known phase for each read,
+       and the last word of a read is flushed.
+     - A write, idle, read sequence on the strobe path, still to come
+       (pending item strobe_gate).
+   * - 2
+     - Sixteen ser8 dividers with plain resets can leave reset on different
+       ck edges, so one DQ of a write is sent 2 UI late.
+     - ser8 retimes the release of rst with two flops on ck, so its dividers
+       start on a known edge (the first d capture is on the fourth falling
+       edge of ck after the release). One retimed reset for the whole byte
+       lane, distributed within one ck period, is still to come.
+     - ``benches/ser8.py`` checks the stream after a reset release at every
+       corner (exists). Transmit alignment across the sixteen slices is still
+       to come (pending item tx_alignment).
+   * - 3
+     - No timing is agreed between the routed logic and the transistor
+       serialiser and demux, so both sides can pass and fail when joined.
+     - The edges are stated: ser8 captures d on the rising edge of ck250 and
+       needs it stable from 2.1 ps before to 39.8 ps after that edge at its
+       pin (tt), and rq changes 222 to 230 ps after the rising edge of rck and
+       is taken on its falling edge. These windows become the flow's I/O
+       constraints when the flow is built.
+     - ``benches/ser8.py`` (d window) and ``benches/demux.py`` (rq window)
+       exist. Their use in the flow is still to come (pending item
+       logic_timing).
+   * - 4
+     - Training at 1.71 V and running at 1.89 V moves the strobe path, which
+       is about 1.2 ns long, by 120 ps against a 0.5 UI eye.
+     - Not built yet. The strobe path is now about 2.7 to 3.8 ns from the pad
+       to ckr at tt, which makes the drift worse, so dly must be re-centred
+       periodically by the logic.
+     - A run trained at one supply and temperature end and operated at the
+       other, still to come (pending item dly_drift).
+   * - 5
+     - With taps at VDD k/128 for k = 24 to 55, the lowest tap at 1.89 V lies
+       only 21 mV below the DRAM read eye's centre, so Vref training cannot
+       find the lower edge of the eye.
+     - The taps are moved down to k = 12 to 43 (0.169 to 0.604 V at tt), so
+       both edges of the loopback eye (centre at k = 32) and of the DRAM read
+       eye can be searched.
+     - rxref tap table in ``benches/slicer.py --rxref`` (exists). Vref
+       training against the DRAM model at 1.89 V is still to come with the
+       model (pending item dram_vref).

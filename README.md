@@ -26,10 +26,10 @@ Every figure below comes from a schematic simulation (no block is drawn yet). Th
 
 | Figure | Value | Specification | Run |
 |---|---|---|---|
-| PRBS7 bits compared, bit errors (tt) | LANE_BITS, LANE_ERRORS | at least 254, zero | `make lane` |
-| Far-end eye height and width (tt, tap 4) | LANE_EYE | 80 mV and 0.5 UI at the slow corner | `make lane` |
-| Energy, row figure / DQ only / strobe only (tt) | LANE_ENERGY | 28 pJ/bit (16 stretch) | `make lane` |
-| De-emphasis at code 15, smallest step (tt) | 8.24 dB, 0.34 dB | at least 6 dB, monotonic | `signoff sim signoff/dq.toml deemph --corner tt` |
+| PRBS7 bits compared, bit errors (tt) | 304, 0 | at least 254, zero | `make lane` |
+| Far-end eye height and width (tt, tap 4) | 344 mV, 0.76 UI | 80 mV and 0.5 UI at the slow corner | `make lane` |
+| Energy, row figure / DQ only / strobe only (tt) | 14.2, 13.0, 19.2 pJ/bit | 28 pJ/bit (16 stretch) | `make lane` |
+| De-emphasis at code 15, smallest step (worst of four corners) | 7.96 dB, 0.32 dB (ff_cold) | at least 6 dB, monotonic | `signoff sim signoff/dq.toml deemph` |
 | Slicer offset after trim, worst of 16 mismatch seeds (tt) | 5.4 mV | 12 mV | `benches/slicer.py`, seeds 1 to 16 |
 | Pull-up and pull-down V/I at three levels, swept codes (tt) | 48.5 to 51.9 ohm | 45 to 55 ohm after calibration | `make dr1` |
 | Strobe delay line range and largest step (tt) | 2.20 UI, 20.3 ps | 1.6 UI at ff_cold, 30 ps at ss | `make dr5` |
