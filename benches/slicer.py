@@ -136,6 +136,14 @@ let n = 0
 while n < {trim_steps}
   let cr = floor((lor + hir) / 2)
   let cf = floor((lof + hif) / 2)
+* Keep the probe inside the code range, because a closed interval at the
+* bottom end would otherwise probe code -1, which the bit formula turns into 31.
+  if cr < 0
+    let cr = 0
+  end
+  if cf < 0
+    let cf = 0
+  end
 {set_codes}
 {sample}
   if qre > 0

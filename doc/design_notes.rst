@@ -180,3 +180,75 @@ Eye width cut short
 Bit count rounding
   An interval of exactly one bit computed as 0.99999 bits and was rejected. A
   tolerance of 1e-9 bit was added.
+
+Design-review runs
+------------------
+
+Impedance over the coarse codes (``make dr1``)
+  ``benches/zsweep.py`` measures the large-signal V/I of the pull-up at pad
+  levels of VDD/4, 3VDD/8 and VDD/2 and of the pull-down (and ODT) at VDD/10,
+  VDD/4 and VDD/2, over every coarse code and fine codes 0, 16, 32, 48 and 63,
+  then searches the fine code near the best coarse code. The worst of the three
+  levels nearest 50 ohm is:
+
+  ======== ========== ======================= ========== ======================= =================
+  Corner   zcu / zpu  Pull-up (ohm)           zcd / zpd  Pull-down (ohm)         Step (%/code)
+  ======== ========== ======================= ========== ======================= =================
+  tt       3 / 30     51.41 / 49.77 / 48.53   2 / 54     48.05 / 49.23 / 51.90   0.31, 0.26
+  ss_hot   7 / 34     50.60 / 49.96 / 49.42   7 / 33     49.09 / 49.69 / 50.97   0.14, 0.18
+  ss_cold  5 / 31     51.45 / 49.71 / 48.47   2 / 53     48.38 / 49.38 / 51.68   0.28, 0.26
+  ff_cold  1 / 63     52.58 / 49.78 / 47.89   1 / 24     45.37 / 47.63 / 54.41   0.22, 0.73
+  ======== ========== ======================= ========== ======================= =================
+
+  At tt the coarse step from code 2 to 3 moves the pull-up by about 11% and the
+  fine DAC moves it by 0.3% a code, so the fine range overlaps the coarse step.
+  Two points are not met yet. The pull-up at ff_cold needs coarse code 1 at the
+  top of the fine range, so the spare code at each end that the design review
+  asks for is missing there, and the ff_cold pull-down passes 45 to 55 ohm by
+  only 0.37 ohm. The recorded sweep over resistor corner, temperature and
+  supply, and the corner ff with low resistors at 125 C, have not been run.
+
+Calibration with ODT on and neighbours switching (``make dr2``)
+  ``benches/trim_odt.py`` places the receiving slice at the far end of the
+  channel with ODT on, cal asserted and both neighbours switching (PRBS15),
+  with the DQ line's near end left undriven, and bisects each slicer's trim
+  over 20 ns runs. It repeats the search with the slice cut from the channel.
+  At tt vref stays at 0.450 V with cal asserted, so the terminated pad no
+  longer pulls it down, and the trims found (17 and 18) equal the isolated
+  ones. The match for slicer r rests on one tied step (8 of 16 decisions high
+  at code 16 when isolated, 15 of 16 when terminated), so the surroundings
+  move its decision point by less than one code. vref moves by 1.72 mV peak
+  between cal asserted and released, against the 1 mV of the design review,
+  because with cal asserted the selector ties vref to both slicers' input
+  pairs and their kickback lands on it. The mean shift is 0.29 mV and the
+  slicer input moves by 0.10 mV at the sampling edges. This is still open (a
+  separate calibration tap or more capacitance on vref). The run took
+  23 CPU minutes and was not made at ss_cold.
+
+Strobe delay line sweep (``make dr5``)
+  ``benches/dlysweep.py`` drives dqsamp with its sixteen loads from a
+  differential strobe and sweeps every dly code. The delay runs from the
+  dqst and dqsc crossing to the rising edge of ckr.
+
+  ======== ============== ============== ============== ==========
+  Corner   Range (UI)     Largest step   Smallest step  Monotonic
+  ======== ============== ============== ============== ==========
+  tt       2.20           20.3 ps        14.8 ps        yes
+  ff_cold  1.78           15.0 ps        12.7 ps        yes
+  ss_hot   2.72           24.0 ps        18.2 ps        yes
+  ss_cold  2.46           20.9 ps        17.3 ps        yes
+  ======== ============== ============== ============== ==========
+
+  The range and step limits of the design review hold at every corner. At
+  ss_cold the clock duty cycle falls to 42.4% and the ckr to ckf skew reaches
+  23 ps, because the duty trims were set at tt. That is still open.
+
+First lane
+----------
+
+The first lane ran at tt on transistors with the codes in
+``benches/lane_codes.toml`` and gave 304 bits compared with no error, an eye of
+344 mV and 0.76 UI at the far-end pad with tap code 4, and 14.2 pJ/bit (13.0 for
+the DQ slice alone and 19.2 for the whole strobe path). The strobe samples
+58 ps after the centre of the eye at the far-end pad, so dly code 12 would
+centre it. It took 43 CPU minutes.

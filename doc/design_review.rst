@@ -38,8 +38,9 @@ Findings on the plan
      - Serious
      - The slicer has a 2:1 input selector that opens the pad path while cal
        is asserted. ODT stays on during trim.
-     - ``make dr2``: receiving slice with pad, ODT on and neighbours
-       switching, cal asserted, printing the movement of vref.
+     - ``make dr2`` (exists, run at tt): vref stays at 0.450 V and the trim
+       codes equal the isolated ones, but vref moves 1.72 mV peak against
+       1 mV from the slicers' kickback (open). Not run at ss_cold yet.
    * - DR3
      - A 2% duty-cycle error uses 20 ps of a 10 ps line, and the jitter
        budget sums to exactly 11% UI with no line for pad rise and fall skew
