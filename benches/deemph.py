@@ -5,38 +5,23 @@ import math
 import os
 import re
 import subprocess
-import sys
 
 import tomllib
 
 import numpy
+import benchenv
 
 UI = 500e-12
 EDGE = 50e-12
 
 
 def fail(message):
-    print("deemph: " + message, file=sys.stderr)
-    sys.exit(1)
+    benchenv.fail("deemph", message)
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [n for n in names if not os.environ.get(n)]
-    if missing:
-        fail("missing environment " + ", ".join(missing))
-    for n in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.path.isfile(os.environ[n]):
-            fail("%s does not exist: %s" % (n, os.environ[n]))
-    netlist = open(os.environ["SIGNOFF_NETLIST"]).read()
-    for cell in ("txout", "zqdac"):
-        if not re.search(r"^\.subckt\s+%s\s" % cell, netlist, re.M):
-            fail("netlist holds no subckt " + cell)
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError:
-        fail("SIGNOFF_VDD is not a number")
-    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"], vdd
+    env = benchenv.environment("deemph", ("txout", "zqdac"), ("SIGNOFF_VDD",))
+    return env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"], env["vdd"]
 
 
 def corner_codes():

@@ -5,6 +5,8 @@ import subprocess
 import sys
 
 import numpy as np
+import benchenv
+import measure
 
 PERIOD = 1e-9
 STROBE_START = 0.5e-9
@@ -19,15 +21,8 @@ MAX_LATENCY = 8
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        sys.exit("demux: %s not set (run benches/simenv.py first)" % ", ".join(missing))
-    for name in names[:2]:
-        if not os.path.isfile(os.environ[name]):
-            sys.exit("demux: %s points to a missing file" % name)
-    paths = [os.path.abspath(os.environ[name]) for name in names[:3]]
-    return paths + [float(os.environ["SIGNOFF_VDD"])]
+    env = benchenv.environment("demux", ("demux",), ("SIGNOFF_VDD",))
+    return env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"], env["vdd"]
 
 
 def prbs7(count, seed=0x5A):
@@ -136,17 +131,6 @@ def simulate(work, name, text):
     return data
 
 
-def crossings(time, value, level, rising):
-    above = value > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def main():
     header, netlist, folder, vdd = environment()
     work = os.path.join(folder, "demux")
@@ -158,8 +142,8 @@ def main():
     data = simulate(work, "clocks", deck(header, netlist, vdd, quiet, quiet,
                                          os.path.join(work, "clocks.txt")))
     time = data[:, 0]
-    ckr_rise = crossings(time, data[:, 1], half, True)
-    ckf_rise = crossings(time, data[:, 2], half, True)
+    ckr_rise = measure.edges(time, data[:, 1], half, True)
+    ckf_rise = measure.edges(time, data[:, 2], half, True)
     ckf_rise = np.array([ckf_rise[ckf_rise > edge][0] for edge in ckr_rise if np.any(ckf_rise > edge)])
     ckr_rise = ckr_rise[:len(ckf_rise)]
     if len(ckr_rise) < 10:
@@ -173,15 +157,15 @@ def main():
     data = simulate(work, "pattern", deck(header, netlist, vdd, q0, q1,
                                           os.path.join(work, "pattern.txt")))
     time = data[:, 0]
-    check = crossings(time, data[:, 1], half, True)[:len(ckr_rise)]
+    check = measure.edges(time, data[:, 1], half, True)[:len(ckr_rise)]
     drift = np.max(np.abs(check - ckr_rise)) if len(check) == len(ckr_rise) else np.inf
     if drift > 2e-12:
         sys.exit("demux: ckr moved by %.1f ps between runs" % (drift * 1e12))
 
     # Sample the word at every falling rck edge after reset
     rck = data[:, 5]
-    rck_rise = crossings(time, rck, half, True)
-    rck_fall = crossings(time, rck, half, False)
+    rck_rise = measure.edges(time, rck, half, True)
+    rck_fall = measure.edges(time, rck, half, False)
     rck_fall = rck_fall[rck_fall > RESET_END]
     words = []
     for edge in rck_fall[SETTLE_WORDS:]:
@@ -212,8 +196,8 @@ def main():
     # Time the output changes against the rising rck edge
     delays = []
     for k in range(4):
-        for edge in np.concatenate([crossings(time, data[:, 6 + k], half, True),
-                                    crossings(time, data[:, 6 + k], half, False)]):
+        for edge in np.concatenate([measure.edges(time, data[:, 6 + k], half, True),
+                                    measure.edges(time, data[:, 6 + k], half, False)]):
             before = rck_rise[rck_rise < edge]
             if edge > RESET_END and len(before):
                 delays.append(edge - before[-1])

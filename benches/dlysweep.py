@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import benchenv  # noqa: E402
 
 PERIOD = 1e-9
 CYCLES = 4
@@ -21,14 +22,8 @@ UI_PS = 500.0
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        sys.exit("dlysweep: %s not set (run benches/simenv.py first)" % ", ".join(missing))
-    for name in names[:2]:
-        if not os.path.isfile(os.environ[name]):
-            sys.exit("dlysweep: %s points to a missing file" % name)
-    return [os.path.abspath(os.environ[name]) for name in names]
+    env = benchenv.environment("dlysweep", ("dqsamp", "dqsdly"))
+    return env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
 
 
 def strobe_pwl(invert):
@@ -100,17 +95,6 @@ def deck(header, netlist, folder, codes, full_loads):
     return "\n".join(lines) + "\n"
 
 
-def crossings(time, value, level, rising):
-    above = value > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def analyse(path, vdd):
     if not os.path.isfile(path):
         raise RuntimeError("%s was not written" % os.path.basename(path))
@@ -118,13 +102,13 @@ def analyse(path, vdd):
     if data.ndim != 2 or data.shape[1] < 8 or data[-1, 0] < STOP * 0.99:
         raise RuntimeError("%s is short or garbled" % os.path.basename(path))
     time, dqst, dqsc, ckr, ckf, iamp, iline, dqs = data[:, :8].T
-    strobe_rise = crossings(time, dqst - dqsc, 0.0, True)
-    ckr_rise = crossings(time, ckr, vdd / 2, True)
-    ckr_fall = crossings(time, ckr, vdd / 2, False)
-    ckf_rise = crossings(time, ckf, vdd / 2, True)
-    ckf_fall = crossings(time, ckf, vdd / 2, False)
-    dqs_rise = crossings(time, dqs, vdd / 2, True)
-    dqs_fall = crossings(time, dqs, vdd / 2, False)
+    strobe_rise = measure.edges(time, dqst - dqsc, 0.0, True)
+    ckr_rise = measure.edges(time, ckr, vdd / 2, True)
+    ckr_fall = measure.edges(time, ckr, vdd / 2, False)
+    ckf_rise = measure.edges(time, ckf, vdd / 2, True)
+    ckf_fall = measure.edges(time, ckf, vdd / 2, False)
+    dqs_rise = measure.edges(time, dqs, vdd / 2, True)
+    dqs_fall = measure.edges(time, dqs, vdd / 2, False)
     if len(strobe_rise) != CYCLES:
         raise RuntimeError("%s: %d strobe edges, %d sent" % (path, len(strobe_rise), CYCLES))
     if len(dqs_rise) != CYCLES or len(dqs_fall) != CYCLES:

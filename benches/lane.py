@@ -10,6 +10,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
+import benchenv  # noqa: E402
 
 UI = 500e-12
 BIT_RATE = 1 / UI
@@ -27,20 +28,11 @@ TMAX = 25e-12
 
 
 def fail(message):
-    print("lane: %s" % message, file=sys.stderr)
-    sys.exit(1)
+    benchenv.fail("lane", message)
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail("environment lacks %s" % ", ".join(missing))
-    env = {name: os.environ[name] for name in names}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.path.isfile(env[name]):
-            fail("%s names no file (%s)" % (name, env[name]))
-    return env
+    return benchenv.environment("lane", (), ("SIGNOFF_CORNER", "SIGNOFF_VDD"))
 
 
 def lane_codes(corner):

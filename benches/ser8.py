@@ -5,7 +5,13 @@ import subprocess
 import sys
 
 import numpy as np
+import benchenv
+import measure
 
+NODES = ["ck0", "ck90", "ck180", "ck270", "src_ck0", "src_ck90", "src_ck180", "src_ck270"]
+NODES += ["ck", "ck250", "rst", "ev", "od", "evp", "odp"]
+NODES += ["d%d" % bit for bit in range(8)] + ["src_d%d" % bit for bit in range(8)]
+VECTORS = ["v(%s)" % node for node in NODES]
 PERIOD = 1e-9
 WORD = 4e-9
 UI = 0.5e-9
@@ -18,22 +24,12 @@ PROBES = 4
 
 
 def fail(message):
-    print("ser8: %s" % message, file=sys.stderr)
-    sys.exit(1)
+    benchenv.fail("ser8", message)
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail("missing %s" % ", ".join(missing))
-    header, netlist, folder = (os.path.abspath(os.environ[name]) for name in names)
-    with open(netlist) as f:
-        text = f.read().lower()
-    for cell in ("txclk", "ser8"):
-        if ".subckt %s " % cell not in text:
-            fail("netlist %s has no subckt %s" % (netlist, cell))
-    return header, netlist, folder
+    env = benchenv.environment("ser8", ("ser8",))
+    return env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
 
 
 def prbs7(count):
@@ -93,10 +89,7 @@ def deck(header, netlist, table, stop, d_events):
     lines.append("")
 
     # save pins and supply currents
-    nodes = ["ck0", "ck90", "ck180", "ck270", "src_ck0", "src_ck90", "src_ck180", "src_ck270"]
-    nodes += ["ck", "ck250", "rst", "ev", "od", "evp", "odp"]
-    nodes += ["d%d" % bit for bit in range(8)] + ["src_d%d" % bit for bit in range(8)]
-    vectors = " ".join("v(%s)" % n for n in nodes)
+    vectors = " ".join(VECTORS)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=9",
               "tran 1p %g 0 10p" % stop,
@@ -105,11 +98,12 @@ def deck(header, netlist, table, stop, d_events):
     return "\n".join(lines) + "\n"
 
 
-def vector_name(name):
-    name = name.lower()
-    if name.startswith("v(") and name.endswith(")"):
-        return name[2:-1]
-    return name
+def read_table(table):
+    try:
+        data = measure.read_wrdata(table, VECTORS + ["i(vclk)", "i(vser)"])
+    except ValueError as error:
+        fail(str(error))
+    return {name[2:-1] if name.startswith("v(") else name: values for name, values in data.items()}
 
 
 def simulate(work, label, stop, d_events):
@@ -127,24 +121,10 @@ def simulate(work, label, stop, d_events):
         f.write(run.stdout + run.stderr)
     if run.returncode != 0 or not os.path.exists(table):
         fail("ngspice failed, see %s" % log)
-    with open(table) as f:
-        names = f.readline().split()
-    data = np.loadtxt(table, skiprows=1)
-    wave = {vector_name(name): data[:, i] for i, name in enumerate(names)}
+    wave = read_table(table)
     if wave["time"][-1] < stop * 0.999:
         fail("%s stopped at %g s" % (label, wave["time"][-1]))
     return wave
-
-
-def crossings(time, wave, level, rising):
-    above = wave > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def level_at(wave, name, times, vdd):
@@ -161,8 +141,8 @@ def supply(wave):
 def slots(wave, vdd, start):
     # sample mid ck-high (ev) and mid ck-low (od) after start
     time = wave["time"]
-    rise = crossings(time, wave["ck"], vdd / 2, True)
-    fall = crossings(time, wave["ck"], vdd / 2, False)
+    rise = measure.edges(time, wave["ck"], vdd / 2, True)
+    fall = measure.edges(time, wave["ck"], vdd / 2, False)
     rise = rise[rise > start]
     entries = []
     for edge in rise:
@@ -217,15 +197,15 @@ def main():
     probe = simulate(work, "phase", RELEASE + 12e-9, quiet)
     vdd = supply(probe)
     time = probe["time"]
-    ck250_rise = crossings(time, probe["ck250"], vdd / 2, True)
+    ck250_rise = measure.edges(time, probe["ck250"], vdd / 2, True)
     ck250_rise = ck250_rise[ck250_rise > RELEASE]
     if len(ck250_rise) < 2:
         fail("ck250 does not run after reset")
     first_capture = ck250_rise[0]
     if abs(ck250_rise[1] - ck250_rise[0] - WORD) > 5e-12:
         fail("ck250 period is %g s" % (ck250_rise[1] - ck250_rise[0]))
-    ck_fall = crossings(time, probe["ck"], vdd / 2, False)
-    rst_cross = crossings(time, probe["rst"], vdd / 2, False)
+    ck_fall = measure.edges(time, probe["ck"], vdd / 2, False)
+    rst_cross = measure.edges(time, probe["rst"], vdd / 2, False)
     if len(rst_cross) != 1:
         fail("rst release not seen")
     release = rst_cross[0]
@@ -247,7 +227,7 @@ def main():
         fail("d0 leaves on od, not on ev")
     post_errors = int(np.sum(post_bits[lag + 1:lag + compared] != sent[:-1]))
     latency = (starts[lag] - first_capture) / UI
-    falls = crossings(wave["time"], wave["ck"], vdd / 2, False)
+    falls = measure.edges(wave["time"], wave["ck"], vdd / 2, False)
     first_bit_cycles = int(np.sum((falls > release) & (falls < starts[lag])))
     print("reset_to_first_bit_falling_edges = %d" % first_bit_cycles)
     print("bits = %d" % compared)
@@ -256,11 +236,11 @@ def main():
     print("latency_ui = %.2f" % latency)
 
     # measure stream delays from ck
-    rises = crossings(wave["time"], wave["ck"], vdd / 2, True)
+    rises = measure.edges(wave["time"], wave["ck"], vdd / 2, True)
     worst = 0.0
     for name, reference in (("ev", falls), ("evp", falls), ("od", rises), ("odp", rises)):
-        moves = np.concatenate([crossings(wave["time"], wave[name], vdd / 2, True),
-                                crossings(wave["time"], wave[name], vdd / 2, False)])
+        moves = np.concatenate([measure.edges(wave["time"], wave[name], vdd / 2, True),
+                                measure.edges(wave["time"], wave[name], vdd / 2, False)])
         moves = moves[moves > edges[1]]
         if len(moves) < 20:
             fail("%s hardly moves" % name)
@@ -282,7 +262,7 @@ def main():
 
     # measure input capacitance
     def input_cap(pin, source, resistance):
-        rise = crossings(wave["time"], wave[source], vdd / 2, True)
+        rise = measure.edges(wave["time"], wave[source], vdd / 2, True)
         rise = rise[(rise > edges[1]) & (rise < edges[WORDS - 2])]
         charges = []
         for edge in rise:
@@ -328,14 +308,14 @@ def main():
             fail("%s has errors in words that were not moved" % label)
 
         # take setup and hold at the pins
-        capture = crossings(run["time"], run["ck250"], vdd / 2, True)
+        capture = measure.edges(run["time"], run["ck250"], vdd / 2, True)
         setup_edge = capture[capture > window_edges[2] - 1e-9][0]
         hold_edge = capture[capture > window_edges[3] - 1e-9][0]
         margin = {"setup": [], "hold": []}
         for bit in range(8):
             d_wave = run["d%d" % bit]
-            moves = np.sort(np.concatenate([crossings(run["time"], d_wave, vdd / 2, True),
-                                            crossings(run["time"], d_wave, vdd / 2, False)]))
+            moves = np.sort(np.concatenate([measure.edges(run["time"], d_wave, vdd / 2, True),
+                                            measure.edges(run["time"], d_wave, vdd / 2, False)]))
             margin["setup"].append(setup_edge - moves[moves < setup_edge + 400e-12][-1])
             margin["hold"].append(moves[moves > hold_edge - 400e-12][0] - hold_edge)
         for probe in range(PROBES):

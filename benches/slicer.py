@@ -5,6 +5,7 @@ import subprocess
 import sys
 
 import numpy as np
+import benchenv
 
 RAW_SPAN = 0.064
 RAW_STEPS = 8
@@ -22,19 +23,12 @@ def progress(text):
 
 
 def fail(text):
-    print("slicer: error: " + text, file=sys.stderr, flush=True)
-    sys.exit(1)
+    benchenv.fail("slicer", text)
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail("missing " + ", ".join(missing))
-    for name in names[:2]:
-        if not os.path.isfile(os.environ[name]):
-            fail("no file " + os.environ[name])
-    return [os.path.abspath(os.environ[name]) for name in names]
+    env = benchenv.environment("slicer", ("slicer", "rxref"))
+    return env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
 
 
 def supply(header):
@@ -51,6 +45,19 @@ def code_sources(prefix, node, code, vdd):
         lines.append("v%s%d %s%ds 0 %g" % (prefix, bit, node, bit, level))
         lines.append("r%s%d %s%ds %s%d 1k" % (prefix, bit, node, bit, node, bit))
     return lines
+
+
+def input_search(centre_r, centre_f, span, steps, sample):
+    """Control lines that bisect each slicer's input threshold within centre +- span."""
+    lines = ["let lor = %s - %g" % (centre_r, span), "let hir = %s + %g" % (centre_r, span),
+             "let lof = %s - %g" % (centre_f, span), "let hif = %s + %g" % (centre_f, span),
+             "let n = 0", "while n < %d" % steps,
+             "  let midr = (lor + hir) / 2", "  let midf = (lof + hif) / 2",
+             "  alter vinr dc = $&midr", "  alter vinf dc = $&midf", sample]
+    for side in ("r", "f"):
+        lines += ["  if q%se > 0" % side, "    let hi%s = mid%s" % (side, side), "  else",
+                  "    let lo%s = mid%s" % (side, side), "  end"]
+    return "\n".join(lines + ["  let n = n + 1", "end"])
 
 
 def deck(header, netlist, vdd, wave):
@@ -98,29 +105,7 @@ echo "RESULT vr0 $&vr0dc"
 echo "RESULT vr1 $&vr1dc"
 
 * bisect the raw offset on each input
-let lor = vr0dc - {raw}
-let hir = vr0dc + {raw}
-let lof = vr1dc - {raw}
-let hif = vr1dc + {raw}
-let n = 0
-while n < {raw_steps}
-  let midr = (lor + hir) / 2
-  let midf = (lof + hif) / 2
-  alter vinr dc = $&midr
-  alter vinf dc = $&midf
-{sample}
-  if qre > 0
-    let hir = midr
-  else
-    let lor = midr
-  end
-  if qfe > 0
-    let hif = midf
-  else
-    let lof = midf
-  end
-  let n = n + 1
-end
+{raw_search}
 let rawr = (lor + hir) / 2 - vr0dc
 let rawf = (lof + hif) / 2 - vr1dc
 echo "RESULT raw_r $&rawr"
@@ -182,29 +167,7 @@ let vr1t = {{$tp}}.vr1
 destroy $tp
 echo "RESULT vr0_trim $&vr0t"
 echo "RESULT vr1_trim $&vr1t"
-let lor = vrefdc - {fine}
-let hir = vrefdc + {fine}
-let lof = vrefdc - {fine}
-let hif = vrefdc + {fine}
-let n = 0
-while n < {fine_steps}
-  let midr = (lor + hir) / 2
-  let midf = (lof + hif) / 2
-  alter vinr dc = $&midr
-  alter vinf dc = $&midf
-{sample}
-  if qre > 0
-    let hir = midr
-  else
-    let lor = midr
-  end
-  if qfe > 0
-    let hif = midf
-  else
-    let lof = midf
-  end
-  let n = n + 1
-end
+{fine_search}
 let thr = (lor + hir) / 2
 let thf = (lof + hif) / 2
 let resr = thr - vrefdc
@@ -240,8 +203,9 @@ echo "RESULT done 1"
         set_codes.append("  let b = floor(cf / %d) - 2 * floor(cf / %d)" % (1 << bit, 2 << bit))
         set_codes.append("  let lvl = b * $vdd")
         set_codes.append("  alter vtb%d dc = $&lvl" % bit)
-    lines.append(control.format(vdd=vdd, raw=RAW_SPAN, raw_steps=RAW_STEPS, trim_steps=TRIM_STEPS,
-                                fine=FINE_SPAN, fine_steps=FINE_STEPS, od=OVERDRIVE, wave=wave, sample=sample,
+    lines.append(control.format(vdd=vdd, trim_steps=TRIM_STEPS, od=OVERDRIVE, wave=wave, sample=sample,
+                                raw_search=input_search("vr0dc", "vr1dc", RAW_SPAN, RAW_STEPS, sample),
+                                fine_search=input_search("vrefdc", "vrefdc", FINE_SPAN, FINE_STEPS, sample),
                                 set_codes="\n".join(set_codes)))
     return "\n".join(lines) + "\n"
 

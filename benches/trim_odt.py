@@ -11,6 +11,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
+import benchenv  # noqa: E402
 
 UI = 500e-12
 STROBE_PERIOD = 1e-9
@@ -33,24 +34,12 @@ def progress(text):
 
 
 def fail(text):
-    print("trim_odt: error: " + text, file=sys.stderr, flush=True)
-    sys.exit(1)
+    benchenv.fail("trim_odt", text)
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail("environment lacks " + ", ".join(missing))
-    env = {name: os.environ[name] for name in names}
+    env = benchenv.environment("trim_odt", (), ("SIGNOFF_VDD",))
     env["SIGNOFF_CORNER"] = os.environ.get("SIGNOFF_CORNER", "")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.path.isfile(env[name]):
-            fail("%s names no file (%s)" % (name, env[name]))
-    try:
-        env["vdd"] = float(env["SIGNOFF_VDD"])
-    except ValueError:
-        fail("SIGNOFF_VDD is not a number (%s)" % env["SIGNOFF_VDD"])
     return env
 
 

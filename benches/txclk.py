@@ -2,34 +2,26 @@
 # txclk duty cycle and skew
 import os
 import subprocess
-import sys
 
 import numpy as np
+import benchenv
+import measure
 
 PERIOD = 1e-9
 STOP = 16e-9
 SETTLE = 4e-9
 OUTPUTS = ("ck", "ckb", "cq", "cqb")
+VECTORS = ["v(%s)" % node for node in ("ck0", "ck90", "ck180", "ck270") + OUTPUTS]
 PHASES = {"ck": ("ck0", 0.0), "ckb": ("ck180", 0.5), "cq": ("ck90", 0.25), "cqb": ("ck270", 0.75)}
 
 
 def fail(message):
-    print("txclk: %s" % message, file=sys.stderr)
-    sys.exit(1)
+    benchenv.fail("txclk", message)
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail("missing %s" % ", ".join(missing))
-    header, netlist, folder = (os.path.abspath(os.environ[name]) for name in names)
-    with open(netlist) as f:
-        text = f.read().lower()
-    for cell in ("txclk", "ser8"):
-        if ".subckt %s " % cell not in text:
-            fail("netlist %s has no subckt %s" % (netlist, cell))
-    return header, netlist, folder
+    env = benchenv.environment("txclk", ("txclk", "ser8"))
+    return env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
 
 
 def deck(header, netlist, table):
@@ -56,31 +48,13 @@ def deck(header, netlist, table):
     lines.append("")
 
     # save pins and supply currents
-    vectors = " ".join("v(%s)" % n for n in ("ck0", "ck90", "ck180", "ck270") + OUTPUTS)
+    vectors = " ".join(VECTORS)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=9",
               "tran 1p %g 0 2p" % STOP,
               "wrdata %s %s i(vclk) i(vser)" % (table, vectors),
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def crossings(time, wave, level, rising):
-    above = wave > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
-def vector_name(name):
-    name = name.lower()
-    if name.startswith("v(") and name.endswith(")"):
-        return name[2:-1]
-    return name
 
 
 def after(times, start):
@@ -105,9 +79,11 @@ def main():
         f.write(run.stdout + run.stderr)
     if run.returncode != 0 or not os.path.exists(table):
         fail("ngspice failed, see %s" % os.path.join(work, "txclk.log"))
-    data = np.loadtxt(table, skiprows=1)
-    names = open(table).readline().split()
-    wave = {vector_name(name): data[:, i] for i, name in enumerate(names)}
+    try:
+        data = measure.read_wrdata(table, VECTORS + ["i(vclk)", "i(vser)"])
+    except ValueError as error:
+        fail(str(error))
+    wave = {name[2:-1] if name.startswith("v(") else name: values for name, values in data.items()}
     time = wave["time"]
     if time[-1] < STOP * 0.999:
         fail("transient stopped at %g s" % time[-1])
@@ -119,8 +95,8 @@ def main():
     # find edges at half supply
     edges = {}
     for name in ("ck0", "ck90", "ck180", "ck270") + OUTPUTS:
-        rise = after(crossings(time, wave[name], level, True), SETTLE)
-        fall = after(crossings(time, wave[name], level, False), SETTLE)
+        rise = after(measure.edges(time, wave[name], level, True), SETTLE)
+        fall = after(measure.edges(time, wave[name], level, False), SETTLE)
         if len(rise) < 8 or len(fall) < 8:
             fail("%s has too few edges" % name)
         edges[name] = (rise, fall)

@@ -3,7 +3,7 @@
 import os
 import re
 import subprocess
-import sys
+import benchenv
 
 COARSE = range(8)
 FINE = (0, 16, 32, 48, 63)
@@ -13,27 +13,12 @@ WINDOW = 6
 
 
 def fail(message):
-    print("zsweep: " + message, file=sys.stderr)
-    sys.exit(1)
+    benchenv.fail("zsweep", message)
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [n for n in names if not os.environ.get(n)]
-    if missing:
-        fail("missing environment " + ", ".join(missing))
-    for n in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.path.isfile(os.environ[n]):
-            fail("%s does not exist: %s" % (n, os.environ[n]))
-    netlist = open(os.environ["SIGNOFF_NETLIST"]).read()
-    for cell in ("txout", "zqdac"):
-        if not re.search(r"^\.subckt\s+%s\s" % cell, netlist, re.M):
-            fail("netlist holds no subckt " + cell)
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError:
-        fail("SIGNOFF_VDD is not a number")
-    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"], vdd
+    env = benchenv.environment("zsweep", ("txout", "zqdac"), ("SIGNOFF_VDD",))
+    return env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"], env["vdd"]
 
 
 def bits(prefix, value, count):

@@ -1,0 +1,42 @@
+# Environment of a bench: the corner header, the cell netlist and the run folder
+import os
+import re
+import sys
+
+PATHS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+
+
+def fail(tool, message):
+    print("%s: %s" % (tool, message), file=sys.stderr)
+    sys.exit(1)
+
+
+def environment(tool, cells=(), extra=()):
+    """Read the bench's environment and stop on anything missing.
+
+    Returns a dict with absolute paths under SIGNOFF_HEADER, SIGNOFF_NETLIST and
+    SIGNOFF_DIR, every name in extra as given, and 'vdd' as a number when
+    SIGNOFF_VDD is among extra. Each cell must be a subcircuit of the netlist.
+    """
+    names = PATHS + tuple(extra)
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        fail(tool, "%s not set (benches/simenv.py writes them)" % ", ".join(missing))
+    env = {name: os.environ[name] for name in names}
+    for name in PATHS:
+        env[name] = os.path.abspath(env[name])
+    for name in PATHS[:2]:
+        if not os.path.isfile(env[name]):
+            fail(tool, "%s names no file (%s)" % (name, env[name]))
+    if cells:
+        with open(env["SIGNOFF_NETLIST"]) as f:
+            netlist = f.read()
+        for cell in cells:
+            if not re.search(r"^\.subckt\s+%s\s" % cell, netlist, re.M | re.I):
+                fail(tool, "netlist %s has no subckt %s" % (env["SIGNOFF_NETLIST"], cell))
+    if "SIGNOFF_VDD" in env:
+        try:
+            env["vdd"] = float(env["SIGNOFF_VDD"])
+        except ValueError:
+            fail(tool, "SIGNOFF_VDD is not a number (%s)" % env["SIGNOFF_VDD"])
+    return env
