@@ -30,7 +30,7 @@ Every figure below comes from a schematic simulation (no block is drawn yet). Th
 | Far-end eye height and width (tt, tap 4) | 344 mV, 0.76 UI | 80 mV and 0.5 UI at the slow corner | `make lane` |
 | Energy, row figure / DQ only / strobe only (tt) | 14.2, 13.0, 19.2 pJ/bit | 28 pJ/bit (16 stretch) | `make lane` |
 | De-emphasis at code 15, smallest step (worst of four corners) | 7.96 dB, 0.32 dB (ff_cold) | at least 6 dB, monotonic | `signoff sim signoff/dq.toml deemph` |
-| Slicer offset after trim, worst of 16 mismatch seeds (tt) | 5.4 mV | 12 mV | `benches/slicer.py`, seeds 1 to 16 |
+| Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV (samples range 1.62 to 5.38) | 12 mV | `signoff run signoff/dq.toml`, slicer bench |
 | Pull-up and pull-down V/I at three levels, swept codes (tt) | 48.5 to 51.9 ohm | 45 to 55 ohm after calibration | `make dr1` |
 | Strobe delay line range and largest step (tt) | 2.20 UI, 20.3 ps | 1.6 UI at ff_cold, 30 ps at ss | `make dr5` |
 | Channel loss at 1 GHz, pulse response against the IFFT of S21 | 7.97 dB, 0.22% | 8 dB | `channel/check.py` |
@@ -53,6 +53,9 @@ that failed is on the pending list.
 | `make lane` | Runs the lane at the typical corner on transistors and prints its figures (about 40 CPU minutes) |
 | `make check` | Builds the Python environment, regenerates the channel, runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 | `make dr1`, `make dr2`, `make dr5` | Design-review runs at one corner (`CORNER=ss_cold` and so on) |
+
+`.ci/run` on a clean clone, timed once on 8 cores, took 40 minutes of wall time: 39 of them in `signoff run`'s
+specification group, most of that the lane at tt on one ngspice thread (the other lane corners stop at once).
 
 Both commands set up a fresh machine by themselves. The Python packages (numpy, scipy, matplotlib, pytest) are
 installed into build/venv from PyPI. ngspice 45, the SKY130 PDK under `$PDK_ROOT` and `signoff` are expected on the
