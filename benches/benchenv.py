@@ -3,6 +3,8 @@ import os
 import re
 import sys
 
+import measure
+
 PATHS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 
 
@@ -40,3 +42,22 @@ def environment(tool, cells=(), extra=()):
         except ValueError:
             fail(tool, "SIGNOFF_VDD is not a number (%s)" % env["SIGNOFF_VDD"])
     return env
+
+
+def waves(tool, path, nodes, currents=()):
+    """Read a wrdata table: node voltages keyed by node name, currents by their vector name."""
+    try:
+        data = measure.read_wrdata(path, ["v(%s)" % node for node in nodes] + list(currents))
+    except ValueError as error:
+        fail(tool, str(error))
+    return {name[2:-1] if name.startswith("v(") else name: values for name, values in data.items()}
+
+
+def clock_phases(period=1e-9, edge=50e-12, start=1e-9):
+    """The four bench clock phases ck0 to ck270, each a pulse source behind 50 ohm with real edges."""
+    lines = []
+    for pin, fraction in (("ck0", 0.0), ("ck90", 0.25), ("ck180", 0.5), ("ck270", 0.75)):
+        lines.append("vsrc_%s src_%s 0 pulse(0 {vdd} %g %g %g %g %g)"
+                     % (pin, pin, start + fraction * period, edge, edge, period / 2 - edge, period))
+        lines.append("rsrc_%s src_%s %s 50" % (pin, pin, pin))
+    return lines

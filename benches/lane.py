@@ -111,10 +111,7 @@ def run(deck, path, log):
 
 def clocks(deck):
     # Four 1 GHz phases through 50 ohm
-    for name, delay in (("ck0", 0.0), ("ck90", 250e-12), ("ck180", 500e-12), ("ck270", 750e-12)):
-        deck.add("v_%s %s_src 0 pulse(0 {vdd} %g %g %g %g 1n)" % (name, name, delay + 1e-9, CLOCK_EDGE,
-                                                                 CLOCK_EDGE, 0.5e-9 - CLOCK_EDGE),
-                 "r_%s %s_src %s 50" % (name, name, name))
+    deck.add(*benchenv.clock_phases(1e-9, CLOCK_EDGE))
 
 
 def word_phase(env, run_dir):

@@ -11,7 +11,7 @@ import measure
 NODES = ["ck0", "ck90", "ck180", "ck270", "src_ck0", "src_ck90", "src_ck180", "src_ck270"]
 NODES += ["ck", "ck250", "rst", "ev", "od", "evp", "odp"]
 NODES += ["d%d" % bit for bit in range(8)] + ["src_d%d" % bit for bit in range(8)]
-VECTORS = ["v(%s)" % node for node in NODES]
+CURRENTS = ("i(vclk)", "i(vser)")
 PERIOD = 1e-9
 WORD = 4e-9
 UI = 0.5e-9
@@ -28,7 +28,7 @@ def fail(message):
 
 
 def environment():
-    env = benchenv.environment("ser8", ("ser8",))
+    env = benchenv.environment("ser8", ("txclk", "ser8"))
     return env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
 
 
@@ -64,10 +64,7 @@ def deck(header, netlist, table, stop, d_events):
     lines += ["vclk vdd_clk 0 {vdd}", "vser vdd_ser 0 {vdd}", ""]
 
     # drive bench phases through 50 ohm
-    for pin, fraction in (("ck0", 0.0), ("ck90", 0.25), ("ck180", 0.5), ("ck270", 0.75)):
-        start = 1e-9 + fraction * PERIOD
-        lines.append("vsrc_%s src_%s 0 pulse(0 {vdd} %g 50p 50p 450p %g)" % (pin, pin, start, PERIOD))
-        lines.append("rsrc_%s src_%s %s 50" % (pin, pin, pin))
+    lines += benchenv.clock_phases(PERIOD)
     lines.append("")
 
     # drive rst and d like standard cells
@@ -89,21 +86,13 @@ def deck(header, netlist, table, stop, d_events):
     lines.append("")
 
     # save pins and supply currents
-    vectors = " ".join(VECTORS)
+    vectors = " ".join("v(%s)" % node for node in NODES)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=9",
               "tran 1p %g 0 10p" % stop,
-              "wrdata %s %s i(vclk) i(vser)" % (table, vectors),
+              "wrdata %s %s %s" % (table, vectors, " ".join(CURRENTS)),
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def read_table(table):
-    try:
-        data = measure.read_wrdata(table, VECTORS + ["i(vclk)", "i(vser)"])
-    except ValueError as error:
-        fail(str(error))
-    return {name[2:-1] if name.startswith("v(") else name: values for name, values in data.items()}
 
 
 def simulate(work, label, stop, d_events):
@@ -121,7 +110,7 @@ def simulate(work, label, stop, d_events):
         f.write(run.stdout + run.stderr)
     if run.returncode != 0 or not os.path.exists(table):
         fail("ngspice failed, see %s" % log)
-    wave = read_table(table)
+    wave = benchenv.waves("ser8", table, NODES, CURRENTS)
     if wave["time"][-1] < stop * 0.999:
         fail("%s stopped at %g s" % (label, wave["time"][-1]))
     return wave

@@ -118,28 +118,35 @@ let hir = 32
 let lof = -1
 let hif = 32
 let n = 0
+* The interval (lo, hi) is open: q is high at lo and low at hi. Some paths close
+* it a step early; a closed side then holds a valid code and keeps its bounds,
+* so no code is probed twice and no code outside 0 to 31 is probed.
 while n < {trim_steps}
+  let wr = hir - lor
+  let wf = hif - lof
   let cr = floor((lor + hir) / 2)
   let cf = floor((lof + hif) / 2)
-* Keep the probe inside the code range, because a closed interval at the
-* bottom end would otherwise probe code -1, which the bit formula turns into 31.
-  if cr < 0
-    let cr = 0
+  if wr < 2
+    let cr = hir - floor(hir / 32)
   end
-  if cf < 0
-    let cf = 0
+  if wf < 2
+    let cf = hif - floor(hif / 32)
   end
 {set_codes}
 {sample}
-  if qre > 0
-    let lor = cr
-  else
-    let hir = cr
+  if wr > 1
+    if qre > 0
+      let lor = cr
+    else
+      let hir = cr
+    end
   end
-  if qfe > 0
-    let lof = cf
-  else
-    let hif = cf
+  if wf > 1
+    if qfe > 0
+      let lof = cf
+    else
+      let hif = cf
+    end
   end
   let n = n + 1
 end

@@ -11,7 +11,8 @@ PERIOD = 1e-9
 STOP = 16e-9
 SETTLE = 4e-9
 OUTPUTS = ("ck", "ckb", "cq", "cqb")
-VECTORS = ["v(%s)" % node for node in ("ck0", "ck90", "ck180", "ck270") + OUTPUTS]
+NODES = ("ck0", "ck90", "ck180", "ck270") + OUTPUTS
+CURRENTS = ("i(vclk)", "i(vser)")
 PHASES = {"ck": ("ck0", 0.0), "ckb": ("ck180", 0.5), "cq": ("ck90", 0.25), "cqb": ("ck270", 0.75)}
 
 
@@ -31,10 +32,7 @@ def deck(header, netlist, table):
     lines += ["vclk vdd_clk 0 {vdd}", "vser vdd_ser 0 {vdd}", ""]
 
     # drive bench phases through 50 ohm
-    for name, (pin, fraction) in sorted(PHASES.items()):
-        start = 1e-9 + fraction * PERIOD
-        lines.append("vsrc_%s src_%s 0 pulse(0 {vdd} %g 50p 50p 450p %g)" % (pin, pin, start, PERIOD))
-        lines.append("rsrc_%s src_%s %s 50" % (pin, pin, pin))
+    lines += benchenv.clock_phases(PERIOD)
     lines.append("")
 
     # load clocks with ser8 and mux inputs
@@ -48,11 +46,11 @@ def deck(header, netlist, table):
     lines.append("")
 
     # save pins and supply currents
-    vectors = " ".join(VECTORS)
+    vectors = " ".join("v(%s)" % node for node in NODES)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=9",
               "tran 1p %g 0 2p" % STOP,
-              "wrdata %s %s i(vclk) i(vser)" % (table, vectors),
+              "wrdata %s %s %s" % (table, vectors, " ".join(CURRENTS)),
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -79,11 +77,7 @@ def main():
         f.write(run.stdout + run.stderr)
     if run.returncode != 0 or not os.path.exists(table):
         fail("ngspice failed, see %s" % os.path.join(work, "txclk.log"))
-    try:
-        data = measure.read_wrdata(table, VECTORS + ["i(vclk)", "i(vser)"])
-    except ValueError as error:
-        fail(str(error))
-    wave = {name[2:-1] if name.startswith("v(") else name: values for name, values in data.items()}
+    wave = benchenv.waves("txclk", table, NODES, CURRENTS)
     time = wave["time"]
     if time[-1] < STOP * 0.999:
         fail("transient stopped at %g s" % time[-1])
@@ -94,7 +88,7 @@ def main():
 
     # find edges at half supply
     edges = {}
-    for name in ("ck0", "ck90", "ck180", "ck270") + OUTPUTS:
+    for name in NODES:
         rise = after(measure.edges(time, wave[name], level, True), SETTLE)
         fall = after(measure.edges(time, wave[name], level, False), SETTLE)
         if len(rise) < 8 or len(fall) < 8:

@@ -96,8 +96,8 @@ Kick on the control lines
   a 3.2 pF MIM capacitor. The kick is -20 mV on gp1 and -7 mV on vctlp.
 
 Slow front end and late falling edge
-  The mux and selector outputs had 93 and 86 ps time constants, enlarged to
-  70 and 66 ps. The pad's falling edge was 23 ps late, and a wider pull-down
+  The mux and selector outputs had 93 and 86 ps time constants, brought
+  down to 70 and 66 ps. The pad's falling edge was 23 ps late, and a wider pull-down
   predriver brought it to 15 ps.
 
 Clock receiver duty cycle
@@ -181,6 +181,15 @@ Bit count rounding
   An interval of exactly one bit computed as 0.99999 bits and was rejected. A
   tolerance of 1e-9 bit was added.
 
+Trim search probing a closed interval
+  The slicer bench bisects each trim over the open interval from -1 to 32 in
+  six steps, and some paths close the interval a step early. The sixth step
+  then probed the low bound again, code -1 on one path, which the bit formula
+  turned into code 31, and near a tie a second probe of a known code could
+  move the result by one. A clamp to code 0 mended only the first case. A
+  closed side now holds a valid code and keeps its bounds, so no code is
+  probed twice.
+
 Design-review runs
 ------------------
 
@@ -252,3 +261,49 @@ The first lane ran at tt on transistors with the codes in
 the DQ slice alone and 19.2 for the whole strobe path). The strobe samples
 58 ps after the centre of the eye at the far-end pad, so dly code 12 would
 centre it. It took 43 CPU minutes.
+
+Limits not met yet
+------------------
+
+Each item is on the pending list. The figures are from the schematic at the
+run named, and each attempt is given with what it gave.
+
+vref shift with cal asserted (``make dr2``, tt)
+  1.72 mV peak against the design review's 1 mV; the mean shift is 0.29 mV.
+  The kickback changes so far were aimed at the trim references and the
+  decision, not at this shift: a 12 x 0.5 um pair with 1.8 pF hold capacitors
+  kicked vr0 by 13 mV, and an 11 x 0.35 um pair with 5 pF brought that down;
+  an always-on gate in series with vr made the selector's kick common mode,
+  where it had moved the decision by 10 mV. No change aimed at vref itself has
+  been made yet (a separate calibration tap, or more capacitance on vref). Not
+  run at ss_cold.
+
+Strobe clock duty cycle at ss_cold (``make dr5 CORNER=ss_cold``)
+  ckr duty cycle 42.4% and ckr to ckf skew 23 ps. The duty trims of the strobe
+  path were set at tt (50.6% and 9.3 ps there), and no attempt at ss_cold has
+  been made yet.
+
+Coarse impedance margin at ff_cold (``make dr1 CORNER=ff_cold``)
+  The pull-up needs coarse code 1 with the fine code at 63, so there is no
+  spare code at that end; the pull-down passes 45 to 55 ohm by 0.37 ohm. One
+  attempt: a 55% ballast instead of 60% gave 44, 47 and 55 ohm (too
+  nonlinear) and was undone. The sweep over resistor corner, temperature and
+  supply is not run.
+
+txout supply power (``benches/deemph.py --pattern --tap 0``, tt)
+  2.59 mA from vdd (4.7 mW) for the muxes, tap switches and predrivers against
+  2.5 mW budgeted. The energy row is met (14.2 pJ/bit). No attempt at this
+  power has been made yet.
+
+Rise against fall skew at the pad (same run)
+  The clock-to-pad delay of a falling edge is 14.7 ps longer than of a rising
+  one (383.6 and 398.3 ps) against 5 ps in the jitter budget. One attempt: a
+  wider pull-down predriver took it from 23 ps to 15 ps.
+
+CI time (``.ci/run`` on a clean clone, 8 cores)
+  40 and 41 minutes of wall time in two runs against the 30 minutes aimed at,
+  nearly all of it the lane at tt on one ngspice thread (about 40 CPU
+  minutes, against about 6 in the plan). The lane was built with
+  ``ngbehavior=hs``, KLU and a single shared zqdac, each of which is recorded
+  above with what it saved; no attempt at the lane's speed has been made since
+  it first ran.

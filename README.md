@@ -22,15 +22,16 @@ StrongARM slicers on both edges of the forwarded strobe.
 
 ## Results
 
-Every figure below comes from a schematic simulation (no block is drawn yet). The run that made it is named beside it.
+Every figure below comes from a schematic simulation (no block is drawn yet); none comes from the model or an extracted
+layout. The run that made it is named beside it; the rows from `signoff run` are those of the last whole CI run.
 
 | Figure | Value | Specification | Run |
 |---|---|---|---|
-| PRBS7 bits compared, bit errors (tt) | 304, 0 | at least 254, zero | `make lane` |
-| Far-end eye height and width (tt, tap 4) | 344 mV, 0.76 UI | 80 mV and 0.5 UI at the slow corner | `make lane` |
-| Energy, row figure / DQ only / strobe only (tt) | 14.2, 13.0, 19.2 pJ/bit | 28 pJ/bit (16 stretch) | `make lane` |
-| De-emphasis at code 15, smallest step (worst of four corners) | 7.96 dB, 0.32 dB (ff_cold) | at least 6 dB, monotonic | `signoff sim signoff/dq.toml deemph` |
-| Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV (samples range 1.62 to 5.38) | 12 mV | `signoff run signoff/dq.toml`, slicer bench |
+| PRBS7 bits compared, bit errors (tt) | 304, 0 | at least 254, zero | `signoff run signoff/dq.toml` in CI, lane bench (`make lane` runs the same) |
+| Far-end eye height and width (tt, tap 4) | 344 mV, 0.76 UI | 80 mV and 0.5 UI at the slow corner | `signoff run signoff/dq.toml` in CI, lane bench |
+| Energy, row figure / DQ only / strobe only (tt) | 14.2, 13.0, 19.2 pJ/bit | 28 pJ/bit (16 stretch) | `signoff run signoff/dq.toml` in CI, lane bench |
+| De-emphasis at code 15, smallest step (worst of four corners) | 7.96 dB, 0.32 dB (ff_cold) | at least 6 dB, monotonic | `signoff run signoff/dq.toml` in CI, deemph bench |
+| Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV (samples range 1.62 to 5.38) | 12 mV | `signoff run signoff/dq.toml` in CI, slicer bench |
 | Pull-up and pull-down V/I at three levels, swept codes (tt) | 48.5 to 51.9 ohm | 45 to 55 ohm after calibration | `make dr1` |
 | Strobe delay line range and largest step (tt) | 2.20 UI, 20.3 ps | 1.6 UI at ff_cold, 30 ps at ss | `make dr5` |
 | Channel loss at 1 GHz, pulse response against the IFFT of S21 | 7.97 dB, 0.22% | 8 dB | `channel/check.py` |
