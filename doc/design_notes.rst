@@ -301,7 +301,7 @@ Rise against fall skew at the pad (same run)
   wider pull-down predriver took it from 23 ps to 15 ps.
 
 CI time (``.ci/run`` on a clean clone, 8 cores)
-  40 and 41 minutes of wall time in two runs against the 30 minutes aimed at,
+  40, 41 and 45 minutes of wall time in three runs against the 30 minutes aimed at,
   nearly all of it the lane at tt on one ngspice thread (about 40 CPU
   minutes, against about 6 in the plan). The lane was built with
   ``ngbehavior=hs``, KLU and a single shared zqdac, each of which is recorded

@@ -97,8 +97,9 @@ Findings on the plan
      - Moderate
      - The budget counts every corner and the faults, which are aimed at
        short benches.
-     - The whole of CI was timed once on a clean clone: 40 minutes of wall
-       time on 8 cores, 39 of them in ``signoff run``, mostly the lane at tt.
+     - The whole of CI was timed on a clean clone: 40 to 45 minutes of wall
+       time on 8 cores in three runs, nearly all in ``signoff run``, mostly
+       the lane at tt.
        The faults are not built yet, so their time is still to be counted.
 
 Cases from a second review

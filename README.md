@@ -55,8 +55,8 @@ that failed is on the pending list.
 | `make check` | Builds the Python environment, regenerates the channel, runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 | `make dr1`, `make dr2`, `make dr5` | Design-review runs at one corner (`CORNER=ss_cold` and so on) |
 
-`.ci/run` on a clean clone, timed once on 8 cores, took 40 minutes of wall time: 39 of them in `signoff run`'s
-specification group, most of that the lane at tt on one ngspice thread (the other lane corners stop at once). That is
+`.ci/run` on a clean clone took 40, 41 and 45 minutes of wall time in three runs on 8 cores (the last: 43 minutes in
+`signoff run`'s specification group), most of that the lane at tt on one ngspice thread (the other lane corners stop at once). That is
 over the 30 minutes that CI aims at, and it stays on the pending list until the lane runs faster.
 
 Both commands set up a fresh machine by themselves. The Python packages (numpy, scipy, matplotlib, pytest) are
