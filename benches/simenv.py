@@ -13,6 +13,23 @@ def corners():
         return {c["name"]: c for c in tomllib.load(f)["corner"]}
 
 
+def crossed(text):
+    # Read a corner outside the locked set, written process:vdd:temp:res:cap
+    fields = text.split(":")
+    if len(fields) != 5:
+        return None
+    process, vdd, temp, res, cap = fields
+    if process not in ("tt", "ss", "ff", "sf", "fs") or res not in ("low", "nom", "high") \
+            or cap not in ("low", "nom", "high"):
+        sys.exit("simenv: corner %s is not process:vdd:temp:res:cap" % text)
+    try:
+        vdd = float(vdd)
+        temp = float(temp)
+    except ValueError:
+        sys.exit("simenv: corner %s has a supply or temperature that is not a number" % text)
+    return {"name": text.replace(":", "_"), "process": process, "vdd": vdd, "temp": temp, "res": res, "cap": cap}
+
+
 def library(only=None):
     with open(os.path.join(ROOT, "signoff/dq.toml"), "rb") as f:
         lib = tomllib.load(f)["library"]
@@ -48,13 +65,14 @@ def main():
         only = args[at + 1].split(",")
         del args[at:at + 2]
     if len(args) < 2:
-        sys.exit("usage: simenv.py DIR CORNER [SEED] [--cells a,b]")
+        sys.exit("usage: simenv.py DIR CORNER [SEED] [--cells a,b], CORNER a locked name or process:vdd:temp:res:cap")
     out, name = args[0], args[1]
     seed = int(args[2]) if len(args) > 2 else 0
     table = corners()
-    if name not in table:
-        sys.exit("simenv: unknown corner %s (known: %s)" % (name, ", ".join(table)))
-    corner = table[name]
+    corner = table.get(name) or crossed(name)
+    if corner is None:
+        sys.exit("simenv: unknown corner %s (known: %s, or process:vdd:temp:res:cap)" % (name, ", ".join(table)))
+    name = corner["name"]
     os.makedirs(out, exist_ok=True)
     with open(os.path.join(out, "header.spice"), "w") as f:
         f.write(header(corner, seed))
