@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+# Synthetic model parameters
+import argparse
+import math
+import sys
+
+import numpy as np
+from scipy.special import erfc
+
+UI = 500e-12
+DT = UI / 32
+VDD = 1.8
+LENGTH_UI = 32
+HEADER = ("# Test input chosen by hand for the typical corner, not a simulation result.\n"
+          "# The values come from the formulas in model/synthetic.py, and the file was written by\n"
+          "# build/venv/bin/python model/synthetic.py %s\n")
+
+
+def unit_ohm(coarse, fine, finger_ohm):
+    # Add the control fingers, set by the coarse code and trimmed by the fine DAC, to the ballast
+    ballast = 1200.0
+    fingers = finger_ohm * 7.0 / (4 + coarse)
+    return ballast + fingers / (1 + 0.006 * (fine - 30))
+
+
+def step(delay, skin_db, sigma, swing):
+    # Smooth a skin-effect step (erfc) by a Gaussian for the dielectric loss and the edges
+    time = np.arange(LENGTH_UI * 32) * DT
+    since = np.clip(time - delay, 1e-15, None)
+    k = skin_db / 8.686 / math.sqrt(math.pi * 1e9)
+    raw = np.where(time > delay, erfc(k / (2 * np.sqrt(since))), 0.0)
+    half = int(4 * sigma / DT)
+    kernel = np.exp(-0.5 * (np.arange(-half, half + 1) * DT / sigma) ** 2)
+    kernel /= kernel.sum()
+    padded = np.concatenate((np.zeros(half), raw, np.full(half, raw[-1])))
+    return swing * np.convolve(padded, kernel, mode="valid")
+
+
+def pulse(delay, skin_db, sigma, swing, echo=0.0):
+    # Take the one-UI pulse from the step and add a small echo after the round trip
+    response = step(delay, skin_db, sigma, swing)
+    shifted = np.concatenate((np.zeros(32), response[:-32]))
+    result = response - shifted
+    if echo:
+        lag = int(round(900e-12 / DT))
+        result[lag:] += echo * result[:-lag]
+    return result
+
+
+def crosstalk(main, factor, shift):
+    # Follow the derivative of the aggressor's far-end pulse, as far-end crosstalk does
+    slope = np.gradient(main, DT)
+    result = -factor * 450e-12 * 0.01 * slope
+    return np.concatenate((np.zeros(shift), result[:len(result) - shift]))
+
+
+def typical():
+    main = pulse(600e-12, 4.0, 125e-12, VDD / 2, echo=-0.03)
+    dly = [2.70e-9 + 1.15e-9 * (code / 63) + 4e-12 * math.sin(code / 9) for code in range(64)]
+    return {
+        "corner_vdd": [VDD],
+        "corner_temp": [25.0],
+        "r_unit_pu": [unit_ohm(code // 64, code % 64, 1200.0) for code in range(512)],
+        "r_unit_pd": [unit_ohm(code // 64, code % 64, 1180.0 * 1.144 * 6 / 7) for code in range(512)],
+        "zq_offset_v": [0.004],
+        "rzq_ohm": [600.0],
+        "pulse_dt": [DT],
+        "pulse_main": list(main),
+        "pulse_r_ohm": [50.0],
+        "xtalk_a": list(crosstalk(main, 1.8, 0)),
+        "xtalk_b": list(crosstalk(main, 1.5, 1)),
+        "pulse_dram": list(pulse(500e-12, 4.0, 140e-12, 1.35 * 50 / 90)),
+        "dram_vddq": [1.35],
+        "vref_v": [VDD * (12 + code) / 128 * (1 + 0.002 * math.sin(code)) for code in range(32)],
+        "trim_v": [2.5e-3 * (code - 16) + 0.3e-3 for code in range(32)],
+        "slicer_offset_v": [0.002],
+        "slicer_sigma_v": [0.004],
+        "slicer_noise_v": [0.001],
+        "slicer_aperture_s": [20e-12],
+        "strobe_launch_s": [260e-12],
+        "dly_s": dly,
+        "ckf_skew_s": [3e-12],
+        "strobe_min_pulse_s": [150e-12],
+        "rx_delay_s": [30e-12],
+        "sample_offset_s": [40e-12],
+        "rj_rms_s": [3e-12],
+    }
+
+
+def ideal(height, width_ui=1.0):
+    # Replace the pulse by a one-UI rectangle and remove crosstalk, offsets and noise
+    values = typical()
+    shape = np.zeros(LENGTH_UI * 32)
+    start = 64
+    shape[start:start + int(round(32 * width_ui))] = height
+    values.update(pulse_main=list(shape), xtalk_a=[0.0] * shape.size, xtalk_b=[0.0] * shape.size,
+                  slicer_offset_v=[0.0], slicer_sigma_v=[0.0], slicer_noise_v=[0.0])
+    return values
+
+
+def write(path, values, title=None):
+    with open(path, "w") as handle:
+        handle.write(title or HEADER % path)
+        for key, array in values.items():
+            for index, value in enumerate(array):
+                handle.write("%s %d %.9g\n" % (key, index, value))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write a synthetic model parameter file")
+    parser.add_argument("path")
+    parser.add_argument("--ideal", type=float, help="rectangular one-UI pulse of this height (V)")
+    args = parser.parse_args()
+    values = typical() if args.ideal is None else ideal(args.ideal)
+    write(args.path, values)
+    print("synthetic: wrote %d keys to %s" % (len(values), args.path))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,281 @@
+// Logic bench on the model
+`timescale 1ps/1ps
+
+module logic_bench;
+    localparam int NDQ = 16;
+
+    lane_harness #(.NDQ(NDQ)) lane ();
+
+    string scenario;
+    int failures = 0, checks = 0;
+
+    task automatic check(input string name, input bit pass, input string detail);
+        checks++;
+        if (!pass) failures++;
+        $display("check %s: %s (%s)", name, pass ? "pass" : "FAIL", detail);
+    endtask
+
+    // Start a loop and check how it ends
+    task automatic run_loop(input string name, input logic [15:0] start, input int polls, input int field,
+                            input int expected);
+        bit finished;
+        logic [15:0] status;
+        $display("logic_bench: %s", name);
+        lane.run(start, polls, finished);
+        lane.read(lane.STATUS, status);
+        check({name, "_finished"}, finished, $sformatf("within %0d polls", polls));
+        check({name, "_status"}, status[field*2 +: 2] == expected,
+              $sformatf("status %0d, %0d expected", status[field*2 +: 2], expected));
+    endtask
+
+    task automatic calibrate();
+        run_loop("zcal", 16'h0001, 64, 0, 1);
+        lane.write(lane.MODE, 16'h0030);
+        run_loop("trim", 16'h0002, 64, 1, 1);
+    endtask
+
+    task automatic train_all();
+        calibrate();
+        run_loop("train", 16'h0004, 100000, 2, 1);
+        check_align_status();
+    endtask
+
+    task automatic check_align_status();
+        logic [15:0] status;
+        lane.read(lane.STATUS, status);
+        check("align_status", status[7:6] == 2'd1, $sformatf("status %0d", status[7:6]));
+    endtask
+
+    // Every code of every DQ off the ends of its range
+    task automatic check_codes();
+        logic [15:0] data;
+        int value;
+        bit clear;
+        lane.read(lane.ZUP, data);
+        check("zpu_inside", data[5:0] != 0 && data[5:0] != 63, $sformatf("zcu %0d zpu %0d", data[8:6], data[5:0]));
+        lane.read(lane.ZDOWN, data);
+        check("zpd_inside", data[5:0] != 0 && data[5:0] != 63, $sformatf("zcd %0d zpd %0d", data[8:6], data[5:0]));
+        clear = 1'b1;
+        for (int dq = 0; dq < NDQ; dq++) begin
+            lane.code(dq, lane.TRIM0, value); if (value == 0 || value == 31) clear = 1'b0;
+            lane.code(dq, lane.TRIM1, value); if (value == 0 || value == 31) clear = 1'b0;
+            lane.code(dq, lane.VSEL, value);  if (value == 0 || value == 31) clear = 1'b0;
+            lane.code(dq, lane.DLY, value);   if (value == 0 || value == 63) clear = 1'b0;
+        end
+        check("codes_inside", clear, "trim0, trim1, vsel and dly of every DQ off their end codes");
+    endtask
+
+    // PRBS7 on every DQ, counted by the per-DQ checkers and the full checker on DQ 0
+    task automatic check_traffic(input string name, input int words);
+        logic [15:0] flags, count;
+        lane.write(lane.MODE, 16'h0030);
+        lane.write(lane.DQSEL, 16'd0);
+        lane.write(lane.CONTROL, 16'h0010);
+        lane.cycles(words);
+        lane.read(lane.ERRORS, flags);
+        lane.read(lane.ERRCOUNT, count);
+        check({name, "_error_free"}, flags == 0 && count == 0 && &lane.rx_valid,
+              $sformatf("%0d words a DQ, error flags %h, error words on DQ 0 %0d", words, flags, count));
+    endtask
+
+    // A dead line must show up as errors, so the checkers are not blind
+    task automatic check_detection();
+        logic [15:0] flags;
+        lane.tx_word = '0;
+        lane.write(lane.MODE, 16'h0038);
+        lane.cycles(8);
+        lane.write(lane.CONTROL, 16'h0010);
+        lane.cycles(32);
+        lane.read(lane.ERRORS, flags);
+        check("errors_seen", &flags, $sformatf("error flags %h with zeros sent", flags));
+        lane.write(lane.MODE, 16'h0030);
+    endtask
+
+    // Watch the rck of DQ 0 for a swallowed strobe edge
+    bit  watching = 1'b0;
+    real last_rise = 0.0, worst_period = 0.0, shortest_period = 1e9;
+
+    always @(posedge lane.rck[0]) begin
+        if (watching && last_rise > 0) begin
+            if ($realtime - last_rise > worst_period) worst_period = $realtime - last_rise;
+            if ($realtime - last_rise < shortest_period) shortest_period = $realtime - last_rise;
+        end
+        last_rise = $realtime;
+    end
+
+    task automatic wait_dly(input int dq, input int target);
+        int value = -1;
+        for (int poll = 0; poll < 200 && value != target; poll++) lane.code(dq, lane.DLY, value);
+    endtask
+
+    // Move dly of DQ 0 while traffic runs, 30 codes down one way, so that a jump would swallow a strobe pulse
+    task automatic check_dly_move();
+        int centre, away, value;
+        logic [15:0] flags;
+
+        // Small moves inside the window under PRBS
+        $display("logic_bench: dly moves under PRBS traffic");
+        lane.code(0, lane.DLY, centre);
+        lane.write(lane.MODE, 16'h0030);
+        lane.write(lane.CONTROL, 16'h0010);
+        lane.cycles(8);
+        lane.write(lane.DLY, 16'(centre + 2));
+        wait_dly(0, centre + 2);
+        lane.write(lane.DLY, 16'(centre - 2));
+        wait_dly(0, centre - 2);
+        lane.write(lane.DLY, 16'(centre));
+        wait_dly(0, centre);
+        lane.cycles(32);
+        lane.read(lane.ERRORS, flags);
+        check("dly_move_error_free", flags[0] == 1'b0, $sformatf("dly %0d to %0d and %0d and back", centre, centre + 2, centre - 2));
+
+        // A long move out and back under the alignment word
+        $display("logic_bench: long dly move under the alignment word");
+        lane.tx_word = {NDQ{16'h00ff}};
+        lane.write(lane.MODE, 16'h0038);
+        lane.cycles(32);
+        check("aligned_before_move", lane.rx_word[15:0] == 16'h00ff, $sformatf("DQ 0 word %h", lane.rx_word[15:0]));
+        away = centre >= 32 ? centre - 30 : centre + 30;
+        watching = 1'b1;
+        lane.write(lane.DLY, 16'(away));
+        wait_dly(0, away);
+        lane.cycles(16);
+        lane.write(lane.DLY, 16'(centre));
+        wait_dly(0, centre);
+        lane.cycles(32);
+        watching = 1'b0;
+        lane.code(0, lane.DLY, value);
+        check("dly_back", value == centre, $sformatf("dly %0d, %0d expected", value, centre));
+        check("no_swallowed_edge", worst_period < 2200.0 && shortest_period > 1800.0,
+              $sformatf("rck periods %.0f to %.0f ps while dly went from %0d to %0d and back", shortest_period,
+                        worst_period, centre, away));
+        check("no_slipped_word", lane.rx_word[15:0] == 16'h00ff, $sformatf("DQ 0 word %h after the move", lane.rx_word[15:0]));
+        lane.write(lane.MODE, 16'h0030);
+    endtask
+
+    // A value wider than its field, a DQ beyond the lane or a reserved mode is refused and flagged
+    task automatic check_refusals();
+        logic [15:0] status, data;
+        int value;
+        logic [4:0]  addresses [6] = '{lane.TAP, lane.VSEL, lane.DLY, lane.ZUP, lane.MODE, lane.DQSEL};
+        logic [15:0] values [6] = '{16'd16, 16'd32, 16'd64, 16'h0200, 16'h0003, 16'(NDQ)};
+        string       names [6] = '{"tap 16", "vsel 32", "dly 64", "zup 0x200", "polynomial 3", "DQ beyond the lane"};
+        lane.write(lane.DQSEL, 16'd1);
+        lane.write(lane.TAP, 16'd5);
+        lane.read(lane.STATUS, status);
+        check("write_taken", !status[9], "tap 5 on DQ 1");
+        for (int k = 0; k < 6; k++) begin
+            lane.write(addresses[k], values[k]);
+            lane.read(lane.STATUS, status);
+            lane.write(lane.STATUS, 16'h0200);
+            check("refused", status[9], names[k]);
+        end
+        lane.code(1, lane.TAP, value);
+        lane.read(lane.ZUP, data);
+        check("refused_unwritten", value == 5 && data == {3'd3, 6'd32}, $sformatf("tap %0d, zup %h", value, data));
+        lane.read(lane.MODE, data);
+        check("mode_unwritten", data == 16'd0, $sformatf("mode %h", data));
+    endtask
+
+    // Eye of DQ 0 at the model's tallest phase
+    real eye_low, eye_high;
+
+    task automatic measure_eye();
+        int best;
+        lane.model.report_eye(0);
+        best = 0;
+        for (int s = 1; s < 2 * 128; s++)
+            if (lane.model.eye_high[s] - lane.model.eye_low[s] > lane.model.eye_high[best] - lane.model.eye_low[best])
+                best = s;
+        eye_low  = lane.model.eye_low[best];
+        eye_high = lane.model.eye_high[best];
+    endtask
+
+    function automatic real vref_of(input int dq);
+        return lane.model.p(lane.model.K_VREF, lane.vsel[dq*5 +: 5]);
+    endfunction
+
+    // Scale the data pulse until the eye of DQ 0 is 80 mV
+    task automatic set_eye(input real target);
+        real scale, height, slope;
+        scale = 1.0;
+        for (int step = 0; step < 4; step++) begin
+            lane.model.eye_scale = scale;
+            for (int dq = 0; dq < NDQ; dq++) lane.model.update_codes(dq);
+            measure_eye();
+            height = eye_high - eye_low;
+            $display("logic_bench: eye_scale %.4f gives %.1f mV", scale, height * 1e3);
+            // The crosstalk does not scale, so correct the slope from the height each time
+            slope = (height + 0.02) / scale;
+            scale = scale + (target - height) / slope;
+        end
+    endtask
+
+    initial begin
+        int vsel_code, dly_code;
+        if (!$value$plusargs("case=%s", scenario)) $fatal(1, "logic_bench: +case=NAME is required");
+        $display("logic_bench: case %s", scenario);
+        lane.reset();
+
+        // Normal training in loopback, traffic and a dly move during traffic
+        if (scenario == "loopback") begin
+            train_all();
+            check_codes();
+            check_traffic("loopback", 256);
+            check_detection();
+            check_dly_move();
+            check_traffic("after_move", 64);
+        end
+
+        // Calibration against an open or a shorted rzq must time out to the safe codes
+        else if (scenario == "registers") check_refusals();
+
+        else if (scenario == "rzq_open" || scenario == "rzq_short") begin
+            logic [15:0] up, down;
+            run_loop("zcal", 16'h0001, 64, 0, 2);
+            lane.read(lane.ZUP, up);
+            lane.read(lane.ZDOWN, down);
+            check("safe_codes", up == {3'd3, 6'd32} && down == {3'd3, 6'd32},
+                  $sformatf("zcu %0d zpu %0d zcd %0d zpd %0d", up[8:6], up[5:0], down[8:6], down[5:0]));
+        end
+
+        // Vref against the DRAM far end
+        else if (scenario == "dram") begin
+            train_all();
+            check_traffic("dram", 256);
+            measure_eye();
+            check("vref_in_dram_eye", vref_of(0) > eye_low && vref_of(0) < eye_high,
+                  $sformatf("vref %.1f mV, eye %.1f to %.1f mV", vref_of(0) * 1e3, eye_low * 1e3, eye_high * 1e3));
+            $display("logic_bench: dram vref %.1f mV", vref_of(0) * 1e3);
+        end
+
+        // Vref on an 80 mV eye with the driver and termination apart
+        else if (scenario == "small_eye") begin
+            calibrate();
+            set_eye(0.080);
+            run_loop("train", 16'h0004, 100000, 2, 1);
+            check_align_status();
+            measure_eye();
+            $display("logic_bench: trained eye %.1f mV", (eye_high - eye_low) * 1e3);
+            check("vref_at_centre", (vref_of(0) - (eye_low + eye_high) / 2) < 0.007
+                                    && (vref_of(0) - (eye_low + eye_high) / 2) > -0.007,
+                  $sformatf("vref %.1f mV, eye %.1f to %.1f mV", vref_of(0) * 1e3, eye_low * 1e3, eye_high * 1e3));
+            check_traffic("small_eye", 256);
+        end
+
+        // Codes for the lane and for DRAM runs, kept apart
+        else if (scenario == "codes") begin
+            train_all();
+            check_traffic("codes", 256);
+            lane.code(0, lane.VSEL, vsel_code);
+            lane.code(0, lane.DLY, dly_code);
+            $display("logic_bench: vsel %0d dly %0d", vsel_code, dly_code);
+        end
+
+        else $fatal(1, "logic_bench: unknown case %s", scenario);
+
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+endmodule
