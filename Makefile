@@ -3,8 +3,10 @@
 PYTHON := build/venv/bin/python
 CORNER ?= tt
 RUN = build/runs
+SIM = signoff sim signoff/dq.toml
 
-.PHONY: all venv lane check test signoff pending channel dr1 dr2 dr5 clean
+.PHONY: all venv lane model zcal txdj deemph slicer logic check test signoff pending channel params \
+	logic-synth lane-effort dr1 dr2 dr5 dr13 clean
 
 all: check
 
@@ -14,15 +16,40 @@ $(PYTHON):
 	python3 -m venv build/venv
 	build/venv/bin/pip install --quiet numpy scipy matplotlib pytest
 
-# Lane at one corner, printing its figures
+# Benches of the configuration at one corner
 lane: venv
-	@rm -rf $(RUN)/lane/$(CORNER)
-	@eval $$($(PYTHON) benches/simenv.py $(RUN)/lane/$(CORNER) $(CORNER)) && $(PYTHON) benches/lane.py
+	$(SIM) lane --corner $(CORNER)
+
+model: venv
+	$(SIM) model --corner $(CORNER)
+
+zcal: venv
+	$(SIM) zcal --corner $(CORNER)
+
+txdj: venv
+	$(SIM) txdj --corner $(CORNER)
+
+deemph: venv
+	$(SIM) deemph --corner $(CORNER)
+
+slicer: venv
+	$(SIM) slicer --corner $(CORNER)
+
+logic: venv
+	$(SIM) logic
 
 # Generated channel
 channel: venv
 	$(PYTHON) channel/fit.py
 	git diff --exit-code channel/channel.spice
+
+# Model parameter files of the four corners, used by the logic bench
+params: venv
+	for corner in tt ss_cold ss_hot ff_cold; do $(PYTHON) benches/chain.py params $$corner || exit 1; done
+
+# Logic synthesis check
+logic-synth:
+	yosys -q -p "read_slang rtl/*.sv --top jdq_ctrl; synth -top jdq_ctrl; check -assert; stat"
 
 test: venv
 	$(PYTHON) -m pytest -q tests
@@ -41,6 +68,13 @@ check: venv channel test
 	$(MAKE) --no-print-directory pending; \
 	exit $${status:-0}
 
+# Lane CPU time and ngspice effort at one corner, on the codes given
+# The default codes are those chosen by hand at tt before the logic existed.
+CODES ?= zcu=3,zpu=30,zcd=2,zpd=54,tap=4,vsel=20,trim0=16,trim1=18,dly=15
+lane-effort: venv
+	@rm -rf $(RUN)/lane/$(CORNER)
+	@eval $$($(PYTHON) benches/simenv.py $(RUN)/lane/$(CORNER) $(CORNER)) && $(PYTHON) benches/lane.py --codes $(CODES) | grep -E "CPU s|^[a-z_]+ = "
+
 # Design-review runs at one corner
 dr1: venv
 	@rm -rf $(RUN)/dr1/$(CORNER)
@@ -53,6 +87,10 @@ dr2: venv
 dr5: venv
 	@rm -rf $(RUN)/dr5/$(CORNER)
 	@eval $$($(PYTHON) benches/simenv.py $(RUN)/dr5/$(CORNER) $(CORNER)) && $(PYTHON) benches/dlysweep.py
+
+dr13: venv
+	@rm -rf $(RUN)/dr13/$(CORNER)
+	@eval $$($(PYTHON) benches/simenv.py $(RUN)/dr13/$(CORNER) $(CORNER)) && $(PYTHON) benches/ser8pair.py
 
 clean:
 	rm -rf build/runs build/signoff

@@ -168,7 +168,7 @@ def pattern(header, netlist, workdir, vdd, args):
     wave = os.path.join(workdir, "deemph_pattern.txt")
     if os.path.exists(wave):
         os.remove(wave)
-    lines += [".control", "set num_threads=1", "tran 10p %gp" % (stop * 1e12),
+    lines += [".control", "set num_threads=1", "set numdgt=16", "tran 10p %gp" % (stop * 1e12),
               "wrdata %s v(ck) v(pad) i(vddq) i(vdd) %s" % (wave, " ".join("v(%s)" % n for n in nodes)),
               "quit", ".endc", ".end"]
     path = os.path.join(workdir, "deemph_pattern.cir")

@@ -103,6 +103,7 @@ def deck(header, netlist, vdd, q0, q1, output):
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames",
+              "set numdgt=16",
               "save v(ckr) v(ckf) v(q0) v(q1) v(rck) v(rq0) v(rq1) v(rq2) v(rq3) vline#branch vmux#branch",
               "tran 10p %gn" % (STOP * 1e9),
               "wrdata %s v(ckr) v(ckf) v(q0) v(q1) v(rck) v(rq0) v(rq1) v(rq2) v(rq3) "

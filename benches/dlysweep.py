@@ -82,7 +82,7 @@ def deck(header, netlist, folder, codes, full_loads):
                   ".ends spine_load"]
         lines += ["xload%d dqs vddl 0 spine_load" % index for index in range(1, LOADS + 1)]
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save v(dqst) v(dqsc) v(dqs) v(ckr) v(ckf) vamp#branch vline#branch"]
+              "set numdgt=16", "save v(dqst) v(dqsc) v(dqs) v(ckr) v(ckf) vamp#branch vline#branch"]
     for code in codes:
         lines += ["echo sweep code %d" % code]
         for bit in range(6):

@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 # Lane bench
+import argparse
+import math
 import os
+import re
+import resource
 import subprocess
 import sys
-import tomllib
 
 import numpy as np
 
@@ -15,16 +18,22 @@ import benchenv  # noqa: E402
 UI = 500e-12
 BIT_RATE = 1 / UI
 WORD = 4e-9
-WORDS = 40
+WORDS = 34
 T_RST = 6.3e-9
+FIRST_WORD = 10e-9
+WORD_GUARD = 1e-9
 T_RRST = 9.3e-9
+TAIL = 8e-9
 SETTLE_UI = 20
 CODE_SOURCE_OHM = 1000
 DATA_SOURCE_OHM = 1000
 DATA_EDGE = 80e-12
 CLOCK_EDGE = 50e-12
+CLOCK_PERIOD = 1e-9
+CLOCK_START = 1e-9
 NEIGHBOUR_EDGE = 50e-12
 TMAX = 25e-12
+CODE_WIDTHS = dict(zcu=3, zpu=6, zcd=3, zpd=6, tap=4, vsel=5, trim0=5, trim1=5, dly=6)
 
 
 def fail(message):
@@ -35,14 +44,31 @@ def environment():
     return benchenv.environment("lane", (), ("SIGNOFF_CORNER", "SIGNOFF_VDD"))
 
 
-def lane_codes(corner):
-    with open(os.path.join(ROOT, "benches/lane_codes.toml"), "rb") as f:
-        table = tomllib.load(f)
-    if corner not in table:
-        print("lane: corner %s needs codes trained by the logic on the model, which do not exist yet; "
-              "only %s has hand-chosen codes" % (corner, ", ".join(table)), file=sys.stderr)
-        sys.exit(3)
-    return table[corner]
+def parse_codes(text):
+    # Read codes written as name=value pairs separated by commas
+    codes = {}
+    for item in text.split(","):
+        name, _, value = item.partition("=")
+        if name.strip() not in CODE_WIDTHS or not value.strip().isdigit():
+            fail("cannot read code %r (want name=value with names %s)" % (item, ", ".join(CODE_WIDTHS)))
+        codes[name.strip()] = int(value)
+    return codes
+
+
+def check_codes(codes):
+    if not isinstance(codes, dict):
+        fail("codes must be a dict, not %r" % (codes,))
+    missing = [name for name in CODE_WIDTHS if name not in codes]
+    if missing:
+        fail("codes lack %s" % ", ".join(missing))
+    checked = {}
+    for name, width in CODE_WIDTHS.items():
+        value = codes[name]
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+            fail("code %s is not an integer (%r)" % (name, value))
+        code_bits(int(value), width)
+        checked[name] = int(value)
+    return checked
 
 
 def code_bits(value, width):
@@ -51,10 +77,30 @@ def code_bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
 
 
+def supply(env):
+    try:
+        return float(env["vdd"] if "vdd" in env else env["SIGNOFF_VDD"])
+    except (KeyError, TypeError, ValueError):
+        fail("the environment gives no supply voltage (SIGNOFF_VDD)")
+
+
+def effort(log, cpu):
+    # Summarise ngspice's rusage report
+    with open(log) as f:
+        text = f.read()
+    found = dict(cpu="%.0f" % cpu)
+    for key, name in (("points", "Transient timepoints"), ("rejected", "Rejected timepoints"),
+                      ("iterations", "Transient iterations")):
+        match = re.search(r"^%s\s*=\s*([0-9]+)" % name, text, re.M)
+        found[key] = match.group(1) if match else "?"
+    return ("%(cpu)s CPU s, %(points)s time points, %(rejected)s rejected, "
+            "%(iterations)s Newton iterations" % found)
+
+
 class Deck:
     def __init__(self, title, env):
         self.lines = [title, ".include %s" % env["SIGNOFF_HEADER"], ".include %s" % env["SIGNOFF_NETLIST"]]
-        self.vdd = float(env["SIGNOFF_VDD"])
+        self.vdd = supply(env)
 
     def add(self, *lines):
         self.lines.extend(lines)
@@ -93,6 +139,7 @@ class Deck:
 
 
 def run(deck, path, log):
+    path = os.path.abspath(path)
     deck.write(path)
 
     # Run in the deck's folder with the compatibility mode that keeps the kit's
@@ -100,18 +147,26 @@ def run(deck, path, log):
     folder = os.path.dirname(path)
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write("set ngbehavior=hs\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as out:
         status = subprocess.run(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT,
                                 cwd=folder).returncode
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log) as f:
         text = f.read()
     if status != 0 or "simulation interrupted" in text or "Timestep too small" in text:
         fail("ngspice failed on %s (status %d), see %s" % (path, status, log))
+    return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
+def smooth_edge(centre, edge):
+    # Step from 0 to 2 with the 10-90% time of a linear edge
+    return "(1+tanh((time-%.6g)/%.6g))" % (centre, 0.8 * edge / 2.2)
 
 
 def clocks(deck):
     # Four 1 GHz phases through 50 ohm
-    deck.add(*benchenv.clock_phases(1e-9, CLOCK_EDGE))
+    deck.add(*benchenv.clock_phases(CLOCK_PERIOD, CLOCK_EDGE, CLOCK_START))
 
 
 def word_phase(env, run_dir):
@@ -119,14 +174,14 @@ def word_phase(env, run_dir):
     deck = Deck("* lane word clock phase", env)
     deck.add(".option num_threads=1")
     clocks(deck)
-    deck.pwl("rst", [(0.0, 1), (T_RST, 0)], DATA_EDGE, DATA_SOURCE_OHM)
+    deck.pwl("rstn", [(0.0, 0), (T_RST, 1)], DATA_EDGE, DATA_SOURCE_OHM)
     for bit in range(8):
         deck.static("d%d" % bit, 0)
-    deck.add("xclk ck0 ck90 ck180 ck270 ck ckb cq cqb vdd 0 txclk",
+    deck.add("xclk ck0 ck90 ck180 ck270 rstn ck ckb cq cqb rst vdd 0 txclk",
              "xser d0 d1 d2 d3 d4 d5 d6 d7 ck ckb rst ev od evp odp ck250 vdd 0 ser8",
              "cl_ck250 ck250 0 10f",
              "vdd vdd 0 {vdd}",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=16",
              "tran 10p 30n 0 10p",
              "wrdata %s v(ck250)" % os.path.join(run_dir, "phase.dat"),
              "quit", ".endc")
@@ -142,15 +197,41 @@ def word_phase(env, run_dir):
     return rising[0]
 
 
+def smooth_clocks(deck):
+    # Four 1 GHz phases through 50 ohm
+    # The edges are smooth instead of piecewise linear because ngspice cuts its step to a tenth
+    # after every source breakpoint, which cost the lane about a quarter of its time points.
+    # The 10-90% time stays that of a 50 ps linear edge.
+    omega = 2 * math.pi / CLOCK_PERIOD
+    gain = 2.2 / (omega * 0.8 * CLOCK_EDGE)
+    for pin, fraction in (("ck0", 0.0), ("ck90", 0.25), ("ck180", 0.5), ("ck270", 0.75)):
+        centre = CLOCK_START + fraction * CLOCK_PERIOD + CLOCK_EDGE / 2
+        deck.add("bsrc_%s src_%s 0 v={vdd}/2*(1+tanh(%.6g*sin(%.10g*(time-%.6g))))"
+                 % (pin, pin, gain, omega, centre),
+                 "rsrc_%s src_%s %s 50" % (pin, pin, pin))
+
+
+def word_change(word):
+    return FIRST_WORD + (word - 1) * WORD + WORD / 2
+
+
 def neighbours(deck, tstop):
-    # Seeded PRBS15 aggressors through 50 ohm
+    # Seeded PRBS15 aggressors through 50 ohm, with smooth edges like the clocks
     count = int(tstop / UI) + 2
     for name, seed in (("an", 0x1ACE), ("bn", 0x2BAD)):
         stream = measure.prbs(15, count, seed=seed)
-        deck.pwl(name, [(n * UI, bit) for n, bit in enumerate(stream)], NEIGHBOUR_EDGE, 50)
+        terms = ["%d" % (2 * stream[0])]
+        for n in range(1, count):
+            if stream[n] != stream[n - 1]:
+                edge = smooth_edge(n * UI + NEIGHBOUR_EDGE / 2, NEIGHBOUR_EDGE)
+                terms.append(("+" if stream[n] else "-") + edge)
+        lines = ["".join(terms[at:at + 8]) for at in range(0, len(terms), 8)]
+        deck.add("bsrc_%s %s_src 0 v={vdd}/2*(%s" % (name, name, lines[0]),
+                 *["+ %s" % line for line in lines[1:]])
+        deck.add("+ )", "r_%s %s_src %s 50" % (name, name, name))
 
 
-def lane(env, codes, run_dir, t_capture):
+def lane(env, codes, run_dir):
     deck = Deck("* jester-dq lane", env)
     for path in ("slice/txslice.spice", "slice/rxslice.spice", "slice/strobe.spice", "channel/channel.spice"):
         deck.include(path)
@@ -161,16 +242,17 @@ def lane(env, codes, run_dir, t_capture):
         deck.add("v%s %s 0 {vdd}" % (name, name))
 
     # Clocks, resets and data
-    clocks(deck)
-    deck.pwl("rst", [(0.0, 1), (T_RST, 0)], DATA_EDGE, DATA_SOURCE_OHM)
+    smooth_clocks(deck)
+    deck.pwl("rstn", [(0.0, 0), (T_RST, 1)], DATA_EDGE, DATA_SOURCE_OHM)
     deck.pwl("rrst", [(0.0, 1), (T_RRST, 0)], DATA_EDGE, DATA_SOURCE_OHM)
+    # Words change midway between the expected ck250 edges, which figures() checks.
     sent = measure.prbs(7, 8 * WORDS, seed=0x7F)
     for bit in range(8):
         changes = [(0.0, sent[bit])]
         for word in range(1, WORDS):
-            changes.append((t_capture + (word - 1) * WORD + WORD / 2, sent[8 * word + bit]))
+            changes.append((word_change(word), sent[8 * word + bit]))
         deck.pwl("d%d" % bit, changes, DATA_EDGE, DATA_SOURCE_OHM)
-    tstop = t_capture + WORDS * WORD + 12e-9
+    tstop = FIRST_WORD + WORDS * WORD + TAIL
 
     # Codes
     for side in ("tx", "rx", "st"):
@@ -187,7 +269,7 @@ def lane(env, codes, run_dir, t_capture):
         deck.static(net, level)
 
     # Transmitting slice and strobe transmitters
-    deck.add("xtx d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 rst"
+    deck.add("xtx d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 rstn"
              " tx_tap0 tx_tap1 tx_tap2 tx_tap3 tx_zcu0 tx_zcu1 tx_zcu2 tx_zcd0 tx_zcd1 tx_zcd2"
              " tx_zpu0 tx_zpu1 tx_zpu2 tx_zpu3 tx_zpu4 tx_zpu5 tx_zpd0 tx_zpd1 tx_zpd2 tx_zpd3 tx_zpd4 tx_zpd5"
              " tx_oe tx_odt dqn cq cqb ck250 vctlp vctln vddq_tx vdd_tx 0 txslice",
@@ -213,23 +295,43 @@ def lane(env, codes, run_dir, t_capture):
         deck.add("cl_%s %s 0 10f" % (net, net))
 
     # Run and write the waves
-    probes = ["v(dqn)", "v(dqf)", "v(vref)", "v(rck)", "v(rq0)", "v(rq1)", "v(rq2)", "v(rq3)", "v(xrx.ckr)"]
+    probes = ["v(dqn)", "v(dqf)", "v(vref)", "v(rck)", "v(rq0)", "v(rq1)", "v(rq2)", "v(rq3)", "v(xrx.ckr)",
+              "v(ck250)"]
     supplies = ["i(v%s)" % name for name in ("vdd_tx", "vddq_tx", "vdd_rx", "vddq_rx", "vdd_st", "vddq_st", "vdd_amp")]
     deck.add(".save %s" % " ".join(probes + supplies),
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=16",
              "tran 5p %g 0 %g" % (tstop, TMAX),
              "wrdata %s %s" % (os.path.join(run_dir, "lane.dat"), " ".join(probes + supplies)),
-             "quit", ".endc")
-    run(deck, os.path.join(run_dir, "lane.sp"), os.path.join(run_dir, "lane.log"))
+             "rusage all", "quit", ".endc")
+    cpu = run(deck, os.path.join(run_dir, "lane.sp"), os.path.join(run_dir, "lane.log"))
+    print("lane: %s" % effort(os.path.join(run_dir, "lane.log"), cpu), flush=True)
     return sent, probes, supplies, tstop
 
 
-def figures(env, run_dir, sent, probes, supplies, t_capture, tstop):
+def capture(time, ck250, vdd):
+    # Find the word clock after reset and check that no word changed near its edges
+    rising = measure.edges(time, ck250, vdd / 2, rising=True)
+    rising = rising[rising > T_RST]
+    if rising.size < 3:
+        raise ValueError("ser8 gave %d ck250 edges after reset" % rising.size)
+    period = np.diff(rising)
+    if np.any(np.abs(period - WORD) > 50e-12):
+        raise ValueError("ck250 period is not 4 ns after reset: %s ns" % np.round(period * 1e9, 3))
+    changes = np.array([word_change(word) for word in range(1, WORDS)])
+    nearest = np.min(np.abs(changes[:, None] - rising[None, :]), axis=1)
+    if np.any(nearest < WORD_GUARD):
+        raise ValueError("a word changed %.0f ps from a ck250 edge" % (1e12 * nearest.min()))
+    return float(rising[0])
+
+
+def figures(env, run_dir, sent, probes, supplies, tstop):
     data = measure.read_wrdata(os.path.join(run_dir, "lane.dat"), probes + supplies)
     time = data["time"]
     if time[-1] < tstop - TMAX:
         fail("the transient stopped at %.3f ns of %.3f ns" % (time[-1] * 1e9, tstop * 1e9))
-    vdd = float(env["SIGNOFF_VDD"])
+    vdd = supply(env)
+    t_capture = capture(time, data["v(ck250)"], vdd)
+    print("lane: first ck250 rising edge after reset at %.3f ns" % (t_capture * 1e9), flush=True)
 
     # Received bits at the falling edges of rck
     instants = measure.edges(time, data["v(rck)"], vdd / 2, rising=False)
@@ -261,38 +363,63 @@ def figures(env, run_dir, sent, probes, supplies, t_capture, tstop):
     strobes = strobes[strobes > t_capture + SETTLE_UI * UI]
     if strobes.size == 0:
         fail("no ckr edge after settling")
-    offset = (strobes - centre + UI / 2) % UI - UI / 2
+    offset = float(np.median((strobes - centre + UI / 2) % UI - UI / 2))
 
-    print("bits = %d" % result["bits"])
-    print("bit_errors = %d" % result["errors"])
-    print("latency_bits = %d" % result["shift"])
-    print("eye_height_mv = %.2f" % (1e3 * opening["height"]))
-    print("eye_width_ui = %.3f" % opening["width_ui"])
-    print("vref_mv = %.1f" % (1e3 * vref))
-    print("strobe_offset_ps = %.1f" % (1e12 * float(np.median(offset))))
-    print("energy_pj_bit = %.3f" % (dq + strobe / 16))
-    print("energy_dq_pj_bit = %.3f" % dq)
-    print("energy_strobe_pj_bit = %.3f" % strobe)
+    return dict(bits=result["bits"],
+                bit_errors=result["errors"],
+                latency_bits=result["shift"],
+                eye_height_mv=1e3 * opening["height"],
+                eye_width_ui=opening["width_ui"],
+                vref_mv=1e3 * vref,
+                strobe_offset_ps=1e12 * offset,
+                strobe_offset_ui=offset / UI,
+                energy_pj_bit=dq + strobe / 16,
+                energy_dq_pj_bit=dq,
+                energy_strobe_pj_bit=strobe)
 
 
-def main():
-    env = environment()
-    codes = lane_codes(env["SIGNOFF_CORNER"])
-    run_dir = env["SIGNOFF_DIR"]
-    print("lane: corner %s, codes %s" % (env["SIGNOFF_CORNER"], codes), flush=True)
+def run_lane(env, codes, run_dir):
+    """Simulate the transistor lane at the environment's corner with the given codes.
 
-    print("lane: finding the word clock phase", flush=True)
-    t_capture = word_phase(env, run_dir)
-    print("lane: first ck250 rising edge after reset at %.3f ns" % (t_capture * 1e9), flush=True)
+    Returns the lane's figures as a dict and stops the program with a message when a
+    simulation or a measurement fails.
+    """
+    codes = check_codes(codes)
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not env.get(name) or not os.path.isfile(env[name]):
+            fail("%s names no file (%s)" % (name, env.get(name)))
+    run_dir = os.path.abspath(run_dir)
+    os.makedirs(run_dir, exist_ok=True)
+    print("lane: corner %s, codes %s" % (env.get("SIGNOFF_CORNER", "?"), codes), flush=True)
 
     print("lane: simulating %d PRBS7 bits" % (8 * WORDS), flush=True)
-    sent, probes, supplies, tstop = lane(env, codes, run_dir, t_capture)
+    sent, probes, supplies, tstop = lane(env, codes, run_dir)
 
     print("lane: measuring", flush=True)
     try:
-        figures(env, run_dir, sent, probes, supplies, t_capture, tstop)
+        return figures(env, run_dir, sent, probes, supplies, tstop)
     except ValueError as error:
         fail("measurement failed: %s" % error)
+
+
+FORMATS = (("bits", "%d"), ("bit_errors", "%d"), ("latency_bits", "%d"), ("eye_height_mv", "%.2f"),
+           ("eye_width_ui", "%.3f"), ("vref_mv", "%.1f"), ("strobe_offset_ps", "%.1f"),
+           ("strobe_offset_ui", "%.4f"), ("energy_pj_bit", "%.3f"), ("energy_dq_pj_bit", "%.3f"),
+           ("energy_strobe_pj_bit", "%.3f"))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Transistor lane at the corner of $SIGNOFF_HEADER")
+    parser.add_argument("--codes", required=True,
+                        help="every code as name=value pairs, for example zcu=3,zpu=30,...; the signoff "
+                             "bench takes its codes from the logic trained on the model (benches/chain.py)")
+    args = parser.parse_args()
+    env = environment()
+    codes = parse_codes(args.codes)
+
+    result = run_lane(env, codes, env["SIGNOFF_DIR"])
+    for name, form in FORMATS:
+        print(("%s = " + form) % (name, result[name]))
 
 
 if __name__ == "__main__":

@@ -178,8 +178,14 @@ def read_wrdata(path, names):
         raise ValueError("%s has %d columns, %d expected" % (path, table.shape[1], len(header)))
     if not np.all(np.isfinite(table)):
         raise ValueError("%s holds a non-finite value" % path)
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise ValueError("%s: time is not increasing" % path)
+    steps = np.diff(table[:, 0])
+    if np.any(steps <= 0):
+        row = int(np.flatnonzero(steps <= 0)[0])
+        if steps[row] == 0:
+            raise ValueError("%s: time is not increasing, data rows %d and %d both read %.9g s, so the "
+                             "table was written with too few digits (set numdgt)"
+                             % (path, row + 1, row + 2, table[row, 0]))
+        raise ValueError("%s: time is not increasing, it goes back after data row %d" % (path, row + 1))
 
     result = {name: table[:, index].copy() for name, index in columns.items()}
     result["time"] = table[:, 0].copy()

@@ -28,6 +28,7 @@ xpadr padr corer vdd 0 pad
 .control
 set num_threads=1
 set wr_singlescale
+set numdgt=16
 op
 let ipad = i(vcorer)
 wrdata op.txt ipad

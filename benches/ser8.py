@@ -68,15 +68,15 @@ def deck(header, netlist, table, stop, d_events):
     lines.append("")
 
     # drive rst and d like standard cells
-    lines.append("vsrc_rst src_rst 0 %s" % pwl([(0, 1), (RELEASE, 0)]))
-    lines.append("rsrc_rst src_rst rst 1k")
+    lines.append("vsrc_rstn src_rstn 0 %s" % pwl([(0, 0), (RELEASE, 1)]))
+    lines.append("rsrc_rstn src_rstn rstn 1k")
     for bit in range(8):
         lines.append("vsrc_d%d src_d%d 0 %s" % (bit, bit, pwl(d_events[bit])))
         lines.append("rsrc_d%d src_d%d d%d 1k" % (bit, bit, bit))
     lines.append("")
 
     # load blocks with next stages
-    lines.append("xclk ck0 ck90 ck180 ck270 ck ckb cq cqb vdd_clk 0 txclk")
+    lines.append("xclk ck0 ck90 ck180 ck270 rstn ck ckb cq cqb rst vdd_clk 0 txclk")
     lines.append("xser d0 d1 d2 d3 d4 d5 d6 d7 ck ckb rst ev od evp odp ck250 vdd_ser 0 ser8")
     for name in ("ck", "ckb", "cq", "cqb"):
         lines.append("cmux_%s %s 0 30f" % (name, name))
@@ -88,7 +88,7 @@ def deck(header, netlist, table, stop, d_events):
     # save pins and supply currents
     vectors = " ".join("v(%s)" % node for node in NODES)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=9",
+              "set numdgt=16",
               "tran 1p %g 0 10p" % stop,
               "wrdata %s %s %s" % (table, vectors, " ".join(CURRENTS)),
               "quit", ".endc", ".end"]

@@ -22,6 +22,8 @@ def crossed(text):
     if process not in ("tt", "ss", "ff", "sf", "fs") or res not in ("low", "nom", "high") \
             or cap not in ("low", "nom", "high"):
         sys.exit("simenv: corner %s is not process:vdd:temp:res:cap" % text)
+    if (res == "nom") != (cap == "nom"):
+        sys.exit("simenv: corner %s pairs a typical with a low or high passive, which the kit's models do not hold" % text)
     try:
         vdd = float(vdd)
         temp = float(temp)

@@ -187,6 +187,7 @@ alter vinr dc = $&thr
 alter vinf dc = $&thf
 alter @vodr[pulse] = [ -{od} {od} 0.7n 50p 50p 950p 2n ]
 alter @vodf[pulse] = [ -{od} {od} 1.2n 50p 50p 950p 2n ]
+set numdgt=16
 tran 5p 4.6n
 wrdata {wave} v(ckr) v(ckf) v(qr) v(qf)
 echo "RESULT done 1"
@@ -267,7 +268,7 @@ def rxref_decks(header, netlist, vdd, wave):
         settle.append("vta%d trim0%ds 0 pwl(0 0 %gu 0 %gu %g)" % (bit, bit, start, start + 0.001, vdd))
         settle.append("rta%d trim0%ds trim0%d 1k" % (bit, bit, bit))
     stop = SETTLE_START + 2 * SETTLE_WINDOW
-    settle += [ports, ".control", "set num_threads=1", "option klu", "tran 2n %gu" % stop,
+    settle += [ports, ".control", "set num_threads=1", "option klu", "set numdgt=16", "tran 2n %gu" % stop,
                "wrdata %s v(vref) v(vr0)" % wave, 'echo "RESULT done 1"', ".endc", ".end"]
     return "\n".join(dc) + "\n", "\n".join(settle) + "\n"
 

@@ -24,6 +24,7 @@ T_STOP = 20e-9
 T_MAX = 25e-12
 SEARCH_STEPS = 5
 SAMPLE_DELAY = 600e-12
+STROBE_CODE = 15
 SEEDS = {"an": 0x1ACE, "bn": 0x2BAD}
 PROBES = ["v(vref)", "v(xrx.vr0)", "v(xrx.vr1)", "v(xrx.ckr)", "v(xrx.ckf)", "v(xrx.q0)", "v(xrx.q1)",
           "v(xrx.xsr.inp)", "v(xrx.xsf.inp)", "v(dqf)"]
@@ -44,19 +45,18 @@ def environment():
 
 
 def impedance_codes(corner):
-    with open(os.path.join(ROOT, "benches/lane_codes.toml"), "rb") as f:
+    with open(os.path.join(ROOT, "benches/zcodes.toml"), "rb") as f:
         table = tomllib.load(f)
-    if "tt" not in table:
-        fail("lane_codes.toml has no [tt] table")
-
-    # Reuse the typical codes elsewhere because no trained codes exist for other corners yet
-    if corner != "tt":
-        progress("corner %s has no trained impedance codes, using the tt codes" % (corner or "unnamed"))
+    if corner not in table:
+        fail("benches/zcodes.toml has no [%s] table" % (corner or "unnamed"))
     codes = {}
-    for key in ("zcu", "zpu", "zcd", "zpd", "dly"):
-        if not isinstance(table["tt"].get(key), int):
-            fail("lane_codes.toml [tt] lacks an integer %s" % key)
-        codes[key] = table["tt"][key]
+    for key in ("zcu", "zpu", "zcd", "zpd"):
+        if not isinstance(table[corner].get(key), int):
+            fail("benches/zcodes.toml [%s] lacks an integer %s" % (corner, key))
+        codes[key] = table[corner][key]
+
+    # Any strobe code serves, because the trim decisions are read at whichever edge it gives
+    codes["dly"] = STROBE_CODE
     return codes
 
 
@@ -141,7 +141,7 @@ def build(env, codes, vsel, terminated, folder, name):
             deck.pwl(net + "_core", measure.prbs(15, count, seed=seed), 50)
 
     deck.add(".save %s" % " ".join(PROBES))
-    deck.add(".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7")
+    deck.add(".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=16")
     deck.add(*search_control(deck.vdd, folder, name))
     if terminated:
         deck.add(*shift_control(deck.vdd, folder, name))

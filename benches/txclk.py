@@ -36,8 +36,10 @@ def deck(header, netlist, table):
     lines.append("")
 
     # load clocks with ser8 and mux inputs
-    lines.append("xclk ck0 ck90 ck180 ck270 ck ckb cq cqb vdd_clk 0 txclk")
-    lines.append("xser 0 0 0 0 0 0 0 0 ck ckb 0 ev od evp odp ck250 vdd_ser 0 ser8")
+    lines.append("vsrc_rstn src_rstn 0 pwl(0 0 1.96n 0 2.04n {vdd})")
+    lines.append("rsrc_rstn src_rstn rstn 1k")
+    lines.append("xclk ck0 ck90 ck180 ck270 rstn ck ckb cq cqb rst vdd_clk 0 txclk")
+    lines.append("xser 0 0 0 0 0 0 0 0 ck ckb rst ev od evp odp ck250 vdd_ser 0 ser8")
     for name in OUTPUTS:
         lines.append("cmux_%s %s 0 30f" % (name, name))
     for name in ("ev", "od", "evp", "odp"):
@@ -48,7 +50,7 @@ def deck(header, netlist, table):
     # save pins and supply currents
     vectors = " ".join("v(%s)" % node for node in NODES)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=9",
+              "set numdgt=16",
               "tran 1p %g 0 2p" % STOP,
               "wrdata %s %s %s" % (table, vectors, " ".join(CURRENTS)),
               "quit", ".endc", ".end"]

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 # Driver impedance sweep
+import math
 import os
-import re
 import subprocess
 import benchenv
 
@@ -10,10 +10,6 @@ FINE = (0, 16, 32, 48, 63)
 LEVELS = {"pu": (0.25, 0.375, 0.5), "pd": (0.1, 0.25, 0.5), "odt": (0.1, 0.25, 0.5)}
 TARGET = 50.0
 WINDOW = 6
-
-
-def fail(message):
-    benchenv.fail("zsweep", message)
 
 
 def environment():
@@ -59,32 +55,61 @@ def deck(header, netlist, vdd, points):
     return "\n".join(lines) + "\n"
 
 
-def run(header, netlist, workdir, vdd, points, tag):
-    path = os.path.join(workdir, "zsweep_%s.cir" % tag)
+def parse_points(text, count):
+    """Operating points echoed by the deck: {index: (vpad, ipad, vctlp, vctln)}."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("point "):
+            continue
+        fields = line.split()
+        if len(fields) != 6:
+            raise ValueError("garbled point line: %s" % line)
+        try:
+            index = int(fields[1])
+            values = tuple(float(x) for x in fields[2:])
+        except ValueError:
+            raise ValueError("garbled point line: %s" % line) from None
+        if index in found:
+            raise ValueError("point %d repeated" % index)
+        found[index] = values
+    missing = [i for i in range(count) if i not in found]
+    if missing or len(found) != count:
+        raise ValueError("%d of %d operating points did not run" % (len(missing), count))
+    return found
+
+
+def vi_ohm(mode, vdd, vpad, ipad):
+    """Large-signal V/I of a pull-up (current into the pad source) or a pull-down."""
+    if mode == "pu":
+        if not ipad > 0:
+            raise ValueError("pull-up sinks current (%g A)" % ipad)
+        return (vdd - vpad) / ipad
+    if not ipad < 0:
+        raise ValueError("%s sources current (%g A)" % (mode, ipad))
+    return vpad / -ipad
+
+
+def run(header, netlist, workdir, vdd, points, tag, tool="zsweep"):
+    path = os.path.join(workdir, "%s_%s.cir" % (tool, tag))
     with open(path, "w") as f:
         f.write(deck(header, netlist, vdd, points))
-    print("zsweep: running %d operating points (%s)" % (len(points), tag), flush=True)
+    print("%s: running %d operating points (%s)" % (tool, len(points), tag), flush=True)
     result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True)
-    with open(os.path.join(workdir, "zsweep_%s.log" % tag), "w") as f:
+    with open(os.path.join(workdir, "%s_%s.log" % (tool, tag)), "w") as f:
         f.write(result.stdout + result.stderr)
     if result.returncode != 0:
-        fail("ngspice exited with %d, see %s" % (result.returncode, path))
-    found = {}
-    for m in re.finditer(r"^point (\d+) (\S+) (\S+) (\S+) (\S+)\s*$", result.stdout, re.M):
-        found[int(m.group(1))] = tuple(float(x) for x in m.group(2, 3, 4, 5))
-    if len(found) != len(points):
-        fail("%d of %d operating points did not run (%s)" % (len(points) - len(found), len(points), tag))
+        benchenv.fail(tool, "ngspice exited with %d, see %s" % (result.returncode, path))
+    try:
+        found = parse_points(result.stdout, len(points))
+    except ValueError as error:
+        benchenv.fail(tool, "%s (%s)" % (error, tag))
     table = {}
     for index, (mode, coarse, fine, level) in enumerate(points):
         vpad, ipad, vctlp, vctln = found[index]
-        if mode == "pu":
-            if ipad <= 0:
-                fail("pull-up sinks current at code %d/%d, level %g" % (coarse, fine, level))
-            ohm = (vdd - vpad) / ipad
-        else:
-            if ipad >= 0:
-                fail("%s sources current at code %d/%d, level %g" % (mode, coarse, fine, level))
-            ohm = vpad / -ipad
+        try:
+            ohm = vi_ohm(mode, vdd, vpad, ipad)
+        except ValueError as error:
+            benchenv.fail(tool, "%s at code %d/%d, level %g" % (error, coarse, fine, level))
         table[(mode, coarse, fine, level)] = (ohm, vctlp, vctln)
     return table
 
@@ -96,8 +121,29 @@ def interpolate(code, values):
     raise ValueError("fine code %d outside the grid" % code)
 
 
-def worst(values):
-    return max(values, key=lambda r: abs(r - TARGET))
+def worst(values, target=TARGET):
+    """The impedance farthest from the target; every value must be a positive number."""
+    values = list(values)
+    if not values:
+        raise ValueError("no impedance to judge")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or value <= 0:
+            raise ValueError("impedance %r is not a positive number" % (value,))
+    return max(values, key=lambda r: abs(r - target))
+
+
+def step_pct(table, mode, coarse, fine, levels):
+    """Largest change of the V/I, in percent, from the fine code to either neighbour at any level."""
+    steps = []
+    for other in (fine - 1, fine + 1):
+        for level in levels:
+            if (mode, coarse, other, level) in table:
+                base = table[(mode, coarse, fine, level)][0]
+                steps.append(abs(table[(mode, coarse, other, level)][0] - base) / base * 100.0)
+    if not steps:
+        raise ValueError("no neighbour of fine code %d was measured" % fine)
+    return max(steps)
 
 
 def main():
@@ -147,16 +193,9 @@ def main():
             fine = figures["pd"][1]
         else:
             fine = min(span, key=lambda f: abs(worsts[f] - TARGET))
-        steps = []
-        for g in (fine - 1, fine + 1):
-            if g in worsts:
-                for lv in LEVELS[mode]:
-                    a = table[(mode, coarse, fine, lv)][0]
-                    b = table[(mode, coarse, g, lv)][0]
-                    steps.append(abs(b - a) / a * 100.0)
         levels = [table[(mode, coarse, fine, lv)][0] for lv in LEVELS[mode]]
         print("%s at code %d/%d: %s ohm" % (mode, coarse, fine, "/".join("%.2f" % r for r in levels)))
-        figures[mode] = (coarse, fine, worsts[fine], max(steps))
+        figures[mode] = (coarse, fine, worsts[fine], step_pct(table, mode, coarse, fine, LEVELS[mode]))
 
     print("pullup_ohm = %.3f" % figures["pu"][2])
     print("pulldown_ohm = %.3f" % figures["pd"][2])

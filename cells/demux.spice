@@ -65,11 +65,30 @@ xg2n s3 ckb s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 xg2p s3 ckd s1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends demux_div
 
+* capture clock delay, four inverters
+.subckt demux_delay ck ckd vdd vss
+xd1n m1 ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd1p m1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd2n m2 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd2p m2 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd3n m3 m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd3p m3 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd4n ckd m3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd4p ckd m3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends demux_delay
+
 .subckt demux q0 q1 ckr ckf rrst rq0 rq1 rq2 rq3 rck vdd vss
 
 * capture each slicer in the middle of its valid window
-xcap0 q0 ckf even vdd vss demux_dff
-xcap1 q1 ckr odd vdd vss demux_dff
+* The capture clocks are delayed by four inverters (125 ps at tt, 170 ps at ss_cold, 100 ps at
+* ff_cold), because at ss_cold a slicer's q settles up to 0.5 ns after its clock for a small
+* input while ckf comes only 440 ps after ckr.
+xdlyr ckr ckrd vdd vss demux_delay
+xdlyf ckf ckfd vdd vss demux_delay
+xcap0 q0 ckfd even vdd vss demux_dff
+xcap1 q1 ckrd odd vdd vss demux_dff
+cw_ckrd ckrd vss 2f
+cw_ckfd ckfd vss 2f
 
 * move both streams onto ckr and hold one pair back
 xmove0 even ckr next vdd vss demux_dff

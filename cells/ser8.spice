@@ -1,18 +1,15 @@
 * ser8 serialiser
 .subckt ser8 d0 d1 d2 d3 d4 d5 d6 d7 ck ckb rst ev od evp odp ck250 vdd vss
 
-* synchronise reset release
-* rst sets both flops at once, and its release passes two falling edges of ck, so every
-* slice whose release lands in the same ck cycle leaves reset on the same edge.
+* take reset as retimed
+* rst comes from the retimer in txclk, launched on falling ck, and is a full-period path to the
+* dividers' falling edge. A synchroniser here would let each slice pick its own edge.
 xrstb rst rstb vdd vss ser8_inv
-xsync1 vss sync1 ckb ck rst rstb vdd vss ser8_dffs
-xsync2 sync1 rsync ckb ck rst rstb vdd vss ser8_dffs
-xrsyncb rsync rsyncb vdd vss ser8_inv
 
 * divide ck by 2 and 4
-xdiv2 halfb half ckb ck rsync rsyncb vdd vss ser8_dffr
+xdiv2 halfb half ckb ck rst rstb vdd vss ser8_dffr
 xhalfb half halfb vdd vss ser8_inv
-xdiv4 quarternext quarter ckb ck rsync rsyncb vdd vss ser8_dffr
+xdiv4 quarternext quarter ckb ck rst rstb vdd vss ser8_dffr
 xquarterb quarter quarterb vdd vss ser8_inv
 xtoggle quarter quarterb half halfb quarternext vdd vss ser8_mux
 
@@ -128,16 +125,6 @@ xpass mb s c cb vdd vss ser8_tg
 xslave s r q vdd vss ser8_nor2
 xshold q s cb c vdd vss ser8_tinv
 .ends ser8_dffr
-
-* flop with set to one
-.subckt ser8_dffs d q c cb st stb vdd vss
-xin d m cb c vdd vss ser8_tg
-xmaster m st mb vdd vss ser8_nor2
-xmhold mb m c cb vdd vss ser8_tinv
-xpass mb s c cb vdd vss ser8_tg
-xslave s stb q vdd vss ser8_nand2
-xshold q s cb c vdd vss ser8_tinv
-.ends ser8_dffs
 
 * mux passing a1 while s is high
 .subckt ser8_mux a0 a1 s sb y vdd vss

@@ -86,20 +86,28 @@ cw_pad pad vss 40f
 .subckt txout_branch xn_b xp_t tap tap_b oe hz gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln pad vddq vdd vss units=1
 
 * pick X[n] or the inverted X[n-1]
-xsmain xn_b tap_b tap d vdd vss txout_tinv wn={max(0.5, 5*units/33)} wp={max(1, 10*units/33)}
-xspost xp_t tap tap_b d vdd vss txout_tinv wn={max(0.5, 5*units/33)} wp={max(1, 10*units/33)}
+* Held at 1 um N and 2 um P at least, because the 1-unit branch's minimum selector
+* gave its d node a 106 to 119 ps time constant at the slow corners.
+xsmain xn_b tap_b tap d vdd vss txout_tinv wn={max(1, 5*units/33)} wp={max(2, 10*units/33)}
+xspost xp_t tap tap_b d vdd vss txout_tinv wn={max(1, 5*units/33)} wp={max(2, 10*units/33)}
 
 * drive the pull-up switches
 * fanout about four into 16 um switches per unit
-xpu1 d oe pu1 vdd vss txout_nand2 wn={max(0.84, 6*units/33)} wp={max(0.84, 5*units/33)}
-xpu2 pu1 pu2 vdd vss txout_inv wn={max(0.42, 10*units/33)} wp={max(0.84, 24*units/33)}
-xpu3 pu2 pug vdd vss txout_inv wn={max(0.42, 40*units/33)} wp={max(0.84, 100*units/33)}
+* The pad's fall follows the pull-up turning off, because the far-end termination
+* pulls the pad low by itself. The off edge (pu1 up, pu2 down, pug up) is therefore
+* the one that sets the pad's rise against fall skew at both slow corners.
+* The off-edge widths are centred between ss_hot and ss_cold. A 0.4 um change of
+* the NAND PMOS, with the others in proportion, moves the skew by about 10 ps.
+xpu1 d oe pu1 vdd vss txout_nand2 wn={max(0.84, 6*units/33)} wp={max(0.84, 5.7*units/33)}
+xpu2 pu1 pu2 vdd vss txout_inv wn={max(0.42, 10.8*units/33)} wp={max(0.84, 24*units/33)}
+xpu3 pu2 pug vdd vss txout_inv wn={max(0.42, 40*units/33)} wp={max(0.84, 104*units/33)}
 
 * drive the pull-down switches
-* wider final PMOS to match the pull-up delay
-xpd1 d oe hz pd1 vdd vss txout_aoi21 wn={max(0.84, 6*units/33)} wp={max(0.84, 10*units/33)}
-xpd2 pd1 pd2 vdd vss txout_inv wn={max(0.42, 10*units/33)} wp={max(0.84, 20*units/33)}
-xpd3 pd2 pdg vdd vss txout_inv wn={max(0.42, 24*units/33)} wp={max(0.84, 80*units/33)}
+* The off edge (pd1 down, pd2 up, pdg down) trails the pull-up's on edge and so
+* shapes the pad's rise. Its widths set the skew at ss_hot against ss_cold.
+xpd1 d oe hz pd1 vdd vss txout_aoi21 wn={max(0.84, 5.65*units/33)} wp={max(0.84, 10*units/33)}
+xpd2 pd1 pd2 vdd vss txout_inv wn={max(0.42, 10*units/33)} wp={max(0.84, 18.85*units/33)}
+xpd3 pd2 pdg vdd vss txout_inv wn={max(0.42, 22.65*units/33)} wp={max(0.84, 80*units/33)}
 cw_pug pug vss {2e-15*units}
 cw_pdg pdg vss {2e-15*units}
 

@@ -262,6 +262,611 @@ the DQ slice alone and 19.2 for the whole strobe path). The strobe samples
 58 ps after the centre of the eye at the far-end pad, so dly code 12 would
 centre it. It took 43 CPU minutes.
 
+Logic
+-----
+
+A locked PRBS checker passed a dead line
+  The first checker loaded its state from the received word while locking and
+  then predicted every bit from that state. When the threshold sat above the
+  eye the slicers returned only zeros, the checker locked on the all-zero
+  state, which the LFSR never leaves, and the measurement passed. The vsel
+  sweep then passed at almost every code and put vref near the middle of the
+  range (vsel 16) whatever the eye. The checker now flags every word while its
+  state is all zeros, which a PRBS never holds, and the logic bench sends zeros
+  after training and requires an error on every DQ.
+
+Training took most of the CPU time in the model
+  With sixteen DQs the model took 64 CPU seconds for 10 µs of traffic, about
+  15 s of it start-up (tests/cases/model_top.sv on a loaded machine, first
+  version of the model), so the training top is sized by its simulated time. The
+  first sequence swept dly over all 64 codes at four taps and walked dly back
+  to code 0 before each tap. It now sweeps every other code for three taps
+  (0, 4 and 8), sweeps down and up in turn so that dly never walks back, and
+  takes every code only in the last sweep. A measurement seeds the checkers
+  from one word, which holds more than the seven bits of PRBS7, and checks
+  eight words, one PRBS7 period. Training now simulates 43 µs and takes 97 to
+  104 CPU seconds with the typed-in typical parameters.
+
+Reserved words of SystemVerilog as names
+  ``checker``, ``before`` and ``inside`` are keywords, so an instance and two
+  bench variables with those names failed to parse in Yosys and Icarus. They
+  were renamed.
+
+A case statement on a string in the bench
+  Icarus 13 compared the string in a ``case`` statement as a zero-width vector
+  and took the first branch for every case name (``VVP ERROR: %cmp/u operand
+  width mismatch``). The bench chooses its case with ``if`` on string equality.
+
+An 80 mV eye from eye_scale lies below every vref tap
+  The small-eye case scales the data pulse with ``+eye_scale`` until the eye
+  of DQ 0 is 80 mV (eye_scale 0.172 with the typed-in typical parameters,
+  driver and termination forced to 45 and 55 ohm). The model multiplies the
+  whole pulse, so the eye shrinks towards ground and spans about 40 to 120 mV,
+  while the lowest vref tap is VDD·12/128 (169 mV at 1.8 V). No vsel passes,
+  and training ends with its time-out status and the safe codes, as it should.
+  The case needs the eye scaled about its centre in the model. Until then it
+  fails, and the logic bench counts four failed checks for it.
+
+A second polynomial could start from a dead state
+  The generator kept its state when the polynomial changed, and training
+  switches it to PRBS7. When the low seven bits of a running PRBS15 or PRBS31
+  were all zeros, PRBS7 would have stayed at zero. The generator now seeds
+  itself again on every change of polynomial.
+
+Calibration stopped at the top coarse code
+  The coarse search raised the code until the replica at mid fine code was
+  the stronger, and gave up at code 7. At ss_hot the pull-down reaches 50 ohm
+  only at coarse code 7 with fine code 45 (block runs at ss_hot, schematic), so
+  the model calibration timed out and left the safe codes. The top coarse code
+  now goes on to the fine search, and the loop gives up only when that search
+  ends at a rail. Calibration on the model then gave 7/24 and 7/44 at ss_hot,
+  3/18 and 3/25 at tt, 5/17 and 3/29 at ss_cold and 1/41 and 1/37 at ff_cold
+  (tb/train.sv with +steps=cal on each corner's parameter file).
+
+Every strobe pulse lost in the model at ss_cold
+  The model compared the ckr to ckf gap at the slicer clocks with
+  ``strobe_min_pulse_s``, which is a pulse width at the strobe pad. At ss_cold
+  ckf leads its ideal place by 18 ps and the shortest pulse is 500 ps, so the
+  steady 482 ps gap was taken as a swallowed pulse on every cycle and no DQ
+  received anything. The model now removes the fixed ckf skew from both gaps
+  before the comparison, so only a dly step can narrow a pulse.
+
+Receive FIFO left colliding after swallowed strobe pulses
+  At ss_cold the strobe path passes nothing shorter than one UI, so every dly
+  step that narrows a pulse swallows it and the rck writer of the 4:16 FIFO
+  falls two bits behind its reader. After a long walk the reader sat on the
+  entry being written, and a DQ failed at every vsel at a dly that had passed
+  when reached from below. Training now restarts the receive FIFOs after every
+  step and before word alignment, waits until every DQ is valid again, and a
+  restart starts reading at a fill of exactly two words.
+
+No dly window against the DRAM read eye at the reset vsel
+  The tap and dly sweeps run at the reset vsel (VDD x 32/128, 472 mV at
+  1.89 V), which lies above the DRAM read eye (about 196 to 458 mV), so no DQ
+  found a window and training ended with status 2 although the vsel and final
+  dly sweeps succeeded. The final dly sweep at the trained vsel now decides the
+  window of every DQ whose vsel sweep found an eye, and a DQ with no vsel
+  window still fails.
+
+Model
+-----
+
+$isunknown on a concatenation in Icarus
+  The model marked every DQ's codes as unknown and never decided a bit. In
+  Icarus 13, ``$isunknown`` on a concatenation that holds a variable
+  part-select (``tap[i*4 +: 4]``) returns 1 for fully known bits, while the
+  same call on a plain vector is right. The model now tests known bits with the
+  XOR reduction (``(^value) !== 1'bx``).
+
+Decisions too slow for a whole training
+  Summing every cursor of the pulse, both neighbours and a ``$dist_normal``
+  draw for each slicer decision took 7.5 CPU seconds per microsecond of traffic
+  on 16 DQs, because Icarus spends about a microsecond on each statement. A
+  training of 40 us would have taken five minutes in the model alone. The
+  model now keeps, for 128 phases a UI, tables of the sum of eight cursors for
+  every byte of bit history, filled for a phase when it is first used. A
+  decision comes from the nearest eight cursors when the range of the far
+  cursors cannot change it, and from the main cursor's bit alone when no
+  pattern and 8 sigma of noise can cross the threshold at that phase. Noise
+  comes from a table of 65521 unit draws made once from the seed, functions are
+  static rather than automatic, each DQ wakes once per rck period, and each
+  word is shifted into the bit histories in one step rather than bit by bit.
+  With the synthetic typical parameters (tests/cases/model_synthetic.params)
+  the model alone took 32 CPU seconds for 43 us of traffic on 16 DQs and one
+  report_eye, and a whole training with the logic (tb/train.sv) took 72 CPU
+  seconds in loopback and 66 with the DRAM far end, all measured on a machine
+  loaded with about 11 runs on 8 cores.
+
+Latency compared over different windows
+  The first test of a dly jump compared the bit latency after one jump with
+  the latency after a walk of one code every four strobe cycles, and found 87
+  bits between them instead of two. The walk ends 108 ns later, so its
+  listening window started later in the pattern. The test top now starts both
+  windows at the same time after the move.
+
+An 80 mV eye below every vref tap
+  ``+eye_scale`` first multiplied the whole data pulse, so the 80 mV eye of
+  the small-eye case shrank towards ground, below the lowest vref tap, and
+  Vref training could not run. It now shrinks the eye about the pattern's
+  mean level (half the all-ones level), which stands for a channel that
+  closes the eye and leaves the decision level where it was.
+
+Block runs for the model
+------------------------
+
+zqdac operating points from scratch at every code
+  The first impedance deck stepped the zqdac through its 64 codes with one
+  operating point each. ngspice starts every ``op`` from zero, so the 64 points
+  took 36 CPU s with txout in the same deck and 13 CPU s alone. Putting 64 DAC
+  instances in one deck was worse, because netlist expansion ran for minutes.
+  The block run now reads every string tap from one operating point, since the
+  tap muxes carry no DC current, and proves the mapping by running six codes
+  (0, 1, 22, 41, 62 and 63) through the muxes. The deck takes about 4 CPU s.
+
+Pull-down sweep of the whole txout needed gmin stepping
+  A DC sweep of vctln on the whole output stage fell back to dynamic gmin
+  stepping at many points and took 139 CPU s for the 16 coarse and leg sweeps.
+  The sweep now runs on one txout_unit with its switch gates at the rails and
+  each finger gate tied to its control line or its off level, as the
+  predrivers and the static finger switches leave them at DC. The 48 units of
+  the cell are that unit in parallel, and the 16 sweeps take under 2 CPU s.
+
+Pulse decks with the whole receiving slice
+  The first pulse deck ran the main pulse and both neighbour pulses in one
+  41 ns transient with rxslice as the far end and took 424 CPU s. rxref,
+  dqsdly and the demux hang only off the slicers' gates and clocks, and every
+  device is evaluated at every Newton step whether it moves or not. The far end
+  now keeps the pad, the ODT txout, both slicers and the core wire, the bench
+  clock stops once the pulse has left the mux, and the main, neighbour and
+  DRAM responses are separate decks that run two at a time. The peak of the
+  far-end pulse moved from 536 to 529 mV (tt).
+
+A lossy channel moves the data's crossing
+  The far-end crossing of a toggling data pattern came 130 ps before the 50%
+  point of the step built from the one-UI pulse (895 against 1026 ps after the
+  mux edge, tt), because the channel's slow tail keeps a 1010 pattern off its
+  full swing. The model places the strobe from the step's 50% point, so the
+  launch offset is now taken against that point, computed from the same pulse
+  response, and the data stage of the transmit-pair run is held low.
+
+The first strobe pulse after a park is dropped by a long line
+  After the strobe leaves its parked level, the channel narrows the first pulse
+  at the far-end pads to about 300 ps, and dqsdly at code 32 and above passed
+  no ckr edge for it (tt). The delay is therefore taken between the last pad
+  crossing and the last ckr edge, one missing ckr edge is allowed, and the run
+  must go on at least 1.5 ns past the last ckr edge so that a pulse still in
+  the line cannot be paired with the wrong pad edge.
+
+Comparator run without zqrep in the netlist
+  zqruns' comparator deck stopped on ``unknown subckt zqrep`` because the
+  library list in signoff/dq.toml did not hold zqrep, so $SIGNOFF_NETLIST had
+  no such subcircuit. The chain now checks every cell it needs, zqrep among
+  them, before the first run, and the parameter generator builds its netlist
+  with that list.
+
+Single strobe pulses through the channel
+  The shortest pulse that the strobe path passes was first measured with
+  single pulses sent from the parked level through the channel. The lossy
+  line kept every pulse of up to 400 ps from crossing zero at the far-end pads,
+  so no pulse reached ckr and the figure could not be taken. The pulses are
+  now set at the far-end pads by the bench source (0.5 V swing, 50 ps edges)
+  and the widths are read there. At code 63 only the 400 ps pulse passed at
+  tt and none up to 400 ps passed at ss_cold, so the widths now run from 100
+  to 500 ps in 50 ps steps, the strobe's own half period being the last. With
+  that range the path passed 400 ps at tt, 450 ps at ss_hot and only the
+  500 ps pulse at ss_cold (code 63, 0.5 V swing at the pads).
+
+Bit weights of dqsdly do not add exactly
+  The pad-to-ckr delay is simulated at code 0, at each single-bit code and at
+  code 63, and the other codes are filled by adding the bit weights. The sum
+  came out 8.4 ps (tt) and 14.4 ps (ss_cold) longer than code 63 itself,
+  because the bits share their side-net drivers. The remainder is spread over
+  the set bits so that code 63 is exact, and a remainder above 25 ps stops the
+  run.
+
+Impedance calibration
+---------------------
+
+Kickback on unequal comparator inputs
+  The first zqrep comparator was a StrongARM with its pair on the compared
+  node and the VDD/2 divider. At the clock edge the pair's kick pulled the
+  compared node 135 mV down behind the selector gate and the divider node
+  20 mV, and the offset search at tt found the flip 0.28 V above VDD/2. Equal
+  0.8 pF capacitors on both inputs brought it to 0.5 mV at tt and 3.4 mV at
+  ss_cold, but decisions near the threshold then depended on the codes and on
+  the transient's time step, because the two inputs recover from the kick
+  through very different source impedances. A resistor-loaded preamp now
+  sits ahead of the StrongARM and keeps its kick off the inputs.
+
+Latch state loading the StrongARM
+  With the preamp in place the offset was still 2.8 mV at ss_cold (3 uV at
+  tt). The NAND latch sat directly on the StrongARM's outputs, and its state,
+  always the same at the operating point, loaded the two sides unequally.
+  Equal inverters now buffer both outputs into a NOR latch, and the offset
+  search gives 3 uV at tt and 9 uV at ss_cold (zqruns.comparator_offset, no
+  mismatch, schematic).
+
+Crossed corners with nominal capacitors
+  benches/simenv.py accepts a crossed corner such as ``ss:1.71:-40:high:nom``,
+  but the kit has no ``rescap`` file that pairs low or high resistors with
+  typical capacitors, so ngspice stops on the missing include. The impedance
+  sweep over crossed corners takes the capacitor corner equal to the resistor
+  corner, which does not change an operating point.
+
+A null at VDD/2 leaves the other pad levels outside the window
+  With the codes at which zqrep flips, found by hand on transistors, the
+  unit is 50 ohm at VDD/2 (49.9 ohm at tt, ss_cold and ff_cold), and the
+  V/I at the other levels follows the unit's curvature. The pull-up reads
+  53.4, 53.8 and 56.0 ohm at VDD/4 and the pull-down 46.1, 46.8 and 43.7 ohm
+  at VDD/10 at tt, ss_cold and ff_cold (benches/zcal.py with
+  ``--development-codes`` on a table of those codes, schematic). The
+  codes that the zsweep bench picks for the worst of three levels give 52.6
+  and 45.4 ohm at ff_cold, so the loss comes from where the loop nulls, not
+  from the range of the codes. This is not fixed yet.
+
+No pull-down code in the window at ss, 1.71 V, -40 C, low resistors
+  The impedance sweep (benches/zsweep.py at ``ss:1.71:-40:low:low``,
+  schematic) finds no pull-down code that keeps all three levels inside 45
+  to 55 ohm. Code 1 at fine 63 gives 47.2, 49.4 and 55.4 ohm at VDD/10,
+  VDD/4 and VDD/2, and code 2 at fine 0 gives 47.9, 52.4 and 71.5 ohm. At
+  code 1 the V/I rises 17% from VDD/10 to VDD/2, and code 2 adds half the
+  finger width of code 1, so no fine code bridges the gap. With the coarse
+  fingers 7/6 wider
+  (pull-up 2.68, 5.37 and 10.73 um, pull-down 1.17, 2.33 and 4.67 um, bases
+  unchanged) the same sweep gives 46.1, 48.2 and 54.0 ohm at code 1/56, and
+  ss_hot lands on code 6 for both halves instead of code 7. The change is
+  proposed for txout and not applied yet.
+
+Replica subcircuits from another cell's file
+  zqrep first used txout's own unit and switch subcircuits, which only the
+  whole netlist holds, and signoff stopped on "the schematic of zqrep has no
+  .subckt txout_zpsw". zqrep now carries its own copies, and
+  tests/test_cells.py checks that they match txout's device for device.
+
+Transmitter jitter
+------------------
+
+Pattern tail at the near-end pad
+  The first txdj runs at ss_hot and ss_cold stopped with "the crossings match
+  no stretch of the bits sent". ser8 keeps sending its last word once the
+  bench's data ends, and the pad lags the launch by about 2.66 ns, so the last
+  crossings belonged to no part of the PRBS7 sequence. The measurement window
+  now closes at the time the last bit would leave with no lag, which still
+  leaves 140 bits after settling with 22 words.
+
+De-emphasis pattern run at the slow corners
+  ``benches/deemph.py --pattern --tap 0`` stops with "pad edge after 15002 ps
+  not found within a UI" at ss_hot and ss_cold, because it looks for each pad
+  edge within one UI of its clock edge and the clock-to-pad delay there is
+  480 to 550 ps. Its wave file is still written, so the stage delays of the
+  sizing attempts were read from it, but it gives no figures at those
+  corners. The txdj bench, which matches each crossing to its bit, is the
+  one that judges the slow corners.
+
+Minimum selector in the 1-unit branch
+  The selector tri-state inverters scale with the branch and stopped at
+  0.5 um N and 1 um P, and the 1-unit branch's d node then had a time
+  constant of 106 ps at ss_hot and 119 ps at ss_cold (txdj, schematic),
+  against 100 ps. A floor of 1 um N and 2 um P brought it to 73 and 76 ps.
+
+Pad rise against fall skew at the slow corners
+  With the predrivers as they were, the txdj bench (schematic, tap 0, 22
+  words, 10 ps largest step) gave a falling crossing 16.2 ps behind the rising
+  one at ss_hot and 10.9 ps at ss_cold, against 5 ps, and dj_pct of 10.3 and
+  8.3. The pad's rise is held back by the pull-down turning off (pdg falls
+  after pug), and its fall follows the pull-up turning off, because the
+  far-end termination pulls the pad low by itself. The chains were therefore
+  sized separately from their off edges. The attempts, with skew given as
+  rising less falling offset:
+
+  1. Off edges made fast in both chains (NAND P 5 to 10 um, pu2 N 10 to 16,
+     pug P 100 to 130, AOI N 6 to 10, pd2 P 20 to 32, pdg N 24 to 40, per 33
+     units). The de-emphasis pattern run put the fall 28 ps (ss_hot) and 48 ps
+     (ss_cold) ahead of the rise, so the step was far too large and moved the
+     two corners apart.
+  2. The pull-up part of attempt 1 alone gave 44 and 46 ps in the same run.
+     With attempt 1 this separates the two chains: the pull-up widths move
+     both corners alike, and the pull-down widths move ss_hot against ss_cold.
+  3. About a sixth of attempt 1's pull-up step, and a tenth of its pull-down
+     step in the other direction (NAND P 6, pu2 N 11, pug P 105, AOI N 5.5,
+     pd2 P 18, pdg N 22). txdj gave +10.35 ps at ss_hot and +3.78 ps at
+     ss_cold, dj_pct 9.23 and 7.37, largest time constant 91.6 and 94.3 ps
+     (the mux output xn_b).
+  4. A third of attempt 3's change taken back (NAND P 5.6, pu2 N 10.7, pug P
+     103.5, AOI N 5.7, pd2 P 19.2, pdg N 22.9). txdj gave -0.80 ps at ss_hot
+     and -5.59 ps at ss_cold, dj_pct 7.44 and 7.25.
+  5. Interpolated between attempts 3 and 4, three tenths of the way back to 3
+     (NAND P 5.7, pu2 N 10.8, pug P 104, AOI N 5.65, pd2 P 18.85, pdg N
+     22.65). txdj gave +3.07 ps at ss_hot and -2.98 ps at ss_cold, dj_pct
+     7.61 and 7.30, even and odd bits 501.71 and 498.29 ps (ss_hot), largest
+     time constant 91.6 and 94.3 ps (xn_b). This sizing is kept.
+
+  Of the remaining 36 to 38 ps of spread, most is intersymbol interference at
+  the near-end pad. A crossing after a single bit comes 20 to 25 ps earlier
+  than one after a longer run, against 10 ps of on-chip ISI and 5 ps of
+  reflections in the budget.
+
+  The skew moves by about 10 ps for a 0.4 um change of the NAND PMOS (with the
+  other widths in proportion), because each pad edge is set by contention
+  between the chain turning on and the other turning off. The drawn stage's
+  extracted run will need the same centring.
+
+Shared deck helpers changing under a run
+  txdj first took its deck writer, clock phases and word-clock search from the
+  lane bench. The lane bench was rewritten while a pair of txdj runs was
+  starting, and both stopped at once on a missing function. txdj now carries
+  its own small deck writer and word-clock search, with the lane's source
+  resistances, edges and reset time.
+
+Lane speed and start-up
+-----------------------
+
+Lane measurement stopped on repeated time points
+  A lane at ff_cold ran to its end, and the measurement then stopped with
+  "time is not increasing". ngspice had placed three time points at 123 ns
+  closer together than ``wrdata`` with ``numdgt=7`` can print (eight
+  significant digits, which resolve 10 fs at that time), so the three rows
+  read alike. Every bench that writes waves now sets
+  ``numdgt=16``, which prints a time point's double exactly, and the reader
+  names the two rows and the setting when two times are equal.
+
+Lone one lost at the first word at ss_cold
+  A lane at ss_cold on the typical corner's codes lost PRBS bit 18, a lone one
+  after four zeros, in the first received word. The slicer decided it
+  correctly. Its input was 29 mV above vr0 at the ckr crossing, and with that
+  small an input the slicer's q crossed mid-rail about 0.5 ns after ckr. The
+  demux captured q0 on ckf, which came only 440 ps after ckr because the
+  strobe path's duty cycle is 43% at ss_cold, so the capture flop took the old
+  value. Larger inputs settle in about 0.3 ns, which left little more than
+  100 ps at that corner. It was a receiver fault, not start-up. The demux now
+  clocks both capture flops through four inverters (125 ps at tt, 170 ps at
+  ss_cold, 100 ps at ff_cold), which keeps the latency and leaves the move to
+  ckr its setup slack.
+
+Lane spent a quarter of its time points on source corners
+  The lane took 47 CPU minutes at tt on a loaded machine (26 when it ran
+  alone) for 182 ns: 17702 accepted and 3214 rejected time points, 87000 Newton iterations at
+  about 31 ms each, 76% of it in device evaluation. A histogram of the steps
+  showed them bunched right after the corners of the four clock sources,
+  because ngspice cuts its step to a tenth of the last one after every source
+  breakpoint. Trapezoidal integration was kept, since gear took 35% more
+  accepted time points over the first 20 ns. The clocks and the two neighbours are now
+  smooth tanh edges with the same 10-90% time, which set no breakpoints, the
+  separate word clock run was folded into the lane (its ck250 is checked
+  against the word changes afterwards), and 34 words with an 8 ns tail are
+  simulated, which still compares 256 bits at tt and ss_cold. The lane then
+  took 31 CPU minutes on the same loaded machine for 154 ns, with 61400
+  iterations. The 15-minute budget is not met, and on that machine about
+  3.7 minutes of every run (150 s of subcircuit expansion, 70 s of parsing)
+  go before the first time point.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once, outside CI, at the crossings of
+process, supply, temperature and passives that the specification's ranges
+allow. A corner is written process:vdd:temp:res:cap and given to
+``benches/simenv.py`` in place of a locked name. Every figure is from the
+schematic. CPU time is that of the bench with its ngspice runs on one thread,
+on a machine shared with other runs, so wall time was up to twice as long.
+Each run folder under build/runs/crossed keeps the header and the cell
+netlist that it used. txout and demux changed
+during these runs, so the demux runs at the two typical crossings used the
+version with delayed capture clocks and the others the version before it.
+
+=================================== ===================== ===== ========================================
+Bench                               Corner                CPU s Figures
+=================================== ===================== ===== ========================================
+txclk.py                            ss:1.71:-40:low:low   103   duty_error_pct 0.279, skew_ps 2.79, ck_to_cq_ps 251.32
+ser8.py                             ss:1.71:-40:low:low   297   bits 256, errors 0, post_errors 0, stream_delay_ps 333.7
+demux.py                            ss:1.71:-40:low:low   211   bits 92, errors 0, rq_delay_min_ps 301.7, rq_delay_max_ps 318.1, rq_setup_ps 657.4
+pad.py                              ss:1.71:-40:low:low   1     cpad_ff 209.28, rpad_ohm 4.014
+dlysweep.py --codes 0,1,31,32,62,63 ss:1.71:-40:low:low   140   min_delay_ps 3154.62, max_delay_ps 4234.18, duty_ckr_pct 43.56, skew_ckf_ps 23.32
+zsweep.py                           ss:1.71:-40:low:low   246   pullup_ohm 54.174, pulldown_ohm 55.372, odt_ohm 55.372, zcu 3, zpu 48, zcd 1, zpd 63
+trim_odt.py                         ss:1.71:-40:low:low   1130  no figures, the bench stopped (see the design notes)
+slicer.py                           ss:1.71:-40:low:low   55    offset_raw_mv 2.25, offset_mv 2.62, trim_r 17, trim_f 18, clk_q_ps 464.0
+slicer.py --rxref                   ss:1.71:-40:low:low   57    rxref_vref_error_mv 0.569, trim_step_min_mv 2.3850, trim_step_max_mv 2.3860, trim_low_mv -38.164, trim_high_mv 35.783
+deemph.py                           ss:1.71:-40:low:low   148   range_db 7.765, min_step_db 0.312
+txclk.py                            ff:1.71:125:high:high 86    duty_error_pct 0.565, skew_ps 5.64, ck_to_cq_ps 248.04
+ser8.py                             ff:1.71:125:high:high 258   bits 256, errors 0, post_errors 0, stream_delay_ps 215.4
+demux.py                            ff:1.71:125:high:high 193   bits 92, errors 0, rq_delay_min_ps 203.3, rq_delay_max_ps 206.4, rq_setup_ps 793.4
+pad.py                              ff:1.71:125:high:high 1     cpad_ff 192.15, rpad_ohm 6.117
+dlysweep.py --codes 0,1,31,32,62,63 ff:1.71:125:high:high 141   min_delay_ps 2839.22, max_delay_ps 4031.57, duty_ckr_pct 63.43, skew_ckf_ps 7.43
+zsweep.py                           ff:1.71:125:high:high 240   pullup_ohm 49.534, pulldown_ohm 49.564, odt_ohm 49.564, zcu 5, zpu 41, zcd 6, zpd 44
+trim_odt.py                         ff:1.71:125:high:high       not run
+slicer.py                           ff:1.71:125:high:high 45    offset_raw_mv 5.25, offset_mv 5.12, trim_r 16, trim_f 18, clk_q_ps 289.0
+slicer.py --rxref                   ff:1.71:125:high:high 38    rxref_vref_error_mv 0.528, trim_step_min_mv 2.3970, trim_step_max_mv 2.4230, trim_low_mv -38.457, trim_high_mv 36.251
+deemph.py                           ff:1.71:125:high:high 52    range_db 8.438, min_step_db 0.362
+txclk.py                            tt:1.8:25:high:high   83    duty_error_pct 0.078, skew_ps 0.82, ck_to_cq_ps 249.67
+ser8.py                             tt:1.8:25:high:high   182   bits 256, errors 0, post_errors 0, stream_delay_ps 235.2
+demux.py                            tt:1.8:25:high:high   147   bits 92, errors 0, rq_delay_min_ps 222.0, rq_delay_max_ps 229.8, rq_setup_ps 759.8
+pad.py                              tt:1.8:25:high:high   0     cpad_ff 200.30, rpad_ohm 5.589
+dlysweep.py --codes 0,1,31,32,62,63 tt:1.8:25:high:high   126   min_delay_ps 2903.23, max_delay_ps 4079.89, duty_ckr_pct 50.76, skew_ckf_ps 9.19
+zsweep.py                           tt:1.8:25:high:high   164   pullup_ohm 50.828, pulldown_ohm 48.743, odt_ohm 48.743, zcu 4, zpu 27, zcd 3, zpd 44
+trim_odt.py                         tt:1.8:25:high:high         not run
+slicer.py                           tt:1.8:25:high:high   34    offset_raw_mv 4.75, offset_mv 4.88, trim_r 16, trim_f 18, clk_q_ps 307.7
+slicer.py --rxref                   tt:1.8:25:high:high   52    rxref_vref_error_mv 0.409, trim_step_min_mv 2.5420, trim_step_max_mv 2.5440, trim_low_mv -40.684, trim_high_mv 38.148
+deemph.py                           tt:1.8:25:high:high   48    range_db 8.366, min_step_db 0.355
+txclk.py                            tt:1.8:25:low:low     103   duty_error_pct 0.078, skew_ps 0.82, ck_to_cq_ps 249.67
+ser8.py                             tt:1.8:25:low:low     227   bits 256, errors 0, post_errors 0, stream_delay_ps 235.2
+demux.py                            tt:1.8:25:low:low     160   bits 96, errors 0, rq_delay_min_ps 222.0, rq_delay_max_ps 229.7, rq_setup_ps 759.9
+pad.py                              tt:1.8:25:low:low     1     cpad_ff 200.30, rpad_ohm 4.232
+dlysweep.py --codes 0,1,31,32,62,63 tt:1.8:25:low:low     119   min_delay_ps 2552.86, max_delay_ps 3573.89, duty_ckr_pct 50.21, skew_ckf_ps 9.29
+zsweep.py                           tt:1.8:25:low:low     193   pullup_ohm 52.333, pulldown_ohm 46.316, odt_ohm 46.316, zcu 2, zpu 46, zcd 2, zpd 28
+trim_odt.py                         tt:1.8:25:low:low           not run
+slicer.py                           tt:1.8:25:low:low     34    offset_raw_mv 4.75, offset_mv 3.12, trim_r 17, trim_f 19, clk_q_ps 307.4
+slicer.py --rxref                   tt:1.8:25:low:low     40    rxref_vref_error_mv 0.419, trim_step_min_mv 2.5210, trim_step_max_mv 2.5220, trim_low_mv -40.345, trim_high_mv 37.828
+deemph.py                           tt:1.8:25:low:low     49    range_db 8.015, min_step_db 0.326
+=================================== ===================== ===== ========================================
+
+These results need action. The pull-down at ss:1.71:-40:low:low gives
+55.37 ohm against 55 ohm with the fine code at the top of its range. The ckr
+duty cycle runs from 43.6% (ss:1.71:-40:low:low) to 63.4%
+(ff:1.71:125:high:high), for which no limit is written. trim_odt stopped at
+ss:1.71:-40:low:low on an unresolved slicer decision. The slicer trim search
+also leaves up to 5.1 mV where about 1.2 mV is expected, inside the 12 mV of
+the specification. Every other figure lies inside the limits that the
+benches, the specification and the design review give.
+
+Some runs were cut short or left out, because the full set did not fit the
+time available:
+
+- ``benches/dlysweep.py`` ran codes 0, 1, 31, 32, 62 and 63 only (the ends,
+  the major carry and the range). A full sweep at ss:1.71:-40:low:low was
+  stopped after 17 codes and 426 CPU s. With these codes the range is 2.16 UI
+  (ss:1.71:-40:low:low), 2.38 UI (ff:1.71:125:high:high), 2.35 UI and 2.04 UI
+  (tt with high and low passives), above the 1.6 UI of the design review but
+  at two crossings below the 2.25 UI of the plan's block table, which the
+  locked tt (2.20 UI) and ff_cold (1.78 UI) runs also miss. The steps seen
+  are 16.8 to 21.8 ps.
+- ``benches/trim_odt.py`` ran at ss:1.71:-40:low:low only (1130 CPU s,
+  with the typical impedance codes, which it uses at every corner but tt).
+  It found trims 17 and 18 with the slice isolated and then stopped in the
+  terminated search on an unresolved decision, so it gave no figures (see
+  the design notes).
+- ``benches/slicer.py --rxref`` stood in for the rxref part of trim_odt.
+- ``benches/deemph.py`` ran with SIGNOFF_CORNER set to tt and the impedance
+  codes that zsweep found at the same crossing, because it reads its codes by
+  corner name before its options (see the design notes).
+
+One reset retimer for the byte lane
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The release of rst is retimed once in txclk and reaches every ser8 as a timed
+path. rstn (active low, from the logic) sets two flops clocked on falling ck
+and a two-stage driver (1/2, then 8/16) sends rst along the spine. ck keeps
+running while the dividers are held, and rst is released a full ck period
+before the dividers' next falling edge. ser8 keeps its port list and takes rst
+without a synchroniser. These cells are now cells/txclk.spice and
+cells/ser8.spice, and the slices and benches drive rstn.
+
+``benches/ser8pair.py`` places two ser8s at the ends of an estimated spine
+(1.2 mm of 0.6 um kit M3 at 0.2 fF/um in eight segments, with the reset and
+clock inputs of the fourteen slices between them as capacitors), each with
+its own clock receivers fed from the bench phases along the spine, and the
+near txclk driving rst. It steps the release of rstn across one ck period and
+checks that the first two rising edges of both ck250 outputs lie within a
+quarter of a ck period of each other, with the right period. The runs below were made with the same cells before they replaced
+the earlier ones in cells/ (``make dr13`` runs the bench).
+
+======= ============================== ======== ============ =============== ========== ========= ===== ==============
+Corner  Sweep                          Releases Phase errors ck250 skew (ps) Setup (ps) Hold (ps) CPU s Capture phases
+======= ============================== ======== ============ =============== ========== ========= ===== ==============
+ss_cold one period, 50 ps from 2.00 ns 20       0            23.6            473.2      524.8     589   2
+ss_cold fine, 10 ps from 2.64 ns       9        0            23.6            473.2      524.8     248   2
+ff_cold one period, 50 ps from 2.00 ns 20       0            12.7            682.4      315.7     890   2
+ff_cold fine, 10 ps from 2.59 ns       9        0            12.7            682.4      315.7     370   2
+======= ============================== ======== ============ =============== ========== ========= ===== ==============
+
+The coarse sweeps cover one ck period in 50 ps steps, and the fine sweeps
+cover the 80 ps around the edge where the retimer moves the capture by one
+ck period, in 10 ps steps. The 100-step sweep of the design review (10 ps
+over the whole period) was not run, because a release costs about 30 to 45 CPU
+s at these corners. In every run both ends left reset on the same edge.
+Setup is the time from rst to the dividers' falling edge and hold the time
+from the launching falling edge to rst, the worse of the two ends.
+
+The txclk and ser8 benches were run with the new cells at the four locked
+corners, from copies that instantiate the new txclk (rstn released at 2 ns in
+the txclk bench and at 4.15 ns in the ser8 bench, through 1 kohm). Figures in
+parentheses are from the earlier cells at the same corner. CPU s is given for the txclk and the ser8 run. The last
+column counts falling ck edges from the release of rst at the ser8 pin to the
+first capture edge. It is 2 where the earlier cells gave 4, because the two
+synchroniser edges now lie before that pin. The latency is 4.34 UI at tt
+with both versions, and 4.09 UI at ss_cold against 4.10 UI with the earlier cells at
+ss:1.71:-40:low:low, which sets the same devices, because neither cell holds
+a kit resistor or capacitor.
+
+======= ============= =========== ============= ================================ ======================= ====== ================
+Corner  Duty error %  Skew ps     txclk uA      ser8 errors / bits, stream delay d setup / hold ps       CPU s  Edges to capture
+======= ============= =========== ============= ================================ ======================= ====== ================
+tt      0.073 (0.078) 0.73 (0.82) 699.1 (698.7) 0 / 256, 235.2 ps                2.1 / 39.8 (2.1 / 39.8) 81/402 2
+ss_hot  0.470 (0.470) 4.70 (4.70) 675.0 (672.2) 0 / 256, 321.6 ps                tt only                 71/206 2
+ss_cold 0.279 (0.279) 2.79 (2.79) 649.8 (647.1) 0 / 256, 333.7 ps                tt only                 76/249 2
+ff_cold 0.433 (0.433) 4.33 (4.33) 730.3 (730.1) 0 / 256, 172.2 ps                tt only                 74/257 2
+======= ============= =========== ============= ================================ ======================= ====== ================
+
+Design notes
+~~~~~~~~~~~~
+
+Pull-down linearity at ss, 1.71 V, -40 C with low passives (``benches/zsweep.py``)
+  The pull-down reaches 50 ohm only at coarse code 1 with the fine code at 63,
+  and there it gives 47.20, 49.44 and 55.37 ohm at VDD/10, VDD/4 and VDD/2.
+  The figure at VDD/2 misses the 45 to 55 ohm of the specification, and no
+  fine code is left at the top. Coarse code 2 spans 39.7 to 56.6 ohm over the
+  fine range and is no better. With the poly low, the NMOS control device
+  carries a larger share of the unit's resistance, and at ss and -40 C its
+  threshold is highest, so it leaves deep triode as the pad rises and the V/I
+  at VDD/2 is 17% above that at VDD/10. The locked ss_cold corner (high
+  passives) needs coarse code 2 and gives 48.4 to 51.7 ohm. Not mended yet.
+
+Strobe clock duty cycle at ff, 1.71 V, 125 C (``benches/dlysweep.py``)
+  The ckr duty cycle is 58.0% at code 0 and grows to 63.4% at code 62 at
+  ff:1.71:125:high:high, and dqs leaves dqsamp at 56.8%. At
+  ss:1.71:-40:low:low it is 44.5 to 43.6% with 23 ps of ckr to ckf skew, and
+  at both typical crossings it stays within 50.0 to 50.8%. The duty trims of
+  dqsamp and of the delay stages were set at tt, and each stage adds to the
+  error as the P/N strength ratio moves, which the growth with the code shows.
+  The open item on the strobe duty cycle covers ss_cold only, and this corner
+  is worse and of the opposite sign.
+
+Slicer trim search off by up to two codes (``benches/slicer.py``)
+  Both slicers have the same raw offset at each crossing (no mismatch), and a
+  trim step is 2.39 to 2.42 mV, so the trim should leave at most about
+  1.2 mV. The search leaves more at three crossings: at ff:1.71:125:high:high
+  slicer r ends at code 16 with -5.12 mV while slicer f ends at 18 with
+  -0.12 mV, at tt:1.8:25:high:high they end at 16 and 18 with -4.88 and
+  0.12 mV, and at tt:1.8:25:low:low at 17 and 19 with -2.12 and 3.12 mV. The
+  figures meet the 12 mV of the specification. The cause was not found. Each
+  probe is the first decision after an operating point, which the note on the
+  trim bench below shows can be slow to resolve.
+
+deemph bench at a crossed corner
+  ``benches/deemph.py`` looks up the corner's impedance codes in
+  ``benches/zcodes.toml`` before it reads its options, so it stops at any
+  crossed corner even when all four codes are given. It was run with
+  SIGNOFF_CORNER set to tt and the codes that zsweep found at the crossed
+  corner passed as options, so it prints "corner tt" while its header is the
+  crossed corner's.
+
+Cost of the long block benches at a crossed corner
+  The full dlysweep took 426 CPU s for its first 17 codes at
+  ss:1.71:-40:low:low and trim_odt took 1130 CPU s there, so the whole set at
+  four crossings would not have fitted. dlysweep was run with codes 0, 1, 31,
+  32, 62 and 63 (ends, the major carry and the range), and trim_odt at that
+  one crossing. ``benches/slicer.py --rxref`` stood in for the rxref part.
+
+Reset retimer launched on rising ck (``benches/ser8pair.py``, ss_cold)
+  The retimer in txclk first released rst on rising ck, to reach the ser8
+  dividers half a period before the falling edge that they clock on. At
+  ss_cold rising ck to rst at the near ser8 took 530 ps (two flops, two
+  inverters, and about 530 fF of spine and reset inputs), so rst arrived
+  25 ps after the dividers' edge. The retimer now clocks on falling ck, and rst
+  is a full-period path to the next falling edge. At ss_cold it is released
+  525 ps after the launching edge and 473 ps before the next one.
+
+One txclk driving ck along the spine (``benches/ser8pair.py``, ss_cold)
+  With ck and ckb taken from one txclk along 1.2 mm of spine to both ser8s,
+  ck reached the near ser8 at about 35% duty cycle at ss_cold (high from 4.377
+  to 4.713 ns), because txclk's 5/10 output inverters are sized for
+  one slice and about 90 fF. The bench now gives each end its own clock
+  receivers from the bench phases along the spine, as the transmitting slice
+  has, and only the near txclk's retimer drives rst. Clock distribution for
+  sixteen slices from one txclk is not designed yet.
+
+Unresolved first decision in the trim bench at ss, 1.71 V, -40 C (``benches/trim_odt.py``)
+  At ss:1.71:-40:low:low the terminated trim search stopped at its third step
+  with "holds q between the rails at a decision". Slicer r's q sits at
+  0.68 V from the operating point until the first rising ckr at 3.94 ns, is
+  at 0.52 V 600 ps later when the bench reads it, and only reaches ground
+  after ckr falls. The SR latch leaves the operating point balanced, and the
+  first evaluation, with the input within a trim step of the threshold, is
+  too weak to tip it in time at this corner, where slicer.py gives 464 ps
+  clock to q. The bench counts decisions from 3 ns, which takes in that first
+  edge. Not mended yet. Counting from
+  the second ckr edge, or starting the latch from a set state, would remove
+  it.
+
 Limits not met yet
 ------------------
 

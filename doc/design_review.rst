@@ -28,10 +28,16 @@ Findings on the plan
      - A 3-bit coarse code (zcu, zcd) switches binary-weighted fingers of
        the control device, and the fine DAC trims about 10%. Impedance is
        judged as V/I at three pad levels.
-     - ``make dr1`` prints V/I at the three levels over every coarse code
-       (exists, typical corner). The zcal bench at every corner and the
-       recorded sweep over process, resistor corner, temperature and supply
-       are still to come.
+     - The zcal bench at every corner (signoff bench zcal) prints the V/I of
+       the pull-up and pull-down at the three levels with the codes that the
+       logic found on the model, the step per fine code, and the zqrep flip
+       between the chosen fine code and its neighbour. ``make dr1`` with a
+       crossed corner (for example ``CORNER=ss:1.71:-40:low:low``) runs the
+       sweep over process, resistor corner, temperature and supply, of which
+       8 of 16 cases have been run (design notes). Open: ff_cold is outside
+       45 to 55 ohm at VDD/4 and VDD/10 when the loop nulls at VDD/2, ss_hot
+       has no spare coarse code at the top, and ss at 1.71 V, -40 C with low
+       resistors has no pull-down code that fits.
    * - DR2
      - A calibration switch from the terminated pad to the vref tap pulls
        vref to a few millivolts, and the trim runs to an end code.
@@ -40,7 +46,9 @@ Findings on the plan
        is asserted. ODT stays on during trim.
      - ``make dr2`` (exists, run at tt): vref stays at 0.450 V and the trim
        codes equal the isolated ones, but vref moves 1.72 mV peak against
-       1 mV from the slicers' kickback (open). Not run at ss_cold yet.
+       1 mV from the slicers' kickback (open). Not run at ss_cold. The logic's
+       offset trim runs with ODT on, and on the model at every corner in the
+       chain.
    * - DR3
      - A 2% duty-cycle error uses 20 ps of a 10 ps line, and the jitter
        budget sums to exactly 11% UI with no line for pad rise and fall skew
@@ -48,8 +56,12 @@ Findings on the plan
      - Serious
      - Duty-cycle error at most 1% at both slow corners, every predriver node
        below 100 ps at ss_hot and ss_cold, 45 ps in all.
-     - txclk duty-cycle bench (exists). The txdj bench at ss_hot and ss_cold
-       is still to come.
+     - The txdj bench at ss_hot and ss_cold (signoff bench txdj) prints the
+       even and odd UI widths and the rising and falling crossing offsets
+       beside the jitter: 7.61 and 7.30% UI, even and odd bits 501.7 and
+       498.3 ps at ss_hot, largest predriver time constant 91.6 and 94.3 ps
+       (schematic). txclk's duty-cycle error is 0.47% at ss_hot and 0.28% at
+       ss_cold (``benches/txclk.py``).
    * - DR4
      - Codes trained against the DRAM far end (vref near 0.37 V, strobe
        edge-aligned) put the loopback lane's threshold 53 to 89 mV low and
@@ -57,8 +69,12 @@ Findings on the plan
      - Serious
      - The model is set up as the run that uses its codes. The lane gets
        codes trained in loopback.
-     - Logic bench in loopback and with the DRAM far end at ss_hot, still to
-       come with the logic and the model.
+     - The logic bench trains at ss_hot in loopback and against the DRAM far
+       end and prints vsel and dly for each (cases ss_hot_loopback and
+       ss_hot_dram). The lane at every corner runs on codes trained in
+       loopback, through the chain. On the ss_hot parameter file both far ends
+       gave vsel 18 and dly 18 against 52, so the strobe point moved as the
+       finding expects and the threshold did not.
    * - DR5
      - 31 steps over 500 ps at ff_cold become 29 to 37 ps at ss_cold, and a
        1 UI range lets the pass window wrap round an end of the line.
@@ -74,14 +90,21 @@ Findings on the plan
      - Moderate
      - The logic moves dly one code at a time with four strobe cycles between
        steps and redoes word alignment after dly is final.
-     - dqsdly and demux bench with code changes during a running strobe, and
-       a logic-bench case, still to come.
+     - A logic-bench case moves dly during traffic and checks that no word
+       slips, the model drops a strobe pulse shorter than the buffers pass
+       (strobe_min_pulse_s from the block runs), and a model test compares a
+       jump with a walk of one code. The planted logic fault (dly written in
+       one jump) is caught by the logic bench. The transistor dqsdly and
+       demux bench with code changes during a running strobe is not built.
    * - DR7
      - Vref taps VDD/64 apart round by up to 14 mV and take the decision
        budget to 38 mV against a 40 mV half-eye.
      - Moderate
      - vsel has 5 bits at VDD/128, so rounding is at most 7 mV.
-     - Model run at ss_cold with an 80 mV eye, still to come.
+     - Logic-bench case small_eye: training on the ss_cold parameter file
+       with the eye shrunk to 80 mV about its mean and driver and
+       termination at 45 and 55 ohm, checking that the trained Vref lies
+       within 7 mV of the eye centre.
    * - DR8
      - Counting the whole strobe against one DQ gives about 34 pJ/bit, and
        pre-emphasis adds about 3 mW of signalling that the budget left out.
@@ -101,6 +124,95 @@ Findings on the plan
        time on 8 cores in three runs, nearly all in ``signoff run``, mostly
        the lane at tt.
        The faults are not built yet, so their time is still to be counted.
+
+Findings at the lane's review
+-----------------------------
+
+The revised plan and the first lane were reviewed again after the lane
+landed, by a reviewer who had no part in the plan and worked the cases below
+by hand from the kit's tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR10
+     - The strobe path is 2.7 to 3.8 ns long at tt and about 5 ns at
+       ss_cold, so a supply that rises from 1.71 to 1.89 V after training
+       moves the strobe by about 2 UI, more than dly can follow.
+     - Serious
+     - dqsdly's stages are biased from a master line locked to one period
+       of ck (dlymaster), dly is re-centred periodically and wraps by one
+       strobe period, and the model's strobe delay gets supply and
+       temperature terms.
+     - Not built. dlymaster, the biased stages, the re-centring and wrap,
+       the model's supply and temperature terms and the logic-bench drift
+       case are listed as dly_drift.
+   * - DR11
+     - The lane takes its dly from the model, so the transistor sampling
+       point is off by the model's error in absolute strobe delay, which
+       the eye-height row does not see.
+     - Serious
+     - The pad-to-ckr path is simulated as one piece (dqsamp with its 16
+       loads, dqsdly, the buffers) and the strobe's launch offset in one
+       transmit-pair run, and the project holds the sampling difference to
+       0.05 UI.
+     - The block runs of the chain (``benches/blockrun_strobe.py``) and the
+       row sampling_agreement (lane.sampling_error_ui) at every corner.
+       SAMPLING_RESULT
+   * - DR12
+     - The pad's rise against fall skew (14.7 ps at tt) roughly doubles at
+       ss_cold and breaks the 11% UI jitter budget.
+     - Serious
+     - The pull-up and pull-down predriver chains are sized separately
+       against both slow corners, until the rising and falling crossing
+       offsets agree within 5 ps.
+     - The txdj bench at ss_hot and ss_cold: after five sizing attempts
+       (design notes) the offsets differ by +3.07 and -2.98 ps, with 7.61
+       and 7.30% UI of jitter (schematic). The skew at tt is 4.4 ps
+       (``benches/deemph.py --pattern --tap 0``).
+   * - DR13
+     - Sixteen two-flop retimers in ser8 let each slice leave reset on its
+       own edge when the release lands in their window, so one DQ of a
+       write is sent 2 UI late.
+     - Serious
+     - The release is retimed once in txclk on falling ck and reaches every
+       ser8 as a timed path, and ser8 has no synchroniser of its own.
+     - ``make dr13`` (``benches/ser8pair.py``) places two ser8s at the ends
+       of an estimated spine and steps the release: at ss_cold and ff_cold
+       over one ck period in 50 ps steps and over 80 ps around the
+       retimer's edge in 10 ps steps, with no phase error. The 100-step
+       sweep in 10 ps steps, the clock distribution from one txclk to
+       sixteen slices and the logic-bench case of transmit alignment are
+       not built (tx_alignment).
+   * - DR14
+     - A circuit slip that the chain carries faithfully moves the model and
+       the transistors together, so model_agreement holds and the fault
+       fails nothing.
+     - Moderate
+     - The project holds the model's far-end eye at ss_hot and ss_cold to
+       80 mV and 0.5 UI, and the model fault is aimed at those rows.
+     - Rows model_eye_height and model_eye_width. The planted fault
+       predriver_width_typo fails model_eye_width on the model bench alone
+       (design run at ss_cold: 77.4 mV and 0 UI). A second slip, the pad
+       resistor turned, stops the chain's block runs instead of giving a
+       figure, and is listed.
+   * - DR15
+     - The lane takes 26 to 40 CPU minutes at tt, so four lanes with the
+       chain do not fit the CI time as planned.
+     - Moderate
+     - The lane comes down to 15 CPU minutes at tt with every device,
+       parasitic and neighbour kept, and no fault is aimed at a lane row.
+     - ``make lane-effort`` prints the lane's CPU time, time points and
+       Newton iterations. Smooth source edges, the word-clock run folded
+       into the lane and 34 words took it from 47.4 to 30.9 CPU minutes on
+       a loaded machine (not met, listed as lane_cpu). No fault is aimed at
+       a lane row. CI_RESULT
 
 Cases from a second review
 --------------------------

@@ -796,7 +796,9 @@ module jdq_byte_model #(
         t_in += UI_PS;
         t_fall = t_in + (t_in >= last_change ? present_delay : delay_at(t_in)) + ckf_skew;
         t_next_rise = t_in + UI_PS + (t_in + UI_PS >= last_change ? present_delay : delay_at(t_in + UI_PS));
-        while (t_fall - t_rise < min_pulse || t_next_rise - t_fall < min_pulse) begin
+        // Compare the gaps less the fixed ckf skew, which the buffers never see as a pulse
+        // narrowing, because strobe_min_pulse_s is a pulse width at the strobe pad.
+        while (t_fall - ckf_skew - t_rise < min_pulse || t_next_rise - t_fall + ckf_skew < min_pulse) begin
           swallowed++;
           $display("model: DQ %0d lost a strobe pulse at %.3f ns after a dly step", g, t_rise * 1e-3);
           t_in += 2 * UI_PS;

@@ -78,7 +78,7 @@ module lane_train #(
     logic       after_train, descending;
     logic signed [3:0] fine_offset;
     logic [NDQ*5-1:0]  trim0_base, trim1_base;
-    logic [NDQ-1:0]    fine_alive;
+    logic [NDQ-1:0]    fine_alive, vsel_found;
     logic [5:0] step;
 
     // Window trackers, one per DQ
@@ -122,6 +122,7 @@ module lane_train #(
             after_train   <= 1'b0;
             fine_offset   <= '0;
             fine_alive    <= '0;
+            vsel_found    <= '0;
             descending    <= 1'b0;
             training      <= 1'b0;
             cal           <= 1'b0;
@@ -194,6 +195,7 @@ module lane_train #(
                         for (int i = 0; i < NDQ; i++) begin
                             tap[i*4 +: 4]        <= TAP_FIRST[3:0];
                             dly_target[i*6 +: 6] <= '0;
+                            keep_tap[i]          <= TAP_FIRST[3:0];
                             keep_length[i]       <= '0;
                             best_length[i]       <= '0;
                             run_length[i]        <= '0;
@@ -248,15 +250,22 @@ module lane_train #(
                         for (int i = 0; i < NDQ; i++) run_length[i] <= '0;
                     end
 
+                // Refill the receive FIFOs after every move. A dly step can swallow a strobe pulse,
+                // which leaves a writer two bits behind its reader for good.
                 STEP:
-                    if (all_settled) state <= SETTLING;
+                    if (all_settled) begin
+                        rx_restart <= 1'b1;
+                        state      <= SETTLING;
+                    end
 
                 // Measure every DQ at the current setting
                 SETTLING:
                     if (wait_count == WAIT_BITS'(SETTLE)) begin
-                        wait_count <= '0;
-                        lock       <= 1'b1;
-                        state      <= LOCKING;
+                        if (&rx_valid) begin
+                            wait_count <= '0;
+                            lock       <= 1'b1;
+                            state      <= LOCKING;
+                        end
                     end else begin
                         wait_count <= wait_count + 1'b1;
                     end
@@ -384,10 +393,10 @@ module lane_train #(
                                 vsel[i*5 +: 5] <= 5'(best_start[i] + 6'(best_length[i] - 7'd1));
                             end else begin
                                 vsel[i*5 +: 5] <= VSEL_RESET;
-                                keep_length[i] <= '0;
                             end
-                            fine_high[i] <= '0;
-                            fine_low[i]  <= '0;
+                            vsel_found[i] <= best_length[i] != 0;
+                            fine_high[i]  <= '0;
+                            fine_low[i]   <= '0;
                         end
                         fine_alive  <= '1;
                         fine_offset <= 4'sd1;
@@ -396,11 +405,12 @@ module lane_train #(
                         sweep       <= SWEEP_FINE;
                         state       <= STEP;
                     end else begin
-                        for (int i = 0; i < NDQ; i++)
-                            if (keep_length[i] != 0) begin
-                                keep_length[i] <= best_length[i];
-                                keep_start[i]  <= best_start[i];
-                            end
+                        // The dly window at the trained vsel decides, also for a DQ whose tap sweeps
+                        // found none at the reset vsel (a DRAM read eye can lie wholly below it)
+                        for (int i = 0; i < NDQ; i++) begin
+                            keep_length[i] <= vsel_found[i] ? best_length[i] : 7'd0;
+                            keep_start[i]  <= best_start[i];
+                        end
                         sweep <= SWEEP_TAP;
                         state <= CENTRE;
                     end
@@ -425,6 +435,7 @@ module lane_train #(
                 // Find the word boundary once dly is final
                 ALIGN_BEGIN:
                     if (all_settled) begin
+                        rx_restart    <= 1'b1;
                         align_pattern <= 1'b1;
                         aligned       <= '0;
                         round         <= '0;

@@ -73,7 +73,9 @@ module rx_deser (
 
     // Start reading two words behind the writer, then read one word every cycle.
     // The rates are equal, so the reader stays about two words behind and reads
-    // an entry that the writer finished more than a cycle ago.
+    // an entry that the writer finished more than a cycle ago. A restart waits for
+    // a fill of exactly two, because a writer that lost strobe pulses can leave
+    // three, and reading from there meets the entry being written.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             read_bin <= '0;
@@ -83,7 +85,7 @@ module rx_deser (
             started <= 1'b0;
             valid   <= 1'b0;
         end else if (!started) begin
-            started <= fill[1];
+            started <= fill == 2'd2;
         end else begin
             valid    <= 1'b1;
             read_bin <= read_bin + 2'd1;

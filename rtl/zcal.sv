@@ -109,15 +109,15 @@ module zcal #(
                     end
 
                 // Raise the coarse code until the replica at mid fine code is the stronger
+                // The top coarse code goes on to the fine search even while it is the weaker
+                // at mid code, because its upper fine codes can still reach the target.
                 COARSE:
-                    if (stronger) begin
+                    if (stronger || coarse == 3'd7) begin
                         bit_index <= 3'd5;
                         trial     <= 6'd32;
                         fine      <= '0;
                         state     <= SETTLING;
                         after     <= FINE;
-                    end else if (coarse == 3'd7) begin
-                        elapsed <= LIMIT[TIME_BITS-1:0];
                     end else begin
                         coarse <= coarse + 3'd1;
                         state  <= SETTLING;

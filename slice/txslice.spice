@@ -1,11 +1,11 @@
 * transmitting slice
-.subckt txslice d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 rst
+.subckt txslice d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 rstn
 + tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcd0 zcd1 zcd2
 + zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5
 + oe odt pad cq cqb ck250 vctlp vctln vddq vdd vss
 
 * clock receivers
-xclk ck0 ck90 ck180 ck270 ck ckb cq cqb vdd vss txclk
+xclk ck0 ck90 ck180 ck270 rstn ck ckb cq cqb rst vdd vss txclk
 
 * serialiser
 xser d0 d1 d2 d3 d4 d5 d6 d7 ck ckb rst ev od evp odp ck250 vdd vss ser8
@@ -26,6 +26,7 @@ cw_od od vss 4f
 cw_evp evp vss 4f
 cw_odp odp vss 4f
 cw_ck ck vss 8f
+cw_rst rst vss 4f
 cw_ckb ckb vss 8f
 cw_vctlp vctlp vss 10f
 cw_vctln vctln vss 10f

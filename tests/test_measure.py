@@ -180,6 +180,66 @@ def test_read_wrdata_good_text(tmp_path):
     assert list(data["i(v1)"]) == [0, -0.01, -0.02]
 
 
+# Time points a few fs apart at 123 ns, as a lane's end gave them
+CLOSE_TIMES = 123e-9 + np.array([-2e-12, 0.0, 0.002e-12, 0.006e-12, 0.014e-12, 0.2e-12, 3e-12])
+
+
+def close_table(digits):
+    rows = ["% .*e % .*e" % (digits, when, digits, 0.1 * index) for index, when in enumerate(CLOSE_TIMES)]
+    return " time v(a)\n" + "\n".join(rows) + "\n"
+
+
+def test_read_wrdata_too_few_digits(tmp_path):
+    path = write(tmp_path / "seven.txt", close_table(7))
+    with pytest.raises(ValueError, match="both read .*numdgt"):
+        measure.read_wrdata(path, ["v(a)"])
+
+
+def test_read_wrdata_enough_digits(tmp_path):
+    data = measure.read_wrdata(write(tmp_path / "sixteen.txt", close_table(16)), ["v(a)"])
+    assert np.all(np.diff(data["time"]) > 0)
+    assert np.array_equal(data["time"], CLOSE_TIMES)
+
+
+def test_read_wrdata_time_going_back(tmp_path):
+    path = write(tmp_path / "back.txt", GOOD.replace("2e-12", "0.5e-12"))
+    with pytest.raises(ValueError, match="goes back after data row 2"):
+        measure.read_wrdata(path, ["v(a)"])
+
+
+CLOSE_DECK = """* close time points
+v1 a 0 pwl(0 0 123n 0 123.00002n 1 123.00006n 0 123.00014n 1 124n 1)
+r1 a 0 1k
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=%d
+tran 100p 123.001n
+wrdata close.txt v(a)
+quit
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("digits, readable", [(7, False), (16, True)])
+def test_read_wrdata_live_digits(tmp_path, digits, readable):
+    # Let ngspice place points 0.02 ps apart at 123 ns and write them with the given digits
+    assert shutil.which("ngspice"), "ngspice is not on the path"
+    write(tmp_path / "close.cir", CLOSE_DECK % digits)
+    run = subprocess.run(["ngspice", "-b", "close.cir"], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=60)
+    assert run.returncode == 0, run.stderr
+    path = str(tmp_path / "close.txt")
+    if not readable:
+        with pytest.raises(ValueError, match="both read .*numdgt"):
+            measure.read_wrdata(path, ["v(a)"])
+        return
+    data = measure.read_wrdata(path, ["v(a)"])
+    for when in (123e-9, 123.00002e-9, 123.00006e-9):
+        assert np.min(np.abs(data["time"] - when)) < 1e-21
+
+
 # sample and edges
 
 def test_sample_ramp():

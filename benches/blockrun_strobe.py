@@ -1,0 +1,273 @@
+# Strobe launch and strobe path block runs
+import os
+
+import numpy as np
+
+import measure
+from blockrun_deck import BlockRunError, Deck
+from blockrun_tx import TXOUT_PINS, UI, clock_bursts, common_tx, neighbour_sources
+
+LAUNCH_CYCLES = 6
+LAUNCH_FIRST = 3
+LAUNCH_SPREAD = 5e-12
+STROBE_EDGE = 100e-12
+STROBE_SWING = 0.9
+STROBE_START = 1e-9
+STROBE_CYCLES = 3
+PERIOD = 1e-9
+DLY_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
+PULSE_CODE = 63
+SWEEP_TAIL = 8.5e-9
+QUIET_END = 1.5e-9
+SUPERPOSITION_TOLERANCE = 25e-12
+PULSE_WIDTHS = (100e-12, 150e-12, 200e-12, 250e-12, 300e-12, 350e-12, 400e-12, 450e-12, 500e-12)
+PULSE_SWING = 0.5
+PULSE_EDGE = 50e-12
+PULSE_GAP = 3e-9
+T_MAX = 20e-12
+DQSDLY = "xline dqs dly0 dly1 dly2 dly3 dly4 dly5 ckr ckf vdd 0 dqsdly"
+
+
+def step_t50(pulse, dt):
+    """50% point of the step built from a one-UI pulse, as the model takes it."""
+    pulse = np.asarray(pulse, dtype=float)
+    steps = int(round(UI / dt))
+    step = np.array([pulse[index::-steps].sum() for index in range(pulse.size)])
+    final = step[-steps:].mean()
+    if final <= 0:
+        raise BlockRunError("the data pulse builds no rising step")
+    above = np.flatnonzero(step >= final / 2)
+    if above.size == 0 or above[0] == 0:
+        raise BlockRunError("the data step has no 50% crossing")
+    index = above[0]
+    fraction = (final / 2 - step[index - 1]) / (step[index] - step[index - 1])
+    return (index - 1 + fraction) * dt
+
+
+# Transmit pair
+
+def launch_deck(env, folder, codes):
+    """Data txout and the strobe transmitters from one txclk, through the channel to both far ends."""
+    deck = Deck("* strobe launch against data", env, ("slice/strobe.spice", "channel/channel.spice"))
+    deck.add(".option num_threads=1 klu")
+    common_tx(deck, codes)
+    deck.add("vdd_load vdd_load 0 {vdd}")
+
+    # Clock the data and strobe transmitters
+    clock_bursts(deck, LAUNCH_CYCLES)
+    deck.add("rrstn vdd rstn 1k", "xclk ck0 ck90 ck180 ck270 rstn ck ckb cq cqb rst vdd 0 txclk")
+
+    # Hold the data low
+    # The data's own timing comes from the pulse run through the same txclk and txout, so here the
+    # data stage only loads ck as it does in the lane, and its pad is parked to save run time.
+    deck.code("tap", 0, 4)
+    deck.static("oe", 1)
+    deck.static("odt", 0)
+    for net in ("ev", "od", "evp", "odp"):
+        deck.static(net, 0)
+    deck.add("xtx " + TXOUT_PINS.format(pad="tx_core"), "xpad dqn tx_core vdd_pad 0 pad",
+             "cw_tx_core tx_core 0 15f", "cw_ev ev 0 4f", "cw_od od 0 4f", "cw_evp evp 0 4f", "cw_odp odp 0 4f",
+             "xstx cq cqb zcu0 zcu1 zcu2 zcd0 zcd1 zcd2 vctlp vctln stn scn vddq vdd 0 strobe_tx")
+
+    # Channel, parked far-end data and the strobe receiver
+    deck.add("xch dqn dqf an af bn bf stn stf scn scf 0 channel", "r_dqf dqf 0 50",
+             "xsrx stf scf dqs vdd_load vdd 0 strobe_rx")
+    neighbour_sources(deck, {})
+
+    stop = STROBE_START + LAUNCH_CYCLES * PERIOD + 1.5e-9
+    probes = ["v(ck)", "v(stf)", "v(scf)"]
+    deck.add(".save %s" % " ".join(probes))
+    deck.control("tran 5p %g 0 %g" % (stop, T_MAX),
+                 "wrdata %s %s" % (os.path.join(folder, "launch.dat"), " ".join(probes)))
+    return deck, probes
+
+
+def launch_figures(folder, probes, vdd, t50_main):
+    try:
+        data = measure.read_wrdata(os.path.join(folder, "launch.dat"), probes)
+    except ValueError as error:
+        raise BlockRunError(str(error)) from None
+    time = data["time"]
+    ck = measure.edges(time, data["v(ck)"], vdd / 2, rising=True)
+    strobe = measure.edges(time, data["v(stf)"] - data["v(scf)"], 0.0, rising=True)
+    if ck.size < LAUNCH_CYCLES - 1 or strobe.size < LAUNCH_CYCLES - 2:
+        raise BlockRunError("the transmit pair gave %d ck and %d strobe edges" % (ck.size, strobe.size))
+
+    # Pair each ck edge with the strobe crossing nearest half a UI after the data's 50% point
+    offsets = []
+    for edge in ck[LAUNCH_FIRST:]:
+        expected = edge + t50_main + UI / 2
+        nearest = strobe[np.argmin(np.abs(strobe - expected))]
+        if abs(nearest - expected) < UI:
+            offsets.append(nearest - edge - t50_main)
+    if len(offsets) < 3:
+        raise BlockRunError("only %d strobe crossings pair with a launch edge" % len(offsets))
+    if np.ptp(offsets) > LAUNCH_SPREAD:
+        raise BlockRunError("the strobe launch offset moves by %.1f ps over the run" % (np.ptp(offsets) * 1e12))
+
+    return float(np.mean(offsets))
+
+
+# Strobe path, pad to ckr
+
+def strobe_points(swing, invert, cycles, pulses=(), edge=STROBE_EDGE):
+    """Differential strobe from a parked start: a few cycles, or single pulses of each width."""
+    low, high = (swing, 0.0) if invert else (0.0, swing)
+    points = [(0.0, low)]
+    edges = []
+    for cycle in range(cycles):
+        start = STROBE_START + cycle * PERIOD
+        edges += [(start, high), (start + PERIOD / 2, low)]
+    start = STROBE_START
+    for width in pulses:
+        edges += [(start, high), (start + width, low)]
+        start += PULSE_GAP
+    level = low
+    for when, value in edges:
+        points += [(when - edge / 2, level), (when + edge / 2, value)]
+        level = value
+    return points
+
+
+def dly_deck(env, folder, kind):
+    """Strobe behind 50 ohm through pads and channel, strobe receiver, one whole dqsdly and its loads.
+
+    kind "sweep" steps the codes in DLY_CODES; kind "pulses" sends single pulses at code PULSE_CODE.
+    """
+    deck = Deck("* strobe path from the far-end pads to ckr, %s" % kind, env,
+                ("slice/strobe.spice",) + (() if kind == "pulses" else ("channel/channel.spice",)))
+    deck.add(".option num_threads=1 klu")
+    deck.add("vdd vdd 0 {vdd}", "vdd_pad vdd_pad 0 {vdd}", "vdd_load vdd_load 0 {vdd}", "vdd_amp vdd_amp 0 {vdd}")
+
+    if kind == "pulses":
+        # Drive the far-end pads straight from the bench source
+        # Through the lossy channel a single pulse from the parked level hardly crosses zero, so
+        # the pulse widths are set at the far-end pads, with the swing of a terminated line.
+        for net, invert in (("stf", False), ("scf", True)):
+            pwl = " ".join("%.6g %.6g" % point for point in strobe_points(PULSE_SWING, invert, 0, PULSE_WIDTHS,
+                                                                          PULSE_EDGE))
+            deck.add("v_%s %s_src 0 pwl(%s)" % (net, net, pwl), "r_%s %s_src %s 50" % (net, net, net))
+    else:
+        # Send the strobe through the near-end pads and the channel
+        # The near end stands for the strobe transmitters with a 50 ohm source and 100 ps edges.
+        for net, invert in (("st", False), ("sc", True)):
+            pwl = " ".join("%.6g %.6g" % point for point in strobe_points(STROBE_SWING, invert, STROBE_CYCLES))
+            deck.add("v_%s %s_src 0 pwl(%s)" % (net, net, pwl), "r_%s %s_src %s_core 50" % (net, net, net),
+                     "xp%s %sn %s_core vdd_pad 0 pad" % (net, net, net))
+        deck.add("xch dqn dqf an af bn bf stn stf scn scf 0 channel",
+                 "r_dqn dqn 0 50", "r_dqf dqf 0 50")
+        neighbour_sources(deck, {})
+    deck.add("xsrx stf scf dqs vdd_load vdd_amp 0 strobe_rx")
+
+    # Measured line with its clock loads, both slicers and the demux
+    code = PULSE_CODE if kind == "pulses" else 0
+    for bit in range(6):
+        deck.add(".param bit%d=%d" % (bit, (code >> bit) & 1), "v_dly%d dly%d_src 0 {vdd*bit%d}" % (bit, bit, bit),
+                 "r_dly%d dly%d_src dly%d 1k" % (bit, bit, bit))
+    deck.add(DQSDLY,
+             "v_in in_src 0 {vdd/4}", "r_in in_src in 25", "v_vr vr 0 {vdd/4+0.05}", "v_cal cal 0 0",
+             "xsr in vr vr cal ckr q0 vdd 0 slicer", "xsf in vr vr cal ckf q1 vdd 0 slicer",
+             "cw_q0 q0 0 4f", "cw_q1 q1 0 4f", "v_rrst rrst 0 0",
+             "xdmx q0 q1 ckr ckf rrst rq0 rq1 rq2 rq3 rck vdd 0 demux")
+    for net in ("rq0", "rq1", "rq2", "rq3", "rck"):
+        deck.add("cl_%s %s 0 10f" % (net, net))
+
+    probes = "v(stf) v(scf) v(ckr) v(ckf)"
+    tail = STROBE_START + STROBE_CYCLES * PERIOD + SWEEP_TAIL
+    lines = []
+    if kind == "pulses":
+        lines += ["tran 5p %g 0 %g" % (STROBE_START + len(PULSE_WIDTHS) * PULSE_GAP + SWEEP_TAIL, T_MAX),
+                  "wrdata %s %s" % (os.path.join(folder, "pulses.dat"), probes)]
+    else:
+        for code in DLY_CODES:
+            lines += ['echo "DLY %d"' % code]
+            lines += ["alterparam bit%d=%d" % (bit, (code >> bit) & 1) for bit in range(6)]
+            lines += ["reset", "tran 5p %g 0 %g" % (tail, T_MAX),
+                      "wrdata %s %s" % (os.path.join(folder, "dly%02d.dat" % code), probes), "destroy all"]
+    deck.control(*lines)
+    return deck
+
+
+def strobe_edges(folder, name, vdd):
+    try:
+        data = measure.read_wrdata(os.path.join(folder, name), ["v(stf)", "v(scf)", "v(ckr)", "v(ckf)"])
+    except ValueError as error:
+        raise BlockRunError(str(error)) from None
+    time = data["time"]
+    pad = data["v(stf)"] - data["v(scf)"]
+    return {"stop": float(time[-1]), "pad_rise": measure.edges(time, pad, 0.0, rising=True),
+            "pad_fall": measure.edges(time, pad, 0.0, rising=False),
+            "ckr_rise": measure.edges(time, data["v(ckr)"], vdd / 2, rising=True),
+            "ckr_fall": measure.edges(time, data["v(ckr)"], vdd / 2, rising=False),
+            "ckf_rise": measure.edges(time, data["v(ckf)"], vdd / 2, rising=True)}
+
+
+def dly_figures(folder, vdd):
+    """Pad-to-ckr delay at the simulated codes, every other code filled by adding bit weights."""
+    delays = {}
+    skews = []
+    for code in DLY_CODES:
+        edges = strobe_edges(folder, "dly%02d.dat" % code, vdd)
+
+        # Pair the last edges, which the parked strobe makes unambiguous
+        # The first pulse after the park is narrowed by the channel and a long line may drop it.
+        if edges["pad_rise"].size != STROBE_CYCLES or not STROBE_CYCLES - 1 <= edges["ckr_rise"].size <= STROBE_CYCLES:
+            raise BlockRunError("code %d: %d ckr edges for %d strobe edges"
+                                % (code, edges["ckr_rise"].size, edges["pad_rise"].size))
+        # A last pulse still inside the line would leave out its ckr edge, so the run must go on
+        # well past the last ckr edge seen.
+        if edges["stop"] - edges["ckr_rise"][-1] < QUIET_END:
+            raise BlockRunError("code %d: the run ends %.0f ps after the last ckr edge"
+                                % (code, (edges["stop"] - edges["ckr_rise"][-1]) * 1e12))
+        delays[code] = float(edges["ckr_rise"][-1] - edges["pad_rise"][-1])
+        after = edges["ckf_rise"][edges["ckf_rise"] > edges["ckr_rise"][-1]]
+        if after.size == 0:
+            raise BlockRunError("code %d: no ckf edge after the last ckr edge" % code)
+        skews.append(float(after[0] - edges["ckr_rise"][-1] - PERIOD / 2))
+
+    table, error = fill_codes(delays)
+    return table, float(np.mean(skews)), error
+
+
+def fill_codes(delays):
+    """Every code from code 0 and the single-bit codes, the remainder at code 63 spread over the set bits."""
+    needed = (0, 1, 2, 4, 8, 16, 32, 63)
+    missing = [code for code in needed if code not in delays]
+    if missing:
+        raise BlockRunError("no strobe delay at code %s" % ", ".join(str(code) for code in missing))
+    weights = [delays[1 << bit] - delays[0] for bit in range(6)]
+    table = [delays[0] + sum(weights[bit] for bit in range(6) if (code >> bit) & 1) for code in range(64)]
+    error = delays[63] - table[63]
+    if abs(error) > SUPERPOSITION_TOLERANCE:
+        raise BlockRunError("the bit weights miss code 63 by %.1f ps" % (error * 1e12))
+    table = [value + error * bin(code).count("1") / 6 for code, value in enumerate(table)]
+    if any(later <= earlier for earlier, later in zip(table, table[1:])):
+        raise BlockRunError("the strobe delay is not monotonic over the codes")
+    return table, error
+
+
+def min_pulse_figure(folder, vdd):
+    """Shortest single strobe pulse, measured at the far-end pads, that still gives a ckr pulse."""
+    edges = strobe_edges(folder, "pulses.dat", vdd)
+    start = STROBE_START - PULSE_GAP / 2
+    widths = []
+    for index in range(len(PULSE_WIDTHS)):
+        low = start + index * PULSE_GAP
+        high = low + PULSE_GAP
+        rise = edges["pad_rise"][(edges["pad_rise"] > low) & (edges["pad_rise"] < high)]
+        fall = edges["pad_fall"][(edges["pad_fall"] > low) & (edges["pad_fall"] < high)]
+        widths.append(float(fall[0] - rise[0]) if rise.size == 1 and fall.size == 1 else None)
+
+    # Count output pulses, because the line's delay moves each one into a later window
+    count = int(np.sum(edges["ckr_rise"] > start))
+    last_start = STROBE_START + (len(PULSE_WIDTHS) - 1) * PULSE_GAP
+    if count and (edges["ckr_rise"][-1] < last_start or edges["stop"] - edges["ckr_rise"][-1] < QUIET_END):
+        raise BlockRunError("the widest strobe pulse gave no ckr edge inside the run")
+    if count == len(PULSE_WIDTHS):
+        raise BlockRunError("the narrowest strobe pulse passed, so the search range is too narrow")
+    if count == 0:
+        raise BlockRunError("no single strobe pulse passed the path")
+    first = len(PULSE_WIDTHS) - count
+    if widths[first] is None:
+        raise BlockRunError("the pad pulse of %.0f ps was not found" % (PULSE_WIDTHS[first] * 1e12))
+    return widths[first]

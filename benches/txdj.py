@@ -1,0 +1,272 @@
+#!/usr/bin/env python3
+# Transmitter jitter bench
+import argparse
+import os
+import subprocess
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import benchenv  # noqa: E402
+import jitter  # noqa: E402
+import measure  # noqa: E402
+
+UI = 500e-12
+WORD = 4e-9
+T_RST = 6.3e-9
+CLOCK_EDGE = 50e-12
+DATA_EDGE = 80e-12
+DATA_SOURCE_OHM = 1000
+CODE_SOURCE_OHM = 1000
+CELLS = ("txclk", "ser8", "txout", "zqdac", "pad")
+DRIVER = "xtx.xdrv"
+NODES = ["ev_t", "od_t", "xn_b"]
+NODES += ["%s.%s" % (branch, node) for branch in ("xb33", "xb1")
+          for node in ("d", "pu1", "pu2", "pug", "pd1", "pd2", "pdg")]
+
+
+def fail(message):
+    benchenv.fail("txdj", message)
+
+
+class Deck:
+    def __init__(self, title, env):
+        self.lines = [title, ".include %s" % env["SIGNOFF_HEADER"], ".include %s" % env["SIGNOFF_NETLIST"]]
+        self.vdd = env["vdd"]
+
+    def add(self, *lines):
+        self.lines.extend(lines)
+
+    def include(self, path):
+        self.add(".include %s" % os.path.join(ROOT, path))
+
+    def static(self, net, level):
+        # Tie a control input high or low through a source resistance
+        self.add("v_%s %s_src 0 dc %s" % (net, net, "{vdd}" if level else "0"),
+                 "r_%s %s_src %s %d" % (net, net, net, CODE_SOURCE_OHM))
+
+    def code(self, prefix, value, width):
+        if not 0 <= value < 1 << width:
+            fail("code %d does not fit in %d bits" % (value, width))
+        for bit in range(width):
+            self.static("%s%d" % (prefix, bit), (value >> bit) & 1)
+
+    def pwl(self, net, changes, edge, ohm):
+        # Drive a level sequence as a PWL source behind a resistor
+        level = changes[0][1]
+        points = [(0.0, level * self.vdd)]
+        for when, value in changes[1:]:
+            if value == level:
+                continue
+            points += [(when, level * self.vdd), (when + edge, value * self.vdd)]
+            level = value
+        text = " ".join("%.6g %.6g" % point for point in points)
+        self.add("v_%s %s_src 0 pwl(%s)" % (net, net, text), "r_%s %s_src %s %g" % (net, net, net, ohm))
+
+    def write(self, path):
+        with open(path, "w") as f:
+            f.write("\n".join(self.lines) + "\n.end\n")
+
+
+def run(deck, path, log):
+    deck.write(path)
+
+    # Run in the deck's folder so that its .spiceinit keeps netlist expansion linear
+    folder = os.path.dirname(path)
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write("set ngbehavior=hs\n")
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT,
+                                cwd=folder).returncode
+    with open(log) as f:
+        text = f.read()
+    if status != 0 or "simulation interrupted" in text or "Timestep too small" in text:
+        fail("ngspice failed on %s (status %d), see %s" % (path, status, log))
+
+
+def word_phase(env, run_dir):
+    # Find the word clock's first rising edge after reset
+    deck = Deck("* txdj word clock phase", env)
+    deck.add(".option num_threads=1", *benchenv.clock_phases(1e-9, CLOCK_EDGE))
+    deck.pwl("rstn", [(0.0, 0), (T_RST, 1)], DATA_EDGE, DATA_SOURCE_OHM)
+    for bit in range(8):
+        deck.static("d%d" % bit, 0)
+    table = os.path.join(run_dir, "phase.dat")
+    deck.add("xclk ck0 ck90 ck180 ck270 rstn ck ckb cq cqb rst vdd 0 txclk",
+             "xser d0 d1 d2 d3 d4 d5 d6 d7 ck ckb rst ev od evp odp ck250 vdd 0 ser8",
+             "cl_ck250 ck250 0 10f", "vdd vdd 0 {vdd}",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+             "tran 10p 30n 0 10p", "wrdata %s v(ck250)" % table, "quit", ".endc")
+    run(deck, os.path.join(run_dir, "phase.sp"), os.path.join(run_dir, "phase.log"))
+    try:
+        data = measure.read_wrdata(table, ["v(ck250)"])
+        rising = measure.edges(data["time"], data["v(ck250)"], deck.vdd / 2, rising=True)
+    except ValueError as error:
+        fail(str(error))
+    rising = rising[rising > T_RST]
+    if rising.size < 3 or abs(rising[1] - rising[0] - WORD) > 50e-12:
+        fail("ser8 gives no 4 ns word clock after reset")
+    return rising[0]
+
+
+def options():
+    parser = argparse.ArgumentParser(description="transmitter jitter at the near-end pad")
+    parser.add_argument("--words", type=int, default=22, help="8-bit words sent through ser8")
+    parser.add_argument("--settle-ui", type=int, default=20, help="bits left out after the start-up words")
+    parser.add_argument("--tmax", type=float, default=10e-12, help="largest time step (s)")
+    args = parser.parse_args()
+    if args.words < 4 or args.settle_ui < 0 or args.tmax <= 0:
+        fail("options out of range")
+    return args
+
+
+def corner_codes(corner):
+    path = os.path.join(ROOT, "benches/zcodes.toml")
+    with open(path, "rb") as f:
+        table = tomllib.load(f)
+    if corner not in table:
+        fail("no impedance codes for corner %s in %s" % (corner, path))
+    return table[corner]
+
+
+def build(env, codes, t_capture, words, tmax, table):
+    deck = Deck("* transmitter jitter", env)
+    for path in ("slice/txslice.spice", "channel/channel.spice"):
+        deck.include(path)
+    deck.add(".option num_threads=1 klu")
+
+    # Add the supplies
+    for name in ("vdd_tx", "vddq_tx", "vdd_rx", "vddq_rx", "vdd_pad"):
+        deck.add("v%s %s 0 {vdd}" % (name, name))
+
+    # Send clocks, reset and data as the lane does
+    deck.add(*benchenv.clock_phases(1e-9, CLOCK_EDGE))
+    deck.pwl("rstn", [(0.0, 0), (T_RST, 1)], DATA_EDGE, DATA_SOURCE_OHM)
+    sent = measure.prbs(7, 8 * words, seed=0x7F)
+    for bit in range(8):
+        changes = [(0.0, sent[bit])]
+        for word in range(1, words):
+            changes.append((t_capture + (word - 1) * WORD + WORD / 2, sent[8 * word + bit]))
+        deck.pwl("d%d" % bit, changes, DATA_EDGE, DATA_SOURCE_OHM)
+    tstop = t_capture + words * WORD + 6e-9
+
+    # Set the codes with pre-emphasis off
+    for side in ("tx", "rx"):
+        deck.code("%s_zcu" % side, codes["zcu"], 3)
+        deck.code("%s_zcd" % side, codes["zcd"], 3)
+    deck.code("tx_zpu", codes["zpu"], 6)
+    deck.code("tx_zpd", codes["zpd"], 6)
+    deck.code("tx_tap", 0, 4)
+    deck.code("rx_tap", 0, 4)
+    for net, level in (("tx_oe", 1), ("tx_odt", 0), ("rx_oe", 0), ("rx_odt", 1)):
+        deck.static(net, level)
+
+    # Place the transmitting slice
+    deck.add("xtx d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 rstn"
+             " tx_tap0 tx_tap1 tx_tap2 tx_tap3 tx_zcu0 tx_zcu1 tx_zcu2 tx_zcd0 tx_zcd1 tx_zcd2"
+             " tx_zpu0 tx_zpu1 tx_zpu2 tx_zpu3 tx_zpu4 tx_zpu5 tx_zpd0 tx_zpd1 tx_zpd2 tx_zpd3 tx_zpd4 tx_zpd5"
+             " tx_oe tx_odt dqn cq cqb ck250 vctlp vctln vddq_tx vdd_tx 0 txslice",
+             "cl_ck250 ck250 0 10f", "cl_cq cq 0 30f", "cl_cqb cqb 0 30f",
+             "cw_vctlp vctlp 0 50f", "cw_vctln vctln 0 50f")
+
+    # Terminate the far end with a pad and a parked output stage
+    # The stage's data and clock inputs are held, because with oe low only odt reaches the branches.
+    for net in ("ev", "od", "evp", "odp", "ck"):
+        deck.static("rx_%s" % net, 0)
+    deck.static("rx_ckb", 1)
+    deck.add("xfpad dqf fcore vdd_pad 0 pad",
+             "xodt rx_ev rx_od rx_evp rx_odp rx_ck rx_ckb rx_tap0 rx_tap1 rx_tap2 rx_tap3"
+             " rx_zcu0 rx_zcu1 rx_zcu2 rx_zcd0 rx_zcd1 rx_zcd2 rx_oe rx_odt vctlp vctln fcore"
+             " vddq_rx vdd_rx 0 txout",
+             "cw_fcore fcore 0 15f")
+
+    # Hold the neighbours and strobe lines quiet
+    deck.add("xch dqn dqf an af bn bf stn stf scn scf 0 channel",
+             "xpan an an_core vdd_pad 0 pad", "xpaf af af_core vdd_pad 0 pad",
+             "xpbn bn bn_core vdd_pad 0 pad", "xpbf bf bf_core vdd_pad 0 pad",
+             "v_an an_src 0 0", "r_an an_src an 50", "v_bn bn_src 0 0", "r_bn bn_src bn 50",
+             "r_af af 0 50", "r_bf bf 0 50",
+             "r_stn stn 0 50", "r_stf stf 0 50", "r_scn scn 0 50", "r_scf scf 0 50")
+
+    # Write the waves with enough digits for sub-picosecond crossings
+    probes = ["v(dqn)", "v(xtx.ck)"] + ["v(%s.%s)" % (DRIVER, node) for node in NODES]
+    deck.add(".save %s" % " ".join(probes),
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+             "tran 1p %g 0 %g" % (tstop, tmax),
+             "wrdata %s %s" % (table, " ".join(probes)),
+             "quit", ".endc")
+    return deck, sent, probes, tstop
+
+
+def main():
+    args = options()
+    env = benchenv.environment("txdj", CELLS, ("SIGNOFF_CORNER", "SIGNOFF_VDD"))
+    corner = env["SIGNOFF_CORNER"]
+    vdd = env["vdd"]
+    run_dir = env["SIGNOFF_DIR"]
+    os.makedirs(run_dir, exist_ok=True)
+    codes = corner_codes(corner)
+    print("txdj: corner %s, codes zcu %d zpu %d zcd %d zpd %d, tap 0" % (
+        corner, codes["zcu"], codes["zpu"], codes["zcd"], codes["zpd"]), flush=True)
+
+    # Find the word clock phase
+    print("txdj: finding the word clock phase", flush=True)
+    t_capture = word_phase(env, run_dir)
+    print("txdj: first ck250 rising edge after reset at %.3f ns" % (t_capture * 1e9), flush=True)
+
+    # Simulate the pattern
+    table = os.path.join(run_dir, "txdj.dat")
+    if os.path.exists(table):
+        os.remove(table)
+    deck, sent, probes, tstop = build(env, codes, t_capture, args.words, args.tmax, table)
+    print("txdj: simulating %d PRBS7 bits into the channel, time step at most %g ps"
+          % (len(sent), args.tmax * 1e12), flush=True)
+    run(deck, os.path.join(run_dir, "txdj.sp"), os.path.join(run_dir, "txdj.log"))
+
+    # Read the waves
+    print("txdj: measuring", flush=True)
+    try:
+        data = measure.read_wrdata(table, probes)
+    except ValueError as error:
+        fail(str(error))
+    time = data["time"]
+    if time[-1] < tstop * 0.999:
+        fail("the transient stopped at %.3f ns of %.3f ns" % (time[-1] * 1e9, tstop * 1e9))
+
+    # Measure the pad crossings after the start-up words and settling
+    # The first two words may be lost to the serialiser's start-up. ser8 repeats the last
+    # word after the pattern, so the window closes when the last bit would leave with no lag.
+    t_start = t_capture + 2 * WORD + args.settle_ui * UI
+    t_stop = t_capture + len(sent) * UI
+    try:
+        result = jitter.transmit_jitter(time, data["v(dqn)"], vdd / 4, UI, sent, t_capture, t_start, t_stop)
+    except ValueError as error:
+        fail("pad crossings: %s" % error)
+    print("txdj: %d crossings over %d bits, %.1f ps after launch" % (
+        result["crossings"], result["bits"], result["lag_s"] * 1e12), flush=True)
+
+    # Measure every predriver node over the same span
+    taus = {}
+    for node in NODES:
+        try:
+            found = jitter.time_constant(time, data["v(%s.%s)" % (DRIVER, node)], 0.0, vdd, t_start)
+        except ValueError as error:
+            fail("node %s: %s" % (node, error))
+        taus[node.replace(".", "_")] = found["tau_s"]
+
+    print("dj_pct = %.3f" % (100 * result["dj_ui"]))
+    print("dj_ps = %.2f" % (1e12 * result["dj_s"]))
+    print("even_ui_ps = %.2f" % (1e12 * result["even_ui_s"]))
+    print("odd_ui_ps = %.2f" % (1e12 * result["odd_ui_s"]))
+    print("rise_offset_ps = %.2f" % (1e12 * result["rise_offset_s"]))
+    print("fall_offset_ps = %.2f" % (1e12 * result["fall_offset_s"]))
+    print("pad_skew_ps = %.2f" % (1e12 * (result["rise_offset_s"] - result["fall_offset_s"])))
+    print("crossings = %d" % result["crossings"])
+    for name, tau in taus.items():
+        print("%s_tau_ps = %.1f" % (name, 1e12 * tau))
+    print("max_tau_ps = %.1f" % (1e12 * max(taus.values())))
+
+
+if __name__ == "__main__":
+    main()

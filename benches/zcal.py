@@ -1,0 +1,142 @@
+#!/usr/bin/env python3
+# Impedance calibration bench
+import argparse
+import os
+import sys
+import tomllib
+
+import benchenv
+import zqruns
+import zsweep
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+TABLE = os.path.join(HERE, "zcodes.toml")
+
+
+def progress(text):
+    print("zcal: " + text, flush=True)
+
+
+def fail(text):
+    benchenv.fail("zcal", text)
+
+
+def table_codes(path, corner):
+    """Codes of one corner from the stand-in table that the zsweep bench wrote."""
+    try:
+        with open(path, "rb") as f:
+            table = tomllib.load(f)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError("cannot read %s (%s)" % (path, error)) from None
+    if corner not in table:
+        raise ValueError("%s has no codes for corner %s" % (path, corner))
+    codes = dict(table[corner])
+    try:
+        zqruns.check_codes(codes)
+    except zqruns.ZqError as error:
+        raise ValueError("%s [%s]: %s" % (path, corner, error)) from None
+    return codes
+
+
+def trained_codes(env, run_dir):
+    sys.path.insert(0, HERE)
+    try:
+        import chain
+    except ImportError as error:
+        fail("the chain cannot be imported (%s)" % error)
+    try:
+        params = chain.block_runs(env, run_dir, parts=("zq",))
+        codes, _ = chain.train(env, params, run_dir, steps="cal")
+    except Exception as error:
+        fail("the chain failed: %s" % error)
+    return codes
+
+
+def measure(env, run_dir, codes):
+    """V/I at the three pad levels at the chosen codes and their fine neighbours."""
+    vdd = env["vdd"]
+    points = []
+    for mode, coarse, fine in (("pu", codes["zcu"], codes["zpu"]), ("pd", codes["zcd"], codes["zpd"])):
+        for code in (fine - 1, fine, fine + 1):
+            if 0 <= code < 64:
+                points += [(mode, coarse, code, level) for level in zsweep.LEVELS[mode]]
+    table = zsweep.run(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], run_dir, vdd, points, "vi", tool="zcal")
+
+    figures = {}
+    for mode, name, coarse, fine in (("pu", "pullup", codes["zcu"], codes["zpu"]),
+                                     ("pd", "pulldown", codes["zcd"], codes["zpd"])):
+        levels = [table[(mode, coarse, fine, level)][0] for level in zsweep.LEVELS[mode]]
+        progress("%s at code %d/%d: %s ohm at %s vdd" % (name, coarse, fine, "/".join("%.2f" % r for r in levels),
+                                                         "/".join("%g" % x for x in zsweep.LEVELS[mode])))
+        figures[name + "_ohm"] = zsweep.worst(levels)
+        figures[name + "_step_pct"] = zsweep.step_pct(table, mode, coarse, fine, zsweep.LEVELS[mode])
+    return figures
+
+
+def flip_figure(outputs, chosen):
+    """1 when zcmp differs between the chosen code and the neighbour it asks for, else 0."""
+    if chosen not in outputs:
+        raise ValueError("no comparator output at the chosen code %d" % chosen)
+    others = [code for code in outputs if code != chosen]
+    if len(others) > 1:
+        raise ValueError("more than one neighbour of code %d" % chosen)
+    if not others:
+        return 0
+    return 1 if outputs[others[0]] != outputs[chosen] else 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description="impedance calibration bench")
+    parser.add_argument("--development-codes", nargs="?", const=TABLE, metavar="TOML",
+                        help="take the corner's codes from a table (benches/zcodes.toml when no file is "
+                             "given) instead of the logic on the model")
+    args = parser.parse_args()
+
+    env = benchenv.environment("zcal", ("txout", "zqdac", "zqrep"), ("SIGNOFF_VDD", "SIGNOFF_CORNER"))
+    run_dir = env["SIGNOFF_DIR"]
+    os.makedirs(run_dir, exist_ok=True)
+    corner = env["SIGNOFF_CORNER"]
+    progress("corner %s, vdd %g V" % (corner, env["vdd"]))
+
+    # get the codes
+    if args.development_codes:
+        progress("development codes from %s, not the logic's" % args.development_codes)
+        try:
+            codes = table_codes(args.development_codes, corner)
+        except ValueError as error:
+            fail(str(error))
+    else:
+        codes = trained_codes(env, run_dir)
+        try:
+            zqruns.check_codes(codes)
+        except zqruns.ZqError as error:
+            fail("the chain returned bad codes: %s" % error)
+    progress("codes zcu %d zpu %d zcd %d zpd %d" % (codes["zcu"], codes["zpu"], codes["zcd"], codes["zpd"]))
+
+    # measure the V/I
+    figures = measure(env, run_dir, codes)
+
+    # check the flip on the replica
+    progress("comparator at the chosen fine codes and their neighbours")
+    try:
+        outputs = zqruns.flip(env, os.path.join(run_dir, "flip"), codes)
+    except zqruns.ZqError as error:
+        fail(str(error))
+    for side, name in (("pullup", "zpu"), ("pulldown", "zpd")):
+        found = ", ".join("%s %d: zcmp %d" % (name, code, bit) for code, bit in sorted(outputs[side].items()))
+        margin = ", ".join("%d: %+.2f mV" % kv for kv in sorted(outputs[side + "_mv"].items()))
+        progress("%s %s (compared node minus reference %s)" % (side, found, margin))
+        figures["flip_" + side] = flip_figure(outputs[side], codes[name])
+
+    print("pullup_ohm = %.3f" % figures["pullup_ohm"])
+    print("pulldown_ohm = %.3f" % figures["pulldown_ohm"])
+    for name in ("zcu", "zpu", "zcd", "zpd"):
+        print("%s = %d" % (name, codes[name]))
+    print("pullup_step_pct = %.3f" % figures["pullup_step_pct"])
+    print("pulldown_step_pct = %.3f" % figures["pulldown_step_pct"])
+    print("flip_pullup = %d" % figures["flip_pullup"])
+    print("flip_pulldown = %d" % figures["flip_pulldown"])
+
+
+if __name__ == "__main__":
+    main()

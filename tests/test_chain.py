@@ -1,0 +1,327 @@
+# Chain parameter file, training output and block-run measurements
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import blockrun_rx as rx  # noqa: E402
+import blockrun_strobe as strobe  # noqa: E402
+import blockrun_tx as tx  # noqa: E402
+import chain  # noqa: E402
+from blockrun_deck import BlockRunError  # noqa: E402
+
+TRAIN_OUTPUT = """train: impedance calibration
+code.zcu = 3
+code.zpu = 19
+code.zcd = 3
+code.zpd = 26
+code.tap = 4
+code.vsel = 20
+code.trim0 = 16
+code.trim1 = 18
+code.dly = 15
+status.zcal = 1
+status.trim = 1
+model.eye_height_mv = 301.25
+model.eye_width_ui = 0.71
+model.margin_ui = 0.22
+model.rj_rms_ps = 2.00
+model.noise_rms_mv = 1.00
+model.sample_offset_ui = -0.031
+"""
+
+
+# Parameter file
+
+def test_params_round_trip(tmp_path):
+    path = str(tmp_path / "params.txt")
+    chain.write_params(path, {"corner_vdd": 1.8, "dly_s": [1e-9, 1.02e-9, 1.05e-9]}, ["first", "second"])
+    text = open(path).read().splitlines()
+    assert text[:2] == ["# first", "# second"]
+    assert text[2] == "corner_vdd 0 1.8"
+    values = chain.read_params(path)
+    assert values == {"corner_vdd": [1.8], "dly_s": [1e-9, 1.02e-9, 1.05e-9]}
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), True, "1.0", []])
+def test_params_refuse_bad_values(tmp_path, value):
+    with pytest.raises(chain.ChainError):
+        chain.write_params(str(tmp_path / "params.txt"), {"corner_vdd": value}, [])
+
+
+def test_params_refuse_bad_key(tmp_path):
+    with pytest.raises(chain.ChainError):
+        chain.write_params(str(tmp_path / "params.txt"), {"corner vdd": 1.8}, [])
+
+
+@pytest.mark.parametrize("body", [
+    "corner_vdd 0 1.8 extra\n",
+    "corner_vdd 0\n",
+    "corner_vdd 0 volts\n",
+    "corner_vdd -1 1.8\n",
+    "corner_vdd 0 nan\n",
+    "dly_s 0 1e-9\ndly_s 0 2e-9\n",
+    "dly_s 0 1e-9\ndly_s 2 2e-9\n",
+])
+def test_params_refuse_garbled_files(tmp_path, body):
+    path = tmp_path / "params.txt"
+    path.write_text("# header\n" + body)
+    with pytest.raises(chain.ChainError):
+        chain.read_params(str(path))
+
+
+def test_params_missing_file(tmp_path):
+    with pytest.raises(chain.ChainError):
+        chain.read_params(str(tmp_path / "absent.txt"))
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ss_cold", "ff_cold"])
+def test_committed_params_hold_every_key(corner):
+    path = os.path.join(ROOT, "tests", "cases", "model_%s.params" % corner)
+    if not os.path.isfile(path):
+        pytest.xfail("model_%s.params has not been generated yet" % corner)
+    with open(path) as f:
+        assert "benches/chain.py params %s" % corner in f.readline()
+    values = chain.read_params(path)
+    for part in chain.PARTS:
+        for key in chain.KEYS[part]:
+            assert key in values, key
+    assert len(values["r_unit_pu"]) == 512 and len(values["dly_s"]) == 64 and len(values["vref_v"]) == 32
+    assert all(later > earlier for earlier, later in zip(values["dly_s"], values["dly_s"][1:]))
+
+
+# Training output
+
+def test_train_known_answer():
+    codes, statuses, figures = chain.parse_train(TRAIN_OUTPUT)
+    assert codes["zpu"] == 19 and codes["trim1"] == 18 and codes["dly"] == 15
+    assert statuses == {"zcal": 1, "trim": 1}
+    assert figures["eye_height_mv"] == pytest.approx(301.25)
+    assert figures["sample_offset_ui"] == pytest.approx(-0.031)
+
+
+def test_train_calibration_only():
+    text = "\n".join(line for line in TRAIN_OUTPUT.splitlines() if not line.startswith("model."))
+    text = "\n".join(line for line in text.splitlines() if line.split(".")[-1].split()[0] not in ("tap", "dly"))
+    codes, _, figures = chain.parse_train(text, steps="cal")
+    assert codes["zcd"] == 3 and figures == {}
+    with pytest.raises(chain.ChainError):
+        chain.parse_train(text)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("code.dly = 15\n", ""),
+    lambda text: text.replace("model.margin_ui = 0.22\n", ""),
+    lambda text: text.replace("code.zpu = 19", "code.zpu = nineteen"),
+    lambda text: text.replace("code.zpu = 19", "code.zpu = 64"),
+    lambda text: text.replace("model.eye_width_ui = 0.71", "model.eye_width_ui = nan"),
+    lambda text: text.replace("code.zpu = 19", "code.zpu 19"),
+    lambda text: text + "code.zpu = 20\n",
+    lambda text: text + "FATAL: model: key dly_s is missing\n",
+    lambda text: text + "ERROR: something failed\n",
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("status.")),
+    lambda text: "",
+])
+def test_train_refuses_bad_output(edit):
+    with pytest.raises(chain.ChainError):
+        chain.parse_train(edit(TRAIN_OUTPUT))
+
+
+# Impedance
+
+def test_nearest_codes_in_both_orders():
+    for first, second in ((51.0, 49.5), (49.5, 51.0)):
+        table = {"pu": [5000.0] * 512, "pd": [5000.0] * 512}
+        table["pu"][3 * 64 + 10] = first * 48
+        table["pu"][5 * 64 + 40] = second * 48
+        table["pd"][2 * 64 + 20] = 50.0 * 48
+        codes = tx.nearest_codes(table)
+        expect = (3, 10) if first == 49.5 else (5, 40)
+        assert (codes["zcu"], codes["zpu"]) == expect
+        assert codes["pu_ohm"] == pytest.approx(49.5)
+        assert (codes["zcd"], codes["zpd"]) == (2, 20)
+
+
+def test_nearest_codes_tie_goes_to_mid_trim():
+    table = {"pu": [50.0 * 48] * 512, "pd": [50.0 * 48] * 512}
+    codes = tx.nearest_codes(table)
+    assert codes["zpu"] == 32 and codes["zpd"] == 32
+
+
+def dac_log(taps=63, checks=tx.DAC_CHECK, shift=0.0):
+    lines = ["TAP %d %.6f %.6f" % (k, 0.5 - k * 0.008, 1.35 + k * 0.007) for k in range(taps)]
+    for code in checks:
+        vctlp, vctln = (0.0, 1.8) if code == 63 else (0.5 - code * 0.008, 1.35 + code * 0.007)
+        lines.append("DAC %d %.6f %.6f" % (code, vctlp + shift, vctln))
+    return "\n".join(lines)
+
+
+def test_dac_levels_known_answer():
+    levels = tx.dac_levels(dac_log(), 1.8)
+    assert levels[10] == pytest.approx((0.42, 1.42))
+    assert levels[63] == (0.0, 1.8)
+
+
+@pytest.mark.parametrize("log", [dac_log(taps=62), dac_log(checks=tx.DAC_CHECK[:-1]), dac_log(shift=0.002),
+                                 dac_log() + "\nTAP 5 x 1.0"])
+def test_dac_levels_refuse_bad_runs(log):
+    with pytest.raises(BlockRunError):
+        tx.dac_levels(log, 1.8)
+
+
+def test_impedance_table_known_answer(tmp_path):
+    # A unit of 2.4 kohm at every control voltage takes 0.375 mA at VDD/2
+    control = np.arange(0, 1.81, 0.01)
+    for mode, sign in (("pu", 1), ("pd", -1)):
+        for coarse in range(8):
+            rows = "\n".join("%.4f %.8e" % (v, sign * 0.9 / (2400.0 * (1 + coarse))) for v in control)
+            (tmp_path / ("sweep_%s%d.dat" % (mode, coarse))).write_text(" v-sweep i(v_pad)\n" + rows + "\n")
+    levels = [(0.3, 1.5)] * 64
+    table = tx.impedance_table(str(tmp_path), levels, 1.8)
+    assert table["pu"][0] == pytest.approx(2400.0, rel=1e-6)
+    assert table["pd"][3 * 64 + 7] == pytest.approx(9600.0, rel=1e-6)
+
+
+def test_impedance_table_refuses_wrong_direction(tmp_path):
+    control = np.arange(0, 1.81, 0.01)
+    for mode in ("pu", "pd"):
+        for coarse in range(8):
+            rows = "\n".join("%.4f %.8e" % (v, -1e-3) for v in control)
+            (tmp_path / ("sweep_%s%d.dat" % (mode, coarse))).write_text(" v-sweep i(v_pad)\n" + rows + "\n")
+    with pytest.raises(BlockRunError):
+        tx.impedance_table(str(tmp_path), [(0.3, 1.5)] * 64, 1.8)
+
+
+def test_sweep_table_refuses_garbled_file(tmp_path):
+    path = tmp_path / "sweep.dat"
+    path.write_text(" v-sweep i(v_pad)\n0.1 1e-3\n0.2 oops\n")
+    with pytest.raises(BlockRunError):
+        tx.sweep_table(str(path))
+    with pytest.raises(BlockRunError):
+        tx.sweep_table(str(tmp_path / "absent.dat"))
+
+
+# Strobe timing
+
+def test_step_t50_known_answer():
+    # A pulse that rises over 20 samples builds a step whose 50% point is 10 samples in
+    dt = 10e-12
+    pulse = np.zeros(400)
+    pulse[100:120] = np.arange(20) / 20
+    pulse[120:150] = 1.0
+    pulse[150:170] = 1 - np.arange(20) / 20
+    assert strobe.step_t50(pulse, dt) == pytest.approx(1.1e-9, abs=1e-13)
+
+
+def test_step_t50_refuses_no_step():
+    with pytest.raises(BlockRunError):
+        strobe.step_t50(np.zeros(200), 10e-12)
+
+
+def test_fill_codes_known_answer():
+    delays = {code: 1e-9 + code * 10e-12 for code in (0, 1, 2, 4, 8, 16, 32, 63)}
+    table, error = strobe.fill_codes(delays)
+    assert error == pytest.approx(0.0, abs=1e-15)
+    assert table[37] == pytest.approx(1.37e-9)
+    assert len(table) == 64
+
+
+def test_fill_codes_refuses_large_remainder():
+    delays = {code: 1e-9 + code * 100e-12 for code in (0, 1, 2, 4, 8, 16, 32)}
+    delays[63] = 1e-9 + 6.3e-9 + 30e-12
+    with pytest.raises(BlockRunError):
+        strobe.fill_codes(delays)
+    delays[63] = 1e-9 + 6.3e-9 + 20e-12
+    assert strobe.fill_codes(delays)[1] == pytest.approx(20e-12)
+
+
+def test_fill_codes_spreads_small_remainder():
+    delays = {code: 1e-9 + code * 10e-12 for code in (0, 1, 2, 4, 8, 16, 32)}
+    delays[63] = 1e-9 + 630e-12 + 3e-12
+    table, error = strobe.fill_codes(delays)
+    assert error == pytest.approx(3e-12)
+    assert table[63] == pytest.approx(delays[63])
+    assert table[32] == pytest.approx(delays[32] + 0.5e-12)
+
+
+@pytest.mark.parametrize("change", [
+    lambda d: d.pop(16),
+    lambda d: d.update({32: d[0] + 100e-12}),
+    lambda d: d.update({63: d[63] + 18e-12}),
+])
+def test_fill_codes_refuses(change):
+    delays = {code: 1e-9 + code * 10e-12 for code in (0, 1, 2, 4, 8, 16, 32, 63)}
+    change(delays)
+    with pytest.raises(BlockRunError):
+        strobe.fill_codes(delays)
+
+
+# Receiver
+
+def rxref_log(skip=None):
+    lines = []
+    for code in range(32):
+        if code != skip:
+            lines.append("VSEL %d %.6f %.6f -1e-5" % (code, 1.8 * (code + 12) / 128, 0.3))
+    for code in range(32):
+        lines.append("TRIM %d 0.450000 %.6f -1e-5" % (code, 0.45 + (code - 16) * 0.0025))
+    return "\n".join(lines)
+
+
+def test_rxref_known_answer():
+    vref, trim = rx.rxref_figures(rxref_log(), 1.8)
+    assert vref[20] == pytest.approx(1.8 * 32 / 128)
+    assert trim[16] == pytest.approx(0.0) and trim[20] == pytest.approx(0.01)
+    assert trim[0] < 0 < trim[31]
+
+
+def test_rxref_refuses_missing_code():
+    with pytest.raises(BlockRunError):
+        rx.rxref_figures(rxref_log(skip=7), 1.8)
+
+
+def slicer_log(rise=(1.060e-9, 1.063e-9), fall=(1.070e-9, 1.068e-9), offset=-0.004):
+    return "\n".join(["OFFSET %g" % offset, "CLOCK 1.02e-9",
+                      "INSTANT rise 0.05 %g" % rise[0], "INSTANT rise 0.01 %g" % rise[1],
+                      "INSTANT fall 0.05 %g" % fall[0], "INSTANT fall 0.01 %g" % fall[1]])
+
+
+def test_slicer_known_answer():
+    figures = rx.slicer_figures(slicer_log())
+    assert figures["slicer_offset_v"] == pytest.approx(-0.004)
+    assert figures["sample_offset_s"] == pytest.approx(45e-12)
+    assert figures["slicer_aperture_s"] == pytest.approx(10e-12)
+
+
+def test_slicer_aperture_in_both_orders():
+    early = rx.slicer_figures(slicer_log(rise=(1.05e-9, 1.052e-9), fall=(1.08e-9, 1.083e-9)))
+    late = rx.slicer_figures(slicer_log(rise=(1.08e-9, 1.083e-9), fall=(1.05e-9, 1.052e-9)))
+    assert early["slicer_aperture_s"] == pytest.approx(33e-12)
+    assert late["slicer_aperture_s"] == pytest.approx(33e-12)
+    assert early["sample_offset_s"] == pytest.approx(late["sample_offset_s"])
+
+
+@pytest.mark.parametrize("log", [
+    "\n".join(slicer_log().splitlines()[:-1]),
+    slicer_log().replace("CLOCK 1.02e-9\n", ""),
+    slicer_log(offset=0.0399),
+    slicer_log(rise=(1.3e-9, 1.06e-9)),
+    slicer_log().replace("OFFSET -0.004", "OFFSET minus"),
+])
+def test_slicer_refuses_bad_runs(log):
+    with pytest.raises(BlockRunError):
+        rx.slicer_figures(log)
+
+
+# Lane comparison
+
+def test_lane_offset_known_answer(tmp_path):
+    path = str(tmp_path / "params.txt")
+    chain.write_params(path, {"sample_offset_s": 60e-12, "rx_delay_s": 10e-12}, [])
+    assert chain.lane_offset_ui(path, {"strobe_offset_ps": 25.0}) == pytest.approx(0.15)
+    assert chain.lane_offset_ui(path, {"strobe_offset_ps": -75.0}) == pytest.approx(-0.05)
+    with pytest.raises(chain.ChainError):
+        chain.lane_offset_ui(path, {"eye_height_mv": 300.0})

@@ -1,0 +1,228 @@
+# Jitter measurement tests
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import jitter  # noqa: E402
+import measure  # noqa: E402
+
+UI = 500e-12
+EDGE = 100e-12
+LAUNCH = 2e-9
+LAG = 3.3e-9
+SETTLE = LAUNCH + LAG + 20 * UI
+PATTERN = measure.prbs(7, 300, seed=0x7F)
+
+
+def report(name, value):
+    print("%s = %.6g" % (name, value))
+
+
+def pad(bits, shift=None, lag=LAG, low=0.0, high=0.9, edge=EDGE):
+    # Build linear edges centred on each crossing, moved by shift(n, rising) seconds
+    points = [(0.0, high if bits[0] else low)]
+    for n in range(1, len(bits)):
+        if bits[n] == bits[n - 1]:
+            continue
+        rising = bits[n] == 1
+        centre = LAUNCH + lag + n * UI + (shift(n, rising) if shift else 0.0)
+        points += [(centre - edge / 2, low if rising else high), (centre + edge / 2, high if rising else low)]
+    points.append((LAUNCH + lag + (len(bits) + 2) * UI, points[-1][1]))
+    time, wave = (np.array(column) for column in zip(*points))
+    return time, wave
+
+
+def measured(time, wave, bits=PATTERN, **extra):
+    return jitter.transmit_jitter(time, wave, 0.45, UI, bits, LAUNCH, SETTLE, **extra)
+
+
+# transmit_jitter
+
+def test_clean_nrz_has_no_jitter():
+    result = measured(*pad(PATTERN))
+    report("dj_ps", result["dj_s"] * 1e12)
+    assert result["dj_s"] == pytest.approx(0, abs=1e-15)
+    assert result["even_ui_s"] == pytest.approx(UI, abs=1e-15)
+    assert result["odd_ui_s"] == pytest.approx(UI, abs=1e-15)
+    assert result["rise_offset_s"] == pytest.approx(0, abs=1e-15)
+    assert result["fall_offset_s"] == pytest.approx(0, abs=1e-15)
+    assert result["lag_s"] == pytest.approx(LAG, abs=1e-15)
+    assert result["bits"] >= 127
+
+
+@pytest.mark.parametrize("duty", [10e-12, -10e-12])
+def test_duty_error_splits_even_and_odd(duty):
+    # Even bits are longer by duty and odd bits shorter, so every odd bit starts duty late
+    result = measured(*pad(PATTERN, lambda n, rising: duty if n % 2 else 0.0))
+    report("even_minus_odd_ps", (result["even_ui_s"] - result["odd_ui_s"]) * 1e12)
+    assert result["even_ui_s"] == pytest.approx(UI + duty, abs=1e-14)
+    assert result["odd_ui_s"] == pytest.approx(UI - duty, abs=1e-14)
+    assert result["dj_s"] == pytest.approx(abs(duty), abs=1e-15)
+    assert result["rise_offset_s"] - result["fall_offset_s"] == pytest.approx(0, abs=1e-14)
+
+
+@pytest.mark.parametrize("delay", [12e-12, -12e-12])
+def test_rise_only_delay_gives_skew_of_its_sign(delay):
+    result = measured(*pad(PATTERN, lambda n, rising: delay if rising else 0.0))
+    skew = result["rise_offset_s"] - result["fall_offset_s"]
+    report("skew_ps", skew * 1e12)
+    assert skew == pytest.approx(delay, abs=1e-14)
+    assert result["dj_s"] == pytest.approx(abs(delay), abs=1e-15)
+    assert result["even_ui_s"] == pytest.approx(UI, abs=1e-14)
+    assert (result["rise_offset_s"] > result["fall_offset_s"]) == (delay > 0)
+
+
+def test_fall_only_delay_is_negative_skew():
+    result = measured(*pad(PATTERN, lambda n, rising: 0.0 if rising else 8e-12))
+    assert result["rise_offset_s"] - result["fall_offset_s"] == pytest.approx(-8e-12, abs=1e-14)
+    assert result["fall_offset_s"] > 0 > result["rise_offset_s"]
+
+
+def test_duty_and_skew_together_are_kept_apart():
+    result = measured(*pad(PATTERN, lambda n, rising: (6e-12 if n % 2 else 0.0) + (4e-12 if rising else 0.0)))
+    assert result["even_ui_s"] - result["odd_ui_s"] == pytest.approx(12e-12, abs=1e-14)
+    assert result["rise_offset_s"] - result["fall_offset_s"] == pytest.approx(4e-12, abs=1e-14)
+
+
+def transition_after(n):
+    return next(k for k in range(n, len(PATTERN)) if PATTERN[k] != PATTERN[k - 1])
+
+
+@pytest.mark.parametrize("early, late", [(60, 200), (200, 60)])
+def test_spread_takes_both_extremes_in_either_order(early, late):
+    # Move one crossing 7 ps early near the first mark and one 5 ps late near the second
+    marks = {transition_after(early): -7e-12, transition_after(late): 5e-12}
+    result = measured(*pad(PATTERN, lambda n, rising: marks.get(n, 0.0)))
+    report("dj_ps", result["dj_s"] * 1e12)
+    assert result["dj_s"] == pytest.approx(12e-12, abs=1e-15)
+
+
+def test_lag_picks_the_right_repeat_of_prbs7():
+    # PRBS7 repeats every 127 bits, an odd count, so a wrong repeat swaps even and odd
+    lag = 20 * UI + 0.3e-9
+    result = measured(*pad(PATTERN, lambda n, rising: 5e-12 if n % 2 else 0.0, lag=lag))
+    assert result["lag_s"] == pytest.approx(lag, abs=5e-12)
+    assert result["even_ui_s"] == pytest.approx(UI + 5e-12, abs=1e-14)
+
+
+def test_missing_edge_fails():
+    time, wave = pad(PATTERN)
+    # Flatten one transition after settling
+    bits = list(PATTERN)
+    n = next(n for n in range(150, 300) if bits[n] != bits[n - 1])
+    centre = LAUNCH + LAG + n * UI
+    inside = (time > centre - UI) & (time < centre + UI)
+    wave = wave.copy()
+    wave[inside] = wave[np.flatnonzero(inside)[0] - 1]
+    with pytest.raises(ValueError):
+        measured(time, wave)
+
+
+def test_glitch_fails():
+    time, wave = pad(PATTERN)
+    # Add a pulse across the threshold inside a long run
+    bits = list(PATTERN)
+    n = next(n for n in range(150, 290) if bits[n] == bits[n + 1] == bits[n + 2])
+    at = LAUNCH + LAG + (n + 1.5) * UI
+    level = wave[np.searchsorted(time, at) - 1]
+    extra = [(at, level), (at + 20e-12, 0.9 - level), (at + 40e-12, level)]
+    merged = sorted(list(zip(time, wave)) + extra)
+    time, wave = (np.array(column) for column in zip(*merged))
+    with pytest.raises(ValueError):
+        measured(time, wave)
+
+
+def test_wrong_pattern_fails():
+    with pytest.raises(ValueError):
+        measured(*pad(PATTERN), bits=measure.prbs(7, 300, seed=0x55)[:40] + [1, 0] * 130)
+
+
+def test_too_short_run_fails():
+    with pytest.raises(ValueError):
+        measured(*pad(PATTERN[:120]), bits=PATTERN)
+
+
+@pytest.mark.parametrize("change", ["nan", "reversed", "text", "short_wave", "no_bits", "bits_two"])
+def test_garbled_input_fails(change):
+    time, wave = pad(PATTERN)
+    bits = PATTERN
+    if change == "nan":
+        wave = wave.copy()
+        wave[len(wave) // 2] = float("nan")
+    elif change == "reversed":
+        time = time[::-1]
+    elif change == "text":
+        wave = "0.0 0.9"
+    elif change == "short_wave":
+        wave = wave[:-1]
+    elif change == "no_bits":
+        bits = None
+    elif change == "bits_two":
+        bits = [2] + list(PATTERN[1:])
+    with pytest.raises(ValueError):
+        jitter.transmit_jitter(time, wave, 0.45, UI, bits, LAUNCH, SETTLE)
+
+
+def test_no_crossings_fails():
+    time = np.linspace(0, 100e-9, 1000)
+    with pytest.raises(ValueError):
+        jitter.transmit_jitter(time, np.full(time.size, 0.2), 0.45, UI, PATTERN, LAUNCH, SETTLE)
+
+
+# time_constant
+
+def node(tau_rise, tau_fall, edges=6, period=1e-9, step=0.1e-12):
+    # Charge and discharge an RC node, each half period long
+    time = np.arange(0, edges * period, step)
+    wave = np.empty(time.size)
+    level = 0.0
+    for k in range(edges):
+        rising = k % 2 == 0
+        part = (time >= k * period) & (time < (k + 1) * period)
+        since = time[part] - k * period
+        target = 1.8 if rising else 0.0
+        tau = tau_rise if rising else tau_fall
+        wave[part] = target + (level - target) * np.exp(-since / tau)
+        level = wave[part][-1]
+    return time, wave
+
+
+@pytest.mark.parametrize("tau_rise, tau_fall", [(60e-12, 25e-12), (25e-12, 60e-12)])
+def test_time_constant_takes_the_slower_direction(tau_rise, tau_fall):
+    result = jitter.time_constant(*node(tau_rise, tau_fall), 0.0, 1.8, 0.0)
+    report("tau_ps", result["tau_s"] * 1e12)
+    assert result["tau_s"] == pytest.approx(60e-12, rel=0.01)
+    assert result["rise_tau_s"] == pytest.approx(tau_rise, rel=0.01)
+    assert result["fall_tau_s"] == pytest.approx(tau_fall, rel=0.01)
+
+
+def test_time_constant_ignores_a_partial_swing():
+    time, wave = node(40e-12, 40e-12)
+    bump = (time > 5.3e-9) & (time < 5.32e-9)
+    wave = wave.copy()
+    wave[bump] = 0.8
+    result = jitter.time_constant(time, wave, 0.0, 1.8, 0.0)
+    assert result["tau_s"] == pytest.approx(40e-12, rel=0.01)
+
+
+@pytest.mark.parametrize("case", ["flat", "rise_only", "low_above_high", "nan"])
+def test_time_constant_rejects(case):
+    time, wave = node(40e-12, 40e-12)
+    low, high = 0.0, 1.8
+    if case == "flat":
+        wave = np.zeros(time.size)
+    elif case == "rise_only":
+        keep = time < 1e-9
+        time, wave = time[keep], wave[keep]
+    elif case == "low_above_high":
+        low, high = 1.8, 0.0
+    elif case == "nan":
+        wave = wave.copy()
+        wave[10] = math.nan
+    with pytest.raises(ValueError):
+        jitter.time_constant(time, wave, low, high, 0.0)

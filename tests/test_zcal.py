@@ -1,0 +1,158 @@
+# Impedance calibration measurement tests
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import zcal  # noqa: E402
+import zqruns  # noqa: E402
+import zsweep  # noqa: E402
+
+VDD = 1.8
+
+
+# V/I of one level
+
+def test_pullup_ohm_from_current_into_pad():
+    assert zsweep.vi_ohm("pu", VDD, 0.9, 0.018) == pytest.approx(50.0)
+    assert zsweep.vi_ohm("pu", VDD, 0.45, 0.0135) == pytest.approx(100.0)
+
+
+def test_pulldown_ohm_from_current_out_of_pad():
+    assert zsweep.vi_ohm("pd", VDD, 0.45, -0.009) == pytest.approx(50.0)
+    assert zsweep.vi_ohm("odt", VDD, 0.18, -0.0018) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("mode, ipad", [("pu", -0.018), ("pu", 0.0), ("pd", 0.009), ("odt", 0.0)])
+def test_wrong_current_sign_fails(mode, ipad):
+    with pytest.raises(ValueError):
+        zsweep.vi_ohm(mode, VDD, 0.9, ipad)
+
+
+# worst of three levels
+
+@pytest.mark.parametrize("values, expected", [
+    ((48.0, 52.5, 50.1), 52.5),
+    ((50.1, 52.5, 48.0), 52.5),
+    ((44.0, 50.0, 55.5), 44.0),
+    ((55.5, 50.0, 44.0), 44.0),
+    ((53.0, 46.0, 50.0), 46.0),
+    ((46.0, 53.0, 50.0), 46.0),
+])
+def test_worst_is_farthest_from_fifty_in_either_order(values, expected):
+    assert zsweep.worst(values) == expected
+
+
+@pytest.mark.parametrize("values", [(), (50.0, None, 48.0), (50.0, "52", 48.0), (50.0, float("nan"), 48.0),
+                                    (50.0, -49.0, 48.0), (50.0, True, 48.0)])
+def test_worst_of_missing_or_garbled_fails(values):
+    with pytest.raises(ValueError):
+        zsweep.worst(values)
+
+
+# step per fine code
+
+def table(mode, coarse, values):
+    return {(mode, coarse, fine, level): (ohm, 0.0, 0.0) for (fine, level), ohm in values.items()}
+
+
+def test_step_takes_largest_change_to_either_neighbour():
+    levels = (0.25, 0.5)
+    up = table("pu", 3, {(29, 0.25): 50.5, (30, 0.25): 50.0, (31, 0.25): 49.9,
+                         (29, 0.5): 50.1, (30, 0.5): 50.0, (31, 0.5): 49.95})
+    assert zsweep.step_pct(up, "pu", 3, 30, levels) == pytest.approx(1.0)
+    down = table("pu", 3, {(29, 0.25): 49.9, (30, 0.25): 50.0, (31, 0.25): 50.5,
+                           (29, 0.5): 49.95, (30, 0.5): 50.0, (31, 0.5): 50.1})
+    assert zsweep.step_pct(down, "pu", 3, 30, levels) == pytest.approx(1.0)
+
+
+def test_step_at_the_end_of_the_range_uses_one_neighbour():
+    end = table("pd", 2, {(62, 0.5): 49.0, (63, 0.5): 50.0})
+    assert zsweep.step_pct(end, "pd", 2, 63, (0.5,)) == pytest.approx(2.0)
+
+
+def test_step_without_neighbour_fails():
+    alone = table("pd", 2, {(40, 0.5): 50.0})
+    with pytest.raises(ValueError):
+        zsweep.step_pct(alone, "pd", 2, 40, (0.5,))
+
+
+# operating points from the deck
+
+def test_points_are_read_by_index():
+    text = "junk\npoint 1 0.45 -0.009 0.5 1.2\npoint 0 0.9 0.018 0.4 1.1 \n"
+    found = zsweep.parse_points(text, 2)
+    assert found[0] == (0.9, 0.018, 0.4, 1.1)
+    assert found[1] == (0.45, -0.009, 0.5, 1.2)
+
+
+@pytest.mark.parametrize("text", [
+    "point 0 0.9 0.018 0.4 1.1\n",
+    "point 0 0.9 0.018 0.4 1.1\npoint 1 0.45 nan? 0.5 1.2\n",
+    "point 0 0.9 0.018 0.4 1.1\npoint 1 0.45 -0.009 0.5\n",
+    "point 0 0.9 0.018 0.4 1.1\npoint 0 0.45 -0.009 0.5 1.2\n",
+    "",
+])
+def test_missing_or_garbled_points_fail(text):
+    with pytest.raises(ValueError):
+        zsweep.parse_points(text, 2)
+
+
+# comparator decisions
+
+def test_decisions_read_rails_and_margins():
+    text = "step 1.79 0.0021\nother 0 0\nstep 3e-6 -0.0004\n"
+    assert zqruns.decisions(text, "step", 2, VDD) == [(1, 0.0021), (0, -0.0004)]
+
+
+@pytest.mark.parametrize("text, count", [("step 0.9 0.001\n", 1), ("step 1.8 0.001\n", 2),
+                                         ("step 1.8 x\nstep 0 0\n", 2), ("", 1)])
+def test_unresolved_missing_or_garbled_decision_fails(text, count):
+    with pytest.raises(zqruns.ZqError):
+        zqruns.decisions(text, "step", count, VDD)
+
+
+def test_neighbour_follows_the_comparator():
+    # pull-up stronger than rzq asks for a lower zpu, a weak pull-down for a higher zpd
+    assert zqruns.neighbour(30, 1, True) == 29
+    assert zqruns.neighbour(30, 0, True) == 31
+    assert zqruns.neighbour(30, 1, False) == 31
+    assert zqruns.neighbour(30, 0, False) == 29
+
+
+@pytest.mark.parametrize("outputs, expected", [({30: 1, 29: 0}, 1), ({29: 0, 30: 1}, 1), ({30: 0, 31: 1}, 1),
+                                               ({30: 1, 29: 1}, 0), ({30: 0, 31: 0}, 0), ({63: 1}, 0)])
+def test_flip_figure(outputs, expected):
+    chosen = 63 if 63 in outputs else 30
+    assert zcal.flip_figure(outputs, chosen) == expected
+
+
+@pytest.mark.parametrize("outputs", [{29: 1, 31: 0}, {29: 1, 30: 0, 31: 1}])
+def test_flip_figure_without_one_neighbour_fails(outputs):
+    with pytest.raises(ValueError):
+        zcal.flip_figure(outputs, 30)
+
+
+# codes
+
+def test_codes_of_every_locked_corner_are_in_the_table():
+    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"):
+        codes = zcal.table_codes(zcal.TABLE, corner)
+        assert set(codes) == {"zcu", "zpu", "zcd", "zpd"}
+
+
+@pytest.mark.parametrize("text", ["[tt]\nzcu = 3\nzpu = 30\nzcd = 2\n", "[tt]\nzcu = 8\nzpu = 30\nzcd = 2\nzpd = 54\n",
+                                  "[tt]\nzcu = 3\nzpu = 30.5\nzcd = 2\nzpd = 54\n", "[tt\nzcu = 3\n",
+                                  "[ss]\nzcu = 3\nzpu = 30\nzcd = 2\nzpd = 54\n"])
+def test_missing_or_garbled_codes_fail(tmp_path, text):
+    path = tmp_path / "codes.toml"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        zcal.table_codes(str(path), "tt")
+
+
+def test_missing_code_table_fails(tmp_path):
+    with pytest.raises(ValueError):
+        zcal.table_codes(str(tmp_path / "none.toml"), "tt")

@@ -5,63 +5,140 @@ single-ended DQ at 2 Gb/s NRZ over a 3-inch package-and-board channel, with a fo
 clocking, from one 1.8 V supply. The transmitter is a triode, impedance-controlled voltage-mode driver of 48 units with
 2-tap pre-emphasis, after "Power Analysis for High-Speed I/O Transmitters" (Hatamkhani and Yang, section II). The far
 end is terminated with 50 ohm to ground by the receiving slice's own pull-down units, and the receiver is a pair of
-StrongARM slicers on both edges of the forwarded strobe.
+StrongARM slicers on both edges of the forwarded strobe. The logic of the 16-DQ byte lane calibrates the impedance
+against a replica, trims the slicers and trains the threshold, the strobe delay and the pre-emphasis on a real-number
+model, and the transistor lane then runs on the codes that it found.
 
 ## Block diagram
 
 ```
- d[7:0] 250 MHz
-    |
-  ser8 --ev od evp odp--> txout --pad==== channel (3 in, 8 dB at 1 GHz) ====pad--+--> txout (ODT, 50 ohm)
-    ^                      ^  ^                                                  |
-  txclk <-- ck0..ck270     |  +-- vctlp vctln <-- zqdac                          +--> slicer r --+
-    |                  tap, zcu, zcd                                             +--> slicer f --+--> demux --> rq[3:0], rck
-    +-- cq cqb --> strobe txout x2 --pads==== strobe lines ====pads--> dqsamp --> dqsdly --ckr ckf--^
-                                                                                  rxref: vref, vr0, vr1
+ word[15:0] 125 MHz
+     |
+  jdq_ctrl: tx_ser --d[7:0] 250 MHz--> ser8 --ev od evp odp--> txout --pad==== channel (3 in, 8 dB at 1 GHz) ====pad--+--> txout (ODT)
+     ^  calibration, trim, training      ^                     ^  ^                                                  |
+     |  registers, PRBS7/15/31          txclk (reset retimer)  |  +-- vctlp vctln <-- zqdac <-- zpu zpd            +--> slicer r --+
+     |                                   ^ ck0..ck270          tap, zcu, zcd                                          +--> slicer f --+--> demux --> rq[3:0], rck
+     |  zsel zck --> zqrep (replica, comparator, rzq) --> zcmp                                                        rxref: vref, vr0, vr1
+     +-- rx_deser <-- rq, rck                      strobe txout x2 --pads==== strobe lines ====pads--> dqsamp --> dqsdly --ckr ckf--^
 ```
 
 ## Results
 
-Every figure below comes from a schematic simulation (no block is drawn yet); none comes from the model or an extracted
-layout. The run that made it is named beside it; the rows from `signoff run` are those of the last whole CI run.
+Every transistor figure below is from a schematic simulation (no block is drawn yet), and the model figures are from
+the real-number model with parameters from the transistor block runs at the same corner. The run that made each
+figure is named beside it. The lane and model rows at every corner run on codes that the logic found on the model in
+loopback.
 
-| Figure | Value | Specification | Run |
-|---|---|---|---|
-| PRBS7 bits compared, bit errors (tt) | 304, 0 | at least 254, zero | `signoff run signoff/dq.toml` in CI, lane bench (`make lane` runs the same) |
-| Far-end eye height and width (tt, tap 4) | 344 mV, 0.76 UI | 80 mV and 0.5 UI at the slow corner | `signoff run signoff/dq.toml` in CI, lane bench |
-| Energy, row figure / DQ only / strobe only (tt) | 14.2, 13.0, 19.2 pJ/bit | 28 pJ/bit (16 stretch) | `signoff run signoff/dq.toml` in CI, lane bench |
-| De-emphasis at code 15, smallest step (worst of four corners) | 7.96 dB, 0.32 dB (ff_cold) | at least 6 dB, monotonic | `signoff run signoff/dq.toml` in CI, deemph bench |
-| Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV (samples range 1.62 to 5.38) | 12 mV | `signoff run signoff/dq.toml` in CI, slicer bench |
-| Pull-up and pull-down V/I at three levels, swept codes (tt) | 48.5 to 51.9 ohm | 45 to 55 ohm after calibration | `make dr1` |
-| Strobe delay line range and largest step (tt) | 2.20 UI, 20.3 ps | 1.6 UI at ff_cold, 30 ps at ss | `make dr5` |
-| Channel loss at 1 GHz, pulse response against the IFFT of S21 | 7.97 dB, 0.22% | 8 dB | `channel/check.py` |
+RESULTS_TABLE
 
-The impedance codes of the lane were found by a sweep at tt, not by calibration, and the other lane codes were chosen
-by hand (benches/lane_codes.toml). Rows that are not met yet, and parts that are not built, are listed in
-signoff/pending, which `make check` prints.
+The PRBS figures are bit counts of one simulated run each, so they show no error in that many bits and prove no low
+error rate. The model's timing margin is an estimate at 1e-12 from a bathtub with 2 ps rms of random jitter and 1 mV
+rms of slicer noise, which are assumptions and not simulated, and the per-slicer offset spread of the model (7.9 mV
+sigma) is assumed too. Rows that are not met yet, and parts that are not built, are listed in signoff/pending, which
+`make check` prints.
 
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the project's machines and is the project's sign-off.
 `signoff run signoff/dq.toml` runs every bench at the corners of the locked limits and compares each figure with the
-specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is on the pending list.
+specification, then plants each fault of the configuration in a copy of the project and checks that its row fails.
+Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+the pending list.
+
+The configuration holds three rows of the project's own: the lane's sampling instant against its eye centre must lie
+within 0.05 UI of the model's at every corner (sampling_agreement), and the model's far-end eye must be at least 80 mV
+and 0.5 UI at ss_hot and ss_cold (model_eye_height, model_eye_width).
+
+## Logic
+
+The logic of the byte lane is `jdq_ctrl` in `rtl/`. It runs on the core clock, which is ck250 divided by two, and takes
+ck250 itself for the transmit serialiser and each DQ's rck for its receive deserialiser. Every flop has an asynchronous
+reset that is released in step with its own clock. Training runs all sixteen DQs at once on PRBS7, with one PRBS7
+checker for each DQ.
+
+| Port | Dir | Use |
+|---|---|---|
+| `clk` | in | core clock, 125 MHz |
+| `ck250` | in | word clock of the serialisers |
+| `rst_n` | in | reset, low active |
+| `reg_addr[4:0]` | in | register address |
+| `reg_wdata[15:0]` | in | write data, taken with `reg_we` |
+| `reg_we`, `reg_re` | in | write and read strobes |
+| `reg_rdata[15:0]` | out | read data, one clock after `reg_re` |
+| `tx_word[NDQ*16-1:0]` | in | user words, bit 0 sent first |
+| `rx_word[NDQ*16-1:0]` | out | received words, bit 0 received first |
+| `rx_valid[NDQ-1:0]` | out | `rx_word` is valid |
+| analog controls | out | `zcu`, `zcd`, `zpu`, `zpd`, `zsel`, `zck`, and per DQ `tap`, `vsel`, `trim0`, `trim1`, `dly`, `cal`, `oe`, `odt`, `d`, `rrst` |
+| analog returns | in | `zcmp`, and per DQ `rq[3:0]`, `rck` |
+
+You start each loop with a bit of `CONTROL` and poll `STATUS` until the busy bit falls. Run impedance calibration
+first, then set `oe` and `odt` in `MODE`, run the offset trim and then training.
+
+Impedance calibration steps the coarse code up at fine code 32 until the replica is the stronger or the top coarse code
+is reached, then finds the fine code by successive approximation. When the fine search ends at a rail it moves the
+coarse code by one and searches again, at most three times. The pull-up is calibrated against rzq with `zsel` low, the
+pull-down against the calibrated pull-up with `zsel` high. The offset trim asserts `cal` with ODT on and finds `trim0`
+and `trim1` of every DQ by successive approximation on the outputs of slicer r and slicer f, read through rq.
+
+Training measures a setting by seeding the checkers from one word and then checking eight words (one PRBS7 period) on
+every DQ. It sweeps `dly` at taps 0, 4 and 8 and keeps the tap with the widest window, sweeps `vsel` at the middle of
+that window and rounds the threshold to the tap nearest the centre with the trims, and a last sweep over every `dly`
+code sets the strobe delay to the middle of its window. `dly` moves one code every two core clocks (16 strobe cycles),
+because a longer jump can swallow a strobe pulse and slip the demux. Word alignment comes last, once `dly` is final.
+
+A write is refused, and the `refused` bit of `STATUS` set, when the address holds no writable register, when the value
+has a bit set above its field, when `MODE` asks for polynomial 3 or sets bit 2, when `DQSEL` names a DQ beyond the
+lane, or when a code or start bit is written while a loop runs. A refused write changes nothing else.
+
+| Address | Name | Access | Fields |
+|---|---|---|---|
+| 0x00 | CONTROL | W | [0] start impedance calibration, [1] start offset trim, [2] start training, [3] start word alignment alone, [4] relock the PRBS checkers and clear their errors, [5] pulse `rrst`. One start bit at a time. |
+| 0x01 | MODE | R/W | [1:0] polynomial (0 PRBS7, 1 PRBS15, 2 PRBS31), [3] send `tx_word` instead of the PRBS, [4] `oe`, [5] `odt` outside training. Reset 0. |
+| 0x02 | STATUS | R/W | [1:0] calibration, [3:2] trim, [5:4] training, [7:6] alignment, each 0 not run, 1 done, 2 timed out with safe codes. [8] busy, [9] refused write. Write 0x0200 to clear [9]. |
+| 0x03 | ZUP | R/W | [8:6] `zcu`, [5:0] `zpu`. Reset 3 and 32. |
+| 0x04 | ZDOWN | R/W | [8:6] `zcd`, [5:0] `zpd`. Reset 3 and 32. |
+| 0x05 | DQSEL | R/W | [3:0] DQ of the per-DQ registers and of `ERRCOUNT`. |
+| 0x06 | TAP | R/W | [3:0] `tap`. Reset 0. |
+| 0x07 | VSEL | R/W | [4:0] `vsel`, also the starting code of training. Reset 20. |
+| 0x08 | TRIM0 | R/W | [4:0] `trim0`. Reset 16. |
+| 0x09 | TRIM1 | R/W | [4:0] `trim1`. Reset 16. |
+| 0x0a | DLY | R/W | [5:0] written as the target of `dly`, read as the code applied now. |
+| 0x0b | ERRORS | R | One bit a DQ, set by an error word on its PRBS7 checker since the last relock. |
+| 0x0c | ERRCOUNT | R | Error words of the selected DQ against the selected polynomial since the last relock, held at 0xffff. |
+
+A time-out leaves safe codes. Calibration leaves `zcu` = `zcd` = 3 and `zpu` = `zpd` = 32, the offset trim leaves code
+16 on a DQ whose search ended at either end, and training leaves tap 0 and `dly` 32 on a DQ without a window (`vsel`
+20 when the `vsel` sweep found none).
+
+## Model
+
+`model/jdq_byte_model.sv` is the real-number model of the byte lane (16 DQs and the strobe), run in Icarus with
+`iverilog -g2012`. It reads the pulse responses and block figures of one corner from a parameter file
+(`+params=PATH`), sums the pulses over each DQ's bit history at the instant set by the strobe path and dly, and decides
+each bit against vref, trim, offset and noise. `report_eye(dq)` prints the far-end eye, the sampling offset and the
+timing margin at 1e-12. `benches/chain.py` writes the parameter file from transistor block runs at the corner
+(`build/venv/bin/python benches/chain.py params CORNER` regenerates the committed files in tests/cases/, which the
+logic bench uses). The supply and temperature ramps of the strobe path (`+vdd_ramp`, `+temp_ramp`) are not modelled
+yet and stop the model. tests/cases/model_synthetic.params is a hand-chosen typical-corner input for the tests,
+written by model/synthetic.py, not a simulation result.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make lane` | Runs the lane at the typical corner on transistors and prints its figures (about 40 CPU minutes) |
+| `make lane` | Runs the chain and the transistor lane at the typical corner and prints the codes and the lane's figures (`CORNER=ss_cold` and so on for another corner) |
 | `make check` | Builds the Python environment, regenerates the channel, runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
-| `make dr1`, `make dr2`, `make dr5` | Design-review runs at one corner (`CORNER=ss_cold` and so on) |
+| `make model`, `make zcal`, `make txdj`, `make deemph`, `make slicer`, `make logic` | One bench of the configuration at one corner, through `signoff sim` |
+| `make params` | Regenerates the model parameter files of the four corners in tests/cases/ |
+| `make logic-synth` | Synthesises the logic with Yosys and prints its cell count |
+| `make lane-effort` | The lane alone on given codes (`CODES=zcu=3,...`), with its CPU time, time points and Newton iterations |
+| `make dr1`, `make dr2`, `make dr5`, `make dr13` | Design-review runs at one corner (`CORNER=ss_cold`, or a crossed corner such as `CORNER=ss:1.71:-40:low:low`) |
 
-`.ci/run` on a clean clone took 40, 41 and 45 minutes of wall time in three runs on 8 cores (the last: 43 minutes in
-`signoff run`'s specification group), most of that the lane at tt on one ngspice thread (the other lane corners stop at once). That is
-over the 30 minutes that CI aims at, and it stays on the pending list until the lane runs faster.
+CI_TIME
 
 Both commands set up a fresh machine by themselves. The Python packages (numpy, scipy, matplotlib, pytest) are
-installed into build/venv from PyPI. ngspice 45, the SKY130 PDK under `$PDK_ROOT` and `signoff` are expected on the
-machine. `.ci/run` installs what it can from Debian and then calls `make check`.
+installed into build/venv from PyPI. ngspice 45, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT` and `signoff`
+are expected on the machine. `.ci/run` installs what it can from Debian and then calls `make check`.
 
 ## Layout of the repository
 
@@ -70,7 +147,10 @@ machine. `.ci/run` installs what it can from Debian and then calls `make check`.
 | cells/ | Leaf blocks, one SPICE subcircuit each |
 | slice/ | Transmitting slice, receiving slice and strobe path |
 | channel/ | Channel fit, its generated netlist and its check |
-| benches/ | Bench scripts and the measurement module |
+| rtl/ | Logic of the byte lane |
+| tb/ | Logic bench, reset test and the training top of the chain |
+| model/ | Real-number model |
+| benches/ | Bench scripts, the chain and its block runs, and the measurement modules |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
-| tests/ | Unit tests |
+| tests/ | Unit tests, parameter files and planted faults |
 | doc/ | Design review, design notes and plots |
