@@ -164,7 +164,8 @@ by hand from the kit's tables.
        0.05 UI.
      - The block runs of the chain (``benches/blockrun_strobe.py``) and the
        row sampling_agreement (lane.sampling_error_ui) at every corner.
-       SAMPLING_RESULT
+       Before the last CI run it gave 0.018 UI at tt and 0.006 UI at
+       ss_hot (schematic lane against the model).
    * - DR12
      - The pad's rise against fall skew (14.7 ps at tt) roughly doubles at
        ss_cold and breaks the 11% UI jitter budget.
@@ -212,7 +213,7 @@ by hand from the kit's tables.
        Newton iterations. Smooth source edges, the word-clock run folded
        into the lane and 34 words took it from 47.4 to 30.9 CPU minutes on
        a loaded machine (not met, listed as lane_cpu). No fault is aimed at
-       a lane row. CI_RESULT
+       a lane row.
 
 Cases from a second review
 --------------------------
@@ -239,13 +240,12 @@ Cases from a second review
    * - 2
      - Sixteen ser8 dividers with plain resets can leave reset on different
        ck edges, so one DQ of a write is sent 2 UI late.
-     - ser8 retimes the release of rst with two flops on ck, so its dividers
-       start on a known edge (the first d capture is on the fourth falling
-       edge of ck after the release). One retimed reset for the whole byte
-       lane, distributed within one ck period, is still to come.
+     - The release is retimed once in txclk on falling ck and reaches every
+       ser8 as a timed path, and ser8 has no synchroniser of its own (DR13).
      - ``benches/ser8.py`` checks the stream after a reset release at every
-       corner (exists). Transmit alignment across the sixteen slices is still
-       to come (pending item tx_alignment).
+       corner, and ``make dr13`` sweeps the release for two ser8s at the ends
+       of the spine. The logic-bench case of transmit alignment across the
+       sixteen DQs is not built (pending item tx_alignment).
    * - 3
      - No timing is agreed between the routed logic and the transistor
        serialiser and demux, so both sides can pass and fail when joined.
@@ -260,9 +260,8 @@ Cases from a second review
    * - 4
      - Training at 1.71 V and running at 1.89 V moves the strobe path, which
        is about 1.2 ns long, by 120 ps against a 0.5 UI eye.
-     - Not built yet. The strobe path is now about 2.7 to 3.8 ns from the pad
-       to ckr at tt, which makes the drift worse, so dly must be re-centred
-       periodically by the logic.
+     - Not built yet. The strobe path is now 2.7 to 3.8 ns from the pad to
+       ckr at tt, which makes the drift worse, so the fix is that of DR10.
      - A run trained at one supply and temperature end and operated at the
        other, still to come (pending item dly_drift).
    * - 5
@@ -272,6 +271,6 @@ Cases from a second review
      - The taps are moved down to k = 12 to 43 (0.169 to 0.604 V at tt), so
        both edges of the loopback eye (centre at k = 32) and of the DRAM read
        eye can be searched.
-     - rxref tap table in ``benches/slicer.py --rxref`` (exists). Vref
-       training against the DRAM model at 1.89 V is still to come with the
-       model (pending item dram_vref).
+     - Logic-bench case dram_1v89: Vref training against the DRAM far end on
+       the ff_cold parameter file (1.89 V) put vref at 324.5 mV, inside the
+       read eye of 196.4 to 458.3 mV.

@@ -29,7 +29,22 @@ the real-number model with parameters from the transistor block runs at the same
 figure is named beside it. The lane and model rows at every corner run on codes that the logic found on the model in
 loopback.
 
-RESULTS_TABLE
+| Figure | Value | View | Specification | Run |
+|---|---|---|---|---|
+| PRBS7 bits compared, bit errors, codes trained on the model | tt 256, 0; ss_hot 256, 0 | schematic | at least 254, zero, every corner | `make lane CORNER=tt` and `CORNER=ss_hot` (signoff sim lane) before the last CI run; the last CI run gives all four corners |
+| Far-end eye height and width on trained codes | tt 339.6 mV, 0.726 UI; ss_hot 335.2 mV, 0.801 UI | schematic | 80 mV and 0.5 UI at ss_hot and ss_cold | same lane runs |
+| Model eye height against the lane | tt 4.05%, ss_hot 6.9% | model and schematic | 20% | same lane runs |
+| Sampling instant, lane against model | tt 0.018 UI, ss_hot 0.006 UI | model and schematic | 0.05 UI (own row) | same lane runs |
+| Energy, row figure / DQ only / strobe only (tt) | 14.28, 13.08, 19.29 pJ/bit | schematic | 28 pJ/bit (16 stretch) | lane at tt, same run |
+| Model far-end eye and timing margin at 1e-12, trained in loopback | tt 354.5 mV, 0.826 UI, 0.303 UI; ss_cold 362.5 mV, 0.877 UI, 0.343 UI; ss_hot 331.4 mV, 0.801 UI; ff_cold 368.2 mV, 0.826 UI | model | 80 mV, 0.5 UI at ss_hot and ss_cold (own rows); 0.2 UI margin (stretch) | `tb/train.sv` on each corner's parameter file in tests/cases |
+| Pull-up and pull-down V/I after calibration, worst of three levels | tt 53.7, 46.2; ss_hot 51.4, 48.4; ss_cold 54.1, 46.8; ff_cold 56.2, 43.9 ohm | schematic | 45 to 55 ohm | `make zcal CORNER=...` (signoff sim zcal) |
+| Transmitter jitter at the near-end pad, tap 0 | ss_hot 7.61% UI, ss_cold 7.20% UI | schematic | 11% UI at the slow corner | `make txdj` at each corner (ss_hot before the reset retimer moved into txclk) |
+| Pad rise against fall crossing offset | ss_hot +3.07 ps, ss_cold -2.24 ps | schematic | 5 ps (budget) | same txdj runs |
+| De-emphasis at code 15, smallest step | tt 8.24 dB, 0.343 dB; ss_cold 8.20 dB, 0.34 dB | schematic | at least 6 dB, monotonic | `make deemph` at each corner |
+| Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | `signoff run` in the CI run of the first lane (slicer and rxref unchanged since) |
+| Logic bench failures, unknown outputs after reset | 0, 0 | model | 0, 0 | `make logic` |
+| Strobe delay line range and largest step (tt) | 2.20 UI, 20.3 ps | schematic | 2.25 UI and 30 ps in the plan | `make dr5` |
+| Channel loss at 1 GHz, pulse response against the IFFT of S21 | 7.97 dB, 0.22% | channel model | 8 dB | `channel/check.py` |
 
 The PRBS figures are bit counts of one simulated run each, so they show no error in that many bits and prove no low
 error rate. The model's timing margin is an estimate at 1e-12 from a bathtub with 2 ps rms of random jitter and 1 mV
@@ -134,7 +149,8 @@ written by model/synthetic.py, not a simulation result.
 | `make lane-effort` | The lane alone on given codes (`CODES=zcu=3,...`), with its CPU time, time points and Newton iterations |
 | `make dr1`, `make dr2`, `make dr5`, `make dr13` | Design-review runs at one corner (`CORNER=ss_cold`, or a crossed corner such as `CORNER=ss:1.71:-40:low:low`) |
 
-CI_TIME
+The four chained lanes (about 40 CPU minutes each on one ngspice thread) run in parallel and set CI's wall time, which
+is over the 30 minutes that CI aims at (pending item ci_time).
 
 Both commands set up a fresh machine by themselves. The Python packages (numpy, scipy, matplotlib, pytest) are
 installed into build/venv from PyPI. ngspice 45, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT` and `signoff`
