@@ -2,7 +2,6 @@
 # Transmitter jitter bench
 import argparse
 import os
-import subprocess
 import sys
 import tomllib
 
@@ -11,14 +10,10 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import benchenv  # noqa: E402
 import jitter  # noqa: E402
 import measure  # noqa: E402
+from lane import CLOCK_EDGE, DATA_EDGE, DATA_SOURCE_OHM, T_RST, Deck, run, word_phase  # noqa: E402
 
 UI = 500e-12
 WORD = 4e-9
-T_RST = 6.3e-9
-CLOCK_EDGE = 50e-12
-DATA_EDGE = 80e-12
-DATA_SOURCE_OHM = 1000
-CODE_SOURCE_OHM = 1000
 CELLS = ("txclk", "ser8", "txout", "zqdac", "pad")
 DRIVER = "xtx.xdrv"
 NODES = ["ev_t", "od_t", "xn_b"]
@@ -28,86 +23,6 @@ NODES += ["%s.%s" % (branch, node) for branch in ("xb33", "xb1")
 
 def fail(message):
     benchenv.fail("txdj", message)
-
-
-class Deck:
-    def __init__(self, title, env):
-        self.lines = [title, ".include %s" % env["SIGNOFF_HEADER"], ".include %s" % env["SIGNOFF_NETLIST"]]
-        self.vdd = env["vdd"]
-
-    def add(self, *lines):
-        self.lines.extend(lines)
-
-    def include(self, path):
-        self.add(".include %s" % os.path.join(ROOT, path))
-
-    def static(self, net, level):
-        # Tie a control input high or low through a source resistance
-        self.add("v_%s %s_src 0 dc %s" % (net, net, "{vdd}" if level else "0"),
-                 "r_%s %s_src %s %d" % (net, net, net, CODE_SOURCE_OHM))
-
-    def code(self, prefix, value, width):
-        if not 0 <= value < 1 << width:
-            fail("code %d does not fit in %d bits" % (value, width))
-        for bit in range(width):
-            self.static("%s%d" % (prefix, bit), (value >> bit) & 1)
-
-    def pwl(self, net, changes, edge, ohm):
-        # Drive a level sequence as a PWL source behind a resistor
-        level = changes[0][1]
-        points = [(0.0, level * self.vdd)]
-        for when, value in changes[1:]:
-            if value == level:
-                continue
-            points += [(when, level * self.vdd), (when + edge, value * self.vdd)]
-            level = value
-        text = " ".join("%.6g %.6g" % point for point in points)
-        self.add("v_%s %s_src 0 pwl(%s)" % (net, net, text), "r_%s %s_src %s %g" % (net, net, net, ohm))
-
-    def write(self, path):
-        with open(path, "w") as f:
-            f.write("\n".join(self.lines) + "\n.end\n")
-
-
-def run(deck, path, log):
-    deck.write(path)
-
-    # Run in the deck's folder so that its .spiceinit keeps netlist expansion linear
-    folder = os.path.dirname(path)
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write("set ngbehavior=hs\n")
-    with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT,
-                                cwd=folder).returncode
-    with open(log) as f:
-        text = f.read()
-    if status != 0 or "simulation interrupted" in text or "Timestep too small" in text:
-        fail("ngspice failed on %s (status %d), see %s" % (path, status, log))
-
-
-def word_phase(env, run_dir):
-    # Find the word clock's first rising edge after reset
-    deck = Deck("* txdj word clock phase", env)
-    deck.add(".option num_threads=1", *benchenv.clock_phases(1e-9, CLOCK_EDGE))
-    deck.pwl("rstn", [(0.0, 0), (T_RST, 1)], DATA_EDGE, DATA_SOURCE_OHM)
-    for bit in range(8):
-        deck.static("d%d" % bit, 0)
-    table = os.path.join(run_dir, "phase.dat")
-    deck.add("xclk ck0 ck90 ck180 ck270 rstn ck ckb cq cqb rst vdd 0 txclk",
-             "xser d0 d1 d2 d3 d4 d5 d6 d7 ck ckb rst ev od evp odp ck250 vdd 0 ser8",
-             "cl_ck250 ck250 0 10f", "vdd vdd 0 {vdd}",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-             "tran 10p 30n 0 10p", "wrdata %s v(ck250)" % table, "quit", ".endc")
-    run(deck, os.path.join(run_dir, "phase.sp"), os.path.join(run_dir, "phase.log"))
-    try:
-        data = measure.read_wrdata(table, ["v(ck250)"])
-        rising = measure.edges(data["time"], data["v(ck250)"], deck.vdd / 2, rising=True)
-    except ValueError as error:
-        fail(str(error))
-    rising = rising[rising > T_RST]
-    if rising.size < 3 or abs(rising[1] - rising[0] - WORD) > 50e-12:
-        fail("ser8 gives no 4 ns word clock after reset")
-    return rising[0]
 
 
 def options():

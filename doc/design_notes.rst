@@ -873,6 +873,41 @@ Limits not met yet
 Each item is on the pending list. The figures are from the schematic at the
 run named, and each attempt is given with what it gave.
 
+Impedance after calibration at ff_cold (zcal bench, ``make zcal CORNER=ff_cold``)
+  The loop nulls the replica at VDD/2, where the unit is 50 ohm, and the V/I
+  at the other levels follows the unit's curvature: the pull-up reads
+  56.19 ohm at VDD/4 and the pull-down 43.89 ohm at VDD/10 against 45 to
+  55 ohm (tt 53.66 and 46.19, ss_hot 51.39 and 48.45, ss_cold 54.06 and
+  46.80, all met). The codes for the worst of three levels exist at ff_cold
+  (zsweep gave 52.58 and 45.37 ohm at 1/63 and 1/24), so the range is not the
+  cause, nor is the comparator (3 uV of offset at tt and 9 uV at ss_cold). No
+  change aimed at this miss has been simulated yet. Series kit resistors in the replica paths, about 18 ohm for the
+  pull-up and 54 ohm in the pull-down's reference leg by scaling the measured
+  V/I, would move the null off VDD/2. Not built.
+
+Lane CPU time (``make lane-effort``, tt)
+  47.4 CPU minutes for 182 ns before, 30.9 after smooth source edges, the
+  word-clock run folded into the lane and 34 words (both on a machine loaded
+  with 8 to 13 runs), against 15. Gear integration took 35% more time points
+  and was not kept. ``.option trtol=14`` cut iterations by 28% over 20 ns and
+  is not yet checked on a whole lane.
+
+Block runs of the chain
+  430 to 650 CPU s of ngspice a corner (tt 433, ss_hot 457, ss_cold 446,
+  ff_cold 646), against about 4 minutes aimed at. The zqdac table, the unit
+  sweep and the pulse decks were cut down (design notes above); the strobe
+  delay table (144 s at tt) is the largest part left.
+
+A planted slip that stops the chain
+  The pad's series resistor turned through 90 degrees (about 480 ohm) makes
+  the far-end pulse ring for longer than the block run's window, and the
+  chain stops with "the far-end pulse has 6.49 mV left at the end of its
+  window" at ss_cold instead of printing a failing eye. A 50 ohm version of
+  the same slip stopped it at the receive-path timing ("the pulse edge was
+  not found at the pad or at the slicer input"). The fault stays in the
+  configuration and on the pending list. The predriver width slip is caught
+  (model eye 77.4 mV and 0 UI at ss_cold).
+
 vref shift with cal asserted (``make dr2``, tt)
   1.72 mV peak against the design review's 1 mV; the mean shift is 0.29 mV.
   The kickback changes so far were aimed at the trim references and the
@@ -880,35 +915,20 @@ vref shift with cal asserted (``make dr2``, tt)
   kicked vr0 by 13 mV, and an 11 x 0.35 um pair with 5 pF brought that down;
   an always-on gate in series with vr made the selector's kick common mode,
   where it had moved the decision by 10 mV. No change aimed at vref itself has
-  been made yet (a separate calibration tap, or more capacitance on vref). Not
-  run at ss_cold.
+  been made yet. Not run at ss_cold.
 
 Strobe clock duty cycle at ss_cold (``make dr5 CORNER=ss_cold``)
-  ckr duty cycle 42.4% and ckr to ckf skew 23 ps. The duty trims of the strobe
-  path were set at tt (50.6% and 9.3 ps there), and no attempt at ss_cold has
-  been made yet.
-
-Coarse impedance margin at ff_cold (``make dr1 CORNER=ff_cold``)
-  The pull-up needs coarse code 1 with the fine code at 63, so there is no
-  spare code at that end; the pull-down passes 45 to 55 ohm by 0.37 ohm. One
-  attempt: a 55% ballast instead of 60% gave 44, 47 and 55 ohm (too
-  nonlinear) and was undone. The sweep over resistor corner, temperature and
-  supply is not run.
+  ckr duty cycle 43.3 to 44.3% and ckf skew 23 ps, most of it from dqsamp
+  (46.0% at dqs), and 63.4% at ff, 1.71 V, 125 C with high passives. The demux
+  now delays its capture clocks, which removed the bit lost at ss_cold, but
+  the duty cycle itself has not been trimmed at the slow corner.
 
 txout supply power (``benches/deemph.py --pattern --tap 0``, tt)
-  2.59 mA from vdd (4.7 mW) for the muxes, tap switches and predrivers against
-  2.5 mW budgeted. The energy row is met (14.2 pJ/bit). No attempt at this
-  power has been made yet.
-
-Rise against fall skew at the pad (same run)
-  The clock-to-pad delay of a falling edge is 14.7 ps longer than of a rising
-  one (383.6 and 398.3 ps) against 5 ps in the jitter budget. One attempt: a
-  wider pull-down predriver took it from 23 ps to 15 ps.
+  2.62 mA from vdd (4.71 mW) for the muxes, tap switches and predrivers
+  against 2.5 mW budgeted, unchanged by the predriver resize. The energy row
+  is met (14.28 pJ/bit).
 
 CI time (``.ci/run`` on a clean clone, 8 cores)
-  40, 41 and 45 minutes of wall time in three runs against the 30 minutes aimed at,
-  nearly all of it the lane at tt on one ngspice thread (about 40 CPU
-  minutes, against about 6 in the plan). The lane was built with
-  ``ngbehavior=hs``, KLU and a single shared zqdac, each of which is recorded
-  above with what it saved; no attempt at the lane's speed has been made since
-  it first ran.
+  Four chained lanes of about 40 CPU minutes each run in parallel and set the
+  wall time, over the 30 minutes aimed at. The lane and block-run items above
+  are the attempts so far.
