@@ -58,8 +58,8 @@ Findings on the plan
        below 100 ps at ss_hot and ss_cold, 45 ps in all.
      - The txdj bench at ss_hot and ss_cold (signoff bench txdj) prints the
        even and odd UI widths and the rising and falling crossing offsets
-       beside the jitter: 7.61 and 7.30% UI, even and odd bits 501.7 and
-       498.3 ps at ss_hot, largest predriver time constant 91.6 and 94.3 ps
+       beside the jitter: 7.51 and 7.20% UI, even and odd bits 501.9 and
+       498.1 ps at ss_hot, largest predriver time constant 91.6 and 94.3 ps
        (schematic). txclk's duty-cycle error is 0.47% at ss_hot and 0.28% at
        ss_cold (``benches/txclk.py``).
    * - DR4
@@ -72,9 +72,9 @@ Findings on the plan
      - The logic bench trains at ss_hot in loopback and against the DRAM far
        end and prints vsel and dly for each (cases ss_hot_loopback and
        ss_hot_dram). The lane at every corner runs on codes trained in
-       loopback, through the chain. On the ss_hot parameter file both far ends
-       gave vsel 18 and dly 18 against 52, so the strobe point moved as the
-       finding expects and the threshold did not.
+       loopback, through the chain. In the last CI run the ss_hot parameter
+       file gave vsel 16 and dly 18 in loopback against vsel 15 and dly 7
+       with the DRAM far end (design run at 1.89 V: vref 324.5 mV).
    * - DR5
      - 31 steps over 500 ps at ff_cold become 29 to 37 ps at ss_cold, and a
        1 UI range lets the pass window wrap round an end of the line.
@@ -164,8 +164,10 @@ by hand from the kit's tables.
        0.05 UI.
      - The block runs of the chain (``benches/blockrun_strobe.py``) and the
        row sampling_agreement (lane.sampling_error_ui) at every corner.
-       Before the last CI run it gave 0.018 UI at tt and 0.006 UI at
-       ss_hot (schematic lane against the model).
+       In the last CI run it gave 0.018 UI at tt, 0.013 UI at ss_hot,
+       0.022 UI at ff_cold and 0.116 UI at ss_cold, which misses the row and
+       is listed (schematic lane against the model, 0 bit errors at every
+       corner).
    * - DR12
      - The pad's rise against fall skew (14.7 ps at tt) roughly doubles at
        ss_cold and breaks the 11% UI jitter budget.
@@ -174,8 +176,8 @@ by hand from the kit's tables.
        against both slow corners, until the rising and falling crossing
        offsets agree within 5 ps.
      - The txdj bench at ss_hot and ss_cold: after five sizing attempts
-       (design notes) the offsets differ by +3.07 and -2.98 ps, with 7.61
-       and 7.30% UI of jitter (schematic). The skew at tt is 4.4 ps
+       (design notes) the offsets differ by +2.25 and -2.24 ps, with 7.51
+       and 7.20% UI of jitter (schematic, with the reset retimer in txclk). The skew at tt is 4.4 ps
        (``benches/deemph.py --pattern --tap 0``).
    * - DR13
      - Sixteen two-flop retimers in ser8 let each slice leave reset on its

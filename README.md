@@ -31,18 +31,18 @@ loopback.
 
 | Figure | Value | View | Specification | Run |
 |---|---|---|---|---|
-| PRBS7 bits compared, bit errors, codes trained on the model | tt 256, 0; ss_hot 256, 0 | schematic | at least 254, zero, every corner | `make lane CORNER=tt` and `CORNER=ss_hot` (signoff sim lane) before the last CI run; the last CI run gives all four corners |
-| Far-end eye height and width on trained codes | tt 339.6 mV, 0.726 UI; ss_hot 335.2 mV, 0.801 UI | schematic | 80 mV and 0.5 UI at ss_hot and ss_cold | same lane runs |
-| Model eye height against the lane | tt 4.05%, ss_hot 6.9% | model and schematic | 20% | same lane runs |
-| Sampling instant, lane against model | tt 0.018 UI, ss_hot 0.006 UI | model and schematic | 0.05 UI (own row) | same lane runs |
+| PRBS7 bits compared, bit errors, codes trained on the model | 256, 0 at tt, ss_hot, ss_cold and ff_cold | schematic | at least 254, zero, every corner | lane bench (`make lane CORNER=...`), last clean-clone CI run |
+| Far-end eye height and width on trained codes | tt 339.6 mV, 0.726 UI; ss_hot 303.8 mV, 0.704 UI; ss_cold 347.7 mV, 0.829 UI; ff_cold 341.7 mV, 0.755 UI | schematic | 80 mV and 0.5 UI at ss_hot and ss_cold | same lane runs |
+| Model eye height against the lane | tt 4.05%, ss_hot 8.94%, ss_cold 4.21%, ff_cold 7.72% | model and schematic | 20% | same lane runs |
+| Sampling instant, lane against model | tt 0.018 UI, ss_hot 0.013 UI, ss_cold 0.116 UI (missed), ff_cold 0.022 UI | model and schematic | 0.05 UI (own row) | same lane runs |
 | Energy, row figure / DQ only / strobe only (tt) | 14.28, 13.08, 19.29 pJ/bit | schematic | 28 pJ/bit (16 stretch) | lane at tt, same run |
-| Model far-end eye and timing margin at 1e-12, trained in loopback | tt 354.5 mV, 0.826 UI, 0.303 UI; ss_cold 362.5 mV, 0.877 UI, 0.343 UI; ss_hot 331.4 mV, 0.801 UI; ff_cold 368.2 mV, 0.826 UI | model | 80 mV, 0.5 UI at ss_hot and ss_cold (own rows); 0.2 UI margin (stretch) | `tb/train.sv` on each corner's parameter file in tests/cases |
-| Pull-up and pull-down V/I after calibration, worst of three levels | tt 53.7, 46.2; ss_hot 51.4, 48.4; ss_cold 54.1, 46.8; ff_cold 56.2, 43.9 ohm | schematic | 45 to 55 ohm | `make zcal CORNER=...` (signoff sim zcal) |
-| Transmitter jitter at the near-end pad, tap 0 | ss_hot 7.61% UI, ss_cold 7.20% UI | schematic | 11% UI at the slow corner | `make txdj` at each corner (ss_hot before the reset retimer moved into txclk) |
-| Pad rise against fall crossing offset | ss_hot +3.07 ps, ss_cold -2.24 ps | schematic | 5 ps (budget) | same txdj runs |
-| De-emphasis at code 15, smallest step | tt 8.24 dB, 0.343 dB; ss_cold 8.20 dB, 0.34 dB | schematic | at least 6 dB, monotonic | `make deemph` at each corner |
-| Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | `signoff run` in the CI run of the first lane (slicer and rxref unchanged since) |
-| Logic bench failures, unknown outputs after reset | 0, 0 | model | 0, 0 | `make logic` |
+| Model far-end eye and timing margin at 1e-12, trained in loopback | tt 353.4 mV, 0.817 UI, 0.302 UI; ss_hot 331.0 mV, 0.800 UI, 0.297 UI; ss_cold 362.3 mV, 0.875 UI, 0.339 UI; ff_cold 368.1 mV, 0.824 UI, 0.307 UI | model | 80 mV, 0.5 UI at ss_hot and ss_cold (own rows); 0.2 UI margin (stretch) | model bench (`make model CORNER=...`), last CI run |
+| Pull-up and pull-down V/I after calibration, worst of three levels | tt 53.7, 46.2; ss_hot 51.4, 48.4; ss_cold 54.1, 46.8; ff_cold 56.2, 43.9 ohm (missed at ff_cold) | schematic | 45 to 55 ohm | zcal bench (`make zcal CORNER=...`), last CI run |
+| Transmitter jitter at the near-end pad, tap 0 | ss_hot 7.51% UI, ss_cold 7.20% UI | schematic | 11% UI at the slow corner | txdj bench (`make txdj CORNER=...`), last CI run |
+| Pad rise against fall crossing offset | ss_hot +2.25 ps, ss_cold -2.24 ps | schematic | 5 ps (budget) | same txdj runs |
+| De-emphasis at code 15, smallest step | tt 8.24, 0.343; ss_hot 8.41, 0.360; ss_cold 8.20, 0.340; ff_cold 7.96, 0.322 dB | schematic | at least 6 dB, monotonic | deemph bench, last CI run |
+| Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, last CI run |
+| Logic bench failures, unknown outputs after reset | 0, 0 | model | 0, 0 | logic bench (`make logic`), last CI run |
 | Strobe delay line range and largest step (tt) | 2.20 UI, 20.3 ps | schematic | 2.25 UI and 30 ps in the plan | `make dr5` |
 | Channel loss at 1 GHz, pulse response against the IFFT of S21 | 7.97 dB, 0.22% | channel model | 8 dB | `channel/check.py` |
 
