@@ -929,6 +929,7 @@ txout supply power (``benches/deemph.py --pattern --tap 0``, tt)
   is met (14.28 pJ/bit).
 
 CI time (``.ci/run`` on a clean clone, 8 cores)
-  Four chained lanes of about 40 CPU minutes each run in parallel and set the
-  wall time, over the 30 minutes aimed at. The lane and block-run items above
-  are the attempts so far.
+  69 minutes of wall time (55 in the specification group, 11 in the faults),
+  over the 30 minutes aimed at. Four chained lanes of 27 to 39 CPU minutes
+  each run in parallel and set it. The lane and block-run items above are the
+  attempts so far.

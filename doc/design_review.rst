@@ -120,10 +120,11 @@ Findings on the plan
      - Moderate
      - The budget counts every corner and the faults, which are aimed at
        short benches.
-     - The whole of CI was timed on a clean clone: 40 to 45 minutes of wall
-       time on 8 cores in three runs, nearly all in ``signoff run``, mostly
-       the lane at tt.
-       The faults are not built yet, so their time is still to be counted.
+     - The whole of CI was timed on a clean clone: 69 minutes of wall time
+       on 8 cores with the four chained lanes, the model, calibration,
+       jitter and logic benches and four planted faults (55 minutes in the
+       specification group, 11 in the faults). The faults are aimed at short
+       benches (deemph, model, logic), never at a lane row.
 
 Findings at the lane's review
 -----------------------------

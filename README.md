@@ -149,8 +149,11 @@ written by model/synthetic.py, not a simulation result.
 | `make lane-effort` | The lane alone on given codes (`CODES=zcu=3,...`), with its CPU time, time points and Newton iterations |
 | `make dr1`, `make dr2`, `make dr5`, `make dr13` | Design-review runs at one corner (`CORNER=ss_cold`, or a crossed corner such as `CORNER=ss:1.71:-40:low:low`) |
 
-The four chained lanes (about 40 CPU minutes each on one ngspice thread) run in parallel and set CI's wall time, which
-is over the 30 minutes that CI aims at (pending item ci_time).
+`.ci/run` on a clean clone took 69 minutes of wall time on 8 cores (55 minutes in `signoff run`'s specification group
+and 11 in its faults), with a lane and a jitter bench of a design run sharing the machine for its first 25 minutes. The
+four chained lanes (27 to 39 CPU minutes each on one ngspice thread) run in parallel and set that time, which is over
+the 30 minutes that CI aims at (pending item ci_time). That run ended in SIGNOFF FAIL on one row, sampling_agreement at
+ss_cold, which was not yet on the pending list and has been added since.
 
 Both commands set up a fresh machine by themselves. The Python packages (numpy, scipy, matplotlib, pytest) are
 installed into build/venv from PyPI. ngspice 45, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT` and `signoff`
