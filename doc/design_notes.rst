@@ -885,6 +885,16 @@ Impedance after calibration at ff_cold (zcal bench, ``make zcal CORNER=ff_cold``
   pull-up and 54 ohm in the pull-down's reference leg by scaling the measured
   V/I, would move the null off VDD/2. Not built.
 
+Sampling instant at ss_cold (lane bench, CI run)
+  The lane samples 0.116 UI away from the model's sampling instant, against
+  the 0.05 UI of the project's row (tt 0.018, ss_hot 0.013, ff_cold
+  0.022 UI), with no bit error in 256 bits. The raw ckr edge sits 5 ps
+  before the eye centre, and the slicer's sampling delay from the block runs
+  (sample_offset_s less rx_delay_s) adds about 50 ps at this corner, where
+  the strobe path passes nothing shorter than 500 ps. No attempt has been
+  made yet; the next step is to compare the block runs' pad-to-ckr delay
+  with the lane's at the trained code.
+
 Lane CPU time (``make lane-effort``, tt)
   47.4 CPU minutes for 182 ns before, 30.9 after smooth source edges, the
   word-clock run folded into the lane and 34 words (both on a machine loaded
