@@ -5,16 +5,19 @@ import numpy as np
 
 import measure
 from blockrun_deck import BlockRunError, Deck
-from blockrun_tx import TXOUT_PINS, UI, clock_bursts, common_tx, neighbour_sources
+from blockrun_tx import TXOUT_PINS, UI, clock_bursts, common_tx, neighbour_sources, serialiser_load
 
-LAUNCH_CYCLES = 6
+LAUNCH_CYCLES = 7
 LAUNCH_FIRST = 3
 LAUNCH_SPREAD = 5e-12
 STROBE_EDGE = 100e-12
-STROBE_SWING = 0.9
 STROBE_START = 1e-9
-STROBE_CYCLES = 3
+STROBE_CYCLES = 4
 PERIOD = 1e-9
+REPLAY_HARMONICS = 15
+REPLAY_SAMPLES = 200
+REPLAY_TOLERANCE = 10e-3
+STROBE_LIVE = 0.2
 DLY_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
 PULSE_CODE = 63
 SWEEP_TAIL = 8.5e-9
@@ -56,6 +59,7 @@ def launch_deck(env, folder, codes):
     # Clock the data and strobe transmitters
     clock_bursts(deck, LAUNCH_CYCLES)
     deck.add("rrstn vdd rstn 1k", "xclk ck0 ck90 ck180 ck270 rstn ck ckb cq cqb rst vdd 0 txclk")
+    serialiser_load(deck)
 
     # Hold the data low
     # The data's own timing comes from the pulse run through the same txclk and txout, so here the
@@ -108,6 +112,59 @@ def launch_figures(folder, probes, vdd, t50_main):
     return float(np.mean(offsets))
 
 
+# Far-end strobe of the transmit pair
+
+def far_end_strobe(folder):
+    """One settled period of the strobe at the far-end pads of the transmit-pair run, as Fourier terms.
+
+    The period starts half a UI before the second-to-last far-end rising crossing, in the low phase,
+    and must repeat the period before it within REPLAY_TOLERANCE on both lines.
+    """
+    try:
+        data = measure.read_wrdata(os.path.join(folder, "launch.dat"), ["v(ck)", "v(stf)", "v(scf)"])
+    except ValueError as error:
+        raise BlockRunError(str(error)) from None
+    time = data["time"]
+    pad = data["v(stf)"] - data["v(scf)"]
+    live = np.flatnonzero(np.abs(pad) > STROBE_LIVE)
+    if live.size == 0:
+        raise BlockRunError("the strobe never reaches the far-end pads")
+    rising = measure.edges(time, pad, 0.0, rising=True)
+    rising = rising[rising > time[live[0]]]
+    if rising.size < 3:
+        raise BlockRunError("the transmit pair gave %d strobe crossings at the far end" % rising.size)
+    start = rising[-2] - UI / 2
+    grid = start + PERIOD * np.arange(REPLAY_SAMPLES) / REPLAY_SAMPLES
+    terms = {}
+    for net in ("stf", "scf"):
+        wave = np.interp(grid, time, data["v(%s)" % net])
+        before = np.interp(grid - PERIOD, time, data["v(%s)" % net])
+        moved = np.max(np.abs(wave - before))
+        if moved > REPLAY_TOLERANCE:
+            raise BlockRunError("the far-end strobe on %s moves by %.1f mV from one period to the next"
+                                % (net, moved * 1e3))
+        spectrum = np.fft.rfft(wave) / REPLAY_SAMPLES
+        terms[net] = [(float(spectrum[0].real), 0.0)] + \
+            [(float(2 * spectrum[k].real), float(-2 * spectrum[k].imag)) for k in range(1, REPLAY_HARMONICS + 1)]
+    return terms
+
+
+def replay_sources(deck, terms, cycles):
+    """Behavioural sources at the far-end pads that repeat the settled period, parked in its low phase."""
+    stop = STROBE_START + cycles * PERIOD
+    omega = 2 * np.pi / PERIOD
+    for net, series in terms.items():
+        park = sum(cosine for cosine, _ in series)
+        parts = ["%.6g" % series[0][0]]
+        for k, (cosine, sine) in enumerate(series[1:], 1):
+            phase = "%.10g*(time-%.6g)" % (k * omega, STROBE_START)
+            parts.append("%+.6g*cos(%s)%+.6g*sin(%s)" % (cosine, phase, sine, phase))
+        lines = ["b_%s %s 0 v=(time>=%.6g&&time<%.6g)?(%s" % (net, net, STROBE_START, stop, parts[0])]
+        lines += ["+ %s" % part for part in parts[1:]]
+        lines.append("+ ):%.6g" % park)
+        deck.add(*lines)
+
+
 # Strobe path, pad to ckr
 
 def strobe_points(swing, invert, cycles, pulses=(), edge=STROBE_EDGE):
@@ -129,13 +186,13 @@ def strobe_points(swing, invert, cycles, pulses=(), edge=STROBE_EDGE):
     return points
 
 
-def dly_deck(env, folder, kind):
-    """Strobe behind 50 ohm through pads and channel, strobe receiver, one whole dqsdly and its loads.
+def dly_deck(env, folder, kind, terms=None, codes=DLY_CODES):
+    """Far-end strobe pads, strobe receiver, one whole dqsdly and its loads.
 
-    kind "sweep" steps the codes in DLY_CODES; kind "pulses" sends single pulses at code PULSE_CODE.
+    kind "sweep" steps through codes with the settled far-end strobe of the transmit pair (terms from
+    far_end_strobe) and writes dlyCC.dat; kind "pulses" sends single pulses at code PULSE_CODE.
     """
-    deck = Deck("* strobe path from the far-end pads to ckr, %s" % kind, env,
-                ("slice/strobe.spice",) + (() if kind == "pulses" else ("channel/channel.spice",)))
+    deck = Deck("* strobe path from the far-end pads to ckr, %s" % kind, env, ("slice/strobe.spice",))
     deck.add(".option num_threads=1 klu")
     deck.add("vdd vdd 0 {vdd}", "vdd_pad vdd_pad 0 {vdd}", "vdd_load vdd_load 0 {vdd}", "vdd_amp vdd_amp 0 {vdd}")
 
@@ -148,15 +205,13 @@ def dly_deck(env, folder, kind):
                                                                           PULSE_EDGE))
             deck.add("v_%s %s_src 0 pwl(%s)" % (net, net, pwl), "r_%s %s_src %s 50" % (net, net, net))
     else:
-        # Send the strobe through the near-end pads and the channel
-        # The near end stands for the strobe transmitters with a 50 ohm source and 100 ps edges.
-        for net, invert in (("st", False), ("sc", True)):
-            pwl = " ".join("%.6g %.6g" % point for point in strobe_points(STROBE_SWING, invert, STROBE_CYCLES))
-            deck.add("v_%s %s_src 0 pwl(%s)" % (net, net, pwl), "r_%s %s_src %s_core 50" % (net, net, net),
-                     "xp%s %sn %s_core vdd_pad 0 pad" % (net, net, net))
-        deck.add("xch dqn dqf an af bn bf stn stf scn scf 0 channel",
-                 "r_dqn dqn 0 50", "r_dqf dqf 0 50")
-        neighbour_sources(deck, {})
+        # Repeat the transmit pair's settled strobe at the far-end pads
+        # The far end of the strobe lines is open, so the pads swing about twice what the line
+        # carries. An ideal 0.9 V source behind 50 ohm gave half that swing at a lower common
+        # mode, and dqsamp put ckr 90 ps early at ss_cold (dly 14).
+        if terms is None:
+            raise BlockRunError("the strobe delay sweep needs the far-end strobe of the transmit pair")
+        replay_sources(deck, terms, STROBE_CYCLES)
     deck.add("xsrx stf scf dqs vdd_load vdd_amp 0 strobe_rx")
 
     # Measured line with its clock loads, both slicers and the demux
@@ -179,7 +234,7 @@ def dly_deck(env, folder, kind):
         lines += ["tran 5p %g 0 %g" % (STROBE_START + len(PULSE_WIDTHS) * PULSE_GAP + SWEEP_TAIL, T_MAX),
                   "wrdata %s %s" % (os.path.join(folder, "pulses.dat"), probes)]
     else:
-        for code in DLY_CODES:
+        for code in codes:
             lines += ['echo "DLY %d"' % code]
             lines += ["alterparam bit%d=%d" % (bit, (code >> bit) & 1) for bit in range(6)]
             lines += ["reset", "tran 5p %g 0 %g" % (tail, T_MAX),

@@ -14,6 +14,8 @@ SWEEP_STEP = 0.0025
 DAC_CHECK = (0, 1, 22, 41, 62, 63)
 DAC_TOLERANCE = 0.5e-3
 TARGET_OHM = 50.0
+ZQ_NULL_PU = 1 / 3
+ZQ_NULL_PD = 0.3293
 CLOCK_EDGE = 50e-12
 DATA_EDGE = 80e-12
 DATA_SOURCE_OHM = 1000
@@ -32,6 +34,11 @@ T_MAX = 40e-12
 TXOUT_PINS = ("ev od evp odp ck ckb tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcd0 zcd1 zcd2 oe odt "
               "vctlp vctln {pad} vddq vdd 0 txout")
 DAC = "xdac zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 {p} {n} vdd 0 zqdac"
+
+# Impedance tables: the leg each one sweeps and its pad level as a fraction of vdd
+# r_unit is the driver's V/I at VDD/2, and r_zq the replica's legs where zqrep nulls them.
+TABLES = (("r_unit_pu", "pu", 0.5), ("r_unit_pd", "pd", 0.5), ("r_zq_pu", "pu", ZQ_NULL_PU),
+          ("r_zq_pd", "pd", ZQ_NULL_PD))
 
 
 # Impedance tables
@@ -61,7 +68,7 @@ def dac_deck(env):
 
 
 def sweep_deck(env, folder):
-    """DC sweeps of one txout unit's legs over the control voltage at every coarse code, pad at VDD/2."""
+    """DC sweeps of one txout unit's legs over the control voltage at every coarse code and table."""
     deck = Deck("* txout unit current against the control voltage", env)
     deck.add("vdd vdd 0 {vdd}", "vddq vddq 0 {vdd}")
 
@@ -81,9 +88,10 @@ def sweep_deck(env, folder):
     # The pull-up control range is 0 to 0.28 VDD and the pull-down's 0.75 VDD to VDD, so each sweep
     # runs a step past the rail to hold the rail code inside it.
     lines = []
-    for mode in ("pu", "pd"):
+    for name, mode, pad in TABLES:
         on = mode == "pu"
-        lines += ["alter v_pug dc = %g" % (0 if on else deck.vdd), "alter v_pdg dc = %g" % (0 if on else deck.vdd)]
+        lines += ["alter v_pad dc = %g" % (pad * deck.vdd),
+                  "alter v_pug dc = %g" % (0 if on else deck.vdd), "alter v_pdg dc = %g" % (0 if on else deck.vdd)]
         for coarse in range(COARSE):
             for bit in range(3):
                 enabled = (coarse >> bit) & 1
@@ -96,7 +104,7 @@ def sweep_deck(env, folder):
             else:
                 lines += ["alter v_vctlp dc = 0",
                           "dc v_vctln %g %g %g" % (0.7 * deck.vdd, deck.vdd + SWEEP_STEP, SWEEP_STEP)]
-            lines += ["wrdata %s i(v_pad)" % os.path.join(folder, "sweep_%s%d.dat" % (mode, coarse)),
+            lines += ["wrdata %s i(v_pad)" % os.path.join(folder, "sweep_%s_%d.dat" % (name, coarse)),
                       "destroy all"]
     deck.control(*lines)
     return deck
@@ -135,24 +143,31 @@ def sweep_table(path):
 
 
 def impedance_table(folder, levels, vdd):
-    """Interpolate every coarse and fine code from the sweeps, 512 unit resistances a leg."""
-    table = {"pu": [], "pd": []}
-    for mode in ("pu", "pd"):
+    """Interpolate every coarse and fine code from the sweeps, 512 unit resistances a table.
+
+    Each resistance is the leg's voltage over its current at the table's pad level. The
+    driver's tables also go out under "pu" and "pd".
+    """
+    table = {}
+    for name, mode, pad in TABLES:
+        volts = pad * vdd if mode == "pd" else (1 - pad) * vdd
+        table[name] = []
         for coarse in range(COARSE):
-            path = os.path.join(folder, "sweep_%s%d.dat" % (mode, coarse))
+            path = os.path.join(folder, "sweep_%s_%d.dat" % (name, coarse))
             control, current = sweep_table(path)
             for fine in range(FINE):
                 vctl = levels[fine][0 if mode == "pu" else 1]
                 if not control[0] <= vctl <= control[-1]:
                     raise BlockRunError("control voltage %.4f V of %s code %d is outside the sweep"
-                                        % (vctl, mode, fine))
+                                        % (vctl, name, fine))
                 amps = float(np.interp(vctl, control, current))
 
                 # The pad source takes the pull-up current (positive) and gives the pull-down's
                 if mode == "pu" and amps <= 0 or mode == "pd" and amps >= 0:
                     raise BlockRunError("%s leg at code %d/%d drives the wrong way (%g A)"
-                                        % (mode, coarse, fine, amps))
-                table[mode].append((vdd / 2) / abs(amps))
+                                        % (name, coarse, fine, amps))
+                table[name].append(volts / abs(amps))
+    table["pu"], table["pd"] = table["r_unit_pu"], table["r_unit_pd"]
     return table
 
 
@@ -195,6 +210,15 @@ def far_end(deck, pad):
              "cw_rx_core rx_core 0 25f", "cw_q0 q0 0 4f", "cw_q1 q1 0 4f")
 
 
+def serialiser_load(deck):
+    """ser8 on ck and ckb, with txslice's clock wires, so that the mux clock has its lane timing."""
+    # ser8 clocks on ck and ckb in the slice, and without it ck crossed about 20 ps early at
+    # ss_cold against the strobe's cq. Its outputs go to spare nets, so the bench drives the mux.
+    deck.add("xser_load 0 0 0 0 0 0 0 0 ck ckb rst ser_ev ser_od ser_evp ser_odp ser_ck250 vdd 0 ser8",
+             "cw_ck ck 0 8f", "cw_ckb ckb 0 8f", "cw_rst rst 0 4f", "cw_ser_ev ser_ev 0 4f", "cw_ser_od ser_od 0 4f",
+             "cw_ser_evp ser_evp 0 4f", "cw_ser_odp ser_odp 0 4f", "cl_ser_ck250 ser_ck250 0 10f")
+
+
 def neighbour_sources(deck, pulses):
     # Drive each neighbour behind 50 ohm and terminate its far end, as the lane does
     deck.add("xpan an an_core vdd_pad 0 pad", "xpaf af af_core vdd_pad 0 pad",
@@ -235,6 +259,7 @@ def pulse_deck(env, folder, codes, kind):
         # Clock the mux from the bench phases through txclk, parked once the pulse has left
         clock_bursts(deck, PULSE_BIT_EDGE + 2)
         deck.add("rrstn vdd rstn 1k", "xclk ck0 ck90 ck180 ck270 rstn ck ckb cq cqb rst vdd 0 txclk", "cl_cq cq 0 20f", "cl_cqb cqb 0 20f")
+        serialiser_load(deck)
 
         # Set ev for the one ck high phase that starts the pulse
         # ev changes in the middle of the ck low phase on each side, so the mux edge alone times the bit.

@@ -21,7 +21,8 @@ PARTS = ("zq", "tx", "strobe", "rx")
 CELLS = ("txclk", "ser8", "txout", "zqdac", "zqrep", "pad", "rxref", "slicer", "demux", "dqsamp", "dqsdly")
 RZQ_OHM = 600.0
 KEYS = {
-    "zq": ("corner_vdd", "corner_temp", "r_unit_pu", "r_unit_pd", "zq_offset_v", "rzq_ohm"),
+    "zq": ("corner_vdd", "corner_temp", "r_unit_pu", "r_unit_pd", "r_zq_pu", "r_zq_pd", "zq_offset_v",
+           "rzq_ohm"),
     "tx": ("pulse_dt", "pulse_main", "pulse_r_ohm", "xtalk_a", "xtalk_b", "pulse_dram", "dram_vddq", "rx_delay_s"),
     "strobe": ("strobe_launch_s", "dly_s", "ckf_skew_s", "strobe_min_pulse_s", "rj_rms_s"),
     "rx": ("vref_v", "trim_v", "slicer_offset_v", "slicer_sigma_v", "slicer_noise_v", "slicer_aperture_s",
@@ -125,7 +126,7 @@ def block_runs(env, run_dir, parts=None, jobs=2):
     progress("codes nearest 50 ohm at VDD/2: zcu %d zpu %d (%.2f ohm), zcd %d zpd %d (%.2f ohm)"
              % (codes["zcu"], codes["zpu"], codes["pu_ohm"], codes["zcd"], codes["zpd"], codes["pd_ohm"]))
     values.update(corner_vdd=vdd, corner_temp=float(env.get("SIGNOFF_TEMP", "nan")),
-                  r_unit_pu=table["pu"], r_unit_pd=table["pd"], rzq_ohm=RZQ_OHM)
+                  rzq_ohm=RZQ_OHM, **{name: table[name] for name, _, _ in tx.TABLES})
     if "zq" in parts:
         values["zq_offset_v"] = comparator_offset(env, os.path.join(folder, "zq"))
         progress("zqrep comparator offset %.2f mV" % (values["zq_offset_v"] * 1e3))
@@ -135,9 +136,8 @@ def block_runs(env, run_dir, parts=None, jobs=2):
     if "strobe" in parts:
         launch, launch_probes = strobe.launch_deck(env, folder, codes)
         launch.write(os.path.join(folder, "launch.sp"))
-        strobe.dly_deck(env, folder, "sweep").write(os.path.join(folder, "dly.sp"))
         strobe.dly_deck(env, folder, "pulses").write(os.path.join(folder, "pulses.sp"))
-        decks += [("launch", os.path.join(folder, "launch.sp")), ("dly", os.path.join(folder, "dly.sp"))]
+        decks.append(("launch", os.path.join(folder, "launch.sp")))
     if "tx" in parts or "strobe" in parts:
         main, main_probes, t_bit, _ = tx.pulse_deck(env, folder, codes, "main")
         main.write(os.path.join(folder, "main.sp"))
@@ -156,6 +156,16 @@ def block_runs(env, run_dir, parts=None, jobs=2):
         rx.slicer_deck(env).write(os.path.join(folder, "slicer.sp"))
         decks += [("rxref", os.path.join(folder, "rxref.sp")), ("slicer", os.path.join(folder, "slicer.sp"))]
     logs.update(run_decks(decks, jobs))
+
+    # Strobe delay sweep with the far-end strobe that the transmit pair gave
+    if "strobe" in parts:
+        terms = strobe.far_end_strobe(folder)
+        half = len(strobe.DLY_CODES) // 2
+        sweeps = []
+        for name, subset in (("dly", strobe.DLY_CODES[:half]), ("dly_high", strobe.DLY_CODES[half:])):
+            strobe.dly_deck(env, folder, "sweep", terms, subset).write(os.path.join(folder, name + ".sp"))
+            sweeps.append((name, os.path.join(folder, name + ".sp")))
+        logs.update(run_decks(sweeps, jobs))
 
     # Measure
     if "tx" in parts or "strobe" in parts:

@@ -133,6 +133,19 @@ class Deck:
         self.add("v_%s %s_src 0 pwl(%s)" % (net, net, text),
                  "r_%s %s_src %s %g" % (net, net, net, ohm))
 
+    def smooth(self, net, changes, edge, ohm):
+        # Drive a level sequence as tanh edges behind a resistor, which set no breakpoints
+        level = changes[0][1]
+        terms = ["%d" % (2 * level)]
+        for when, value in changes[1:]:
+            if value == level:
+                continue
+            terms.append(("+" if value > level else "-") + smooth_edge(when + edge / 2, edge))
+            level = value
+        lines = ["".join(terms[at:at + 8]) for at in range(0, len(terms), 8)]
+        self.add("bsrc_%s %s_src 0 v={vdd}/2*(%s" % (net, net, lines[0]), *["+ %s" % line for line in lines[1:]])
+        self.add("+ )", "r_%s %s_src %s %g" % (net, net, net, ohm))
+
     def write(self, path):
         with open(path, "w") as f:
             f.write("\n".join(self.lines) + "\n.end\n")
@@ -144,9 +157,11 @@ def run(deck, path, log):
 
     # Run in the deck's folder with the compatibility mode that keeps the kit's
     # per-instance models from making netlist expansion quadratic in size.
+    # skywaterpdk skips checks while the kit is read, which took about 50 s off the lane's
+    # start-up with the same operating point, and ng_nomodcheck skips each instance's model check.
     folder = os.path.dirname(path)
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write("set ngbehavior=hs\n")
+        f.write("set ngbehavior=hs\nset ng_nomodcheck\nset skywaterpdk\n")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as out:
         status = subprocess.run(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT,
@@ -220,21 +235,15 @@ def neighbours(deck, tstop):
     count = int(tstop / UI) + 2
     for name, seed in (("an", 0x1ACE), ("bn", 0x2BAD)):
         stream = measure.prbs(15, count, seed=seed)
-        terms = ["%d" % (2 * stream[0])]
-        for n in range(1, count):
-            if stream[n] != stream[n - 1]:
-                edge = smooth_edge(n * UI + NEIGHBOUR_EDGE / 2, NEIGHBOUR_EDGE)
-                terms.append(("+" if stream[n] else "-") + edge)
-        lines = ["".join(terms[at:at + 8]) for at in range(0, len(terms), 8)]
-        deck.add("bsrc_%s %s_src 0 v={vdd}/2*(%s" % (name, name, lines[0]),
-                 *["+ %s" % line for line in lines[1:]])
-        deck.add("+ )", "r_%s %s_src %s 50" % (name, name, name))
+        deck.smooth(name, [(n * UI, stream[n]) for n in range(count)], NEIGHBOUR_EDGE, 50)
 
 
 def lane(env, codes, run_dir):
     deck = Deck("* jester-dq lane", env)
     for path in ("slice/txslice.spice", "slice/rxslice.spice", "slice/strobe.spice", "channel/channel.spice"):
         deck.include(path)
+    # Device bypass is left off. It cut device evaluation by a fifth at tt, but at ff_cold it
+    # started the lane from a wrong operating point, with the strobe stuck and the pad held high.
     deck.add(".option num_threads=1 klu")
 
     # Supplies
@@ -243,15 +252,15 @@ def lane(env, codes, run_dir):
 
     # Clocks, resets and data
     smooth_clocks(deck)
-    deck.pwl("rstn", [(0.0, 0), (T_RST, 1)], DATA_EDGE, DATA_SOURCE_OHM)
-    deck.pwl("rrst", [(0.0, 1), (T_RRST, 0)], DATA_EDGE, DATA_SOURCE_OHM)
+    deck.smooth("rstn", [(0.0, 0), (T_RST, 1)], DATA_EDGE, DATA_SOURCE_OHM)
+    deck.smooth("rrst", [(0.0, 1), (T_RRST, 0)], DATA_EDGE, DATA_SOURCE_OHM)
     # Words change midway between the expected ck250 edges, which figures() checks.
     sent = measure.prbs(7, 8 * WORDS, seed=0x7F)
     for bit in range(8):
         changes = [(0.0, sent[bit])]
         for word in range(1, WORDS):
             changes.append((word_change(word), sent[8 * word + bit]))
-        deck.pwl("d%d" % bit, changes, DATA_EDGE, DATA_SOURCE_OHM)
+        deck.smooth("d%d" % bit, changes, DATA_EDGE, DATA_SOURCE_OHM)
     tstop = FIRST_WORD + WORDS * WORD + TAIL
 
     # Codes

@@ -132,7 +132,7 @@ def comparator_offset(env, run_dir):
 
     The compared node (rzq, zsel low) is set through 600 ohm from a swept source and
     the source is bisected for the flip. The offset is the compared node minus the
-    divider at the flip, so zcmp is 1 above VDD/2 plus the offset.
+    tap at the flip (refu, since zsel is low), so zcmp is 1 above refu plus the offset.
     """
     vdd = supply(env)
     rzq = ["vbias rzqb 0 0", "rbias rzqb rzq %g" % RZQ_OHM, "cpin rzq 0 %g" % RZQ_PIN_F, ""]

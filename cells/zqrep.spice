@@ -26,19 +26,32 @@ cw_sel_b sel_b vss 10f
 cw_sel_t sel_t vss 10f
 
 * pull up into rzq while zsel is low
-xrepa rzq sel_t vss gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln vddq vss zqrep_unit units=4
+* Two units against rzq null at VDD/3, where the pull-up sits between its pad levels of
+* VDD/4 and 3VDD/8, so the V/I's bend is split across the window rather than put all on
+* one side of VDD/2.
+xrepa rzq sel_t vss gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln vddq vss zqrep_unit units=2
 cw_rzq rzq vss 50f
 
-* pull up against pull down while zsel is high
-xrepb mid sel_b sel_t gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln vddq vss zqrep_unit units=4
+* pull down against the pull-up while zsel is high
+* Four pull-down units under two pull-up units null at VDD/3 too, so the pull-up keeps the
+* operating point that it was calibrated at, and the pull-down nulls between VDD/4 and VDD/2.
+xrepbu mid sel_b vss gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln vddq vss zqrep_unit units=2
+xrepbd mid vddq sel_t gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln vddq vss zqrep_unit units=4
 cw_mid mid vss 10f
 
-* divide vddq by two
-* The divider sits on vddq because the replica divides vddq, so the null does not
-* move when vddq and vdd differ. About 20 k each, 45 uA from 1.8 V.
-xrtop vddq half vss sky130_fd_pr__res_high_po w=1 l=60
-xrbot half vss vss sky130_fd_pr__res_high_po w=1 l=60
-cw_half half vss 10f
+* divide vddq for the two nulls
+* The pull-up nulls at VDD/3 on three equal legs, which hold their ratio with the resistor
+* heads at every corner. The pull-down nulls 1.2% lower (0.3293 of vddq, 49.1 ohm at VDD/3),
+* because at ff_cold its V/I spans 9.2 ohm from VDD/10 to VDD/2, and a null at 50 ohm there
+* puts VDD/2 above 55 ohm. Both dividers sit on vddq because the replica divides vddq, so the
+* nulls do not move when vddq and vdd differ. About 40 k each, 45 uA from 1.8 V.
+xrtop vddq third2 vss sky130_fd_pr__res_high_po w=1 l=40
+xrmid third2 third vss sky130_fd_pr__res_high_po w=1 l=40
+xrbot third vss vss sky130_fd_pr__res_high_po w=1 l=40
+xrdtop vddq pdtap vss sky130_fd_pr__res_high_po w=1 l=82.68
+xrdbot pdtap vss vss sky130_fd_pr__res_high_po w=1 l=40
+cw_third third vss 10f
+cw_pdtap pdtap vss 10f
 
 * select the compared node
 xtgan rzq sel_b cin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -48,19 +61,21 @@ xtgbp mid sel_b cin vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 cw_cin cin vss 10f
 
 * hold both inputs
-* Each input gets the same 0.8 pF, and half passes an always-on gate like the
-* selector's, so what kick reaches the inputs is common mode.
+* Each input gets the same 0.8 pF, and the taps pass a selector like the compared
+* node's, so what kick reaches the inputs is common mode.
 xccin cin vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xtgrn half vdd ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtgrp half vss ref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtgun third sel_b ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtgup third sel_t ref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtgdn pdtap sel_t ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtgdp pdtap sel_b ref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 cw_ref ref vss 10f
 
 * preamplify
 * The preamp keeps the StrongARM's kick off the inputs, whose source impedances
-* differ (300 ohm at rzq, 10 k at half), and gives the latch some gain.
+* differ (400 ohm at rzq, 9 k at the taps), and gives the latch some gain.
 * 8 x 0.5 low-Vt pair, long enough for an offset of a few millivolts and with
-* overdrive at a 0.86 V common mode at ss_cold
+* overdrive left at the 0.57 V common mode (VDD/3) at ss_cold
 * 20 k loads and a 4 k tail
 xpin ampn cin ptail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpref ampp ref ptail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -456,6 +456,39 @@ Single strobe pulses through the channel
   that range the path passed 400 ps at tt, 450 ps at ss_hot and only the
   500 ps pulse at ss_cold (code 63, 0.5 V swing at the pads).
 
+Strobe delay table from a strobe that the lane never sees
+  The lane sampled 0.116 UI from the model's instant at ss_cold (0.018 to
+  0.022 UI elsewhere). The delay sweep drove the strobe from an ideal 0.9 V
+  source behind 50 ohm through the near-end pads and the channel. The strobe
+  lines are not terminated at the far end, so in the lane the transmitter
+  pair swings each far-end pad from 0.29 to 1.26 V (4.6 mV/ps at the
+  crossing), where the sweep gave 0.18 to 0.72 V (2.5 mV/ps), and dqsamp is
+  slower at that level. Pad to ckr at dly 14 was 3852 ps in the sweep and
+  3941 ps behind the real transmitters, and the lane's kept waves put ckr
+  within 2 ps of the second figure. The ckf skew was -17.7 ps in the sweep and
+  about -60 ps with the real drive. The transmit-pair run and the main pulse
+  run also left ser8 off ck and ckb, which made ck cross 20 to 25 ps early
+  against the strobe's cq and the launch offset too large by that much. The
+  sweep now replays one settled period of the transmit pair's far-end strobe
+  (15 Fourier terms, checked against the period before it within 10 mV) as
+  smooth sources at the far-end pads, and both timing runs carry the ser8
+  load. With that change the chain lane gave sampling errors of 0.023
+  (tt), 0.009 (ss_hot), 0.018 (ss_cold) and 0.039 UI (ff_cold), schematic,
+  before the impedance null moved. The block runs take 50 to 80 CPU s more
+  a corner. At ss_cold training then chose tap 0 rather than tap 8, and the
+  lane's eye fell from 347.7 mV and 0.829 UI to 297.9 mV and 0.589 UI, where
+  the model gives 0.752 UI for the same eye. The single-pulse deck above
+  still sets 0 to 0.5 V pulses at the pads, against the 0.42 to 1.25 V that
+  the lane gives, and is not changed yet.
+
+Eight chains at once ran out of memory
+  With the ser8 load on the timing runs, four chain lanes and four parameter
+  runs started together put sixteen block decks on the machine at once, the
+  transmit-pair and pulse decks at up to 1.8 GB each, and the kernel killed
+  three of them (ngspice exited with -9). A configuration run starts the
+  model and lane benches of the four corners together in the same way, so
+  both benches now run their block decks one at a time (``--jobs 1``).
+
 Bit weights of dqsdly do not add exactly
   The pad-to-ckr delay is simulated at code 0, at each single-bit code and at
   code 63, and the other codes are filled by adding the bit weights. The sum
@@ -502,7 +535,58 @@ A null at VDD/2 leaves the other pad levels outside the window
   ``--development-codes`` on a table of those codes, schematic). The
   codes that the zsweep bench picks for the worst of three levels give 52.6
   and 45.4 ohm at ff_cold, so the loss comes from where the loop nulls, not
-  from the range of the codes. This is not fixed yet.
+  from the range of the codes. The null was moved, as the next note gives.
+
+Impedance null moved off VDD/2
+  Three nulls were tried, each with the zcal bench at the four locked corners
+  on the codes that the logic found on the model (schematic, pull-up and
+  pull-down as worst-to-best over their three pad levels).
+
+  1. Divider taps above VDD/2, 0.5155 of vddq for the pull-up (47 ohm) and
+     0.535 for the pull-down (53.5 ohm), with the four-unit replicas. With
+     the model's comparator on the driver's VDD/2 tables, ff_cold gave
+     52.80 to 47.06 and 45.32 to 54.26 ohm, both met, but zqrep on
+     transistors sat 14 mV (tt) and 31 mV (ff_cold) from the model's flip,
+     because the legs run off VDD/2 there. With tables made at the taps,
+     the flip agreed, ff_cold gave a pull-down of 44.72 ohm at VDD/10, and
+     ss_hot ran out of pull-up range and timed out to the safe codes
+     (59.7 ohm).
+  2. Both halves nulled at VDD/3, with two pull-up units against rzq and
+     four pull-down units under two pull-up units, so the pull-up keeps its
+     calibrated operating point in the second step and the V/I's bend is
+     split across the pad levels. The model takes both legs from tables
+     made at VDD/3. Every flip agreed on transistors and every row was met
+     except the pull-down at ff_cold, 45.97 to 56.40 ohm at code 1/19. The
+     lower the fine code at ff_cold, the more the NMOS control device
+     bends, so only codes 1/23 to 1/26 keep both ends inside 45 to 55 ohm.
+  3. As attempt 2, with the pull-down's null 1.2% below VDD/3 on a second
+     divider (0.3293 of vddq, 49.1 ohm at VDD/3). This is the design now.
+
+  ========= =================== =================== ==============
+  Corner    Pull-up (ohm)       Pull-down (ohm)     Codes
+  ========= =================== =================== ==============
+  tt        48.42 to 51.25      47.01 to 51.81      3/31, 3/17
+  ss_hot    49.31 to 50.46      48.35 to 49.92      7/36, 7/46
+  ss_cold   48.26 to 51.29      47.37 to 51.21      6/16, 3/23
+  ff_cold   46.84 to 52.43      45.44 to 54.65      2/6, 1/23
+  ========= =================== =================== ==============
+
+  zqrep on transistors flips between the chosen fine code and its
+  neighbour for both halves at every corner, and the comparator offset is
+  below 0.05 mV with the preamp at a VDD/3 common mode. The margin left at
+  ff_cold is 0.44 ohm at VDD/10 and 0.35 ohm at VDD/2, about one fine code,
+  so a txout that bends less at its low fine codes is the lasting fix.
+
+  At the crossed corners the same design gave (``benches/zcal.py`` through
+  ``benches/simenv.py``, with the typical corner's parameter file standing in
+  for the keys that calibration does not use): tt with high passives 49.04
+  to 50.62 and 47.83 to 50.59 ohm, tt with low passives 47.18 to 52.12 and
+  46.08 to 53.01 ohm, ff at 1.71 V and 125 C with high passives 49.60 to
+  50.56 and 48.93 to 49.72 ohm, where the transistor comparator sat 1.4 and
+  1.0 mV below the model's flip (two codes) and neither half flipped at its
+  neighbour, and ss at 1.71 V and -40 C with low passives 45.39 to 53.84 ohm
+  for the pull-up and 44.58 to 56.59 ohm for the pull-down, which misses at
+  both ends (listed as dr1_margin).
 
 No pull-down code in the window at ss, 1.71 V, -40 C, low resistors
   The impedance sweep (benches/zsweep.py at ``ss:1.71:-40:low:low``,
@@ -636,9 +720,39 @@ Lane spent a quarter of its time points on source corners
   against the word changes afterwards), and 34 words with an 8 ns tail are
   simulated, which still compares 256 bits at tt and ss_cold. The lane then
   took 31 CPU minutes on the same loaded machine for 154 ns, with 61400
-  iterations. The 15-minute budget is not met, and on that machine about
-  3.7 minutes of every run (150 s of subcircuit expansion, 70 s of parsing)
-  go before the first time point.
+  iterations. The 15-minute budget is not met. Before the first time point
+  a lane spends about 125 s, of which 63 s is parsing (ngspice's subcircuit
+  and parameter expansion time includes the parsing time).
+
+Lane profile and ngspice options
+  A profile of the lane at tt (``.option acct``, the ngspice log and perf)
+  put 76% of the 1519 s transient in device evaluation, 155 s in
+  factorisation, 52 s in the solve and 52 s in the truncation check. About
+  2900 BSIM4 devices and 376 poly resistors make the load, with 1200 in the
+  transmitting slice and 960 in the receiving slice. The mean accepted step
+  is 14.4 ps, only 6% of the steps sit at the 25 ps ceiling, and 24% of the
+  attempted points are rejected on truncation error, none on Newton
+  failure. About 4.3 Newton iterations go into each attempted point. The
+  70 steps of the reset and data sources added about 7 points each.
+
+  ``set skywaterpdk`` in .spiceinit skips checks while the kit is read
+  (start-up from 122 s to 72 s with the same operating point), and the
+  resets and data words are now tanh edges like the clocks. These are kept.
+  A looser truncation tolerance (trtol 14) saved a further quarter but moved
+  the eye by 1.0% and the strobe by 8 ps, so it was not kept.
+
+Device bypass started the ff_cold lane from a wrong state
+  ``.option bypass=1``, which keeps a device's last evaluation while its
+  terminal voltages stay inside the Newton tolerances, cut the tt lane's
+  device evaluation by a fifth with the figures within 0.2%, and the tt,
+  ss_hot and ss_cold chain lanes ran clean with it. At ff_cold the lane
+  received nothing: the strobe's ckr stopped after 4 ns and the DQ pad sat
+  near 1.8 V. The same deck without bypass, over its first 12 ns, starts
+  with ckr low and the pad near 0.9 V and toggles from 5 ns, where the
+  bypassed run already differed at time zero. Bypass is off again. The step-size runs also showed that the ckr and rck edges move by
+  17 to 20 ps between trtol 1 and the lane's trtol 7 on a 25 ns deck, while
+  the far-end pad edges move by 3.4 ps or less, so the lane's strobe timing
+  carries an error of that size.
 
 Crossed corners
 ---------------
@@ -873,34 +987,29 @@ Limits not met yet
 Each item is on the pending list. The figures are from the schematic at the
 run named, and each attempt is given with what it gave.
 
-Impedance after calibration at ff_cold (zcal bench, ``make zcal CORNER=ff_cold``)
-  The loop nulls the replica at VDD/2, where the unit is 50 ohm, and the V/I
-  at the other levels follows the unit's curvature: the pull-up reads
-  56.19 ohm at VDD/4 and the pull-down 43.89 ohm at VDD/10 against 45 to
-  55 ohm (tt 53.66 and 46.19, ss_hot 51.39 and 48.45, ss_cold 54.06 and
-  46.80, all met). The codes for the worst of three levels exist at ff_cold
-  (zsweep gave 52.58 and 45.37 ohm at 1/63 and 1/24), so the range is not the
-  cause, nor is the comparator (3 uV of offset at tt and 9 uV at ss_cold). No
-  change aimed at this miss has been simulated yet. Series kit resistors in the replica paths, about 18 ohm for the
-  pull-up and 54 ohm in the pull-down's reference leg by scaling the measured
-  V/I, would move the null off VDD/2. Not built.
-
-Sampling instant at ss_cold (lane bench, CI run)
-  The lane samples 0.116 UI away from the model's sampling instant, against
-  the 0.05 UI of the project's row (tt 0.018, ss_hot 0.013, ff_cold
-  0.022 UI), with no bit error in 256 bits. The raw ckr edge sits 5 ps
-  before the eye centre, and the slicer's sampling delay from the block runs
-  (sample_offset_s less rx_delay_s) adds about 50 ps at this corner, where
-  the strobe path passes nothing shorter than 500 ps. No attempt has been
-  made yet; the next step is to compare the block runs' pad-to-ckr delay
-  with the lane's at the trained code.
-
 Lane CPU time (``make lane-effort``, tt)
-  47.4 CPU minutes for 182 ns before, 30.9 after smooth source edges, the
-  word-clock run folded into the lane and 34 words (both on a machine loaded
-  with 8 to 13 runs), against 15. Gear integration took 35% more time points
-  and was not kept. ``.option trtol=14`` cut iterations by 28% over 20 ns and
-  is not yet checked on a whole lane.
+  Against 15 CPU minutes for 256 compared bits, with the codes of the make
+  target and 0 errors in every run:
+
+  1. 47.4 CPU minutes for 182 ns at first, 30.9 after smooth clock edges,
+     the word-clock run folded into the lane and 34 words (a machine loaded
+     with 8 to 13 runs). Gear integration took 35% more time points.
+  2. From a baseline of 27.5 to 30.8 CPU minutes on this machine (eye
+     352.79 mV, 0.787 UI, strobe 66.6 ps, 14.311 pJ/bit), ``bypass=1`` gave
+     23.4 to 26.5 minutes with the figures within 0.2%, and trtol 14 on top
+     of it 18.2 minutes, with the eye 1.0% lower and the strobe 8 ps later,
+     so it was not kept.
+  3. bypass with faster kit reading and smooth reset and data sources:
+     24.7 minutes under the baseline's load and 23.2 minutes on a quieter
+     machine (eye 351.97 mV, 0.790 UI, strobe 67.4 ps, 14.319 pJ/bit), and
+     the chain lanes at tt, ss_hot and ss_cold took 22.5 to 23.6 minutes.
+     Bypass then gave a wrong lane at ff_cold (note above) and was taken
+     out, so the lane keeps only the faster kit reading and the smooth
+     sources, about 50 s below the baseline.
+
+  Options that keep the figures do not reach the budget. What is left lies
+  in the number of time points, which the truncation tolerance sets, and in
+  the device count of the deck.
 
 Block runs of the chain
   430 to 650 CPU s of ngspice a corner (tt 433, ss_hot 457, ss_cold 446,
@@ -916,7 +1025,11 @@ A planted slip that stops the chain
   the same slip stopped it at the receive-path timing ("the pulse edge was
   not found at the pad or at the slicer input"). The fault stays in the
   configuration and on the pending list. The predriver width slip is caught
-  (model eye 77.4 mV and 0 UI at ss_cold).
+  (model eye 77.4 mV and 0 UI at ss_cold). Since the strobe delay sweep
+  replays the transmit pair's far-end strobe, the chain stops earlier on the
+  turned resistor, with "the strobe never reaches the far-end pads" at
+  ss_hot and ss_cold (model bench through ``signoff sim`` on a patched
+  copy).
 
 vref shift with cal asserted (``make dr2``, tt)
   1.72 mV peak against the design review's 1 mV; the mean shift is 0.29 mV.

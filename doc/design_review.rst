@@ -34,10 +34,11 @@ Findings on the plan
        between the chosen fine code and its neighbour. ``make dr1`` with a
        crossed corner (for example ``CORNER=ss:1.71:-40:low:low``) runs the
        sweep over process, resistor corner, temperature and supply, of which
-       8 of 16 cases have been run (design notes). Open: ff_cold is outside
-       45 to 55 ohm at VDD/4 and VDD/10 when the loop nulls at VDD/2, ss_hot
-       has no spare coarse code at the top, and ss at 1.71 V, -40 C with low
-       resistors has no pull-down code that fits.
+       8 of 16 cases have been run (design notes). zqrep nulls the pull-up
+       at VDD/3 and the pull-down 1.2% below it, which meets 45 to 55 ohm at
+       the four locked corners (ff_cold with about one fine code to spare).
+       Open: ss_hot has no spare coarse code at the top, and ss at 1.71 V,
+       -40 C with low resistors has no pull-down code that fits.
    * - DR2
      - A calibration switch from the terminated pad to the vref tap pulls
        vref to a few millivolts, and the trim runs to an end code.
@@ -165,10 +166,12 @@ by hand from the kit's tables.
        0.05 UI.
      - The block runs of the chain (``benches/blockrun_strobe.py``) and the
        row sampling_agreement (lane.sampling_error_ui) at every corner.
-       In the last CI run it gave 0.018 UI at tt, 0.013 UI at ss_hot,
-       0.022 UI at ff_cold and 0.116 UI at ss_cold, which misses the row and
-       is listed (schematic lane against the model, 0 bit errors at every
-       corner).
+       The strobe delay sweep first drove the strobe pads from an ideal
+       source at half the swing that the lane's transmitters give, which put
+       ckr 90 ps early at ss_cold (0.116 UI). It now replays the transmit
+       pair's far-end strobe, and the chain lanes gave 0.030 UI at tt,
+       0.010 UI at ss_hot and 0.008 UI at ss_cold (schematic lane against the
+       model, 0 bit errors).
    * - DR12
      - The pad's rise against fall skew (14.7 ps at tt) roughly doubles at
        ss_cold and breaks the 11% UI jitter budget.
@@ -215,8 +218,11 @@ by hand from the kit's tables.
      - ``make lane-effort`` prints the lane's CPU time, time points and
        Newton iterations. Smooth source edges, the word-clock run folded
        into the lane and 34 words took it from 47.4 to 30.9 CPU minutes on
-       a loaded machine (not met, listed as lane_cpu). No fault is aimed at
-       a lane row.
+       a loaded machine. Device bypass took it to 23.2 to 24.7 minutes but
+       gave a wrong lane at ff_cold and was taken out, and faster kit
+       reading and smooth reset and data sources save about 50 s (not met,
+       listed as lane_cpu, three attempts in the design notes).
+       No fault is aimed at a lane row.
 
 Cases from a second review
 --------------------------

@@ -56,12 +56,13 @@ module jdq_byte_model #(
 
   // Parameter keys
   localparam int  PULSE_CAP = 16384;
-  localparam int  KEYS = 26;
+  localparam int  KEYS = 28;
   localparam int  K_VDD = 0, K_TEMP = 1, K_PU = 2, K_PD = 3, K_ZQOFF = 4, K_RZQ = 5,
                   K_DT = 6, K_MAIN = 7, K_ROHM = 8, K_XA = 9, K_XB = 10, K_DRAM = 11,
                   K_DRAMVDD = 12, K_VREF = 13, K_TRIM = 14, K_SOFF = 15, K_SSIG = 16,
                   K_SNOISE = 17, K_SAPER = 18, K_LAUNCH = 19, K_DLY = 20, K_CKF = 21,
-                  K_MINPULSE = 22, K_RXDLY = 23, K_SAMPLE = 24, K_RJ = 25;
+                  K_MINPULSE = 22, K_RXDLY = 23, K_SAMPLE = 24, K_RJ = 25, K_ZQPU = 26,
+                  K_ZQPD = 27;
 
   function string key_name(input int id);
     case (id)
@@ -91,6 +92,8 @@ module jdq_byte_model #(
       K_RXDLY: return "rx_delay_s";
       K_SAMPLE: return "sample_offset_s";
       K_RJ: return "rj_rms_s";
+      K_ZQPU: return "r_zq_pu";
+      K_ZQPD: return "r_zq_pd";
       default: return "";
     endcase
   endfunction
@@ -98,7 +101,7 @@ module jdq_byte_model #(
   // Entries a key must have (0 for a pulse of any length up to PULSE_CAP)
   function int key_size(input int id);
     case (id)
-      K_PU, K_PD: return 512;
+      K_PU, K_PD, K_ZQPU, K_ZQPD: return 512;
       K_VREF, K_TRIM: return 32;
       K_DLY: return 64;
       K_MAIN, K_XA, K_XB, K_DRAM: return 0;
@@ -110,7 +113,7 @@ module jdq_byte_model #(
     case (id)
       K_VDD: return 1.5;
       K_TEMP: return -60.0;
-      K_PU, K_PD: return 100.0;
+      K_PU, K_PD, K_ZQPU, K_ZQPD: return 100.0;
       K_ZQOFF: return -0.1;
       K_RZQ: return 100.0;
       K_DT: return 1e-13;
@@ -133,7 +136,7 @@ module jdq_byte_model #(
     case (id)
       K_VDD: return 2.1;
       K_TEMP: return 150.0;
-      K_PU, K_PD: return 100e3;
+      K_PU, K_PD, K_ZQPU, K_ZQPD: return 100e3;
       K_ZQOFF: return 0.1;
       K_RZQ: return 10e3;
       K_DT: return UI / 32;
@@ -872,16 +875,20 @@ module jdq_byte_model #(
       rck[i] <= 1'b0;
     end
 
-  // Impedance calibration replica and comparator, with zq_offset_v added to the VDD/2 reference
+  // Impedance calibration replica and comparator, with zq_offset_v added to zqrep's tap
+  // Two pull-up units null against rzq at VDD/3, and four pull-down units against the two
+  // pull-up units at ZQ_NULL_PD, where the legs take their V/I from the tables made there.
+  localparam real ZQ_NULL_PD = 0.3293;
+
   initial zcmp = 0;
   always @(posedge zck) if (loaded) begin
     real r_up, r_down, node;
     if (!known({zsel, zcu, zpu, zcd, zpd})) zcmp <= 1'bx;
     else begin
-      r_up = r_unit_pu(zcu, zpu) / 4;
-      r_down = r_unit_pd(zcd, zpd) / 4;
+      r_up = p(K_ZQPU, zcu * 64 + zpu) / 2;
+      r_down = p(K_ZQPD, zcd * 64 + zpd) / 4;
       node = zsel ? vdd * r_down / (r_up + r_down) : vdd * rzq_ohm / (rzq_ohm + r_up);
-      zcmp <= node > vdd / 2 + p(K_ZQOFF, 0);
+      zcmp <= node > vdd * (zsel ? ZQ_NULL_PD : 1.0 / 3) + p(K_ZQOFF, 0);
     end
   end
 

@@ -62,6 +62,10 @@ def typical():
         "corner_temp": [25.0],
         "r_unit_pu": [unit_ohm(code // 64, code % 64, 1200.0) for code in range(512)],
         "r_unit_pd": [unit_ohm(code // 64, code % 64, 1180.0 * 1.144 * 6 / 7) for code in range(512)],
+
+        # The synthetic unit does not bend with its voltage, so the replica's tables repeat the driver's
+        "r_zq_pu": [unit_ohm(code // 64, code % 64, 1200.0) for code in range(512)],
+        "r_zq_pd": [unit_ohm(code // 64, code % 64, 1180.0 * 1.144 * 6 / 7) for code in range(512)],
         "zq_offset_v": [0.004],
         "rzq_ohm": [600.0],
         "pulse_dt": [DT],

@@ -1,5 +1,7 @@
 # Chain parameter file, training output and block-run measurements
+import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -11,6 +13,7 @@ import blockrun_rx as rx  # noqa: E402
 import blockrun_strobe as strobe  # noqa: E402
 import blockrun_tx as tx  # noqa: E402
 import chain  # noqa: E402
+import measure  # noqa: E402
 from blockrun_deck import BlockRunError  # noqa: E402
 
 TRAIN_OUTPUT = """train: impedance calibration
@@ -174,23 +177,28 @@ def test_dac_levels_refuse_bad_runs(log):
 
 def test_impedance_table_known_answer(tmp_path):
     # A unit of 2.4 kohm at every control voltage takes 0.375 mA at VDD/2
+    # Every table file holds the VDD/2 current, so the replica tables, whose legs see other
+    # voltages, must scale by them
     control = np.arange(0, 1.81, 0.01)
-    for mode, sign in (("pu", 1), ("pd", -1)):
+    for name, mode, _ in tx.TABLES:
+        sign = 1 if mode == "pu" else -1
         for coarse in range(8):
             rows = "\n".join("%.4f %.8e" % (v, sign * 0.9 / (2400.0 * (1 + coarse))) for v in control)
-            (tmp_path / ("sweep_%s%d.dat" % (mode, coarse))).write_text(" v-sweep i(v_pad)\n" + rows + "\n")
+            (tmp_path / ("sweep_%s_%d.dat" % (name, coarse))).write_text(" v-sweep i(v_pad)\n" + rows + "\n")
     levels = [(0.3, 1.5)] * 64
     table = tx.impedance_table(str(tmp_path), levels, 1.8)
     assert table["pu"][0] == pytest.approx(2400.0, rel=1e-6)
     assert table["pd"][3 * 64 + 7] == pytest.approx(9600.0, rel=1e-6)
+    assert table["r_zq_pu"][0] == pytest.approx(2400.0 * 2 * (1 - tx.ZQ_NULL_PU), rel=1e-6)
+    assert table["r_zq_pd"][3 * 64 + 7] == pytest.approx(9600.0 * 2 * tx.ZQ_NULL_PD, rel=1e-6)
 
 
 def test_impedance_table_refuses_wrong_direction(tmp_path):
     control = np.arange(0, 1.81, 0.01)
-    for mode in ("pu", "pd"):
+    for name, _, _ in tx.TABLES:
         for coarse in range(8):
             rows = "\n".join("%.4f %.8e" % (v, -1e-3) for v in control)
-            (tmp_path / ("sweep_%s%d.dat" % (mode, coarse))).write_text(" v-sweep i(v_pad)\n" + rows + "\n")
+            (tmp_path / ("sweep_%s_%d.dat" % (name, coarse))).write_text(" v-sweep i(v_pad)\n" + rows + "\n")
     with pytest.raises(BlockRunError):
         tx.impedance_table(str(tmp_path), [(0.3, 1.5)] * 64, 1.8)
 
@@ -257,6 +265,91 @@ def test_fill_codes_refuses(change):
     change(delays)
     with pytest.raises(BlockRunError):
         strobe.fill_codes(delays)
+
+
+def write_launch(path, amplitude=lambda cycle: 0.42, vectors=("v(ck)", "v(stf)", "v(scf)")):
+    # Far-end strobe pads: parked, then a smooth 1 GHz strobe whose rising crossings fall at 3.3 + k ns
+    # The second harmonic makes each half period lopsided, so a mirrored replay shows.
+    time = np.arange(0, 10e-9, 1e-12)
+    cycle = np.floor((time - 3.3e-9) / strobe.PERIOD + 0.25)
+    phase = 2 * np.pi * (time - 3.3e-9) / strobe.PERIOD
+    shape = np.tanh(3 * np.sin(phase) + 0.8 * np.sin(2 * phase))
+    swing = np.where(time < 3.05e-9, 0.0, np.vectorize(amplitude)(cycle) * shape)
+    columns = {"v(ck)": np.zeros_like(time), "v(stf)": 0.84 + swing, "v(scf)": 0.84 - swing}
+    table = np.column_stack([time] + [columns[name] for name in vectors])
+    np.savetxt(path, table, header=" ".join(("time",) + tuple(vectors)), comments="")
+    return time, columns
+
+
+def replay_value(line_text, when):
+    # Evaluate a behavioural replay source as ngspice would
+    body = line_text.split("v=", 1)[1].replace("\n+ ", "")
+    match = re.fullmatch(r"\(time>=(\S+)&&time<(\S+)\)\?\((.*)\):(\S+)", body, re.S)
+    assert match, body
+    start, stop, series, park = match.groups()
+    if not float(start) <= when < float(stop):
+        return float(park)
+    return eval(series, {"cos": math.cos, "sin": math.sin, "time": when})
+
+
+def test_far_end_strobe_known_answer(tmp_path, monkeypatch):
+    # Start the replay off the period grid, so that its phase reference shows
+    monkeypatch.setattr(strobe, "STROBE_START", 1.3e-9)
+    time, columns = write_launch(str(tmp_path / "launch.dat"))
+    terms = strobe.far_end_strobe(str(tmp_path))
+    assert sorted(terms) == ["scf", "stf"]
+    assert len(terms["stf"]) == strobe.REPLAY_HARMONICS + 1
+    assert terms["stf"][0][0] == pytest.approx(0.84, abs=1e-4)
+    deck = tx.Deck("* replay", {"vdd": 1.8, "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"})
+    strobe.replay_sources(deck, terms, 3)
+    text = "\n".join(deck.lines)
+    sources = {net: text[text.index("b_%s " % net):].split("\nb_")[0] for net in ("stf", "scf")}
+
+    # The period starts half a UI before a rising crossing, so crossings fall at 250 ps and 750 ps
+    grid = strobe.STROBE_START + np.arange(0, 3e-9, 1e-12)
+    pad = np.array([replay_value(sources["stf"], when) - replay_value(sources["scf"], when) for when in grid])
+    rising = measure.edges(grid, pad, 0.0, rising=True)
+    falling = measure.edges(grid, pad, 0.0, rising=False)
+    assert rising - strobe.STROBE_START == pytest.approx([0.25e-9, 1.25e-9, 2.25e-9], abs=0.5e-12)
+    assert falling - strobe.STROBE_START == pytest.approx([0.75e-9, 1.75e-9, 2.75e-9], abs=0.5e-12)
+    assert pad.max() == pytest.approx(2 * 0.42 * np.tanh(3.5), abs=5e-3)
+
+    # The replay follows the last settled period of each line
+    source_start = 8.3e-9 - 0.25e-9
+    for net in ("stf", "scf"):
+        replay = np.array([replay_value(sources[net], when) for when in grid[:1000]])
+        original = np.interp(source_start + grid[:1000] - strobe.STROBE_START, time, columns["v(%s)" % net])
+        assert np.max(np.abs(replay - original)) < 5e-3
+
+    # Parked in the low phase outside the cycles
+    for when in (0.0, strobe.STROBE_START + 3e-9, 9e-9):
+        assert replay_value(sources["stf"], when) - replay_value(sources["scf"], when) < -0.5
+
+
+def test_mux_clock_carries_the_serialiser(tmp_path):
+    # ck and ckb must see ser8 in both runs that time the data against the strobe
+    env = {"vdd": 1.8, "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}
+    codes = {"zcu": 4, "zpu": 32, "zcd": 4, "zpd": 32}
+    main = tx.pulse_deck(env, str(tmp_path), codes, "main")[0]
+    launch = strobe.launch_deck(env, str(tmp_path), codes)[0]
+    for deck in (main, launch):
+        loads = [line.split() for line in deck.lines if line.split() and line.split()[-1] == "ser8"]
+        assert len(loads) == 1
+        assert loads[0][9:12] == ["ck", "ckb", "rst"]
+        assert not {"ev", "od", "evp", "odp"} & set(loads[0][12:16])
+
+
+@pytest.mark.parametrize("kind", ["growing", "parked", "missing"])
+def test_far_end_strobe_refuses(tmp_path, kind):
+    path = str(tmp_path / "launch.dat")
+    if kind == "growing":
+        write_launch(path, amplitude=lambda cycle: 0.3 + 0.02 * cycle)
+    elif kind == "parked":
+        write_launch(path, amplitude=lambda cycle: 0.0)
+    else:
+        write_launch(path, vectors=("v(ck)", "v(stf)"))
+    with pytest.raises(BlockRunError):
+        strobe.far_end_strobe(str(tmp_path))
 
 
 # Receiver

@@ -290,9 +290,13 @@ def comparator(result):
 
 
 def test_comparator_follows_the_pull_up(top):
-    # zpu 0, 21, 42, 63 against rzq, then the pull-down against the pull-up
+    # zpu 0, 21, 42, 63 against rzq, then zpd 42, 47, 63 against the pull-up at zpu 30
+    # Two pull-up units put rzq at 0.327, 0.341 and 0.353 of vdd for zpu 21, 42 and 63 against
+    # the VDD/3 tap and 4 mV of offset. Four pull-down units under two pull-up units put the
+    # node at 0.3369, 0.3338 and 0.3246 of vdd, and zpd 47 reads 1 only because the pull-down's
+    # tap lies 1.2% below VDD/3.
     params = os.path.join(ROOT, "tests/cases/model_synthetic.params")
-    assert comparator(simulate(top, params)) == ["0", "0", "1", "1", "0"]
+    assert comparator(simulate(top, params)) == ["0", "0", "1", "1", "1", "1", "0"]
     assert comparator(simulate(top, params, "+rzq_ohm=1e9"))[:4] == ["1"] * 4
     assert comparator(simulate(top, params, "+rzq_ohm=0.1"))[:4] == ["0"] * 4
 

@@ -73,9 +73,14 @@ module model_top;
     end
     zpu = 30;
     zsel = 1;
-    #1000 zck = 1;
-    #1000 zck = 0;
-    $display("zq: zsel 1 zpd %0d zcmp %b", zpd, zcmp);
+    for (int k = 0; k < 3; k++) begin
+      zpd = k == 0 ? 42 : k == 1 ? 47 : 63;
+      #1000 zck = 1;
+      #1000 zck = 0;
+      $display("zq: zsel 1 zpd %0d zcmp %b", zpd, zcmp);
+    end
+    zpd = 54;
+    zsel = 0;
 
     if (words > 0) begin
       received = "";

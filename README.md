@@ -37,7 +37,7 @@ loopback.
 | Sampling instant, lane against model | tt 0.018 UI, ss_hot 0.013 UI, ss_cold 0.116 UI (missed), ff_cold 0.022 UI | model and schematic | 0.05 UI (own row) | same lane runs |
 | Energy, row figure / DQ only / strobe only (tt) | 14.28, 13.08, 19.29 pJ/bit | schematic | 28 pJ/bit (16 stretch) | lane at tt, same run |
 | Model far-end eye and timing margin at 1e-12, trained in loopback | tt 353.4 mV, 0.817 UI, 0.302 UI; ss_hot 331.0 mV, 0.800 UI, 0.297 UI; ss_cold 362.3 mV, 0.875 UI, 0.339 UI; ff_cold 368.1 mV, 0.824 UI, 0.307 UI | model | 80 mV, 0.5 UI at ss_hot and ss_cold (own rows); 0.2 UI margin (stretch) | model bench (`make model CORNER=...`), last CI run |
-| Pull-up and pull-down V/I after calibration, worst of three levels | tt 53.7, 46.2; ss_hot 51.4, 48.4; ss_cold 54.1, 46.8; ff_cold 56.2, 43.9 ohm (missed at ff_cold) | schematic | 45 to 55 ohm | zcal bench (`make zcal CORNER=...`), last CI run |
+| Pull-up and pull-down V/I after calibration, worst of three levels | tt 51.25, 51.81; ss_hot 50.46, 48.35; ss_cold 51.29, 51.21; ff_cold 52.43, 54.65 ohm | schematic | 45 to 55 ohm | zcal bench (`signoff sim signoff/dq.toml zcal --corner C`) at each corner, design run |
 | Transmitter jitter at the near-end pad, tap 0 | ss_hot 7.51% UI, ss_cold 7.20% UI | schematic | 11% UI at the slow corner | txdj bench (`make txdj CORNER=...`), last CI run |
 | Pad rise against fall crossing offset | ss_hot +2.25 ps, ss_cold -2.24 ps | schematic | 5 ps (budget) | same txdj runs |
 | De-emphasis at code 15, smallest step | tt 8.24, 0.343; ss_hot 8.41, 0.360; ss_cold 8.20, 0.340; ff_cold 7.96, 0.322 dB | schematic | at least 6 dB, monotonic | deemph bench, last CI run |
@@ -92,7 +92,9 @@ first, then set `oe` and `odt` in `MODE`, run the offset trim and then training.
 Impedance calibration steps the coarse code up at fine code 32 until the replica is the stronger or the top coarse code
 is reached, then finds the fine code by successive approximation. When the fine search ends at a rail it moves the
 coarse code by one and searches again, at most three times. The pull-up is calibrated against rzq with `zsel` low, the
-pull-down against the calibrated pull-up with `zsel` high. The offset trim asserts `cal` with ODT on and finds `trim0`
+pull-down against the calibrated pull-up with `zsel` high. zqrep nulls two pull-up units against rzq at VDD/3, and four
+pull-down units under two pull-up units 1.2% below VDD/3, which centres each half's V/I on 50 ohm over its three pad
+levels rather than at VDD/2. The offset trim asserts `cal` with ODT on and finds `trim0`
 and `trim1` of every DQ by successive approximation on the outputs of slicer r and slicer f, read through rq.
 
 Training measures a setting by seeding the checkers from one word and then checking eight words (one PRBS7 period) on
