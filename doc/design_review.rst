@@ -73,9 +73,10 @@ Findings on the plan
      - The logic bench trains at ss_hot in loopback and against the DRAM far
        end and prints vsel and dly for each (cases ss_hot_loopback and
        ss_hot_dram). The lane at every corner runs on codes trained in
-       loopback, through the chain. In the last CI run the ss_hot parameter
-       file gave vsel 16 and dly 18 in loopback against vsel 15 and dly 7
-       with the DRAM far end (design run at 1.89 V: vref 324.5 mV).
+       loopback, through the chain. In the clean-clone CI run of commit
+       86f4f55 the ss_hot parameter file gave vsel 16 and dly 42 in loopback
+       against vsel 14 and dly 52 with the DRAM far end (an earlier design
+       run at 1.89 V: vref 324.5 mV).
    * - DR5
      - 31 steps over 500 ps at ff_cold become 29 to 37 ps at ss_cold, and a
        1 UI range lets the pass window wrap round an end of the line.
@@ -169,9 +170,10 @@ by hand from the kit's tables.
        The strobe delay sweep first drove the strobe pads from an ideal
        source at half the swing that the lane's transmitters give, which put
        ckr 90 ps early at ss_cold (0.116 UI). It now replays the transmit
-       pair's far-end strobe, and the chain lanes gave 0.030 UI at tt,
-       0.010 UI at ss_hot and 0.008 UI at ss_cold (schematic lane against the
-       model, 0 bit errors).
+       pair's far-end strobe, and the clean-clone CI run of commit 86f4f55
+       gave 0.026 UI at tt, 0.007 UI at ss_hot, 0.007 UI at ss_cold and
+       0.032 UI at ff_cold (schematic lane against the model, 256 bits and
+       0 errors at every corner).
    * - DR12
      - The pad's rise against fall skew (14.7 ps at tt) roughly doubles at
        ss_cold and breaks the 11% UI jitter budget.

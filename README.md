@@ -31,18 +31,18 @@ loopback.
 
 | Figure | Value | View | Specification | Run |
 |---|---|---|---|---|
-| PRBS7 bits compared, bit errors, codes trained on the model | 256, 0 at tt, ss_hot, ss_cold and ff_cold | schematic | at least 254, zero, every corner | lane bench (`make lane CORNER=...`), last clean-clone CI run |
-| Far-end eye height and width on trained codes | tt 339.6 mV, 0.726 UI; ss_hot 303.8 mV, 0.704 UI; ss_cold 347.7 mV, 0.829 UI; ff_cold 341.7 mV, 0.755 UI | schematic | 80 mV and 0.5 UI at ss_hot and ss_cold | same lane runs |
-| Model eye height against the lane | tt 4.05%, ss_hot 8.94%, ss_cold 4.21%, ff_cold 7.72% | model and schematic | 20% | same lane runs |
-| Sampling instant, lane against model | tt 0.018 UI, ss_hot 0.013 UI, ss_cold 0.116 UI (missed), ff_cold 0.022 UI | model and schematic | 0.05 UI (own row) | same lane runs |
-| Energy, row figure / DQ only / strobe only (tt) | 14.28, 13.08, 19.29 pJ/bit | schematic | 28 pJ/bit (16 stretch) | lane at tt, same run |
-| Model far-end eye and timing margin at 1e-12, trained in loopback | tt 353.4 mV, 0.817 UI, 0.302 UI; ss_hot 331.0 mV, 0.800 UI, 0.297 UI; ss_cold 362.3 mV, 0.875 UI, 0.339 UI; ff_cold 368.1 mV, 0.824 UI, 0.307 UI | model | 80 mV, 0.5 UI at ss_hot and ss_cold (own rows); 0.2 UI margin (stretch) | model bench (`make model CORNER=...`), last CI run |
-| Pull-up and pull-down V/I after calibration, worst of three levels | tt 51.25, 51.81; ss_hot 50.46, 48.35; ss_cold 51.29, 51.21; ff_cold 52.43, 54.65 ohm | schematic | 45 to 55 ohm | zcal bench (`signoff sim signoff/dq.toml zcal --corner C`) at each corner, design run |
-| Transmitter jitter at the near-end pad, tap 0 | ss_hot 7.51% UI, ss_cold 7.20% UI | schematic | 11% UI at the slow corner | txdj bench (`make txdj CORNER=...`), last CI run |
+| PRBS7 bits compared, bit errors, codes trained on the model | 256, 0 at tt, ss_hot, ss_cold and ff_cold | schematic | at least 254, zero, every corner | lane bench (`make lane CORNER=...`), clean-clone CI run of commit 86f4f55 |
+| Far-end eye height and width on trained codes | tt 349.2 mV, 0.679 UI; ss_hot 348.7 mV, 0.785 UI; ss_cold 334.8 mV, 0.726 UI; ff_cold 409.2 mV, 0.792 UI | schematic | 80 mV and 0.5 UI at ss_hot and ss_cold | same lane runs |
+| Model eye height against the lane | tt 4.48%, ss_hot 3.43%, ss_cold 2.75%, ff_cold 2.39% | model and schematic | 20% | same lane runs |
+| Sampling instant, lane against model | tt 0.026 UI, ss_hot 0.007 UI, ss_cold 0.007 UI, ff_cold 0.032 UI | model and schematic | 0.05 UI (own row) | same lane runs |
+| Energy, row figure / DQ only / strobe only (tt) | 14.43, 13.23, 19.31 pJ/bit | schematic | 28 pJ/bit (16 stretch) | lane at tt, same run |
+| Model far-end eye and timing margin at 1e-12, trained in loopback | tt 364.9 mV, 0.840 UI, 0.369 UI; ss_hot 360.6 mV, 0.850 UI, 0.361 UI; ss_cold 344.0 mV, 0.764 UI, 0.256 UI; ff_cold 419.0 mV, 0.904 UI, 0.392 UI | model | 80 mV, 0.5 UI at ss_hot and ss_cold (own rows); 0.2 UI margin (stretch) | model bench (`make model CORNER=...`), same CI run |
+| Pull-up and pull-down V/I after calibration, farthest of three levels from 50 ohm | tt 48.42, 47.01; ss_hot 49.31, 48.35; ss_cold 48.26, 47.37; ff_cold 46.84, 54.65 ohm | schematic | 45 to 55 ohm | zcal bench (`make zcal CORNER=...`), same CI run |
+| Transmitter jitter at the near-end pad, tap 0 | ss_hot 7.51% UI, ss_cold 7.20% UI | schematic | 11% UI at the slow corner | txdj bench (`make txdj CORNER=...`), same CI run |
 | Pad rise against fall crossing offset | ss_hot +2.25 ps, ss_cold -2.24 ps | schematic | 5 ps (budget) | same txdj runs |
-| De-emphasis at code 15, smallest step | tt 8.24, 0.343; ss_hot 8.41, 0.360; ss_cold 8.20, 0.340; ff_cold 7.96, 0.322 dB | schematic | at least 6 dB, monotonic | deemph bench, last CI run |
-| Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, last CI run |
-| Logic bench failures, unknown outputs after reset | 0, 0 | model | 0, 0 | logic bench (`make logic`), last CI run |
+| De-emphasis at code 15, smallest step | tt 8.24, 0.343; ss_hot 8.41, 0.360; ss_cold 8.20, 0.340; ff_cold 7.96, 0.322 dB | schematic | at least 6 dB, monotonic | deemph bench, same CI run |
+| Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, same CI run |
+| Logic bench failures, unknown outputs after reset | 0, 0 | model | 0, 0 | logic bench (`make logic`), same CI run |
 | Strobe delay line range and largest step (tt) | 2.20 UI, 20.3 ps | schematic | 2.25 UI and 30 ps in the plan | `make dr5` |
 | Channel loss at 1 GHz, pulse response against the IFFT of S21 | 7.97 dB, 0.22% | channel model | 8 dB | `channel/check.py` |
 
@@ -151,11 +151,11 @@ written by model/synthetic.py, not a simulation result.
 | `make lane-effort` | The lane alone on given codes (`CODES=zcu=3,...`), with its CPU time, time points and Newton iterations |
 | `make dr1`, `make dr2`, `make dr5`, `make dr13` | Design-review runs at one corner (`CORNER=ss_cold`, or a crossed corner such as `CORNER=ss:1.71:-40:low:low`) |
 
-`.ci/run` on a clean clone took 69 minutes of wall time on 8 cores (55 minutes in `signoff run`'s specification group
-and 11 in its faults), with a lane and a jitter bench of a design run sharing the machine for its first 25 minutes. The
-four chained lanes (27 to 39 CPU minutes each on one ngspice thread) run in parallel and set that time, which is over
-the 30 minutes that CI aims at (pending item ci_time). That run ended in SIGNOFF FAIL on one row, sampling_agreement at
-ss_cold, which was not yet on the pending list and has been added since.
+`.ci/run` on a clean clone of commit 86f4f55 took 69 minutes of wall time on 8 cores (54 minutes in `signoff run`'s
+specification group and 11 in its faults), with a design run of the ff_cold lane sharing the machine for its first 40
+minutes. The four chained lanes (25 to 36 CPU minutes each on one ngspice thread, after block runs of 9 to 15 CPU
+minutes that now go one deck at a time) run in parallel and set that time, which is over the 30 minutes that CI aims at
+(pending item ci_time). That run ended in SIGNOFF OPEN, with the three flow rows and the pad fault on the pending list.
 
 Both commands set up a fresh machine by themselves. The Python packages (numpy, scipy, matplotlib, pytest) are
 installed into build/venv from PyPI. ngspice 45, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT` and `signoff`
