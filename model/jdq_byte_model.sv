@@ -190,6 +190,15 @@ module jdq_byte_model #(
     return p(K_PD, coarse * 64 + fine);
   endfunction
 
+  // Unit impedances of the replica's legs where zqrep nulls them
+  function real r_zq_pu(input logic [2:0] coarse, input logic [5:0] fine);
+    return p(K_ZQPU, coarse * 64 + fine);
+  endfunction
+
+  function real r_zq_pd(input logic [2:0] coarse, input logic [5:0] fine);
+    return p(K_ZQPD, coarse * 64 + fine);
+  endfunction
+
   // Test for known bits with the XOR reduction, because $isunknown misreads a concatenation
   // with a variable part-select in Icarus 13
   function bit known(input logic [63:0] value);
@@ -885,8 +894,8 @@ module jdq_byte_model #(
     real r_up, r_down, node;
     if (!known({zsel, zcu, zpu, zcd, zpd})) zcmp <= 1'bx;
     else begin
-      r_up = p(K_ZQPU, zcu * 64 + zpu) / 2;
-      r_down = p(K_ZQPD, zcd * 64 + zpd) / 4;
+      r_up = r_zq_pu(zcu, zpu) / 2;
+      r_down = r_zq_pd(zcd, zpd) / 4;
       node = zsel ? vdd * r_down / (r_up + r_down) : vdd * rzq_ohm / (rzq_ohm + r_up);
       zcmp <= node > vdd * (zsel ? ZQ_NULL_PD : 1.0 / 3) + p(K_ZQOFF, 0);
     end

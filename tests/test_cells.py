@@ -77,8 +77,8 @@ def test_null_matches_the_model_and_the_block_runs(tmp_path):
     assert replica_units(text) == {"xrepa": 2, "xrepbu": 2, "xrepbd": 4}
     with open(os.path.join(ROOT, "model", "jdq_byte_model.sv")) as f:
         model = f.read()
-    assert "r_up = p(K_ZQPU, zcu * 64 + zpu) / 2;" in model
-    assert "r_down = p(K_ZQPD, zcd * 64 + zpd) / 4;" in model
+    assert "r_up = r_zq_pu(zcu, zpu) / 2;" in model
+    assert "r_down = r_zq_pd(zcd, zpd) / 4;" in model
     assert "zcmp <= node > vdd * (zsel ? ZQ_NULL_PD : 1.0 / 3) + p(K_ZQOFF, 0);" in model
     assert "localparam real ZQ_NULL_PD = %s;" % blockrun_tx.ZQ_NULL_PD in model
 

@@ -61,23 +61,28 @@ module model_top;
   always @(negedge rck[0])
     for (int j = 0; j < 4; j++) received = {received, rq[j] === 1'b1 ? "1" : rq[j] === 1'b0 ? "0" : "x"};
 
+  // Clock the comparator once and print its decision at the present codes
+  int pd_steps[3] = '{42, 47, 63};
+
+  task automatic compare();
+    #1000 zck = 1;
+    #1000 zck = 0;
+    $display("zq: zsel %0d zpu %0d zpd %0d zcmp %b", zsel, zpu, zpd, zcmp);
+  endtask
+
   initial begin
     #20000 rrst = 0;
 
     // Step the comparator against rzq over the fine pull-up code, then pull-down against pull-up
     for (fine = 0; fine < 64; fine += 21) begin
       zpu = fine;
-      #1000 zck = 1;
-      #1000 zck = 0;
-      $display("zq: zsel 0 zpu %0d zcmp %b", fine, zcmp);
+      compare();
     end
     zpu = 30;
     zsel = 1;
-    for (int k = 0; k < 3; k++) begin
-      zpd = k == 0 ? 42 : k == 1 ? 47 : 63;
-      #1000 zck = 1;
-      #1000 zck = 0;
-      $display("zq: zsel 1 zpd %0d zcmp %b", zpd, zcmp);
+    foreach (pd_steps[k]) begin
+      zpd = pd_steps[k];
+      compare();
     end
     zpd = 54;
     zsel = 0;
