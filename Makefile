@@ -6,7 +6,7 @@ RUN = build/runs
 SIM = signoff sim signoff/dq.toml
 
 .PHONY: all venv lane model zcal txdj deemph slicer logic check test signoff pending channel params \
-	logic-synth lane-effort dr1 dr2 dr5 dr13 clean
+	logic-synth lane-effort dr1 dr2 dr5 dr13 clean layout layout-gds stage
 
 all: check
 
@@ -14,22 +14,22 @@ venv: $(PYTHON)
 
 $(PYTHON):
 	python3 -m venv build/venv
-	build/venv/bin/pip install --quiet numpy scipy matplotlib pytest
+	build/venv/bin/pip install --quiet numpy scipy matplotlib pytest klayout
 
 # Benches of the configuration at one corner
-lane: venv
+lane: layout
 	$(SIM) lane --corner $(CORNER)
 
-model: venv
+model: layout
 	$(SIM) model --corner $(CORNER)
 
-zcal: venv
+zcal: layout
 	$(SIM) zcal --corner $(CORNER)
 
-txdj: venv
+txdj: layout
 	$(SIM) txdj --corner $(CORNER)
 
-deemph: venv
+deemph: layout
 	$(SIM) deemph --corner $(CORNER)
 
 slicer: venv
@@ -38,13 +38,29 @@ slicer: venv
 logic: venv
 	$(SIM) logic
 
+# Drawn output stage: layout, Magic's extraction, parallel devices merged
+layout-gds: venv
+	$(PYTHON) layout/txout.py --out build/layout/txout.gds
+
+# The extraction runs with the project's netlist taken away, because the
+# configurations simulate that netlist and it is made from this extraction.
+layout: layout-gds
+	signoff extract signoff/txout.toml txout -D txout_netlist=
+	$(PYTHON) layout/reduce.py build/extracted/txout.spice build/layout/txout.spice
+
+stage: layout
+	signoff sim signoff/txout.toml stage --corner $(CORNER)
+
+doc/txout_layout.png: layout
+	$(PYTHON) layout/plot.py build/layout/txout.gds $@
+
 # Generated channel
 channel: venv
 	$(PYTHON) channel/fit.py
 	git diff --exit-code channel/channel.spice
 
 # Model parameter files of the four corners, used by the logic bench
-params: venv
+params: layout
 	for corner in tt ss_cold ss_hot ff_cold; do $(PYTHON) benches/chain.py params $$corner || exit 1; done
 
 # Logic synthesis check
@@ -59,7 +75,7 @@ pending:
 	@cat signoff/pending
 
 # Build, unit tests, whole sign-off, open items
-check: venv channel test
+check: venv channel layout test
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
@@ -71,24 +87,24 @@ check: venv channel test
 # Lane CPU time and ngspice effort at one corner, on the codes given
 # The default codes are those chosen by hand at tt before the logic existed.
 CODES ?= zcu=3,zpu=30,zcd=2,zpd=54,tap=4,vsel=20,trim0=16,trim1=18,dly=15
-lane-effort: venv
+lane-effort: layout
 	@rm -rf $(RUN)/lane/$(CORNER)
 	@eval $$($(PYTHON) benches/simenv.py $(RUN)/lane/$(CORNER) $(CORNER)) && $(PYTHON) benches/lane.py --codes $(CODES) | grep -E "CPU s|^[a-z_]+ = "
 
 # Design-review runs at one corner
-dr1: venv
+dr1: layout
 	@rm -rf $(RUN)/dr1/$(CORNER)
 	@eval $$($(PYTHON) benches/simenv.py $(RUN)/dr1/$(CORNER) $(CORNER)) && $(PYTHON) benches/zsweep.py
 
-dr2: venv
+dr2: layout
 	@rm -rf $(RUN)/dr2/$(CORNER)
 	@eval $$($(PYTHON) benches/simenv.py $(RUN)/dr2/$(CORNER) $(CORNER)) && $(PYTHON) benches/trim_odt.py
 
-dr5: venv
+dr5: layout
 	@rm -rf $(RUN)/dr5/$(CORNER)
 	@eval $$($(PYTHON) benches/simenv.py $(RUN)/dr5/$(CORNER) $(CORNER)) && $(PYTHON) benches/dlysweep.py
 
-dr13: venv
+dr13: layout
 	@rm -rf $(RUN)/dr13/$(CORNER)
 	@eval $$($(PYTHON) benches/simenv.py $(RUN)/dr13/$(CORNER) $(CORNER)) && $(PYTHON) benches/ser8pair.py
 

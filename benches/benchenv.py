@@ -61,3 +61,29 @@ def clock_phases(period=1e-9, edge=50e-12, start=1e-9):
                      % (pin, pin, start + fraction * period, edge, edge, period / 2 - edge, period))
         lines.append("rsrc_%s src_%s %s 50" % (pin, pin, pin))
     return lines
+
+
+# Output stage
+
+STAGE_LINKS = ("tap0_t", "tap0_b", "tap1_t", "tap1_b", "tap2_t", "tap2_b", "tap3_t", "tap3_b", "oe_t", "hz",
+               "gp0", "gp1", "gp2", "gn0", "gn1", "gn2")
+
+
+def output_stage(name, data, controls, pad, supplies):
+    """Lines of one output stage, txctl as NAME_ctl and txout as NAME, joined by nets NAME_hz and so on.
+
+    data holds ev od evp odp ck ckb, controls tap0 to tap3, zcu0 to zcd2, oe, odt, vctlp and vctln, and
+    supplies vddq vdd vss, each as nets in port order.
+    """
+    vctlp, vctln = controls.split()[-2:]
+    link = {net: "%s_%s" % (name, net) for net in STAGE_LINKS}
+    drive = [link[net] for net in STAGE_LINKS[:13]] + [vctlp] + [link[net] for net in STAGE_LINKS[13:]] + [vctln]
+    return ["%s_ctl %s %s %s txctl" % (name, controls, " ".join(link[net] for net in STAGE_LINKS), supplies),
+            "%s %s %s %s %s txout" % (name, data, " ".join(drive), pad, supplies)]
+
+
+def stage_net(netlist, path):
+    """A net inside txout as the netlist names it: xb33.d on the schematic, xb33_d once txout is extracted flat."""
+    with open(netlist) as f:
+        hierarchical = re.search(r"^\.subckt\s+txout_branch\s", f.read(), re.M | re.I)
+    return path if hierarchical else path.replace(".", "_")

@@ -5,7 +5,7 @@ import numpy as np
 
 import measure
 from blockrun_deck import BlockRunError, Deck
-from blockrun_tx import TXOUT_PINS, UI, clock_bursts, common_tx, neighbour_sources, serialiser_load
+from blockrun_tx import UI, clock_bursts, common_tx, data_stage, neighbour_sources, serialiser_load
 
 LAUNCH_CYCLES = 7
 LAUNCH_FIRST = 3
@@ -69,7 +69,8 @@ def launch_deck(env, folder, codes):
     deck.static("odt", 0)
     for net in ("ev", "od", "evp", "odp"):
         deck.static(net, 0)
-    deck.add("xtx " + TXOUT_PINS.format(pad="tx_core"), "xpad dqn tx_core vdd_pad 0 pad",
+    deck.add(*data_stage("tx_core"))
+    deck.add("xpad dqn tx_core vdd_pad 0 pad",
              "cw_tx_core tx_core 0 15f", "cw_ev ev 0 4f", "cw_od od 0 4f", "cw_evp evp 0 4f", "cw_odp odp 0 4f",
              "xstx cq cqb zcu0 zcu1 zcu2 zcd0 zcd1 zcd2 vctlp vctln stn scn vddq vdd 0 strobe_tx")
 

@@ -3,6 +3,7 @@ import os
 
 import numpy as np
 
+import benchenv
 import measure
 from blockrun_deck import BlockRunError, Deck, pulse_points
 
@@ -31,8 +32,6 @@ SETTLE_FRACTION = 0.01
 DRAM_START = 1e-9
 PULSE_BIT_EDGE = 4
 T_MAX = 40e-12
-TXOUT_PINS = ("ev od evp odp ck ckb tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcd0 zcd1 zcd2 oe odt "
-              "vctlp vctln {pad} vddq vdd 0 txout")
 DAC = "xdac zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 {p} {n} vdd 0 zqdac"
 
 # Impedance tables: the leg each one sweeps and its pad level as a fraction of vdd
@@ -82,7 +81,8 @@ def sweep_deck(env, folder):
     for bit in range(3):
         deck.add("r_gp%d_on gp%d vctlp 1e12" % (bit, bit), "r_gp%d_off gp%d vddq 1" % (bit, bit),
                  "r_gn%d_on gn%d vctln 1e12" % (bit, bit), "r_gn%d_off gn%d 0 1" % (bit, bit))
-    deck.add("xunit pad pug pdg gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln vddq 0 txout_unit units=1")
+    # Sweep zqrep's device-for-device copy of the unit, because txout has no unit subcircuit once extracted
+    deck.add("xunit pad pug pdg gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln vddq 0 zqrep_unit units=1")
 
     # Sweep one coarse code at a time
     # The pull-up control range is 0 to 0.28 VDD and the pull-down's 0.75 VDD to VDD, so each sweep
@@ -185,6 +185,13 @@ def nearest_codes(table):
 
 # Pulse responses
 
+def data_stage(pad):
+    """The data output stage on the bench's code, data and clock nets."""
+    return benchenv.output_stage("xtx", "ev od evp odp ck ckb",
+                                 "tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcd0 zcd1 zcd2 oe odt vctlp vctln",
+                                 pad, "vddq vdd 0")
+
+
 def common_tx(deck, codes):
     """Supplies, the shared DAC and codes, the neighbours' pads and the strobe lines parked."""
     deck.add("vdd vdd 0 {vdd}", "vddq vddq 0 {vdd}", "vdd_pad vdd_pad 0 {vdd}")
@@ -201,9 +208,11 @@ def far_end(deck, pad):
     # out to keep these runs short. The slicers' references sit at a quiet level near VDD/4.
     deck.static("rx_oe", 0)
     deck.static("rx_odt", 1)
-    deck.add("xrxpad %s rx_core vdd_pad 0 pad" % pad,
-             "xodt 0 0 0 0 0 vdd 0 0 0 0 zcu0 zcu1 zcu2 zcd0 zcd1 zcd2 rx_oe rx_odt vctlp vctln rx_core vddq vdd 0 txout",
-             "v_rx_ref rx_ref_src 0 {vdd*32/128}", "r_rx_ref rx_ref_src rx_ref 3.5k", "cw_rx_ref rx_ref 0 10f",
+    deck.add("xrxpad %s rx_core vdd_pad 0 pad" % pad)
+    deck.add(*benchenv.output_stage("xodt", "0 0 0 0 0 vdd",
+                                    "0 0 0 0 zcu0 zcu1 zcu2 zcd0 zcd1 zcd2 rx_oe rx_odt vctlp vctln",
+                                    "rx_core", "vddq vdd 0"))
+    deck.add("v_rx_ref rx_ref_src 0 {vdd*32/128}", "r_rx_ref rx_ref_src rx_ref 3.5k", "cw_rx_ref rx_ref 0 10f",
              "v_rx_off rx_off 0 0",
              "xsr rx_core rx_ref rx_ref rx_off rx_off q0 vdd 0 slicer",
              "xsf rx_core rx_ref rx_ref rx_off rx_off q1 vdd 0 slicer",
@@ -250,7 +259,8 @@ def pulse_deck(env, folder, codes, kind):
     deck.code("tap", 0, 4)
     deck.static("oe", 1)
     deck.static("odt", 0)
-    deck.add("xtx " + TXOUT_PINS.format(pad="tx_core"), "xpad dqn tx_core vdd_pad 0 pad",
+    deck.add(*data_stage("tx_core"))
+    deck.add("xpad dqn tx_core vdd_pad 0 pad",
              "cw_tx_core tx_core 0 15f", "cw_ev ev 0 4f", "cw_od od 0 4f", "cw_evp evp 0 4f", "cw_odp odp 0 4f")
     for net in ("od", "evp", "odp"):
         deck.static(net, 0)

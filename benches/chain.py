@@ -18,7 +18,7 @@ import blockrun_tx as tx  # noqa: E402
 from blockrun_deck import BlockRunError, cpu_children, progress, run_decks  # noqa: E402
 
 PARTS = ("zq", "tx", "strobe", "rx")
-CELLS = ("txclk", "ser8", "txout", "zqdac", "zqrep", "pad", "rxref", "slicer", "demux", "dqsamp", "dqsdly")
+CELLS = ("txclk", "ser8", "txctl", "txout", "zqdac", "zqrep", "pad", "rxref", "slicer", "demux", "dqsamp", "dqsdly")
 RZQ_OHM = 600.0
 KEYS = {
     "zq": ("corner_vdd", "corner_temp", "r_unit_pu", "r_unit_pd", "r_zq_pu", "r_zq_pd", "zq_offset_v",
@@ -197,8 +197,11 @@ def block_runs(env, run_dir, parts=None, jobs=2):
     progress("block runs took %.1f CPU s of ngspice" % (cpu_children() - started))
 
     # Fill the keys outside parts from the corner's committed file
-    header = ["Block runs at corner %s (%.3g V, %s C), schematic, written by benches/chain.py"
-              % (env.get("SIGNOFF_CORNER", "?"), vdd, env.get("SIGNOFF_TEMP", "?"))] + list(ASSUMPTIONS)
+    with open(env["SIGNOFF_NETLIST"]) as f:
+        view = "schematic" if re.search(r"^\.subckt\s+txout_branch\s", f.read(), re.M | re.I) \
+            else "schematic with txout extracted"
+    header = ["Block runs at corner %s (%.3g V, %s C), %s, written by benches/chain.py"
+              % (env.get("SIGNOFF_CORNER", "?"), vdd, env.get("SIGNOFF_TEMP", "?"), view)] + list(ASSUMPTIONS)
     simulated = [key for part in parts for key in KEYS[part]]
     missing = [key for part in PARTS for key in KEYS[part] if key not in values]
     if missing:

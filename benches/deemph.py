@@ -20,7 +20,7 @@ def fail(message):
 
 
 def environment():
-    env = benchenv.environment("deemph", ("txout", "zqdac"), ("SIGNOFF_VDD",))
+    env = benchenv.environment("deemph", ("txctl", "txout", "zqdac"), ("SIGNOFF_VDD",))
     return env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"], env["vdd"]
 
 
@@ -63,8 +63,9 @@ def common(header, netlist, args, tap):
     for name, value in sorted(codes.items()):
         lines += ["v%s %ss 0 %s" % (name, name, "{vdd}" if value else "0"), "r%s %ss %s 1k" % (name, name, name)]
     lines += ["xdac zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 vctlp vctln vdd 0 zqdac"]
-    lines += ["xtx ev od evp odp ck ckb tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcd0 zcd1 zcd2 oe odt "
-              "vctlp vctln pad vddq vdd 0 txout"]
+    lines += benchenv.output_stage("xtx", "ev od evp odp ck ckb",
+                                   "tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcd0 zcd1 zcd2 oe odt vctlp vctln",
+                                   "pad", "vddq vdd 0")
 
     # Load the pad with the pad capacitance and the far-end 50 ohm
     lines += ["xcpad pad 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10", "rterm pad 0 50"]
@@ -164,7 +165,9 @@ def pattern(header, netlist, workdir, vdd, args):
                   "r%s %ss %s 1k" % (name, name, name)]
     stop = 1000e-12 + cycles * period
     settle = 1000e-12 + 8 * period
-    nodes = ["xtx.xn_b", "xtx.xp_t"] + ["xtx.xb33." + n for n in ("d", "pu1", "pu2", "pug", "pd1", "pd2", "pdg")]
+    nodes = ["xtx.xn_b", "xtx.xp_t"]
+    nodes += ["xtx." + benchenv.stage_net(netlist, "xb33." + n)
+              for n in ("d", "pu1", "pu2", "pug", "pd1", "pd2", "pdg")]
     wave = os.path.join(workdir, "deemph_pattern.txt")
     if os.path.exists(wave):
         os.remove(wave)

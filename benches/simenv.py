@@ -33,10 +33,27 @@ def crossed(text):
 
 
 def library(only=None):
+    """Netlists of the cells: the extracted one for a drawn cell, else the schematic."""
     with open(os.path.join(ROOT, "signoff/dq.toml"), "rb") as f:
-        lib = tomllib.load(f)["library"]
-    cells = only or lib["cells"]
-    return [os.path.join(ROOT, lib["schematic"].format(cell=c)) for c in cells]
+        config = tomllib.load(f)
+    lib = config["library"]
+    drawn = {}
+    for cell in config.get("cell", []):
+        path = cell.get("extracted", "")
+        for name, value in config.get("vars", {}).items():
+            path = path.replace("$" + name, value)
+        if path:
+            drawn[cell["name"]] = os.path.join(ROOT, path)
+    paths = []
+    for name in only or lib["cells"]:
+        if name in drawn:
+            if not os.path.isfile(drawn[name]):
+                sys.exit("simenv: %s is drawn and its extracted netlist %s is missing (make layout)"
+                         % (name, os.path.relpath(drawn[name], ROOT)))
+            paths.append(drawn[name])
+        else:
+            paths.append(os.path.join(ROOT, lib["schematic"].format(cell=name)))
+    return paths
 
 
 def header(corner, seed):

@@ -14,11 +14,16 @@ from lane import CLOCK_EDGE, DATA_EDGE, DATA_SOURCE_OHM, T_RST, Deck, run, word_
 
 UI = 500e-12
 WORD = 4e-9
-CELLS = ("txclk", "ser8", "txout", "zqdac", "pad")
+CELLS = ("txclk", "ser8", "txctl", "txout", "zqdac", "pad")
 DRIVER = "xtx.xdrv"
 NODES = ["ev_t", "od_t", "xn_b"]
 NODES += ["%s.%s" % (branch, node) for branch in ("xb33", "xb1")
           for node in ("d", "pu1", "pu2", "pug", "pd1", "pd2", "pdg")]
+
+
+def driver_nodes(netlist):
+    """Probed nets inside the slice's txout, keyed by the name that their figures take."""
+    return {node.replace(".", "_"): "%s.%s" % (DRIVER, benchenv.stage_net(netlist, node)) for node in NODES}
 
 
 def fail(message):
@@ -45,7 +50,28 @@ def corner_codes(corner):
     return table[corner]
 
 
-def build(env, codes, t_capture, words, tmax, table):
+def far_end(deck):
+    """The channel from dqn to a parked far-end stage at dqf, with the neighbours and strobe lines quiet."""
+    # Terminate the far end with a pad and a parked output stage
+    # The stage's data and clock inputs are held, because with oe low only odt reaches the branches.
+    for net in ("ev", "od", "evp", "odp", "ck"):
+        deck.static("rx_%s" % net, 0)
+    deck.static("rx_ckb", 1)
+    deck.add("xfpad dqf fcore vdd_pad 0 pad", "cw_fcore fcore 0 15f")
+    deck.add(*benchenv.output_stage("xodt", "rx_ev rx_od rx_evp rx_odp rx_ck rx_ckb",
+                                    "rx_tap0 rx_tap1 rx_tap2 rx_tap3 rx_zcu0 rx_zcu1 rx_zcu2 rx_zcd0 rx_zcd1 rx_zcd2"
+                                    " rx_oe rx_odt vctlp vctln", "fcore", "vddq_rx vdd_rx 0"))
+
+    # Hold the neighbours and strobe lines quiet
+    deck.add("xch dqn dqf an af bn bf stn stf scn scf 0 channel",
+             "xpan an an_core vdd_pad 0 pad", "xpaf af af_core vdd_pad 0 pad",
+             "xpbn bn bn_core vdd_pad 0 pad", "xpbf bf bf_core vdd_pad 0 pad",
+             "v_an an_src 0 0", "r_an an_src an 50", "v_bn bn_src 0 0", "r_bn bn_src bn 50",
+             "r_af af 0 50", "r_bf bf 0 50",
+             "r_stn stn 0 50", "r_stf stf 0 50", "r_scn scn 0 50", "r_scf scf 0 50")
+
+
+def build(env, codes, t_capture, words, tmax, table, nodes):
     deck = Deck("* transmitter jitter", env)
     for path in ("slice/txslice.spice", "channel/channel.spice"):
         deck.include(path)
@@ -85,27 +111,10 @@ def build(env, codes, t_capture, words, tmax, table):
              "cl_ck250 ck250 0 10f", "cl_cq cq 0 30f", "cl_cqb cqb 0 30f",
              "cw_vctlp vctlp 0 50f", "cw_vctln vctln 0 50f")
 
-    # Terminate the far end with a pad and a parked output stage
-    # The stage's data and clock inputs are held, because with oe low only odt reaches the branches.
-    for net in ("ev", "od", "evp", "odp", "ck"):
-        deck.static("rx_%s" % net, 0)
-    deck.static("rx_ckb", 1)
-    deck.add("xfpad dqf fcore vdd_pad 0 pad",
-             "xodt rx_ev rx_od rx_evp rx_odp rx_ck rx_ckb rx_tap0 rx_tap1 rx_tap2 rx_tap3"
-             " rx_zcu0 rx_zcu1 rx_zcu2 rx_zcd0 rx_zcd1 rx_zcd2 rx_oe rx_odt vctlp vctln fcore"
-             " vddq_rx vdd_rx 0 txout",
-             "cw_fcore fcore 0 15f")
-
-    # Hold the neighbours and strobe lines quiet
-    deck.add("xch dqn dqf an af bn bf stn stf scn scf 0 channel",
-             "xpan an an_core vdd_pad 0 pad", "xpaf af af_core vdd_pad 0 pad",
-             "xpbn bn bn_core vdd_pad 0 pad", "xpbf bf bf_core vdd_pad 0 pad",
-             "v_an an_src 0 0", "r_an an_src an 50", "v_bn bn_src 0 0", "r_bn bn_src bn 50",
-             "r_af af 0 50", "r_bf bf 0 50",
-             "r_stn stn 0 50", "r_stf stf 0 50", "r_scn scn 0 50", "r_scf scf 0 50")
+    far_end(deck)
 
     # Write the waves with enough digits for sub-picosecond crossings
-    probes = ["v(dqn)", "v(xtx.ck)"] + ["v(%s.%s)" % (DRIVER, node) for node in NODES]
+    probes = ["v(dqn)", "v(xtx.ck)"] + ["v(%s)" % net for net in nodes.values()]
     deck.add(".save %s" % " ".join(probes),
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
              "tran 1p %g 0 %g" % (tstop, tmax),
@@ -134,7 +143,8 @@ def main():
     table = os.path.join(run_dir, "txdj.dat")
     if os.path.exists(table):
         os.remove(table)
-    deck, sent, probes, tstop = build(env, codes, t_capture, args.words, args.tmax, table)
+    nodes = driver_nodes(env["SIGNOFF_NETLIST"])
+    deck, sent, probes, tstop = build(env, codes, t_capture, args.words, args.tmax, table, nodes)
     print("txdj: simulating %d PRBS7 bits into the channel, time step at most %g ps"
           % (len(sent), args.tmax * 1e12), flush=True)
     run(deck, os.path.join(run_dir, "txdj.sp"), os.path.join(run_dir, "txdj.log"))
@@ -163,12 +173,12 @@ def main():
 
     # Measure every predriver node over the same span
     taus = {}
-    for node in NODES:
+    for name, net in nodes.items():
         try:
-            found = jitter.time_constant(time, data["v(%s.%s)" % (DRIVER, node)], 0.0, vdd, t_start)
+            found = jitter.time_constant(time, data["v(%s)" % net], 0.0, vdd, t_start)
         except ValueError as error:
-            fail("node %s: %s" % (node, error))
-        taus[node.replace(".", "_")] = found["tau_s"]
+            fail("node %s: %s" % (net, error))
+        taus[name] = found["tau_s"]
 
     print("dj_pct = %.3f" % (100 * result["dj_ui"]))
     print("dj_ps = %.2f" % (1e12 * result["dj_s"]))

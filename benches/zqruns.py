@@ -71,7 +71,7 @@ def deck(env, vdd, codes, rzq_lines, control):
     lines += rzq_lines
 
     # load zcmp with a flop input of the logic
-    lines += ["xload zcmp zcmp_in vdd 0 txout_inv wn=0.5 wp=1", ""]
+    lines += ["xload zcmp zcmp_in vdd 0 zqrep_inv wn=0.5 wp=1", ""]
     lines += [".control", "set num_threads=1", "option klu"] + control + ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -13,7 +13,7 @@ WINDOW = 6
 
 
 def environment():
-    env = benchenv.environment("zsweep", ("txout", "zqdac"), ("SIGNOFF_VDD",))
+    env = benchenv.environment("zsweep", ("txctl", "txout", "zqdac"), ("SIGNOFF_VDD",))
     return env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"], env["vdd"]
 
 
@@ -33,8 +33,9 @@ def deck(header, netlist, vdd, points):
     for name in inputs:
         lines += ["v%s %ss 0 0" % (name, name), "r%s %ss %s 1k" % (name, name, name)]
     lines += ["xdac zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 vctlp vctln vdd 0 zqdac"]
-    lines += ["xtx ev od evp odp ck ckb tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcd0 zcd1 zcd2 oe odt "
-              "vctlp vctln pad vddq vdd 0 txout"]
+    lines += benchenv.output_stage("xtx", "ev od evp odp ck ckb",
+                                   "tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcd0 zcd1 zcd2 oe odt vctlp vctln",
+                                   "pad", "vddq vdd 0")
     lines += ["vpad pad 0 0"]
     lines += [".option klu", ".control", "set num_threads=1"]
     for index, (mode, coarse, fine, level) in enumerate(points):

@@ -1,75 +1,24 @@
 * txout output stage
-.subckt txout ev od evp odp ck ckb tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcd0 zcd1 zcd2 oe odt vctlp vctln pad vddq vdd vss
+.subckt txout ev od evp odp ck ckb tap0_t tap0_b tap1_t tap1_b tap2_t tap2_b tap3_t tap3_b oe_t hz gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln pad vddq vdd vss
 
 * buffer the data inputs
 * The post streams get one inversion less than the main streams. The muxes then
 * hand over X[n] inverted and X[n-1] true, and a single selector stage gives each
 * branch its polarity at equal delay.
-xinev ev ev_b vdd vss txout_inv wn=1 wp=2
-xinod od od_b vdd vss txout_inv wn=1 wp=2
-xinevp evp evp_b vdd vss txout_inv wn=1 wp=2
-xinodp odp odp_b vdd vss txout_inv wn=1 wp=2
-xbfev ev_b ev_t vdd vss txout_inv wn=2 wp=4
-xbfod od_b od_t vdd vss txout_inv wn=2 wp=4
+* 2/4 and 4/8 because the drawn mux block's wiring left the ev_t edge reaching the
+* mux after ck at ss_hot with 1/2 and 2/4.
+xinev ev ev_b vdd vss txout_inv wn=2 wp=4
+xinod od od_b vdd vss txout_inv wn=2 wp=4
+xinevp evp evp_b vdd vss txout_inv wn=2 wp=4
+xinodp odp odp_b vdd vss txout_inv wn=2 wp=4
+xbfev ev_b ev_t vdd vss txout_inv wn=4 wp=8
+xbfod od_b od_t vdd vss txout_inv wn=4 wp=8
 
 * select ev and evp while ck is high
 xmxne ev_t ck ckb xn_b vdd vss txout_tinv wn=6 wp=12
 xmxno od_t ckb ck xn_b vdd vss txout_tinv wn=6 wp=12
 xmxpe evp_b ck ckb xp_t vdd vss txout_tinv wn=6 wp=12
 xmxpo odp_b ckb ck xp_t vdd vss txout_tinv wn=6 wp=12
-cw_xn_b xn_b vss 15f
-cw_xp_t xp_t vss 15f
-cw_ck ck vss 10f
-cw_ckb ckb vss 10f
-
-* buffer the tap code
-xtb0 tap0 tap0_b vdd vss txout_inv wn=0.5 wp=1
-xtb1 tap1 tap1_b vdd vss txout_inv wn=0.5 wp=1
-xtb2 tap2 tap2_b vdd vss txout_inv wn=0.5 wp=1
-xtb3 tap3 tap3_b vdd vss txout_inv wn=0.5 wp=1
-xtt0 tap0_b tap0_t vdd vss txout_inv wn=0.5 wp=1
-xtt1 tap1_b tap1_t vdd vss txout_inv wn=0.5 wp=1
-xtt2 tap2_b tap2_t vdd vss txout_inv wn=0.5 wp=1
-xtt3 tap3_b tap3_t vdd vss txout_inv wn=0.5 wp=1
-
-* decode oe and odt
-* hz is high only for oe=0 and odt=0, and it parks both switch gates off.
-xoeb oe oe_b vdd vss txout_inv wn=0.5 wp=1
-xoet oe_b oe_t vdd vss txout_inv wn=1 wp=2
-xodb odt odt_b vdd vss txout_inv wn=0.5 wp=1
-xodt odt_b odt_t vdd vss txout_inv wn=0.5 wp=1
-xhz oe_t odt_t hz vdd vss txout_nor2 wn=0.5 wp=2
-cw_oe_t oe_t vss 15f
-cw_hz hz vss 15f
-
-* switch the coarse finger gates
-xzcu0 zcu0 vctlp gp0 vddq vdd vss txout_zpsw
-xzcu1 zcu1 vctlp gp1 vddq vdd vss txout_zpsw
-xzcu2 zcu2 vctlp gp2 vddq vdd vss txout_zpsw
-xzcd0 zcd0 vctln gn0 vdd vss txout_znsw
-xzcd1 zcd1 vctln gn1 vdd vss txout_znsw
-xzcd2 zcd2 vctln gn2 vdd vss txout_znsw
-cw_gp0 gp0 vss 60f
-cw_gp1 gp1 vss 60f
-cw_gp2 gp2 vss 60f
-cw_gn0 gn0 vss 60f
-cw_gn1 gn1 vss 60f
-cw_gn2 gn2 vss 60f
-cw_vctlp vctlp vss 60f
-cw_vctln vctln vss 60f
-
-* decouple the control lines
-* Each finger drain swings a few hundred millivolts per edge and couples into its
-* gate line. A local MIM capacitor to the finger's source supply holds the line.
-* 3.2 pF each, over twice the gate of the widest finger line
-xdcp vctlp vddq sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xdgp0 gp0 vddq sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xdgp1 gp1 vddq sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xdgp2 gp2 vddq sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xdcn vctln vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xdgn0 gn0 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xdgn1 gn1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xdgn2 gn2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * build the 33, 8, 4, 2 and 1 unit branches
 xb33 xn_b xp_t vss vdd oe_t hz gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln pad vddq vdd vss txout_branch units=33
@@ -77,19 +26,18 @@ xb8 xn_b xp_t tap3_t tap3_b oe_t hz gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln pad vddq
 xb4 xn_b xp_t tap2_t tap2_b oe_t hz gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln pad vddq vdd vss txout_branch units=4
 xb2 xn_b xp_t tap1_t tap1_b oe_t hz gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln pad vddq vdd vss txout_branch units=2
 xb1 xn_b xp_t tap0_t tap0_b oe_t hz gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln pad vddq vdd vss txout_branch units=1
-cw_pad pad vss 40f
 .ends txout
 
 * branch of identical units
-* Predriver sizes scale with the unit count and stop at the minimum width. The
-* small branches therefore run at lower fanout and switch a few picoseconds early.
+* Predriver sizes scale with the unit count plus four units for the drawn wiring of
+* the predriver row and the feed into the array, and stop at the minimum width.
 .subckt txout_branch xn_b xp_t tap tap_b oe hz gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln pad vddq vdd vss units=1
 
 * pick X[n] or the inverted X[n-1]
 * Held at 1 um N and 2 um P at least, because the 1-unit branch's minimum selector
 * gave its d node a 106 to 119 ps time constant at the slow corners.
-xsmain xn_b tap_b tap d vdd vss txout_tinv wn={max(1, 5*units/33)} wp={max(2, 10*units/33)}
-xspost xp_t tap tap_b d vdd vss txout_tinv wn={max(1, 5*units/33)} wp={max(2, 10*units/33)}
+xsmain xn_b tap_b tap d vdd vss txout_tinv wn={max(1, 5*(units+4)/33)} wp={max(2, 10*(units+4)/33)}
+xspost xp_t tap tap_b d vdd vss txout_tinv wn={max(1, 5*(units+4)/33)} wp={max(2, 10*(units+4)/33)}
 
 * drive the pull-up switches
 * fanout about four into 16 um switches per unit
@@ -98,18 +46,16 @@ xspost xp_t tap tap_b d vdd vss txout_tinv wn={max(1, 5*units/33)} wp={max(2, 10
 * the one that sets the pad's rise against fall skew at both slow corners.
 * The off-edge widths are centred between ss_hot and ss_cold. A 0.4 um change of
 * the NAND PMOS, with the others in proportion, moves the skew by about 10 ps.
-xpu1 d oe pu1 vdd vss txout_nand2 wn={max(0.84, 6*units/33)} wp={max(0.84, 5.7*units/33)}
-xpu2 pu1 pu2 vdd vss txout_inv wn={max(0.42, 10.8*units/33)} wp={max(0.84, 24*units/33)}
-xpu3 pu2 pug vdd vss txout_inv wn={max(0.42, 40*units/33)} wp={max(0.84, 104*units/33)}
+xpu1 d oe pu1 vdd vss txout_nand2 wn={max(0.84, 6*(units+4)/33)} wp={max(0.84, 5.7*(units+4)/33)}
+xpu2 pu1 pu2 vdd vss txout_inv wn={max(0.42, 10.8*(units+4)/33)} wp={max(0.84, 24*(units+4)/33)}
+xpu3 pu2 pug vdd vss txout_inv wn={max(0.42, 40*(units+4)/33)} wp={max(0.84, 104*(units+4)/33)}
 
 * drive the pull-down switches
 * The off edge (pd1 down, pd2 up, pdg down) trails the pull-up's on edge and so
 * shapes the pad's rise. Its widths set the skew at ss_hot against ss_cold.
-xpd1 d oe hz pd1 vdd vss txout_aoi21 wn={max(0.84, 5.65*units/33)} wp={max(0.84, 10*units/33)}
-xpd2 pd1 pd2 vdd vss txout_inv wn={max(0.42, 10*units/33)} wp={max(0.84, 18.85*units/33)}
-xpd3 pd2 pdg vdd vss txout_inv wn={max(0.42, 22.65*units/33)} wp={max(0.84, 80*units/33)}
-cw_pug pug vss {2e-15*units}
-cw_pdg pdg vss {2e-15*units}
+xpd1 d oe hz pd1 vdd vss txout_aoi21 wn={max(0.84, 5.65*(units+4)/33)} wp={max(0.84, 10*(units+4)/33)}
+xpd2 pd1 pd2 vdd vss txout_inv wn={max(0.42, 10*(units+4)/33)} wp={max(0.84, 18.85*(units+4)/33)}
+xpd3 pd2 pdg vdd vss txout_inv wn={max(0.42, 22.65*(units+4)/33)} wp={max(0.84, 80*(units+4)/33)}
 
 * attach the units
 xunit pad pug pdg gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln vddq vss txout_unit units={units}
@@ -151,24 +97,6 @@ xcn2 dn1 gn1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 xcn3 dn1 gn2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={units}
 .ends txout_unit
 
-* pull-up finger gate, vctlp or off at vddq
-.subckt txout_zpsw z vctlp g vddq vdd vss
-xb z z_b vdd vss txout_inv wn=0.5 wp=1
-xt z_b z_t vdd vss txout_inv wn=0.5 wp=1
-xn vctlp z_t g vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp vctlp z_b g vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoff g z_t vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends txout_zpsw
-
-* pull-down finger gate, vctln or off at ground
-.subckt txout_znsw z vctln g vdd vss
-xb z z_b vdd vss txout_inv wn=0.5 wp=1
-xt z_b z_t vdd vss txout_inv wn=0.5 wp=1
-xn vctln z_t g vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp vctln z_b g vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoff g z_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-.ends txout_znsw
-
 .subckt txout_inv a y vdd vss wn=0.5 wp=1
 xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
@@ -188,13 +116,6 @@ xn2 n1 b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends txout_nand2
-
-.subckt txout_nor2 a b y vdd vss wn=0.5 wp=2
-xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xp1 p1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xp2 y b p1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-.ends txout_nor2
 
 * y = not(a and b or c)
 .subckt txout_aoi21 a b c y vdd vss wn=1 wp=1

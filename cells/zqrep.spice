@@ -136,8 +136,9 @@ cw_zcmp zcmp vss 20f
 
 * replica unit and switches
 * The replica must match the output stage device for device, so these are copies of
-* txout_unit, txout_zpsw and txout_znsw that keep the cell standing alone.
-* tests/test_cells.py compares them.
+* txout_unit, txctl_zpsw and txctl_znsw that keep the cell standing alone.
+* tests/test_cells.py compares them. The block runs sweep zqrep_unit, because the
+* extracted txout holds no unit subcircuit.
 * unit pair, as txout_unit
 .subckt zqrep_unit pad pug pdg gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln vddq vss units=1
 xcp0 up1 vctlp vddq vddq sky130_fd_pr__pfet_01v8_lvt w=2.3 l=0.35 ad=0.667 as=0.667 pd=5.18 ps=5.18 m={units}
@@ -154,7 +155,7 @@ xcn2 dn1 gn1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 xcn3 dn1 gn2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={units}
 .ends zqrep_unit
 
-* pull-up finger gate, as txout_zpsw
+* pull-up finger gate, as txctl_zpsw
 .subckt zqrep_zpsw z vctlp g vddq vdd vss
 xb z z_b vdd vss zqrep_inv wn=0.5 wp=1
 xt z_b z_t vdd vss zqrep_inv wn=0.5 wp=1
@@ -163,7 +164,7 @@ xp vctlp z_b g vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xoff g z_t vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends zqrep_zpsw
 
-* pull-down finger gate, as txout_znsw
+* pull-down finger gate, as txctl_znsw
 .subckt zqrep_znsw z vctln g vdd vss
 xb z z_b vdd vss zqrep_inv wn=0.5 wp=1
 xt z_b z_t vdd vss zqrep_inv wn=0.5 wp=1

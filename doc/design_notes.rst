@@ -119,6 +119,109 @@ Slow serialiser outputs
   A two-inverter buffer after each output flop was slow. One driver from the
   flop's storage node took 30 to 50 ps off the clock-to-output delay.
 
+Drawn output stage
+------------------
+
+The output stage is drawn by ``layout/txout.py`` as one row of 48 unit cells
+(33, 8, 4, 2 and 1, one branch after another) over a row of logic gates that
+holds the input buffers, the 2:1 muxes and one predriver block under each
+branch. Each unit runs from vss at the bottom to vddq at the top: the pull-down
+control fingers, the pull-down switch, the two ballasts stacked on either side
+of the pad strap, the pull-up switch and the pull-up control fingers. The inner
+nets of a unit run on tracks to both cell edges, so the units of one branch
+abut into one branch with its nets strapped, as the schematic's m= devices are.
+Each predriver feeds its branch at the middle unit. ``layout/reduce.py`` merges
+the parallel fingers and units of Magic's extraction into m= devices, which
+keeps the extracted netlist at the schematic's 218 devices (1,741 fingers) with
+1,179 wiring capacitors.
+
+Estimated wires against drawn wires
+  The first drawing gave 60.4% UI of transmitter jitter at ss_hot (txdj,
+  extracted). The logic row's met2 pin columns spanned whole gate cells, the
+  met1 tracks spanned whole cells, and xn_b and xp_t ran side by side over
+  200 um, so xn_b carried 75 fF and xp_t 84 fF against the 15 fF estimated,
+  with 20 fF between them. Pin columns and tracks were cut to the span of their
+  contacts, a static net now runs between the two data streams, and the
+  selectors of the largest branch sit beside the mux: xn_b fell to 45 fF and the
+  jitter to 16.3%. A run with every wiring capacitor taken out of the extracted
+  netlist gave the schematic's waves, so the devices themselves matched.
+
+Data reaching the mux after its clock
+  With the drawn mux block the ev_t edge reached the mux about 4 ps after ck at
+  ss_hot, where the schematic had 57 ps in hand, so the mux output followed the
+  data and xn_b spread over 61 ps. The input inverters went from 1/2 to 2/4 and
+  the buffers from 2/4 to 4/8 (ev_t time constant 60 to 37 ps). Predriver sizes
+  now scale with the unit count plus four units for the drawn wiring. Larger
+  muxes (9/18) loaded ev_t and gave 20.2%, and a 2/4 output driver in ser8 put
+  the mux on its clock but gave 13.1% at ss_hot and 21.0% at ss_cold with 28 ps
+  of rise against fall skew.
+
+Transmitter jitter on the drawn stage
+  Each attempt below was a txdj run (``signoff sim signoff/dq.toml txdj``,
+  schematic blocks with txout extracted, tap 0, 71 crossings of 162 bits)
+  after a change of drawing or sizing. The kept design is the row marked
+  kept. Its stage row (``signoff sim signoff/txout.toml stage``, same
+  netlist) gives 10.98% UI at ss_hot and 9.91% at ss_cold, inside the 11%
+  line, while tx_dj, which has the real ser8 and txclk ahead of the stage,
+  stays open.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Attempt
+       - ss_hot
+       - ss_cold
+     * - First drawing
+       - 60.44%
+       - not run
+     * - Pin columns and tracks cut, static net between xn_b and xp_t
+       - 16.34%
+       - not run
+     * - Predrivers sized for 2 more units
+       - 15.29%
+       - not run
+     * - Predrivers sized for 4 more units
+       - 14.67%
+       - not run
+     * - 2 more units and 9/18 muxes
+       - 20.18%
+       - not run
+     * - Input inverters 2/4, buffers 4/8
+       - 13.13%
+       - not run
+     * - Inputs as above, predrivers for 2 more units
+       - 12.84%
+       - not run
+     * - Inputs as above, predrivers for 4 more units (kept)
+       - 11.76%
+       - 12.91%
+     * - Kept, with first predriver gates at 1.5 um at least
+       - 11.42%
+       - not run
+     * - Kept, with 3/6 and 6/12 inputs
+       - 11.98%
+       - not run
+     * - Kept, with ser8's output driver at 2/4
+       - 13.06%
+       - 21.03%
+     * - Kept, with 1.5/3 input inverters
+       - 12.43%
+       - 14.30%
+
+Replica against the drawn fingers
+  The drawn unit is built from fingers (2.3 um P and 1 um N control fingers,
+  4 um and 2 um switch fingers) that sit in other model bins than the
+  schematic's single wide devices, which zqrep's copy of the unit keeps. On
+  the extracted stage zcal calibrates to 51.84 and 52.59 ohm at tt, 51.27 and
+  51.28 at ss_hot, 52.70 and 52.23 at ss_cold and 53.28 and 54.98 at ff_cold
+  (pull-up and pull-down, farthest level from 50 ohm), against 48.42 and
+  47.01 ohm at tt on the schematic. With both units written as the drawn
+  fingers, tt, ss_cold and ff_cold came back to 48.34 and 47.11, 48.34 and
+  47.46, and 47.05 and 54.59 ohm, but at ss_hot the unit at the top code
+  (2370 ohm) left no fine code in hand and calibration timed out to the safe
+  codes (64.2 and 69.7 ohm). The replica keeps its wide devices until the
+  coarse range has a spare code at ss_hot.
+
 Receiver
 --------
 

@@ -62,7 +62,11 @@ Findings on the plan
        beside the jitter: 7.51 and 7.20% UI, even and odd bits 501.9 and
        498.1 ps at ss_hot, largest predriver time constant 91.6 and 94.3 ps
        (schematic). txclk's duty-cycle error is 0.47% at ss_hot and 0.28% at
-       ss_cold (``benches/txclk.py``).
+       ss_cold (``benches/txclk.py``). With txout drawn and extracted the
+       same bench gives 11.76 and 12.91% UI, even and odd bits 501.7 and
+       498.3 ps at ss_hot, and predriver time constants up to 141 and 157 ps
+       (open, listed as tx_dj and dr3_nodes; design notes, drawn output
+       stage).
    * - DR4
      - Codes trained against the DRAM far end (vref near 0.37 V, strobe
        edge-aligned) put the loopback lane's threshold 53 to 89 mV low and
@@ -184,7 +188,9 @@ by hand from the kit's tables.
      - The txdj bench at ss_hot and ss_cold: after five sizing attempts
        (design notes) the offsets differ by +2.25 and -2.24 ps, with 7.51
        and 7.20% UI of jitter (schematic, with the reset retimer in txclk). The skew at tt is 4.4 ps
-       (``benches/deemph.py --pattern --tap 0``).
+       (``benches/deemph.py --pattern --tap 0``). On the extracted stage
+       the offsets differ by 0.67 ps at ss_hot and 14.8 ps at ss_cold
+       (open, listed as dr12_extracted).
    * - DR13
      - Sixteen two-flop retimers in ser8 let each slice leave reset on its
        own edge when the release lands in their window, so one DQ of a

@@ -6,8 +6,10 @@
 
 * pad and termination
 xpad pad core vdd vss pad
-xodt vss vss vss vss vss vdd vss vss vss vss zcu0 zcu1 zcu2 zcd0 zcd1 zcd2
-+ oe odt vctlp vctln core vddq vdd vss txout
+xodtctl vss vss vss vss zcu0 zcu1 zcu2 zcd0 zcd1 zcd2 oe odt vctlp vctln
++ tap0_t tap0_b tap1_t tap1_b tap2_t tap2_b tap3_t tap3_b oe_t hz gp0 gp1 gp2 gn0 gn1 gn2 vddq vdd vss txctl
+xodt vss vss vss vss vss vdd tap0_t tap0_b tap1_t tap1_b tap2_t tap2_b tap3_t tap3_b oe_t hz
++ gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln core vddq vdd vss txout
 
 * reference and strobe delay
 xref vsel0 vsel1 vsel2 vsel3 vsel4 trim00 trim01 trim02 trim03 trim04

@@ -8,8 +8,9 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PAIRS = [("txout", "txout_unit", "zqrep", "zqrep_unit"),
-         ("txout", "txout_zpsw", "zqrep", "zqrep_zpsw"),
-         ("txout", "txout_znsw", "zqrep", "zqrep_znsw"),
+         ("txctl", "txctl_zpsw", "zqrep", "zqrep_zpsw"),
+         ("txctl", "txctl_znsw", "zqrep", "zqrep_znsw"),
+         ("txctl", "txctl_inv", "zqrep", "zqrep_inv"),
          ("txout", "txout_inv", "zqrep", "zqrep_inv")]
 
 
@@ -88,3 +89,95 @@ def test_divider_with_a_leg_missing_fails(tmp_path):
         text = f.read()
     with pytest.raises(ValueError):
         divider_taps(tmp_path, re.sub(r"^xrmid .*$", "", text, flags=re.M))
+
+
+# Output stage and its control leaf
+
+def ports(cell):
+    # Port names of a cell's own subcircuit
+    with open(os.path.join(ROOT, "cells", cell + ".spice")) as f:
+        match = re.search(r"^\.subckt %s\s+(.*)$" % cell, f.read(), re.M)
+    return [word for word in match.group(1).split() if "=" not in word]
+
+
+def instances(lines):
+    # Element lines as word lists, with continuation lines joined
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += line[1:].split()
+        elif line.strip() and not line.startswith(("*", ".")):
+            joined.append(line.split())
+    return joined
+
+
+def stages(lines):
+    # Pair every txout with the one txctl that drives all of its shared ports
+    words = instances(lines)
+    control_ports, stage_ports = ports("txctl"), ports("txout")
+    shared = set(control_ports) & set(stage_ports)
+    controls = [dict(zip(control_ports, line[1:-1])) for line in words if line[-1] == "txctl"]
+    drivers = [dict(zip(stage_ports, line[1:-1])) for line in words if line[-1] == "txout"]
+    for line in words:
+        if line[-1] in ("txctl", "txout"):
+            assert len(line) - 2 == len(ports(line[-1])), "%s has %d pins" % (line[0], len(line) - 2)
+    for driver in drivers:
+        found = [control for control in controls if all(control[net] == driver[net] for net in shared)]
+        assert len(found) == 1, "txout on pad %s has %d control leaves" % (driver["pad"], len(found))
+    assert len(controls) == len(drivers)
+    return len(drivers)
+
+
+def test_split_ports():
+    print("checking the port lists of txctl and txout")
+    assert ports("txctl") == ("tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcd0 zcd1 zcd2 oe odt vctlp vctln tap0_t tap0_b "
+                              "tap1_t tap1_b tap2_t tap2_b tap3_t tap3_b oe_t hz gp0 gp1 gp2 gn0 gn1 gn2 "
+                              "vddq vdd vss").split()
+    assert ports("txout") == ("ev od evp odp ck ckb tap0_t tap0_b tap1_t tap1_b tap2_t tap2_b tap3_t tap3_b oe_t hz "
+                              "gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln pad vddq vdd vss").split()
+
+
+@pytest.mark.parametrize("path, count", [("slice/txslice.spice", 1), ("slice/rxslice.spice", 1),
+                                         ("slice/strobe.spice", 2)])
+def test_slices_join_each_stage_to_its_control(path, count):
+    print("pairing the output stages of %s" % path)
+    with open(os.path.join(ROOT, path)) as f:
+        assert stages(f.read().splitlines()) == count
+
+
+def test_benches_join_each_stage_to_its_control(tmp_path):
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import blockrun_tx
+    import blockrun_strobe
+    env = {"vdd": 1.8, "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}
+    codes = {"zcu": 4, "zpu": 32, "zcd": 4, "zpd": 32}
+    print("pairing the output stages of the block-run decks")
+    assert stages(blockrun_tx.pulse_deck(env, str(tmp_path), codes, "main")[0].lines) == 2
+    assert stages(blockrun_tx.dram_deck(env, str(tmp_path), codes)[0].lines) == 1
+    assert stages(blockrun_strobe.launch_deck(env, str(tmp_path), codes)[0].lines) == 1
+
+
+def test_no_bench_places_a_stage_subcircuit():
+    # The extracted txout is flat, so only txout itself may be placed
+    for name in sorted(os.listdir(os.path.join(ROOT, "benches"))):
+        if name.endswith(".py"):
+            with open(os.path.join(ROOT, "benches", name)) as f:
+                assert not re.search(r"\btxout_\w+(\s+\w+=|\")", f.read()), name
+
+
+def test_probes_follow_the_netlist(tmp_path):
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import benchenv
+    import txdj
+    flat = tmp_path / "flat.spice"
+    flat.write_text("* txout\n.subckt txout ev od pad vdd vss\nxm1 pad ev vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                    ".ends txout\n")
+    schematic = os.path.join(ROOT, "cells", "txout.spice")
+    print("naming the probes on the schematic and on a flat netlist")
+    assert benchenv.stage_net(schematic, "xb33.d") == "xb33.d"
+    assert benchenv.stage_net(str(flat), "xb33.d") == "xb33_d"
+    assert benchenv.stage_net(str(flat), "xn_b") == "xn_b"
+    nodes = txdj.driver_nodes(str(flat))
+    assert nodes["xb1_pdg"] == "xtx.xdrv.xb1_pdg" and nodes["ev_t"] == "xtx.xdrv.ev_t"
+    assert txdj.driver_nodes(schematic)["xb33_pu1"] == "xtx.xdrv.xb33.pu1"
+    assert len(nodes) == len(txdj.NODES)

@@ -1,0 +1,281 @@
+#!/usr/bin/env python3
+# Output stage jitter bench
+import argparse
+import math
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import benchenv  # noqa: E402
+import jitter  # noqa: E402
+import measure  # noqa: E402
+import txdj  # noqa: E402
+from lane import Deck, run  # noqa: E402
+
+UI = 500e-12
+PERIOD = 2 * UI
+FIRST_RISE = 1e-9
+PATTERN_UI = 127
+MIN_CROSSINGS = 63
+CELLS = ("txout", "txctl", "zqdac", "pad")
+
+# Edges and output resistance of the blocks that drive the stage
+# From ser8 and txclk driving txout on the schematic (PRBS7 words, 2 ps steps) and DC sweeps of their output
+# inverters. The resistances are the pull-up and pull-down equivalents over half the swing. Each ramp (20-80%
+# time) is set so that the schematic stage's pin sees the edge that ser8 or txclk gave it, because ramps taken
+# from the unloaded pins gave pin edges 8 to 24 ps faster than the real blocks. The data delay runs from the
+# ck crossing to the data crossing at the pins.
+DRIVERS = {
+    "ss_hot": dict(data_rise_ps=116.3, data_fall_ps=119.2, data_delay_ps=263.7, data_up_ohm=4530,
+                   data_down_ohm=4201, clock_rise_ps=86.7, clock_fall_ps=64.7, clock_up_ohm=875,
+                   clock_down_ohm=730),
+    "ss_cold": dict(data_rise_ps=115.5, data_fall_ps=102.0, data_delay_ps=268.7, data_up_ohm=5508,
+                    data_down_ohm=3297, clock_rise_ps=93.5, clock_fall_ps=51.1, clock_up_ohm=1058,
+                    clock_down_ohm=598),
+}
+
+
+def fail(message):
+    benchenv.fail("stage", message)
+
+
+def options():
+    parser = argparse.ArgumentParser(description="output stage jitter at the near-end pad")
+    parser.add_argument("--settle-ui", type=int, default=20, help="bits left out after the start")
+    parser.add_argument("--tail-ui", type=int, default=14, help="bits sent after one PRBS7 period")
+    parser.add_argument("--tmax", type=float, default=10e-12, help="largest time step (s)")
+    args = parser.parse_args()
+    if args.settle_ui < 0 or args.tail_ui < 2 or args.tmax <= 0:
+        fail("options out of range")
+    return args
+
+
+def drivers(corner):
+    if corner not in DRIVERS:
+        fail("no ser8 and txclk edges for corner %s (have %s)" % (corner, ", ".join(DRIVERS)))
+    return DRIVERS[corner]
+
+
+def streams(bits):
+    """Split a bit sequence into the stage's four inputs, one value for each ck period.
+
+    Bit 2k goes out while ck is high in period k and bit 2k+1 while it is low. ev and od carry
+    them, and evp and odp the bit sent before each (2k-1 and 2k), not inverted, as ser8 drives
+    them. The line idles at bit 0 before the sequence, which sets evp in period 0.
+    """
+    bits = [int(bit) for bit in measure._bits(bits, "bits", 4)]
+    if len(bits) % 2:
+        raise ValueError("bits has %d values, an even count is needed" % len(bits))
+    even = bits[0::2]
+    odd = bits[1::2]
+    return dict(ev=even, od=odd, evp=[bits[0]] + odd[:-1], odp=list(even))
+
+
+def changes(levels, first, initial):
+    """Return (time, level) pairs that set level k at first + k * PERIOD, after the initial level."""
+    result = [(0.0, initial)]
+    for period, level in enumerate(levels):
+        if level != result[-1][1]:
+            result.append((first + period * PERIOD, level))
+    return result
+
+
+def clock_changes(rising, periods, inverted=False):
+    high, low = (0, 1) if inverted else (1, 0)
+    result = [(0.0, low)]
+    for period in range(periods):
+        result += [(rising + period * PERIOD, high), (rising + period * PERIOD + UI, low)]
+    return result
+
+
+def ramps(levels, rise, fall, high):
+    """Return PWL points with linear edges centred on each change and the given 20-80% times."""
+    if rise <= 0 or fall <= 0:
+        raise ValueError("edge times must be positive")
+    points = [(0.0, levels[0][1] * high)]
+    for when, level in levels[1:]:
+        length = (rise if level else fall) / 0.6
+        start = when - length / 2
+        if start <= points[-1][0]:
+            raise ValueError("the change at %g s starts before the previous edge ends" % when)
+        points += [(start, points[-1][1]), (start + length, level * high)]
+    return points
+
+
+def source(deck, net, points, up_ohm, down_ohm):
+    # Drive the pin through the pull-up resistance while charging it and the pull-down while discharging
+    text = " ".join("%.6g %.6g" % point for point in points)
+    drive = "v(%s_src)-v(%s)" % (net, net)
+    deck.add("v_%s %s_src 0 pwl(%s)" % (net, net, text),
+             "b_%s %s_src %s i=max(%s,0)/%g+min(%s,0)/%g" % (net, net, net, drive, up_ohm, drive, down_ohm))
+
+
+def probes(netlist):
+    # Name the predriver nodes as txdj does, keyed by their figures' names
+    return {node.replace(".", "_"): "v(xdrv.%s)" % benchenv.stage_net(netlist, node) for node in txdj.NODES}
+
+
+def build(env, codes, edges, bits, tmax, table, nodes):
+    deck = Deck("* output stage jitter", env)
+    deck.include("channel/channel.spice")
+    deck.add(".option num_threads=1 klu")
+    vdd = env["vdd"]
+
+    # Add the supplies
+    for name in ("vdd_tx", "vddq_tx", "vdd_rx", "vddq_rx", "vdd_pad"):
+        deck.add("v%s %s 0 {vdd}" % (name, name))
+
+    # Drive ck and ckb as txclk does
+    periods = len(bits) // 2 + 2
+    for net, inverted in (("ck", False), ("ckb", True)):
+        levels = clock_changes(FIRST_RISE, periods, inverted)
+        source(deck, net, ramps(levels, edges["clock_rise_ps"] * 1e-12, edges["clock_fall_ps"] * 1e-12, vdd),
+               edges["clock_up_ohm"], edges["clock_down_ohm"])
+
+    # Launch the data half a ck period ahead of its selection as ser8 does
+    delay = edges["data_delay_ps"] * 1e-12
+    first = dict(ev=FIRST_RISE - UI + delay, evp=FIRST_RISE - UI + delay,
+                 od=FIRST_RISE + delay, odp=FIRST_RISE + delay)
+    for net, levels in streams(bits).items():
+        points = ramps(changes(levels, first[net], bits[0]), edges["data_rise_ps"] * 1e-12,
+                       edges["data_fall_ps"] * 1e-12, vdd)
+        source(deck, net, points, edges["data_up_ohm"], edges["data_down_ohm"])
+
+    # Set the codes with pre-emphasis off
+    for side in ("tx", "rx"):
+        deck.code("%s_zcu" % side, codes["zcu"], 3)
+        deck.code("%s_zcd" % side, codes["zcd"], 3)
+        deck.code("%s_tap" % side, 0, 4)
+    deck.code("tx_zpu", codes["zpu"], 6)
+    deck.code("tx_zpd", codes["zpd"], 6)
+    for net, level in (("tx_oe", 1), ("tx_odt", 0), ("rx_oe", 0), ("rx_odt", 1)):
+        deck.static(net, level)
+
+    # Place the stage, its controls, the DACs and the pad
+    deck.add("xdac tx_zpu0 tx_zpu1 tx_zpu2 tx_zpu3 tx_zpu4 tx_zpu5 tx_zpd0 tx_zpd1 tx_zpd2 tx_zpd3 tx_zpd4 tx_zpd5"
+             " vctlp vctln vdd_tx 0 zqdac",
+             "xpad dqn core vdd_pad 0 pad",
+             "cw_core core 0 15f", "cw_vctlp vctlp 0 60f", "cw_vctln vctln 0 60f")
+    deck.add(*benchenv.output_stage("xdrv", "ev od evp odp ck ckb",
+                                    "tx_tap0 tx_tap1 tx_tap2 tx_tap3 tx_zcu0 tx_zcu1 tx_zcu2 tx_zcd0 tx_zcd1 tx_zcd2"
+                                    " tx_oe tx_odt vctlp vctln", "core", "vddq_tx vdd_tx 0"))
+
+    txdj.far_end(deck)
+
+    # Write the waves with enough digits for sub-picosecond crossings
+    tstop = FIRST_RISE + len(bits) * UI + 1e-9
+    saved = ["v(dqn)", "v(ck)", "v(ev)"] + list(nodes.values())
+    deck.add(".save %s" % " ".join(saved),
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+             "tran 1p %g 0 %g" % (tstop, tmax),
+             "wrdata %s %s" % (table, " ".join(saved)),
+             "rusage all", "quit", ".endc")
+    return deck, saved, tstop
+
+
+def pin_edges(time, wave, vdd, t_start):
+    # Report the slowest 20-80% edges that reach a stage input
+    found = jitter.time_constant(time, wave, 0.0, vdd, t_start)
+    return 1e12 * math.log(4) * found["rise_tau_s"], 1e12 * math.log(4) * found["fall_tau_s"]
+
+
+def figures(result, taus):
+    """Return the printed figures, and refuse any that is missing or not finite."""
+    values = [("dj_pct", 100 * result["dj_ui"], "%.3f"), ("dj_ps", 1e12 * result["dj_s"], "%.2f"),
+              ("even_ui_ps", 1e12 * result["even_ui_s"], "%.2f"),
+              ("odd_ui_ps", 1e12 * result["odd_ui_s"], "%.2f"),
+              ("rise_offset_ps", 1e12 * result["rise_offset_s"], "%.2f"),
+              ("fall_offset_ps", 1e12 * result["fall_offset_s"], "%.2f"),
+              ("pad_skew_ps", 1e12 * (result["rise_offset_s"] - result["fall_offset_s"]), "%.2f"),
+              ("crossings", result["crossings"], "%d")]
+    if not taus:
+        raise ValueError("no predriver node was measured")
+    values += [("%s_tau_ps" % name, 1e12 * tau, "%.1f") for name, tau in taus.items()]
+    values.append(("max_tau_ps", 1e12 * max(taus.values()), "%.1f"))
+    for name, value, _ in values:
+        if not math.isfinite(value):
+            raise ValueError("%s is not finite" % name)
+    return [("%s = " + form) % (name, value) for name, value, form in values]
+
+
+def main():
+    args = options()
+    env = benchenv.environment("stage", CELLS, ("SIGNOFF_CORNER", "SIGNOFF_VDD"))
+    corner = env["SIGNOFF_CORNER"]
+    vdd = env["vdd"]
+    run_dir = env["SIGNOFF_DIR"]
+    os.makedirs(run_dir, exist_ok=True)
+    codes = txdj.corner_codes(corner)
+    edges = drivers(corner)
+    nodes = probes(env["SIGNOFF_NETLIST"])
+    print("stage: corner %s, codes zcu %d zpu %d zcd %d zpd %d, tap 0" % (
+        corner, codes["zcu"], codes["zpu"], codes["zcd"], codes["zpd"]), flush=True)
+    print("stage: data edges %.1f/%.1f ps behind %d/%d ohm, clock edges %.1f/%.1f ps behind %d/%d ohm" % (
+        edges["data_rise_ps"], edges["data_fall_ps"], edges["data_up_ohm"], edges["data_down_ohm"],
+        edges["clock_rise_ps"], edges["clock_fall_ps"], edges["clock_up_ohm"], edges["clock_down_ohm"]),
+        flush=True)
+
+    # Simulate one PRBS7 period after settling
+    count = args.settle_ui + PATTERN_UI + args.tail_ui
+    count += count % 2
+    sent = measure.prbs(7, count, seed=0x7F)
+    table = os.path.join(run_dir, "stage.dat")
+    if os.path.exists(table):
+        os.remove(table)
+    deck, saved, tstop = build(env, codes, edges, sent, args.tmax, table, nodes)
+    print("stage: simulating %d PRBS7 bits into the channel, time step at most %g ps"
+          % (count, args.tmax * 1e12), flush=True)
+    cpu = run(deck, os.path.join(run_dir, "stage.sp"), os.path.join(run_dir, "stage.log"))
+    print("stage: transient took %.0f CPU s" % cpu, flush=True)
+
+    # Read the waves
+    try:
+        data = measure.read_wrdata(table, saved)
+    except ValueError as error:
+        fail(str(error))
+    time = data["time"]
+    if time[-1] < tstop * 0.999:
+        fail("the transient stopped at %.3f ns of %.3f ns" % (time[-1] * 1e9, tstop * 1e9))
+
+    # Measure the pad crossings after settling
+    # Bit 0 goes out on the first ck rise. The window closes when the last bit would leave with no lag.
+    t_launch = FIRST_RISE
+    t_start = t_launch + args.settle_ui * UI
+    t_stop = t_launch + count * UI
+    try:
+        result = jitter.transmit_jitter(time, data["v(dqn)"], vdd / 4, UI, sent, t_launch, t_start, t_stop)
+    except ValueError as error:
+        fail("pad crossings: %s" % error)
+    if result["crossings"] < MIN_CROSSINGS:
+        fail("%d pad crossings, at least %d needed" % (result["crossings"], MIN_CROSSINGS))
+    print("stage: %d crossings over %d bits, %.1f ps after the ck rise" % (
+        result["crossings"], result["bits"], result["lag_s"] * 1e12), flush=True)
+
+    # Check the edges that reach the stage's inputs
+    try:
+        for net in ("ck", "ev"):
+            rise, fall = pin_edges(time, data["v(%s)" % net], vdd, t_start)
+            print("stage: slowest %s edges at the pin, 20-80%% %.1f ps rising and %.1f ps falling"
+                  % (net, rise, fall), flush=True)
+    except ValueError as error:
+        fail("input pins: %s" % error)
+
+    # Measure every predriver node over the same span
+    taus = {}
+    for name, vector in nodes.items():
+        try:
+            found = jitter.time_constant(time, data[vector], 0.0, vdd, t_start)
+        except ValueError as error:
+            fail("node %s: %s" % (vector, error))
+        taus[name] = found["tau_s"]
+
+    # Print the figures
+    try:
+        lines = figures(result, taus)
+    except (KeyError, TypeError, ValueError) as error:
+        fail("figures: %s" % error)
+    print("\n".join(lines))
+
+if __name__ == "__main__":
+    main()

@@ -24,29 +24,34 @@ model, and the transistor lane then runs on the codes that it found.
 
 ## Results
 
-Every transistor figure below is from a schematic simulation (no block is drawn yet), and the model figures are from
-the real-number model with parameters from the transistor block runs at the same corner. The run that made each
-figure is named beside it. The lane and model rows at every corner run on codes that the logic found on the model in
-loopback.
+The output stage txout is drawn (`layout/txout.py`, picture in doc/txout_layout.png), and every bench that holds it
+simulates its extraction: Magic's wiring capacitances with the parallel fingers and units merged by
+`layout/reduce.py`. The other blocks are schematics. The View column says which: extracted means schematic blocks with
+txout extracted. The model figures are from the real-number model with parameters from the transistor block runs at
+the same corner. The run that made each figure is named beside it, and the lane and model rows run on codes that the
+logic found on the model in loopback.
 
 | Figure | Value | View | Specification | Run |
 |---|---|---|---|---|
-| PRBS7 bits compared, bit errors, codes trained on the model | 256, 0 at tt, ss_hot, ss_cold and ff_cold | schematic | at least 254, zero, every corner | lane bench (`make lane CORNER=...`), clean-clone CI run of commit 86f4f55 |
-| Far-end eye height and width on trained codes | tt 349.2 mV, 0.679 UI; ss_hot 348.7 mV, 0.785 UI; ss_cold 334.8 mV, 0.726 UI; ff_cold 409.2 mV, 0.792 UI | schematic | 80 mV and 0.5 UI at ss_hot and ss_cold | same lane runs |
-| Model eye height against the lane | tt 4.48%, ss_hot 3.43%, ss_cold 2.75%, ff_cold 2.39% | model and schematic | 20% | same lane runs |
-| Sampling instant, lane against model | tt 0.026 UI, ss_hot 0.007 UI, ss_cold 0.007 UI, ff_cold 0.032 UI | model and schematic | 0.05 UI (own row) | same lane runs |
-| Energy, row figure / DQ only / strobe only (tt) | 14.43, 13.23, 19.31 pJ/bit | schematic | 28 pJ/bit (16 stretch) | lane at tt, same run |
-| Model far-end eye and timing margin at 1e-12, trained in loopback | tt 364.9 mV, 0.840 UI, 0.369 UI; ss_hot 360.6 mV, 0.850 UI, 0.361 UI; ss_cold 344.0 mV, 0.764 UI, 0.256 UI; ff_cold 419.0 mV, 0.904 UI, 0.392 UI | model | 80 mV, 0.5 UI at ss_hot and ss_cold (own rows); 0.2 UI margin (stretch) | model bench (`make model CORNER=...`), same CI run |
-| Pull-up and pull-down V/I after calibration, farthest of three levels from 50 ohm | tt 48.42, 47.01; ss_hot 49.31, 48.35; ss_cold 48.26, 47.37; ff_cold 46.84, 54.65 ohm | schematic | 45 to 55 ohm | zcal bench (`make zcal CORNER=...`), same CI run |
-| Transmitter jitter at the near-end pad, tap 0 | ss_hot 7.51% UI, ss_cold 7.20% UI | schematic | 11% UI at the slow corner | txdj bench (`make txdj CORNER=...`), same CI run |
-| Pad rise against fall crossing offset | ss_hot +2.25 ps, ss_cold -2.24 ps | schematic | 5 ps (budget) | same txdj runs |
-| De-emphasis at code 15, smallest step | tt 8.24, 0.343; ss_hot 8.41, 0.360; ss_cold 8.20, 0.340; ff_cold 7.96, 0.322 dB | schematic | at least 6 dB, monotonic | deemph bench, same CI run |
-| Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, same CI run |
-| Logic bench failures, unknown outputs after reset | 0, 0 | model | 0, 0 | logic bench (`make logic`), same CI run |
+| PRBS7 bits compared, bit errors, codes trained on the model | 256, 0 at tt, ss_hot, ss_cold and ff_cold | schematic, before txout was drawn | at least 254, zero, every corner | lane bench (`make lane CORNER=...`), clean-clone CI of 86f4f55 |
+| Far-end eye height and width on trained codes | tt 349.2 mV, 0.679 UI; ss_hot 348.7 mV, 0.785 UI; ss_cold 334.8 mV, 0.726 UI; ff_cold 409.2 mV, 0.792 UI | schematic, before txout was drawn | 80 mV and 0.5 UI at ss_hot and ss_cold | same lane runs |
+| Model eye height against the lane | tt 4.48%, ss_hot 3.43%, ss_cold 2.75%, ff_cold 2.39% | model and schematic, before txout was drawn | 20% | same lane runs |
+| Sampling instant, lane against model | tt 0.026 UI, ss_hot 0.007 UI, ss_cold 0.007 UI, ff_cold 0.032 UI | model and schematic, before txout was drawn | 0.05 UI (own row) | same lane runs |
+| Energy, row figure / DQ only / strobe only (tt) | 14.43, 13.23, 19.31 pJ/bit | schematic, before txout was drawn | 28 pJ/bit (16 stretch) | lane at tt, same run |
+| Model far-end eye and timing margin at 1e-12, trained in loopback | tt 350.5 mV, 0.813 UI, 0.362 UI; ss_hot 310.8 mV, 0.726 UI, 0.316 UI; ss_cold 294.5 mV, 0.711 UI, 0.244 UI (block runs with txout extracted); ff_cold 419.0 mV, 0.904 UI, 0.392 UI (block runs on the schematic) | model | 80 mV, 0.5 UI at ss_hot and ss_cold (own rows); 0.2 UI margin (stretch) | model bench (`make model CORNER=...`), design runs of this commit at tt, ss_hot and ss_cold, clean-clone CI of 86f4f55 at ff_cold |
+| Pull-up and pull-down V/I after calibration, farthest of three levels from 50 ohm | tt 51.84, 52.59; ss_hot 51.27, 51.28; ss_cold 52.70, 52.23; ff_cold 53.28, 54.98 ohm | extracted | 45 to 55 ohm | zcal bench (`make zcal CORNER=...`), design runs of this commit |
+| Transmitter jitter at the near-end pad, tap 0 | ss_hot 11.76% UI, ss_cold 12.91% UI (not met, listed) | extracted | 11% UI at the slow corner | txdj bench (`make txdj CORNER=...`), design runs of this commit |
+| Pad rise against fall crossing offset | ss_hot -0.67 ps, ss_cold -14.76 ps (listed) | extracted | 5 ps (budget) | same txdj runs |
+| Drawn stage jitter at the pad, tap 0, from bench sources | ss_hot 10.98% UI, ss_cold 9.91% UI | extracted | 11% UI | stage bench (`make stage CORNER=...`), design runs of this commit |
+| Drawn stage: DRC, LVS, area, wiring | no violation (KLayout deck and Magic's full rules), 218 devices and 28 ports match, 18,698 um2, 2,658 fF | layout | zero errors, match | `signoff run signoff/txout.toml --only drc,lvs,pex`, design run of this commit |
+| De-emphasis at code 15, smallest step | tt 8.23, 0.342; ss_cold 8.17, 0.338 dB (extracted); ss_hot 8.41, 0.360; ff_cold 7.96, 0.322 dB (schematic) | extracted and schematic | at least 6 dB, monotonic | deemph bench, design runs of this commit and clean-clone CI of 86f4f55 |
+| Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, clean-clone CI of 86f4f55 |
+| Logic bench failures, unknown outputs after reset | 0, 0 | model | 0, 0 | logic bench (`make logic`), clean-clone CI of 86f4f55 |
 | Strobe delay line range and largest step (tt) | 2.20 UI, 20.3 ps | schematic | 2.25 UI and 30 ps in the plan | `make dr5` |
 | Channel loss at 1 GHz, pulse response against the IFFT of S21 | 7.97 dB, 0.22% | channel model | 8 dB | `channel/check.py` |
 
-The PRBS figures are bit counts of one simulated run each, so they show no error in that many bits and prove no low
+The lane rows come from before txout was drawn. `signoff run signoff/dq.toml` runs the lane on the extracted stage at
+every corner. The PRBS figures are bit counts of one simulated run each, so they show no error in that many bits and prove no low
 error rate. The model's timing margin is an estimate at 1e-12 from a bathtub with 2 ps rms of random jitter and 1 mV
 rms of slicer noise, which are assumptions and not simulated, and the per-slicer offset spread of the model (7.9 mV
 sigma) is assumed too. Rows that are not met yet, and parts that are not built, are listed in signoff/pending, which
@@ -147,6 +152,9 @@ written by model/synthetic.py, not a simulation result.
 | `make check` | Builds the Python environment, regenerates the channel, runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 | `make model`, `make zcal`, `make txdj`, `make deemph`, `make slicer`, `make logic` | One bench of the configuration at one corner, through `signoff sim` |
 | `make params` | Regenerates the model parameter files of the four corners in tests/cases/ |
+| `make layout` | Draws the output stage into build/layout/txout.gds, extracts it with `signoff extract` and merges its parallel devices into build/layout/txout.spice |
+| `make stage` | The drawn stage's jitter bench at one corner (`CORNER=ss_hot`) |
+| `make doc/txout_layout.png` | Redraws the layout picture with `layout/plot.py` |
 | `make logic-synth` | Synthesises the logic with Yosys and prints its cell count |
 | `make lane-effort` | The lane alone on given codes (`CODES=zcu=3,...`), with its CPU time, time points and Newton iterations |
 | `make dr1`, `make dr2`, `make dr5`, `make dr13` | Design-review runs at one corner (`CORNER=ss_cold`, or a crossed corner such as `CORNER=ss:1.71:-40:low:low`) |
@@ -157,7 +165,7 @@ minutes. The four chained lanes (25 to 36 CPU minutes each on one ngspice thread
 minutes that now go one deck at a time) run in parallel and set that time, which is over the 30 minutes that CI aims at
 (pending item ci_time). That run ended in SIGNOFF OPEN, with the three flow rows and the pad fault on the pending list.
 
-Both commands set up a fresh machine by themselves. The Python packages (numpy, scipy, matplotlib, pytest) are
+Both commands set up a fresh machine by themselves. The Python packages (numpy, scipy, matplotlib, pytest, klayout) are
 installed into build/venv from PyPI. ngspice 45, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT` and `signoff`
 are expected on the machine. `.ci/run` installs what it can from Debian and then calls `make check`.
 
@@ -168,6 +176,7 @@ are expected on the machine. `.ci/run` installs what it can from Debian and then
 | cells/ | Leaf blocks, one SPICE subcircuit each |
 | slice/ | Transmitting slice, receiving slice and strobe path |
 | channel/ | Channel fit, its generated netlist and its check |
+| layout/ | Layout script of the output stage, the merge of its extraction and its picture |
 | rtl/ | Logic of the byte lane |
 | tb/ | Logic bench, reset test and the training top of the chain |
 | model/ | Real-number model |
