@@ -208,6 +208,50 @@ Transmitter jitter on the drawn stage
        - 12.43%
        - 14.30%
 
+Lane on the drawn stage
+  The lane bench of the clean-clone CI run of eacedc3 (schematic blocks with
+  txout extracted, codes trained on the model) against the last lane on the
+  schematic (CI of 86f4f55). Every run compared 256 bits with no error.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - tt
+       - ss_hot
+       - ss_cold
+     * - Eye height (mV)
+       - 349.2 to 347.0
+       - 348.7 to 286.5
+       - 334.8 to 277.5
+     * - Eye width (UI)
+       - 0.679 to 0.681
+       - 0.785 to 0.684
+       - 0.726 to 0.488
+     * - Model eye height error (%)
+       - 4.48 to 1.00
+       - 3.43 to 8.47
+       - 2.75 to 6.12
+     * - Sampling against the model (UI)
+       - 0.026 to 0.023
+       - 0.007 to 0.049
+       - 0.007 to 0.061
+     * - Energy (pJ/bit, DQ, strobe)
+       - 14.43, 13.23, 19.31 to 15.40, 14.00, 22.39
+       - row at tt only
+       - row at tt only
+     * - Lane CPU (s)
+       - 1708 to 1901
+       - 1475 to 1647
+       - 1630 to 1774
+
+  The eye at the slow corners lost what the stage's jitter took (tx_dj), and
+  at ss_cold the model trained tap 0 where the other corners took tap 4. The
+  model sums pulse responses and so carries none of the stage's
+  data-dependent mux timing, which is why its width (0.711 UI) and its
+  sampling point part from the lane at ss_cold. The ss_cold eye width and the
+  sampling agreement are listed as open.
+
 Replica against the drawn fingers
   The drawn unit is built from fingers (2.3 um P and 1 um N control fingers,
   4 um and 2 um switch fingers) that sit in other model bins than the
