@@ -177,7 +177,9 @@ by hand from the kit's tables.
        pair's far-end strobe, and the clean-clone CI run of commit 86f4f55
        gave 0.026 UI at tt, 0.007 UI at ss_hot, 0.007 UI at ss_cold and
        0.032 UI at ff_cold (schematic lane against the model, 256 bits and
-       0 errors at every corner).
+       0 errors at every corner). With txout drawn and extracted (CI of
+       eacedc3) the figures are 0.023 UI at tt, 0.049 UI at ss_hot and
+       0.061 UI at ss_cold (open at ss_cold, listed as sampling_agreement).
    * - DR12
      - The pad's rise against fall skew (14.7 ps at tt) roughly doubles at
        ss_cold and breaks the 11% UI jitter budget.
@@ -229,8 +231,9 @@ by hand from the kit's tables.
        a loaded machine. Device bypass took it to 23.2 to 24.7 minutes but
        gave a wrong lane at ff_cold and was taken out, and faster kit
        reading and smooth reset and data sources save about 50 s (not met,
-       listed as lane_cpu, three attempts in the design notes).
-       No fault is aimed at a lane row.
+       listed as lane_cpu, three attempts in the design notes). With txout
+       extracted the lane took 1901, 1647 and 1774 CPU s at tt, ss_hot and
+       ss_cold in the CI run of eacedc3. No fault is aimed at a lane row.
 
 Cases from a second review
 --------------------------
