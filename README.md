@@ -46,7 +46,7 @@ logic found on the model in loopback.
 | Drawn stage: DRC, LVS, area, wiring | no violation (KLayout deck and Magic's full rules), 218 devices and 28 ports match, 18,698 um2, 2,658 fF | layout | zero errors, match | `signoff run signoff/txout.toml --only drc,lvs,pex`, design run of eacedc3 |
 | De-emphasis at code 15, smallest step | tt 8.23, 0.342; ss_hot 8.40, 0.358; ss_cold 8.17, 0.338; ff_cold 7.96, 0.322 dB | extracted | at least 6 dB, monotonic | deemph bench, clean-clone CI of eacedc3 |
 | Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, clean-clone CI of 86f4f55 |
-| Logic bench failures, unknown outputs after reset | 0, 0 | model | 0, 0 | logic bench (`make logic`), clean-clone CI of 86f4f55 |
+| Logic bench failures, unknown outputs after reset | 1 (small_eye vref 7.15 mV from the eye centre at ss_cold, listed), 0 | model | 0, 0 | logic bench (`make logic`), clean-clone CI of eacedc3 |
 | Strobe delay line range and largest step (tt) | 2.20 UI, 20.3 ps | schematic | 2.25 UI and 30 ps in the plan | `make dr5` |
 | Channel loss at 1 GHz, pulse response against the IFFT of S21 | 7.97 dB, 0.22% | channel model | 8 dB | `channel/check.py` |
 
