@@ -42,8 +42,8 @@ logic found on the model in loopback.
 | Pull-up and pull-down V/I after calibration, farthest of three levels from 50 ohm | tt 51.84, 52.59; ss_hot 51.27, 51.28; ss_cold 52.70, 52.23; ff_cold 53.28, 54.98 ohm | extracted | 45 to 55 ohm | zcal bench (`make zcal CORNER=...`), runs of eacedc3 (design runs and its clean-clone CI gave the same figures) |
 | Transmitter jitter at the near-end pad, tap 0 | ss_hot 11.76% UI, ss_cold 12.91% UI (not met, listed) | extracted | 11% UI at the slow corner | txdj bench (`make txdj CORNER=...`), runs of eacedc3 (design runs and its clean-clone CI gave the same figures) |
 | Pad rise against fall crossing offset | ss_hot -0.67 ps, ss_cold -14.76 ps (listed) | extracted | 5 ps (budget) | same txdj runs |
-| Drawn stage jitter at the pad, tap 0, from bench sources | ss_hot 10.98% UI, ss_cold 9.91% UI | extracted | 11% UI | stage bench (`make stage CORNER=...`), design runs of eacedc3 |
-| Drawn stage: DRC, LVS, area, wiring | no violation (KLayout deck and Magic's full rules), 218 devices and 28 ports match, 18,698 um2, 2,658 fF | layout | zero errors, match | `signoff run signoff/txout.toml --only drc,lvs,pex`, design run of eacedc3 |
+| Drawn stage jitter at the pad, tap 0, from bench sources | ss_hot 10.98% UI, ss_cold 9.91% UI (held on the schematic by signoff, because txctl, zqdac and pad have no layout; listed) | extracted | 11% UI | stage bench (`make stage CORNER=...`), clean-clone CI of eacedc3 |
+| Drawn stage: DRC, LVS, area, wiring | no violation (KLayout deck and Magic's full rules), 218 devices and 28 ports match, 18,698 um2, 2,658 fF | layout | zero errors, match | `signoff run signoff/txout.toml`, clean-clone CI of eacedc3 |
 | De-emphasis at code 15, smallest step | tt 8.23, 0.342; ss_hot 8.40, 0.358; ss_cold 8.17, 0.338; ff_cold 7.96, 0.322 dB | extracted | at least 6 dB, monotonic | deemph bench, clean-clone CI of eacedc3 |
 | Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, clean-clone CI of 86f4f55 |
 | Logic bench failures, unknown outputs after reset | 1 (small_eye vref 7.15 mV from the eye centre at ss_cold, listed), 0 | model | 0, 0 | logic bench (`make logic`), clean-clone CI of eacedc3 |
@@ -158,11 +158,12 @@ written by model/synthetic.py, not a simulation result.
 | `make lane-effort` | The lane alone on given codes (`CODES=zcu=3,...`), with its CPU time, time points and Newton iterations |
 | `make dr1`, `make dr2`, `make dr5`, `make dr13` | Design-review runs at one corner (`CORNER=ss_cold`, or a crossed corner such as `CORNER=ss:1.71:-40:low:low`) |
 
-`.ci/run` on a clean clone of commit 86f4f55 took 69 minutes of wall time on 8 cores (54 minutes in `signoff run`'s
-specification group and 11 in its faults), with a design run of the ff_cold lane sharing the machine for its first 40
-minutes. The four chained lanes (25 to 36 CPU minutes each on one ngspice thread, after block runs of 9 to 15 CPU
-minutes that now go one deck at a time) run in parallel and set that time, which is over the 30 minutes that CI aims at
-(pending item ci_time). That run ended in SIGNOFF OPEN, with the three flow rows and the pad fault on the pending list.
+`.ci/run` on a clean clone of commit eacedc3 took 76 minutes of wall time on 8 cores: 56 minutes in `signoff run
+signoff/dq.toml`'s specification group, where the four chained lanes (27 to 32 CPU minutes each on one ngspice thread,
+after their block runs) run in parallel and set the time, 8 minutes of its faults and 8 minutes for
+signoff/txout.toml. That is over the 30 minutes that CI aims at (pending item ci_time). It ended in SIGNOFF FAIL for
+both configurations, on the ss_cold eye width, the sampling agreement, the logic bench's small-eye case, two faults and
+the stage row held on the schematic, which the commits after it list in signoff/pending with their figures.
 
 Both commands set up a fresh machine by themselves. The Python packages (numpy, scipy, matplotlib, pytest, klayout) are
 installed into build/venv from PyPI. ngspice 45, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT` and `signoff`
