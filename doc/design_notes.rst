@@ -211,7 +211,10 @@ Transmitter jitter on the drawn stage
 Lane on the drawn stage
   The lane bench of the clean-clone CI run of eacedc3 (schematic blocks with
   txout extracted, codes trained on the model) against the last lane on the
-  schematic (CI of 86f4f55). Every run compared 256 bits with no error.
+  schematic (CI of 86f4f55). Every run compared 256 bits with no error. At
+  ff_cold the eye went from 409.2 mV and 0.792 UI to 380.6 mV and 0.798 UI,
+  the model error from 2.39 to 9.30% and the sampling difference from 0.032
+  to 0.028 UI (2355 CPU s).
 
   .. list-table::
      :header-rows: 1

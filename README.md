@@ -33,10 +33,10 @@ logic found on the model in loopback.
 
 | Figure | Value | View | Specification | Run |
 |---|---|---|---|---|
-| PRBS7 bits compared, bit errors, codes trained on the model | 256, 0 at tt, ss_hot and ss_cold (extracted); 256, 0 at ff_cold (schematic) | extracted, and schematic at ff_cold | at least 254, zero, every corner | lane bench (`make lane CORNER=...`), clean-clone CI of eacedc3 at tt, ss_hot, ss_cold; CI of 86f4f55 at ff_cold |
-| Far-end eye height and width on trained codes | tt 347.0 mV, 0.681 UI; ss_hot 286.5 mV, 0.684 UI; ss_cold 277.5 mV, 0.488 UI (width not met, listed); ff_cold 409.2 mV, 0.792 UI (schematic) | as above | 80 mV and 0.5 UI at ss_hot and ss_cold | same lane runs |
-| Model eye height against the lane | tt 1.00%, ss_hot 8.47%, ss_cold 6.12%; ff_cold 2.39% (schematic) | model and extracted | 20% | same lane runs |
-| Sampling instant, lane against model | tt 0.023 UI, ss_hot 0.049 UI, ss_cold 0.061 UI (not met, listed); ff_cold 0.032 UI (schematic) | model and extracted | 0.05 UI (own row) | same lane runs |
+| PRBS7 bits compared, bit errors, codes trained on the model | 256, 0 at tt, ss_hot, ss_cold and ff_cold | extracted | at least 254, zero, every corner | lane bench (`make lane CORNER=...`), clean-clone CI of eacedc3 |
+| Far-end eye height and width on trained codes | tt 347.0 mV, 0.681 UI; ss_hot 286.5 mV, 0.684 UI; ss_cold 277.5 mV, 0.488 UI (width not met, listed); ff_cold 380.6 mV, 0.798 UI | extracted | 80 mV and 0.5 UI at ss_hot and ss_cold | same lane runs |
+| Model eye height against the lane | tt 1.00%, ss_hot 8.47%, ss_cold 6.12%, ff_cold 9.30% | model and extracted | 20% | same lane runs |
+| Sampling instant, lane against model | tt 0.023 UI, ss_hot 0.049 UI, ss_cold 0.061 UI (not met, listed), ff_cold 0.028 UI | model and extracted | 0.05 UI (own row) | same lane runs |
 | Energy, row figure / DQ only / strobe only (tt) | 15.40, 14.00, 22.39 pJ/bit | extracted | 28 pJ/bit (16 stretch) | lane at tt, same CI run |
 | Model far-end eye and timing margin at 1e-12, trained in loopback | tt 350.5 mV, 0.813 UI, 0.362 UI; ss_hot 310.8 mV, 0.726 UI, 0.316 UI; ss_cold 294.5 mV, 0.711 UI, 0.244 UI; ff_cold 416.0 mV, 0.895 UI, 0.388 UI (block runs with txout extracted) | model | 80 mV, 0.5 UI at ss_hot and ss_cold (own rows); 0.2 UI margin (stretch) | model bench (`make model CORNER=...`), clean-clone CI of eacedc3 |
 | Pull-up and pull-down V/I after calibration, farthest of three levels from 50 ohm | tt 51.84, 52.59; ss_hot 51.27, 51.28; ss_cold 52.70, 52.23; ff_cold 53.28, 54.98 ohm | extracted | 45 to 55 ohm | zcal bench (`make zcal CORNER=...`), runs of eacedc3 (design runs and its clean-clone CI gave the same figures) |
@@ -50,7 +50,7 @@ logic found on the model in loopback.
 | Strobe delay line range and largest step (tt) | 2.20 UI, 20.3 ps | schematic | 2.25 UI and 30 ps in the plan | `make dr5` |
 | Channel loss at 1 GHz, pulse response against the IFFT of S21 | 7.97 dB, 0.22% | channel model | 8 dB | `channel/check.py` |
 
-The ff_cold lane figures come from before txout was drawn. The PRBS figures are bit counts of one simulated run each, so they show no error in that many bits and prove no low
+The PRBS figures are bit counts of one simulated run each, so they show no error in that many bits and prove no low
 error rate. The model's timing margin is an estimate at 1e-12 from a bathtub with 2 ps rms of random jitter and 1 mV
 rms of slicer noise, which are assumptions and not simulated, and the per-slicer offset spread of the model (7.9 mV
 sigma) is assumed too. Rows that are not met yet, and parts that are not built, are listed in signoff/pending, which
