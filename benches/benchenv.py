@@ -1,4 +1,5 @@
 # Environment of a bench: the corner header, the cell netlist and the run folder
+import functools
 import os
 import re
 import sys
@@ -82,8 +83,13 @@ def output_stage(name, data, controls, pad, supplies):
             "%s %s %s %s %s txout" % (name, data, " ".join(drive), pad, supplies)]
 
 
+@functools.lru_cache(maxsize=None)
+def txout_extracted(netlist):
+    """Whether the netlist holds txout flat, as extracted, rather than with its branch subcircuits."""
+    with open(netlist) as f:
+        return not re.search(r"^\.subckt\s+txout_branch\s", f.read(), re.M | re.I)
+
+
 def stage_net(netlist, path):
     """A net inside txout as the netlist names it: xb33.d on the schematic, xb33_d once txout is extracted flat."""
-    with open(netlist) as f:
-        hierarchical = re.search(r"^\.subckt\s+txout_branch\s", f.read(), re.M | re.I)
-    return path if hierarchical else path.replace(".", "_")
+    return path.replace(".", "_") if txout_extracted(netlist) else path

@@ -197,9 +197,7 @@ def block_runs(env, run_dir, parts=None, jobs=2):
     progress("block runs took %.1f CPU s of ngspice" % (cpu_children() - started))
 
     # Fill the keys outside parts from the corner's committed file
-    with open(env["SIGNOFF_NETLIST"]) as f:
-        view = "schematic" if re.search(r"^\.subckt\s+txout_branch\s", f.read(), re.M | re.I) \
-            else "schematic with txout extracted"
+    view = "schematic with txout extracted" if benchenv.txout_extracted(env["SIGNOFF_NETLIST"]) else "schematic"
     header = ["Block runs at corner %s (%.3g V, %s C), %s, written by benches/chain.py"
               % (env.get("SIGNOFF_CORNER", "?"), vdd, env.get("SIGNOFF_TEMP", "?"), view)] + list(ASSUMPTIONS)
     simulated = [key for part in parts for key in KEYS[part]]

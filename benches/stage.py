@@ -112,8 +112,7 @@ def source(deck, net, points, up_ohm, down_ohm):
 
 
 def probes(netlist):
-    # Name the predriver nodes as txdj does, keyed by their figures' names
-    return {node.replace(".", "_"): "v(xdrv.%s)" % benchenv.stage_net(netlist, node) for node in txdj.NODES}
+    return {name: "v(%s)" % net for name, net in txdj.driver_nodes(netlist, "xdrv").items()}
 
 
 def build(env, codes, edges, bits, tmax, table, nodes):
@@ -178,25 +177,6 @@ def pin_edges(time, wave, vdd, t_start):
     # Report the slowest 20-80% edges that reach a stage input
     found = jitter.time_constant(time, wave, 0.0, vdd, t_start)
     return 1e12 * math.log(4) * found["rise_tau_s"], 1e12 * math.log(4) * found["fall_tau_s"]
-
-
-def figures(result, taus):
-    """Return the printed figures, and refuse any that is missing or not finite."""
-    values = [("dj_pct", 100 * result["dj_ui"], "%.3f"), ("dj_ps", 1e12 * result["dj_s"], "%.2f"),
-              ("even_ui_ps", 1e12 * result["even_ui_s"], "%.2f"),
-              ("odd_ui_ps", 1e12 * result["odd_ui_s"], "%.2f"),
-              ("rise_offset_ps", 1e12 * result["rise_offset_s"], "%.2f"),
-              ("fall_offset_ps", 1e12 * result["fall_offset_s"], "%.2f"),
-              ("pad_skew_ps", 1e12 * (result["rise_offset_s"] - result["fall_offset_s"]), "%.2f"),
-              ("crossings", result["crossings"], "%d")]
-    if not taus:
-        raise ValueError("no predriver node was measured")
-    values += [("%s_tau_ps" % name, 1e12 * tau, "%.1f") for name, tau in taus.items()]
-    values.append(("max_tau_ps", 1e12 * max(taus.values()), "%.1f"))
-    for name, value, _ in values:
-        if not math.isfinite(value):
-            raise ValueError("%s is not finite" % name)
-    return [("%s = " + form) % (name, value) for name, value, form in values]
 
 
 def main():
@@ -272,7 +252,7 @@ def main():
 
     # Print the figures
     try:
-        lines = figures(result, taus)
+        lines = txdj.figures(result, taus)
     except (KeyError, TypeError, ValueError) as error:
         fail("figures: %s" % error)
     print("\n".join(lines))

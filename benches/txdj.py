@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Transmitter jitter bench
 import argparse
+import math
 import os
 import sys
 import tomllib
@@ -21,9 +22,28 @@ NODES += ["%s.%s" % (branch, node) for branch in ("xb33", "xb1")
           for node in ("d", "pu1", "pu2", "pug", "pd1", "pd2", "pdg")]
 
 
-def driver_nodes(netlist):
-    """Probed nets inside the slice's txout, keyed by the name that their figures take."""
-    return {node.replace(".", "_"): "%s.%s" % (DRIVER, benchenv.stage_net(netlist, node)) for node in NODES}
+def driver_nodes(netlist, driver=DRIVER):
+    """Probed nets inside the driver's txout, keyed by the name that their figures take."""
+    return {node.replace(".", "_"): "%s.%s" % (driver, benchenv.stage_net(netlist, node)) for node in NODES}
+
+
+def figures(result, taus):
+    """Return the printed figures, and refuse any that is missing or not finite."""
+    values = [("dj_pct", 100 * result["dj_ui"], "%.3f"), ("dj_ps", 1e12 * result["dj_s"], "%.2f"),
+              ("even_ui_ps", 1e12 * result["even_ui_s"], "%.2f"),
+              ("odd_ui_ps", 1e12 * result["odd_ui_s"], "%.2f"),
+              ("rise_offset_ps", 1e12 * result["rise_offset_s"], "%.2f"),
+              ("fall_offset_ps", 1e12 * result["fall_offset_s"], "%.2f"),
+              ("pad_skew_ps", 1e12 * (result["rise_offset_s"] - result["fall_offset_s"]), "%.2f"),
+              ("crossings", result["crossings"], "%d")]
+    if not taus:
+        raise ValueError("no predriver node was measured")
+    values += [("%s_tau_ps" % name, 1e12 * tau, "%.1f") for name, tau in taus.items()]
+    values.append(("max_tau_ps", 1e12 * max(taus.values()), "%.1f"))
+    for name, value, _ in values:
+        if not math.isfinite(value):
+            raise ValueError("%s is not finite" % name)
+    return [("%s = " + form) % (name, value) for name, value, form in values]
 
 
 def fail(message):
@@ -180,17 +200,11 @@ def main():
             fail("node %s: %s" % (net, error))
         taus[name] = found["tau_s"]
 
-    print("dj_pct = %.3f" % (100 * result["dj_ui"]))
-    print("dj_ps = %.2f" % (1e12 * result["dj_s"]))
-    print("even_ui_ps = %.2f" % (1e12 * result["even_ui_s"]))
-    print("odd_ui_ps = %.2f" % (1e12 * result["odd_ui_s"]))
-    print("rise_offset_ps = %.2f" % (1e12 * result["rise_offset_s"]))
-    print("fall_offset_ps = %.2f" % (1e12 * result["fall_offset_s"]))
-    print("pad_skew_ps = %.2f" % (1e12 * (result["rise_offset_s"] - result["fall_offset_s"])))
-    print("crossings = %d" % result["crossings"])
-    for name, tau in taus.items():
-        print("%s_tau_ps = %.1f" % (name, 1e12 * tau))
-    print("max_tau_ps = %.1f" % (1e12 * max(taus.values())))
+    try:
+        lines = figures(result, taus)
+    except (KeyError, TypeError, ValueError) as error:
+        fail("figures: %s" % error)
+    print("\n".join(lines))
 
 
 if __name__ == "__main__":

@@ -255,6 +255,14 @@ Lane on the drawn stage
   sampling point part from the lane at ss_cold. The ss_cold eye width and the
   sampling agreement are listed as open.
 
+Logic bench on the drawn-stage parameters
+  With the model parameter files regenerated from block runs with txout
+  extracted, the small_eye case of the logic bench (ss_cold file, 80 mV eye)
+  trains vref to 400.4 mV in an eye of 353.3 to 433.2 mV, 7.15 mV from its
+  centre against the 7 mV that the case allows (CI run of eacedc3). No change
+  was tried yet; the case is listed with the delay-jump fault that it
+  blocks.
+
 Replica against the drawn fingers
   The drawn unit is built from fingers (2.3 um P and 1 um N control fingers,
   4 um and 2 um switch fingers) that sit in other model bins than the

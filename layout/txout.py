@@ -128,7 +128,6 @@ class Row:
             pitch = snap(length + SD)
             x_end = x + len(gates) * pitch + SD
             bottom, top = (base, base + width) if self.gate_up else (base - width, base)
-            near_gate = top if self.gate_up else bottom
             self.diffs.append((x, bottom, x_end, top))
 
             # Diffusion and implants
@@ -335,7 +334,6 @@ def resistor(cell, xc, y0, width=1.0, body=3.3, head=2.08):
     cell.box("polyres", xc - half, y0 + head, xc + half, y0 + head + body)
     heads = []
     for low, high in ((y0, y0 + head), (top - head, top)):
-        inner = high if low == y0 else low
         # slot contacts start at the body's edge and stop 0.08 short of the poly's end
         if low == y0:
             cell.box("licon", xc - 0.095, low + 0.08, xc + 0.095, high)

@@ -8,6 +8,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import stage  # noqa: E402
+import txdj  # noqa: E402
 
 PATTERN = [1, 0, 0, 1, 1, 1, 0, 0]
 
@@ -109,7 +110,7 @@ RESULT = dict(dj_ui=0.08, dj_s=40e-12, even_ui_s=501e-12, odd_ui_s=499e-12, rise
 
 
 def test_figures_name_every_figure():
-    lines = stage.figures(RESULT, {"xn_b": 76e-12, "xb33_d": 80e-12})
+    lines = txdj.figures(RESULT, {"xn_b": 76e-12, "xb33_d": 80e-12})
     print("\n".join(lines))
     assert lines[0] == "dj_pct = 8.000"
     assert "pad_skew_ps = 2.00" in lines
@@ -120,16 +121,16 @@ def test_figures_name_every_figure():
 @pytest.mark.parametrize("change", [{"dj_ui": float("nan")}, {"odd_ui_s": float("inf")}])
 def test_figures_refuse_a_value_that_is_not_finite(change):
     with pytest.raises(ValueError):
-        stage.figures(dict(RESULT, **change), {"xn_b": 76e-12})
+        txdj.figures(dict(RESULT, **change), {"xn_b": 76e-12})
 
 
 def test_figures_refuse_a_missing_value():
     result = dict(RESULT)
     del result["fall_offset_s"]
     with pytest.raises(KeyError):
-        stage.figures(result, {"xn_b": 76e-12})
+        txdj.figures(result, {"xn_b": 76e-12})
     with pytest.raises(ValueError):
-        stage.figures(RESULT, {})
+        txdj.figures(RESULT, {})
 
 
 # Stop before simulating when the environment is incomplete
