@@ -65,7 +65,7 @@ def pulse_points(start, width, edge, high, low=0.0):
 
 
 def run_decks(jobs, limit=2):
-    """Run (name, deck path) jobs, at most limit at once, and return name -> (log, cpu seconds)."""
+    """Run (name, deck path) jobs, at most limit at once, and return name -> (log, cpu seconds, peak MB)."""
     waiting = list(jobs)
     running = {}
     results = {}
@@ -88,6 +88,7 @@ def run_decks(jobs, limit=2):
         name, path, log, started = running.pop(pid)
         log.close()
         cpu = usage.ru_utime + usage.ru_stime
+        peak = usage.ru_maxrss / 1024
         with open(path + ".log") as f:
             text = f.read()
         code = os.waitstatus_to_exitcode(status)
@@ -101,8 +102,8 @@ def run_decks(jobs, limit=2):
                 if bad in lowered:
                     failures.append("%s: ngspice reported '%s', see %s.log" % (name, bad, path))
                     break
-        results[name] = (text, cpu)
-        progress("%s took %.1f CPU s (%.1f s wall)" % (name, cpu, time.monotonic() - started))
+        results[name] = (text, cpu, peak)
+        progress("%s took %.1f CPU s (%.1f s wall, %.0f MB peak)" % (name, cpu, time.monotonic() - started, peak))
     if failures:
         raise BlockRunError("; ".join(failures))
     return results
@@ -111,3 +112,7 @@ def run_decks(jobs, limit=2):
 def cpu_children():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def peak_children():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024

@@ -9,6 +9,7 @@ from blockrun_tx import UI, clock_bursts, common_tx, data_stage, neighbour_sourc
 
 LAUNCH_CYCLES = 7
 LAUNCH_FIRST = 3
+SETTLE_PERIODS = 4
 LAUNCH_SPREAD = 5e-12
 STROBE_EDGE = 100e-12
 STROBE_START = 1e-9
@@ -49,7 +50,7 @@ def step_t50(pulse, dt):
 
 # Transmit pair
 
-def launch_deck(env, folder, codes):
+def launch_deck(env, folder, codes, cycles=LAUNCH_CYCLES, name="launch"):
     """Data txout and the strobe transmitters from one txclk, through the channel to both far ends."""
     deck = Deck("* strobe launch against data", env, ("slice/strobe.spice", "channel/channel.spice"))
     deck.add(".option num_threads=1 klu")
@@ -57,7 +58,7 @@ def launch_deck(env, folder, codes):
     deck.add("vdd_load vdd_load 0 {vdd}")
 
     # Clock the data and strobe transmitters
-    clock_bursts(deck, LAUNCH_CYCLES)
+    clock_bursts(deck, cycles)
     deck.add("rrstn vdd rstn 1k", "xclk ck0 ck90 ck180 ck270 rstn ck ckb cq cqb rst vdd 0 txclk")
     serialiser_load(deck)
 
@@ -79,28 +80,28 @@ def launch_deck(env, folder, codes):
              "xsrx stf scf dqs vdd_load vdd 0 strobe_rx")
     neighbour_sources(deck, {})
 
-    stop = STROBE_START + LAUNCH_CYCLES * PERIOD + 1.5e-9
+    stop = STROBE_START + cycles * PERIOD + 1.5e-9
     probes = ["v(ck)", "v(stf)", "v(scf)"]
     deck.add(".save %s" % " ".join(probes))
     deck.control("tran 5p %g 0 %g" % (stop, T_MAX),
-                 "wrdata %s %s" % (os.path.join(folder, "launch.dat"), " ".join(probes)))
+                 "wrdata %s %s" % (os.path.join(folder, name + ".dat"), " ".join(probes)))
     return deck, probes
 
 
-def launch_figures(folder, probes, vdd, t50_main):
+def launch_figures(folder, probes, vdd, t50_main, name="launch", cycles=LAUNCH_CYCLES, first=LAUNCH_FIRST):
     try:
-        data = measure.read_wrdata(os.path.join(folder, "launch.dat"), probes)
+        data = measure.read_wrdata(os.path.join(folder, name + ".dat"), probes)
     except ValueError as error:
         raise BlockRunError(str(error)) from None
     time = data["time"]
     ck = measure.edges(time, data["v(ck)"], vdd / 2, rising=True)
     strobe = measure.edges(time, data["v(stf)"] - data["v(scf)"], 0.0, rising=True)
-    if ck.size < LAUNCH_CYCLES - 1 or strobe.size < LAUNCH_CYCLES - 2:
+    if ck.size < cycles - 1 or strobe.size < cycles - 2:
         raise BlockRunError("the transmit pair gave %d ck and %d strobe edges" % (ck.size, strobe.size))
 
     # Pair each ck edge with the strobe crossing nearest half a UI after the data's 50% point
     offsets = []
-    for edge in ck[LAUNCH_FIRST:]:
+    for edge in ck[first:]:
         expected = edge + t50_main + UI / 2
         nearest = strobe[np.argmin(np.abs(strobe - expected))]
         if abs(nearest - expected) < UI:
@@ -115,14 +116,21 @@ def launch_figures(folder, probes, vdd, t50_main):
 
 # Far-end strobe of the transmit pair
 
-def far_end_strobe(folder):
-    """One settled period of the strobe at the far-end pads of the transmit-pair run, as Fourier terms.
+class StrobeMoving(BlockRunError):
+    pass
 
-    The period starts half a UI before the second-to-last far-end rising crossing, in the low phase,
-    and must repeat the period before it within REPLAY_TOLERANCE on both lines.
+
+def far_end_strobe(folder, name="launch", further=0):
+    """One settled period of the strobe at the far-end pads of a transmit-pair run, as Fourier terms.
+
+    The period starts half a UI before a far-end rising crossing, in the low phase, and must repeat
+    the period before it within REPLAY_TOLERANCE on both lines. A run of further extra cycles is
+    read from the period that many crossings before the second-to-last one, and the first period
+    that repeats is taken. Returns the terms, the count of further periods it took and how far the
+    taken period moved.
     """
     try:
-        data = measure.read_wrdata(os.path.join(folder, "launch.dat"), ["v(ck)", "v(stf)", "v(scf)"])
+        data = measure.read_wrdata(os.path.join(folder, name + ".dat"), ["v(ck)", "v(stf)", "v(scf)"])
     except ValueError as error:
         raise BlockRunError(str(error)) from None
     time = data["time"]
@@ -132,22 +140,31 @@ def far_end_strobe(folder):
         raise BlockRunError("the strobe never reaches the far-end pads")
     rising = measure.edges(time, pad, 0.0, rising=True)
     rising = rising[rising > time[live[0]]]
-    if rising.size < 3:
+    if rising.size < 3 + further:
         raise BlockRunError("the transmit pair gave %d strobe crossings at the far end" % rising.size)
-    start = rising[-2] - UI / 2
-    grid = start + PERIOD * np.arange(REPLAY_SAMPLES) / REPLAY_SAMPLES
+
+    # Take the first period that repeats the one before it
+    first = rising.size - 2 - further
+    for index in range(first, rising.size - 1):
+        grid = rising[index] - UI / 2 + PERIOD * np.arange(REPLAY_SAMPLES) / REPLAY_SAMPLES
+        waves = {}
+        moved = {}
+        for net in ("stf", "scf"):
+            waves[net] = np.interp(grid, time, data["v(%s)" % net])
+            moved[net] = float(np.max(np.abs(waves[net] - np.interp(grid - PERIOD, time, data["v(%s)" % net]))))
+        if max(moved.values()) <= REPLAY_TOLERANCE:
+            break
+    else:
+        net = max(moved, key=moved.get)
+        raise StrobeMoving("the far-end strobe on %s moves by %.1f mV from one period to the next%s"
+                           % (net, moved[net] * 1e3, " after %d further periods" % further if further else ""))
+
     terms = {}
-    for net in ("stf", "scf"):
-        wave = np.interp(grid, time, data["v(%s)" % net])
-        before = np.interp(grid - PERIOD, time, data["v(%s)" % net])
-        moved = np.max(np.abs(wave - before))
-        if moved > REPLAY_TOLERANCE:
-            raise BlockRunError("the far-end strobe on %s moves by %.1f mV from one period to the next"
-                                % (net, moved * 1e3))
+    for net, wave in waves.items():
         spectrum = np.fft.rfft(wave) / REPLAY_SAMPLES
         terms[net] = [(float(spectrum[0].real), 0.0)] + \
             [(float(2 * spectrum[k].real), float(-2 * spectrum[k].imag)) for k in range(1, REPLAY_HARMONICS + 1)]
-    return terms
+    return terms, index - first, max(moved.values())
 
 
 def replay_sources(deck, terms, cycles):
@@ -229,6 +246,7 @@ def dly_deck(env, folder, kind, terms=None, codes=DLY_CODES):
         deck.add("cl_%s %s 0 10f" % (net, net))
 
     probes = "v(stf) v(scf) v(ckr) v(ckf)"
+    deck.add(".save %s" % probes)
     tail = STROBE_START + STROBE_CYCLES * PERIOD + SWEEP_TAIL
     lines = []
     if kind == "pulses":

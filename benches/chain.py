@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -15,7 +16,7 @@ import benchenv  # noqa: E402
 import blockrun_rx as rx  # noqa: E402
 import blockrun_strobe as strobe  # noqa: E402
 import blockrun_tx as tx  # noqa: E402
-from blockrun_deck import BlockRunError, cpu_children, progress, run_decks  # noqa: E402
+from blockrun_deck import BlockRunError, cpu_children, peak_children, progress, run_decks  # noqa: E402
 
 PARTS = ("zq", "tx", "strobe", "rx")
 CELLS = ("txclk", "ser8", "txctl", "txout", "zqdac", "zqrep", "pad", "rxref", "slicer", "demux", "dqsamp", "dqsdly")
@@ -114,6 +115,7 @@ def block_runs(env, run_dir, parts=None, jobs=2):
     folder = os.path.join(os.path.abspath(run_dir), "blocks")
     os.makedirs(folder, exist_ok=True)
     started = cpu_children()
+    started_wall = time.monotonic()
     values = {}
 
     # Impedance tables, which set the codes of every later run
@@ -157,9 +159,25 @@ def block_runs(env, run_dir, parts=None, jobs=2):
         decks += [("rxref", os.path.join(folder, "rxref.sp")), ("slicer", os.path.join(folder, "slicer.sp"))]
     logs.update(run_decks(decks, jobs))
 
+    # Far-end strobe of the transmit pair
+    # A strobe still moving from one period to the next gets one longer run of a fixed count of
+    # further periods, and the first period in it that repeats the one before is replayed. A slow
+    # slip in the transmitters then fails its rows instead of stopping the chain.
+    launch_name, launch_cycles, further = "launch", strobe.LAUNCH_CYCLES, 0
+    if "strobe" in parts:
+        try:
+            terms, _, moved = strobe.far_end_strobe(folder)
+        except strobe.StrobeMoving as error:
+            progress("%s, so the transmit pair runs %d periods longer" % (error, strobe.SETTLE_PERIODS))
+            launch_name, launch_cycles = "launch_settle", strobe.LAUNCH_CYCLES + strobe.SETTLE_PERIODS
+            longer, launch_probes = strobe.launch_deck(env, folder, codes, launch_cycles, launch_name)
+            longer.write(os.path.join(folder, launch_name + ".sp"))
+            logs.update(run_decks([(launch_name, os.path.join(folder, launch_name + ".sp"))], jobs))
+            terms, further, moved = strobe.far_end_strobe(folder, launch_name, strobe.SETTLE_PERIODS)
+        progress("the far-end strobe repeats within %.1f mV, further periods to settle: %d" % (moved * 1e3, further))
+
     # Strobe delay sweep with the far-end strobe that the transmit pair gave
     if "strobe" in parts:
-        terms = strobe.far_end_strobe(folder)
         half = len(strobe.DLY_CODES) // 2
         sweeps = []
         for name, subset in (("dly", strobe.DLY_CODES[:half]), ("dly_high", strobe.DLY_CODES[half:])):
@@ -180,7 +198,8 @@ def block_runs(env, run_dir, parts=None, jobs=2):
         for key, response in tx.xtalk_figures(folder, xtalk_probes, aggressors, pulse["pulse_main"].max()).items():
             values[key] = list(response)
     if "strobe" in parts:
-        launch_s = strobe.launch_figures(folder, launch_probes, vdd, t50)
+        launch_s = strobe.launch_figures(folder, launch_probes, vdd, t50, launch_name, launch_cycles,
+                                         strobe.LAUNCH_FIRST + further)
         progress("strobe crosses %.1f ps after the data step's 50%% point" % (launch_s * 1e12))
         delays, skew, error = strobe.dly_figures(folder, vdd)
         progress("pad to ckr %.1f to %.1f ps over the codes, bit weights miss code 63 by %.1f ps"
@@ -192,14 +211,20 @@ def block_runs(env, run_dir, parts=None, jobs=2):
         values.update(vref_v=vref, trim_v=trim, slicer_sigma_v=rx.SLICER_SIGMA_V,
                       slicer_noise_v=rx.SLICER_NOISE_V)
         values.update(rx.slicer_figures(logs["slicer"][0]))
-    for name, (_, cpu) in sorted(logs.items()):
-        progress("deck %s: %.1f CPU s" % (name, cpu))
-    progress("block runs took %.1f CPU s of ngspice" % (cpu_children() - started))
+    for name, (_, cpu, peak) in sorted(logs.items()):
+        progress("deck %s: %.1f CPU s, %.0f MB peak" % (name, cpu, peak))
+    progress("block runs took %.1f CPU s of ngspice and %.1f s of wall time, largest run %.0f MB"
+             % (cpu_children() - started, time.monotonic() - started_wall, peak_children()))
 
     # Fill the keys outside parts from the corner's committed file
     view = "schematic with txout extracted" if benchenv.txout_extracted(env["SIGNOFF_NETLIST"]) else "schematic"
     header = ["Block runs at corner %s (%.3g V, %s C), %s, written by benches/chain.py"
               % (env.get("SIGNOFF_CORNER", "?"), vdd, env.get("SIGNOFF_TEMP", "?"), view)] + list(ASSUMPTIONS)
+    if launch_cycles != strobe.LAUNCH_CYCLES:
+        header.append("The far-end strobe moved more than %.0f mV a period in the %d-cycle transmit-pair run, so the"
+                      % (strobe.REPLAY_TOLERANCE * 1e3, strobe.LAUNCH_CYCLES))
+        header.append("strobe timing comes from a run of %d cycles (further periods to settle: %d)."
+                      % (launch_cycles, further))
     simulated = [key for part in parts for key in KEYS[part]]
     missing = [key for part in PARTS for key in KEYS[part] if key not in values]
     if missing:

@@ -267,15 +267,19 @@ def test_fill_codes_refuses(change):
         strobe.fill_codes(delays)
 
 
-def write_launch(path, amplitude=lambda cycle: 0.42, vectors=("v(ck)", "v(stf)", "v(scf)")):
+def write_launch(path, amplitude=lambda cycle: 0.42, vectors=("v(ck)", "v(stf)", "v(scf)"), stop=10e-9,
+                 complement=None):
     # Far-end strobe pads: parked, then a smooth 1 GHz strobe whose rising crossings fall at 3.3 + k ns
-    # The second harmonic makes each half period lopsided, so a mirrored replay shows.
-    time = np.arange(0, 10e-9, 1e-12)
-    cycle = np.floor((time - 3.3e-9) / strobe.PERIOD + 0.25)
+    # The second harmonic makes each half period lopsided, so a mirrored replay shows. Each cycle k
+    # takes its own amplitude from 2 ps before 3.05 + k ns, so that a period read from a quarter
+    # period before a crossing lies in one cycle, and scf may take another amplitude.
+    time = np.arange(0, stop, 1e-12)
+    cycle = np.floor((time - 3.3e-9) / strobe.PERIOD + 0.252)
     phase = 2 * np.pi * (time - 3.3e-9) / strobe.PERIOD
     shape = np.tanh(3 * np.sin(phase) + 0.8 * np.sin(2 * phase))
     swing = np.where(time < 3.05e-9, 0.0, np.vectorize(amplitude)(cycle) * shape)
-    columns = {"v(ck)": np.zeros_like(time), "v(stf)": 0.84 + swing, "v(scf)": 0.84 - swing}
+    other = swing if complement is None else np.where(time < 3.05e-9, 0.0, np.vectorize(complement)(cycle) * shape)
+    columns = {"v(ck)": np.zeros_like(time), "v(stf)": 0.84 + swing, "v(scf)": 0.84 - other}
     table = np.column_stack([time] + [columns[name] for name in vectors])
     np.savetxt(path, table, header=" ".join(("time",) + tuple(vectors)), comments="")
     return time, columns
@@ -296,7 +300,8 @@ def test_far_end_strobe_known_answer(tmp_path, monkeypatch):
     # Start the replay off the period grid, so that its phase reference shows
     monkeypatch.setattr(strobe, "STROBE_START", 1.3e-9)
     time, columns = write_launch(str(tmp_path / "launch.dat"))
-    terms = strobe.far_end_strobe(str(tmp_path))
+    terms, further, moved = strobe.far_end_strobe(str(tmp_path))
+    assert further == 0 and moved < 1e-3
     assert sorted(terms) == ["scf", "stf"]
     assert len(terms["stf"]) == strobe.REPLAY_HARMONICS + 1
     assert terms["stf"][0][0] == pytest.approx(0.84, abs=1e-4)
@@ -350,6 +355,83 @@ def test_far_end_strobe_refuses(tmp_path, kind):
         write_launch(path, vectors=("v(ck)", "v(stf)"))
     with pytest.raises(BlockRunError):
         strobe.far_end_strobe(str(tmp_path))
+
+
+def settling(cycle):
+    # The swing closes on 0.42 V, moving 18.1, 10.9 and 6.5 mV into cycles 5, 6 and 7
+    return 0.42 - 0.35 * 0.6 ** cycle
+
+
+def fundamental(series):
+    return math.hypot(*series[1])
+
+
+def test_far_end_strobe_settles_within_the_count(tmp_path):
+    # The launch run's period (cycle 5) moves, and the longer run repeats from cycle 7, two periods on
+    write_launch(str(tmp_path / "launch.dat"), amplitude=settling)
+    with pytest.raises(strobe.StrobeMoving, match="18.1 mV"):
+        strobe.far_end_strobe(str(tmp_path))
+    write_launch(str(tmp_path / "launch_settle.dat"), amplitude=settling, stop=14e-9)
+    terms, further, moved = strobe.far_end_strobe(str(tmp_path), "launch_settle", 4)
+    assert further == 2
+    assert moved == pytest.approx(0.14 * 0.6 ** 6, rel=0.01)
+
+    # The replayed period is cycle 7's, not a later or an earlier one
+    write_launch(str(tmp_path / "launch.dat"))
+    steady = fundamental(strobe.far_end_strobe(str(tmp_path))[0]["stf"])
+    assert fundamental(terms["stf"]) / steady == pytest.approx(settling(7) / 0.42, rel=2e-3)
+    assert fundamental(terms["scf"]) / steady == pytest.approx(settling(7) / 0.42, rel=2e-3)
+
+
+def test_far_end_strobe_count_in_both_orders(tmp_path):
+    # One line settles and the other keeps growing, so the count runs out and the moving line is named
+    for moving, amplitudes in (("stf", (lambda cycle: 0.3 + 0.02 * cycle, settling)),
+                               ("scf", (settling, lambda cycle: 0.3 + 0.02 * cycle))):
+        write_launch(str(tmp_path / "launch_settle.dat"), amplitude=amplitudes[0], complement=amplitudes[1],
+                     stop=14e-9)
+        with pytest.raises(strobe.StrobeMoving, match="on %s moves by 19.9 mV .* after 4 further periods" % moving):
+            strobe.far_end_strobe(str(tmp_path), "launch_settle", 4)
+
+
+@pytest.mark.parametrize("kind", ["growing", "short", "absent", "missing"])
+def test_far_end_strobe_refuses_after_the_count(tmp_path, kind):
+    path = str(tmp_path / "launch_settle.dat")
+    if kind == "growing":
+        write_launch(path, amplitude=lambda cycle: 0.3 + 0.02 * cycle, stop=14e-9)
+    elif kind == "short":
+        write_launch(path, amplitude=settling)
+    elif kind == "missing":
+        write_launch(path, amplitude=settling, stop=14e-9, vectors=("v(ck)", "v(scf)"))
+    with pytest.raises(BlockRunError):
+        strobe.far_end_strobe(str(tmp_path), "launch_settle", 4)
+
+
+def test_launch_deck_runs_longer(tmp_path):
+    env = {"vdd": 1.8, "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}
+    codes = {"zcu": 4, "zpu": 32, "zcd": 4, "zpd": 32}
+    cycles = strobe.LAUNCH_CYCLES + strobe.SETTLE_PERIODS
+    deck = strobe.launch_deck(env, str(tmp_path), codes, cycles, "launch_settle")[0]
+    text = "\n".join(deck.lines)
+    stop = float(re.search(r"^tran 5p (\S+)", text, re.M).group(1))
+    assert stop == pytest.approx(strobe.STROBE_START + cycles * strobe.PERIOD + 1.5e-9)
+    assert "wrdata %s " % os.path.join(str(tmp_path), "launch_settle.dat") in text
+    ck0 = [line for line in deck.lines if line.startswith("v_ck0 ")][0]
+    assert ck0.count(" %g " % 1.8) == 2 * cycles
+
+
+def test_block_decks_save_what_they_write(tmp_path):
+    # Check that every transient deck keeps only the vectors it writes
+    env = {"vdd": 1.8, "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}
+    codes = {"zcu": 4, "zpu": 32, "zcd": 4, "zpd": 32}
+    folder = str(tmp_path)
+    terms = {net: [(0.84, 0.0), (0.4, 0.1)] for net in ("stf", "scf")}
+    decks = [strobe.launch_deck(env, folder, codes)[0], tx.pulse_deck(env, folder, codes, "main")[0],
+             tx.pulse_deck(env, folder, codes, "xtalk")[0], tx.dram_deck(env, folder, codes)[0],
+             strobe.dly_deck(env, folder, "pulses"), strobe.dly_deck(env, folder, "sweep", terms)]
+    for deck in decks:
+        saves = [line.split()[1:] for line in deck.lines if line.startswith(".save")]
+        written = {tuple(line.split()[2:]) for line in deck.lines if line.startswith("wrdata ")}
+        assert len(saves) == 1 and written == {tuple(saves[0])}, deck.lines[0]
 
 
 # Receiver
