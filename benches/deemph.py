@@ -13,6 +13,7 @@ import benchenv
 
 UI = 500e-12
 EDGE = 50e-12
+LOAD_OHM = 50.0
 
 
 def fail(message):
@@ -20,7 +21,7 @@ def fail(message):
 
 
 def environment():
-    env = benchenv.environment("deemph", ("txctl", "txout", "zqdac"), ("SIGNOFF_VDD",))
+    env = benchenv.environment("deemph", ("txctl", "txout", "zqdac", "pad"), ("SIGNOFF_VDD",))
     return env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"], env["vdd"]
 
 
@@ -65,11 +66,44 @@ def common(header, netlist, args, tap):
     lines += ["xdac zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 vctlp vctln vdd 0 zqdac"]
     lines += benchenv.output_stage("xtx", "ev od evp odp ck ckb",
                                    "tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcd0 zcd1 zcd2 oe odt vctlp vctln",
-                                   "pad", "vddq vdd 0")
+                                   "core", "vddq vdd 0")
 
-    # Load the pad with the pad capacitance and the far-end 50 ohm
-    lines += ["xcpad pad 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10", "rterm pad 0 50"]
+    # Load the stage with its pad and the far-end 50 ohm
+    lines += ["xpad pad core vdd 0 pad", "rterm pad 0 %g" % LOAD_OHM]
     return lines
+
+
+def read_points(text, count):
+    """Bond-pad and core voltages of each operating point echoed by the static sweep."""
+    found = {}
+    for match in re.finditer(r"^point (\S+)(.*)$", text, re.M):
+        fields = match.group(2).split()
+        try:
+            index = int(match.group(1))
+            values = tuple(float(field) for field in fields)
+        except ValueError:
+            raise ValueError("unreadable point line: %s" % match.group(0).strip()) from None
+        if len(values) != 2 or not all(math.isfinite(v) for v in values):
+            raise ValueError("point %d does not hold two finite voltages" % index)
+        if index in found or not 0 <= index < count:
+            raise ValueError("point %d is repeated or out of range" % index)
+        found[index] = values
+    if len(found) != count:
+        raise ValueError("%d of %d operating points did not run" % (count - len(found), count))
+    return found
+
+
+def launch(level, vdd, load=LOAD_OHM):
+    """Tap-0 steady one at the bond pad in percent of VDD, and the pad's series resistance from it."""
+    try:
+        pad, core = level[(0, 1, 1)]
+    except (KeyError, TypeError, ValueError):
+        raise ValueError("no tap-0 steady-one point") from None
+    if not all(isinstance(v, float) and math.isfinite(v) for v in (pad, core, vdd)) or vdd <= 0:
+        raise ValueError("launch point is not a set of finite voltages")
+    if not 0 < pad <= core < vdd:
+        raise ValueError("launch levels out of order: pad %g V, core %g V, vdd %g V" % (pad, core, vdd))
+    return 100 * pad / vdd, (core - pad) * load / pad
 
 
 def static(header, netlist, workdir, vdd, args):
@@ -87,7 +121,7 @@ def static(header, netlist, workdir, vdd, args):
                 lines.append("alter vtap%d = %g" % (b, ((code >> b) & 1) * vdd))
             for name, value in (("ev", now), ("od", now), ("evp", post), ("odp", post)):
                 lines.append("alter v%s = %g" % (name, value * vdd))
-            lines += ["destroy all", "op", "let vp = v(pad)", "echo point %d $&vp" % index]
+            lines += ["destroy all", "op", "let vp = v(pad)", "let vc = v(core)", "echo point %d $&vp $&vc" % index]
     lines += ["quit", ".endc", ".end"]
     path = os.path.join(workdir, "deemph_static.cir")
     with open(path, "w") as f:
@@ -98,13 +132,14 @@ def static(header, netlist, workdir, vdd, args):
         f.write(result.stdout + result.stderr)
     if result.returncode != 0:
         fail("ngspice exited with %d, see %s" % (result.returncode, path))
-    found = {int(m.group(1)): float(m.group(2))
-             for m in re.finditer(r"^point (\d+) (\S+)\s*$", result.stdout, re.M)}
-    if len(found) != len(points):
-        fail("%d of %d operating points did not run" % (len(points) - len(found), len(points)))
-    level = {points[i]: found[i] for i in found}
+    try:
+        found = read_points(result.stdout, len(points))
+    except ValueError as error:
+        fail("%s, see %s" % (error, path))
+    both = {points[i]: found[i] for i in found}
+    level = {key: value[0] for key, value in both.items()}
 
-    # Compare the transition and the held swing per tap code
+    # Compare the transition and the held swing per tap code at the bond pad
     print("code  V(1,0)   V(1,1)   V(0,0)   V(0,1)   de-emphasis dB  ideal dB")
     emphasis = []
     for code in range(16):
@@ -122,6 +157,15 @@ def static(header, netlist, workdir, vdd, args):
     print("min_step_db = %.3f" % min(steps))
     print("max_step_db = %.3f" % max(steps))
     print("swing_code0_v = %.4f" % (level[(0, 1, 1)] - level[(0, 0, 0)]))
+
+    # Launch level into the far-end load
+    try:
+        percent, series = launch(both, vdd)
+    except ValueError as error:
+        fail(str(error))
+    print("deemph: launch %.4f V at the bond pad, %.4f V at the core side" % both[(0, 1, 1)])
+    print("launch_level_pct = %.3f" % percent)
+    print("pad_series_ohm = %.3f" % series)
 
 
 def pwl(bits, start, period, vdd):
