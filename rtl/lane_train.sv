@@ -13,6 +13,7 @@ module lane_train #(
     parameter int TRIM_SETTLE = 16,
     parameter int ALIGN_WAIT  = 16,
     parameter int LIMIT       = 200000,  // core cycles before a loop gives up
+    parameter int TAP_HALVES  = 11,      // vsel tap in half trim steps, 5.51 to 5.62 steps in the corner parameter files
     parameter bit [4:0]  VSEL_RESET  = 5'd20,
     parameter bit [15:0] ALIGN_WORD  = 16'h00ff
 ) (
@@ -91,12 +92,16 @@ module lane_train #(
     logic [6:0] keep_length[NDQ];
     logic [2:0] fine_high  [NDQ];
     logic [2:0] fine_low   [NDQ];
+    logic signed [3:0] centre_trim [NDQ];
 
-    // Shift both trims of every DQ by the fine offset, held at the ends of the code
+    // Shift both trims of every DQ by the fine offset and its trained centre, held at the ends of the code
+    logic signed [4:0] trim_offset [NDQ];
+
     always_comb
         for (int i = 0; i < NDQ; i++) begin
-            trim0[i*5 +: 5] = shifted(trim0_base[i*5 +: 5], fine_offset);
-            trim1[i*5 +: 5] = shifted(trim1_base[i*5 +: 5], fine_offset);
+            trim_offset[i]  = fine_offset + centre_trim[i];
+            trim0[i*5 +: 5] = shifted(trim0_base[i*5 +: 5], trim_offset[i]);
+            trim1[i*5 +: 5] = shifted(trim1_base[i*5 +: 5], trim_offset[i]);
         end
 
     assign all_settled = &dly_settled;
@@ -151,6 +156,7 @@ module lane_train #(
                 keep_length[i] <= '0;
                 fine_high[i]   <= '0;
                 fine_low[i]    <= '0;
+                centre_trim[i] <= '0;
             end
         end else begin
             rrst       <= 1'b0;
@@ -199,6 +205,7 @@ module lane_train #(
                             keep_length[i]       <= '0;
                             best_length[i]       <= '0;
                             run_length[i]        <= '0;
+                            centre_trim[i]       <= '0;
                         end
                     end else if (start_align) begin
                         state        <= ALIGN_BEGIN;
@@ -310,12 +317,14 @@ module lane_train #(
                         descending  <= 1'b1;
                         state       <= STEP;
                     end else begin
-                        // Round to the tap nearest the centre, which the fine margins settle when the
-                        // window spans an even number of taps
+                        // Take the tap nearest the centre, which the fine margins settle when the window
+                        // spans an even number of taps, and move the trims from it to the centre
                         for (int i = 0; i < NDQ; i++) begin
-                            if (best_length[i] != 0)
+                            if (best_length[i] != 0) begin
                                 vsel[i*5 +: 5] <= 5'(best_start[i] + 6'((best_length[i] - 7'd1) >> 1)
                                                   + 6'(!best_length[i][0] && fine_high[i] > fine_low[i]));
+                                centre_trim[i] <= centre_step(best_length[i][0], fine_high[i], fine_low[i]);
+                            end
                             best_length[i]       <= '0;
                             dly_target[i*6 +: 6] <= '0;
                         end
@@ -461,6 +470,12 @@ module lane_train #(
                         align_pattern <= 1'b0;
                         align_status  <= &(aligned | (hit & aligned_words())) ? 2'd1 : 2'd2;
                         if (after_train) train_status <= keep_all() ? 2'd1 : 2'd2;
+                        // Move the trained centre into the trim codes, so that TRIM0 and TRIM1 read back as written
+                        for (int i = 0; i < NDQ; i++) begin
+                            trim0_base[i*5 +: 5] <= trim0[i*5 +: 5];
+                            trim1_base[i*5 +: 5] <= trim1[i*5 +: 5];
+                            centre_trim[i]       <= '0;
+                        end
                         state <= IDLE;
                     end else begin
                         state <= ALIGN_WAITING;
@@ -473,6 +488,7 @@ module lane_train #(
                     align_pattern <= 1'b0;
                     lock          <= 1'b0;
                     for (int i = 0; i < NDQ; i++) begin
+                        centre_trim[i]       <= '0;
                         tap[i*4 +: 4]        <= '0;
                         dly_target[i*6 +: 6] <= 6'd32;
                         if (cal) begin
@@ -498,10 +514,20 @@ module lane_train #(
             aligned_words[i] = rx_valid[i] && rx_word[i*16 +: 16] == ALIGN_WORD;
     endfunction
 
-    function automatic logic [4:0] shifted(input logic [4:0] code, input logic signed [3:0] offset);
+    function automatic logic [4:0] shifted(input logic [4:0] code, input logic signed [4:0] offset);
         logic signed [6:0] sum;
         sum = $signed({2'b00, code}) + offset;
         return sum < 0 ? 5'd0 : sum > 31 ? 5'd31 : sum[4:0];
+    endfunction
+
+    // Trim steps from the chosen tap to the window centre, rounded, worked in quarter steps.
+    // The centre lies (high - low) / 2 trim steps above the middle of the window, and in an
+    // even window the chosen tap lies half a tap from that middle, above it when high wins.
+    function automatic logic signed [3:0] centre_step(input logic odd, input logic [2:0] high, input logic [2:0] low);
+        logic signed [6:0] quarters;
+        quarters = 7'(2 * ($signed({1'b0, high}) - $signed({1'b0, low})));
+        if (!odd) quarters = high > low ? quarters - 7'(TAP_HALVES) : quarters + 7'(TAP_HALVES);
+        return 4'((quarters + 7'sd2) >>> 2);
     endfunction
 
     function automatic logic trim_end(input logic [4:0] code);

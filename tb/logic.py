@@ -133,7 +133,8 @@ def main():
         log = os.path.join(run_dir, "%s.log" % name)
         say("case %s started (%s)" % (name, " ".join(["+case=" + scenario, params] + extra)))
         text, code = simulate(bench_vvp, ["+params=" + path, "+case=" + scenario] + extra, log, run_dir)
-        lines = [line for line in text.splitlines() if line.startswith(("check ", "logic_bench: vsel", "logic_bench: dram"))]
+        shown = ("check ", "logic_bench: vsel", "logic_bench: dram", "logic_bench: small_eye")
+        lines = [line for line in text.splitlines() if line.startswith(shown)]
         return name, figures(text), troubles(text, code), lines
 
     # Report each case as it finishes

@@ -191,8 +191,10 @@ module logic_bench;
         eye_high = lane.model.eye_high[best];
     endtask
 
-    function automatic real vref_of(input int dq);
-        return lane.model.p(lane.model.K_VREF, lane.vsel[dq*5 +: 5]);
+    // Decision level of one slicer, vref moved by its trim and its own offset
+    function automatic real level(input int dq, input bit slicer);
+        return slicer ? lane.model.threshold_f[dq] + lane.model.offset_f[dq]
+                      : lane.model.threshold_r[dq] + lane.model.offset_r[dq];
     endfunction
 
     // Scale the data pulse until the eye of DQ 0 is 80 mV
@@ -244,23 +246,46 @@ module logic_bench;
             train_all();
             check_traffic("dram", 256);
             measure_eye();
-            check("vref_in_dram_eye", vref_of(0) > eye_low && vref_of(0) < eye_high,
-                  $sformatf("vref %.1f mV, eye %.1f to %.1f mV", vref_of(0) * 1e3, eye_low * 1e3, eye_high * 1e3));
-            $display("logic_bench: dram vref %.1f mV", vref_of(0) * 1e3);
+            check("vref_in_dram_eye", level(0, 0) > eye_low && level(0, 0) < eye_high
+                                      && level(0, 1) > eye_low && level(0, 1) < eye_high,
+                  $sformatf("slicer levels %.1f and %.1f mV, eye %.1f to %.1f mV", level(0, 0) * 1e3,
+                            level(0, 1) * 1e3, eye_low * 1e3, eye_high * 1e3));
+            $display("logic_bench: dram slicer levels %.1f and %.1f mV", level(0, 0) * 1e3, level(0, 1) * 1e3);
         end
 
         // Vref on an 80 mV eye with the driver and termination apart
         else if (scenario == "small_eye") begin
+            real centre, error_r, error_f;
             calibrate();
             set_eye(0.080);
             run_loop("train", 16'h0004, 100000, 2, 1);
             check_align_status();
             measure_eye();
             $display("logic_bench: trained eye %.1f mV", (eye_high - eye_low) * 1e3);
-            check("vref_at_centre", (vref_of(0) - (eye_low + eye_high) / 2) < 0.007
-                                    && (vref_of(0) - (eye_low + eye_high) / 2) > -0.007,
-                  $sformatf("vref %.1f mV, eye %.1f to %.1f mV", vref_of(0) * 1e3, eye_low * 1e3, eye_high * 1e3));
+            centre  = (eye_low + eye_high) / 2;
+            error_r = level(0, 0) - centre;
+            error_f = level(0, 1) - centre;
+            $display("logic_bench: small_eye slicer levels %.2f and %.2f mV from the eye centre, vsel %0d, trims %0d and %0d",
+                     error_r * 1e3, error_f * 1e3, lane.vsel[4:0], lane.trim0[4:0], lane.trim1[4:0]);
+            check("vref_at_centre", error_r < 0.007 && error_r > -0.007 && error_f < 0.007 && error_f > -0.007,
+                  $sformatf("slicer levels %.1f and %.1f mV, eye %.1f to %.1f mV", level(0, 0) * 1e3,
+                            level(0, 1) * 1e3, eye_low * 1e3, eye_high * 1e3));
             check_traffic("small_eye", 256);
+        end
+
+        // Slicer levels against codes written by register, for the level measurement's own test
+        else if (scenario == "levels") begin
+            int codes [3][3];
+            codes = '{'{10, 16, 16}, '{10, 20, 16}, '{11, 20, 12}};
+            lane.write(lane.DQSEL, 16'd0);
+            foreach (codes[k]) begin
+                lane.write(lane.VSEL, 16'(codes[k][0]));
+                lane.write(lane.TRIM0, 16'(codes[k][1]));
+                lane.write(lane.TRIM1, 16'(codes[k][2]));
+                lane.cycles(2);
+                $display("logic_bench: levels vsel %0d trims %0d %0d r %.6f f %.6f mV", lane.vsel[4:0],
+                         lane.trim0[4:0], lane.trim1[4:0], level(0, 0) * 1e3, level(0, 1) * 1e3);
+            end
         end
 
         // Codes for the lane and for DRAM runs, kept apart

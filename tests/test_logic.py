@@ -124,3 +124,59 @@ def test_logic_script_needs_the_netlist(tmp_path):
     result = subprocess.run([sys.executable, os.path.join(ROOT, "tb", "logic.py")], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
     assert result.returncode != 0 and "missing" in result.stdout + result.stderr
+
+
+def params_table(path, key):
+    table = {}
+    for line in open(path):
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == key:
+            table[int(fields[1])] = float(fields[2])
+    return table
+
+
+def test_slicer_levels_follow_the_codes(bench):
+    # Each step moves one code, so each level must move by exactly that code's step in the table
+    vvp, folder = bench
+    text, code = simulate(vvp, ["+params=" + SYNTHETIC, "+case=levels"], folder)
+    assert code == 0, text
+    rows = re.findall(r"^logic_bench: levels vsel (\d+) trims (\d+) (\d+) r (-?[\d.]+) f (-?[\d.]+) mV$", text, re.M)
+    assert [row[:3] for row in rows] == [("10", "16", "16"), ("10", "20", "16"), ("11", "20", "12")], text[-2000:]
+    vref = params_table(SYNTHETIC, "vref_v")
+    trim = params_table(SYNTHETIC, "trim_v")
+    r = [float(row[3]) * 1e-3 for row in rows]
+    f = [float(row[4]) * 1e-3 for row in rows]
+    print("levels r %s f %s" % (r, f))
+    assert r[1] - r[0] == pytest.approx(trim[20] - trim[16], abs=1e-8)
+    assert f[1] - f[0] == pytest.approx(0.0, abs=1e-8)
+    assert r[2] - r[1] == pytest.approx(vref[11] - vref[10], abs=1e-8)
+    assert f[2] - f[1] == pytest.approx(vref[11] - vref[10] + trim[12] - trim[16], abs=1e-8)
+
+
+CENTRE_TOP = """
+module centre_top;
+    lane_train #(.NDQ(1)) dut ();
+    initial begin
+        $display("step %0d", dut.centre_step(1'b1, 3'd3, 3'd1));
+        $display("step %0d", dut.centre_step(1'b1, 3'd1, 3'd3));
+        $display("step %0d", dut.centre_step(1'b1, 3'd2, 3'd2));
+        $display("step %0d", dut.centre_step(1'b0, 3'd3, 3'd2));
+        $display("step %0d", dut.centre_step(1'b0, 3'd2, 3'd3));
+        $display("step %0d", dut.centre_step(1'b0, 3'd2, 3'd2));
+        $display("step %0d", dut.centre_step(1'b1, 3'd7, 3'd0));
+        $display("step %0d", dut.centre_step(1'b1, 3'd0, 3'd7));
+    end
+endmodule
+"""
+
+
+def test_centre_step_from_the_fine_margins(tmp_path):
+    # Odd windows: half the margin difference. Even windows: the tap is half a tap (5.5 trim
+    # steps) off the middle, above it when the upper margin is the larger.
+    top = tmp_path / "centre_top.sv"
+    top.write_text(CENTRE_TOP)
+    vvp = build(tmp_path, "centre_top", ["rtl/lane_train.sv", str(top)])
+    text, code = simulate(vvp, [], str(tmp_path))
+    assert code == 0, text
+    steps = [int(value) for value in re.findall(r"^step (-?\d+)$", text, re.M)]
+    assert steps == [1, -1, 0, -2, 2, 3, 4, -3], text
