@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -18,7 +19,8 @@ PERIOD = 2 * UI
 FIRST_RISE = 1e-9
 PATTERN_UI = 127
 MIN_CROSSINGS = 63
-CELLS = ("txout", "txctl", "zqdac", "pad")
+CELLS = ("txout",)
+MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 # Edges and output resistance of the blocks that drive the stage
 # From ser8 and txclk driving txout on the schematic (PRBS7 words, 2 ps steps) and DC sweeps of their output
@@ -33,6 +35,15 @@ DRIVERS = {
     "ss_cold": dict(data_rise_ps=115.5, data_fall_ps=102.0, data_delay_ps=268.7, data_up_ohm=5508,
                     data_down_ohm=3297, clock_rise_ps=93.5, clock_fall_ps=51.1, clock_up_ohm=1058,
                     clock_down_ohm=598),
+}
+
+# Output level and resistance of the zqdac at the stage's codes
+# From the zqdac schematic, +-0.1 uA pushed into each output, by `eval $(build/venv/bin/python benches/simenv.py
+# build/runs/stage/zqdac_CORNER CORNER --cells zqdac) && build/venv/bin/python benches/zqdac_rout.py` at ss_hot
+# and ss_cold. The lines that txctl passes vctlp or vctln to take the same source.
+ZQDAC = {
+    "ss_hot": dict(zpu=34, zpd=33, vctlp_v=0.2171, vctlp_ohm=66345, vctln_v=1.5101, vctln_ohm=76750),
+    "ss_cold": dict(zpu=31, zpd=53, vctlp_v=0.2437, vctlp_ohm=59475, vctln_v=1.6421, vctln_ohm=43650),
 }
 
 
@@ -105,18 +116,106 @@ def ramps(levels, rise, fall, high):
 
 def source(deck, net, points, up_ohm, down_ohm):
     # Drive the pin through the pull-up resistance while charging it and the pull-down while discharging
+    # The resistance is picked by a condition, because max(x,0)/R+min(x,0)/R has no slope at x=0, which
+    # left the pins floating at the operating point and sent ngspice into a transient op that stalled at ss_hot.
     text = " ".join("%.6g %.6g" % point for point in points)
     drive = "v(%s_src)-v(%s)" % (net, net)
     deck.add("v_%s %s_src 0 pwl(%s)" % (net, net, text),
-             "b_%s %s_src %s i=max(%s,0)/%g+min(%s,0)/%g" % (net, net, net, drive, up_ohm, drive, down_ohm))
+             "b_%s %s_src %s i=(%s)/(%s>0 ? %g : %g)" % (net, net, net, drive, drive, up_ohm, down_ohm))
 
 
 def probes(netlist):
     return {name: "v(%s)" % net for name, net in txdj.driver_nodes(netlist, "xdrv").items()}
 
 
-def build(env, codes, edges, bits, tmax, table, nodes):
+def hold_caps(path, subckt):
+    """The MIM hold capacitors of one schematic subcircuit: {net: [(plate, w, l), ...]}."""
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as error:
+        raise ValueError("cannot read %s (%s)" % (path, error)) from None
+    body = re.search(r"^\.subckt\s+%s\s.*?^\.ends\s+%s\s*$" % (subckt, subckt), text, re.M | re.S | re.I)
+    if not body:
+        raise ValueError("%s has no subckt %s" % (path, subckt))
+    caps = {}
+    for line in body.group(0).splitlines():
+        fields = line.lower().split()
+        if MIM not in fields:
+            continue
+        sizes = dict(field.split("=", 1) for field in fields[4:] if "=" in field)
+        if len(fields) != 6 or fields[3] != MIM or set(sizes) != {"w", "l"}:
+            raise ValueError("cannot read the capacitor line %r in %s" % (line, path))
+        try:
+            width, length = float(sizes["w"]), float(sizes["l"])
+        except ValueError:
+            raise ValueError("capacitor line %r in %s has a size that is not a number" % (line, path)) from None
+        if not (width > 0 and length > 0 and math.isfinite(width * length)):
+            raise ValueError("capacitor line %r in %s has a size out of range" % (line, path))
+        caps.setdefault(fields[1], []).append((fields[2], width, length))
+    if not caps:
+        raise ValueError("subckt %s in %s has no %s" % (subckt, path, MIM))
+    return caps
+
+
+def zqdac_sources(corner, codes):
+    if corner not in ZQDAC:
+        fail("no zqdac output for corner %s (have %s)" % (corner, ", ".join(ZQDAC)))
+    found = ZQDAC[corner]
+    if (found["zpu"], found["zpd"]) != (codes["zpu"], codes["zpd"]):
+        fail("the zqdac output at %s was measured at codes zpu %d zpd %d, the stage runs zpu %d zpd %d"
+             " (rerun benches/zqdac_rout.py)" % (corner, found["zpu"], found["zpd"], codes["zpu"], codes["zpd"]))
+    return found
+
+
+def control_levels(codes, oe, odt):
+    """Levels of the txctl outputs that txout takes, tap 0: 0 or 1 for a rail, vctlp or vctln for a finger line."""
+    levels = {}
+    for tap in range(4):
+        levels["tap%d_t" % tap] = 0
+        levels["tap%d_b" % tap] = 1
+    levels["oe_t"] = oe
+    levels["hz"] = int(not oe and not odt)
+    for bit in range(3):
+        levels["gp%d" % bit] = "vctlp" if codes["zcu"] >> bit & 1 else 1
+        levels["gn%d" % bit] = "vctln" if codes["zcd"] >> bit & 1 else 0
+    return levels
+
+
+def drop_control(deck, name):
+    # Take out a stage's txctl, whose outputs come from bench sources instead
+    found = [line for line in deck.lines if line.split()[:1] == ["%s_ctl" % name]]
+    if len(found) != 1 or not found[0].rstrip().endswith(" txctl"):
+        fail("expected one txctl instance %s_ctl in the deck, found %d" % (name, len(found)))
+    deck.lines.remove(found[0])
+
+
+def hold(deck, block, net, caps, pin, plates):
+    # Place a block's own hold capacitors of its pin on the bench net
+    for index, (plate, width, length) in enumerate(caps.get(pin, [])):
+        deck.add("xhold_%s_%s%d %s %s %s w=%g l=%g" % (block, net, index, net, plates[plate], MIM, width, length))
+
+
+def controls(deck, name, levels, zqdac, caps):
+    """Drive the txctl outputs of stage NAME from bench sources, with txctl's hold capacitors on each line."""
+    plates = {"vddq": "vddq_tx" if name == "xdrv" else "vddq_rx", "vss": "0"}
+    for pin, level in levels.items():
+        net = "%s_%s" % (name, pin)
+        if level in ("vctlp", "vctln"):
+            deck.add("v_%s %s_src 0 dc %.6g" % (net, net, zqdac["%s_v" % level]),
+                     "r_%s %s_src %s %.6g" % (net, net, net, zqdac["%s_ohm" % level]))
+        else:
+            deck.static(net, level)
+        hold(deck, "ctl", net, caps, pin, plates)
+
+    # Add this txctl's share of the vctlp and vctln hold
+    for pin in ("vctlp", "vctln"):
+        hold(deck, name, pin, caps, pin, plates)
+
+
+def build(env, codes, edges, zqdac, bits, tmax, table, nodes):
     deck = Deck("* output stage jitter", env)
+    deck.include("cells/pad.spice")
     deck.include("channel/channel.spice")
     deck.add(".option num_threads=1 klu")
     vdd = env["vdd"]
@@ -141,26 +240,29 @@ def build(env, codes, edges, bits, tmax, table, nodes):
                        edges["data_fall_ps"] * 1e-12, vdd)
         source(deck, net, points, edges["data_up_ohm"], edges["data_down_ohm"])
 
-    # Set the codes with pre-emphasis off
-    for side in ("tx", "rx"):
-        deck.code("%s_zcu" % side, codes["zcu"], 3)
-        deck.code("%s_zcd" % side, codes["zcd"], 3)
-        deck.code("%s_tap" % side, 0, 4)
-    deck.code("tx_zpu", codes["zpu"], 6)
-    deck.code("tx_zpd", codes["zpd"], 6)
-    for net, level in (("tx_oe", 1), ("tx_odt", 0), ("rx_oe", 0), ("rx_odt", 1)):
-        deck.static(net, level)
+    # Drive vctlp and vctln as the zqdac does, with its hold capacitors
+    # Behind 44 to 77 kohm alone each finger's kick would sit on a control line for hundreds of ns, so every
+    # line also takes the MIM hold capacitors that zqdac and txctl place on it, read from their schematics.
+    for net in ("vctlp", "vctln"):
+        deck.add("v_%s %s_src 0 dc %.6g" % (net, net, zqdac["%s_v" % net]),
+                 "r_%s %s_src %s %.6g" % (net, net, net, zqdac["%s_ohm" % net]),
+                 "cw_%s %s 0 60f" % (net, net))
+    caps = {block: hold_caps(os.path.join(ROOT, "cells", "%s.spice" % block), block) for block in ("txctl", "zqdac")}
+    for net in ("vctlp", "vctln"):
+        hold(deck, "dac", net, caps["zqdac"], net, {"vss": "0"})
 
-    # Place the stage, its controls, the DACs and the pad
-    deck.add("xdac tx_zpu0 tx_zpu1 tx_zpu2 tx_zpu3 tx_zpu4 tx_zpu5 tx_zpd0 tx_zpd1 tx_zpd2 tx_zpd3 tx_zpd4 tx_zpd5"
-             " vctlp vctln vdd_tx 0 zqdac",
-             "xpad dqn core vdd_pad 0 pad",
-             "cw_core core 0 15f", "cw_vctlp vctlp 0 60f", "cw_vctln vctln 0 60f")
+    # Place the stage and its pad
+    deck.add("xpad dqn core vdd_pad 0 pad", "cw_core core 0 15f")
     deck.add(*benchenv.output_stage("xdrv", "ev od evp odp ck ckb",
                                     "tx_tap0 tx_tap1 tx_tap2 tx_tap3 tx_zcu0 tx_zcu1 tx_zcu2 tx_zcd0 tx_zcd1 tx_zcd2"
                                     " tx_oe tx_odt vctlp vctln", "core", "vddq_tx vdd_tx 0"))
+    drop_control(deck, "xdrv")
+    controls(deck, "xdrv", control_levels(codes, oe=1, odt=0), zqdac, caps["txctl"])
 
+    # Park the far-end stage with odt on
     txdj.far_end(deck)
+    drop_control(deck, "xodt")
+    controls(deck, "xodt", control_levels(codes, oe=0, odt=1), zqdac, caps["txctl"])
 
     # Write the waves with enough digits for sub-picosecond crossings
     tstop = FIRST_RISE + len(bits) * UI + 1e-9
@@ -188,6 +290,7 @@ def main():
     os.makedirs(run_dir, exist_ok=True)
     codes = txdj.corner_codes(corner)
     edges = drivers(corner)
+    zqdac = zqdac_sources(corner, codes)
     nodes = probes(env["SIGNOFF_NETLIST"])
     print("stage: corner %s, codes zcu %d zpu %d zcd %d zpd %d, tap 0" % (
         corner, codes["zcu"], codes["zpu"], codes["zcd"], codes["zpd"]), flush=True)
@@ -195,6 +298,8 @@ def main():
         edges["data_rise_ps"], edges["data_fall_ps"], edges["data_up_ohm"], edges["data_down_ohm"],
         edges["clock_rise_ps"], edges["clock_fall_ps"], edges["clock_up_ohm"], edges["clock_down_ohm"]),
         flush=True)
+    print("stage: vctlp %.4f V behind %.0f ohm, vctln %.4f V behind %.0f ohm" % (
+        zqdac["vctlp_v"], zqdac["vctlp_ohm"], zqdac["vctln_v"], zqdac["vctln_ohm"]), flush=True)
 
     # Simulate one PRBS7 period after settling
     count = args.settle_ui + PATTERN_UI + args.tail_ui
@@ -203,7 +308,10 @@ def main():
     table = os.path.join(run_dir, "stage.dat")
     if os.path.exists(table):
         os.remove(table)
-    deck, saved, tstop = build(env, codes, edges, sent, args.tmax, table, nodes)
+    try:
+        deck, saved, tstop = build(env, codes, edges, zqdac, sent, args.tmax, table, nodes)
+    except ValueError as error:
+        fail("deck: %s" % error)
     print("stage: simulating %d PRBS7 bits into the channel, time step at most %g ps"
           % (count, args.tmax * 1e12), flush=True)
     cpu = run(deck, os.path.join(run_dir, "stage.sp"), os.path.join(run_dir, "stage.log"))
