@@ -78,7 +78,18 @@ def test_synthetic_file_is_current(tmp_path):
     written = tmp_path / "model_synthetic.params"
     synthetic.write(str(written), synthetic.typical(), title=synthetic.HEADER % "tests/cases/model_synthetic.params")
     with open(os.path.join(ROOT, "tests/cases/model_synthetic.params")) as handle:
-        assert written.read_text() == handle.read()
+        committed = handle.read().splitlines()
+    fresh = written.read_text().splitlines()
+    assert len(fresh) == len(committed)
+
+    # Compare values to their printed nine digits, because numpy releases differ in the last one
+    for new, old in zip(fresh, committed):
+        if new.startswith("#") or old.startswith("#"):
+            assert new == old
+            continue
+        new_words, old_words = new.split(), old.split()
+        assert new_words[:2] == old_words[:2] and len(new_words) == len(old_words) == 3, (new, old)
+        assert float(new_words[2]) == pytest.approx(float(old_words[2]), rel=1e-8, abs=1e-30), (new, old)
 
 
 def ideal_offset_ui(code):
