@@ -6,7 +6,7 @@ RUN = build/runs
 SIM = signoff sim signoff/dq.toml
 
 .PHONY: all venv lane model zcal txdj deemph slicer logic check test signoff pending channel params \
-	logic-synth lane-effort dr1 dr2 dr5 dr13 clean layout layout-gds stage
+	logic-synth lane-effort dr1 dr2 dr5 dr13 clean layout layout-gds stage flow
 
 all: check
 
@@ -37,6 +37,12 @@ slicer: venv
 
 logic: venv
 	$(SIM) logic
+
+# Logic through the OpenROAD flow, with its CPU time
+flow: venv
+	@rm -rf $(RUN)/flow/make
+	$(SIM) flow --out $(RUN)/flow/make
+	@grep -h "^flow: CPU time" $(RUN)/flow/make/spec/flow/*/command.log
 
 # Drawn output stage: layout, Magic's extraction, parallel devices merged
 layout-gds: venv
@@ -75,12 +81,30 @@ pending:
 	@cat signoff/pending
 
 # Build, unit tests, whole sign-off, open items
+# The configurations run side by side, each into its own log, and both verdicts count.
+CHECK_LOG = build/check
 check: venv channel layout test
-	@for config in signoff/*.toml; do \
+	@rm -rf $(CHECK_LOG) && mkdir -p $(CHECK_LOG)
+	@started=$$(date +%s); \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config (log $(CHECK_LOG)/$$name.log)"; \
+	  ( begun=$$(date +%s); signoff run $$config > $(CHECK_LOG)/$$name.log 2>&1; \
+	    echo $$? > $(CHECK_LOG)/$$name.status; \
+	    echo $$(( $$(date +%s) - begun )) > $(CHECK_LOG)/$$name.seconds ) & \
 	done; \
+	wait; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  name=$$(basename $$config .toml); \
+	  echo; echo "==== signoff run $$config"; \
+	  cat $(CHECK_LOG)/$$name.log; \
+	  code=$$(cat $(CHECK_LOG)/$$name.status 2>/dev/null || echo missing); \
+	  echo "==== $$name: exit $$code after $$(cat $(CHECK_LOG)/$$name.seconds 2>/dev/null || echo ?) s of wall time"; \
+	  [ "$$code" = 0 ] || status=1; \
+	done; \
+	echo "sign-off wall time $$(( $$(date +%s) - started )) s"; \
 	$(MAKE) --no-print-directory pending; \
 	exit $${status:-0}
 

@@ -1,0 +1,41 @@
+# jdq_ctrl on sky130hd
+JDQ_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
+JDQ_ROOT := $(abspath $(JDQ_FLOW)/..)
+JDQ_LIBS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = jdq_ctrl
+export PLATFORM = sky130hd
+
+# Sources, read by Yosys's built-in slang front end
+export VERILOG_FILES = $(sort $(wildcard $(JDQ_ROOT)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(JDQ_SDC)
+export ABC_CLOCK_PERIOD_IN_PS = 2000
+
+# Slow and fast Liberty views
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(JDQ_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(JDQ_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# Floorplan and placement
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY = 0.62
+
+# Timing repair
+# The tree's own repair is skipped, and flow/post_cts.tcl repairs after the SDC is read again
+# with the tree built, so that port budgets follow the tree.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(JDQ_FLOW)/post_cts.tcl
+export SETUP_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN = 0.1
+export TNS_END_PERCENT = 100
+
+# conb_1 beside some cells breaks npc.2, so it is padded before each legalisation
+export PRE_DETAIL_PLACE_TCL = $(JDQ_FLOW)/padding.tcl
+export PRE_CTS_TCL = $(JDQ_FLOW)/padding.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(JDQ_FLOW)/padding.tcl
+export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(JDQ_FLOW)/padding.tcl
+
+# Threads and seed
+export NUM_CORES ?= 2
+export OR_SEED = 1
