@@ -161,9 +161,10 @@ Transmitter jitter on the drawn stage
   schematic blocks with txout extracted, tap 0, 71 crossings of 162 bits)
   after a change of drawing or sizing. The kept design is the row marked
   kept. Its stage row (``signoff sim signoff/txout.toml stage``, same
-  netlist) gives 10.98% UI at ss_hot and 9.91% at ss_cold, inside the 11%
-  line, while tx_dj, which has the real ser8 and txclk ahead of the stage,
-  stays open.
+  netlist) gave 10.98% UI at ss_hot and 9.91% at ss_cold with txctl, zqdac
+  and pad on the schematic, and gives 10.09% and 9.89% on txout alone (see
+  the stage row on txout alone below), inside the 11% line, while tx_dj,
+  which has the real ser8 and txclk ahead of the stage, stays open.
 
   .. list-table::
      :header-rows: 1
@@ -255,13 +256,28 @@ Lane on the drawn stage
   sampling point part from the lane at ss_cold. The ss_cold eye width and the
   sampling agreement are listed as open.
 
-Logic bench on the drawn-stage parameters
+Vref centred on a vsel tap
   With the model parameter files regenerated from block runs with txout
   extracted, the small_eye case of the logic bench (ss_cold file, 80 mV eye)
-  trains vref to 400.4 mV in an eye of 353.3 to 433.2 mV, 7.15 mV from its
-  centre against the 7 mV that the case allows (CI run of eacedc3). No change
-  was tried yet; the case is listed with the delay-jump fault that it
-  blocks.
+  trained vref to vsel 18 (400.4 mV) in an eye of 353.3 to 433.2 mV, 7.15 mV
+  from its centre against the 7 mV that the case allows (CI run of eacedc3).
+  Training counted the trim steps that still passed above the top vsel tap of
+  the window and below its bottom tap, but used them only to choose between
+  the two middle taps of an even window, and then returned the trims to the
+  offset trim's codes. The threshold therefore always sat on a vsel tap, up
+  to half a tap (6.7 mV) from the centre. Training now works out the centre
+  from both fine edges in trim steps from the chosen tap, taking a vsel tap
+  as 5.5 trim steps (5.51 to 5.62 in the four corners' parameter files), and
+  moves both trims of the DQ by that step, rounded. The step holds through
+  the final dly sweep and word alignment and is then written into the trim
+  codes, and a time-out clears it. The bench now checks each slicer's
+  decision level (vref, trim and offset in the model) rather than the vsel
+  tap alone. The case trains slicer levels of 395.0 and 394.8 mV, 1.79 and
+  1.60 mV from the centre, and the delay-jump fault fails the bench with 4
+  failed checks (logic bench on the model, ``signoff sim`` of the working
+  tree). Of the corners' trained codes for DQ 0, only ss_hot changed (trims
+  16 and 12 to 14 and 10, model margin 0.316 to 0.324 UI). No bench has a
+  training time-out case, so the path that clears the step is not exercised.
 
 Replica against the drawn fingers
   The drawn unit is built from fingers (2.3 um P and 1 um N control fingers,
@@ -276,6 +292,49 @@ Replica against the drawn fingers
   (2370 ohm) left no fine code in hand and calibration timed out to the safe
   codes (64.2 and 69.7 ohm). The replica keeps its wide devices until the
   coarse range has a spare code at ss_hot.
+
+Stage row on txout alone
+  The stage bench held txctl, zqdac and pad, which have no layout, so signoff
+  held the stage row to the schematic. The bench now holds txout alone, and
+  the pad and channel are bench parts. Every txctl output is a bench source.
+  vctlp, vctln and the finger lines that txctl passes them to sit at the
+  zqdac's output level behind its output resistance, both measured on the
+  zqdac schematic by ``benches/zqdac_rout.py`` with 0.1 uA pushed in each
+  way.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - vctlp
+       - vctln
+     * - ss_hot (zpu 34, zpd 33)
+       - 0.2171 V, 66.3 kohm
+       - 1.5101 V, 76.8 kohm
+     * - ss_cold (zpu 31, zpd 53)
+       - 0.2437 V, 59.5 kohm
+       - 1.6421 V, 43.7 kohm
+
+  Behind that resistance alone a finger's kick would sit on a control line
+  for hundreds of nanoseconds, so each line also takes the MIM hold
+  capacitors that zqdac and txctl place on it, read from their schematics.
+  txctl's transmission-gate resistance, its wire estimates and the coupling
+  between lines through its gates are left out. A test current of 1 uA bent
+  vctln by 1.1 to 2.3 mV, so the measurement uses 0.1 uA. The stage row gives
+  10.09% UI at ss_hot and 9.89% at ss_cold on the extraction (design runs of
+  ``signoff sim signoff/txout.toml stage``, and a ``signoff run --only spec``
+  of the configuration that judged the row on the layout at both corners).
+
+Transient operating point on the stage bench
+  The first ss_hot run of the stage on bench sources stopped on a singular
+  matrix at the operating point, and ngspice's fallback transient operating
+  point had not finished after 15 CPU minutes. The data and clock sources
+  passed max(x,0)/R+min(x,0)/R, which has no slope when source and pin are
+  equal, so the stage's input pins floated at DC. The sources now pick the
+  pull-up or pull-down resistance with a condition, and the operating point
+  converges by gmin stepping. The earlier bench with txctl and zqdac on the
+  schematic also started from a transient operating point. It gave 10.98% UI
+  at ss_hot, and 10.57% with the source mended.
 
 Receiver
 --------
@@ -506,6 +565,41 @@ No dly window against the DRAM read eye at the reset vsel
   window of every DQ whose vsel sweep found an eye, and a DQ with no vsel
   window still fails.
 
+Logic flow I/O windows
+  The flow bench measures ser8's d window and the demux's rq window on the
+  schematic cells at the two Liberty corners, ss 1.60 V 100 C and ff 1.95 V
+  -40 C, with ``benches/iowindow.py``, and writes the worse of the two into
+  the SDC. d needs 9.5 ps of setup (fast) and 72.8 ps of hold (slow) at
+  ser8's pins, rq changes 158.4 to 355.8 ps after the rising edge of rck,
+  and rck is high for at least 978.4 ps of its 2 ns period (design run of the
+  flow bench). ``benches/ser8.py --window`` gave -12.1 and 72.8 ps at the
+  slow corner, and ``benches/demux.py`` the same rq timing at both.
+
+Logic flow timing at the slow Liberty corner
+  Two attempts ran the stock flow on sky130hd (21,551 cells, 202,796 um2
+  after synthesis). The first, at 35% utilisation with buf_2 on every port
+  and windows taken at tt, left -3.17 ns of setup slack after global
+  routing. The second, at 45%, with clock drivers, a fanout limit of 20 and
+  a bound on the serialiser's reset release, left -2.21 ns at the slow corner
+  and -0.08 ns at the fast one, with hold at +0.022 ns, after global routing
+  with wires estimated from the global routes (26,800 cells, 261,239 um2).
+  Its detailed routing had reached 80% of the first pass with 8,828
+  violations when the bench's hour ran out, so the routed figures do not
+  exist yet. Three parts of the RTL set the miss at ss 1.60 V 100 C. tx_ser
+  takes the word from clk on ck250's falling edge 2 ns later, while the core
+  clock tree is 2.7 to 3.2 ns against ck250's 1.2 ns. The rx_deser FIFO
+  write needs about 3.1 ns of its 2 ns rck period. lane_train's offset
+  arithmetic into reg_rdata needs about 10 ns of 8. Each needs a register
+  stage in the RTL. Until then the bench stops after global routing and
+  prints those figures under names of their own, and the routed rows are
+  not measured.
+
+Demux at 1.60 V
+  At ss 1.60 V 100 C, below the specification's 1.71 V but the flow's slow
+  Liberty corner, the demux bench mis-samples 9 of 92 bits, all on rq0 and
+  rq2, which both come from q0 (schematic). Its rq timing is still measured
+  there and used by the flow. The cause has not been looked into.
+
 Model
 -----
 
@@ -654,6 +748,53 @@ Bit weights of dqsdly do not add exactly
   because the bits share their side-net drivers. The remainder is spread over
   the set bits so that code 63 is exact, and a remainder above 25 ps stops the
   run.
+
+A far-end strobe still settling under a slow pull-up
+  With the last pull-up predriver NMOS at a tenth of its width (the
+  predriver_width_typo fault), the period that the delay sweep replays moved
+  10.2 mV from the one before on scf at ss_cold, against 10 mV, and the chain
+  stopped, which voided the fault. A 23-cycle transmit-pair run on the faulty
+  copy showed 3.8 mV one period later and under 1 mV from the seventh period
+  on. When the period moves too much, the transmit pair now runs once more
+  with four further cycles, and the first period that repeats within 10 mV is
+  replayed and times the launch offset. A strobe that does not settle within
+  those periods still stops the chain. The clean stage settles within its
+  7-cycle run (3.6 mV at ss_cold), so its runs are unchanged and the model
+  gives 294.45 mV and 0.711 UI as before. With the fault the model bench gave
+  96.22 mV and 0 UI at ss_cold (settled one period on, longer run 114 to 152
+  CPU s) and 69.98 mV and 0 UI at ss_hot (8.1 mV, no longer run), so the width
+  row fails at both corners (design runs of the model bench on a patched
+  copy, schematic blocks with txout extracted).
+
+Pad resistor fault that stopped the chain
+  With the pad's series resistor turned (ten squares of poly in place of a
+  tenth), the strobe never reached the far-end pads and the chain stopped at
+  ss_hot and ss_cold, so a fault aimed at the model's eye height was void. No
+  short bench saw the resistor: zcal measures at txout's own pad port, and
+  the de-emphasis bench loaded that port with a MIM capacitor standing for
+  the pad. The de-emphasis bench now loads the stage with the pad cell and
+  puts the far-end 50 ohm at the bond pad. It prints the tap-0 steady one
+  there in percent of VDD, which the launch_level row holds to 44.9 to 50.8,
+  and the pad's series resistance. On the extracted stage with schematic
+  txctl, zqdac and pad (``signoff sim``, deemph bench), the launch level is
+  48.26, 47.10, 47.88 and 49.20% of VDD at tt, ss_hot, ss_cold and ff_cold,
+  with 4.85, 6.15, 5.30 and 3.99 ohm in the pad. The turned resistor reads
+  517, 675, 582 and 415 ohm and gives 8.15, 6.46, 7.37 and 9.81%. The
+  de-emphasis figures, now taken at the bond pad, moved by 0.04 dB or less.
+  Every operating point of this bench needs gmin stepping at ff_cold, so
+  that corner takes about 7 CPU minutes, as it did with the capacitor load.
+
+Memory of the block decks
+  Each deck prints its peak memory. At ss_cold the transmit-pair deck peaks
+  at 1647 MB, the main pulse deck at 1362 MB, crosstalk at 960 MB, the DRAM
+  read at 737 MB, the single strobe pulses at 585 MB and each delay sweep at
+  547 MB. The transient runs hold 700 to 2000 time points, so the memory is
+  held by the circuit, about 0.6 MB for each kit device, and not by vectors.
+  Saving only the measured vectors took the pulse and sweep decks to 550 and
+  546 MB with every wave file unchanged. Two decks at once put the
+  transmit-pair and main pulse decks together at 3.0 GB a chain and cut the
+  block runs from 540 s to 234 s of wall time, but eight chains do not fit in
+  24 GB that way, so the model and lane benches keep ``--jobs 1``.
 
 Impedance calibration
 ---------------------
@@ -1174,20 +1315,6 @@ Block runs of the chain
   ff_cold 646), against about 4 minutes aimed at. The zqdac table, the unit
   sweep and the pulse decks were cut down (design notes above); the strobe
   delay table (144 s at tt) is the largest part left.
-
-A planted slip that stops the chain
-  The pad's series resistor turned through 90 degrees (about 480 ohm) makes
-  the far-end pulse ring for longer than the block run's window, and the
-  chain stops with "the far-end pulse has 6.49 mV left at the end of its
-  window" at ss_cold instead of printing a failing eye. A 50 ohm version of
-  the same slip stopped it at the receive-path timing ("the pulse edge was
-  not found at the pad or at the slicer input"). The fault stays in the
-  configuration and on the pending list. The predriver width slip is caught
-  (model eye 77.4 mV and 0 UI at ss_cold). Since the strobe delay sweep
-  replays the transmit pair's far-end strobe, the chain stops earlier on the
-  turned resistor, with "the strobe never reaches the far-end pads" at
-  ss_hot and ss_cold (model bench through ``signoff sim`` on a patched
-  copy).
 
 vref shift with cal asserted (``make dr2``, tt)
   1.72 mV peak against the design review's 1 mV; the mean shift is 0.29 mV.

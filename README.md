@@ -64,9 +64,11 @@ specification, then plants each fault of the configuration in a copy of the proj
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list.
 
-The configuration holds three rows of the project's own: the lane's sampling instant against its eye centre must lie
-within 0.05 UI of the model's at every corner (sampling_agreement), and the model's far-end eye must be at least 80 mV
-and 0.5 UI at ss_hot and ss_cold (model_eye_height, model_eye_width).
+The configuration holds four rows of the project's own: the lane's sampling instant against its eye centre must lie
+within 0.05 UI of the model's at every corner (sampling_agreement), the model's far-end eye must be at least 80 mV and
+0.5 UI at ss_hot and ss_cold (model_eye_height, model_eye_width), and the steady one with tap 0 at the bond pad, behind
+the pad cell and into 50 ohm, must lie within 44.9 to 50.8% of VDD at every corner (launch_level). The launch level's
+bounds follow from the impedance rows (45 to 55 ohm) and the pad's series resistance at the four corners.
 
 ## Logic
 
@@ -102,10 +104,12 @@ levels rather than at VDD/2. The offset trim asserts `cal` with ODT on and finds
 and `trim1` of every DQ by successive approximation on the outputs of slicer r and slicer f, read through rq.
 
 Training measures a setting by seeding the checkers from one word and then checking eight words (one PRBS7 period) on
-every DQ. It sweeps `dly` at taps 0, 4 and 8 and keeps the tap with the widest window, sweeps `vsel` at the middle of
-that window and rounds the threshold to the tap nearest the centre with the trims, and a last sweep over every `dly`
-code sets the strobe delay to the middle of its window. `dly` moves one code every two core clocks (16 strobe cycles),
-because a longer jump can swallow a strobe pulse and slip the demux. Word alignment comes last, once `dly` is final.
+every DQ. It sweeps `dly` at taps 0, 4 and 8 and keeps the tap with the widest window, then sweeps `vsel` at the middle
+of that window. With the trims it counts the steps that still pass above the top `vsel` tap of the window and below its
+bottom tap, takes the tap nearest the centre and moves both trims of the DQ to the centre, so the threshold lies within a
+trim step or two of the eye's. A last sweep over every `dly` code at that threshold sets the strobe delay to the middle
+of its window. `dly` moves one code every two core clocks (16 strobe cycles), because a longer jump can swallow a strobe
+pulse and slip the demux. Word alignment comes last, once `dly` is final.
 
 A write is refused, and the `refused` bit of `STATUS` set, when the address holds no writable register, when the value
 has a bit set above its field, when `MODE` asks for polynomial 3 or sets bit 2, when `DQSEL` names a DQ beyond the
@@ -121,8 +125,8 @@ lane, or when a code or start bit is written while a loop runs. A refused write 
 | 0x05 | DQSEL | R/W | [3:0] DQ of the per-DQ registers and of `ERRCOUNT`. |
 | 0x06 | TAP | R/W | [3:0] `tap`. Reset 0. |
 | 0x07 | VSEL | R/W | [4:0] `vsel`, also the starting code of training. Reset 20. |
-| 0x08 | TRIM0 | R/W | [4:0] `trim0`. Reset 16. |
-| 0x09 | TRIM1 | R/W | [4:0] `trim1`. Reset 16. |
+| 0x08 | TRIM0 | R/W | [4:0] `trim0`. Reset 16. After training, the offset trim's code moved by the trained vref step. |
+| 0x09 | TRIM1 | R/W | [4:0] `trim1`. Reset 16. After training, the offset trim's code moved by the trained vref step. |
 | 0x0a | DLY | R/W | [5:0] written as the target of `dly`, read as the code applied now. |
 | 0x0b | ERRORS | R | One bit a DQ, set by an error word on its PRBS7 checker since the last relock. |
 | 0x0c | ERRCOUNT | R | Error words of the selected DQ against the selected polynomial since the last relock, held at 0xffff. |
@@ -148,13 +152,14 @@ written by model/synthetic.py, not a simulation result.
 | Command | What it does |
 |---|---|
 | `make lane` | Runs the chain and the transistor lane at the typical corner and prints the codes and the lane's figures (`CORNER=ss_cold` and so on for another corner) |
-| `make check` | Builds the Python environment, regenerates the channel, runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make check` | Builds the Python environment, regenerates the channel, draws and extracts the output stage, runs the unit tests, runs `signoff run` on every configuration in signoff/ side by side (each into its own log under build/check, printed when both end, both verdicts counted) and prints signoff/pending |
 | `make model`, `make zcal`, `make txdj`, `make deemph`, `make slicer`, `make logic` | One bench of the configuration at one corner, through `signoff sim` |
 | `make params` | Regenerates the model parameter files of the four corners in tests/cases/ |
 | `make layout` | Draws the output stage into build/layout/txout.gds, extracts it with `signoff extract` and merges its parallel devices into build/layout/txout.spice |
 | `make stage` | The drawn stage's jitter bench at one corner (`CORNER=ss_hot`) |
 | `make doc/txout_layout.png` | Redraws the layout picture with `layout/plot.py` |
 | `make logic-synth` | Synthesises the logic with Yosys and prints its cell count |
+| `make flow` | Takes the logic through the kit's OpenROAD flow with the constraints that it measures on the transistor blocks, prints the slack, violations, cells and area, and its CPU time |
 | `make lane-effort` | The lane alone on given codes (`CODES=zcu=3,...`), with its CPU time, time points and Newton iterations |
 | `make dr1`, `make dr2`, `make dr5`, `make dr13` | Design-review runs at one corner (`CORNER=ss_cold`, or a crossed corner such as `CORNER=ss:1.71:-40:low:low`) |
 
