@@ -39,10 +39,13 @@ logic: venv
 	$(SIM) logic
 
 # Logic through the OpenROAD flow, with its CPU time
+# The flow runs outside the configuration for now, because its repairs on the logic's failing
+# paths take it past the CI time. FLOW_THROUGH=route goes on to detailed routing.
+FLOW_THROUGH ?= global_route
 flow: venv
 	@rm -rf $(RUN)/flow/make
-	$(SIM) flow --out $(RUN)/flow/make
-	@grep -h "^flow: CPU time" $(RUN)/flow/make/spec/flow/*/command.log
+	@eval $$($(PYTHON) benches/simenv.py $(RUN)/flow/make tt --cells txclk,ser8,dqsdly,demux) && \
+	  $(PYTHON) flow/jdq_flow.py --through $(FLOW_THROUGH)
 
 # Drawn output stage: layout, Magic's extraction, parallel devices merged
 layout-gds: venv

@@ -590,9 +590,22 @@ Logic flow timing at the slow Liberty corner
   clock tree is 2.7 to 3.2 ns against ck250's 1.2 ns. The rx_deser FIFO
   write needs about 3.1 ns of its 2 ns rck period. lane_train's offset
   arithmetic into reg_rdata needs about 10 ns of 8. Each needs a register
-  stage in the RTL. Until then the bench stops after global routing and
+  stage in the RTL. Until then the flow stops after global routing and
   prints those figures under names of their own, and the routed rows are
   not measured.
+
+Logic flow in the configuration
+  In the clean-clone CI run of 9aa1367 the flow was a bench of the
+  configuration. It measured the windows and then stopped, because it asked
+  the stock flow's make for the global-route log, which no rule makes. It
+  now asks for the global-route database. The scheduler starts the flow
+  after the lanes and the model benches (about 27 minutes in), and the
+  repairs of the failing paths make the flow about an hour long (11 minutes
+  of windows, 15 minutes of clock tree with its repair and about 20 of
+  global routing with its repair, on 4 cores beside the CI run's faults), so
+  CI would end close to its limit. The flow is therefore run by ``make flow``
+  outside the configuration until the RTL's register stages shorten its
+  repairs.
 
 Demux at 1.60 V
   At ss 1.60 V 100 C, below the specification's 1.71 V but the flow's slow

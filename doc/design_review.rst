@@ -235,6 +235,173 @@ by hand from the kit's tables.
        extracted the lane took 1901, 1647 and 1774 CPU s at tt, ss_hot and
        ss_cold in the CI run of eacedc3. No fault is aimed at a lane row.
 
+Findings at the drawn stage's review
+------------------------------------
+
+The drawn output stage and the lanes on it were reviewed after they landed,
+from the layout picture and script, the extracted netlist's capacitance by
+net, the benches, the pending list and the design notes. DR16 to DR22 come
+from that reading and the measured figures, and DR23 to DR27 from a review of
+the revised plan worked by hand from the kit's timing tables. No simulation
+was run for the review itself. Where a finding's fix belongs to the
+rearranged output stage, which is not built yet, the last column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR16
+     - One 2:1 mux drives the five branch selectors along the 289 um row.
+       Extracted, xn_b and xp_t carry 48 and 56 fF and reach 130 and 143 ps,
+       and tx_dj rises from 7.6 and 6.8% UI to 11.8 and 12.9% UI.
+     - Serious
+     - Each branch gets its own clocked 2:1 mux beside its predriver, fed by
+       a matched bundle of the half-rate streams with ck and ckb, and the
+       units are folded into a compact array.
+     - Not built yet (rearranged stage). The attribution runs with one net
+       group's wiring removed at a time, then txdj at ss_hot and ss_cold on
+       the new drawing with every node's time constant. Listed as tx_dj,
+       dr3_nodes and dr12_extracted.
+   * - DR17
+     - ser8 launches ev on falling ck and the mux selects it on the next
+       rising edge, so ev led ck by 57 ps on the schematic and 4 to 12 ps on
+       the drawing at ss_hot.
+     - Serious
+     - ser8 launches all four streams on rising ck, and txout retimes them in
+       latches and flops at the array's input.
+     - Not built yet (rearranged stage). txdj is to print each branch's data
+       lead over its mux clock at ss_hot and ss_cold.
+   * - DR18
+     - zqrep keeps wide single devices while the drawn unit has narrow
+       fingers in other model bins, so the drawn stage calibrates 4 to 12%
+       above the replica's null (ff_cold pull-down 54.98 ohm).
+     - Serious
+     - The replica takes the drawn unit's fingers, with a coarse range that
+       keeps a spare code at each end.
+     - Not built yet (rearranged stage). zcal on the extracted stage at the
+       four corners and ``make dr1`` printing the spare codes. Listed as
+       replica_fingering.
+   * - DR19
+     - With the slow pull-up predriver planted, the model bench at ss_cold
+       stopped on a far-end strobe still moving 10.2 mV a period, and with
+       the pad resistor turned the strobe never reached the far-end pads.
+       A stop voids the fault.
+     - Serious
+     - A transmit-pair run whose far-end strobe still moves runs once more
+       with four further periods and replays the first that repeats within
+       10 mV, and stops the chain only if none does. The turned pad resistor,
+       which leaves no model to build, is aimed at the de-emphasis bench,
+       which now drives the far-end 50 ohm through the pad cell, and its
+       launch_level row of the project's own.
+     - Design runs of the model bench on a patched copy: with the slow
+       pull-up the eye width is 0 UI at ss_hot and ss_cold (69.98 and
+       96.22 mV), the ss_cold strobe settling one period on. The clean
+       ss_cold model is unchanged (294.45 mV, 0.711 UI). The turned resistor
+       gives a launch level of 6.46 to 9.81% of VDD against 44.9 to 50.8 at
+       the four corners (clean 47.10 to 49.20%). In the clean-clone CI run of
+       9aa1367 both faults, and the other two of signoff/dq.toml, were caught
+       (faults 4 of 4).
+   * - DR20
+     - Vref training found the window on vsel taps 14 mV apart and only
+       rounded the centre with the trims. On the ss_cold parameters the
+       small-eye case trained vref 7.15 mV from the centre against 7 mV.
+     - Moderate
+     - After the coarse sweep, training counts the trim steps that pass
+       past each end of the vsel window and moves both trims of the DQ to the
+       centre, so the threshold lies within a trim step or two of the eye's.
+     - Logic bench case small_eye on the ss_cold parameters: both slicers'
+       decision levels (vref, trim and offset) 1.79 and 1.60 mV from the
+       centre against 7 mV, every case passing, and logic_dly_jump failing
+       the bench with 4 failed checks (design runs). In the clean-clone CI run the
+       logic bench gave 0 failures and 0 unknown outputs with the
+       same small_eye figures.
+   * - DR21
+     - The stage bench held txctl, zqdac and pad, which have no layout, so
+       signoff judged stage_dj on the schematic.
+     - Moderate
+     - The stage bench holds txout alone. vctlp and vctln come from bench
+       sources at the zqdac's level behind its measured output resistance
+       (44 to 77 kohm) with the hold capacitors of zqdac and txctl, the codes
+       and enables are static levels, and the pad and channel are bench
+       parts.
+     - ``signoff run signoff/txout.toml`` judges stage_dj on the
+       extraction: 10.09% UI at ss_hot and 9.89% at ss_cold in design runs
+       and 10.092% and 9.893% in the clean-clone CI run, where
+       the configuration ended in SIGNOFF PASS.
+   * - DR22
+     - A clean-clone CI took 76 minutes on 8 cores, set by four chained
+       lanes of 27 to 32 CPU minutes, and the flow adds about 20 CPU minutes.
+       On 2 cores the run would take over three hours.
+     - Moderate
+     - The lane at 15 CPU minutes or less at tt and the block runs at
+       5 CPU minutes a corner, with every device, parasitic and neighbour
+       kept.
+     - Not met, listed as lane_cpu and chain_cpu. ``make lane-effort`` and
+       the block-run time that the model bench prints stand. The block
+       decks now print their peak memory, which showed that two decks of a
+       chain at once cut the block runs from 540 to 234 s of wall time but
+       do not fit in memory for eight chains (chain_memory).
+   * - DR23
+     - A tap branch put an inverter and the tap select between the od flop
+       and its mux, so the flop's clock-to-Q at ss_hot and about 100 ps of
+       gates land up to 180 ps after the mux's select edge.
+     - Serious
+     - ser8 sends the post streams already inverted, and the tap bit is a
+       static enable inside each branch's mux. Budgets at the slow corners:
+       launch, wire, latch and bundle at most 900 ps, flop clock-to-Q at
+       most 400 ps.
+     - Not built yet (rearranged stage). txdj is to print each branch's data
+       lead and the retimers' delays, schematic and extracted.
+   * - DR24
+     - Once the stage retimes its inputs, a static clock level leaves the pad
+       set by whatever state the solver picks for the opaque latches and
+       flops.
+     - Serious
+     - Benches that measure the stage at a fixed level clock it for a few
+       cycles with their pattern, stop ck at the level that selects the
+       wanted pair, then step the pad, and check the predriver levels.
+     - Not built yet (rearranged stage). zcal, deemph and the unit-table runs
+       are to print the predriver levels, with a unit test on them.
+   * - DR25
+     - The control width must span about 6 to 9:1 over the corners, which a
+       3-bit coarse code cannot give with a spare code at each end. ss_hot
+       already needs the top code.
+     - Serious
+     - zcu and zcd widen to 4 bits in txout, zqrep, the logic and the model.
+     - Not built yet (rearranged stage). ``make dr1`` at the four corners
+       and two crossed corners printing the chosen and spare codes. Listed
+       as dr1_margin.
+   * - DR26
+     - The retimers and branch muxes add about 140 fF of clock to each
+       clocked txout, which takes the lane from 15.4 to about 15.9 pJ/bit,
+       and the lane's termination txout has its clock tied off, which only
+       a gated clock makes true.
+     - Moderate
+     - The budget is rebuilt from measured lines, and the stage's clock is
+       gated glitch-free while oe is low.
+     - Not built yet (rearranged stage). The lane's energy at tt and txout's
+       supply power from a pattern run on the extracted stage. Listed as
+       txout_power and deemph_slow_pattern.
+   * - DR27
+     - The specification group, the faults and the drawn stage's
+       configuration ran one after another (56, 8 and 8 of 76 minutes), and a
+       block-run deck held up to 1.8 GB, which forced one deck at a time.
+     - Moderate
+     - ``make check`` runs signoff/dq.toml and signoff/txout.toml side by
+       side, each into its own log, and both verdicts count. The chain's
+       strobe sweep and pulse decks now save only what they measure.
+     - The clean-clone CI time of each configuration, printed by ``make
+       check`` and written in the README. For 9aa1367: 85 minutes in all,
+       signoff/dq.toml 82 (specification group 62, faults 20) with
+       signoff/txout.toml (6) beside it. Over the 60 minutes planned and the
+       30 aimed at (ci_time). Memory kept the block decks one at a time
+       (chain_memory).
+
 Cases from a second review
 --------------------------
 
@@ -274,9 +441,12 @@ Cases from a second review
        pin (tt), and rq changes 222 to 230 ps after the rising edge of rck and
        is taken on its falling edge. These windows become the flow's I/O
        constraints when the flow is built.
-     - ``benches/ser8.py`` (d window) and ``benches/demux.py`` (rq window)
-       exist. Their use in the flow is still to come (pending item
-       logic_timing).
+     - The flow script (``make flow``) measures both windows on the
+       transistor cells at the flow's slow and fast corners with
+       ``benches/iowindow.py`` and writes them into the SDC: d needs 9.5 ps
+       of setup and 72.8 ps of hold at ser8's pins, and rq changes 158.4 to
+       355.8 ps after the rising edge of rck. The flow is not yet in the
+       configuration (pending item flow).
    * - 4
      - Training at 1.71 V and running at 1.89 V moves the strobe path, which
        is about 1.2 ns long, by 120 ps against a 0.5 UI eye.

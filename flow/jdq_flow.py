@@ -25,7 +25,7 @@ WINDOW_FIGURES = ("d_setup_ps", "d_hold_ps", "rq_delay_min_ps", "rq_delay_max_ps
                   "rck_high_min_ps")
 REPORT_FIGURES = ("setup_slow", "setup_fast", "hold_slow", "hold_fast", "antennas", "cells", "area")
 GLOBAL_FIGURES = ("setup_slow", "setup_fast", "hold_slow", "hold_fast", "cells", "area")
-STAGES = {"global_route": "5_1_grt.log", "route": "6_report.log"}
+STAGES = {"global_route": ("results", "5_1_grt.odb"), "route": ("logs", "6_report.log")}
 RCK_PERIOD_PS = 2000.0
 
 
@@ -187,7 +187,7 @@ def main():
     logs = os.path.join(WORK, "logs", "sky130hd", "jdq_ctrl", "base")
     reports = os.path.join(WORK, "reports", "sky130hd", "jdq_ctrl", "base")
     run(["make", "-C", home, "DESIGN_CONFIG=%s" % os.path.join(FLOW, "config.mk"), "WORK_HOME=%s" % WORK,
-         "NUM_CORES=%d" % cores, os.path.join(logs, STAGES[args.through])], os.path.join(WORK, "make.log"), flow_env)
+         "NUM_CORES=%d" % cores, stage_target(args.through, results, logs)], os.path.join(WORK, "make.log"), flow_env)
 
     # Time the design at both corners with the derate
     flow_env.update(JDQ_RESULTS=results, JDQ_STAGE=args.through, FLOW_HOME=home,
@@ -224,6 +224,12 @@ def main():
     print("antenna_violations = %d" % int(found["antennas"]))
     print("cells = %d" % int(found["cells"]))
     print("area_um2 = %.1f" % found["area"])
+
+
+def stage_target(stage, results, logs):
+    """The stock flow's make target that ends at the stage: its database, or its report log."""
+    folder, name = STAGES[stage]
+    return os.path.join({"results": results, "logs": logs}[folder], name)
 
 
 def global_route_figures(report, start, cores):

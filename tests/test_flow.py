@@ -176,3 +176,10 @@ def test_global_route_figures_refuse_a_missing_figure(tmp_path):
     report.write_text(REPORT.replace("hold_fast = 0.0470\n", ""))
     with pytest.raises(SystemExit):
         jdq_flow.global_route_figures(str(report), 0.0, 2)
+
+
+def test_stage_targets_name_the_stock_flow_goals():
+    assert jdq_flow.stage_target("global_route", "/r", "/l") == "/r/5_1_grt.odb"
+    assert jdq_flow.stage_target("route", "/r", "/l") == "/l/6_report.log"
+    with pytest.raises(KeyError):
+        jdq_flow.stage_target("place", "/r", "/l")
