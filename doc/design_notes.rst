@@ -603,9 +603,11 @@ Logic flow in the configuration
   repairs of the failing paths make the flow about an hour long (11 minutes
   of windows, 15 minutes of clock tree with its repair and about 20 of
   global routing with its repair, on 4 cores beside the CI run's faults), so
-  CI would end close to its limit. The flow is therefore run by ``make flow``
-  outside the configuration until the RTL's register stages shorten its
-  repairs.
+  CI would end close to its limit. A run of the mended flow through
+  ``signoff sim`` with a 45-minute limit was stopped in global routing (11
+  minutes of windows, 14 from synthesis to placement, 15 of clock tree), so
+  it gave no figure. The flow is therefore run by ``make flow`` outside the
+  configuration until the RTL's register stages shorten its repairs.
 
 Demux at 1.60 V
   At ss 1.60 V 100 C, below the specification's 1.71 V but the flow's slow

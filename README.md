@@ -33,20 +33,23 @@ logic found on the model in loopback.
 
 | Figure | Value | View | Specification | Run |
 |---|---|---|---|---|
-| PRBS7 bits compared, bit errors, codes trained on the model | 256, 0 at tt, ss_hot, ss_cold and ff_cold | extracted | at least 254, zero, every corner | lane bench (`make lane CORNER=...`), clean-clone CI of eacedc3 |
-| Far-end eye height and width on trained codes | tt 347.0 mV, 0.681 UI; ss_hot 286.5 mV, 0.684 UI; ss_cold 277.5 mV, 0.488 UI (width not met, listed); ff_cold 380.6 mV, 0.798 UI | extracted | 80 mV and 0.5 UI at ss_hot and ss_cold | same lane runs |
-| Model eye height against the lane | tt 1.00%, ss_hot 8.47%, ss_cold 6.12%, ff_cold 9.30% | model and extracted | 20% | same lane runs |
-| Sampling instant, lane against model | tt 0.023 UI, ss_hot 0.049 UI, ss_cold 0.061 UI (not met, listed), ff_cold 0.028 UI | model and extracted | 0.05 UI (own row) | same lane runs |
-| Energy, row figure / DQ only / strobe only (tt) | 15.40, 14.00, 22.39 pJ/bit | extracted | 28 pJ/bit (16 stretch) | lane at tt, same CI run |
-| Model far-end eye and timing margin at 1e-12, trained in loopback | tt 350.5 mV, 0.813 UI, 0.362 UI; ss_hot 310.8 mV, 0.726 UI, 0.316 UI; ss_cold 294.5 mV, 0.711 UI, 0.244 UI; ff_cold 416.0 mV, 0.895 UI, 0.388 UI (block runs with txout extracted) | model | 80 mV, 0.5 UI at ss_hot and ss_cold (own rows); 0.2 UI margin (stretch) | model bench (`make model CORNER=...`), clean-clone CI of eacedc3 |
-| Pull-up and pull-down V/I after calibration, farthest of three levels from 50 ohm | tt 51.84, 52.59; ss_hot 51.27, 51.28; ss_cold 52.70, 52.23; ff_cold 53.28, 54.98 ohm | extracted | 45 to 55 ohm | zcal bench (`make zcal CORNER=...`), runs of eacedc3 (design runs and its clean-clone CI gave the same figures) |
-| Transmitter jitter at the near-end pad, tap 0 | ss_hot 11.76% UI, ss_cold 12.91% UI (not met, listed) | extracted | 11% UI at the slow corner | txdj bench (`make txdj CORNER=...`), runs of eacedc3 (design runs and its clean-clone CI gave the same figures) |
+| PRBS7 bits compared, bit errors, codes trained on the model | 256, 0 at tt, ss_hot, ss_cold and ff_cold | extracted | at least 254, zero, every corner | lane bench (`make lane CORNER=...`), clean-clone CI of 9aa1367 |
+| Far-end eye height and width on trained codes | tt 347.0 mV, 0.681 UI; ss_hot 286.4 mV, 0.683 UI; ss_cold 277.5 mV, 0.488 UI (width not met, listed); ff_cold 380.6 mV, 0.798 UI | extracted | 80 mV and 0.5 UI at ss_hot and ss_cold | same lane runs |
+| Model eye height against the lane | tt 1.00%, ss_hot 8.48%, ss_cold 6.12%, ff_cold 9.30% | model and extracted | 20% | same lane runs |
+| Sampling instant, lane against model | tt 0.023 UI, ss_hot 0.050 UI (0.0495), ss_cold 0.061 UI (not met, listed), ff_cold 0.028 UI | model and extracted | 0.05 UI (own row) | same lane runs |
+| Energy, row figure / DQ only / strobe only (tt) | 15.40, 14.00, 22.39 pJ/bit | extracted | 28 pJ/bit (16 stretch) | lane at tt, clean-clone CI of 9aa1367 |
+| Model far-end eye and timing margin at 1e-12, trained in loopback | tt 350.5 mV, 0.813 UI, 0.362 UI; ss_hot 310.8 mV, 0.726 UI, 0.324 UI; ss_cold 294.5 mV, 0.711 UI, 0.244 UI; ff_cold 416.0 mV, 0.895 UI, 0.388 UI (block runs with txout extracted) | model | 80 mV, 0.5 UI at ss_hot and ss_cold (own rows); 0.2 UI margin (stretch) | model bench (`make model CORNER=...`), clean-clone CI of 9aa1367 |
+| Pull-up and pull-down V/I after calibration, farthest of three levels from 50 ohm | tt 51.84, 52.59; ss_hot 51.27, 51.28; ss_cold 52.70, 52.23; ff_cold 53.28, 54.98 ohm | extracted | 45 to 55 ohm | zcal bench (`make zcal CORNER=...`), clean-clone CI of 9aa1367 (the same figures as that of eacedc3) |
+| Transmitter jitter at the near-end pad, tap 0 | ss_hot 11.76% UI, ss_cold 12.91% UI (not met, listed) | extracted | 11% UI at the slow corner | txdj bench (`make txdj CORNER=...`), clean-clone CI of 9aa1367 (the same figures as that of eacedc3) |
 | Pad rise against fall crossing offset | ss_hot -0.67 ps, ss_cold -14.76 ps (listed) | extracted | 5 ps (budget) | same txdj runs |
-| Drawn stage jitter at the pad, tap 0, from bench sources | ss_hot 10.98% UI, ss_cold 9.91% UI (held on the schematic by signoff, because txctl, zqdac and pad have no layout; listed) | extracted | 11% UI | stage bench (`make stage CORNER=...`), clean-clone CI of eacedc3 |
-| Drawn stage: DRC, LVS, area, wiring | no violation (KLayout deck and Magic's full rules), 218 devices and 28 ports match, 18,698 um2, 2,658 fF | layout | zero errors, match | `signoff run signoff/txout.toml`, clean-clone CI of eacedc3 |
-| De-emphasis at code 15, smallest step | tt 8.23, 0.342; ss_hot 8.40, 0.358; ss_cold 8.17, 0.338; ff_cold 7.96, 0.322 dB | extracted | at least 6 dB, monotonic | deemph bench, clean-clone CI of eacedc3 |
-| Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, clean-clone CI of 86f4f55 |
-| Logic bench failures, unknown outputs after reset | 1 (small_eye vref 7.15 mV from the eye centre at ss_cold, listed), 0 | model | 0, 0 | logic bench (`make logic`), clean-clone CI of eacedc3 |
+| Drawn stage jitter at the pad, tap 0, txout alone | ss_hot 10.09% UI, ss_cold 9.89% UI | extracted (controls from bench sources behind the zqdac's output resistance, pad and channel as bench parts) | 11% UI | stage bench (`make stage CORNER=...`), clean-clone CI of 9aa1367 |
+| Drawn stage: DRC, LVS, area, wiring | no violation (KLayout deck and Magic's full rules), 218 devices and 28 ports match, 18,698 um2, 2,658 fF | layout | zero errors, match | `signoff run signoff/txout.toml`, clean-clone CI of 9aa1367 (SIGNOFF PASS) |
+| De-emphasis at code 15, smallest step, at the bond pad | tt 8.21, 0.340; ss_hot 8.39, 0.357; ss_cold 8.15, 0.336; ff_cold 7.93, 0.319 dB | extracted | at least 6 dB, monotonic | deemph bench (`make deemph CORNER=...`), clean-clone CI of 9aa1367 |
+| Launch level at the bond pad into 50 ohm, tap 0, and the pad's series resistance | tt 48.26%, ss_hot 47.10%, ss_cold 47.88%, ff_cold 49.20% of VDD; 4.85, 6.15, 5.30, 3.99 ohm | extracted | 44.9 to 50.8% of VDD (own row) | same deemph runs |
+| Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, clean-clone CI of 9aa1367 |
+| Logic bench failures, unknown outputs after reset | 0 (small_eye slicer levels 1.79 and 1.60 mV from the eye centre at ss_cold), 0 | model | 0, 0 | logic bench (`make logic`), clean-clone CI of 9aa1367 |
+| Logic flow I/O windows: d setup and hold at ser8, rq after rising rck, rck high | 9.5 ps (ff 1.95 V -40 C), 72.8 ps (ss 1.60 V 100 C); 158.4 to 355.8 ps; 978.4 ps | schematic | constraints of the flow | flow bench in the clean-clone CI of 9aa1367, and `make flow` |
+| Logic flow after global routing: setup and hold slack at slow and fast, cells, area | -2.214 and -0.076 ns setup, +0.022 and +0.027 ns hold at slow and fast; 26,800 cells, 261,239 um2; not routed (listed) | logic flow, wires estimated from the global routes | no negative slack and no violation, routed | second design run of the flow, timed by `flow/report.tcl` on its global-route database |
 | Strobe delay line range and largest step (tt) | 2.20 UI, 20.3 ps | schematic | 2.25 UI and 30 ps in the plan | `make dr5` |
 | Channel loss at 1 GHz, pulse response against the IFFT of S21 | 7.97 dB, 0.22% | channel model | 8 dB | `channel/check.py` |
 
@@ -135,6 +138,13 @@ A time-out leaves safe codes. Calibration leaves `zcu` = `zcd` = 3 and `zpu` = `
 16 on a DQ whose search ended at either end, and training leaves tap 0 and `dly` 32 on a DQ without a window (`vsel`
 20 when the `vsel` sweep found none).
 
+The logic goes through the kit's OpenROAD flow on sky130hd by `make flow` (`flow/jdq_flow.py`), with the slow and fast
+Liberty views and a 5% derate. Its I/O constraints are measured on the transistor blocks at those corners in the same
+run: ser8 captures `d` on the rising edge of `ck250`, and `rq` changes after the rising edge of `rck` and is taken on its
+falling edge. The run stops after global routing for now, because three paths miss setup by about 2.2 ns at the slow
+corner (tx_ser's handover from `clk` to `ck250`, the rx_deser FIFO write and lane_train's read-back arithmetic) and
+their repairs take the run to about an hour. It is not yet a bench of the configuration, and its rows are listed.
+
 ## Model
 
 `model/jdq_byte_model.sv` is the real-number model of the byte lane (16 DQs and the strobe), run in Icarus with
@@ -159,19 +169,22 @@ written by model/synthetic.py, not a simulation result.
 | `make stage` | The drawn stage's jitter bench at one corner (`CORNER=ss_hot`) |
 | `make doc/txout_layout.png` | Redraws the layout picture with `layout/plot.py` |
 | `make logic-synth` | Synthesises the logic with Yosys and prints its cell count |
-| `make flow` | Takes the logic through the kit's OpenROAD flow with the constraints that it measures on the transistor blocks, prints the slack, violations, cells and area, and its CPU time |
+| `make flow` | Measures the I/O windows on ser8 and demux at the flow's corners, writes the SDC and takes the logic through the kit's OpenROAD flow to global routing (`FLOW_THROUGH=route` for detailed routing), and prints the slack, cells, area and its CPU time |
 | `make lane-effort` | The lane alone on given codes (`CODES=zcu=3,...`), with its CPU time, time points and Newton iterations |
 | `make dr1`, `make dr2`, `make dr5`, `make dr13` | Design-review runs at one corner (`CORNER=ss_cold`, or a crossed corner such as `CORNER=ss:1.71:-40:low:low`) |
 
-`.ci/run` on a clean clone of commit eacedc3 took 76 minutes of wall time on 8 cores: 56 minutes in `signoff run
-signoff/dq.toml`'s specification group, where the four chained lanes (27 to 32 CPU minutes each on one ngspice thread,
-after their block runs) run in parallel and set the time, 8 minutes of its faults and 8 minutes for
-signoff/txout.toml. That is over the 30 minutes that CI aims at (pending item ci_time). It ended in SIGNOFF FAIL for
-both configurations, on the ss_cold eye width, the sampling agreement, the logic bench's small-eye case, two faults and
-the stage row held on the schematic, which the commits after it list in signoff/pending with their figures.
+`.ci/run` on a clean clone of commit 9aa1367 took 85 minutes of wall time on 8 cores, of which 6 went to the set-up
+and unit tests. `make check` then ran the two configurations side by side: signoff/dq.toml took 82 minutes (62 in its
+specification group, where the four chained lanes of 29 to 42 CPU minutes on one ngspice thread set the time after
+their block runs, and 20 in its faults), and signoff/txout.toml 6 minutes beside it. That is over the 30 minutes that CI
+aims at (pending item ci_time). signoff/txout.toml ended in SIGNOFF PASS and signoff/dq.toml in SIGNOFF OPEN, with all
+four faults caught and the rows that failed (eye width and sampling agreement at ss_cold, transmitter jitter and the
+three flow rows) on the pending list. In that run the flow was a bench of signoff/dq.toml and stopped on a wrong make
+goal. The commits after it mend the goal and take the flow out of the configuration, because its run of about an hour
+would take CI close to its limit (pending item flow); `make flow` runs it alone.
 
 Both commands set up a fresh machine by themselves. The Python packages (numpy, scipy, matplotlib, pytest, klayout) are
-installed into build/venv from PyPI. ngspice 45, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT` and `signoff`
+installed into build/venv from PyPI. ngspice 45, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT`, `signoff` and, for `make flow`, OpenROAD with its flow scripts under `$FLOW_HOME`
 are expected on the machine. `.ci/run` installs what it can from Debian and then calls `make check`.
 
 ## Layout of the repository
