@@ -70,17 +70,20 @@ STAGE_LINKS = ("tap0_t", "tap0_b", "tap1_t", "tap1_b", "tap2_t", "tap2_b", "tap3
                "gp0", "gp1", "gp2", "gn0", "gn1", "gn2")
 
 
-def output_stage(name, data, controls, pad, supplies):
+def output_stage(name, data, controls, pad, supplies, control=True):
     """Lines of one output stage, txctl as NAME_ctl and txout as NAME, joined by nets NAME_hz and so on.
 
     data holds ev od evp odp ck ckb, controls tap0 to tap3, zcu0 to zcd2, oe, odt, vctlp and vctln, and
-    supplies vddq vdd vss, each as nets in port order.
+    supplies vddq vdd vss, each as nets in port order. With control false txctl is left out, and the
+    bench drives the NAME_ nets itself.
     """
     vctlp, vctln = controls.split()[-2:]
     link = {net: "%s_%s" % (name, net) for net in STAGE_LINKS}
     drive = [link[net] for net in STAGE_LINKS[:13]] + [vctlp] + [link[net] for net in STAGE_LINKS[13:]] + [vctln]
-    return ["%s_ctl %s %s %s txctl" % (name, controls, " ".join(link[net] for net in STAGE_LINKS), supplies),
-            "%s %s %s %s %s txout" % (name, data, " ".join(drive), pad, supplies)]
+    stage = ["%s %s %s %s %s txout" % (name, data, " ".join(drive), pad, supplies)]
+    if not control:
+        return stage
+    return ["%s_ctl %s %s %s txctl" % (name, controls, " ".join(link[net] for net in STAGE_LINKS), supplies)] + stage
 
 
 @functools.lru_cache(maxsize=None)

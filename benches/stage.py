@@ -182,14 +182,6 @@ def control_levels(codes, oe, odt):
     return levels
 
 
-def drop_control(deck, name):
-    # Take out a stage's txctl, whose outputs come from bench sources instead
-    found = [line for line in deck.lines if line.split()[:1] == ["%s_ctl" % name]]
-    if len(found) != 1 or not found[0].rstrip().endswith(" txctl"):
-        fail("expected one txctl instance %s_ctl in the deck, found %d" % (name, len(found)))
-    deck.lines.remove(found[0])
-
-
 def hold(deck, block, net, caps, pin, plates):
     # Place a block's own hold capacitors of its pin on the bench net
     for index, (plate, width, length) in enumerate(caps.get(pin, [])):
@@ -255,13 +247,11 @@ def build(env, codes, edges, zqdac, bits, tmax, table, nodes):
     deck.add("xpad dqn core vdd_pad 0 pad", "cw_core core 0 15f")
     deck.add(*benchenv.output_stage("xdrv", "ev od evp odp ck ckb",
                                     "tx_tap0 tx_tap1 tx_tap2 tx_tap3 tx_zcu0 tx_zcu1 tx_zcu2 tx_zcd0 tx_zcd1 tx_zcd2"
-                                    " tx_oe tx_odt vctlp vctln", "core", "vddq_tx vdd_tx 0"))
-    drop_control(deck, "xdrv")
+                                    " tx_oe tx_odt vctlp vctln", "core", "vddq_tx vdd_tx 0", control=False))
     controls(deck, "xdrv", control_levels(codes, oe=1, odt=0), zqdac, caps["txctl"])
 
     # Park the far-end stage with odt on
-    txdj.far_end(deck)
-    drop_control(deck, "xodt")
+    txdj.far_end(deck, control=False)
     controls(deck, "xodt", control_levels(codes, oe=0, odt=1), zqdac, caps["txctl"])
 
     # Write the waves with enough digits for sub-picosecond crossings

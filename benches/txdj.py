@@ -70,8 +70,11 @@ def corner_codes(corner):
     return table[corner]
 
 
-def far_end(deck):
-    """The channel from dqn to a parked far-end stage at dqf, with the neighbours and strobe lines quiet."""
+def far_end(deck, control=True):
+    """The channel from dqn to a parked far-end stage at dqf, with the neighbours and strobe lines quiet.
+
+    With control false the stage's txctl is left out, for a bench that drives its controls itself.
+    """
     # Terminate the far end with a pad and a parked output stage
     # The stage's data and clock inputs are held, because with oe low only odt reaches the branches.
     for net in ("ev", "od", "evp", "odp", "ck"):
@@ -80,7 +83,7 @@ def far_end(deck):
     deck.add("xfpad dqf fcore vdd_pad 0 pad", "cw_fcore fcore 0 15f")
     deck.add(*benchenv.output_stage("xodt", "rx_ev rx_od rx_evp rx_odp rx_ck rx_ckb",
                                     "rx_tap0 rx_tap1 rx_tap2 rx_tap3 rx_zcu0 rx_zcu1 rx_zcu2 rx_zcd0 rx_zcd1 rx_zcd2"
-                                    " rx_oe rx_odt vctlp vctln", "fcore", "vddq_rx vdd_rx 0"))
+                                    " rx_oe rx_odt vctlp vctln", "fcore", "vddq_rx vdd_rx 0", control))
 
     # Hold the neighbours and strobe lines quiet
     deck.add("xch dqn dqf an af bn bf stn stf scn scf 0 channel",

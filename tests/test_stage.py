@@ -344,10 +344,9 @@ def test_deck_puts_the_zqdac_level_behind_its_resistance(tmp_path):
     assert "v_xdrv_gp0 xdrv_gp0_src 0 dc %.6g" % found["vctlp_v"] in lines
 
 
-def test_drop_control_needs_exactly_one_txctl(tmp_path):
-    deck = stage.Deck("* t", dict(SIGNOFF_HEADER="h", SIGNOFF_NETLIST="n", vdd=1.71))
-    deck.add("xa_ctl a b txctl", "xa a b txout")
-    stage.drop_control(deck, "xa")
-    assert deck.lines[-1] == "xa a b txout" and "xa_ctl a b txctl" not in deck.lines
-    with pytest.raises(SystemExit):
-        stage.drop_control(deck, "xa")
+def test_output_stage_without_its_control():
+    controls = "t0 t1 t2 t3 u0 u1 u2 d0 d1 d2 oe odt vp vn"
+    both = stage.benchenv.output_stage("xa", "ev od evp odp ck ckb", controls, "core", "vq vd 0")
+    alone = stage.benchenv.output_stage("xa", "ev od evp odp ck ckb", controls, "core", "vq vd 0", control=False)
+    assert [line.split()[-1] for line in both] == ["txctl", "txout"]
+    assert alone == both[1:]
