@@ -39,9 +39,9 @@ logic: venv
 	$(SIM) logic
 
 # Logic through the OpenROAD flow, with its CPU time
-# The flow runs outside the configuration for now, because its repairs on the logic's failing
-# paths take it past the CI time. FLOW_THROUGH=route goes on to detailed routing.
-FLOW_THROUGH ?= global_route
+# The same script is the flow bench of signoff/dq.toml. FLOW_THROUGH=global_route stops after
+# global routing, with wires estimated from the global routes.
+FLOW_THROUGH ?= route
 flow: venv
 	@rm -rf $(RUN)/flow/make
 	@eval $$($(PYTHON) benches/simenv.py $(RUN)/flow/make tt --cells txclk,ser8,dqsdly,demux) && \

@@ -594,20 +594,67 @@ Logic flow timing at the slow Liberty corner
   prints those figures under names of their own, and the routed rows are
   not measured.
 
+Register stages for the slow Liberty corner
+  At ss 1.60 V 100 C a register of sky130hd takes 0.8 to 1.1 ns from clock
+  to output and 0.4 ns of setup, a mux4 1.26 ns, and the core clock tree
+  reaches 2.7 to 3.2 ns against ck250's 1.2 ns. Timed after the clock tree
+  of design runs of the flow, with the derate, the RTL of 2338abc missed in
+  four places, each mended in the RTL:
+
+  * tx_ser took the word on ck250's falling edge 2 ns after the core clock
+    edge, while the word settled 4 to 5 ns after it. The word is now taken
+    on the rising ck250 that coincides with the next core clock edge, a
+    two-period multicycle path in the SDC, and load is decided a whole ck250
+    period before the 256 registers it selects. d now leaves on the rising
+    ck250: launched on the falling edge, ck250's tree, the register and the
+    port buffer put it 0.67 ns late for ser8's next rising edge.
+  * rx_deser's FIFO write on the 2 ns rck went through the slip offset's
+    4:1 mux and the slot decode (-0.87 ns). The rck side now holds only a
+    2:1 select in front of each register: a one-hot ring of sixteen slots
+    and four copies of the nibble register, each feeding one word's four
+    slots. Synthesis merged the copies while they had the same input, so
+    two take rq inverted and two have no reset. The slip offset and the
+    word's alignment moved to the core clock, where the word now leaves
+    from a register, three core cycles later than before.
+  * lane_train's trim sums, run sums, window comparisons, centre codes,
+    sweep step and time-out compare are registered a cycle ahead of the
+    states that take them, the trims leave from registers, and word
+    alignment takes two registered matches in a row.
+  * The selected PRBS checker takes its word and lock through a register.
+
+  The logic bench's after_move case then failed on every DQ: with the loop
+  4 ns longer, a relock one cycle long seeded the checkers on alignment
+  words still on their way after the pattern changed. A relock now holds
+  the checkers for 16 core cycles, and every case passes (logic bench,
+  design run). The ports are buffered with buf_2, because the stock flow's
+  choice, a delay cell, took much of rq's window.
+
 Logic flow in the configuration
   In the clean-clone CI run of 9aa1367 the flow was a bench of the
   configuration. It measured the windows and then stopped, because it asked
   the stock flow's make for the global-route log, which no rule makes. It
-  now asks for the global-route database. The scheduler starts the flow
+  now asks for the global-route database. The scheduler started the flow
   after the lanes and the model benches (about 27 minutes in), and the
-  repairs of the failing paths make the flow about an hour long (11 minutes
-  of windows, 15 minutes of clock tree with its repair and about 20 of
-  global routing with its repair, on 4 cores beside the CI run's faults), so
-  CI would end close to its limit. A run of the mended flow through
-  ``signoff sim`` with a 45-minute limit was stopped in global routing (11
-  minutes of windows, 14 from synthesis to placement, 15 of clock tree), so
-  it gave no figure. The flow is therefore run by ``make flow`` outside the
-  configuration until the RTL's register stages shorten its repairs.
+  repairs of the failing paths made it about an hour long, so it was taken
+  out of the configuration and run by ``make flow``.
+
+  With the register stages above, design runs of the stock flow on the SDC
+  that ``make flow`` wrote (windows 9.5 and 72.8 ps, rq 158.4 to 355.9 ps,
+  rck high 978.4 ps) closed timing. At 35% utilisation and a placement
+  density of 0.50, read back with the final extraction by
+  ``flow/report.tcl``: setup +0.107 ns at ss 1.60 V 100 C and +0.501 ns at
+  ff 1.95 V -40 C, hold +0.042 and +0.0007 ns, 0 routing and 0 antenna
+  violations, 26,351 cells and 293,221 um2. The fast hold figure is a
+  removal check from an rck domain's reset synchroniser to its own
+  registers, which the stock hold repair leaves alone. At 45% and 0.62 the
+  router also reached zero violations. Detailed routing is what keeps the
+  flow out of CI: its first pass leaves about 13,000 violations, most of
+  them met1 shorts, and the eight passes to zero took 53 minutes of wall
+  time and 3.3 CPU hours on 4 threads (beside another flow run), against
+  about 20 CPU minutes in the plan for the whole flow. With the windows
+  the run is about 80 minutes, which CI cannot hold beside the lanes, so
+  the flow stays outside the configuration until its routing converges
+  faster.
 
 Demux at 1.60 V
   At ss 1.60 V 100 C, below the specification's 1.71 V but the flow's slow

@@ -18,8 +18,10 @@ export SLOW_LIB_FILES = $(JDQ_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(JDQ_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan and placement
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY = 0.62
+# Ports get buf_2: the stock choice, the smallest buffer, is a delay cell that takes much of rq's window
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.50
 
 # Timing repair
 # The tree's own repair is skipped, and flow/post_cts.tcl repairs after the SDC is read again

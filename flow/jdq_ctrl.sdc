@@ -1,5 +1,5 @@
 # jdq_ctrl constraints
-# flow/flow.py writes the measured windows above this text as d_setup_ns, d_hold_ns,
+# flow/jdq_flow.py writes the measured windows above this text as d_setup_ns, d_hold_ns,
 # rq_min_ns, rq_max_ns and rck_high_ns.
 
 source /opt/signoff/sdc.tcl
@@ -48,6 +48,15 @@ set_output_delay {*}$core_clock -min 0.0 $core_outputs
 set_output_delay -clock ck250 -max $d_setup_ns [get_ports {d[*]}]
 set_output_delay -clock ck250 -min [expr {-$d_hold_ns}] [get_ports {d[*]}]
 
+# Words into the serialiser
+# tx_ser takes a word on the rising ck250 that coincides with the next core clock edge, 8 ns
+# after the edge that launched it; at the rising ck250 4 ns after the launch, load is low and
+# d takes upper instead. Setup is therefore checked at the second rising edge, and hold at the
+# launch edge, which is the next word's launch against the 8 ns capture.
+set serialiser_words [get_cells {serialiser.d* serialiser.upper*}]
+set_multicycle_path -setup -end 2 -from [get_clocks clk] -to $serialiser_words
+set_multicycle_path -hold -end 1 -from [get_clocks clk] -to $serialiser_words
+
 # Demux words
 # The demux launches rq from rck at its pin, and the logic takes rq on the falling edge.
 for {set dq 0} {$dq < [llength $rck_clocks]} {incr dq} {
@@ -68,8 +77,8 @@ set_false_path -hold -from $asynchronous
 # Crossings between the core clock and each rck
 # The receive FIFO hands over a word that was written more than a core clock period earlier,
 # and its Gray write pointer and the slicer bits pass two-flop synchronisers, so a path
-# from rck to clk keeps a bound of one core clock period. slip and the release of reset pass
-# synchronisers on rck and keep a bound of one rck period.
+# from rck to clk keeps a bound of one core clock period. The release of reset passes a
+# synchroniser on rck and keeps a bound of one rck period.
 set_max_delay 8.0 -ignore_clock_latency -from [get_clocks $rck_clocks] -to [get_clocks clk]
 set_false_path -hold -from [get_clocks $rck_clocks] -to [get_clocks clk]
 set_max_delay 2.0 -ignore_clock_latency -from [get_clocks clk] -to [get_clocks $rck_clocks]

@@ -15,7 +15,8 @@ module jdq_ctrl #(
     parameter int ALIGN_WAIT  = 16,
     parameter int ZQ_SETTLE   = 16,
     parameter int TRAIN_LIMIT = 200000,
-    parameter int ZQ_LIMIT    = 4096
+    parameter int ZQ_LIMIT    = 4096,
+    parameter int RELOCK_WORDS = 16      // core cycles a relock holds the checkers, more than the loop back to them
 ) (
     input  logic              clk,       // core clock, ck250 divided by two
     input  logic              ck250,
@@ -89,6 +90,8 @@ module jdq_ctrl #(
     logic [15:0] prbs_word;
     logic        frame;
 
+    logic        relocking;
+    logic [$clog2(RELOCK_WORDS+1)-1:0] relock_left;
     logic        busy, write_ok, accept;
     logic [4:0]  code_which;
     logic [15:0] read_value;
@@ -193,6 +196,16 @@ module jdq_ctrl #(
         .write_dq(dq_select), .write_which(accept ? code_which : 5'd0), .write_code(reg_wdata[5:0])
     );
 
+    // A relock holds the PRBS checkers in lock and their errors clear for RELOCK_WORDS core
+    // cycles, longer than the path from the word mux through the lane back to a checker, so
+    // that after a change of pattern they seed on the new one and not on words still on the way
+    always_ff @(posedge clk or negedge rst_n_core)
+        if (!rst_n_core)            relock_left <= '0;
+        else if (relock)            relock_left <= ($bits(relock_left))'(RELOCK_WORDS);
+        else if (relock_left != 0)  relock_left <= relock_left - 1'b1;
+
+    assign relocking = relock || relock_left != 0;
+
     // Drive the pads from training while it runs
     always_ff @(posedge clk or negedge rst_n_core)
         if (!rst_n_core) begin
@@ -247,7 +260,7 @@ module jdq_ctrl #(
 
             // Training runs on PRBS7, so each DQ gets a PRBS7 checker of its own
             prbs_check pattern_check (
-                .clk(clk), .rst_n(rst_n_core), .order(2'd0), .lock(train_lock || relock || !rx_valid[i]),
+                .clk(clk), .rst_n(rst_n_core), .order(2'd0), .lock(train_lock || relocking || !rx_valid[i]),
                 .word(rx_word[i*16 +: 16]), .error(rx_error[i])
             );
 
@@ -258,12 +271,26 @@ module jdq_ctrl #(
         end
     endgenerate
 
-    // Check the selected DQ against the selected polynomial
-    logic selected_error;
+    // Check the selected DQ against the selected polynomial. Its word and lock pass a register
+    // first, so that the 16:1 select and the checker's prediction are a core cycle apart; the
+    // counter's clear is delayed with them.
+    logic        selected_error, selected_lock, clear_late;
+    logic [15:0] selected_word;
+
+    always_ff @(posedge clk or negedge rst_n_core)
+        if (!rst_n_core) begin
+            selected_word <= '0;
+            selected_lock <= 1'b1;
+            clear_late    <= 1'b0;
+        end else begin
+            selected_word <= rx_word[dq_select*16 +: 16];
+            selected_lock <= relocking || train_lock || !rx_valid[dq_select];
+            clear_late    <= relocking || train_lock;
+        end
 
     prbs_check selected_check (
-        .clk(clk), .rst_n(rst_n_core), .order(order), .lock(relock || train_lock || !rx_valid[dq_select]),
-        .word(rx_word[dq_select*16 +: 16]), .error(selected_error)
+        .clk(clk), .rst_n(rst_n_core), .order(order), .lock(selected_lock),
+        .word(selected_word), .error(selected_error)
     );
 
     // Count error words over the lane
@@ -271,7 +298,7 @@ module jdq_ctrl #(
         if (!rst_n_core) begin
             error_flags <= '0;
             error_count <= '0;
-        end else if (relock || train_lock) begin
+        end else if (relocking || train_lock || clear_late) begin
             error_flags <= '0;
             error_count <= '0;
         end else begin

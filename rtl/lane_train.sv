@@ -75,7 +75,7 @@ module lane_train #(
     logic [$clog2(TAP_COUNT+1)-1:0] tap_round;
     logic [4:0] round;
     logic       all_settled;
-    logic [NDQ-1:0] fail, aligned, hit;
+    logic [NDQ-1:0] fail, aligned, hit, hit_prev;
     logic       after_train, descending;
     logic signed [3:0] fine_offset;
     logic [NDQ*5-1:0]  trim0_base, trim1_base;
@@ -94,21 +94,74 @@ module lane_train #(
     logic [2:0] fine_low   [NDQ];
     logic signed [3:0] centre_trim [NDQ];
 
-    // Shift both trims of every DQ by the fine offset and its trained centre, held at the ends of the code
+    // Shift both trims of every DQ by the fine offset and its trained centre, held at the ends of
+    // the code. The codes leave from registers, one core cycle after their parts change, so the sum
+    // and its limits are not in series with the read-back or the outputs.
     logic signed [4:0] trim_offset [NDQ];
 
     always_comb
-        for (int i = 0; i < NDQ; i++) begin
-            trim_offset[i]  = fine_offset + centre_trim[i];
-            trim0[i*5 +: 5] = shifted(trim0_base[i*5 +: 5], trim_offset[i]);
-            trim1[i*5 +: 5] = shifted(trim1_base[i*5 +: 5], trim_offset[i]);
+        for (int i = 0; i < NDQ; i++) trim_offset[i] = fine_offset + centre_trim[i];
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            trim0 <= {NDQ{5'd16}};
+            trim1 <= {NDQ{5'd16}};
+        end else begin
+            for (int i = 0; i < NDQ; i++) begin
+                trim0[i*5 +: 5] <= shifted(trim0_base[i*5 +: 5], trim_offset[i]);
+                trim1[i*5 +: 5] <= shifted(trim1_base[i*5 +: 5], trim_offset[i]);
+            end
         end
 
     assign all_settled = &dly_settled;
     assign trial_bit   = 5'd1 << bit_index;
     assign next_bit    = trial_bit >> 1;
-    assign step        = sweep == SWEEP_TAP ? 6'(DLY_STEP) : 6'd1;
     assign busy        = state != IDLE;
+
+    // The sweep's dly step, a register that follows sweep a cycle later, long before the next
+    // RECORD, so that the run arithmetic does not start from the sweep decode
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) step <= 6'(DLY_STEP);
+        else        step <= sweep == SWEEP_TAP ? 6'(DLY_STEP) : 6'd1;
+
+    // Sums that RECORD and the end of the fine sweep take, registered every cycle (longer a
+    // cycle after run_sum). Their parts hold still through SETTLING, LOCKING and CHECKING,
+    // which always come before RECORD and last more than two cycles, so the registers hold
+    // the same values as the sums would there, with the adders and the comparisons off the
+    // paths through the state decode.
+    logic              expired, sweep_done;
+    logic [5:0]        index_move;
+    logic [6:0]        run_sum     [NDQ];
+    logic [NDQ-1:0]    longer;
+    logic [4:0]        centre_vsel [NDQ];
+    logic signed [3:0] centre_offset [NDQ];
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            expired    <= 1'b0;
+            sweep_done <= 1'b0;
+            index_move <= '0;
+            longer     <= '0;
+            for (int i = 0; i < NDQ; i++) begin
+                run_sum[i]       <= '0;
+                centre_vsel[i]   <= '0;
+                centre_offset[i] <= '0;
+            end
+        end else begin
+            // elapsed counts one a cycle outside IDLE, so this is elapsed == LIMIT a cycle on
+            expired <= state != IDLE && elapsed == TIME_BITS'(LIMIT - 1);
+            // The next code of a sweep, and whether the sweep has passed its end
+            index_move <= descending ? index - step : index + step;
+            sweep_done <= descending ? index < step : 7'(index) + 7'(step) > (sweep == SWEEP_VSEL ? 7'd31 : 7'd63);
+            for (int i = 0; i < NDQ; i++) begin
+                run_sum[i]       <= run_length[i] + 7'(step);
+                longer[i]        <= run_sum[i] > best_length[i];
+                // The tap nearest the window centre, and the trim steps from it to the centre
+                centre_vsel[i]   <= 5'(best_start[i] + 6'((best_length[i] - 7'd1) >> 1)
+                                       + 6'(!best_length[i][0] && fine_high[i] > fine_low[i]));
+                centre_offset[i] <= centre_step(best_length[i][0], fine_high[i], fine_low[i]);
+            end
+        end
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -124,6 +177,7 @@ module lane_train #(
             fail          <= '0;
             aligned       <= '0;
             hit           <= '0;
+            hit_prev      <= '0;
             after_train   <= 1'b0;
             fine_offset   <= '0;
             fine_alive    <= '0;
@@ -161,10 +215,12 @@ module lane_train #(
         end else begin
             rrst       <= 1'b0;
             rx_restart <= 1'b0;
+            // Two registered matches in a row, so that the word compare is off the decision path
             hit        <= aligned_words();
+            hit_prev   <= hit;
             if (state != IDLE) elapsed <= elapsed + 1'b1;
 
-            if (state != IDLE && state != ABORT && elapsed == LIMIT[TIME_BITS-1:0]) begin
+            if (state != IDLE && state != ABORT && expired) begin
                 state <= ABORT;
             end else case (state)
                 IDLE: begin
@@ -321,9 +377,8 @@ module lane_train #(
                         // spans an even number of taps, and move the trims from it to the centre
                         for (int i = 0; i < NDQ; i++) begin
                             if (best_length[i] != 0) begin
-                                vsel[i*5 +: 5] <= 5'(best_start[i] + 6'((best_length[i] - 7'd1) >> 1)
-                                                  + 6'(!best_length[i][0] && fine_high[i] > fine_low[i]));
-                                centre_trim[i] <= centre_step(best_length[i][0], fine_high[i], fine_low[i]);
+                                vsel[i*5 +: 5] <= centre_vsel[i];
+                                centre_trim[i] <= centre_offset[i];
                             end
                             best_length[i]       <= '0;
                             dly_target[i*6 +: 6] <= '0;
@@ -340,20 +395,21 @@ module lane_train #(
                             run_length[i] <= '0;
                         end else begin
                             if (run_length[i] == 0 || descending) run_start[i] <= index;
-                            run_length[i] <= run_length[i] + 7'(step);
-                            if (run_length[i] + 7'(step) > best_length[i]) begin
-                                best_length[i] <= run_length[i] + 7'(step);
+                            run_length[i] <= run_sum[i];
+                            if (longer[i]) begin
+                                best_length[i] <= run_sum[i];
                                 best_start[i]  <= run_length[i] == 0 || descending ? index : run_start[i];
                             end
                         end
                     end
-                    if (descending ? index < step : 7'(index) + 7'(step) > (sweep == SWEEP_VSEL ? 7'd31 : 7'd63)) begin
+                    if (sweep_done) begin
                         state <= SWEEP_END;
                     end else begin
-                        index <= descending ? index - step : index + step;
+                        // A vsel sweep always ascends, so index_move is index + step there
+                        index <= index_move;
                         for (int i = 0; i < NDQ; i++) begin
-                            if (sweep == SWEEP_VSEL) vsel[i*5 +: 5] <= 5'(index + step);
-                            else dly_target[i*6 +: 6] <= descending ? index - step : index + step;
+                            if (sweep == SWEEP_VSEL) vsel[i*5 +: 5] <= 5'(index_move);
+                            else dly_target[i*6 +: 6] <= index_move;
                         end
                         state <= STEP;
                     end
@@ -462,13 +518,13 @@ module lane_train #(
                 ALIGN_CHECK: begin
                     for (int i = 0; i < NDQ; i++)
                         if (!aligned[i]) begin
-                            if (hit[i] && aligned_words()) aligned[i] <= 1'b1;
+                            if (hit_prev[i] && hit[i]) aligned[i] <= 1'b1;
                             else slip[i] <= !slip[i];
                         end
                     round <= round + 5'd1;
-                    if (&(aligned | (hit & aligned_words())) || round == 5'd16) begin
+                    if (&(aligned | (hit_prev & hit)) || round == 5'd16) begin
                         align_pattern <= 1'b0;
-                        align_status  <= &(aligned | (hit & aligned_words())) ? 2'd1 : 2'd2;
+                        align_status  <= &(aligned | (hit_prev & hit)) ? 2'd1 : 2'd2;
                         if (after_train) train_status <= keep_all() ? 2'd1 : 2'd2;
                         // Move the trained centre into the trim codes, so that TRIM0 and TRIM1 read back as written
                         for (int i = 0; i < NDQ; i++) begin

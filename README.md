@@ -48,8 +48,8 @@ logic found on the model in loopback.
 | Launch level at the bond pad into 50 ohm, tap 0, and the pad's series resistance | tt 48.26%, ss_hot 47.10%, ss_cold 47.88%, ff_cold 49.20% of VDD; 4.85, 6.15, 5.30, 3.99 ohm | extracted | 44.9 to 50.8% of VDD (own row) | same deemph runs |
 | Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, clean-clone CI of 9aa1367 |
 | Logic bench failures, unknown outputs after reset | 0 (small_eye slicer levels 1.79 and 1.60 mV from the eye centre at ss_cold), 0 | model | 0, 0 | logic bench (`make logic`), clean-clone CI of 9aa1367 |
-| Logic flow I/O windows: d setup and hold at ser8, rq after rising rck, rck high | 9.5 ps (ff 1.95 V -40 C), 72.8 ps (ss 1.60 V 100 C); 158.4 to 355.8 ps; 978.4 ps | schematic | constraints of the flow | flow bench in the clean-clone CI of 9aa1367, and `make flow` |
-| Logic flow after global routing: setup and hold slack at slow and fast, cells, area | -2.214 and -0.076 ns setup, +0.022 and +0.027 ns hold at slow and fast; 26,800 cells, 261,239 um2; not routed (listed) | logic flow, wires estimated from the global routes | no negative slack and no violation, routed | second design run of the flow, timed by `flow/report.tcl` on its global-route database |
+| Logic flow I/O windows: d setup and hold at ser8, rq after rising rck, rck high | 9.5 ps (ff 1.95 V -40 C), 72.8 ps (ss 1.60 V 100 C); 158.4 to 355.9 ps; 978.4 ps | schematic | constraints of the flow | design run of `make flow` (windows at both Liberty corners) |
+| Logic flow, routed: setup and hold slack at slow and fast, routing and antenna violations, cells, area | +0.107 and +0.501 ns setup, +0.042 and +0.0007 ns hold at ss 1.60 V 100 C and ff 1.95 V -40 C, 5% derate; 0 and 0; 26,351 cells, 293,221 um2 (not in CI, listed) | logic flow, routed, read back with its extraction | no negative slack and no violation, routed | design run of the stock flow on the SDC that `make flow` wrote, timed by `flow/report.tcl` |
 | Strobe delay line range and largest step (tt) | 2.20 UI, 20.3 ps | schematic | 2.25 UI and 30 ps in the plan | `make dr5` |
 | Channel loss at 1 GHz, pulse response against the IFFT of S21 | 7.97 dB, 0.22% | channel model | 8 dB | `channel/check.py` |
 
@@ -120,7 +120,7 @@ lane, or when a code or start bit is written while a loop runs. A refused write 
 
 | Address | Name | Access | Fields |
 |---|---|---|---|
-| 0x00 | CONTROL | W | [0] start impedance calibration, [1] start offset trim, [2] start training, [3] start word alignment alone, [4] relock the PRBS checkers and clear their errors, [5] pulse `rrst`. One start bit at a time. |
+| 0x00 | CONTROL | W | [0] start impedance calibration, [1] start offset trim, [2] start training, [3] start word alignment alone, [4] relock the PRBS checkers and clear their errors (held for 16 core cycles, longer than the loop back to the checkers), [5] pulse `rrst`. One start bit at a time. |
 | 0x01 | MODE | R/W | [1:0] polynomial (0 PRBS7, 1 PRBS15, 2 PRBS31), [3] send `tx_word` instead of the PRBS, [4] `oe`, [5] `odt` outside training. Reset 0. |
 | 0x02 | STATUS | R/W | [1:0] calibration, [3:2] trim, [5:4] training, [7:6] alignment, each 0 not run, 1 done, 2 timed out with safe codes. [8] busy, [9] refused write. Write 0x0200 to clear [9]. |
 | 0x03 | ZUP | R/W | [8:6] `zcu`, [5:0] `zpu`. Reset 3 and 32. |
@@ -141,9 +141,11 @@ A time-out leaves safe codes. Calibration leaves `zcu` = `zcd` = 3 and `zpu` = `
 The logic goes through the kit's OpenROAD flow on sky130hd by `make flow` (`flow/jdq_flow.py`), with the slow and fast
 Liberty views and a 5% derate. Its I/O constraints are measured on the transistor blocks at those corners in the same
 run: ser8 captures `d` on the rising edge of `ck250`, and `rq` changes after the rising edge of `rck` and is taken on its
-falling edge. The run stops after global routing for now, because three paths miss setup by about 2.2 ns at the slow
-corner (tx_ser's handover from `clk` to `ck250`, the rx_deser FIFO write and lane_train's read-back arithmetic) and
-their repairs take the run to about an hour. It is not yet a bench of the configuration, and its rows are listed.
+falling edge. tx_ser takes each word from `clk` on the rising `ck250` that coincides with the next core clock edge (a
+two-period multicycle path) and launches `d` on the rising `ck250`; rx_deser's `rck` side holds no more than a 2:1 select
+in front of each register, and the slip offset and word alignment run on `clk`. Routed, the logic has no negative slack
+and no violation (figures above), but its detailed routing takes most of an hour, so the flow is not yet a bench of the
+configuration and its rows are listed.
 
 ## Model
 
@@ -169,7 +171,7 @@ written by model/synthetic.py, not a simulation result.
 | `make stage` | The drawn stage's jitter bench at one corner (`CORNER=ss_hot`) |
 | `make doc/txout_layout.png` | Redraws the layout picture with `layout/plot.py` |
 | `make logic-synth` | Synthesises the logic with Yosys and prints its cell count |
-| `make flow` | Measures the I/O windows on ser8 and demux at the flow's corners, writes the SDC and takes the logic through the kit's OpenROAD flow to global routing (`FLOW_THROUGH=route` for detailed routing), and prints the slack, cells, area and its CPU time |
+| `make flow` | The logic flow: measures the I/O windows on ser8 and demux at the flow's corners, writes the SDC, takes the logic through the kit's OpenROAD flow to detailed routing (`FLOW_THROUGH=global_route` stops after global routing) and prints the slack, violations, cells, area and its CPU time |
 | `make lane-effort` | The lane alone on given codes (`CODES=zcu=3,...`), with its CPU time, time points and Newton iterations |
 | `make dr1`, `make dr2`, `make dr5`, `make dr13` | Design-review runs at one corner (`CORNER=ss_cold`, or a crossed corner such as `CORNER=ss:1.71:-40:low:low`) |
 
