@@ -656,6 +656,21 @@ Logic flow in the configuration
   the flow stays outside the configuration until its routing converges
   faster.
 
+Lane codes after the register stages
+  The receive path's three extra core cycles, the serialiser's later launch
+  and the longer relock move which bits meet the model's noise, so
+  training settles on other windows: on the committed parameter files the
+  logic bench's codes case moved DQ 0's dly from 42 to 19 at ss_hot and
+  from 12 to 37 at ss_cold (design runs). In the
+  clean-clone CI run of 7bea0e9 the lanes ran on tap 4 and dly 37 at tt,
+  tap 8 and dly 19 at ss_hot, tap 4 and dly 12 at ss_cold and tap 8 and dly
+  15 at ff_cold. The ss_cold eye width rose from 0.488 to 0.617 UI and
+  ss_hot's from 0.683 to 0.719 UI (extracted stage), and the sampling
+  difference at ss_cold fell from 0.061 to 0.051 UI. The stage's jitter is
+  unchanged (tx_dj 11.76 and 12.91% UI), so the gain comes from the trained
+  codes and not from the stage, and a later change of the logic's timing
+  can move these figures again.
+
 Demux at 1.60 V
   At ss 1.60 V 100 C, below the specification's 1.71 V but the flow's slow
   Liberty corner, the demux bench mis-samples 9 of 92 bits, all on rq0 and

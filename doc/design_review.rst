@@ -179,7 +179,9 @@ by hand from the kit's tables.
        0.032 UI at ff_cold (schematic lane against the model, 256 bits and
        0 errors at every corner). With txout drawn and extracted (CI of
        eacedc3) the figures are 0.023 UI at tt, 0.049 UI at ss_hot and
-       0.061 UI at ss_cold (open at ss_cold, listed as sampling_agreement).
+       0.061 UI at ss_cold, and with the logic's register stages (CI of
+       7bea0e9) 0.023, 0.033, 0.051 and 0.029 UI at tt, ss_hot, ss_cold and
+       ff_cold (open at ss_cold, listed as sampling_agreement).
    * - DR12
      - The pad's rise against fall skew (14.7 ps at tt) roughly doubles at
        ss_cold and breaks the 11% UI jitter budget.
@@ -398,9 +400,12 @@ rearranged output stage, which is not built yet, the last column says so.
      - The clean-clone CI time of each configuration, printed by ``make
        check`` and written in the README. For 9aa1367: 85 minutes in all,
        signoff/dq.toml 82 (specification group 62, faults 20) with
-       signoff/txout.toml (6) beside it. Over the 60 minutes planned and the
+       signoff/txout.toml (6) beside it. For 7bea0e9: 83 minutes in all,
+       signoff/dq.toml 79 (specification group 65, faults 14) with
+       signoff/txout.toml (7) beside it. Over the 60 minutes planned and the
        30 aimed at (ci_time). Memory kept the block decks one at a time
-       (chain_memory).
+       (chain_memory). The routed logic flow, about 80 minutes on its own,
+       is not in CI yet (flow).
 
 Cases from a second review
 --------------------------

@@ -33,12 +33,12 @@ logic found on the model in loopback.
 
 | Figure | Value | View | Specification | Run |
 |---|---|---|---|---|
-| PRBS7 bits compared, bit errors, codes trained on the model | 256, 0 at tt, ss_hot, ss_cold and ff_cold | extracted | at least 254, zero, every corner | lane bench (`make lane CORNER=...`), clean-clone CI of 9aa1367 |
-| Far-end eye height and width on trained codes | tt 347.0 mV, 0.681 UI; ss_hot 286.4 mV, 0.683 UI; ss_cold 277.5 mV, 0.488 UI (width not met, listed); ff_cold 380.6 mV, 0.798 UI | extracted | 80 mV and 0.5 UI at ss_hot and ss_cold | same lane runs |
-| Model eye height against the lane | tt 1.00%, ss_hot 8.48%, ss_cold 6.12%, ff_cold 9.30% | model and extracted | 20% | same lane runs |
-| Sampling instant, lane against model | tt 0.023 UI, ss_hot 0.050 UI (0.0495), ss_cold 0.061 UI (not met, listed), ff_cold 0.028 UI | model and extracted | 0.05 UI (own row) | same lane runs |
-| Energy, row figure / DQ only / strobe only (tt) | 15.40, 14.00, 22.39 pJ/bit | extracted | 28 pJ/bit (16 stretch) | lane at tt, clean-clone CI of 9aa1367 |
-| Model far-end eye and timing margin at 1e-12, trained in loopback | tt 350.5 mV, 0.813 UI, 0.362 UI; ss_hot 310.8 mV, 0.726 UI, 0.324 UI; ss_cold 294.5 mV, 0.711 UI, 0.244 UI; ff_cold 416.0 mV, 0.895 UI, 0.388 UI (block runs with txout extracted) | model | 80 mV, 0.5 UI at ss_hot and ss_cold (own rows); 0.2 UI margin (stretch) | model bench (`make model CORNER=...`), clean-clone CI of 9aa1367 |
+| PRBS7 bits compared, bit errors, codes trained on the model | 256, 0 at tt, ss_hot, ss_cold and ff_cold | extracted | at least 254, zero, every corner | lane bench (`make lane CORNER=...`), clean-clone CI of 7bea0e9 |
+| Far-end eye height and width on trained codes | tt 347.6 mV, 0.680 UI; ss_hot 315.1 mV, 0.719 UI; ss_cold 308.5 mV, 0.617 UI; ff_cold 383.7 mV, 0.805 UI | extracted | 80 mV and 0.5 UI at ss_hot and ss_cold | same lane runs |
+| Model eye height against the lane | tt 0.82%, ss_hot 7.46%, ss_cold 4.96%, ff_cold 8.42% | model and extracted | 20% | same lane runs |
+| Sampling instant, lane against model | tt 0.023 UI, ss_hot 0.033 UI, ss_cold 0.051 UI (0.0513, not met, listed), ff_cold 0.029 UI | model and extracted | 0.05 UI (own row) | same lane runs |
+| Energy, row figure / DQ only / strobe only (tt) | 15.40, 14.00, 22.39 pJ/bit | extracted | 28 pJ/bit (16 stretch) | lane at tt, clean-clone CI of 7bea0e9 |
+| Model far-end eye and timing margin at 1e-12, trained in loopback | tt 350.5 mV, 0.813 UI, 0.354 UI; ss_hot 338.6 mV, 0.836 UI, 0.355 UI; ss_cold 323.8 mV, 0.774 UI, 0.259 UI; ff_cold 416.0 mV, 0.895 UI, 0.368 UI (block runs with txout extracted) | model | 80 mV, 0.5 UI at ss_hot and ss_cold (own rows); 0.2 UI margin (stretch) | model bench (`make model CORNER=...`), clean-clone CI of 7bea0e9 |
 | Pull-up and pull-down V/I after calibration, farthest of three levels from 50 ohm | tt 51.84, 52.59; ss_hot 51.27, 51.28; ss_cold 52.70, 52.23; ff_cold 53.28, 54.98 ohm | extracted | 45 to 55 ohm | zcal bench (`make zcal CORNER=...`), clean-clone CI of 9aa1367 (the same figures as that of eacedc3) |
 | Transmitter jitter at the near-end pad, tap 0 | ss_hot 11.76% UI, ss_cold 12.91% UI (not met, listed) | extracted | 11% UI at the slow corner | txdj bench (`make txdj CORNER=...`), clean-clone CI of 9aa1367 (the same figures as that of eacedc3) |
 | Pad rise against fall crossing offset | ss_hot -0.67 ps, ss_cold -14.76 ps (listed) | extracted | 5 ps (budget) | same txdj runs |
@@ -47,7 +47,7 @@ logic found on the model in loopback.
 | De-emphasis at code 15, smallest step, at the bond pad | tt 8.21, 0.340; ss_hot 8.39, 0.357; ss_cold 8.15, 0.336; ff_cold 7.93, 0.319 dB | extracted | at least 6 dB, monotonic | deemph bench (`make deemph CORNER=...`), clean-clone CI of 9aa1367 |
 | Launch level at the bond pad into 50 ohm, tap 0, and the pad's series resistance | tt 48.26%, ss_hot 47.10%, ss_cold 47.88%, ff_cold 49.20% of VDD; 4.85, 6.15, 5.30, 3.99 ohm | extracted | 44.9 to 50.8% of VDD (own row) | same deemph runs |
 | Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, clean-clone CI of 9aa1367 |
-| Logic bench failures, unknown outputs after reset | 0 (small_eye slicer levels 1.79 and 1.60 mV from the eye centre at ss_cold), 0 | model | 0, 0 | logic bench (`make logic`), clean-clone CI of 9aa1367 |
+| Logic bench failures, unknown outputs after reset | 0 (small_eye slicer levels 1.54 and 1.73 mV below the eye centre at ss_cold), 0 | model | 0, 0 | logic bench (`make logic`), clean-clone CI of 7bea0e9 |
 | Logic flow I/O windows: d setup and hold at ser8, rq after rising rck, rck high | 9.5 ps (ff 1.95 V -40 C), 72.8 ps (ss 1.60 V 100 C); 158.4 to 355.9 ps; 978.4 ps | schematic | constraints of the flow | design run of `make flow` (windows at both Liberty corners) |
 | Logic flow, routed: setup and hold slack at slow and fast, routing and antenna violations, cells, area | +0.107 and +0.501 ns setup, +0.042 and +0.0007 ns hold at ss 1.60 V 100 C and ff 1.95 V -40 C, 5% derate; 0 and 0; 26,351 cells, 293,221 um2 (not in CI, listed) | logic flow, routed, read back with its extraction | no negative slack and no violation, routed | design run of the stock flow on the SDC that `make flow` wrote, timed by `flow/report.tcl` |
 | Strobe delay line range and largest step (tt) | 2.20 UI, 20.3 ps | schematic | 2.25 UI and 30 ps in the plan | `make dr5` |
@@ -175,15 +175,16 @@ written by model/synthetic.py, not a simulation result.
 | `make lane-effort` | The lane alone on given codes (`CODES=zcu=3,...`), with its CPU time, time points and Newton iterations |
 | `make dr1`, `make dr2`, `make dr5`, `make dr13` | Design-review runs at one corner (`CORNER=ss_cold`, or a crossed corner such as `CORNER=ss:1.71:-40:low:low`) |
 
-`.ci/run` on a clean clone of commit 9aa1367 took 85 minutes of wall time on 8 cores, of which 6 went to the set-up
-and unit tests. `make check` then ran the two configurations side by side: signoff/dq.toml took 82 minutes (62 in its
-specification group, where the four chained lanes of 29 to 42 CPU minutes on one ngspice thread set the time after
-their block runs, and 20 in its faults), and signoff/txout.toml 6 minutes beside it. That is over the 30 minutes that CI
-aims at (pending item ci_time). signoff/txout.toml ended in SIGNOFF PASS and signoff/dq.toml in SIGNOFF OPEN, with all
-four faults caught and the rows that failed (eye width and sampling agreement at ss_cold, transmitter jitter and the
-three flow rows) on the pending list. In that run the flow was a bench of signoff/dq.toml and stopped on a wrong make
-goal. The commits after it mend the goal and take the flow out of the configuration, because its run of about an hour
-would take CI close to its limit (pending item flow); `make flow` runs it alone.
+`.ci/run` on a clean clone of commit 7bea0e9 took 83 minutes of wall time on 8 cores, of which 4 went to the set-up
+and unit tests (419 passed). `make check` then ran the two configurations side by side: signoff/dq.toml took 79 minutes
+(65 in its specification group, where the four chained lanes on one ngspice thread each set the time after their block
+runs, and 14 in its faults, all four caught), and signoff/txout.toml 7 minutes beside it, ending in SIGNOFF PASS. That is
+over the 30 minutes that CI aims at (pending item ci_time). signoff/dq.toml ended in SIGNOFF FAIL, and `.ci/run` with
+exit 2, for one reason only: the lanes met the eye width at every corner (ss_cold 0.617 UI), so the pending row for
+eye_width had nothing under it, and a row under which nothing fails must be removed. Every other row that failed
+(transmitter jitter, the sampling agreement at ss_cold and the three flow rows) was on the pending list. The commit after
+it removes that row and records these figures; CI was not run again on it. The flow is not a bench of the configuration
+(pending item flow); `make flow` runs it alone.
 
 Both commands set up a fresh machine by themselves. The Python packages (numpy, scipy, matplotlib, pytest, klayout) are
 installed into build/venv from PyPI. ngspice 45, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT`, `signoff` and, for `make flow`, OpenROAD with its flow scripts under `$FLOW_HOME`
