@@ -39,14 +39,14 @@ logic found on the model in loopback.
 | Sampling instant, lane against model | tt 0.023 UI, ss_hot 0.033 UI, ss_cold 0.051 UI (0.0513, not met, listed), ff_cold 0.029 UI | model and extracted | 0.05 UI (own row) | same lane runs |
 | Energy, row figure / DQ only / strobe only (tt) | 15.40, 14.00, 22.39 pJ/bit | extracted | 28 pJ/bit (16 stretch) | lane at tt, clean-clone CI of 7bea0e9 |
 | Model far-end eye and timing margin at 1e-12, trained in loopback | tt 350.5 mV, 0.813 UI, 0.354 UI; ss_hot 338.6 mV, 0.836 UI, 0.355 UI; ss_cold 323.8 mV, 0.774 UI, 0.259 UI; ff_cold 416.0 mV, 0.895 UI, 0.368 UI (block runs with txout extracted) | model | 80 mV, 0.5 UI at ss_hot and ss_cold (own rows); 0.2 UI margin (stretch) | model bench (`make model CORNER=...`), clean-clone CI of 7bea0e9 |
-| Pull-up and pull-down V/I after calibration, farthest of three levels from 50 ohm | tt 51.84, 52.59; ss_hot 51.27, 51.28; ss_cold 52.70, 52.23; ff_cold 53.28, 54.98 ohm | extracted | 45 to 55 ohm | zcal bench (`make zcal CORNER=...`), clean-clone CI of 9aa1367 (the same figures as that of eacedc3) |
-| Transmitter jitter at the near-end pad, tap 0 | ss_hot 11.76% UI, ss_cold 12.91% UI (not met, listed) | extracted | 11% UI at the slow corner | txdj bench (`make txdj CORNER=...`), clean-clone CI of 9aa1367 (the same figures as that of eacedc3) |
+| Pull-up and pull-down V/I after calibration, farthest of three levels from 50 ohm | tt 51.84, 52.59; ss_hot 51.27, 51.28; ss_cold 52.70, 52.23; ff_cold 53.28, 54.98 ohm | extracted | 45 to 55 ohm | zcal bench (`make zcal CORNER=...`), clean-clone CI of 7bea0e9 (the same figures as those of 9aa1367 and eacedc3) |
+| Transmitter jitter at the near-end pad, tap 0 | ss_hot 11.76% UI, ss_cold 12.91% UI (not met, listed) | extracted | 11% UI at the slow corner | txdj bench (`make txdj CORNER=...`), clean-clone CI of 7bea0e9 (the same figures as those of 9aa1367 and eacedc3) |
 | Pad rise against fall crossing offset | ss_hot -0.67 ps, ss_cold -14.76 ps (listed) | extracted | 5 ps (budget) | same txdj runs |
-| Drawn stage jitter at the pad, tap 0, txout alone | ss_hot 10.09% UI, ss_cold 9.89% UI | extracted (controls from bench sources behind the zqdac's output resistance, pad and channel as bench parts) | 11% UI | stage bench (`make stage CORNER=...`), clean-clone CI of 9aa1367 |
-| Drawn stage: DRC, LVS, area, wiring | no violation (KLayout deck and Magic's full rules), 218 devices and 28 ports match, 18,698 um2, 2,658 fF | layout | zero errors, match | `signoff run signoff/txout.toml`, clean-clone CI of 9aa1367 (SIGNOFF PASS) |
-| De-emphasis at code 15, smallest step, at the bond pad | tt 8.21, 0.340; ss_hot 8.39, 0.357; ss_cold 8.15, 0.336; ff_cold 7.93, 0.319 dB | extracted | at least 6 dB, monotonic | deemph bench (`make deemph CORNER=...`), clean-clone CI of 9aa1367 |
+| Drawn stage jitter at the pad, tap 0, txout alone | ss_hot 10.09% UI, ss_cold 9.89% UI | extracted (controls from bench sources behind the zqdac's output resistance, pad and channel as bench parts) | 11% UI | stage bench (`make stage CORNER=...`), clean-clone CI of 7bea0e9 (the same figures as that of 9aa1367) |
+| Drawn stage: DRC, LVS, area, wiring | no violation (KLayout deck and Magic's full rules), 218 devices and 28 ports match, 18,698 um2, 2,658 fF | layout | zero errors, match | `signoff run signoff/txout.toml`, clean-clone CI of 7bea0e9 (the same figures as that of 9aa1367) (SIGNOFF PASS) |
+| De-emphasis at code 15, smallest step, at the bond pad | tt 8.21, 0.340; ss_hot 8.39, 0.357; ss_cold 8.15, 0.336; ff_cold 7.93, 0.319 dB | extracted | at least 6 dB, monotonic | deemph bench (`make deemph CORNER=...`), clean-clone CI of 7bea0e9 (the same figures as that of 9aa1367) |
 | Launch level at the bond pad into 50 ohm, tap 0, and the pad's series resistance | tt 48.26%, ss_hot 47.10%, ss_cold 47.88%, ff_cold 49.20% of VDD; 4.85, 6.15, 5.30, 3.99 ohm | extracted | 44.9 to 50.8% of VDD (own row) | same deemph runs |
-| Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, clean-clone CI of 9aa1367 |
+| Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, clean-clone CI of 7bea0e9 (the same figures as that of 9aa1367) |
 | Logic bench failures, unknown outputs after reset | 0 (small_eye slicer levels 1.54 and 1.73 mV below the eye centre at ss_cold), 0 | model | 0, 0 | logic bench (`make logic`), clean-clone CI of 7bea0e9 |
 | Logic flow I/O windows: d setup and hold at ser8, rq after rising rck, rck high | 9.5 ps (ff 1.95 V -40 C), 72.8 ps (ss 1.60 V 100 C); 158.4 to 355.9 ps; 978.4 ps | schematic | constraints of the flow | design run of `make flow` (windows at both Liberty corners) |
 | Logic flow, routed: setup and hold slack at slow and fast, routing and antenna violations, cells, area | +0.107 and +0.501 ns setup, +0.042 and +0.0007 ns hold at ss 1.60 V 100 C and ff 1.95 V -40 C, 5% derate; 0 and 0; 26,351 cells, 293,221 um2 (not in CI, listed) | logic flow, routed, read back with its extraction | no negative slack and no violation, routed | design run of the stock flow on the SDC that `make flow` wrote, timed by `flow/report.tcl` |
