@@ -652,9 +652,32 @@ Logic flow in the configuration
   them met1 shorts, and the eight passes to zero took 53 minutes of wall
   time and 3.3 CPU hours on 4 threads (beside another flow run), against
   about 20 CPU minutes in the plan for the whole flow. With the windows
-  the run is about 80 minutes, which CI cannot hold beside the lanes, so
-  the flow stays outside the configuration until its routing converges
-  faster.
+  the run was about 80 minutes, which CI could not hold beside the lanes,
+  so the flow stayed outside the configuration until its routing
+  converged faster (next note).
+
+Detailed routing of the logic
+  Cause: global routing left met1 as full as the upper layers. The kit's
+  flow reserves 20% of every layer's capacity, but met1 also carries the
+  rails and the access to every cell pin, so the detailed router found
+  met1 packed: the first of its passes left 13,674 violations (design
+  run at 35% and 0.50), most of them met1 shorts, and the unpadded cells
+  made the pin-access step take about 6.5 minutes, twice in the route
+  step. Fix: ``flow/fastroute.tcl`` reserves 50% of met1 and 40% of met2
+  for global routing and keeps the kit's 20% above, and placement pads
+  each cell by two sites in global and one in detailed placement. Design
+  runs of the stock flow on the SDC that ``make flow`` wrote, two side by
+  side on 4 threads each: without padding and with 70% of met1 reserved,
+  pin access took 387 s and eight passes went 7,527, 1,550, 1,228, 83, 9,
+  8, 8 and 0 in 16.8 minutes; with the padding and 50%, pin access took
+  95 s and five passes went 7,668, 1,541, 1,192, 52 and 0 in 14.6
+  minutes, timed by ``flow/report.tcl`` at +0.108 ns setup and +0.019 ns
+  hold, so the second was kept. ``make flow`` alone on 4 threads then
+  took 2,737 s of wall time and 7,710 CPU s with the windows (design run
+  on this commit): detailed routing 11.7 minutes to zero violations, its
+  repair after the antenna fixes 3.6 minutes (626, 138, 104 and 0), the
+  whole route step 24.6 minutes. The flow is now a bench of signoff/dq.toml,
+  placed first so that it runs beside the lanes.
 
 Lane codes after the register stages
   The receive path's three extra core cycles, the serialiser's later launch

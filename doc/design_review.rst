@@ -450,8 +450,8 @@ Cases from a second review
        transistor cells at the flow's slow and fast corners with
        ``benches/iowindow.py`` and writes them into the SDC: d needs 9.5 ps
        of setup and 72.8 ps of hold at ser8's pins, and rq changes 158.4 to
-       355.8 ps after the rising edge of rck. The flow is not yet in the
-       configuration (pending item flow).
+       355.8 ps after the rising edge of rck. The flow is the first bench
+       of signoff/dq.toml, which holds its slack and violations as rows.
    * - 4
      - Training at 1.71 V and running at 1.89 V moves the strobe path, which
        is about 1.2 ns long, by 120 ps against a 0.5 UI eye.

@@ -22,6 +22,13 @@ export FAST_LIB_FILES = $(JDQ_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.50
+# Padding of two sites in global placement and one in detailed placement: the router's pin
+# access then took 95 s in place of 387 s on 4 threads
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Routing: layer capacities for global routing
+export FASTROUTE_TCL = $(JDQ_FLOW)/fastroute.tcl
 
 # Timing repair
 # The tree's own repair is skipped, and flow/post_cts.tcl repairs after the SDC is read again
