@@ -679,6 +679,25 @@ Detailed routing of the logic
   whole route step 24.6 minutes. The flow is now a bench of signoff/dq.toml,
   placed first so that it runs beside the lanes.
 
+Removal check of the receive reset release
+  In the clean-clone CI run of 6b95e27 the flow bench routed the logic with
+  0 violations and +0.1061 ns of setup slack at ss 1.60 V 100 C, but hold
+  came to -0.0516 ns there and -0.0161 ns at ff 1.95 V -40 C, against
+  +0.0319 and +0.0194 ns in the design run of ``make flow`` on the same
+  commit. The two runs placed and routed differently (7,544 against 7,668
+  violations after the first detailed pass), since the flow's threads do
+  not give the same result twice. Cause: the worst check is a removal
+  check inside one rck domain. rx_deser's release synchroniser, a dfrtn_1,
+  releases the reset of its slot ring and write pointer (dfrtn_1 too) on
+  the same falling edge of rck; at the slow corner their removal time,
+  0.996 ns with a 0.433 ns reset slew, equals the synchroniser's
+  clock-to-Q of 0.994 ns, so the slack is the 50 ps uncertainty plus
+  whatever the placement gives, and the stock hold repair does not touch
+  removal checks. Fix, not built yet (pending row flow_hold): release those
+  registers at an edge where their inputs already hold the reset value, so
+  that the removal check carries no state and the release is an ordinary
+  data path with the usual hold margin.
+
 Lane codes after the register stages
   The receive path's three extra core cycles, the serialiser's later launch
   and the longer relock move which bits meet the model's noise, so
@@ -1440,4 +1459,6 @@ CI time (``.ci/run`` on a clean clone, 8 cores)
   69 minutes of wall time (55 in the specification group, 11 in the faults),
   over the 30 minutes aimed at. Four chained lanes of 27 to 39 CPU minutes
   each run in parallel and set it. The lane and block-run items above are the
-  attempts so far.
+  attempts so far. With the routed logic flow as a bench, the clean-clone CI
+  run of 6b95e27 took 102 minutes (specification group 87, faults 12): the
+  flow started 17 minutes in and took 60 minutes beside the lanes.

@@ -402,10 +402,12 @@ rearranged output stage, which is not built yet, the last column says so.
        signoff/dq.toml 82 (specification group 62, faults 20) with
        signoff/txout.toml (6) beside it. For 7bea0e9: 83 minutes in all,
        signoff/dq.toml 79 (specification group 65, faults 14) with
-       signoff/txout.toml (7) beside it. Over the 60 minutes planned and the
-       30 aimed at (ci_time). Memory kept the block decks one at a time
-       (chain_memory). The routed logic flow, about 80 minutes on its own,
-       is not in CI yet (flow).
+       signoff/txout.toml (7) beside it. For 6b95e27, with the routed logic
+       flow as the first bench: 102 minutes in all, signoff/dq.toml 98
+       (specification group 87, set by the flow's 60 minutes beside the
+       lanes, faults 12) with signoff/txout.toml (5) beside it. Over the 60
+       minutes planned and the 30 aimed at (ci_time). Memory kept the block
+       decks one at a time (chain_memory).
 
 Cases from a second review
 --------------------------
