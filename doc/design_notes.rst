@@ -684,9 +684,11 @@ Removal check of the receive reset release
   0 violations and +0.1061 ns of setup slack at ss 1.60 V 100 C, but hold
   came to -0.0516 ns there and -0.0161 ns at ff 1.95 V -40 C, against
   +0.0319 and +0.0194 ns in the design run of ``make flow`` on the same
-  commit. The two runs placed and routed differently (7,544 against 7,668
-  violations after the first detailed pass), since the flow's threads do
-  not give the same result twice. Cause: the worst check is a removal
+  commit, and the clean-clone CI run of 5102280 repeated the CI figures.
+  The flow gives the same result for the same SDC; the bench's windows in
+  CI put rq's latest change at 0.3558 ns where ``make flow`` measured
+  0.3559 ns, and from that placement on the two runs differ (7,544 against
+  7,668 violations after the first detailed pass). Cause: the worst check is a removal
   check inside one rck domain. rx_deser's release synchroniser, a dfrtn_1,
   releases the reset of its slot ring and write pointer (dfrtn_1 too) on
   the same falling edge of rck; at the slow corner their removal time,
@@ -1461,4 +1463,6 @@ CI time (``.ci/run`` on a clean clone, 8 cores)
   each run in parallel and set it. The lane and block-run items above are the
   attempts so far. With the routed logic flow as a bench, the clean-clone CI
   run of 6b95e27 took 102 minutes (specification group 87, faults 12): the
-  flow started 17 minutes in and took 60 minutes beside the lanes.
+  flow started 26 minutes in and took 60 minutes beside the lanes. That of
+  5102280 took 89 minutes (specification group 76, faults 10), with the
+  flow at 50 minutes.

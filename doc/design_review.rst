@@ -405,7 +405,9 @@ rearranged output stage, which is not built yet, the last column says so.
        signoff/txout.toml (7) beside it. For 6b95e27, with the routed logic
        flow as the first bench: 102 minutes in all, signoff/dq.toml 98
        (specification group 87, set by the flow's 60 minutes beside the
-       lanes, faults 12) with signoff/txout.toml (5) beside it. Over the 60
+       lanes, faults 12) with signoff/txout.toml (5) beside it. For 5102280:
+       89 minutes, signoff/dq.toml 85 (specification group 76, faults 10)
+       with signoff/txout.toml (5) beside it. Over the 60
        minutes planned and the 30 aimed at (ci_time). Memory kept the block
        decks one at a time (chain_memory).
 

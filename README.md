@@ -49,7 +49,7 @@ logic found on the model in loopback.
 | Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, clean-clone CI of 7bea0e9 (the same figures as that of 9aa1367) |
 | Logic bench failures, unknown outputs after reset | 0 (small_eye slicer levels 1.54 and 1.73 mV below the eye centre at ss_cold), 0 | model | 0, 0 | logic bench (`make logic`), clean-clone CI of 7bea0e9 |
 | Logic flow I/O windows: d setup and hold at ser8, rq after rising rck, rck high | 9.5 ps (ff 1.95 V -40 C), 72.8 ps (ss 1.60 V 100 C); 158.4 to 355.9 ps; 978.4 ps | schematic | constraints of the flow | design run of `make flow` (windows at both Liberty corners) |
-| Logic flow, routed: setup and hold slack at slow and fast, routing and antenna violations, cells, area | +0.1061 and +0.4829 ns setup, -0.0516 and -0.0161 ns hold (not met, listed) at ss 1.60 V 100 C and ff 1.95 V -40 C, 5% derate; 0 and 0; 26,810 cells, 295,662 um2. The design run of `make flow` on the same commit gave +0.1081 and +0.4662 ns setup, +0.0319 and +0.0194 ns hold, 26,849 cells | logic flow, routed, read back with its extraction | no negative slack and no violation, routed | flow bench, clean-clone CI of 6b95e27 (3,606 s wall and 10,197 CPU s on 4 threads beside the lanes), timed by `flow/report.tcl` |
+| Logic flow, routed: setup and hold slack at slow and fast, routing and antenna violations, cells, area | +0.1061 and +0.4829 ns setup, -0.0516 and -0.0161 ns hold (not met, listed) at ss 1.60 V 100 C and ff 1.95 V -40 C, 5% derate; 0 and 0; 26,810 cells, 295,662 um2. The design run of `make flow` on the same commit gave +0.1081 and +0.4662 ns setup, +0.0319 and +0.0194 ns hold, 26,849 cells | logic flow, routed, read back with its extraction | no negative slack and no violation, routed | flow bench, clean-clone CI of 6b95e27 and of 5102280 (the same figures; 3,000 s wall and 8,219 CPU s on 4 threads beside the lanes in the second), timed by `flow/report.tcl` |
 | Strobe delay line range and largest step (tt) | 2.20 UI, 20.3 ps | schematic | 2.25 UI and 30 ps in the plan | `make dr5` |
 | Channel loss at 1 GHz, pulse response against the IFFT of S21 | 7.97 dB, 0.22% | channel model | 8 dB | `channel/check.py` |
 
@@ -177,16 +177,16 @@ written by model/synthetic.py, not a simulation result.
 | `make lane-effort` | The lane alone on given codes (`CODES=zcu=3,...`), with its CPU time, time points and Newton iterations |
 | `make dr1`, `make dr2`, `make dr5`, `make dr13` | Design-review runs at one corner (`CORNER=ss_cold`, or a crossed corner such as `CORNER=ss:1.71:-40:low:low`) |
 
-`.ci/run` on a clean clone of commit 6b95e27 took 102 minutes of wall time on 8 cores, of which 4 went to the set-up
-and unit tests (419 passed). `make check` then ran the two configurations side by side: signoff/dq.toml took 98 minutes
-(87 in its specification group and 12 in its faults, all four caught), and signoff/txout.toml 5 minutes beside it,
-ending in SIGNOFF PASS. The specification group was set by the flow bench: the scheduler started it 17 minutes in, and
-beside the four chained lanes it took 60 minutes of wall time (46 alone). That is over the 30 minutes that CI aims at
-(pending item ci_time). signoff/dq.toml ended in SIGNOFF FAIL, and `.ci/run` with exit 2, for one row that was not on
-the pending list: the flow's hold slack came to -0.0516 ns (a removal check, see the design notes), where the design run
-had +0.0194 ns. The commit after it lists that row with both figures. Every other row that failed (transmitter jitter
-and the sampling agreement at ss_cold) was on the pending list, and the flow's setup and violation rows were met. For
-7bea0e9, before the flow was a bench, CI took 83 minutes (specification group 65, faults 14).
+`.ci/run` on a clean clone of commit 5102280 took 89 minutes of wall time on 8 cores, of which 4 went to the set-up
+and unit tests (419 passed). `make check` then ran the two configurations side by side: signoff/dq.toml took 85 minutes
+(76 in its specification group and 10 in its faults, all four caught), ending in SIGNOFF OPEN, and signoff/txout.toml 5
+minutes beside it, ending in SIGNOFF PASS; `.ci/run` exited 0. The specification group is set by the flow bench: the
+scheduler starts it about 26 minutes in, and beside the four chained lanes it took 50 minutes of wall time (46 alone).
+A design run of the flow on another checkout ran beside the last 15 minutes of this CI run. That is over the 30 minutes
+that CI aims at (pending item ci_time). The rows that failed (transmitter jitter, the sampling agreement at ss_cold and
+the flow's hold slack, -0.0516 ns) are on the pending list with their figures. The run before it, on 6b95e27, took 102
+minutes (specification group 87, faults 12) and ended in SIGNOFF FAIL because the flow's hold row was not yet listed;
+for 7bea0e9, before the flow was a bench, CI took 83 minutes (specification group 65, faults 14).
 
 Both commands set up a fresh machine by themselves. The Python packages (numpy, scipy, matplotlib, pytest, klayout) are
 installed into build/venv from PyPI. ngspice 45, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT`, `signoff` and, for `make flow`, OpenROAD with its flow scripts under `$FLOW_HOME`
