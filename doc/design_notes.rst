@@ -695,10 +695,49 @@ Removal check of the receive reset release
   0.996 ns with a 0.433 ns reset slew, equals the synchroniser's
   clock-to-Q of 0.994 ns, so the slack is the 50 ps uncertainty plus
   whatever the placement gives, and the stock hold repair does not touch
-  removal checks. Fix, not built yet (pending row flow_hold): release those
-  registers at an edge where their inputs already hold the reset value, so
-  that the removal check carries no state and the release is an ordinary
-  data path with the usual hold margin.
+  removal checks. Fix: the core reset clears the rck registers of rx_deser
+  directly, and the synchroniser's output no longer resets anything. It
+  holds the ring's first two slots through their inputs instead (slot 0 set,
+  slot 1 clear), which holds the whole ring at slot 0 and the write pointer
+  at zero, so while it is low every register of the ring and pointer sees
+  its reset value at its input and the asynchronous release cannot upset
+  it. The ring then starts on an ordinary register path, one gate deep, on
+  the same edge as before. The core reset reaches the rck registers under
+  the SDC's bound of one rck period from the core clock, and the ring
+  leaves its hold at least two rck periods after the synchroniser's own
+  release, so the release is complete by then. ``make flow`` alone on 4
+  threads (design run): setup +0.1141 ns at ss 1.60 V 100 C and +0.5198 ns
+  at ff 1.95 V -40 C, hold +0.5123 and +0.0995 ns, 0 routing and 0 antenna
+  violations, 26,847 cells, 295,508 um2, 1,513 s of wall time and 4,265
+  CPU s with the windows. The worst hold check is now an ordinary path in
+  lane_train at the fast corner, at the 0.1 ns that the hold repair aims
+  for; the worst setup path is the ring's own slot 7 to write pointer path;
+  the release from the core reset to the rck registers has +0.187 ns of
+  its 2 ns at the slow corner. The reset test and every logic-bench case
+  pass, and ``tests/test_logic.py`` releases the receive side at twenty
+  phases of rck and checks that the ring starts on the third falling edge
+  and stays one-hot. The next asynchronous checks are the same-edge
+  releases of the core and transmit synchronisers, whose registers are
+  posedge ones behind their reset trees: +0.22 and +0.23 ns at the fast
+  corner in that run.
+
+  A version that gave the rck registers a reset register of their own, a
+  core cycle after the core release, was routed beside it (design run,
+  4 threads): setup +0.1301 ns, hold +0.0836 ns, 0 violations, 26,675
+  cells. It gave that release no more slack (+0.154 ns at the slow corner),
+  and its worst hold check was the transmit synchroniser's removal check at
+  +0.084 ns, so it was not kept.
+
+Receive reset taken from the port
+  A first version of that fix cleared the rck registers from the rst_n port
+  itself, two core cycles ahead of the core release. The reset test then
+  left 256 bits of rx_word unknown 64 cycles after the release (design
+  run). Cause: in the test rck is idle and rst_n is low from time zero, so
+  registers whose only reset is the port's level saw no edge of their clock
+  or of their reset and were never cleared in simulation, and their unknown
+  write pointer reached the core side through its synchroniser. Fix: the
+  core reset, which leaves the core release's register, clears them, as in
+  the note above.
 
 Lane codes after the register stages
   The receive path's three extra core cycles, the serialiser's later launch

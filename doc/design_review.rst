@@ -411,6 +411,75 @@ rearranged output stage, which is not built yet, the last column says so.
        minutes planned and the 30 aimed at (ci_time). Memory kept the block
        decks one at a time (chain_memory).
 
+Findings on the revised plan
+----------------------------
+
+DR28 to DR31 were found after the logic flow became a bench of the
+configuration, from the revised plan, the stage bench and the figures of the
+clean-clone CI runs. Their figures come from those runs and from hand
+arithmetic on the kit's timing tables, and no simulation was run for the
+review itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR28
+     - The stage bench drives txout from a table of ser8 and txclk edges,
+       delays and output resistances typed in from runs on the ser8 that
+       launches od and odp on the other edge, with no committed generator.
+     - Serious
+     - The runs that measure the table become a make target, the table is
+       measured again on the rearranged ser8 and txout, and a test compares
+       the committed table with the generator's printed figures.
+     - Not built yet (rearranged stage). The generator at ss_hot and ss_cold
+       and the stage row on the extraction at both.
+   * - DR29
+     - In every rck domain the release synchroniser (dfrtn_1) released the
+       reset of its own slot ring and write pointer (dfrtn_1) on the same
+       falling edge. At ss 1.60 V 100 C its clock-to-Q (0.994 ns) equalled
+       their removal time (0.996 ns), so placement alone set the sign:
+       -0.0516 ns in CI, +0.0319 ns in a design run of the same commit.
+     - Serious
+     - The core reset clears the rck registers directly, and the
+       synchronised release on rck only holds the ring's first two slots
+       through their inputs, so no register is released by the synchroniser
+       and the ring starts on an ordinary path that the hold repair sees.
+     - The flow bench in CI, hold at both Liberty corners. ``make flow``
+       (design run): hold +0.5123 ns at ss 1.60 V 100 C and +0.0995 ns at
+       ff 1.95 V -40 C on ordinary paths, setup +0.1141 and +0.5198 ns, no
+       violation. ``tests/test_logic.py`` releases the receive side at
+       twenty phases of rck.
+   * - DR30
+     - The flow's rows stood last in the lock, so the flow started 26
+       minutes into the specification group and ran alone on 4 threads for
+       its last 38 minutes. Listed first, it still ended the group (92
+       minutes, CI 106).
+     - Serious
+     - The locked limits list the flow's rows first, which the project's
+       copy of the lock follows. The flow's own cost must fall as well
+       (every core once the lanes end, antennas mended before detailed
+       routing).
+     - The row order is in signoff/dq.limits.toml. The flow's threads and
+       antenna repair are not built yet (pending item ci_time). The
+       clean-clone CI time of each group is in the README.
+   * - DR31
+     - At ss 1.60 V 100 C, the flow's slow Liberty corner, the demux bench
+       mis-samples 9 of 92 bits on rq0 and rq2, and the flow takes rq's
+       latest change from that run.
+     - Moderate
+     - The cause is found and mended, or the window is taken where the demux
+       works and the flow's Liberty corner is shown to be the pessimistic one
+       for the logic alone. The demux's lowest working supply at ss and
+       125 C is stated.
+     - Not built yet (pending item demux_low_supply). The demux bench at
+       ss 1.60 V 100 C and at its lowest working supply.
+
 Cases from a second review
 --------------------------
 

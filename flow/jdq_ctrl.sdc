@@ -77,8 +77,9 @@ set_false_path -hold -from $asynchronous
 # Crossings between the core clock and each rck
 # The receive FIFO hands over a word that was written more than a core clock period earlier,
 # and its Gray write pointer and the slicer bits pass two-flop synchronisers, so a path
-# from rck to clk keeps a bound of one core clock period. The release of reset passes a
-# synchroniser on rck and keeps a bound of one rck period.
+# from rck to clk keeps a bound of one core clock period. The core reset reaches each rck's
+# release synchroniser and, while the ring's inputs hold their reset values, its registers,
+# and keeps a bound of one rck period.
 set_max_delay 8.0 -ignore_clock_latency -from [get_clocks $rck_clocks] -to [get_clocks clk]
 set_false_path -hold -from [get_clocks $rck_clocks] -to [get_clocks clk]
 set_max_delay 2.0 -ignore_clock_latency -from [get_clocks clk] -to [get_clocks $rck_clocks]

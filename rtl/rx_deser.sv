@@ -24,6 +24,13 @@ module rx_deser (
     // Synthesis merges registers with the same input, so the four copies differ: two take
     // rq inverted, and two have no reset. The entries that the inverted copies fill are
     // inverted back when the core clock reads them.
+    //
+    // The core reset clears the rck registers directly. The synchronised release holds the
+    // ring's first two slots through their inputs, so while it is low the ring and the write
+    // pointer see their reset values at their inputs, the asynchronous release cannot upset
+    // them, and the ring starts on an ordinary register path. Released by the synchroniser
+    // itself, they met it on the same falling edge, where its clock-to-output equalled their
+    // removal time at the slow corner.
     logic        rst_n_rck;
     logic [3:0]  nibble0, nibble1, nibble2, nibble3;
     logic [15:0] slot;
@@ -34,8 +41,8 @@ module rx_deser (
     reset_sync #(.NEGEDGE(1'b1)) release_sync (.clk(rck), .rst_n(rst_n), .rst_n_out(rst_n_rck));
 
     // Four copies of the captured nibble, each feeding one word's four slots
-    always_ff @(negedge rck or negedge rst_n_rck)
-        if (!rst_n_rck) begin
+    always_ff @(negedge rck or negedge rst_n)
+        if (!rst_n) begin
             nibble0 <= '0;
             nibble1 <= '1;
         end else begin
@@ -50,14 +57,15 @@ module rx_deser (
 
     // Slot ring and Gray write pointer. A word is complete once its fourth slot is written,
     // and the pointer moves on at that same edge: set and cleared by the ring, one gate each.
-    always_ff @(negedge rck or negedge rst_n_rck)
-        if (!rst_n_rck) begin
+    // Holding slots 0 and 1 holds the whole ring at one, and with it the pointer at zero.
+    always_ff @(negedge rck or negedge rst_n)
+        if (!rst_n) begin
             slot       <= 16'd1;
             write_gray <= '0;
             raw_r      <= 1'b0;
             raw_f      <= 1'b0;
         end else begin
-            slot          <= {slot[14:0], slot[15]};
+            slot          <= {slot[14:1], slot[0] && rst_n_rck, slot[15] || !rst_n_rck};
             write_gray[0] <= slot[3] || (write_gray[0] && !slot[11]);
             write_gray[1] <= slot[7] || (write_gray[1] && !slot[15]);
             raw_r         <= rq[0];

@@ -61,18 +61,44 @@ def test_reset_leaves_no_unknown_output(tmp_path):
     assert code == 0 and figure(text, "unknown_outputs") == 0
 
 
-def test_reset_test_sees_a_flop_without_reset(tmp_path):
-    # Drop the reset value of rrst in a copy, which leaves it unknown until the first clock
+def patched_copy(tmp_path, name, old, new):
+    """A copy of rtl/ and tb/ with one text of rtl/NAME replaced, as the root of a build."""
     copy = tmp_path / "tree"
     shutil.copytree(os.path.join(ROOT, "rtl"), copy / "rtl")
     shutil.copytree(os.path.join(ROOT, "tb"), copy / "tb")
-    path = copy / "rtl" / "jdq_ctrl.sv"
+    path = copy / "rtl" / name
     text = path.read_text()
-    assert "            rrst <= 1'b1;\n" in text
-    path.write_text(text.replace("            rrst <= 1'b1;\n", ""))
-    vvp = build(tmp_path, "reset_test", RTL + ["tb/reset_test.sv"], root=str(copy))
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return str(copy)
+
+
+def test_reset_test_sees_a_flop_without_reset(tmp_path):
+    # Drop the reset value of rrst in a copy, which leaves it unknown until the first clock
+    copy = patched_copy(tmp_path, "jdq_ctrl.sv", "            rrst <= 1'b1;\n", "")
+    vvp = build(tmp_path, "reset_test", RTL + ["tb/reset_test.sv"], root=copy)
     text, code = simulate(vvp, [], str(tmp_path))
     assert code == 0 and figure(text, "unknown_outputs") >= 1
+
+
+RELEASE = ["rtl/reset_sync.sv", "rtl/sync2.sv", "rtl/rx_deser.sv", "tb/rx_release_test.sv"]
+
+
+def test_receive_ring_starts_on_the_third_edge_at_every_release_phase(tmp_path):
+    vvp = build(tmp_path, "rx_release_test", RELEASE)
+    text, code = simulate(vvp, [], str(tmp_path))
+    starts = re.findall(r"^rx_release: phase (\d+) ps, ring starts on falling edge (\d+)$", text, re.M)
+    assert code == 0 and len(starts) == 20
+    assert all(edge == "3" for _, edge in starts)
+    assert figure(text, "failures") == 0
+
+
+def test_release_test_sees_an_unheld_second_slot(tmp_path):
+    # Take the hold off slot 1 in a copy, which lets a second slot turn hot during reset
+    copy = patched_copy(tmp_path, "rx_deser.sv", "slot[0] && rst_n_rck", "slot[0]")
+    vvp = build(tmp_path, "rx_release_test", RELEASE, root=copy)
+    text, code = simulate(vvp, [], str(tmp_path))
+    assert code == 0 and figure(text, "failures") > 0
 
 
 @pytest.fixture(scope="module")

@@ -49,7 +49,7 @@ logic found on the model in loopback.
 | Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, clean-clone CI of 7bea0e9 (the same figures as that of 9aa1367) |
 | Logic bench failures, unknown outputs after reset | 0 (small_eye slicer levels 1.54 and 1.73 mV below the eye centre at ss_cold), 0 | model | 0, 0 | logic bench (`make logic`), clean-clone CI of 7bea0e9 |
 | Logic flow I/O windows: d setup and hold at ser8, rq after rising rck, rck high | 9.5 ps (ff 1.95 V -40 C), 72.8 ps (ss 1.60 V 100 C); 158.4 to 355.9 ps; 978.4 ps | schematic | constraints of the flow | design run of `make flow` (windows at both Liberty corners) |
-| Logic flow, routed: setup and hold slack at slow and fast, routing and antenna violations, cells, area | +0.1061 and +0.4829 ns setup, -0.0516 and -0.0161 ns hold (not met, listed) at ss 1.60 V 100 C and ff 1.95 V -40 C, 5% derate; 0 and 0; 26,810 cells, 295,662 um2. The design run of `make flow` on the same commit gave +0.1081 and +0.4662 ns setup, +0.0319 and +0.0194 ns hold, 26,849 cells | logic flow, routed, read back with its extraction | no negative slack and no violation, routed | flow bench, clean-clone CI of 6b95e27 and of 5102280 (the same figures; 3,000 s wall and 8,219 CPU s on 4 threads beside the lanes in the second), timed by `flow/report.tcl` |
+| Logic flow, routed: setup and hold slack at slow and fast, routing and antenna violations, cells, area | +0.1141 and +0.5198 ns setup, +0.5123 and +0.0995 ns hold at ss 1.60 V 100 C and ff 1.95 V -40 C, 5% derate; 0 and 0; 26,847 cells, 295,508 um2 | logic flow, routed, read back with its extraction | no negative slack and no violation, routed | design run of `make flow` (1,513 s wall and 4,265 CPU s on 4 threads alone), timed by `flow/report.tcl` |
 | Strobe delay line range and largest step (tt) | 2.20 UI, 20.3 ps | schematic | 2.25 UI and 30 ps in the plan | `make dr5` |
 | Channel loss at 1 GHz, pulse response against the IFFT of S21 | 7.97 dB, 0.22% | channel model | 8 dB | `channel/check.py` |
 
@@ -77,7 +77,9 @@ bounds follow from the impedance rows (45 to 55 ohm) and the pad's series resist
 
 The logic of the byte lane is `jdq_ctrl` in `rtl/`. It runs on the core clock, which is ck250 divided by two, and takes
 ck250 itself for the transmit serialiser and each DQ's rck for its receive deserialiser. Every flop has an asynchronous
-reset that is released in step with its own clock. Training runs all sixteen DQs at once on PRBS7, with one PRBS7
+reset. On clk and ck250 it is released in step with the flop's own clock. The rck registers leave reset with the core
+reset, while a release synchronised on rck holds the first two slots of the receive ring, so that their inputs keep
+their reset values until the ring starts. Training runs all sixteen DQs at once on PRBS7, with one PRBS7
 checker for each DQ.
 
 | Port | Dir | Use |
@@ -144,10 +146,10 @@ run: ser8 captures `d` on the rising edge of `ck250`, and `rq` changes after the
 falling edge. tx_ser takes each word from `clk` on the rising `ck250` that coincides with the next core clock edge (a
 two-period multicycle path) and launches `d` on the rising `ck250`; rx_deser's `rck` side holds no more than a 2:1 select
 in front of each register, and the slip offset and word alignment run on `clk`. Routed, the logic has no negative slack
-and no violation in a design run, but the removal check of the receive reset release sits at zero slack and went
-negative in CI (figures above, pending row flow_hold). Global routing leaves half of met1 and 40% of met2 to the detailed router
-(`flow/fastroute.tcl`) and placement pads each cell, so detailed routing converges in five passes; the flow is the
-first bench of signoff/dq.toml and runs beside the lanes, about 46 minutes on 4 threads alone.
+and no violation (figures above). Global routing leaves half of met1 and 40% of met2 to the detailed router
+(`flow/fastroute.tcl`) and placement pads each cell, so detailed routing converges in a few passes. The flow is the
+first bench of signoff/dq.toml and runs beside the lanes. Alone on 4 threads it took 25 minutes and 4,265 CPU s
+(design run of `make flow`).
 
 ## Model
 
