@@ -728,6 +728,19 @@ Removal check of the receive reset release
   and its worst hold check was the transmit synchroniser's removal check at
   +0.084 ns, so it was not kept.
 
+Setup margin of the write pointer
+  In the clean-clone CI run of 77e9393 the flow bench met every row:
+  setup +0.0202 ns at ss 1.60 V 100 C, hold +0.0992 ns at ff 1.95 V
+  -40 C, 0 violations, 26,872 cells. Its windows put rq's latest change at
+  0.3558 ns where ``make flow`` measured 0.3559 ns, as in the earlier CI
+  runs, and from that placement on the two runs differ. The worst setup
+  path in both is the receive ring's own path from slot 11 (or slot 7) to
+  the Gray write pointer, a negative-edge register with reset, one gate and
+  another such register inside the 2 ns rck period: +0.0202 ns in CI and
+  +0.1141 ns in the design run. The row is met, but that path's margin
+  follows the placement by about 0.1 ns, so it is the first to watch when
+  the logic or the flow changes.
+
 Receive reset taken from the port
   A first version of that fix cleared the rck registers from the rst_n port
   itself, two core cycles ahead of the core release. The reset test then

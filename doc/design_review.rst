@@ -407,7 +407,10 @@ rearranged output stage, which is not built yet, the last column says so.
        (specification group 87, set by the flow's 60 minutes beside the
        lanes, faults 12) with signoff/txout.toml (5) beside it. For 5102280:
        89 minutes, signoff/dq.toml 85 (specification group 76, faults 10)
-       with signoff/txout.toml (5) beside it. Over the 60
+       with signoff/txout.toml (5) beside it. For 77e9393, with most
+       benches taking about half their earlier CPU time: 34 minutes,
+       signoff/dq.toml 33 (specification group 28, faults 5) with
+       signoff/txout.toml (2) beside it. Over the 60
        minutes planned and the 30 aimed at (ci_time). Memory kept the block
        decks one at a time (chain_memory).
 
@@ -450,11 +453,12 @@ review itself.
        synchronised release on rck only holds the ring's first two slots
        through their inputs, so no register is released by the synchroniser
        and the ring starts on an ordinary path that the hold repair sees.
-     - The flow bench in CI, hold at both Liberty corners. ``make flow``
-       (design run): hold +0.5123 ns at ss 1.60 V 100 C and +0.0995 ns at
-       ff 1.95 V -40 C on ordinary paths, setup +0.1141 and +0.5198 ns, no
-       violation. ``tests/test_logic.py`` releases the receive side at
-       twenty phases of rck.
+     - The flow bench in CI, hold at both Liberty corners. In the
+       clean-clone CI run of 77e9393: hold +0.5046 ns at ss 1.60 V 100 C and
+       +0.0992 ns at ff 1.95 V -40 C on ordinary paths, setup +0.0202 and
+       +0.4957 ns, no violation (flow_hold met). ``make flow`` on the same
+       commit gave hold +0.5123 and +0.0995 ns. ``tests/test_logic.py``
+       releases the receive side at twenty phases of rck.
    * - DR30
      - The flow's rows stood last in the lock, so the flow started 26
        minutes into the specification group and ran alone on 4 threads for
@@ -465,9 +469,11 @@ review itself.
        copy of the lock follows. The flow's own cost must fall as well
        (every core once the lanes end, antennas mended before detailed
        routing).
-     - The row order is in signoff/dq.limits.toml. The flow's threads and
-       antenna repair are not built yet (pending item ci_time). The
-       clean-clone CI time of each group is in the README.
+     - The row order is in signoff/dq.limits.toml. In the clean-clone CI
+       run of 77e9393 the flow started with the lanes, took 27 minutes on 4
+       threads and ended 36 s before the ff_cold lane, which ended the
+       28-minute specification group (CI 34 minutes). The flow's threads
+       and antenna repair are not built yet (pending item ci_time).
    * - DR31
      - At ss 1.60 V 100 C, the flow's slow Liberty corner, the demux bench
        mis-samples 9 of 92 bits on rq0 and rq2, and the flow takes rq's
