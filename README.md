@@ -190,7 +190,9 @@ and took 27 minutes of wall time on 4 threads beside them. The ff_cold lane ende
 the flow. The rows that failed (transmitter jitter and the sampling agreement at ss_cold) are on the pending list with
 their figures. Most benches took about half the CPU time that they took in earlier CI runs, with the same figures (the
 tt lane 950 CPU s against 2,096 for 9aa1367), so on a slower machine of this kind CI can again take as long as the 89
-minutes of 5102280. That is still over the 30 minutes that CI aims at (pending item ci_time).
+minutes of 5102280. A second clean-clone run, of 255ab7f, which changed only documents and the pending list, took 42
+minutes (specification group 34, faults 6, the tt lane 1,142 CPU s for the same time points) with the same figures and
+verdicts. Both are over the 30 minutes that CI aims at (pending item ci_time).
 
 Both commands set up a fresh machine by themselves. The Python packages (numpy, scipy, matplotlib, pytest, klayout) are
 installed into build/venv from PyPI. ngspice 45, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT`, `signoff` and, for `make flow`, OpenROAD with its flow scripts under `$FLOW_HOME`
