@@ -5,11 +5,12 @@ import numpy as np
 
 import benchenv
 import measure
+import stagehold
 from blockrun_deck import BlockRunError, Deck, pulse_points
 
 UI = 500e-12
 UNITS = 48
-COARSE = 8
+COARSE = 16
 FINE = 64
 SWEEP_STEP = 0.0025
 DAC_CHECK = (0, 1, 22, 41, 62, 63)
@@ -78,11 +79,11 @@ def sweep_deck(env, folder):
     # by a pair of resistors whose values are swapped between sweeps.
     deck.add("v_pug pug 0 0", "v_pdg pdg 0 0", "v_vctlp vctlp 0 0", "v_vctln vctln 0 {vdd}",
              "v_pad pad 0 {vdd/2}")
-    for bit in range(3):
+    for bit in range(4):
         deck.add("r_gp%d_on gp%d vctlp 1e12" % (bit, bit), "r_gp%d_off gp%d vddq 1" % (bit, bit),
                  "r_gn%d_on gn%d vctln 1e12" % (bit, bit), "r_gn%d_off gn%d 0 1" % (bit, bit))
     # Sweep zqrep's device-for-device copy of the unit, because txout has no unit subcircuit once extracted
-    deck.add("xunit pad pug pdg gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln vddq 0 zqrep_unit units=1")
+    deck.add("xunit pad pug pdg gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 vctln vddq 0 zqrep_unit units=1")
 
     # Sweep one coarse code at a time
     # The pull-up control range is 0 to 0.28 VDD and the pull-down's 0.75 VDD to VDD, so each sweep
@@ -93,7 +94,7 @@ def sweep_deck(env, folder):
         lines += ["alter v_pad dc = %g" % (pad * deck.vdd),
                   "alter v_pug dc = %g" % (0 if on else deck.vdd), "alter v_pdg dc = %g" % (0 if on else deck.vdd)]
         for coarse in range(COARSE):
-            for bit in range(3):
+            for bit in range(4):
                 enabled = (coarse >> bit) & 1
                 for leg, active in (("gp", on and enabled), ("gn", not on and enabled)):
                     lines += ["alter r_%s%d_on = %g" % (leg, bit, 1 if active else 1e12),
@@ -143,7 +144,7 @@ def sweep_table(path):
 
 
 def impedance_table(folder, levels, vdd):
-    """Interpolate every coarse and fine code from the sweeps, 512 unit resistances a table.
+    """Interpolate every coarse and fine code from the sweeps, 1024 unit resistances a table.
 
     Each resistance is the leg's voltage over its current at the table's pad level. The
     driver's tables also go out under "pu" and "pd".
@@ -188,7 +189,7 @@ def nearest_codes(table):
 def data_stage(pad):
     """The data output stage on the bench's code, data and clock nets."""
     return benchenv.output_stage("xtx", "ev od evp odp ck ckb",
-                                 "tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcd0 zcd1 zcd2 oe odt vctlp vctln",
+                                 "tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 oe odt vctlp vctln",
                                  pad, "vddq vdd 0")
 
 
@@ -197,8 +198,8 @@ def common_tx(deck, codes):
     deck.add("vdd vdd 0 {vdd}", "vddq vddq 0 {vdd}", "vdd_pad vdd_pad 0 {vdd}")
     deck.code("zpu", codes["zpu"], 6)
     deck.code("zpd", codes["zpd"], 6)
-    deck.code("zcu", codes["zcu"], 3)
-    deck.code("zcd", codes["zcd"], 3)
+    deck.code("zcu", codes["zcu"], 4)
+    deck.code("zcd", codes["zcd"], 4)
     deck.add(DAC.format(p="vctlp", n="vctln"), "cw_vctlp vctlp 0 50f", "cw_vctln vctln 0 50f")
 
 
@@ -210,7 +211,7 @@ def far_end(deck, pad):
     deck.static("rx_odt", 1)
     deck.add("xrxpad %s rx_core vdd_pad 0 pad" % pad)
     deck.add(*benchenv.output_stage("xodt", "0 0 0 0 0 vdd",
-                                    "0 0 0 0 zcu0 zcu1 zcu2 zcd0 zcd1 zcd2 rx_oe rx_odt vctlp vctln",
+                                    "0 0 0 0 zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 rx_oe rx_odt vctlp vctln",
                                     "rx_core", "vddq vdd 0"))
     deck.add("v_rx_ref rx_ref_src 0 {vdd*32/128}", "r_rx_ref rx_ref_src rx_ref 3.5k", "cw_rx_ref rx_ref 0 10f",
              "v_rx_off rx_off 0 0",
@@ -260,6 +261,9 @@ def pulse_deck(env, folder, codes, kind):
     deck.static("oe", 1)
     deck.static("odt", 0)
     deck.add(*data_stage("tx_core"))
+
+    # Start the retimers low, as the data sources are
+    deck.add(stagehold.retimer_ic(env["SIGNOFF_NETLIST"], {"ev": 0, "od": 0, "evp": 0, "odp": 0}, deck.vdd))
     deck.add("xpad dqn tx_core vdd_pad 0 pad",
              "cw_tx_core tx_core 0 15f", "cw_ev ev 0 4f", "cw_od od 0 4f", "cw_evp evp 0 4f", "cw_odp odp 0 4f")
     for net in ("od", "evp", "odp"):
@@ -278,8 +282,12 @@ def pulse_deck(env, folder, codes, kind):
         aggressors = {}
         stop = t_bit + PULSE_WINDOW
     else:
-        # Hold the victim's driver low with ck parked high
-        deck.add("v_ck ck_src 0 {vdd}", "r_ck ck_src ck 50", "v_ckb ckb_src 0 0", "r_ckb ckb_src ckb 50")
+        # Hold the victim's driver low
+        # The retimers hold state, so they are clocked with ev low for a few cycles before the
+        # clock parks, rather than left to the operating point.
+        clock_bursts(deck, PULSE_BIT_EDGE)
+        deck.add("rrstn vdd rstn 1k", "xclk ck0 ck90 ck180 ck270 rstn ck ckb cq cqb rst vdd 0 txclk", "cl_cq cq 0 20f", "cl_cqb cqb 0 20f")
+        serialiser_load(deck)
         deck.static("ev", 0)
         aggressors = {"an": t_bit, "bn": t_bit + PULSE_WINDOW}
         stop = t_bit + 2 * PULSE_WINDOW

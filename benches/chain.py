@@ -30,7 +30,7 @@ KEYS = {
            "sample_offset_s"),
 }
 CODES = ("zcu", "zpu", "zcd", "zpd", "tap", "vsel", "trim0", "trim1", "dly")
-CODE_WIDTHS = {"zcu": 3, "zpu": 6, "zcd": 3, "zpd": 6, "tap": 4, "vsel": 5, "trim0": 5, "trim1": 5, "dly": 6}
+CODE_WIDTHS = {"zcu": 4, "zpu": 6, "zcd": 4, "zpd": 6, "tap": 4, "vsel": 5, "trim0": 5, "trim1": 5, "dly": 6}
 MODEL_FIGURES = ("eye_height_mv", "eye_width_ui", "margin_ui", "rj_rms_ps", "noise_rms_mv", "sample_offset_ui")
 UI = 500e-12
 ASSUMPTIONS = (

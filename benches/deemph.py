@@ -3,17 +3,18 @@
 import argparse
 import math
 import os
-import re
-import subprocess
-
 import tomllib
 
 import numpy
 import benchenv
+import stagehold
 
 UI = 500e-12
 EDGE = 50e-12
+LAUNCH = 200e-12
 LOAD_OHM = 50.0
+PATTERNS = ((1, 0), (1, 1), (0, 0), (0, 1))
+SETTLED_V = 1e-4
 
 
 def fail(message):
@@ -46,7 +47,7 @@ def options():
     parser.add_argument("--pattern", action="store_true", help="run the 2 Gb/s pattern instead")
     parser.add_argument("--tap", type=int, default=8, help="tap code of the pattern run")
     args = parser.parse_args()
-    for name, top in (("zcu", 7), ("zpu", 63), ("zcd", 7), ("zpd", 63), ("tap", 15)):
+    for name, top in (("zcu", 15), ("zpu", 63), ("zcd", 15), ("zpd", 63), ("tap", 15)):
         if not 0 <= getattr(args, name) <= top:
             fail("%s out of range" % name)
     return args
@@ -54,7 +55,7 @@ def options():
 
 def common(header, netlist, args, tap):
     codes = {}
-    for prefix, value, count in (("zcu", args.zcu, 3), ("zcd", args.zcd, 3), ("zpu", args.zpu, 6),
+    for prefix, value, count in (("zcu", args.zcu, 4), ("zcd", args.zcd, 4), ("zpu", args.zpu, 6),
                                  ("zpd", args.zpd, 6), ("tap", tap, 4)):
         for b in range(count):
             codes["%s%d" % (prefix, b)] = (value >> b) & 1
@@ -64,33 +65,21 @@ def common(header, netlist, args, tap):
     for name, value in sorted(codes.items()):
         lines += ["v%s %ss 0 %s" % (name, name, "{vdd}" if value else "0"), "r%s %ss %s 1k" % (name, name, name)]
     lines += ["xdac zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 vctlp vctln vdd 0 zqdac"]
-    lines += benchenv.output_stage("xtx", "ev od evp odp ck ckb",
-                                   "tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcd0 zcd1 zcd2 oe odt vctlp vctln",
-                                   "core", "vddq vdd 0")
+
+    # Give txout a vdd of its own, so that its supply current is read alone
+    controls = "tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 oe odt vctlp vctln"
+    lines.append(benchenv.output_stage("xtx", "ev od evp odp ck ckb", controls, "core", "vddq vdd 0")[0])
+    lines += ["vddtx vddtx 0 {vdd}"]
+    lines += benchenv.output_stage("xtx", "ev od evp odp ck ckb", controls, "core", "vddq vddtx 0", control=False)
 
     # Load the stage with its pad and the far-end 50 ohm
     lines += ["xpad pad core vdd 0 pad", "rterm pad 0 %g" % LOAD_OHM]
     return lines
 
 
-def read_points(text, count):
-    """Bond-pad and core voltages of each operating point echoed by the static sweep."""
-    found = {}
-    for match in re.finditer(r"^point (\S+)(.*)$", text, re.M):
-        fields = match.group(2).split()
-        try:
-            index = int(match.group(1))
-            values = tuple(float(field) for field in fields)
-        except ValueError:
-            raise ValueError("unreadable point line: %s" % match.group(0).strip()) from None
-        if len(values) != 2 or not all(math.isfinite(v) for v in values):
-            raise ValueError("point %d does not hold two finite voltages" % index)
-        if index in found or not 0 <= index < count:
-            raise ValueError("point %d is repeated or out of range" % index)
-        found[index] = values
-    if len(found) != count:
-        raise ValueError("%d of %d operating points did not run" % (count - len(found), count))
-    return found
+def streams(now, post):
+    """Streams that hold one bit after another, the post ones inverted as ser8 sends them."""
+    return {"ev": now, "od": now, "evp": 1 - post, "odp": 1 - post}
 
 
 def launch(level, vdd, load=LOAD_OHM):
@@ -106,37 +95,62 @@ def launch(level, vdd, load=LOAD_OHM):
     return 100 * pad / vdd, (core - pad) * load / pad
 
 
-def static(header, netlist, workdir, vdd, args):
-    lines = ["* de-emphasis static sweep"] + common(header, netlist, args, 0)
-    lines += ["vck cks 0 {vdd}", "rck cks ck 50", "vckb ckbs 0 0", "rckb ckbs ckb 50"]
-    for name in ("ev", "od", "evp", "odp"):
-        lines += ["v%s %ss 0 0" % (name, name), "r%s %ss %s 1k" % (name, name, name)]
-    lines += [".control", "set num_threads=1"]
-    points = []
+def static_deck(header, netlist, vdd, args, now, post):
+    """Every tap code with one bit pattern held, each a clocked run from its own operating point."""
+    data = streams(now, post)
+    lines = ["* de-emphasis static levels, bit %d after %d" % (now, post)] + common(header, netlist, args, 0)
+
+    # clock the stage, then hold ck high on the ev pair
+    clock, stop = stagehold.clock_lines(vdd, "high")
+    lines += clock
+    for name in stagehold.STREAMS:
+        lines += ["v%s %ss 0 %g" % (name, name, data[name] * vdd), "r%s %ss %s 1k" % (name, name, name)]
+    lines.append(stagehold.flop_ic(netlist, data, vdd))
+
+    finals = {"pad": "v(pad)", "core": "v(core)"}
+    finals.update(stagehold.probes(netlist))
+    lines += [".option klu", ".control", "set num_threads=1"]
     for code in range(16):
-        for now, post in ((1, 0), (1, 1), (0, 0), (0, 1)):
-            index = len(points)
-            points.append((code, now, post))
-            for b in range(4):
-                lines.append("alter vtap%d = %g" % (b, ((code >> b) & 1) * vdd))
-            for name, value in (("ev", now), ("od", now), ("evp", post), ("odp", post)):
-                lines.append("alter v%s = %g" % (name, value * vdd))
-            lines += ["destroy all", "op", "let vp = v(pad)", "let vc = v(core)", "echo point %d $&vp $&vc" % index]
+        for b in range(4):
+            lines.append("alter vtap%d dc = %g" % (b, ((code >> b) & 1) * vdd))
+        lines.append("tran 20p %g 0 200p" % stop)
+        lines += stagehold.readout("p%d%d" % (now, post), code, finals, "v(pad)", stagehold.control_nets(), stop)
+        lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
-    path = os.path.join(workdir, "deemph_static.cir")
-    with open(path, "w") as f:
-        f.write("\n".join(lines) + "\n")
-    print("deemph: running %d operating points" % len(points), flush=True)
-    result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True)
-    with open(os.path.join(workdir, "deemph_static.log"), "w") as f:
-        f.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        fail("ngspice exited with %d, see %s" % (result.returncode, path))
+    return "\n".join(lines) + "\n"
+
+
+def static(header, netlist, workdir, vdd, args):
+    jobs = []
+    for now, post in PATTERNS:
+        path = os.path.join(workdir, "deemph_static_%d%d.cir" % (now, post))
+        with open(path, "w") as f:
+            f.write(static_deck(header, netlist, vdd, args, now, post))
+        jobs.append(((now, post), path))
+    print("deemph: running 16 tap codes for each of %d held patterns" % len(PATTERNS), flush=True)
     try:
-        found = read_points(result.stdout, len(points))
-    except ValueError as error:
-        fail("%s, see %s" % (error, path))
-    both = {points[i]: found[i] for i in found}
+        logs = stagehold.run(jobs, "deemph")
+    except RuntimeError as error:
+        fail(str(error))
+
+    # Check every predriver and read the levels
+    labels = ("pad", "core") + tuple(stagehold.probes(netlist))
+    both = {}
+    for now, post in PATTERNS:
+        try:
+            found = stagehold.parse(logs[(now, post)][0], "p%d%d" % (now, post), 16, labels)
+        except ValueError as error:
+            fail("%s, bit %d after %d" % (error, now, post))
+        for code in range(16):
+            values = found[code]
+            rails = stagehold.expected(streams(now, post), code)
+            try:
+                stagehold.check(values, rails, vdd, limit=SETTLED_V * vdd)
+            except ValueError as error:
+                fail("%s, tap code %d, bit %d after %d" % (error, code, now, post))
+            print("deemph: code %2d, bit %d after %d: pad %.4f V, core %.4f V, %s"
+                  % (code, now, post, values["pad"], values["core"], stagehold.levels_text(values)))
+            both[(code, now, post)] = (values["pad"], values["core"])
     level = {key: value[0] for key, value in both.items()}
 
     # Compare the transition and the held swing per tap code at the bond pad
@@ -164,6 +178,8 @@ def static(header, netlist, workdir, vdd, args):
     except ValueError as error:
         fail(str(error))
     print("deemph: launch %.4f V at the bond pad, %.4f V at the core side" % both[(0, 1, 1)])
+    cpu = sum(seconds for _, seconds in logs.values())
+    print("deemph: %d held points took %.1f CPU s of ngspice" % (16 * len(PATTERNS), cpu))
     print("launch_level_pct = %.3f" % percent)
     print("pad_series_ohm = %.3f" % series)
 
@@ -178,21 +194,59 @@ def pwl(bits, start, period, vdd):
     return "pwl(" + " ".join("%.0fp %.4g" % (t * 1e12, v) for t, v in points) + ")"
 
 
-def pattern(header, netlist, workdir, vdd, args):
-    # PRBS7 from seed 1, two bits per 1 GHz clock cycle
+def prbs7(count):
+    # PRBS7 from seed 1
     state = 0x7f
     sequence = []
-    for _ in range(80):
+    for _ in range(count):
         bit = ((state >> 6) ^ (state >> 5)) & 1
         state = ((state << 1) | bit) & 0x7f
         sequence.append(bit)
+    return sequence
+
+
+def slot(index, period):
+    """Launch time of bit index: the rising ck edge of its cycle, one UI later for an odd bit."""
+    return 1000e-12 + (index // 2) * period + (index % 2) * UI
+
+
+def latency(time, pad, mid, sequence, first, last, period):
+    """Launch-to-pad delay that best lines the pad's samples up with the bits, in steps of 5 ps.
+
+    The pad is read in the middle of each bit for every trial delay up to three periods,
+    and the middle of the longest run of trial delays that reads every bit right is
+    taken, so no edge has to be matched to its bit beforehand.
+    """
+    trials = numpy.arange(0.0, 3 * period, 5e-12)
+    indices = range(first, last)
+    bits = numpy.array([sequence[i] for i in indices])
+    starts = numpy.array([slot(i, period) for i in indices])
+    good = []
+    for trial in trials:
+        read = numpy.interp(starts + trial + UI / 2, time, pad) > mid
+        good.append(bool(numpy.all(read == (bits == 1))))
+    best, run = (0, 0), None
+    for k, ok in enumerate(good + [False]):
+        if ok and run is None:
+            run = k
+        elif not ok and run is not None:
+            if k - run > best[1] - best[0]:
+                best = (run, k)
+            run = None
+    if best[1] == best[0]:
+        return None
+    return trials[(best[0] + best[1] - 1) // 2]
+
+
+def pattern(header, netlist, workdir, vdd, args):
+    # PRBS7, two bits per 1 GHz clock cycle
+    sequence = prbs7(80)
     cycles = len(sequence) // 2
     period = 2 * UI
     even = sequence[0::2]
     odd = sequence[1::2]
-    previous = [0] + sequence[:-1]
-    even_post = previous[0::2]
-    odd_post = previous[1::2]
+    even_post = [1 - bit for bit in [0] + odd[:-1]]
+    odd_post = [1 - bit for bit in even]
     lines = ["* txout 2 Gb/s pattern"] + common(header, netlist, args, args.tap)
 
     # Clock through 50 ohm, ck rising at 1 ns + n * 1 ns
@@ -202,67 +256,75 @@ def pattern(header, netlist, workdir, vdd, args):
         1000 - EDGE * 1e12 / 2, EDGE * 1e12, EDGE * 1e12, 500 - EDGE * 1e12, 1000)]
     lines += ["rck cks ck 50", "rckb ckbs ckb 50"]
 
-    # Launch ev and evp after the falling edge, od and odp after the rising edge
-    launch = {"ev": (even, 600e-12), "evp": (even_post, 600e-12), "od": (odd, 1100e-12), "odp": (odd_post, 1100e-12)}
-    for name, (stream, start) in launch.items():
-        lines += ["v%s %ss 0 %s" % (name, name, pwl(stream, start, period, vdd)),
+    # Launch all four streams after each rising edge, as ser8 does
+    launched = {"ev": even, "od": odd, "evp": even_post, "odp": odd_post}
+    for name, stream in launched.items():
+        lines += ["v%s %ss 0 %s" % (name, name, pwl(stream, 1000e-12 + LAUNCH, period, vdd)),
                   "r%s %ss %s 1k" % (name, name, name)]
-    stop = 1000e-12 + cycles * period
+    stop = 1000e-12 + (cycles + 2) * period
     settle = 1000e-12 + 8 * period
-    nodes = ["xtx.xn_b", "xtx.xp_t"]
+    nodes = ["xtx.ck_g", "xtx.ev_r", "xtx.od_r", "xtx.evp_r", "xtx.odp_r"]
     nodes += ["xtx." + benchenv.stage_net(netlist, "xb33." + n)
               for n in ("d", "pu1", "pu2", "pug", "pd1", "pd2", "pdg")]
     wave = os.path.join(workdir, "deemph_pattern.txt")
     if os.path.exists(wave):
         os.remove(wave)
     lines += [".control", "set num_threads=1", "set numdgt=16", "tran 10p %gp" % (stop * 1e12),
-              "wrdata %s v(ck) v(pad) i(vddq) i(vdd) %s" % (wave, " ".join("v(%s)" % n for n in nodes)),
+              "wrdata %s v(ck) v(pad) i(vddq) i(vddtx) %s" % (wave, " ".join("v(%s)" % n for n in nodes)),
               "quit", ".endc", ".end"]
     path = os.path.join(workdir, "deemph_pattern.cir")
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
     print("deemph: running %d bits at 2 Gb/s, tap code %d" % (len(sequence), args.tap), flush=True)
-    result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True)
-    with open(os.path.join(workdir, "deemph_pattern.log"), "w") as f:
-        f.write(result.stdout + result.stderr)
-    if result.returncode != 0 or not os.path.exists(wave):
-        fail("ngspice failed, see %s" % path)
+    try:
+        logs = stagehold.run([("pattern", path)], "deemph")
+    except RuntimeError as error:
+        fail(str(error))
+    if not os.path.exists(wave):
+        fail("ngspice wrote no waveform, see %s.log" % path)
     table = numpy.loadtxt(wave)
     if table.ndim != 2 or table.shape[1] != 2 * (4 + len(nodes)) or table[-1, 0] < 0.99 * stop:
         fail("waveform file is incomplete: %s" % wave)
     time = table[:, 0]
     ck, pad, iq, idd = (table[:, 2 * k + 1] for k in range(4))
 
-    # Find each clock edge and the pad crossing of mid-swing after it
+    # Measure the launch-to-pad latency from the bits themselves
     keep = time >= settle
     high, low = pad[keep].max(), pad[keep].min()
     mid = (high + low) / 2
+    first, last = 16, len(sequence) - 1
+    lag = latency(time, pad, mid, sequence, first, last, period)
+    if lag is None:
+        fail("no launch-to-pad delay up to %.0f ps reads every bit right" % (3e12 * period))
+    print("deemph: the pad reads every bit right %.0f ps after its launch edge" % (lag * 1e12))
+
+    # Find each pad crossing of mid-swing near that latency, timed from the mux's own clock edge
+    # The retimers hold each bit for one ck period, so the edge that passes it to the pad comes
+    # one period after its launch.
     delay = {"rise": [], "fall": []}
     slew = {"rise": [], "fall": []}
     edges = []
-    for cycle in range(8, cycles - 1):
-        for slot, rising in ((0, True), (1, False)):
-            i = 2 * cycle + slot
-            nominal = 1000e-12 + cycle * period + slot * UI
-            at = crossing(time, ck, vdd / 2, rising, nominal - 100e-12)
-            if at is None:
-                fail("no clock edge near %.0f ps" % (nominal * 1e12))
-            edges.append((i, at))
-            if sequence[i] == sequence[i - 1]:
-                continue
-            direction = "rise" if sequence[i] else "fall"
-            t50 = crossing(time, pad, mid, sequence[i] == 1, at)
-            if t50 is None or t50 - at > UI:
-                fail("pad edge after %.0f ps not found within a UI" % (at * 1e12))
-            delay[direction].append(t50 - at)
+    for i in range(first, last):
+        nominal = slot(i, period) + period
+        at = crossing(time, ck, vdd / 2, i % 2 == 0, nominal - 100e-12)
+        if at is None or at > nominal + 100e-12:
+            fail("no clock edge near %.0f ps" % (nominal * 1e12))
+        edges.append((i, at))
+        if sequence[i] == sequence[i - 1]:
+            continue
+        direction = "rise" if sequence[i] else "fall"
+        t50 = crossing(time, pad, mid, sequence[i] == 1, slot(i, period) + lag - UI / 2)
+        if t50 is None or t50 > slot(i, period) + lag + UI / 2:
+            fail("the pad edge of bit %d is not within half a UI of the latency" % i)
+        delay[direction].append(t50 - at)
 
-            # Time the swing only without the post tap, whose levels move
-            if not args.tap:
-                t20 = crossing(time, pad, low + 0.2 * (high - low), sequence[i] == 1, at)
-                t80 = crossing(time, pad, low + 0.8 * (high - low), sequence[i] == 1, at)
-                if t20 is None or t80 is None:
-                    fail("pad edge after %.0f ps does not cross 20%% and 80%%" % (at * 1e12))
-                slew[direction].append(abs(t80 - t20))
+        # Time the swing only without the post tap, whose levels move
+        if not args.tap:
+            t20 = crossing(time, pad, low + 0.2 * (high - low), sequence[i] == 1, slot(i, period) + lag - UI / 2)
+            t80 = crossing(time, pad, low + 0.8 * (high - low), sequence[i] == 1, slot(i, period) + lag - UI / 2)
+            if t20 is None or t80 is None:
+                fail("the pad edge of bit %d does not cross 20%% and 80%%" % i)
+            slew[direction].append(abs(t80 - t20))
 
     # Sample the pad in the middle of each bit, one delay after its clock edge
     for direction in ("rise", "fall"):
@@ -279,24 +341,30 @@ def pattern(header, netlist, workdir, vdd, args):
     for (now, post), value in sorted(mean.items()):
         print("pad_v_%d%d = %.4f" % (now, post, value))
     full = mean[(1, 0)] - mean[(0, 1)]
-    held = mean[(1, 1)] - mean[(0, 0)]
-    if full <= 0 or held <= 0:
+    kept = mean[(1, 1)] - mean[(0, 0)]
+    if full <= 0 or kept <= 0:
         fail("the pad levels do not follow the data")
-    print("pattern_deemphasis_db = %.3f" % (20 * math.log10(full / held)))
+    print("pattern_deemphasis_db = %.3f" % (20 * math.log10(full / kept)))
+    print("latency_rise_ps = %.1f" % (1e12 * (period + sum(delay["rise"]) / len(delay["rise"]))))
+    print("latency_fall_ps = %.1f" % (1e12 * (period + sum(delay["fall"]) / len(delay["fall"]))))
+    print("ck_to_pad_rise_ps = %.1f" % (1e12 * sum(delay["rise"]) / len(delay["rise"])))
+    print("ck_to_pad_fall_ps = %.1f" % (1e12 * sum(delay["fall"]) / len(delay["fall"])))
     if not args.tap:
         print("pad_rise_ps = %.1f" % (1e12 * max(slew["rise"])))
         print("pad_fall_ps = %.1f" % (1e12 * max(slew["fall"])))
-        print("ck_to_pad_rise_ps = %.1f" % (1e12 * sum(delay["rise"]) / len(delay["rise"])))
-        print("ck_to_pad_fall_ps = %.1f" % (1e12 * sum(delay["fall"]) / len(delay["fall"])))
         spread = max(delay["rise"] + delay["fall"]) - min(delay["rise"] + delay["fall"])
         print("ck_to_pad_spread_ps = %.1f" % (1e12 * spread))
 
     # Average the supplies over whole clock cycles
-    first, last = edges[0][1], edges[-2][1]
-    span = (time >= first) & (time <= last)
-    for name, current in (("vddq", iq), ("vdd", idd)):
-        average = -numpy.trapezoid(current[span], time[span]) / (time[span][-1] - time[span][0])
-        print("%s_ma = %.3f" % (name, 1e3 * average))
+    rising = [at for i, at in edges if i % 2 == 0]
+    span = (time >= rising[0]) & (time <= rising[-1])
+    seconds = time[span][-1] - time[span][0]
+    average = {name: -numpy.trapezoid(current[span], time[span]) / seconds for name, current in (("vddq", iq),
+                                                                                               ("vdd", idd))}
+    print("vddq_ma = %.3f" % (1e3 * average["vddq"]))
+    print("vdd_ma = %.3f" % (1e3 * average["vdd"]))
+    print("vdd_mw = %.3f" % (1e3 * average["vdd"] * vdd))
+    print("vdd_pj_per_bit = %.3f" % (1e12 * average["vdd"] * vdd * UI))
 
     # Time constant of each predriver node from its slowest 20-80% edge
     for k, node in enumerate(nodes):
@@ -313,6 +381,7 @@ def pattern(header, netlist, workdir, vdd, args):
         if worst == 0.0:
             fail("node %s never switched" % node)
         print("%s_tau_ps = %.1f" % (node.replace("xtx.", "").replace(".", "_"), 1e12 * worst / math.log(4)))
+    print("deemph: the pattern took %.1f CPU s of ngspice" % logs["pattern"][1])
 
 
 def crossing(time, volts, level, rising, after):

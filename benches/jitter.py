@@ -137,3 +137,89 @@ def time_constant(time, wave, low, high, t_start):
         raise ValueError("the node does not swing from 20%% to 80%% both ways after %g s" % t_start)
     scale = math.log(4)
     return dict(tau_s=max(rise, fall) / scale, rise_tau_s=rise / scale, fall_tau_s=fall / scale)
+
+
+# Retimer and mux timing
+
+def _stream(time, wave, threshold, t_start, t_stop, min_edges):
+    min_edges = measure._integer(min_edges, "min_edges", 2)
+    times, directions = crossings(time, wave, threshold, t_start, t_stop)
+    if times.size < min_edges:
+        raise ValueError("%d crossings from t_start to t_stop, at least %d needed" % (times.size, min_edges))
+    return times, directions
+
+
+def _clock(time, wave, threshold, rising):
+    found = measure.edges(time, wave, threshold, rising)
+    if found.size == 0:
+        raise ValueError("the clock has no %s edge" % ("rising" if rising else "falling"))
+    return found
+
+
+def _last_before(times, edges, what):
+    # Each crossing takes the last edge before it, and no two crossings may share one
+    index = np.searchsorted(edges, times, side="left") - 1
+    if np.any(index < 0):
+        raise ValueError("a crossing at %g s has no %s before it" % (times[np.argmax(index < 0)], what))
+    if np.any(np.diff(index) == 0):
+        raise ValueError("two crossings follow one %s" % what)
+    return edges[index]
+
+
+def _first_after(times, edges, what):
+    index = np.searchsorted(edges, times, side="right")
+    if np.any(index >= edges.size):
+        raise ValueError("no %s follows the edge at %g s" % (what, times[np.argmax(index >= edges.size)]))
+    return edges[index]
+
+
+def _summary(values, directions, worst):
+    rising, falling = values[directions == 1], values[directions == 0]
+    if rising.size == 0 or falling.size == 0:
+        raise ValueError("the output lacks a rising or a falling crossing")
+    return dict(worst_s=float(worst(values)), rise_s=float(worst(rising)), fall_s=float(worst(falling)),
+                edges=int(values.size))
+
+
+def flop_delay(time, output, clock, threshold, t_start, t_stop=math.inf, min_edges=4):
+    """Return the clock-to-output delay of a flop on the rising clock.
+
+    Each output crossing from t_start to t_stop is timed from the last rising clock edge
+    before it. worst_s is the longest, and rise_s and fall_s the longest of each output direction.
+    """
+    times, directions = _stream(time, output, threshold, t_start, t_stop, min_edges)
+    captures = _last_before(times, _clock(time, clock, threshold, True), "rising clock edge")
+    return _summary(times - captures, directions, np.max)
+
+
+def latch_delay(time, output, clock, launch, threshold, t_start, t_stop=math.inf, min_edges=4):
+    """Return the delay from launch to the output of a latch transparent while the clock is low.
+
+    Each output crossing from t_start to t_stop belongs to the last falling clock edge before
+    it, which opened the latch, and is timed from the last rising launch edge before that
+    opening. worst_s is the longest, and rise_s and fall_s the longest of each output direction.
+    """
+    times, directions = _stream(time, output, threshold, t_start, t_stop, min_edges)
+    opens = _last_before(times, _clock(time, clock, threshold, False), "falling clock edge")
+    launches = _last_before(opens, _clock(time, launch, threshold, True), "rising launch edge")
+    return _summary(times - launches, directions, np.max)
+
+
+def data_lead(time, output, clock, clock_b, threshold, t_start, t_stop=math.inf, high=True, min_edges=4):
+    """Return how long each crossing of a mux input settles before the mux selects it.
+
+    With high true the mux passes the input while clock is high: the input may change
+    after the falling clock edge that ends its selection, and is selected at the next
+    rising clock edge or falling clock_b edge, whichever comes first. With high false
+    the edges swap. A crossing after its select edge has a negative lead. worst_s is the
+    shortest lead, and rise_s and fall_s the shortest of each input direction.
+    """
+    times, directions = _stream(time, output, threshold, t_start, t_stop, min_edges)
+    ends = _last_before(times, _clock(time, clock, threshold, not high), "deselecting clock edge")
+    select = _first_after(ends, _clock(time, clock, threshold, high), "select edge of clock")
+    select_b = _first_after(ends, _clock(time, clock_b, threshold, not high), "select edge of clock_b")
+
+    # Refuse clocks that are not complementary, such as clock_b given as clock
+    if np.any(np.abs(select - select_b) > (select - ends) / 2):
+        raise ValueError("clock and clock_b select more than a quarter period apart")
+    return _summary(np.minimum(select, select_b) - times, directions, np.min)

@@ -128,19 +128,16 @@ def supply(wave):
 
 
 def slots(wave, vdd, start):
-    # sample mid ck-high (ev) and mid ck-low (od) after start
+    # Sample all four streams late in each ck period after start
+    # Every stream is launched on the rising edge, ev sent first and od second.
     time = wave["time"]
     rise = measure.edges(time, wave["ck"], vdd / 2, True)
-    fall = measure.edges(time, wave["ck"], vdd / 2, False)
     rise = rise[rise > start]
     entries = []
-    for edge in rise:
-        following = fall[fall > edge]
-        after = rise[rise > edge]
-        if len(following) == 0 or len(after) == 0:
-            break
-        entries.append((edge, (edge + following[0]) / 2, "ev", "evp"))
-        entries.append((following[0], (following[0] + after[0]) / 2, "od", "odp"))
+    for edge, after in zip(rise, rise[1:]):
+        sample = edge + 0.65 * (after - edge)
+        entries.append((edge, sample, "ev", "evp"))
+        entries.append(((edge + after) / 2, sample, "od", "odp"))
     return entries
 
 
@@ -214,7 +211,8 @@ def main():
     lag, errors = align(sent, main_bits, 40)
     if lag % 2:
         fail("d0 leaves on od, not on ev")
-    post_errors = int(np.sum(post_bits[lag + 1:lag + compared] != sent[:-1]))
+    # The post streams carry the previous bit inverted
+    post_errors = int(np.sum(post_bits[lag + 1:lag + compared] != 1 - sent[:-1]))
     latency = (starts[lag] - first_capture) / UI
     falls = measure.edges(wave["time"], wave["ck"], vdd / 2, False)
     first_bit_cycles = int(np.sum((falls > release) & (falls < starts[lag])))
@@ -227,7 +225,7 @@ def main():
     # measure stream delays from ck
     rises = measure.edges(wave["time"], wave["ck"], vdd / 2, True)
     worst = 0.0
-    for name, reference in (("ev", falls), ("evp", falls), ("od", rises), ("odp", rises)):
+    for name, reference in (("ev", rises), ("evp", rises), ("od", rises), ("odp", rises)):
         moves = np.concatenate([measure.edges(wave["time"], wave[name], vdd / 2, True),
                                 measure.edges(wave["time"], wave[name], vdd / 2, False)])
         moves = moves[moves > edges[1]]

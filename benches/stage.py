@@ -19,22 +19,30 @@ PERIOD = 2 * UI
 FIRST_RISE = 1e-9
 PATTERN_UI = 127
 MIN_CROSSINGS = 63
+MIN_SETTLE_UI = 4
+CLOCK_TIMES = ("ck_fall_at_ps", "ckb_rise_at_ps", "ckb_fall_at_ps")
 CELLS = ("txout",)
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
-# Edges and output resistance of the blocks that drive the stage
-# From ser8 and txclk driving txout on the schematic (PRBS7 words, 2 ps steps) and DC sweeps of their output
-# inverters. The resistances are the pull-up and pull-down equivalents over half the swing. Each ramp (20-80%
-# time) is set so that the schematic stage's pin sees the edge that ser8 or txclk gave it, because ramps taken
-# from the unloaded pins gave pin edges 8 to 24 ps faster than the real blocks. The data delay runs from the
-# ck crossing to the data crossing at the pins.
+# Edges, timing and output resistance of the blocks that drive the stage
+# Printed by benches/stage_sources.py through `make stage-sources`, from ser8 and txclk driving txout on
+# the schematic (PRBS7 words, 2 ps steps) and DC sweeps of their output inverters. tests/test_stage.py
+# holds this table to the saved output in tests/cases/stage_sources.txt. The resistances are the pull-up
+# and pull-down equivalents over half the swing. The ramps (20-80% times), the data delay and the clock
+# edges' times are fitted so that the stage's pins here see the mean edges and crossings that ser8 and
+# txclk gave them. Ramps equal to the pins' own edges came out 1 to 12 ps slower behind the source
+# resistance, and centred clock edges left ck high for 491 ps at ss_cold, where txclk gives 500 ps.
+# The data delay runs from the ck rise to the data crossing at the pins, and each clock time runs from
+# the centre of the ck rise to the centre of the named edge (ckb's fall closes the period). The four
+# streams reach the pins with different edges (falls of 105 to 163 ps at ss_hot) and every stream takes
+# the mean, because the retimers take the data about half a ck period after it settles.
 DRIVERS = {
-    "ss_hot": dict(data_rise_ps=116.3, data_fall_ps=119.2, data_delay_ps=263.7, data_up_ohm=4530,
-                   data_down_ohm=4201, clock_rise_ps=86.7, clock_fall_ps=64.7, clock_up_ohm=875,
-                   clock_down_ohm=730),
-    "ss_cold": dict(data_rise_ps=115.5, data_fall_ps=102.0, data_delay_ps=268.7, data_up_ohm=5508,
-                    data_down_ohm=3297, clock_rise_ps=93.5, clock_fall_ps=51.1, clock_up_ohm=1058,
-                    clock_down_ohm=598),
+    "ss_hot": dict(data_rise_ps=132.6, data_fall_ps=120.4, data_delay_ps=297.2, data_up_ohm=4530,
+                   data_down_ohm=4202, clock_rise_ps=78.7, clock_fall_ps=60.4, ck_fall_at_ps=498.9,
+                   ckb_rise_at_ps=499.4, ckb_fall_at_ps=998.7, clock_up_ohm=875, clock_down_ohm=730),
+    "ss_cold": dict(data_rise_ps=139.8, data_fall_ps=98.9, data_delay_ps=307.1, data_up_ohm=5509,
+                    data_down_ohm=3297, clock_rise_ps=83.9, clock_fall_ps=48.8, ck_fall_at_ps=509.6,
+                    ckb_rise_at_ps=499.6, ckb_fall_at_ps=1009.5, clock_up_ohm=1058, clock_down_ohm=598),
 }
 
 # Output level and resistance of the zqdac at the stage's codes
@@ -42,8 +50,8 @@ DRIVERS = {
 # build/runs/stage/zqdac_CORNER CORNER --cells zqdac) && build/venv/bin/python benches/zqdac_rout.py` at ss_hot
 # and ss_cold. The lines that txctl passes vctlp or vctln to take the same source.
 ZQDAC = {
-    "ss_hot": dict(zpu=34, zpd=33, vctlp_v=0.2171, vctlp_ohm=66345, vctln_v=1.5101, vctln_ohm=76750),
-    "ss_cold": dict(zpu=31, zpd=53, vctlp_v=0.2437, vctlp_ohm=59475, vctln_v=1.6421, vctln_ohm=43650),
+    "ss_hot": dict(zpu=28, zpd=31, vctlp_v=0.2620, vctlp_ohm=75070, vctln_v=1.4968, vctln_ohm=79850),
+    "ss_cold": dict(zpu=41, zpd=63, vctlp_v=0.1676, vctlp_ohm=45735, vctln_v=1.7100, vctln_ohm=26000),
 }
 
 
@@ -57,7 +65,13 @@ def options():
     parser.add_argument("--tail-ui", type=int, default=14, help="bits sent after one PRBS7 period")
     parser.add_argument("--tmax", type=float, default=10e-12, help="largest time step (s)")
     args = parser.parse_args()
-    if args.settle_ui < 0 or args.tail_ui < 2 or args.tmax <= 0:
+
+    # Judge no crossing before the clock has run two periods with oe high
+    # The clock gate's enable latch, the retiming latches and the flops' slaves take whatever state
+    # the operating point gives them, and the pad carries the pattern only once they have been clocked.
+    if args.settle_ui < MIN_SETTLE_UI:
+        fail("--settle-ui must be at least %d, because the retimers fill on the first ck periods" % MIN_SETTLE_UI)
+    if args.tail_ui < 2 or args.tmax <= 0:
         fail("options out of range")
     return args
 
@@ -72,7 +86,7 @@ def streams(bits):
     """Split a bit sequence into the stage's four inputs, one value for each ck period.
 
     Bit 2k goes out while ck is high in period k and bit 2k+1 while it is low. ev and od carry
-    them, and evp and odp the bit sent before each (2k-1 and 2k), not inverted, as ser8 drives
+    them, and evp and odp the bit sent before each (2k-1 and 2k), inverted, as ser8 drives
     them. The line idles at bit 0 before the sequence, which sets evp in period 0.
     """
     bits = [int(bit) for bit in measure._bits(bits, "bits", 4)]
@@ -80,7 +94,8 @@ def streams(bits):
         raise ValueError("bits has %d values, an even count is needed" % len(bits))
     even = bits[0::2]
     odd = bits[1::2]
-    return dict(ev=even, od=odd, evp=[bits[0]] + odd[:-1], odp=list(even))
+    before = [bits[0]] + odd[:-1]
+    return dict(ev=even, od=odd, evp=[1 - bit for bit in before], odp=[1 - bit for bit in even])
 
 
 def changes(levels, first, initial):
@@ -92,11 +107,15 @@ def changes(levels, first, initial):
     return result
 
 
-def clock_changes(rising, periods, inverted=False):
-    high, low = (0, 1) if inverted else (1, 0)
-    result = [(0.0, low)]
+def clock_changes(start, periods, inverted=False, width=UI):
+    """Return (time, level) pairs of a clock that leaves its idle level at start + k * PERIOD for width.
+
+    The idle level is low, or high when inverted.
+    """
+    active, idle = (0, 1) if inverted else (1, 0)
+    result = [(0.0, idle)]
     for period in range(periods):
-        result += [(rising + period * PERIOD, high), (rising + period * PERIOD + UI, low)]
+        result += [(start + period * PERIOD, active), (start + period * PERIOD + width, idle)]
     return result
 
 
@@ -176,7 +195,7 @@ def control_levels(codes, oe, odt):
         levels["tap%d_b" % tap] = 1
     levels["oe_t"] = oe
     levels["hz"] = int(not oe and not odt)
-    for bit in range(3):
+    for bit in range(4):
         levels["gp%d" % bit] = "vctlp" if codes["zcu"] >> bit & 1 else 1
         levels["gn%d" % bit] = "vctln" if codes["zcd"] >> bit & 1 else 0
     return levels
@@ -205,6 +224,26 @@ def controls(deck, name, levels, zqdac, caps):
         hold(deck, name, pin, caps, pin, plates)
 
 
+def drive_inputs(deck, edges, bits, vdd):
+    """Drive ck, ckb, ev, od, evp and odp from bench sources with the edges of txclk and ser8."""
+    # Drive ck and ckb as txclk does, each edge placed after its period's ck rise
+    periods = len(bits) // 2 + 2
+    ck_fall, ckb_rise, ckb_fall = (edges[name] * 1e-12 for name in CLOCK_TIMES)
+    clocks = dict(ck=clock_changes(FIRST_RISE, periods, width=ck_fall),
+                  ckb=clock_changes(FIRST_RISE - PERIOD + ckb_fall, periods, inverted=True,
+                                    width=PERIOD + ckb_rise - ckb_fall))
+    for net, levels in clocks.items():
+        source(deck, net, ramps(levels, edges["clock_rise_ps"] * 1e-12, edges["clock_fall_ps"] * 1e-12, vdd),
+               edges["clock_up_ohm"], edges["clock_down_ohm"])
+
+    # Launch every stream on the ck rise a period ahead of its selection, as ser8 does
+    first = FIRST_RISE - PERIOD + edges["data_delay_ps"] * 1e-12
+    for net, levels in streams(bits).items():
+        points = ramps(changes(levels, first, levels[0]), edges["data_rise_ps"] * 1e-12,
+                       edges["data_fall_ps"] * 1e-12, vdd)
+        source(deck, net, points, edges["data_up_ohm"], edges["data_down_ohm"])
+
+
 def build(env, codes, edges, zqdac, bits, tmax, table, nodes):
     deck = Deck("* output stage jitter", env)
     deck.include("cells/pad.spice")
@@ -216,21 +255,7 @@ def build(env, codes, edges, zqdac, bits, tmax, table, nodes):
     for name in ("vdd_tx", "vddq_tx", "vdd_rx", "vddq_rx", "vdd_pad"):
         deck.add("v%s %s 0 {vdd}" % (name, name))
 
-    # Drive ck and ckb as txclk does
-    periods = len(bits) // 2 + 2
-    for net, inverted in (("ck", False), ("ckb", True)):
-        levels = clock_changes(FIRST_RISE, periods, inverted)
-        source(deck, net, ramps(levels, edges["clock_rise_ps"] * 1e-12, edges["clock_fall_ps"] * 1e-12, vdd),
-               edges["clock_up_ohm"], edges["clock_down_ohm"])
-
-    # Launch the data half a ck period ahead of its selection as ser8 does
-    delay = edges["data_delay_ps"] * 1e-12
-    first = dict(ev=FIRST_RISE - UI + delay, evp=FIRST_RISE - UI + delay,
-                 od=FIRST_RISE + delay, odp=FIRST_RISE + delay)
-    for net, levels in streams(bits).items():
-        points = ramps(changes(levels, first[net], bits[0]), edges["data_rise_ps"] * 1e-12,
-                       edges["data_fall_ps"] * 1e-12, vdd)
-        source(deck, net, points, edges["data_up_ohm"], edges["data_down_ohm"])
+    drive_inputs(deck, edges, bits, vdd)
 
     # Drive vctlp and vctln as the zqdac does, with its hold capacitors
     # Behind 44 to 77 kohm alone each finger's kick would sit on a control line for hundreds of ns, so every
@@ -246,8 +271,9 @@ def build(env, codes, edges, zqdac, bits, tmax, table, nodes):
     # Place the stage and its pad
     deck.add("xpad dqn core vdd_pad 0 pad", "cw_core core 0 15f")
     deck.add(*benchenv.output_stage("xdrv", "ev od evp odp ck ckb",
-                                    "tx_tap0 tx_tap1 tx_tap2 tx_tap3 tx_zcu0 tx_zcu1 tx_zcu2 tx_zcd0 tx_zcd1 tx_zcd2"
-                                    " tx_oe tx_odt vctlp vctln", "core", "vddq_tx vdd_tx 0", control=False))
+                                    "tx_tap0 tx_tap1 tx_tap2 tx_tap3 tx_zcu0 tx_zcu1 tx_zcu2 tx_zcu3"
+                                    " tx_zcd0 tx_zcd1 tx_zcd2 tx_zcd3 tx_oe tx_odt vctlp vctln",
+                                    "core", "vddq_tx vdd_tx 0", control=False))
     controls(deck, "xdrv", control_levels(codes, oe=1, odt=0), zqdac, caps["txctl"])
 
     # Park the far-end stage with odt on
@@ -288,6 +314,8 @@ def main():
         edges["data_rise_ps"], edges["data_fall_ps"], edges["data_up_ohm"], edges["data_down_ohm"],
         edges["clock_rise_ps"], edges["clock_fall_ps"], edges["clock_up_ohm"], edges["clock_down_ohm"]),
         flush=True)
+    print("stage: data %.1f ps after the ck rise, ck falls at %.1f ps, ckb rises at %.1f ps and falls at %.1f ps"
+          % tuple(edges[name] for name in ("data_delay_ps",) + CLOCK_TIMES), flush=True)
     print("stage: vctlp %.4f V behind %.0f ohm, vctln %.4f V behind %.0f ohm" % (
         zqdac["vctlp_v"], zqdac["vctlp_ohm"], zqdac["vctln_v"], zqdac["vctln_ohm"]), flush=True)
 

@@ -17,9 +17,14 @@ UI = 500e-12
 WORD = 4e-9
 CELLS = ("txclk", "ser8", "txctl", "txout", "zqdac", "pad")
 DRIVER = "xtx.xdrv"
-NODES = ["ev_t", "od_t", "xn_b"]
-NODES += ["%s.%s" % (branch, node) for branch in ("xb33", "xb1")
+LAUNCH = "xtx.ck"
+TAP = 0
+BRANCHES = {"xb33": None, "xb8": 3, "xb4": 2, "xb2": 1, "xb1": 0}
+NODES = ["ck_g", "ckb_g", "ev_r", "od_r", "evp_r", "odp_r"]
+NODES += ["%s.%s" % (branch, node) for branch in BRANCHES
           for node in ("d", "pu1", "pu2", "pug", "pd1", "pd2", "pdg")]
+LIMITS = {"data_lead_ps": (100, None), "latch_delay_ps": (None, 900), "flop_cq_ps": (None, 400),
+          "max_tau_ps": (None, 100), "pad_skew_ps": (-5, 5)}
 
 
 def driver_nodes(netlist, driver=DRIVER):
@@ -27,8 +32,62 @@ def driver_nodes(netlist, driver=DRIVER):
     return {node.replace(".", "_"): "%s.%s" % (driver, benchenv.stage_net(netlist, node)) for node in NODES}
 
 
-def figures(result, taus):
-    """Return the printed figures, and refuse any that is missing or not finite."""
+def mux_streams(branch, tap=TAP):
+    """The retimed streams that a branch's mux passes at the tap code, the ck_g high half first.
+
+    xb33 has no tap bit and always passes the main streams.
+    """
+    bit = BRANCHES[branch]
+    if bit is not None and (tap >> bit) & 1:
+        return "evp_r", "odp_r"
+    return "ev_r", "od_r"
+
+
+def retiming(time, waves, nodes, launch, vdd, t_start, t_stop, tap=TAP):
+    """Return each branch's data lead over its mux clock and the retimers' worst delays, in seconds.
+
+    On the schematic every mux takes the bundle nets, so the branches' leads agree.
+    """
+    def wave(name):
+        return waves["v(%s)" % nodes[name]]
+
+    threshold = vdd / 2
+    span = (threshold, t_start, t_stop)
+    found = []
+    for branch in BRANCHES:
+        high, low = mux_streams(branch, tap)
+        leads = [jitter.data_lead(time, wave(high), wave("ck_g"), wave("ckb_g"), *span, high=True),
+                 jitter.data_lead(time, wave(low), wave("ck_g"), wave("ckb_g"), *span, high=False)]
+        found.append(("%s_lead" % branch, min(lead["worst_s"] for lead in leads)))
+    found.append(("data_lead", min(value for _, value in found)))
+    found.append(("latch_delay", max(jitter.latch_delay(time, wave(name), wave("ck_g"), launch, *span)["worst_s"]
+                                     for name in ("ev_r", "evp_r"))))
+    found.append(("flop_cq", max(jitter.flop_delay(time, wave(name), wave("ck_g"), *span)["worst_s"]
+                                 for name in ("od_r", "odp_r"))))
+    return found
+
+
+def limit_lines(lines):
+    """Progress lines that hold the printed figures against the specification's limits."""
+    values = dict(line.split(" = ") for line in lines)
+    report = []
+    for name, (low, high) in LIMITS.items():
+        value = float(values[name])
+        met = (low is None or value >= low) and (high is None or value <= high)
+        if low is not None and high is not None:
+            bound = "from %g to %g ps" % (low, high)
+        else:
+            bound = "at least %g ps" % low if low is not None else "at most %g ps" % high
+        report.append("txdj: %s is %s, the specification's limit is %s, %s"
+                      % (name, values[name], bound, "met" if met else "NOT MET"))
+    return report
+
+
+def figures(result, taus, timing=()):
+    """Return the printed figures, and refuse any that is missing or not finite.
+
+    timing holds (name, seconds) pairs from retiming, printed in ps after the pad's figures.
+    """
     values = [("dj_pct", 100 * result["dj_ui"], "%.3f"), ("dj_ps", 1e12 * result["dj_s"], "%.2f"),
               ("even_ui_ps", 1e12 * result["even_ui_s"], "%.2f"),
               ("odd_ui_ps", 1e12 * result["odd_ui_s"], "%.2f"),
@@ -36,6 +95,7 @@ def figures(result, taus):
               ("fall_offset_ps", 1e12 * result["fall_offset_s"], "%.2f"),
               ("pad_skew_ps", 1e12 * (result["rise_offset_s"] - result["fall_offset_s"]), "%.2f"),
               ("crossings", result["crossings"], "%d")]
+    values += [("%s_ps" % name, 1e12 * value, "%.1f") for name, value in timing]
     if not taus:
         raise ValueError("no predriver node was measured")
     values += [("%s_tau_ps" % name, 1e12 * tau, "%.1f") for name, tau in taus.items()]
@@ -82,7 +142,7 @@ def far_end(deck, control=True):
     deck.static("rx_ckb", 1)
     deck.add("xfpad dqf fcore vdd_pad 0 pad", "cw_fcore fcore 0 15f")
     deck.add(*benchenv.output_stage("xodt", "rx_ev rx_od rx_evp rx_odp rx_ck rx_ckb",
-                                    "rx_tap0 rx_tap1 rx_tap2 rx_tap3 rx_zcu0 rx_zcu1 rx_zcu2 rx_zcd0 rx_zcd1 rx_zcd2"
+                                    "rx_tap0 rx_tap1 rx_tap2 rx_tap3 rx_zcu0 rx_zcu1 rx_zcu2 rx_zcu3 rx_zcd0 rx_zcd1 rx_zcd2 rx_zcd3"
                                     " rx_oe rx_odt vctlp vctln", "fcore", "vddq_rx vdd_rx 0", control))
 
     # Hold the neighbours and strobe lines quiet
@@ -117,18 +177,18 @@ def build(env, codes, t_capture, words, tmax, table, nodes):
 
     # Set the codes with pre-emphasis off
     for side in ("tx", "rx"):
-        deck.code("%s_zcu" % side, codes["zcu"], 3)
-        deck.code("%s_zcd" % side, codes["zcd"], 3)
+        deck.code("%s_zcu" % side, codes["zcu"], 4)
+        deck.code("%s_zcd" % side, codes["zcd"], 4)
     deck.code("tx_zpu", codes["zpu"], 6)
     deck.code("tx_zpd", codes["zpd"], 6)
-    deck.code("tx_tap", 0, 4)
+    deck.code("tx_tap", TAP, 4)
     deck.code("rx_tap", 0, 4)
     for net, level in (("tx_oe", 1), ("tx_odt", 0), ("rx_oe", 0), ("rx_odt", 1)):
         deck.static(net, level)
 
     # Place the transmitting slice
     deck.add("xtx d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 rstn"
-             " tx_tap0 tx_tap1 tx_tap2 tx_tap3 tx_zcu0 tx_zcu1 tx_zcu2 tx_zcd0 tx_zcd1 tx_zcd2"
+             " tx_tap0 tx_tap1 tx_tap2 tx_tap3 tx_zcu0 tx_zcu1 tx_zcu2 tx_zcu3 tx_zcd0 tx_zcd1 tx_zcd2 tx_zcd3"
              " tx_zpu0 tx_zpu1 tx_zpu2 tx_zpu3 tx_zpu4 tx_zpu5 tx_zpd0 tx_zpd1 tx_zpd2 tx_zpd3 tx_zpd4 tx_zpd5"
              " tx_oe tx_odt dqn cq cqb ck250 vctlp vctln vddq_tx vdd_tx 0 txslice",
              "cl_ck250 ck250 0 10f", "cl_cq cq 0 30f", "cl_cqb cqb 0 30f",
@@ -137,7 +197,7 @@ def build(env, codes, t_capture, words, tmax, table, nodes):
     far_end(deck)
 
     # Write the waves with enough digits for sub-picosecond crossings
-    probes = ["v(dqn)", "v(xtx.ck)"] + ["v(%s)" % net for net in nodes.values()]
+    probes = ["v(dqn)", "v(%s)" % LAUNCH] + ["v(%s)" % net for net in nodes.values()]
     deck.add(".save %s" % " ".join(probes),
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
              "tran 1p %g 0 %g" % (tstop, tmax),
@@ -154,8 +214,8 @@ def main():
     run_dir = env["SIGNOFF_DIR"]
     os.makedirs(run_dir, exist_ok=True)
     codes = corner_codes(corner)
-    print("txdj: corner %s, codes zcu %d zpu %d zcd %d zpd %d, tap 0" % (
-        corner, codes["zcu"], codes["zpu"], codes["zcd"], codes["zpd"]), flush=True)
+    print("txdj: corner %s, codes zcu %d zpu %d zcd %d zpd %d, tap %d" % (
+        corner, codes["zcu"], codes["zpu"], codes["zcd"], codes["zpd"], TAP), flush=True)
 
     # Find the word clock phase
     print("txdj: finding the word clock phase", flush=True)
@@ -170,7 +230,8 @@ def main():
     deck, sent, probes, tstop = build(env, codes, t_capture, args.words, args.tmax, table, nodes)
     print("txdj: simulating %d PRBS7 bits into the channel, time step at most %g ps"
           % (len(sent), args.tmax * 1e12), flush=True)
-    run(deck, os.path.join(run_dir, "txdj.sp"), os.path.join(run_dir, "txdj.log"))
+    cpu = run(deck, os.path.join(run_dir, "txdj.sp"), os.path.join(run_dir, "txdj.log"))
+    print("txdj: ngspice took %.0f CPU s" % cpu, flush=True)
 
     # Read the waves
     print("txdj: measuring", flush=True)
@@ -202,11 +263,22 @@ def main():
         except ValueError as error:
             fail("node %s: %s" % (net, error))
         taus[name] = found["tau_s"]
+    slowest = max(taus, key=taus.get)
+    print("txdj: slowest node %s, time constant %.1f ps" % (slowest, taus[slowest] * 1e12), flush=True)
 
+    # Time the retimers and each branch's mux inputs over the same span
     try:
-        lines = figures(result, taus)
+        timing = retiming(time, data, nodes, data["v(%s)" % LAUNCH], vdd, t_start, t_stop)
+    except ValueError as error:
+        fail("retimers and mux inputs: %s" % error)
+
+    # Print the figures after their limit checks
+    try:
+        lines = figures(result, taus, timing)
+        checks = limit_lines(lines)
     except (KeyError, TypeError, ValueError) as error:
         fail("figures: %s" % error)
+    print("\n".join(checks), flush=True)
     print("\n".join(lines))
 
 

@@ -2,6 +2,7 @@
 # Impedance calibration bench
 import argparse
 import os
+import resource
 import sys
 import tomllib
 
@@ -53,7 +54,7 @@ def trained_codes(env, run_dir):
 
 
 def measure(env, run_dir, codes):
-    """V/I at the three pad levels at the chosen codes and their fine neighbours."""
+    """V/I at the three pad levels at the chosen codes and their fine neighbours, each from a held stage."""
     vdd = env["vdd"]
     points = []
     for mode, coarse, fine in (("pu", codes["zcu"], codes["zpu"]), ("pd", codes["zcd"], codes["zpd"])):
@@ -128,6 +129,8 @@ def main():
         progress("%s %s (compared node minus reference %s)" % (side, found, margin))
         figures["flip_" + side] = flip_figure(outputs[side], codes[name])
 
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    progress("%.1f CPU s of ngspice and the logic" % (usage.ru_utime + usage.ru_stime))
     print("pullup_ohm = %.3f" % figures["pullup_ohm"])
     print("pulldown_ohm = %.3f" % figures["pulldown_ohm"])
     for name in ("zcu", "zpu", "zcd", "zpd"):

@@ -2,14 +2,27 @@
 # Driver impedance sweep
 import math
 import os
-import subprocess
-import benchenv
+import resource
 
-COARSE = range(8)
+import benchenv
+import stagehold
+
+COARSE = range(16)
 FINE = (0, 16, 32, 48, 63)
+ENDS = (0, 63)
 LEVELS = {"pu": (0.25, 0.375, 0.5), "pd": (0.1, 0.25, 0.5), "odt": (0.1, 0.25, 0.5)}
+MIDDLE = {"pu": 0.375, "pd": 0.25}
 TARGET = 50.0
-WINDOW = 6
+WINDOW = 5
+
+# Held data of each mode, with the post streams inverted as ser8 sends them
+DATA = {"pu": {"ev": 1, "od": 1, "evp": 0, "odp": 0},
+        "pd": {"ev": 0, "od": 0, "evp": 1, "odp": 1},
+        "odt": {"ev": 0, "od": 0, "evp": 1, "odp": 1}}
+LABELS = ("vpad", "ipad", "vctlp", "vctln")
+MODES = {"pu": (1, 0), "pd": (1, 0), "odt": (0, 1)}
+INPUTS = (["oe", "odt"] + ["tap%d" % b for b in range(4)] + ["zcu%d" % b for b in range(4)]
+          + ["zcd%d" % b for b in range(4)] + ["zpu%d" % b for b in range(6)] + ["zpd%d" % b for b in range(6)])
 
 
 def environment():
@@ -21,62 +34,52 @@ def bits(prefix, value, count):
     return [("%s%d" % (prefix, b), (value >> b) & 1) for b in range(count)]
 
 
-def deck(header, netlist, vdd, points):
-    inputs = ["ev", "od", "evp", "odp", "oe", "odt"] + ["tap%d" % b for b in range(4)]
-    inputs += ["zcu%d" % b for b in range(3)] + ["zcd%d" % b for b in range(3)]
-    inputs += ["zpu%d" % b for b in range(6)] + ["zpd%d" % b for b in range(6)]
-    lines = ["* impedance sweep", ".include %s" % header, ".include %s" % netlist]
+def drive(mode, coarse, fine):
+    oe, odt = MODES[mode]
+    levels = {"oe": oe, "odt": odt}
+    levels.update(bits("tap", 0, 4))
+    if mode == "pu":
+        levels.update(bits("zcu", coarse, 4) + bits("zpu", fine, 6) + bits("zcd", 0, 4) + bits("zpd", 0, 6))
+    else:
+        levels.update(bits("zcd", coarse, 4) + bits("zpd", fine, 6) + bits("zcu", 0, 4) + bits("zpu", 0, 6))
+    return levels
+
+
+def deck(header, netlist, vdd, mode, points):
+    """One mode's points, each a clocked run from its own operating point with the pad held at its level.
+
+    Each level gets its own run because a pad step kicks the control lines by a few
+    millivolts (about half a fine code), and the DAC takes microseconds to restore them.
+    """
+    data = DATA[mode]
+    lines = ["* impedance sweep, %s" % mode, ".include %s" % header, ".include %s" % netlist]
     lines += ["vdd vdd 0 {vdd}", "vddq vddq 0 {vdd}"]
 
-    # Hold ck high so the muxes pass ev and evp
-    lines += ["vck cks 0 {vdd}", "rck cks ck 50", "vckb ckbs 0 0", "rckb ckbs ckb 50"]
-    for name in inputs:
+    # clock the stage, then hold ck high on the ev pair
+    clock, stop = stagehold.clock_lines(vdd, "high")
+    lines += clock
+    for name in stagehold.STREAMS:
+        lines += ["v%s %ss 0 %g" % (name, name, data[name] * vdd), "r%s %ss %s 1k" % (name, name, name)]
+    for name in INPUTS:
         lines += ["v%s %ss 0 0" % (name, name), "r%s %ss %s 1k" % (name, name, name)]
     lines += ["xdac zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 vctlp vctln vdd 0 zqdac"]
     lines += benchenv.output_stage("xtx", "ev od evp odp ck ckb",
-                                   "tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcd0 zcd1 zcd2 oe odt vctlp vctln",
+                                   "tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 oe odt vctlp vctln",
                                    "pad", "vddq vdd 0")
-    lines += ["vpad pad 0 0"]
+    lines += ["vpad pad 0 0", stagehold.flop_ic(netlist, data, vdd)]
+
+    # run every point
+    finals = dict(zip(LABELS, ("v(pad)", "i(vpad)", "v(vctlp)", "v(vctln)")))
+    finals.update(stagehold.probes(netlist))
     lines += [".option klu", ".control", "set num_threads=1"]
-    for index, (mode, coarse, fine, level) in enumerate(points):
-        data = 1 if mode == "pu" else 0
-        drive = {"ev": data, "od": data, "evp": data, "odp": data,
-                 "oe": 0 if mode == "odt" else 1, "odt": 1 if mode == "odt" else 0}
-        if mode == "pu":
-            drive.update(bits("zcu", coarse, 3) + bits("zpu", fine, 6) + bits("zcd", 0, 3) + bits("zpd", 0, 6))
-        else:
-            drive.update(bits("zcd", coarse, 3) + bits("zpd", fine, 6) + bits("zcu", 0, 3) + bits("zpu", 0, 6))
-        for name, value in sorted(drive.items()):
-            lines.append("alter v%s = %g" % (name, value * vdd))
-        lines.append("alter vpad = %g" % (level * vdd))
-        lines += ["destroy all", "op",
-                  "let vp = v(pad)", "let ip = i(vpad)", "let vcp = v(vctlp)", "let vcn = v(vctln)",
-                  "echo point %d $&vp $&ip $&vcp $&vcn" % index]
+    for index, (_, coarse, fine, level) in enumerate(points):
+        for name, value in sorted(drive(mode, coarse, fine).items()):
+            lines.append("alter v%s dc = %g" % (name, value * vdd))
+        lines += ["alter vpad dc = %g" % (level * vdd), "tran 20p %g 0 200p" % stop]
+        lines += stagehold.readout(mode, index, finals, "i(vpad)", stagehold.control_nets(), stop)
+        lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def parse_points(text, count):
-    """Operating points echoed by the deck: {index: (vpad, ipad, vctlp, vctln)}."""
-    found = {}
-    for line in text.splitlines():
-        if not line.startswith("point "):
-            continue
-        fields = line.split()
-        if len(fields) != 6:
-            raise ValueError("garbled point line: %s" % line)
-        try:
-            index = int(fields[1])
-            values = tuple(float(x) for x in fields[2:])
-        except ValueError:
-            raise ValueError("garbled point line: %s" % line) from None
-        if index in found:
-            raise ValueError("point %d repeated" % index)
-        found[index] = values
-    missing = [i for i in range(count) if i not in found]
-    if missing or len(found) != count:
-        raise ValueError("%d of %d operating points did not run" % (len(missing), count))
-    return found
 
 
 def vi_ohm(mode, vdd, vpad, ipad):
@@ -91,27 +94,42 @@ def vi_ohm(mode, vdd, vpad, ipad):
 
 
 def run(header, netlist, workdir, vdd, points, tag, tool="zsweep"):
-    path = os.path.join(workdir, "%s_%s.cir" % (tool, tag))
-    with open(path, "w") as f:
-        f.write(deck(header, netlist, vdd, points))
-    print("%s: running %d operating points (%s)" % (tool, len(points), tag), flush=True)
-    result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True)
-    with open(os.path.join(workdir, "%s_%s.log" % (tool, tag)), "w") as f:
-        f.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        benchenv.fail(tool, "ngspice exited with %d, see %s" % (result.returncode, path))
+    """V/I of (mode, coarse, fine, level) points: point -> (ohm, vctlp, vctln), one deck a mode."""
+    modes = sorted({point[0] for point in points})
+    jobs = []
+    for mode in modes:
+        path = os.path.join(workdir, "%s_%s_%s.cir" % (tool, tag, mode))
+        chosen = [point for point in points if point[0] == mode]
+        with open(path, "w") as f:
+            f.write(deck(header, netlist, vdd, mode, chosen))
+        jobs.append((mode, path))
+    print("%s: %d held points (%s)" % (tool, len(points), tag), flush=True)
     try:
-        found = parse_points(result.stdout, len(points))
-    except ValueError as error:
-        benchenv.fail(tool, "%s (%s)" % (error, tag))
+        logs = stagehold.run(jobs, tool)
+    except RuntimeError as error:
+        benchenv.fail(tool, str(error))
+
     table = {}
-    for index, (mode, coarse, fine, level) in enumerate(points):
-        vpad, ipad, vctlp, vctln = found[index]
+    for mode in modes:
+        chosen = [point for point in points if point[0] == mode]
         try:
-            ohm = vi_ohm(mode, vdd, vpad, ipad)
+            found = stagehold.parse(logs[mode][0], mode, len(chosen), LABELS + tuple(stagehold.probes(netlist)))
         except ValueError as error:
-            benchenv.fail(tool, "%s at code %d/%d, level %g" % (error, coarse, fine, level))
-        table[(mode, coarse, fine, level)] = (ohm, vctlp, vctln)
+            benchenv.fail(tool, "%s (%s, %s)" % (error, tag, mode))
+        oe, odt = MODES[mode]
+        rails = stagehold.expected(DATA[mode], 0, oe, odt)
+        for index, point in enumerate(chosen):
+            _, coarse, fine, level = point
+            values = found[index]
+            where = "%s code %d/%d at %g vdd" % (mode, coarse, fine, level)
+            try:
+                stagehold.check(values, rails, vdd, settle="ipad")
+                ohm = vi_ohm(mode, vdd, values["vpad"], values["ipad"])
+            except ValueError as error:
+                benchenv.fail(tool, "%s, %s" % (error, where))
+            print("%s: %s: %.3f ohm, vctlp %.4f vctln %.4f, %s" % (tool, where, ohm, values["vctlp"], values["vctln"],
+                                                                  stagehold.levels_text(values)))
+            table[point] = (ohm, values["vctlp"], values["vctln"])
     return table
 
 
@@ -147,26 +165,78 @@ def step_pct(table, mode, coarse, fine, levels):
     return max(steps)
 
 
+def reaches(table, mode, coarse, levels, target=TARGET):
+    """Whether the fine range takes the V/I through the target at every one of levels (fine 0 weakest).
+
+    The sweep judges a spare code at the middle level alone, near the replica's null.
+    The pull-down's V/I rises by about 8% from VDD/10 to VDD/2 at tt, so at the
+    strongest fine code the VDD/2 level often stays above 50 ohm.
+    """
+    for level in levels:
+        weak = table.get((mode, coarse, ENDS[0], level))
+        strong = table.get((mode, coarse, ENDS[1], level))
+        if weak is None or strong is None:
+            raise ValueError("code %d lacks a fine end at %g vdd" % (coarse, level))
+        if not strong[0] <= target <= weak[0]:
+            return False
+    return True
+
+
+def candidates(ends, count=3):
+    """Coarse codes worth the full grid, from the fine ends at one level: {code: (weak ohm, strong ohm)}.
+
+    Codes whose fine range holds the target rank by how near mid-trim a straight line
+    between the ends crosses it, and the others after them by how far they miss.
+    """
+    def rank(code):
+        weak, strong = ends[code]
+        if strong <= TARGET <= weak and weak > strong:
+            return abs(63 * (weak - TARGET) / (weak - strong) - 32)
+        return 100 + min(abs(weak - TARGET), abs(strong - TARGET))
+    return sorted(sorted(ends, key=rank)[:count])
+
+
+def spare(table, mode, coarse, levels):
+    """The coarse codes below and above the chosen one that also reach the target, -1 where none does."""
+    low = coarse - 1 if coarse > min(COARSE) and reaches(table, mode, coarse - 1, levels) else -1
+    high = coarse + 1 if coarse < max(COARSE) and reaches(table, mode, coarse + 1, levels) else -1
+    return low, high
+
+
 def main():
     header, netlist, workdir, vdd = environment()
     os.makedirs(workdir, exist_ok=True)
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     print("zsweep: corner %s, vdd %g V" % (corner, vdd), flush=True)
 
-    # Sweep every coarse code at five fine codes
-    points = [(mode, c, f, lv) for mode in ("pu", "pd") for c in COARSE for f in FINE for lv in LEVELS[mode]]
-    table = run(header, netlist, workdir, vdd, points, "grid")
+    # Find the coarse codes near the target from the fine ends at the middle level
+    points = [(mode, c, f, MIDDLE[mode]) for mode in ("pu", "pd") for c in COARSE for f in ENDS]
+    table = run(header, netlist, workdir, vdd, points, "ends")
+    picked = {}
+    for mode in ("pu", "pd"):
+        ends = {c: tuple(table[(mode, c, f, MIDDLE[mode])][0] for f in ENDS) for c in COARSE}
+        print("zsweep: %s ohm at %g vdd, fine %d to %d" % (mode, MIDDLE[mode], ENDS[0], ENDS[1]))
+        for c in COARSE:
+            reach = "reaches %g" % TARGET if reaches(table, mode, c, (MIDDLE[mode],)) else ""
+            print("zsweep:   code %2d  %8.2f  %8.2f  %s" % (c, ends[c][0], ends[c][1], reach))
+        picked[mode] = candidates(ends)
+        print("zsweep: %s coarse codes for the full grid: %s" % (mode, " ".join(str(c) for c in picked[mode])))
+
+    # Sweep those codes at five fine codes and three levels
+    points = [(mode, c, f, lv) for mode in ("pu", "pd") for c in picked[mode] for f in FINE for lv in LEVELS[mode]
+              if (mode, c, f, lv) not in table]
+    table.update(run(header, netlist, workdir, vdd, points, "grid"))
     best = {}
     for mode in ("pu", "pd"):
-        print("%s impedance (ohm at %s vdd), vctl in V" % (mode, "/".join("%g" % x for x in LEVELS[mode])))
-        print("  code " + "".join(("fine %d" % f).ljust(24) for f in FINE))
-        for c in COARSE:
+        print("zsweep: %s impedance (ohm at %s vdd), vctl in V" % (mode, "/".join("%g" % x for x in LEVELS[mode])))
+        print("zsweep:   code " + "".join(("fine %d" % f).ljust(24) for f in FINE))
+        for c in picked[mode]:
             cells = []
             for f in FINE:
                 rs = [table[(mode, c, f, lv)][0] for lv in LEVELS[mode]]
                 vc = table[(mode, c, f, LEVELS[mode][0])][1 if mode == "pu" else 2]
                 cells.append(("%s @%.3f" % ("/".join("%.1f" % r for r in rs), vc)).ljust(24))
-            print("  %d    %s" % (c, "".join(cells)))
+            print("zsweep:   %-4d %s" % (c, "".join(cells)))
 
             # Interpolate every fine code, giving up to half an ohm to stay near mid-trim
             for g in range(64):
@@ -174,37 +244,52 @@ def main():
                 score = abs(worst(rs) - TARGET) + 0.5 * abs(g - 32) / 32
                 if mode not in best or score < best[mode][0]:
                     best[mode] = (score, c, g)
-        print("%s grid choice: code %d, fine near %d" % (mode, best[mode][1], best[mode][2]), flush=True)
+        print("zsweep: %s grid choice: code %d, fine near %d" % (mode, best[mode][1], best[mode][2]), flush=True)
 
     # Sweep the fine codes around each choice
     points = []
-    for m, mode in (("pu", "pu"), ("pd", "pd"), ("pd", "odt")):
-        _, coarse, centre = best[m]
+    for mode in ("pu", "pd"):
+        _, coarse, centre = best[mode]
         for f in range(max(0, centre - WINDOW), min(63, centre + WINDOW) + 1):
-            points += [(mode, coarse, f, lv) for lv in LEVELS[mode]]
-    table = run(header, netlist, workdir, vdd, points, "fine")
+            points += [(mode, coarse, f, lv) for lv in LEVELS[mode] if (mode, coarse, f, lv) not in table]
+    table.update(run(header, netlist, workdir, vdd, points, "fine"))
     figures = {}
-    for mode in ("pu", "pd", "odt"):
-        _, coarse, centre = best["pu" if mode == "pu" else "pd"]
-        span = [f for f in range(64) if (mode, coarse, f, LEVELS[mode][0]) in table]
+    for mode in ("pu", "pd"):
+        _, coarse, centre = best[mode]
+        span = [f for f in range(max(0, centre - WINDOW), min(63, centre + WINDOW) + 1)]
         worsts = {f: worst([table[(mode, coarse, f, lv)][0] for lv in LEVELS[mode]]) for f in span}
-
-        # Take the ODT at the pull-down codes, as calibration leaves it
-        if mode == "odt":
-            fine = figures["pd"][1]
-        else:
-            fine = min(span, key=lambda f: abs(worsts[f] - TARGET))
+        fine = min(span, key=lambda f: abs(worsts[f] - TARGET))
         levels = [table[(mode, coarse, fine, lv)][0] for lv in LEVELS[mode]]
-        print("%s at code %d/%d: %s ohm" % (mode, coarse, fine, "/".join("%.2f" % r for r in levels)))
-        figures[mode] = (coarse, fine, worsts[fine], step_pct(table, mode, coarse, fine, LEVELS[mode]))
+        print("zsweep: %s at code %d/%d: %s ohm" % (mode, coarse, fine, "/".join("%.2f" % r for r in levels)))
+        if fine in (span[0], span[-1]) and fine not in (0, 63):
+            print("zsweep: %s best fine code %d sits at the edge of the window" % (mode, fine))
+        low, high = spare(table, mode, coarse, (MIDDLE[mode],))
+        figures[mode] = (coarse, fine, worsts[fine], step_pct(table, mode, coarse, fine, LEVELS[mode]), low, high)
 
+    # Take the ODT at the pull-down codes, as calibration leaves it
+    coarse, fine = figures["pd"][:2]
+    points = [("odt", coarse, fine, lv) for lv in LEVELS["odt"]]
+    table.update(run(header, netlist, workdir, vdd, points, "odt"))
+    levels = [table[point][0] for point in points]
+    print("zsweep: odt at code %d/%d: %s ohm" % (coarse, fine, "/".join("%.2f" % r for r in levels)))
+
+    for mode, name in (("pu", "pull-up"), ("pd", "pull-down")):
+        low, high = figures[mode][4:]
+        print("zsweep: %s spare coarse code below: %s, above: %s"
+              % (name, low if low >= 0 else "none", high if high >= 0 else "none"))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("zsweep: %d held points, %.1f CPU s of ngspice" % (len(table), usage.ru_utime + usage.ru_stime))
     print("pullup_ohm = %.3f" % figures["pu"][2])
     print("pulldown_ohm = %.3f" % figures["pd"][2])
-    print("odt_ohm = %.3f" % figures["odt"][2])
+    print("odt_ohm = %.3f" % worst(levels))
     print("zcu = %d" % figures["pu"][0])
     print("zpu = %d" % figures["pu"][1])
     print("zcd = %d" % figures["pd"][0])
     print("zpd = %d" % figures["pd"][1])
+    print("zcu_spare_low = %d" % figures["pu"][4])
+    print("zcu_spare_high = %d" % figures["pu"][5])
+    print("zcd_spare_low = %d" % figures["pd"][4])
+    print("zcd_spare_high = %d" % figures["pd"][5])
     print("pullup_step_pct = %.3f" % figures["pu"][3])
     print("pulldown_step_pct = %.3f" % figures["pd"][3])
 

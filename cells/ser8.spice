@@ -40,7 +40,7 @@ xeven2 even2d even2 ckb ck vdd vss ser8_dff
 xeven1m even2 cap2 load loadb even1d vdd vss ser8_mux
 xeven1 even1d even1 ckb ck vdd vss ser8_dff
 xeven0m even1 cap0 load loadb even0d vdd vss ser8_mux
-xeven0 even0d evenq ev ckb ck vdd vss ser8_dffout
+xeven0 even0d evenq ckb ck vdd vss ser8_dff
 
 * shift odd bits
 xodd2m cap7 cap5 load loadb odd2d vdd vss ser8_mux
@@ -50,12 +50,12 @@ xodd1 odd1d odd1 ckb ck vdd vss ser8_dff
 xodd0m odd1 cap1 load loadb odd0d vdd vss ser8_mux
 xodd0 odd0d odd0 ckb ck vdd vss ser8_dff
 
-* retime odd bits to rising ck
+* launch every stream on rising ck
+* The post streams leave inverted, so that txout passes all four through the same
+* retimer and mux. odp is the complement of ev, and evp the inverted odd bit before od.
+xevenr evenq evr ev odp ck ckb vdd vss ser8_dffpair
 xoddr odd0 oddq od ck ckb vdd vss ser8_dffout
-
-* delay post streams
-xevenp oddq evenpq evp ckb ck vdd vss ser8_dffout
-xoddp evenq oddpq odp ck ckb vdd vss ser8_dffout
+xevenp oddq evpq evp ck ckb vdd vss ser8_dffinv
 
 * estimate wires
 cw_ck ck vss 10f
@@ -112,9 +112,33 @@ xmhold mb m c cb vdd vss ser8_tinv
 xpass mb s c cb vdd vss ser8_tg
 xslave s q vdd vss ser8_inv
 xshold q s cb c vdd vss ser8_tinv
-* 1/2 from the storage node for the txout mux input and its wire
+* 1/2 from the storage node for the txout retimer input and its wire
 xdrive s o vdd vss ser8_inv wn=1 wp=2
 .ends ser8_dffout
+
+* flop with true and complement drivers
+.subckt ser8_dffpair d q o ob c cb vdd vss
+xin d m cb c vdd vss ser8_tg
+xmaster m mb vdd vss ser8_inv
+xmhold mb m c cb vdd vss ser8_tinv
+xpass mb s c cb vdd vss ser8_tg
+* 0.84/1.68 for the complement's driver
+xslave s q vdd vss ser8_inv wn=0.84 wp=1.68
+xshold q s cb c vdd vss ser8_tinv
+xdrive s o vdd vss ser8_inv wn=1 wp=2
+xdriveb q ob vdd vss ser8_inv wn=1 wp=2
+.ends ser8_dffpair
+
+* flop with inverted output driver
+.subckt ser8_dffinv d q ob c cb vdd vss
+xin d m cb c vdd vss ser8_tg
+xmaster m mb vdd vss ser8_inv
+xmhold mb m c cb vdd vss ser8_tinv
+xpass mb s c cb vdd vss ser8_tg
+xslave s q vdd vss ser8_inv wn=0.84 wp=1.68
+xshold q s cb c vdd vss ser8_tinv
+xdriveb q ob vdd vss ser8_inv wn=1 wp=2
+.ends ser8_dffinv
 
 * flop with reset to zero
 .subckt ser8_dffr d q c cb r rb vdd vss

@@ -1,84 +1,161 @@
 * txout output stage
-.subckt txout ev od evp odp ck ckb tap0_t tap0_b tap1_t tap1_b tap2_t tap2_b tap3_t tap3_b oe_t hz gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln pad vddq vdd vss
+.subckt txout ev od evp odp ck ckb tap0_t tap0_b tap1_t tap1_b tap2_t tap2_b tap3_t tap3_b oe_t hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 vctln pad vddq vdd vss
 
-* buffer the data inputs
-* The post streams get one inversion less than the main streams. The muxes then
-* hand over X[n] inverted and X[n-1] true, and a single selector stage gives each
-* branch its polarity at equal delay.
-* 2/4 and 4/8 because the drawn mux block's wiring left the ev_t edge reaching the
-* mux after ck at ss_hot with 1/2 and 2/4.
-xinev ev ev_b vdd vss txout_inv wn=2 wp=4
-xinod od od_b vdd vss txout_inv wn=2 wp=4
-xinevp evp evp_b vdd vss txout_inv wn=2 wp=4
-xinodp odp odp_b vdd vss txout_inv wn=2 wp=4
-xbfev ev_b ev_t vdd vss txout_inv wn=4 wp=8
-xbfod od_b od_t vdd vss txout_inv wn=4 wp=8
+* gate the clock while oe is low
+* The enable latch is open while ck is low, so both NANDs switch only while their
+* clock input holds them high. ck_g is ck through a NAND and an inverter and ckb_g is
+* ckb through an inverter and a NAND, so each edge of the pair passes one rising and
+* one falling stage of the same kind. A NOR on ckb left ckb_g 56 ps behind ck_g at
+* ss_hot. The gate stops with ck_g low and ckb_g high.
+xenl oe_t en_l ck ckb vdd vss txout_latch
+xgck ck en_l ck_n vdd vss txout_nand2 wn=8 wp=9.5
+xick ckb ck_i vdd vss txout_inv wn=5.75 wp=13.5
+* 13.5/22.5 and a 25/33 NAND for about 150 fF of mux and retimer clock and the bundle.
+* The rising edges lead the falling ones by a few picoseconds, which lengthens the
+* ck_g high half and so the even bit by about as much as txclk shortens it.
+xbck ck_n ck_g vdd vss txout_inv wn=13.5 wp=22.5
+xbckb ck_i en_l ckb_g vdd vss txout_nand2 wn=25 wp=33
 
-* select ev and evp while ck is high
-xmxne ev_t ck ckb xn_b vdd vss txout_tinv wn=6 wp=12
-xmxno od_t ckb ck xn_b vdd vss txout_tinv wn=6 wp=12
-xmxpe evp_b ck ckb xp_t vdd vss txout_tinv wn=6 wp=12
-xmxpo odp_b ckb ck xp_t vdd vss txout_tinv wn=6 wp=12
+* retime the four streams
+* ev and evp wait in latches that open while ck is low, so ser8's launch on the rising
+* edge has the whole period before the mux selects them. od and odp pass flops on the
+* rising edge and are selected half a period later.
+xrev ev ev_r ck_g ckb_g vdd vss txout_retime_latch
+xrevp evp evp_r ck_g ckb_g vdd vss txout_retime_latch
+xrod od od_r ck_g ckb_g vdd vss txout_retime_flop
+xrodp odp odp_r ck_g ckb_g vdd vss txout_retime_flop
+
+* estimate the bundle
+* ck_g, ckb_g and the four retimed streams run together past the five branches.
+cw_ck_g ck_g vss 40f
+cw_ckb_g ckb_g vss 40f
+cw_ev_r ev_r vss 30f
+cw_od_r od_r vss 30f
+cw_evp_r evp_r vss 30f
+cw_odp_r odp_r vss 30f
+cw_ev ev vss 10f
+cw_od od vss 10f
+cw_evp evp vss 10f
+cw_odp odp vss 10f
 
 * build the 33, 8, 4, 2 and 1 unit branches
-xb33 xn_b xp_t vss vdd oe_t hz gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln pad vddq vdd vss txout_branch units=33
-xb8 xn_b xp_t tap3_t tap3_b oe_t hz gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln pad vddq vdd vss txout_branch units=8
-xb4 xn_b xp_t tap2_t tap2_b oe_t hz gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln pad vddq vdd vss txout_branch units=4
-xb2 xn_b xp_t tap1_t tap1_b oe_t hz gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln pad vddq vdd vss txout_branch units=2
-xb1 xn_b xp_t tap0_t tap0_b oe_t hz gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln pad vddq vdd vss txout_branch units=1
+xb33 ev_r od_r evp_r odp_r ck_g ckb_g vss vdd oe_t hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 vctln pad vddq vdd vss txout_branch units=33
+xb8 ev_r od_r evp_r odp_r ck_g ckb_g tap3_t tap3_b oe_t hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 vctln pad vddq vdd vss txout_branch units=8
+xb4 ev_r od_r evp_r odp_r ck_g ckb_g tap2_t tap2_b oe_t hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 vctln pad vddq vdd vss txout_branch units=4
+xb2 ev_r od_r evp_r odp_r ck_g ckb_g tap1_t tap1_b oe_t hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 vctln pad vddq vdd vss txout_branch units=2
+xb1 ev_r od_r evp_r odp_r ck_g ckb_g tap0_t tap0_b oe_t hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 vctln pad vddq vdd vss txout_branch units=1
+cw_oe_t oe_t vss 20f
+cw_hz hz vss 20f
 .ends txout
 
-* branch of identical units
-* Predriver sizes scale with the unit count plus four units for the drawn wiring of
-* the predriver row and the feed into the array, and stop at the minimum width.
-.subckt txout_branch xn_b xp_t tap tap_b oe hz gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln pad vddq vdd vss units=1
+* latch transparent while c is low, inverted output
+.subckt txout_retime_latch d y c cb vdd vss
+xin d m cb c vdd vss txout_tg wn=1.5 wp=1.5
+xinv m mb vdd vss txout_inv wn=2 wp=4
+xhold mb m c cb vdd vss txout_tinv wn=0.42 wp=0.84
+xbuf mb x vdd vss txout_inv wn=5 wp=10
+* 12/24 for the bundle and five mux inputs, about 150 fF
+xout x y vdd vss txout_inv wn=12 wp=24
+.ends txout_retime_latch
 
-* pick X[n] or the inverted X[n-1]
-* Held at 1 um N and 2 um P at least, because the 1-unit branch's minimum selector
-* gave its d node a 106 to 119 ps time constant at the slow corners.
-xsmain xn_b tap_b tap d vdd vss txout_tinv wn={max(1, 5*(units+4)/33)} wp={max(2, 10*(units+4)/33)}
-xspost xp_t tap tap_b d vdd vss txout_tinv wn={max(1, 5*(units+4)/33)} wp={max(2, 10*(units+4)/33)}
+* flop on rising c, inverted output
+.subckt txout_retime_flop d y c cb vdd vss
+xin d m cb c vdd vss txout_tg wn=0.84 wp=0.84
+xmaster m mb vdd vss txout_inv wn=0.84 wp=1.68
+xmhold mb m c cb vdd vss txout_tinv wn=0.42 wp=0.84
+xpass mb s c cb vdd vss txout_tg wn=1.5 wp=1.5
+xslave s q vdd vss txout_inv wn=4 wp=8
+xshold q s cb c vdd vss txout_tinv wn=0.42 wp=0.84
+xout q y vdd vss txout_inv wn=12 wp=24
+.ends txout_retime_flop
+
+* enable latch, transparent while c is low
+.subckt txout_latch d q c cb vdd vss
+xin d m cb c vdd vss txout_tg wn=0.42 wp=0.42
+xinv m mb vdd vss txout_inv wn=0.42 wp=0.84
+xhold mb m c cb vdd vss txout_tinv wn=0.42 wp=0.84
+xout mb q vdd vss txout_inv wn=1 wp=2
+.ends txout_latch
+
+* branch of identical units
+* Sizes scale with the unit count plus four units for the wiring of the predriver and
+* the feed into the array. The mux and the first two predriver stages of the 1, 2, 4
+* and 8-unit branches are sized as for 12 units, because the fixed wiring of their
+* nodes held them near the 100 ps time constant line.
+.subckt txout_branch ev_r od_r evp_r odp_r ck_g ckb_g tap tap_b oe hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 vctln pad vddq vdd vss units=1
+.param front={(max(units, 12)+4)/33} last={(units+4)/33}
+
+* select the pair of the tap bit
+* Each stream reaches its mux through wire alone and only d switches at full rate.
+xmux ev_r od_r evp_r odp_r ck_g ckb_g tap tap_b d vdd vss txout_cmux wn={10*front} wp={24*front}
 
 * drive the pull-up switches
-* fanout about four into 16 um switches per unit
 * The pad's fall follows the pull-up turning off, because the far-end termination
-* pulls the pad low by itself. The off edge (pu1 up, pu2 down, pug up) is therefore
-* the one that sets the pad's rise against fall skew at both slow corners.
-* The off-edge widths are centred between ss_hot and ss_cold. A 0.4 um change of
-* the NAND PMOS, with the others in proportion, moves the skew by about 10 ps.
-xpu1 d oe pu1 vdd vss txout_nand2 wn={max(0.84, 6*(units+4)/33)} wp={max(0.84, 5.7*(units+4)/33)}
-xpu2 pu1 pu2 vdd vss txout_inv wn={max(0.42, 10.8*(units+4)/33)} wp={max(0.84, 24*(units+4)/33)}
-xpu3 pu2 pug vdd vss txout_inv wn={max(0.42, 40*(units+4)/33)} wp={max(0.84, 104*(units+4)/33)}
+* pulls the pad low by itself. The off edge (pu1 up, pu2 down, pug up) therefore sets
+* the pad's rise against fall skew at both slow corners. Scaling the off-edge devices
+* by 1.3 moves the skew by about 36 ps at ss_hot and ss_cold alike, while the pull-down's
+* off edge moves it half as much again at ss_cold as at ss_hot.
+xpu1 d oe pu1 vdd vss txout_nand2 wn={6*front} wp={7.07*front}
+xpu2 pu1 pu2 vdd vss txout_inv wn={13.4*front} wp={24*front}
+xpu3 pu2 pug vdd vss txout_inv wn={max(0.42, 40*last)} wp={max(0.84, 129*last)}
 
 * drive the pull-down switches
-* The off edge (pd1 down, pd2 up, pdg down) trails the pull-up's on edge and so
-* shapes the pad's rise. Its widths set the skew at ss_hot against ss_cold.
-xpd1 d oe hz pd1 vdd vss txout_aoi21 wn={max(0.84, 5.65*(units+4)/33)} wp={max(0.84, 10*(units+4)/33)}
-xpd2 pd1 pd2 vdd vss txout_inv wn={max(0.42, 10*(units+4)/33)} wp={max(0.84, 18.85*(units+4)/33)}
-xpd3 pd2 pdg vdd vss txout_inv wn={max(0.42, 22.65*(units+4)/33)} wp={max(0.84, 80*(units+4)/33)}
+* The off edge (pd1 down, pd2 up, pdg down) trails the pull-up's on edge and so shapes
+* the pad's rise.
+xpd1 d oe hz pd1 vdd vss txout_aoi21 wn={5.42*front} wp={10*front}
+xpd2 pd1 pd2 vdd vss txout_inv wn={10*front} wp={18.1*front}
+xpd3 pd2 pdg vdd vss txout_inv wn={max(0.42, 21.7*last)} wp={max(0.84, 80*last)}
+
+* estimate the branch's wiring
+* The switch gate lines run over the branch's units.
+cw_d d vss 5f
+cw_pu1 pu1 vss 5f
+cw_pu2 pu2 vss 5f
+cw_pd1 pd1 vss 5f
+cw_pd2 pd2 vss 5f
+cw_pug pug vss {(5+1.5*units)*1f}
+cw_pdg pdg vss {(5+1.5*units)*1f}
 
 * attach the units
-xunit pad pug pdg gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln vddq vss txout_unit units={units}
+xunit pad pug pdg gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 vctln vddq vss txout_unit units={units}
 .ends txout_branch
 
+* clocked 2:1 mux with static pair select
+* The tap bit enables one tri-state inverter of each half, so the node before each
+* transmission gate is always driven. Clocked inverters with the clock device at d left
+* the off side's inner node floating, and its charge moved d's edges by 25 ps with the
+* previous bits at ss_cold. The gates' PMOS are 3.5 times the NMOS, which keeps the rise
+* and fall of d within about 15 ps of each other at ss_hot and ss_cold.
+.subckt txout_cmux ev_r od_r evp_r odp_r ck_g ckb_g tap tap_b d vdd vss wn=1 wp=2
+xse ev_r a_e tap_b tap vdd vss txout_tinv wn={wn} wp={wp}
+xsep evp_r a_e tap tap_b vdd vss txout_tinv wn={wn} wp={wp}
+xso od_r a_o tap_b tap vdd vss txout_tinv wn={wn} wp={wp}
+xsop odp_r a_o tap tap_b vdd vss txout_tinv wn={wn} wp={wp}
+xte a_e d ck_g ckb_g vdd vss txout_tg wn={wn} wp={3.5*wn}
+xto a_o d ckb_g ck_g vdd vss txout_tg wn={wn} wp={3.5*wn}
+.ends txout_cmux
+
 * one 2.4 k unit pair
-* Each device takes m={units} because ngspice drops an m given on the subckt
+* Every device is drawn as fingers of one width (2.3 um P and 1 um N control fingers,
+* 4 and 2 um switch fingers), so the schematic, the replica and the drawing share
+* model bins. Each device takes m because ngspice drops an m given on the subckt
 * instance of these kit devices.
-.subckt txout_unit pad pug pdg gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln vddq vss units=1
+.subckt txout_unit pad pug pdg gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 vctln vddq vss units=1
 
 * place the pull-up fingers at vddq
 * The control fingers sit at the supply and the switch sits between them and the
-* ballast. With the switch at the supply, each edge swung the finger sources by
-* about a volt and the kick on the control lines took over 500 ps to settle.
-* Low-Vt fingers keep the overdrive at ss_cold, where the standard PMOS leaves
-* under 0.8 V.
-* base finger plus 1, 2 and 4, code 1 at ff_cold and 6 at ss_hot
+* ballast. With the switch at the supply, each edge swung the finger sources by about
+* a volt and the kick on the control lines took over 500 ps to settle. Low-Vt fingers
+* keep the overdrive at ss_cold, where the standard PMOS leaves under 0.8 V.
+* base finger plus 1, 2, 4 and 8
 xcp0 up1 vctlp vddq vddq sky130_fd_pr__pfet_01v8_lvt w=2.3 l=0.35 ad=0.667 as=0.667 pd=5.18 ps=5.18 m={units}
 xcp1 up1 gp0 vddq vddq sky130_fd_pr__pfet_01v8_lvt w=2.3 l=0.35 ad=0.667 as=0.667 pd=5.18 ps=5.18 m={units}
-xcp2 up1 gp1 vddq vddq sky130_fd_pr__pfet_01v8_lvt w=4.6 l=0.35 ad=1.334 as=1.334 pd=9.78 ps=9.78 m={units}
-xcp3 up1 gp2 vddq vddq sky130_fd_pr__pfet_01v8_lvt w=9.2 l=0.35 ad=2.668 as=2.668 pd=18.98 ps=18.98 m={units}
+xcp2 up1 gp1 vddq vddq sky130_fd_pr__pfet_01v8_lvt w=2.3 l=0.35 ad=0.667 as=0.667 pd=5.18 ps=5.18 m={2*units}
+xcp3 up1 gp2 vddq vddq sky130_fd_pr__pfet_01v8_lvt w=2.3 l=0.35 ad=0.667 as=0.667 pd=5.18 ps=5.18 m={4*units}
+xcp4 up1 gp3 vddq vddq sky130_fd_pr__pfet_01v8_lvt w=2.3 l=0.35 ad=0.667 as=0.667 pd=5.18 ps=5.18 m={8*units}
 * switch about a tenth of the unit
-xsp up2 pug up1 vddq sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 m={units}
+xsp up2 pug up1 vddq sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={4*units}
+cw_up1 up1 vss {4*units*1f}
 
 * add the ballasts at the pad
 * 1.45 k each, 60% of the unit
@@ -89,12 +166,14 @@ xrn pad dn2 vss sky130_fd_pr__res_high_po w=1 l=3.3 m={units}
 * The fingers are 0.5 um long to stay in triode with about 0.45 V across them at
 * ff_cold, where a short channel saturates.
 * switch about a twentieth of the unit
-xsn dn2 pdg dn1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m={units}
-* base finger plus 1, 2 and 4, code 1 at ff_cold and 6 at ss_hot
+xsn dn2 pdg dn1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={4*units}
+* base finger plus 1, 2, 4 and 8
 xcn0 dn1 vctln vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={units}
 xcn1 dn1 gn0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={units}
-xcn2 dn1 gn1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={units}
-xcn3 dn1 gn2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={units}
+xcn2 dn1 gn1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={2*units}
+xcn3 dn1 gn2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={4*units}
+xcn4 dn1 gn3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={8*units}
+cw_dn1 dn1 vss {4*units*1f}
 .ends txout_unit
 
 .subckt txout_inv a y vdd vss wn=0.5 wp=1
@@ -102,8 +181,14 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} p
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends txout_inv
 
+* transmission gate, on while c is high
+.subckt txout_tg a b c cb vdd vss wn=0.42 wp=0.42
+xn a c b vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xp a cb b vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends txout_tg
+
 * tri-state inverter, drives while en is high
-.subckt txout_tinv a en en_b y vdd vss wn=1 wp=2
+.subckt txout_tinv a y en en_b vdd vss wn=1 wp=2
 xn1 n1 a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 xn2 y en n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 xp2 y en_b p1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}

@@ -336,6 +336,110 @@ Transient operating point on the stage bench
   schematic also started from a transient operating point. It gave 10.98% UI
   at ss_hot, and 10.57% with the source mended.
 
+Rearranged output stage
+-----------------------
+
+The first drawing's jitter was first attributed by net group. The txdj run at
+ss_hot and ss_cold was repeated on the extraction of that drawing with the
+wiring capacitance of one group taken out at a time. Each cell gives dj_pct,
+the rising less falling crossing offset and the largest node time constant.
+
+=============================================== ======================== ========================
+Case                                            ss_hot                   ss_cold
+=============================================== ======================== ========================
+Extraction as drawn                             11.76%, -0.67 ps, 141 ps 12.91%, -14.76, 157 ps
+Full-rate mux nets xn_b, xp_t (104 fF) removed  12.66%, +14.30, 135      15.75%, +31.27, 153
+Predriver nets (513 fF) removed                 7.98%, +2.16, 124        11.00%, -27.39, 135
+Units' inner nets removed                       11.78%, +1.89, 141       12.20%, -12.10, 157
+Control and code lines removed                  10.33%, -5.05, 124       10.91%, -9.70, 130
+Other nets removed                              9.93%, +1.76, 137        10.58%, -12.23, 152
+Schematic                                       7.70%, +2.73, 87         6.62%, -1.59, 84
+=============================================== ======================== ========================
+
+The predriver nets took most of the rise at ss_hot. Taking out the mux nets
+alone made the jitter worse, because the pad's rise against fall balance flipped
+sign, so the new stage was balanced on the skew as well as on the node time
+constants. The runs with every group removed and with the unmerged extraction
+did not finish. No cause outside the plan showed, so nothing beyond the plan
+was changed for it.
+
+The rearranged stage is on the schematic only, with estimated wiring (40 fF on
+ck_g and ckb_g, 30 fF on each retimed stream, 5 fF on each predriver node and
+4 fF a unit on the units' inner nets). ser8 now launches ev, od and the
+inverted post streams on the rising edge of ck, and txout retimes them, gates
+its clock with oe and gives each branch its own mux.
+
+=============================== ========================= ==================================
+txdj figure                     First drawing, extracted  Rearranged stage, schematic
+=============================== ========================= ==================================
+dj_pct, ss_hot and ss_cold      11.76 and 12.91           6.01 and 4.80
+Rising less falling offset (ps) -0.67 and -14.76          -0.03 and -3.50
+Largest node time constant (ps) 141 and 157               94.8 and 96.1 (xb1 pd1)
+Data lead over the mux clock    4 to 12 ps (ss_hot)       168.7 and 143.8 ps (od_r)
+Launch to latch output (ps)     none                      903.7 and 909.9
+Flop clock to output (ps)       none                      307.4 and 332.6
+=============================== ========================= ==================================
+
+Clock gate with a NOR on ckb
+  ck_g was ck through a NAND and an inverter, and ckb_g was ckb through a NOR
+  and an inverter. ckb_g fell 56 to 70 ps after ck_g rose at ss_hot, and txdj
+  gave 23.5% UI with 19.6 ps of skew and 10 ps of even against odd error.
+  ckb_g is now ckb through an inverter and then a NAND with the enable, so
+  each edge passes one rising and one falling stage of the same kinds on both
+  sides, and the pair lands within 5 ps at ss_hot and ss_cold.
+
+Clocked inverters in the branch mux
+  The first mux was four three-high clocked inverters, the clock devices at d
+  and shared by the main and post stream of each half. The inner node of the
+  side that was off floated, sat at -0.25 V or at 0.8 V depending on the bits
+  before, and shared its charge with d when the clock opened. An edge after a
+  single bit came 25 to 30 ps earlier than one after a longer run at d itself,
+  and txdj gave 21.4 and 13.2% UI. Smaller inner diffusions took only 6 ps
+  off. The tap bit now enables one of two tri-state inverters in each half,
+  whose output is always driven, and a transmission gate on ck_g and ckb_g
+  passes that half to d. The run-length effect at d fell to 3 ps.
+
+Pad rise against fall skew on the new mux
+  The off edges were scaled as before. With skew given as rising less falling
+  offset at ss_hot and ss_cold, all with the mux and first stages of the small
+  branches sized for 12 units:
+
+  1. Predrivers as in the first stage: -28.5 and -23.5 ps, dj_pct 12.84 and
+     10.35.
+  2. Pull-up off edge 1.3 times: +8.2 and +12.7 ps, dj_pct 8.35 and 7.90.
+  3. Pull-down off edge 0.8 times: -11.3 and +3.3 ps. The pull-down moves
+     ss_cold about half as much again as ss_hot.
+  4. Pull-up 1.3 and pull-down 1.25 times: -14.6 and -1.6 ps, dj_pct 9.45
+     and 6.97.
+  5. Pull-up 1.21 times: -4.6 and -9.6 ps, dj_pct 6.50 and 5.96.
+  6. Pull-up 1.24 and pull-down 0.96 times, with larger retimer outputs:
+     -0.03 and -3.50 ps, dj_pct 6.01 and 4.80. This sizing is kept.
+
+Small branches at the time constant line
+  With widths in proportion to the units plus four, the d, pu1 and pd1 nodes
+  of the 1, 2 and 4-unit branches reached 106 to 130 ps, because their 5 fF
+  of estimated wiring does not shrink with the devices. Their mux and first
+  two predriver stages are now sized as for 12 units, which holds every node
+  below 97 ps. The last stage still scales with the units.
+
+Retimer latch delay
+  The launch to latch output time must stay within 900 ps. The latch opens on
+  ck_g, about 110 ps behind ck, and its transmission gate and three inverters
+  into the bundle took the rest. A 0.84 um gate and an 8/16 output gave 901
+  and 903 ps, a 1.2 um gate with 1.5/3 and 3.5/7 inverters 894 to 922 ps over
+  the sizing attempts above, and a 1.5 um gate with 2/4, 5/10 and 12/24
+  inverters 904 and 910 ps. The mux selects on the same ck_g, so the data
+  still leads it by over 140 ps, and the figure stays listed.
+
+Held stage in the static benches
+  The impedance and de-emphasis benches now clock the stage for four periods
+  and stop ck high before they measure. A pad step inside one transient
+  kicked the control lines by 3 to 5 mV, which the zqdac's output takes
+  microseconds to recover, so each pad level is its own transient from its
+  own operating point. The od and odp flops are set to the held data at the
+  operating point, because a state picked by the solver flipped d on the first
+  clock edge and left the control lines 20 mV off.
+
 Receiver
 --------
 

@@ -264,11 +264,13 @@ rearranged output stage, which is not built yet, the last column says so.
      - Serious
      - Each branch gets its own clocked 2:1 mux beside its predriver, fed by
        a matched bundle of the half-rate streams with ck and ckb, and the
-       units are folded into a compact array.
-     - Not built yet (rearranged stage). The attribution runs with one net
-       group's wiring removed at a time, then txdj at ss_hot and ss_cold on
-       the new drawing with every node's time constant. Listed as tx_dj,
-       dr3_nodes and dr12_extracted.
+       units are folded into a compact array (the array is not drawn yet).
+     - Attribution runs on the first drawing with one net group's wiring
+       removed at a time (table in the design notes). On the rearranged
+       schematic, where each branch's mux is a tri-state select on the tap
+       bit and a transmission gate on ck_g and ckb_g, txdj gives 6.01 and
+       4.80% UI at ss_hot and ss_cold with every node below 96.1 ps (design
+       runs). The new drawing is not made yet (txout_drawing).
    * - DR17
      - ser8 launches ev on falling ck and the mux selects it on the next
        rising edge, so ev led ck by 57 ps on the schematic and 4 to 12 ps on
@@ -276,8 +278,9 @@ rearranged output stage, which is not built yet, the last column says so.
      - Serious
      - ser8 launches all four streams on rising ck, and txout retimes them in
        latches and flops at the array's input.
-     - Not built yet (rearranged stage). txdj is to print each branch's data
-       lead over its mux clock at ss_hot and ss_cold.
+     - txdj prints each branch's data lead over its mux clock: 168.7 and
+       143.8 ps at ss_hot and ss_cold on the schematic (design runs), set by
+       od_r. On the drawing it waits for the new layout (txout_drawing).
    * - DR18
      - zqrep keeps wide single devices while the drawn unit has narrow
        fingers in other model bins, so the drawn stage calibrates 4 to 12%
@@ -285,9 +288,10 @@ rearranged output stage, which is not built yet, the last column says so.
      - Serious
      - The replica takes the drawn unit's fingers, with a coarse range that
        keeps a spare code at each end.
-     - Not built yet (rearranged stage). zcal on the extracted stage at the
-       four corners and ``make dr1`` printing the spare codes. Listed as
-       replica_fingering.
+     - zqrep_unit is now txout's fingered unit, and a test compares the two.
+       zcal at tt on the schematic gives 48.34 and 47.11 ohm (design run).
+       zcal on the extracted stage waits for the new drawing
+       (txout_drawing), and ``make dr1`` is under DR25.
    * - DR19
      - With the slow pull-up predriver planted, the model bench at ss_cold
        stopped on a far-end strobe still moving 10.2 mV a period, and with
@@ -357,8 +361,11 @@ rearranged output stage, which is not built yet, the last column says so.
        static enable inside each branch's mux. Budgets at the slow corners:
        launch, wire, latch and bundle at most 900 ps, flop clock-to-Q at
        most 400 ps.
-     - Not built yet (rearranged stage). txdj is to print each branch's data
-       lead and the retimers' delays, schematic and extracted.
+     - txdj on the schematic (design runs): data lead 168.7 and 143.8 ps,
+       flop clock-to-output 307.4 and 332.6 ps, launch to latch output 903.7
+       and 909.9 ps at ss_hot and ss_cold. The latch figure is over 900 ps
+       because the latch opens on ck_g, 110 ps behind ck (listed as
+       retimer_latch_delay). Extracted figures wait for the new drawing.
    * - DR24
      - Once the stage retimes its inputs, a static clock level leaves the pad
        set by whatever state the solver picks for the opaque latches and
@@ -367,17 +374,25 @@ rearranged output stage, which is not built yet, the last column says so.
      - Benches that measure the stage at a fixed level clock it for a few
        cycles with their pattern, stop ck at the level that selects the
        wanted pair, then step the pad, and check the predriver levels.
-     - Not built yet (rearranged stage). zcal, deemph and the unit-table runs
-       are to print the predriver levels, with a unit test on them.
+     - zsweep, zcal and deemph clock the stage for four periods, stop ck
+       high and print every branch's d, pug and pdg beside each point, each
+       pad level from its own operating point. ``benches/stagehold.py``
+       refuses a point whose predriver is off its rail or whose control
+       lines drift, and tests/test_stagehold.py covers it. The unit tables
+       of the model sweep zqrep's unit with its switch gates set, which
+       holds no state, and the crosstalk deck now clocks the stage before it
+       parks ck.
    * - DR25
      - The control width must span about 6 to 9:1 over the corners, which a
        3-bit coarse code cannot give with a spare code at each end. ss_hot
        already needs the top code.
      - Serious
      - zcu and zcd widen to 4 bits in txout, zqrep, the logic and the model.
-     - Not built yet (rearranged stage). ``make dr1`` at the four corners
-       and two crossed corners printing the chosen and spare codes. Listed
-       as dr1_margin.
+     - ``make dr1`` on the schematic: zcu/zcd 3/2 at tt, 8/8 at ss_hot,
+       5/2 at ss_cold, 1/1 at ff_cold, 4/2 at ss 1.71 V -40 C and 3/3 at ff
+       1.71 V 125 C with low passives, every one inside 1 to 14. The next
+       weaker code reaches 50 ohm only at ss_hot, and the ss -40 C pull-down
+       spans 44.56 to 55.12 ohm (dr1_margin).
    * - DR26
      - The retimers and branch muxes add about 140 fF of clock to each
        clocked txout, which takes the lane from 15.4 to about 15.9 pJ/bit,
@@ -386,9 +401,11 @@ rearranged output stage, which is not built yet, the last column says so.
      - Moderate
      - The budget is rebuilt from measured lines, and the stage's clock is
        gated glitch-free while oe is low.
-     - Not built yet (rearranged stage). The lane's energy at tt and txout's
-       supply power from a pattern run on the extracted stage. Listed as
-       txout_power and deemph_slow_pattern.
+     - The clock is gated by a latch on oe that is open while ck is low and
+       two NANDs. The mended pattern run (``benches/deemph.py --pattern``)
+       gives txout 9.47 mW from vdd at tt, tap 8, schematic (design run),
+       listed as txout_power. The lane's energy is in the README. Extracted
+       figures wait for the new drawing.
    * - DR27
      - The specification group, the faults and the drawn stage's
        configuration ran one after another (56, 8 and 8 of 76 minutes), and a
@@ -440,8 +457,11 @@ review itself.
      - The runs that measure the table become a make target, the table is
        measured again on the rearranged ser8 and txout, and a test compares
        the committed table with the generator's printed figures.
-     - Not built yet (rearranged stage). The generator at ss_hot and ss_cold
-       and the stage row on the extraction at both.
+     - ``make stage-sources`` (benches/stage_sources.py) measures ser8 and
+       txclk driving txout and the DC sweeps of their drivers at ss_hot and
+       ss_cold. The table in benches/stage.py is written from its output,
+       and tests/test_stage.py compares the two at 2%. The stage row on the
+       extraction waits for the new drawing (txout:spec:stage_dj).
    * - DR29
      - In every rck domain the release synchroniser (dfrtn_1) released the
        reset of its own slot ring and write pointer (dfrtn_1) on the same

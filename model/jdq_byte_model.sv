@@ -4,8 +4,8 @@
 module jdq_byte_model #(
   parameter int NDQ = 16
 ) (
-  input  logic [2:0]       zcu,
-  input  logic [2:0]       zcd,
+  input  logic [3:0]       zcu,
+  input  logic [3:0]       zcd,
   input  logic [5:0]       zpu,
   input  logic [5:0]       zpd,
   input  logic             zsel,
@@ -101,7 +101,7 @@ module jdq_byte_model #(
   // Entries a key must have (0 for a pulse of any length up to PULSE_CAP)
   function int key_size(input int id);
     case (id)
-      K_PU, K_PD, K_ZQPU, K_ZQPD: return 512;
+      K_PU, K_PD, K_ZQPU, K_ZQPD: return 1024;
       K_VREF, K_TRIM: return 32;
       K_DLY: return 64;
       K_MAIN, K_XA, K_XB, K_DRAM: return 0;
@@ -182,20 +182,20 @@ module jdq_byte_model #(
   endfunction
 
   // Unit impedances at the current codes
-  function real r_unit_pu(input logic [2:0] coarse, input logic [5:0] fine);
+  function real r_unit_pu(input logic [3:0] coarse, input logic [5:0] fine);
     return p(K_PU, coarse * 64 + fine);
   endfunction
 
-  function real r_unit_pd(input logic [2:0] coarse, input logic [5:0] fine);
+  function real r_unit_pd(input logic [3:0] coarse, input logic [5:0] fine);
     return p(K_PD, coarse * 64 + fine);
   endfunction
 
   // Unit impedances of the replica's legs where zqrep nulls them
-  function real r_zq_pu(input logic [2:0] coarse, input logic [5:0] fine);
+  function real r_zq_pu(input logic [3:0] coarse, input logic [5:0] fine);
     return p(K_ZQPU, coarse * 64 + fine);
   endfunction
 
-  function real r_zq_pd(input logic [2:0] coarse, input logic [5:0] fine);
+  function real r_zq_pd(input logic [3:0] coarse, input logic [5:0] fine);
     return p(K_ZQPD, coarse * 64 + fine);
   endfunction
 
@@ -549,6 +549,7 @@ module jdq_byte_model #(
   logic [HISTORY-1:0] a_history = '0;
   logic [HISTORY-1:0] b_history = '0;
   logic               last_bit [0:NDQ-1];
+  bit                 oe_before [0:NDQ-1];
   int                 newest = -1;
 
   initial
@@ -556,6 +557,7 @@ module jdq_byte_model #(
       drive_history[i] = '0;
       tap_history[i] = '0;
       last_bit[i] = 0;
+      oe_before[i] = 0;
     end
 
   // Reverse a word, so that d[7] (the last bit sent) lands at bit 0 of a history
@@ -563,13 +565,16 @@ module jdq_byte_model #(
     return {word[0], word[1], word[2], word[3], word[4], word[5], word[6], word[7]};
   endfunction
 
-  // Capture each word on the rising ck250, d[0] first, with unknown bits sent as zeros
+  // Capture each word on the rising ck250, d[0] first, with unknown bits sent as zeros.
+  // The output stage's clock is gated off while oe is low, and its retimers refill only after
+  // oe rises, so the first word taken with oe high leaves the pad as with oe low.
   always @(posedge ck250) if (loaded) begin
     logic [7:0] word, enabled, neighbour_a, neighbour_b;
     for (int i = 0; i < NDQ; i++) begin
       word = d[i * 8 +: 8];
       if (!known(word)) for (int j = 0; j < 8; j++) word[j] = word[j] === 1'b1;
-      enabled = {8{oe[i] === 1'b1}};
+      enabled = {8{oe[i] === 1'b1 && oe_before[i]}};
+      oe_before[i] = oe[i] === 1'b1;
       drive_history[i] = {drive_history[i][HISTORY-9:0], newest_first(word & enabled)};
       tap_history[i] = {tap_history[i][HISTORY-9:0], newest_first(~{word[6:0], last_bit[i]} & enabled)};
       last_bit[i] = word[7];

@@ -11,15 +11,17 @@ UI = 500e-12
 DT = UI / 32
 VDD = 1.8
 LENGTH_UI = 32
+CODES = 16 * 64
 HEADER = ("# Test input chosen by hand for the typical corner, not a simulation result.\n"
           "# The values come from the formulas in model/synthetic.py, and the file was written by\n"
           "# build/venv/bin/python model/synthetic.py %s\n")
 
 
 def unit_ohm(coarse, fine, finger_ohm):
-    # Add the control fingers, set by the coarse code and trimmed by the fine DAC, to the ballast
+    # Add the control fingers to the ballast. The coarse code switches fingers of 1, 2, 4 and 8
+    # beside the base finger, so 1 + coarse of them conduct, and the fine DAC trims them all.
     ballast = 1200.0
-    fingers = finger_ohm * 7.0 / (4 + coarse)
+    fingers = finger_ohm * 7.0 / (1 + coarse)
     return ballast + fingers / (1 + 0.006 * (fine - 30))
 
 
@@ -60,12 +62,12 @@ def typical():
     return {
         "corner_vdd": [VDD],
         "corner_temp": [25.0],
-        "r_unit_pu": [unit_ohm(code // 64, code % 64, 1200.0) for code in range(512)],
-        "r_unit_pd": [unit_ohm(code // 64, code % 64, 1180.0 * 1.144 * 6 / 7) for code in range(512)],
+        "r_unit_pu": [unit_ohm(code // 64, code % 64, 1200.0) for code in range(CODES)],
+        "r_unit_pd": [unit_ohm(code // 64, code % 64, 1180.0 * 1.144 * 6 / 7) for code in range(CODES)],
 
         # The synthetic unit does not bend with its voltage, so the replica's tables repeat the driver's
-        "r_zq_pu": [unit_ohm(code // 64, code % 64, 1200.0) for code in range(512)],
-        "r_zq_pd": [unit_ohm(code // 64, code % 64, 1180.0 * 1.144 * 6 / 7) for code in range(512)],
+        "r_zq_pu": [unit_ohm(code // 64, code % 64, 1200.0) for code in range(CODES)],
+        "r_zq_pd": [unit_ohm(code // 64, code % 64, 1180.0 * 1.144 * 6 / 7) for code in range(CODES)],
         "zq_offset_v": [0.004],
         "rzq_ohm": [600.0],
         "pulse_dt": [DT],

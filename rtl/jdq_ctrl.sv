@@ -32,8 +32,8 @@ module jdq_ctrl #(
     output logic [NDQ*16-1:0] rx_word,
     output logic [NDQ-1:0]    rx_valid,
     // byte lane
-    output logic [2:0]        zcu,
-    output logic [2:0]        zcd,
+    output logic [3:0]        zcu,
+    output logic [3:0]        zcd,
     output logic [5:0]        zpu,
     output logic [5:0]        zpd,
     output logic              zsel,
@@ -108,7 +108,7 @@ module jdq_ctrl #(
             MODE:     write_ok = reg_wdata[15:6] == 0 && !reg_wdata[2] && reg_wdata[1:0] != 2'd3 && !busy;
             STATUS:   write_ok = reg_wdata == 16'h0200;
             ZUP,
-            ZDOWN:    write_ok = reg_wdata[15:9] == 0 && !busy;
+            ZDOWN:    write_ok = reg_wdata[15:10] == 0 && !busy;
             DQSEL:    write_ok = reg_wdata < NDQ;
             TAP:      begin write_ok = reg_wdata[15:4] == 0 && !busy; code_which = 5'b00001; end
             VSEL:     begin write_ok = reg_wdata[15:5] == 0 && !busy; code_which = 5'b00010; end
@@ -156,8 +156,8 @@ module jdq_ctrl #(
         case (reg_addr)
             MODE:     read_value = {10'd0, odt_normal, oe_normal, user_traffic, 1'b0, order};
             STATUS:   read_value = {6'd0, refused, busy, align_status, train_status, trim_status, zcal_status};
-            ZUP:      read_value = {7'd0, zcu, zpu};
-            ZDOWN:    read_value = {7'd0, zcd, zpd};
+            ZUP:      read_value = {6'd0, zcu, zpu};
+            ZDOWN:    read_value = {6'd0, zcd, zpd};
             DQSEL:    read_value = {12'd0, dq_select};
             TAP:      read_value = {12'd0, tap[dq_select*4 +: 4]};
             VSEL:     read_value = {11'd0, vsel[dq_select*5 +: 5]};
@@ -176,7 +176,7 @@ module jdq_ctrl #(
         .zcu(zcu), .zpu(zpu), .zcd(zcd), .zpd(zpd), .zsel(zsel), .zck(zck),
         .busy(zcal_busy), .status(zcal_status),
         .write_up(accept && reg_addr == ZUP), .write_down(accept && reg_addr == ZDOWN),
-        .write_code(reg_wdata[8:0])
+        .write_code(reg_wdata[9:0])
     );
 
     // Trim, training and alignment

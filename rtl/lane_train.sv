@@ -241,6 +241,9 @@ module lane_train #(
                         trim1_base  <= {NDQ{5'd16}};
                         trim_status <= 2'd0;
                     end else if (start_train) begin
+                        // The first words checked leave about four core words after oe rises (SETTLE
+                        // after the FIFO restart, less the loop), past the word that the output stage
+                        // loses while its retimers refill.
                         state        <= TRAIN_BEGIN;
                         training     <= 1'b1;
                         oe           <= 1'b1;
@@ -264,8 +267,12 @@ module lane_train #(
                             centre_trim[i]       <= '0;
                         end
                     end else if (start_align) begin
+                        // Drive the pad even after a trim left oe low. ALIGN_WAIT covers the
+                        // words that the output stage loses while its retimers refill.
                         state        <= ALIGN_BEGIN;
                         training     <= 1'b1;
+                        oe           <= 1'b1;
+                        odt          <= 1'b1;
                         align_status <= 2'd0;
                         after_train  <= 1'b0;
                     end else begin

@@ -5,16 +5,16 @@ module zcal #(
     parameter int SETTLE  = 16,    // core cycles from a code change to the zck edge
     parameter int LIMIT   = 4096,  // core cycles before the loop gives up
     parameter int RETRIES = 3,     // coarse moves after a fine search ends at a rail
-    parameter bit [2:0] SAFE_COARSE = 3'd3,
+    parameter bit [3:0] SAFE_COARSE = 4'd6,
     parameter bit [5:0] SAFE_FINE   = 6'd32
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
     input  logic       zcmp,
-    output logic [2:0] zcu,
+    output logic [3:0] zcu,
     output logic [5:0] zpu,
-    output logic [2:0] zcd,
+    output logic [3:0] zcd,
     output logic [5:0] zpd,
     output logic       zsel,
     output logic       zck,
@@ -22,7 +22,7 @@ module zcal #(
     output logic [1:0] status,  // 0 not run, 1 done, 2 timed out with safe codes
     input  logic       write_up,    // register writes, taken while idle
     input  logic       write_down,
-    input  logic [8:0] write_code
+    input  logic [9:0] write_code
 );
     typedef enum logic [2:0] {IDLE, SETTLING, LATCH, COARSE, FINE, DECIDE} state_t;
 
@@ -30,12 +30,13 @@ module zcal #(
     localparam int TIME_BITS = $clog2(LIMIT + 1);
 
     state_t         state, after;
-    logic [2:0]     coarse, bit_index;
+    logic [3:0]     coarse;
+    logic [2:0]     bit_index;
     logic [5:0]     fine, trial, next_trial;
     logic [1:0]     retries;
     logic [WAIT_BITS-1:0] wait_count;
     logic [TIME_BITS-1:0] elapsed;
-    logic [8:0]     up_code, down_code;
+    logic [9:0]     up_code, down_code;
     logic           zcmp_sync, stronger, give_up;
 
     sync2 compare_sync (.clk(clk), .rst_n(rst_n), .in(zcmp), .out(zcmp_sync));
@@ -112,14 +113,14 @@ module zcal #(
                 // The top coarse code goes on to the fine search even while it is the weaker
                 // at mid code, because its upper fine codes can still reach the target.
                 COARSE:
-                    if (stronger || coarse == 3'd7) begin
+                    if (stronger || coarse == 4'd15) begin
                         bit_index <= 3'd5;
                         trial     <= 6'd32;
                         fine      <= '0;
                         state     <= SETTLING;
                         after     <= FINE;
                     end else begin
-                        coarse <= coarse + 3'd1;
+                        coarse <= coarse + 4'd1;
                         state  <= SETTLING;
                     end
 
@@ -138,12 +139,12 @@ module zcal #(
                 // Accept, move the coarse code one step, or give up
                 DECIDE:
                     if (fine == 6'd63 || fine == 6'd0) begin
-                        if (retries == RETRIES[1:0] || (fine == 6'd63 && coarse == 3'd7)
-                                || (fine == 6'd0 && coarse == 3'd0)) begin
+                        if (retries == RETRIES[1:0] || (fine == 6'd63 && coarse == 4'd15)
+                                || (fine == 6'd0 && coarse == 4'd0)) begin
                             elapsed <= LIMIT[TIME_BITS-1:0];
                         end else begin
                             retries   <= retries + 2'd1;
-                            coarse    <= fine == 6'd0 ? coarse - 3'd1 : coarse + 3'd1;
+                            coarse    <= fine == 6'd0 ? coarse - 4'd1 : coarse + 4'd1;
                             bit_index <= 3'd5;
                             trial     <= 6'd32;
                             fine      <= '0;

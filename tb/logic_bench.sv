@@ -28,14 +28,15 @@ module logic_bench;
               $sformatf("status %0d, %0d expected", status[field*2 +: 2], expected));
     endtask
 
-    task automatic calibrate();
+    task automatic calibrate(input logic [15:0] mode);
         run_loop("zcal", 16'h0001, 64, 0, 1);
-        lane.write(lane.MODE, 16'h0030);
+        lane.write(lane.MODE, mode);
         run_loop("trim", 16'h0002, 64, 1, 1);
     endtask
 
-    task automatic train_all();
-        calibrate();
+    task automatic train_all(input logic [15:0] mode);
+        calibrate(mode);
+        check("oe_before_train", lane.oe == {NDQ{mode[4]}}, $sformatf("oe %h", lane.oe));
         run_loop("train", 16'h0004, 100000, 2, 1);
         check_align_status();
     endtask
@@ -52,9 +53,9 @@ module logic_bench;
         int value;
         bit clear;
         lane.read(lane.ZUP, data);
-        check("zpu_inside", data[5:0] != 0 && data[5:0] != 63, $sformatf("zcu %0d zpu %0d", data[8:6], data[5:0]));
+        check("zpu_inside", data[5:0] != 0 && data[5:0] != 63, $sformatf("zcu %0d zpu %0d", data[9:6], data[5:0]));
         lane.read(lane.ZDOWN, data);
-        check("zpd_inside", data[5:0] != 0 && data[5:0] != 63, $sformatf("zcd %0d zpd %0d", data[8:6], data[5:0]));
+        check("zpd_inside", data[5:0] != 0 && data[5:0] != 63, $sformatf("zcd %0d zpd %0d", data[9:6], data[5:0]));
         clear = 1'b1;
         for (int dq = 0; dq < NDQ; dq++) begin
             lane.code(dq, lane.TRIM0, value); if (value == 0 || value == 31) clear = 1'b0;
@@ -158,8 +159,8 @@ module logic_bench;
         logic [15:0] status, data;
         int value;
         logic [4:0]  addresses [6] = '{lane.TAP, lane.VSEL, lane.DLY, lane.ZUP, lane.MODE, lane.DQSEL};
-        logic [15:0] values [6] = '{16'd16, 16'd32, 16'd64, 16'h0200, 16'h0003, 16'(NDQ)};
-        string       names [6] = '{"tap 16", "vsel 32", "dly 64", "zup 0x200", "polynomial 3", "DQ beyond the lane"};
+        logic [15:0] values [6] = '{16'd16, 16'd32, 16'd64, 16'h0400, 16'h0003, 16'(NDQ)};
+        string       names [6] = '{"tap 16", "vsel 32", "dly 64", "zup 0x400", "polynomial 3", "DQ beyond the lane"};
         lane.write(lane.DQSEL, 16'd1);
         lane.write(lane.TAP, 16'd5);
         lane.read(lane.STATUS, status);
@@ -172,7 +173,7 @@ module logic_bench;
         end
         lane.code(1, lane.TAP, value);
         lane.read(lane.ZUP, data);
-        check("refused_unwritten", value == 5 && data == {3'd3, 6'd32}, $sformatf("tap %0d, zup %h", value, data));
+        check("refused_unwritten", value == 5 && data == {4'd6, 6'd32}, $sformatf("tap %0d, zup %h", value, data));
         lane.read(lane.MODE, data);
         check("mode_unwritten", data == 16'd0, $sformatf("mode %h", data));
     endtask
@@ -219,14 +220,19 @@ module logic_bench;
         $display("logic_bench: case %s", scenario);
         lane.reset();
 
-        // Normal training in loopback, traffic and a dly move during traffic
+        // Training in loopback, traffic and a dly move during traffic. MODE leaves oe low until
+        // the traffic, so that training and word alignment run on the oe that they raise
+        // themselves, and the model drops the first word after each rise.
         if (scenario == "loopback") begin
-            train_all();
+            train_all(16'h0020);
             check_codes();
             check_traffic("loopback", 256);
             check_detection();
             check_dly_move();
             check_traffic("after_move", 64);
+            lane.write(lane.MODE, 16'h0020);
+            run_loop("align", 16'h0008, 64, 3, 1);
+            check_traffic("after_align", 64);
         end
 
         // Calibration against an open or a shorted rzq must time out to the safe codes
@@ -237,13 +243,13 @@ module logic_bench;
             run_loop("zcal", 16'h0001, 64, 0, 2);
             lane.read(lane.ZUP, up);
             lane.read(lane.ZDOWN, down);
-            check("safe_codes", up == {3'd3, 6'd32} && down == {3'd3, 6'd32},
-                  $sformatf("zcu %0d zpu %0d zcd %0d zpd %0d", up[8:6], up[5:0], down[8:6], down[5:0]));
+            check("safe_codes", up == {4'd6, 6'd32} && down == {4'd6, 6'd32},
+                  $sformatf("zcu %0d zpu %0d zcd %0d zpd %0d", up[9:6], up[5:0], down[9:6], down[5:0]));
         end
 
         // Vref against the DRAM far end
         else if (scenario == "dram") begin
-            train_all();
+            train_all(16'h0030);
             check_traffic("dram", 256);
             measure_eye();
             check("vref_in_dram_eye", level(0, 0) > eye_low && level(0, 0) < eye_high
@@ -256,7 +262,7 @@ module logic_bench;
         // Vref on an 80 mV eye with the driver and termination apart
         else if (scenario == "small_eye") begin
             real centre, error_r, error_f;
-            calibrate();
+            calibrate(16'h0030);
             set_eye(0.080);
             run_loop("train", 16'h0004, 100000, 2, 1);
             check_align_status();
@@ -290,7 +296,7 @@ module logic_bench;
 
         // Codes for the lane and for DRAM runs, kept apart
         else if (scenario == "codes") begin
-            train_all();
+            train_all(16'h0030);
             check_traffic("codes", 256);
             lane.code(0, lane.VSEL, vsel_code);
             lane.code(0, lane.DLY, dly_code);

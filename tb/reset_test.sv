@@ -16,7 +16,7 @@ module reset_test;
     logic [15:0]       reg_rdata;
     logic [NDQ*16-1:0] rx_word;
     logic [NDQ-1:0]    rx_valid, cal, oe, odt;
-    logic [2:0] zcu, zcd;
+    logic [3:0] zcu, zcd;
     logic [5:0] zpu, zpd;
     logic zsel, zck, rrst;
     logic [NDQ*4-1:0] tap;
@@ -46,7 +46,7 @@ module reset_test;
         unknown += unknown_bits(rx_word, NDQ*16);
         unknown += unknown_bits(rx_valid, NDQ) + unknown_bits(cal, NDQ) + unknown_bits(oe, NDQ)
                  + unknown_bits(odt, NDQ);
-        unknown += unknown_bits(zcu, 3) + unknown_bits(zcd, 3) + unknown_bits(zpu, 6) + unknown_bits(zpd, 6);
+        unknown += unknown_bits(zcu, 4) + unknown_bits(zcd, 4) + unknown_bits(zpu, 6) + unknown_bits(zpd, 6);
         unknown += unknown_bits(zsel, 1) + unknown_bits(zck, 1) + unknown_bits(rrst, 1);
         unknown += unknown_bits(tap, NDQ*4) + unknown_bits(vsel, NDQ*5) + unknown_bits(trim0, NDQ*5)
                  + unknown_bits(trim1, NDQ*5) + unknown_bits(dly, NDQ*6) + unknown_bits(d, NDQ*8);

@@ -22,7 +22,7 @@ module lane_harness #(
     logic [NDQ*16-1:0] tx_word = '0, rx_word;
     logic [NDQ-1:0]    rx_valid;
 
-    logic [2:0] zcu, zcd;
+    logic [3:0] zcu, zcd;
     logic [5:0] zpu, zpd;
     logic zsel, zck, zcmp, ck250, rrst;
     logic [NDQ*4-1:0] tap, rq;
@@ -101,10 +101,10 @@ module lane_harness #(
         logic [15:0] data;
         int value;
         read(ZUP, data);
-        $display("code.zcu = %0d", data[8:6]);
+        $display("code.zcu = %0d", data[9:6]);
         $display("code.zpu = %0d", data[5:0]);
         read(ZDOWN, data);
-        $display("code.zcd = %0d", data[8:6]);
+        $display("code.zcd = %0d", data[9:6]);
         $display("code.zpd = %0d", data[5:0]);
         code(dq, TAP, value);   $display("code.tap = %0d", value);
         code(dq, VSEL, value);  $display("code.vsel = %0d", value);

@@ -130,11 +130,11 @@ def stages(lines):
 
 def test_split_ports():
     print("checking the port lists of txctl and txout")
-    assert ports("txctl") == ("tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcd0 zcd1 zcd2 oe odt vctlp vctln tap0_t tap0_b "
-                              "tap1_t tap1_b tap2_t tap2_b tap3_t tap3_b oe_t hz gp0 gp1 gp2 gn0 gn1 gn2 "
+    assert ports("txctl") == ("tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 oe odt vctlp vctln tap0_t tap0_b "
+                              "tap1_t tap1_b tap2_t tap2_b tap3_t tap3_b oe_t hz gp0 gp1 gp2 gp3 gn0 gn1 gn2 gn3 "
                               "vddq vdd vss").split()
     assert ports("txout") == ("ev od evp odp ck ckb tap0_t tap0_b tap1_t tap1_b tap2_t tap2_b tap3_t tap3_b oe_t hz "
-                              "gp0 gp1 gp2 vctlp gn0 gn1 gn2 vctln pad vddq vdd vss").split()
+                              "gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 vctln pad vddq vdd vss").split()
 
 
 @pytest.mark.parametrize("path, count", [("slice/txslice.spice", 1), ("slice/rxslice.spice", 1),
@@ -149,7 +149,9 @@ def test_benches_join_each_stage_to_its_control(tmp_path):
     sys.path.insert(0, os.path.join(ROOT, "benches"))
     import blockrun_tx
     import blockrun_strobe
-    env = {"vdd": 1.8, "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt txout_branch a\n.ends txout_branch\n")
+    env = {"vdd": 1.8, "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": str(netlist)}
     codes = {"zcu": 4, "zpu": 32, "zcd": 4, "zpd": 32}
     print("pairing the output stages of the block-run decks")
     assert stages(blockrun_tx.pulse_deck(env, str(tmp_path), codes, "main")[0].lines) == 2
@@ -176,8 +178,9 @@ def test_probes_follow_the_netlist(tmp_path):
     print("naming the probes on the schematic and on a flat netlist")
     assert benchenv.stage_net(schematic, "xb33.d") == "xb33.d"
     assert benchenv.stage_net(str(flat), "xb33.d") == "xb33_d"
-    assert benchenv.stage_net(str(flat), "xn_b") == "xn_b"
+    assert benchenv.stage_net(str(flat), "ck_g") == "ck_g"
     nodes = txdj.driver_nodes(str(flat))
-    assert nodes["xb1_pdg"] == "xtx.xdrv.xb1_pdg" and nodes["ev_t"] == "xtx.xdrv.ev_t"
+    assert nodes["xb1_pdg"] == "xtx.xdrv.xb1_pdg" and nodes["ev_r"] == "xtx.xdrv.ev_r"
     assert txdj.driver_nodes(schematic)["xb33_pu1"] == "xtx.xdrv.xb33.pu1"
+    assert txdj.driver_nodes(schematic)["odp_r"] == "xtx.xdrv.odp_r"
     assert len(nodes) == len(txdj.NODES)

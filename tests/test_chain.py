@@ -92,7 +92,7 @@ def test_committed_params_hold_every_key(corner):
     for part in chain.PARTS:
         for key in chain.KEYS[part]:
             assert key in values, key
-    assert len(values["r_unit_pu"]) == 512 and len(values["dly_s"]) == 64 and len(values["vref_v"]) == 32
+    assert len(values["r_unit_pu"]) == 1024 and len(values["dly_s"]) == 64 and len(values["vref_v"]) == 32
     assert all(later > earlier for earlier, later in zip(values["dly_s"], values["dly_s"][1:]))
 
 
@@ -137,7 +137,7 @@ def test_train_refuses_bad_output(edit):
 
 def test_nearest_codes_in_both_orders():
     for first, second in ((51.0, 49.5), (49.5, 51.0)):
-        table = {"pu": [5000.0] * 512, "pd": [5000.0] * 512}
+        table = {"pu": [5000.0] * 1024, "pd": [5000.0] * 1024}
         table["pu"][3 * 64 + 10] = first * 48
         table["pu"][5 * 64 + 40] = second * 48
         table["pd"][2 * 64 + 20] = 50.0 * 48
@@ -149,7 +149,7 @@ def test_nearest_codes_in_both_orders():
 
 
 def test_nearest_codes_tie_goes_to_mid_trim():
-    table = {"pu": [50.0 * 48] * 512, "pd": [50.0 * 48] * 512}
+    table = {"pu": [50.0 * 48] * 1024, "pd": [50.0 * 48] * 1024}
     codes = tx.nearest_codes(table)
     assert codes["zpu"] == 32 and codes["zpd"] == 32
 
@@ -182,7 +182,7 @@ def test_impedance_table_known_answer(tmp_path):
     control = np.arange(0, 1.81, 0.01)
     for name, mode, _ in tx.TABLES:
         sign = 1 if mode == "pu" else -1
-        for coarse in range(8):
+        for coarse in range(16):
             rows = "\n".join("%.4f %.8e" % (v, sign * 0.9 / (2400.0 * (1 + coarse))) for v in control)
             (tmp_path / ("sweep_%s_%d.dat" % (name, coarse))).write_text(" v-sweep i(v_pad)\n" + rows + "\n")
     levels = [(0.3, 1.5)] * 64
@@ -196,7 +196,7 @@ def test_impedance_table_known_answer(tmp_path):
 def test_impedance_table_refuses_wrong_direction(tmp_path):
     control = np.arange(0, 1.81, 0.01)
     for name, _, _ in tx.TABLES:
-        for coarse in range(8):
+        for coarse in range(16):
             rows = "\n".join("%.4f %.8e" % (v, -1e-3) for v in control)
             (tmp_path / ("sweep_%s_%d.dat" % (name, coarse))).write_text(" v-sweep i(v_pad)\n" + rows + "\n")
     with pytest.raises(BlockRunError):
@@ -331,9 +331,16 @@ def test_far_end_strobe_known_answer(tmp_path, monkeypatch):
         assert replay_value(sources["stf"], when) - replay_value(sources["scf"], when) < -0.5
 
 
+def schematic_netlist(tmp_path):
+    # Stand in for a cell netlist that holds txout with its branch subcircuits
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt txout_branch a\n.ends txout_branch\n")
+    return str(path)
+
+
 def test_mux_clock_carries_the_serialiser(tmp_path):
     # ck and ckb must see ser8 in both runs that time the data against the strobe
-    env = {"vdd": 1.8, "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}
+    env = {"vdd": 1.8, "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": schematic_netlist(tmp_path)}
     codes = {"zcu": 4, "zpu": 32, "zcd": 4, "zpd": 32}
     main = tx.pulse_deck(env, str(tmp_path), codes, "main")[0]
     launch = strobe.launch_deck(env, str(tmp_path), codes)[0]
@@ -421,7 +428,7 @@ def test_launch_deck_runs_longer(tmp_path):
 
 def test_block_decks_save_what_they_write(tmp_path):
     # Check that every transient deck keeps only the vectors it writes
-    env = {"vdd": 1.8, "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}
+    env = {"vdd": 1.8, "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": schematic_netlist(tmp_path)}
     codes = {"zcu": 4, "zpu": 32, "zcd": 4, "zpd": 32}
     folder = str(tmp_path)
     terms = {net: [(0.84, 0.0), (0.4, 0.1)] for net in ("stf", "scf")}

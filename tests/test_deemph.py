@@ -1,8 +1,8 @@
 # De-emphasis bench measurement tests
-import math
 import os
 import sys
 
+import numpy
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -53,34 +53,51 @@ def test_launch_without_its_point_fails():
         deemph.launch({(0, 1, 1): (0.9,)}, VDD)
 
 
-# operating points echoed by ngspice
+# held streams
 
-def echo(values):
-    return "\n".join(["Circuit: * de-emphasis static sweep", "Note: no ckt"] +
-                     ["point %d %s" % (index, text) for index, text in values] + ["ngspice-42 done"]) + "\n"
-
-
-def test_points_read_both_voltages():
-    text = echo([(0, "8.687e-01 9.529e-01"), (1, "2.5e-04 2.6e-04"), (2, "0.5 0.55")])
-    found = deemph.read_points(text, 3)
-    assert found == {0: (0.8687, 0.9529), 1: (0.00025, 0.00026), 2: (0.5, 0.55)}
+def test_held_streams_invert_the_post_bit():
+    assert deemph.streams(1, 1) == {"ev": 1, "od": 1, "evp": 0, "odp": 0}
+    assert deemph.streams(1, 0) == {"ev": 1, "od": 1, "evp": 1, "odp": 1}
+    assert deemph.streams(0, 1) == {"ev": 0, "od": 0, "evp": 0, "odp": 0}
+    assert deemph.streams(0, 0) == {"ev": 0, "od": 0, "evp": 1, "odp": 1}
 
 
-@pytest.mark.parametrize("values", [
-    [(0, "0.86 0.95"), (2, "0.5 0.55")],
-    [(0, "0.86 0.95"), (1, "0.4"), (2, "0.5 0.55")],
-    [(0, "0.86 0.95"), (1, "0.4 abc"), (2, "0.5 0.55")],
-    [(0, "0.86 0.95"), (1, "nan 0.45"), (2, "0.5 0.55")],
-    [(0, "0.86 0.95"), (1, "0.4 0.45 0.5"), (2, "0.5 0.55")],
-    [(0, "0.86 0.95"), (0, "0.4 0.45"), (2, "0.5 0.55")],
-    [(0, "0.86 0.95"), (1, "0.4 0.45"), (3, "0.5 0.55")],
-])
-def test_missing_or_garbled_points_fail(values):
-    with pytest.raises(ValueError):
-        deemph.read_points(echo(values), 3)
+# pattern timing
+
+def test_prbs7_repeats_after_127_bits_with_64_ones():
+    bits = deemph.prbs7(254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
 
 
-def test_garbled_index_fails():
-    with pytest.raises(ValueError):
-        deemph.read_points("point x 0.5 0.55\n", 1)
-    assert math.isclose(deemph.read_points("point 0 0.5 0.55\n", 1)[0][1], 0.55)
+def test_slots_alternate_even_and_odd_bits():
+    period = 2 * deemph.UI
+    assert deemph.slot(0, period) == pytest.approx(1000e-12)
+    assert deemph.slot(1, period) == pytest.approx(1500e-12)
+    assert deemph.slot(6, period) == pytest.approx(4000e-12)
+
+
+def pad_wave(sequence, delay, swing=0.9, edge=60e-12, step=5e-12):
+    """The pad as straight ramps, each bit reaching the pad delay after its launch."""
+    period = 2 * deemph.UI
+    time = numpy.arange(0.0, deemph.slot(len(sequence), period) + 3 * period, step)
+    pad = numpy.zeros_like(time)
+    for i in range(1, len(sequence)):
+        start = deemph.slot(i, period) + delay - edge / 2
+        ramp = numpy.clip((time - start) / edge, 0.0, 1.0)
+        pad += (sequence[i] - sequence[i - 1]) * swing * ramp
+    return time, pad + sequence[0] * swing
+
+
+@pytest.mark.parametrize("delay", [700e-12, 1300e-12, 1550e-12, 2100e-12])
+def test_latency_is_found_from_the_bits(delay):
+    sequence = deemph.prbs7(80)
+    time, pad = pad_wave(sequence, delay)
+    found = deemph.latency(time, pad, 0.45, sequence, 16, 79, 2 * deemph.UI)
+    assert found == pytest.approx(delay, abs=30e-12)
+
+
+def test_latency_of_a_pad_that_never_follows_fails():
+    sequence = deemph.prbs7(80)
+    time = numpy.arange(0.0, 60e-9, 5e-12)
+    assert deemph.latency(time, numpy.zeros_like(time), 0.45, sequence, 16, 79, 2 * deemph.UI) is None

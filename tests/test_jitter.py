@@ -226,3 +226,173 @@ def test_time_constant_rejects(case):
         wave[10] = math.nan
     with pytest.raises(ValueError):
         jitter.time_constant(time, wave, low, high, 0.0)
+
+
+# Retimer and mux timing
+
+PERIOD = 1e-9
+GATE = 60e-12
+STEP = 1e-12
+STREAM = [0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0, 0]
+
+
+def levels(changes, first, stop, edge=40e-12):
+    # Sample linear edges centred on each change onto a 1 ps grid
+    points = [(0.0, first)]
+    for when, level in changes:
+        points += [(when - edge / 2, points[-1][1]), (when + edge / 2, level)]
+    points.append((stop, points[-1][1]))
+    time = np.arange(0, stop, STEP)
+    where, value = (np.array(column) for column in zip(*points))
+    return time, 1.8 * np.interp(time, where, value)
+
+
+def clock(delay=0.0, inverted=False, periods=len(STREAM) + 2):
+    changes = []
+    for k in range(1, periods):
+        changes += [(k * PERIOD + delay, 1), (k * PERIOD + PERIOD / 2 + delay, 0)]
+    if inverted:
+        changes = [(when, 1 - level) for when, level in changes]
+    return levels(changes, int(inverted), (periods + 1) * PERIOD)[1]
+
+
+def stream(start, rise, fall, bits=STREAM):
+    # Change in period k at k * PERIOD + start plus the delay of the direction
+    changes = [(k * PERIOD + start + (rise if bits[k] else fall), bits[k])
+               for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
+    return levels(changes, bits[0], (len(STREAM) + 3) * PERIOD)[1]
+
+
+def retimed(rise, fall, start):
+    time = np.arange(0, (len(STREAM) + 3) * PERIOD, STEP)
+    return dict(time=time, ck=clock(), ck_g=clock(GATE), ckb_g=clock(GATE, inverted=True),
+                output=stream(start, rise, fall))
+
+
+def cut(waves, size):
+    return {name: wave[:size] for name, wave in waves.items()}
+
+
+@pytest.mark.parametrize("rise, fall", [(300e-12, 250e-12), (250e-12, 300e-12)])
+def test_latch_delay_counts_from_the_launch_half_a_period_before_opening(rise, fall):
+    # The latch opens at ck_g falling, GATE after the falling ck half a period after launch
+    waves = retimed(rise, fall, PERIOD / 2 + GATE)
+    result = jitter.latch_delay(waves["time"], waves["output"], waves["ck_g"], waves["ck"], 0.9, 0.0)
+    report("latch_delay_ps", result["worst_s"] * 1e12)
+    assert result["worst_s"] == pytest.approx(PERIOD / 2 + GATE + 300e-12, abs=1e-14)
+    assert result["rise_s"] == pytest.approx(PERIOD / 2 + GATE + rise, abs=1e-14)
+    assert result["fall_s"] == pytest.approx(PERIOD / 2 + GATE + fall, abs=1e-14)
+    assert result["edges"] == sum(a != b for a, b in zip(STREAM, STREAM[1:]))
+
+
+def test_latch_delay_of_a_late_output_still_takes_its_own_launch():
+    # An output crossing after ck_g rises again still belongs to the opening before it
+    waves = retimed(560e-12, 520e-12, PERIOD / 2 + GATE)
+    result = jitter.latch_delay(waves["time"], waves["output"], waves["ck_g"], waves["ck"], 0.9, 0.0)
+    assert result["worst_s"] == pytest.approx(PERIOD / 2 + GATE + 560e-12, abs=1e-14)
+
+
+@pytest.mark.parametrize("rise, fall", [(180e-12, 220e-12), (220e-12, 180e-12)])
+def test_flop_delay_counts_from_the_rising_clock(rise, fall):
+    waves = retimed(rise, fall, GATE)
+    result = jitter.flop_delay(waves["time"], waves["output"], waves["ck_g"], 0.9, 0.0)
+    report("flop_cq_ps", result["worst_s"] * 1e12)
+    assert result["worst_s"] == pytest.approx(220e-12, abs=1e-14)
+    assert result["rise_s"] == pytest.approx(rise, abs=1e-14)
+    assert result["fall_s"] == pytest.approx(fall, abs=1e-14)
+
+
+@pytest.mark.parametrize("rise, fall", [(300e-12, 250e-12), (250e-12, 300e-12)])
+def test_lead_of_a_stream_selected_while_the_clock_is_high(rise, fall):
+    # Opened at ck_g falling and selected half a period later at ck_g rising
+    waves = retimed(rise, fall, PERIOD / 2 + GATE)
+    result = jitter.data_lead(waves["time"], waves["output"], waves["ck_g"], waves["ckb_g"], 0.9, 0.0)
+    report("lead_ps", result["worst_s"] * 1e12)
+    assert result["worst_s"] == pytest.approx(PERIOD / 2 - 300e-12, abs=1e-14)
+    assert result["rise_s"] == pytest.approx(PERIOD / 2 - rise, abs=1e-14)
+    assert result["fall_s"] == pytest.approx(PERIOD / 2 - fall, abs=1e-14)
+
+
+@pytest.mark.parametrize("rise, fall", [(180e-12, 220e-12), (220e-12, 180e-12)])
+def test_lead_of_a_stream_selected_while_the_clock_is_low(rise, fall):
+    waves = retimed(rise, fall, GATE)
+    result = jitter.data_lead(waves["time"], waves["output"], waves["ck_g"], waves["ckb_g"], 0.9, 0.0,
+                              high=False)
+    assert result["worst_s"] == pytest.approx(PERIOD / 2 - 220e-12, abs=1e-14)
+    assert result["rise_s"] == pytest.approx(PERIOD / 2 - rise, abs=1e-14)
+
+
+@pytest.mark.parametrize("high", [True, False])
+def test_lead_takes_the_earlier_of_the_two_clocks(high):
+    # ckb_g switching 15 ps early shortens the lead by 15 ps in either half
+    waves = retimed(200e-12, 200e-12, (PERIOD / 2 if high else 0.0) + GATE)
+    early = clock(GATE - 15e-12, inverted=True)
+    result = jitter.data_lead(waves["time"], waves["output"], waves["ck_g"], early, 0.9, 0.0, high=high)
+    assert result["worst_s"] == pytest.approx(PERIOD / 2 - 215e-12, abs=1e-14)
+
+
+def test_lead_is_negative_for_a_crossing_after_its_select_edge():
+    waves = retimed(620e-12, 540e-12, PERIOD / 2 + GATE)
+    result = jitter.data_lead(waves["time"], waves["output"], waves["ck_g"], waves["ckb_g"], 0.9, 0.0)
+    assert result["worst_s"] == pytest.approx(-120e-12, abs=1e-14)
+    assert result["fall_s"] == pytest.approx(-40e-12, abs=1e-14)
+
+
+def test_lead_refuses_clocks_that_are_not_complementary():
+    waves = retimed(300e-12, 300e-12, PERIOD / 2 + GATE)
+    with pytest.raises(ValueError):
+        jitter.data_lead(waves["time"], waves["output"], waves["ck_g"], waves["ck_g"], 0.9, 0.0)
+
+
+def garble(waves, change):
+    waves = dict(waves)
+    if change == "empty":
+        waves["output"] = np.array([])
+    elif change == "nan":
+        waves["output"] = waves["output"].copy()
+        waves["output"][len(waves["output"]) // 2] = math.nan
+    elif change == "short_output":
+        waves["output"] = waves["output"][:-1]
+    elif change == "short_clock":
+        waves["ck_g"] = waves["ck_g"][:-1]
+    elif change == "flat_clock":
+        waves["ck_g"] = np.zeros(waves["time"].size)
+    elif change == "too_few_edges":
+        waves = cut(waves, int(4.5 * PERIOD / STEP))
+    elif change == "glitch":
+        # Toggle the output twice inside one period
+        waves["output"] = waves["output"].copy()
+        span = (waves["time"] > 6.9e-9) & (waves["time"] < 6.95e-9)
+        waves["output"][span] = 1.8 - waves["output"][span]
+    return waves
+
+
+CHANGES = ["empty", "nan", "short_output", "short_clock", "flat_clock", "too_few_edges", "glitch"]
+
+
+@pytest.mark.parametrize("change", CHANGES)
+def test_latch_delay_rejects(change):
+    waves = garble(retimed(300e-12, 250e-12, PERIOD / 2 + GATE), change)
+    with pytest.raises(ValueError):
+        jitter.latch_delay(waves["time"], waves["output"], waves["ck_g"], waves["ck"], 0.9, 0.0)
+
+
+@pytest.mark.parametrize("change", CHANGES)
+def test_flop_delay_rejects(change):
+    waves = garble(retimed(180e-12, 220e-12, GATE), change)
+    with pytest.raises(ValueError):
+        jitter.flop_delay(waves["time"], waves["output"], waves["ck_g"], 0.9, 0.0)
+
+
+@pytest.mark.parametrize("change", CHANGES)
+def test_data_lead_rejects(change):
+    waves = garble(retimed(300e-12, 250e-12, PERIOD / 2 + GATE), change)
+    with pytest.raises(ValueError):
+        jitter.data_lead(waves["time"], waves["output"], waves["ck_g"], waves["ckb_g"], 0.9, 0.0)
+
+
+def test_latch_delay_needs_a_launch_before_each_opening():
+    waves = retimed(300e-12, 250e-12, PERIOD / 2 + GATE)
+    late = clock(3 * PERIOD)
+    with pytest.raises(ValueError):
+        jitter.latch_delay(waves["time"], waves["output"], waves["ck_g"], late, 0.9, 0.0)

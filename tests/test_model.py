@@ -130,6 +130,16 @@ def test_finer_pulse_step(top, tmp_path):
     assert result["model.eye_width_ui"] >= 0.97
 
 
+def test_first_word_after_oe_rises_is_lost(top):
+    # Two words with oe low, and the word taken as oe rises, leave 24 zeros in a stream of ones
+    params = os.path.join(ROOT, "tests/cases/model_synthetic.params")
+    result = simulate(top, params, "+dly=41", "+words=40", "+ones", "+oe_gap=2")
+    figures(result)
+    received = lines(result, "received")[0]
+    assert set(received) == {"0", "1"}
+    assert received.count("0") == 24 and "0" * 24 in received, received
+
+
 def test_eye_scale_scales_the_pulse(top, tmp_path):
     params = params_file(tmp_path, synthetic.ideal(0.6))
     values = figures(simulate(top, params, "+vsel=0", "+eye_scale=0.5", *MATCHED))
@@ -361,6 +371,14 @@ def test_unknown_key_stops(top, tmp_path):
 def test_missing_key_stops(top, tmp_path):
     path = broken(tmp_path, lambda text: text.replace("rj_rms_s 0 3e-12\n", ""))
     stops(simulate(top, path), "rj_rms_s is missing")
+
+
+def test_table_of_eight_coarse_codes_stops(top, tmp_path):
+    # A file written for the 3-bit coarse code holds 512 entries a unit table
+    values = synthetic.typical()
+    for key in ("r_unit_pu", "r_unit_pd", "r_zq_pu", "r_zq_pd"):
+        values[key] = values[key][:512]
+    stops(simulate(top, params_file(tmp_path, values)), "r_unit_pu has 512 entries, 1024 expected")
 
 
 def test_missing_index_stops(top, tmp_path):

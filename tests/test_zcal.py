@@ -79,25 +79,67 @@ def test_step_without_neighbour_fails():
         zsweep.step_pct(alone, "pd", 2, 40, (0.5,))
 
 
-# operating points from the deck
+# coarse codes near the target
 
-def test_points_are_read_by_index():
-    text = "junk\npoint 1 0.45 -0.009 0.5 1.2\npoint 0 0.9 0.018 0.4 1.1 \n"
-    found = zsweep.parse_points(text, 2)
-    assert found[0] == (0.9, 0.018, 0.4, 1.1)
-    assert found[1] == (0.45, -0.009, 0.5, 1.2)
+def test_candidates_rank_by_the_crossing_nearest_mid_trim():
+    # code 4 crosses 50 ohm near fine 31.5, code 5 near 42 and code 3 near 12.6, codes 2 and 6 not at all
+    ends = {2: (80.0, 70.0), 3: (52.0, 42.0), 4: (56.0, 44.0), 5: (54.0, 48.0), 6: (45.0, 40.0)}
+    assert zsweep.candidates(ends) == [3, 4, 5]
+    assert zsweep.candidates(dict(reversed(list(ends.items())))) == [3, 4, 5]
 
 
-@pytest.mark.parametrize("text", [
-    "point 0 0.9 0.018 0.4 1.1\n",
-    "point 0 0.9 0.018 0.4 1.1\npoint 1 0.45 nan? 0.5 1.2\n",
-    "point 0 0.9 0.018 0.4 1.1\npoint 1 0.45 -0.009 0.5\n",
-    "point 0 0.9 0.018 0.4 1.1\npoint 0 0.45 -0.009 0.5 1.2\n",
-    "",
-])
-def test_missing_or_garbled_points_fail(text):
+def test_candidates_without_a_code_that_holds_the_target():
+    ends = {c: (80.0 / (1 + c), 60.0 / (1 + c)) for c in range(16)}
+    # code 0 spans 80 to 60 ohm and code 1 40 to 30, so the gap lies between them
+    assert zsweep.candidates(ends) == [0, 1, 2]
+
+
+def grid(mode, coarse, ohms):
+    """Fine ends at every level: ohms[level] = (fine 0, fine 63)."""
+    table = {}
+    for level, (weak, strong) in ohms.items():
+        table[(mode, coarse, 0, level)] = (weak, 0.0, 0.0)
+        table[(mode, coarse, 63, level)] = (strong, 0.0, 0.0)
+    return table
+
+
+def test_reach_needs_every_level_through_the_target():
+    levels = (0.25, 0.375, 0.5)
+    table = grid("pu", 4, {0.25: (56.0, 45.0), 0.375: (55.0, 44.0), 0.5: (54.0, 43.0)})
+    assert zsweep.reaches(table, "pu", 4, levels)
+    table = grid("pu", 4, {0.25: (56.0, 45.0), 0.375: (55.0, 44.0), 0.5: (49.0, 43.0)})
+    assert not zsweep.reaches(table, "pu", 4, levels)
+    table = grid("pu", 4, {0.25: (56.0, 51.0), 0.375: (55.0, 44.0), 0.5: (54.0, 43.0)})
+    assert not zsweep.reaches(table, "pu", 4, levels)
+
+
+def test_reach_without_its_fine_ends_fails():
+    table = grid("pd", 2, {0.1: (55.0, 45.0)})
     with pytest.raises(ValueError):
-        zsweep.parse_points(text, 2)
+        zsweep.reaches(table, "pd", 2, (0.1, 0.25))
+    with pytest.raises(ValueError):
+        zsweep.reaches(table, "pd", 3, (0.1,))
+
+
+def test_spare_codes_at_both_ends():
+    levels = (0.5,)
+    table = {}
+    for coarse, span in ((3, (70.0, 52.0)), (4, (58.0, 44.0)), (5, (54.0, 40.0)), (6, (48.0, 36.0))):
+        table.update(grid("pd", coarse, {0.5: span}))
+    assert zsweep.spare(table, "pd", 4, levels) == (-1, 5)
+    assert zsweep.spare(table, "pd", 5, levels) == (4, -1)
+    table.update(grid("pd", 3, {0.5: (70.0, 49.0)}))
+    assert zsweep.spare(table, "pd", 4, levels) == (3, 5)
+
+
+def test_no_spare_past_the_coarse_range():
+    levels = (0.5,)
+    table = grid("pu", 0, {0.5: (60.0, 40.0)})
+    table.update(grid("pu", 1, {0.5: (55.0, 45.0)}))
+    assert zsweep.spare(table, "pu", 0, levels) == (-1, 1)
+    table = grid("pu", 15, {0.5: (60.0, 40.0)})
+    table.update(grid("pu", 14, {0.5: (65.0, 45.0)}))
+    assert zsweep.spare(table, "pu", 15, levels) == (14, -1)
 
 
 # comparator decisions
@@ -143,7 +185,7 @@ def test_codes_of_every_locked_corner_are_in_the_table():
         assert set(codes) == {"zcu", "zpu", "zcd", "zpd"}
 
 
-@pytest.mark.parametrize("text", ["[tt]\nzcu = 3\nzpu = 30\nzcd = 2\n", "[tt]\nzcu = 8\nzpu = 30\nzcd = 2\nzpd = 54\n",
+@pytest.mark.parametrize("text", ["[tt]\nzcu = 3\nzpu = 30\nzcd = 2\n", "[tt]\nzcu = 16\nzpu = 30\nzcd = 2\nzpd = 54\n",
                                   "[tt]\nzcu = 3\nzpu = 30.5\nzcd = 2\nzpd = 54\n", "[tt\nzcu = 3\n",
                                   "[ss]\nzcu = 3\nzpu = 30\nzcd = 2\nzpd = 54\n"])
 def test_missing_or_garbled_codes_fail(tmp_path, text):

@@ -4,7 +4,7 @@
 module model_top;
   localparam int NDQ = 16;
 
-  logic [2:0] zcu = 3, zcd = 2;
+  logic [3:0] zcu = 6, zcd = 5;
   logic [5:0] zpu = 30, zpd = 54;
   logic zsel = 0, zck = 0, rrst = 1;
   logic zcmp, ck250;
@@ -14,7 +14,7 @@ module model_top;
   logic [NDQ-1:0] cal = '0, oe = '1, odt = '1, rck;
   logic [NDQ*8-1:0] d = '0;
   int code_tap = 0, code_vsel = 20, code_trim0 = 16, code_trim1 = 16, code_dly = 32, words = 0;
-  int jump = -1, walk = -1;
+  int jump = -1, walk = -1, oe_gap = 0;
   realtime start;
   int fine;
   logic [6:0] lfsr = 7'h7F;
@@ -47,14 +47,23 @@ module model_top;
     end
   end
 
-  // Send PRBS7 words on every DQ, d[0] first
+  // Send PRBS7 words on every DQ, d[0] first, or ones with +ones
   always @(posedge ck250) begin
     logic [7:0] word;
     for (int j = 0; j < 8; j++) begin
       word[j] = lfsr[6] ^ lfsr[5];
       lfsr = {lfsr[5:0], word[j]};
     end
-    d <= {NDQ{word}};
+    d <= $test$plusargs("ones") ? '1 : {NDQ{word}};
+  end
+
+  // Take oe low for oe_gap words while the bits of DQ 0 are collected, changing it between the
+  // model's captures on the rising ck250
+  initial if ($value$plusargs("oe_gap=%d", oe_gap) && oe_gap > 0) begin
+    #60000;
+    @(negedge ck250) oe = '0;
+    repeat (oe_gap) @(negedge ck250);
+    oe = '1;
   end
 
   // Collect the bits of DQ 0 on the falling rck, rq[0] first

@@ -24,12 +24,13 @@ model, and the transistor lane then runs on the codes that it found.
 
 ## Results
 
-The output stage txout is drawn (`layout/txout.py`, picture in doc/txout_layout.png), and every bench that holds it
-simulates its extraction: Magic's wiring capacitances with the parallel fingers and units merged by
-`layout/reduce.py`. The other blocks are schematics. The View column says which: extracted means schematic blocks with
-txout extracted. The model figures are from the real-number model with parameters from the transistor block runs at
-the same corner. The run that made each figure is named beside it, and the lane and model rows run on codes that the
-logic found on the model in loopback.
+The output stage txout has been rearranged: ser8 launches all four half-rate streams on the rising edge of ck, txout
+retimes them in latches and flops, gates its clock while oe is low, and gives each branch its own clocked 2:1 mux, with
+a 4-bit coarse code on fingers of the drawn sizes. This stage is not drawn yet, so every bench simulates its schematic
+with estimated wiring, and the View column says schematic. The figures of the first drawing, which had one mux for the
+whole array, are in doc/design_notes.rst. The model figures are from the real-number model with parameters from the
+transistor block runs at the same corner. The run that made each figure is named beside it, and the lane and model rows
+run on codes that the logic found on the model in loopback.
 
 | Figure | Value | View | Specification | Run |
 |---|---|---|---|---|
@@ -103,6 +104,11 @@ checker for each DQ.
 You start each loop with a bit of `CONTROL` and poll `STATUS` until the busy bit falls. Run impedance calibration
 first, then set `oe` and `odt` in `MODE`, run the offset trim and then training.
 
+The output stage gates its clock off while `oe` is low, and its retimers refill from the serialiser only after `oe`
+rises, so the first bits on the pad after `oe` rises are not the data. You must set `oe` in `MODE` at least one core
+word (16 UI) before the first word that has to reach the pad, and relock the PRBS checkers after the write. Training
+and word alignment raise `oe` themselves, well ahead of the words they check.
+
 Impedance calibration steps the coarse code up at fine code 32 until the replica is the stronger or the top coarse code
 is reached, then finds the fine code by successive approximation. When the fine search ends at a rail it moves the
 coarse code by one and searches again, at most three times. The pull-up is calibrated against rzq with `zsel` low, the
@@ -128,8 +134,8 @@ lane, or when a code or start bit is written while a loop runs. A refused write 
 | 0x00 | CONTROL | W | [0] start impedance calibration, [1] start offset trim, [2] start training, [3] start word alignment alone, [4] relock the PRBS checkers and clear their errors (held for 16 core cycles, longer than the loop back to the checkers), [5] pulse `rrst`. One start bit at a time. |
 | 0x01 | MODE | R/W | [1:0] polynomial (0 PRBS7, 1 PRBS15, 2 PRBS31), [3] send `tx_word` instead of the PRBS, [4] `oe`, [5] `odt` outside training. Reset 0. |
 | 0x02 | STATUS | R/W | [1:0] calibration, [3:2] trim, [5:4] training, [7:6] alignment, each 0 not run, 1 done, 2 timed out with safe codes. [8] busy, [9] refused write. Write 0x0200 to clear [9]. |
-| 0x03 | ZUP | R/W | [8:6] `zcu`, [5:0] `zpu`. Reset 3 and 32. |
-| 0x04 | ZDOWN | R/W | [8:6] `zcd`, [5:0] `zpd`. Reset 3 and 32. |
+| 0x03 | ZUP | R/W | [9:6] `zcu`, [5:0] `zpu`. Reset 6 and 32. |
+| 0x04 | ZDOWN | R/W | [9:6] `zcd`, [5:0] `zpd`. Reset 6 and 32. |
 | 0x05 | DQSEL | R/W | [3:0] DQ of the per-DQ registers and of `ERRCOUNT`. |
 | 0x06 | TAP | R/W | [3:0] `tap`. Reset 0. |
 | 0x07 | VSEL | R/W | [4:0] `vsel`, also the starting code of training. Reset 20. |
@@ -139,7 +145,7 @@ lane, or when a code or start bit is written while a loop runs. A refused write 
 | 0x0b | ERRORS | R | One bit a DQ, set by an error word on its PRBS7 checker since the last relock. |
 | 0x0c | ERRCOUNT | R | Error words of the selected DQ against the selected polynomial since the last relock, held at 0xffff. |
 
-A time-out leaves safe codes. Calibration leaves `zcu` = `zcd` = 3 and `zpu` = `zpd` = 32, the offset trim leaves code
+A time-out leaves safe codes. Calibration leaves `zcu` = `zcd` = 6 and `zpu` = `zpd` = 32, the offset trim leaves code
 16 on a DQ whose search ended at either end, and training leaves tap 0 and `dly` 32 on a DQ without a window (`vsel`
 20 when the `vsel` sweep found none).
 
@@ -176,15 +182,16 @@ written by model/synthetic.py, not a simulation result.
 | Command | What it does |
 |---|---|
 | `make lane` | Runs the chain and the transistor lane at the typical corner and prints the codes and the lane's figures (`CORNER=ss_cold` and so on for another corner) |
-| `make check` | Builds the Python environment, regenerates the channel, draws and extracts the output stage, runs the unit tests, runs `signoff run` on every configuration in signoff/ side by side (each into its own log under build/check, printed when both end, both verdicts counted) and prints signoff/pending |
+| `make check` | Builds the Python environment, regenerates the channel, runs the unit tests, runs `signoff run` on every configuration in signoff/ side by side (each into its own log under build/check, printed when both end, both verdicts counted) and prints signoff/pending |
 | `make model`, `make zcal`, `make txdj`, `make deemph`, `make slicer`, `make logic` | One bench of the configuration at one corner, through `signoff sim` |
 | `make params` | Regenerates the model parameter files of the four corners in tests/cases/ |
-| `make layout` | Draws the output stage into build/layout/txout.gds, extracts it with `signoff extract` and merges its parallel devices into build/layout/txout.spice |
-| `make stage` | The drawn stage's jitter bench at one corner (`CORNER=ss_hot`) |
+| `make layout` | Draws the first output stage (one mux for the whole array) into build/layout/txout.gds, extracts it with `signoff extract` and merges its parallel devices into build/layout/txout.spice; the configurations do not use it until the rearranged stage is drawn |
+| `make stage` | The stage's jitter bench, txout alone, at one corner (`CORNER=ss_hot`) |
+| `make stage-sources` | Measures ser8 and txclk driving txout at ss_hot and ss_cold and prints the source table of the stage bench (saved in tests/cases/stage_sources.txt) |
 | `make doc/txout_layout.png` | Redraws the layout picture with `layout/plot.py` |
 | `make logic-synth` | Synthesises the logic with Yosys and prints its cell count |
 | `make flow` | The logic flow: measures the I/O windows on ser8 and demux at the flow's corners, writes the SDC, takes the logic through the kit's OpenROAD flow to detailed routing (`FLOW_THROUGH=global_route` stops after global routing) and prints the slack, violations, cells, area, its CPU time, each stock step's wall and CPU time and the route step's rounds; `NUM_CORES` sets the threads (every core when unset) |
-| `make lane-effort` | The lane alone on given codes (`CODES=zcu=3,...`), with its CPU time, time points and Newton iterations |
+| `make lane-effort` | The lane alone on given codes (`CODES=zcu=4,...`), with its CPU time, time points and Newton iterations |
 | `make dr1`, `make dr2`, `make dr5`, `make dr13` | Design-review runs at one corner (`CORNER=ss_cold`, or a crossed corner such as `CORNER=ss:1.71:-40:low:low`) |
 
 `.ci/run` on a clean clone of commit e70c148 took 44 minutes of wall time on 8 cores:
@@ -215,7 +222,7 @@ are expected on the machine. `.ci/run` installs what it can from Debian and then
 | cells/ | Leaf blocks, one SPICE subcircuit each |
 | slice/ | Transmitting slice, receiving slice and strobe path |
 | channel/ | Channel fit, its generated netlist and its check |
-| layout/ | Layout script of the output stage, the merge of its extraction and its picture |
+| layout/ | Layout script of the first output stage, the merge of its extraction and its picture |
 | rtl/ | Logic of the byte lane |
 | tb/ | Logic bench, reset test and the training top of the chain |
 | model/ | Real-number model |
