@@ -34,28 +34,27 @@ run on codes that the logic found on the model in loopback.
 
 | Figure | Value | View | Specification | Run |
 |---|---|---|---|---|
-| PRBS7 bits compared, bit errors, codes trained on the model | 256, 0 at tt, ss_hot, ss_cold and ff_cold | extracted | at least 254, zero, every corner | lane bench (`make lane CORNER=...`), clean-clone CI of 7bea0e9 |
-| Far-end eye height and width on trained codes | tt 347.6 mV, 0.680 UI; ss_hot 315.1 mV, 0.719 UI; ss_cold 308.5 mV, 0.617 UI; ff_cold 383.7 mV, 0.805 UI | extracted | 80 mV and 0.5 UI at ss_hot and ss_cold | same lane runs |
-| Model eye height against the lane | tt 0.82%, ss_hot 7.46%, ss_cold 4.96%, ff_cold 8.42% | model and extracted | 20% | same lane runs |
-| Sampling instant, lane against model | tt 0.023 UI, ss_hot 0.033 UI, ss_cold 0.051 UI (0.0513, not met, listed), ff_cold 0.029 UI | model and extracted | 0.05 UI (own row) | same lane runs |
-| Energy, row figure / DQ only / strobe only (tt) | 15.40, 14.00, 22.39 pJ/bit | extracted | 28 pJ/bit (16 stretch) | lane at tt, clean-clone CI of 7bea0e9 |
-| Model far-end eye and timing margin at 1e-12, trained in loopback | tt 350.5 mV, 0.813 UI, 0.354 UI; ss_hot 338.6 mV, 0.836 UI, 0.355 UI; ss_cold 323.8 mV, 0.774 UI, 0.259 UI; ff_cold 416.0 mV, 0.895 UI, 0.368 UI (block runs with txout extracted) | model | 80 mV, 0.5 UI at ss_hot and ss_cold (own rows); 0.2 UI margin (stretch) | model bench (`make model CORNER=...`), clean-clone CI of 7bea0e9 |
-| Pull-up and pull-down V/I after calibration, farthest of three levels from 50 ohm | tt 51.84, 52.59; ss_hot 51.27, 51.28; ss_cold 52.70, 52.23; ff_cold 53.28, 54.98 ohm | extracted | 45 to 55 ohm | zcal bench (`make zcal CORNER=...`), clean-clone CI of 7bea0e9 (the same figures as those of 9aa1367 and eacedc3) |
-| Transmitter jitter at the near-end pad, tap 0 | ss_hot 11.76% UI, ss_cold 12.91% UI (not met, listed) | extracted | 11% UI at the slow corner | txdj bench (`make txdj CORNER=...`), clean-clone CI of 7bea0e9 (the same figures as those of 9aa1367 and eacedc3) |
-| Pad rise against fall crossing offset | ss_hot -0.67 ps, ss_cold -14.76 ps (listed) | extracted | 5 ps (budget) | same txdj runs |
-| Drawn stage jitter at the pad, tap 0, txout alone | ss_hot 10.09% UI, ss_cold 9.89% UI | extracted (controls from bench sources behind the zqdac's output resistance, pad and channel as bench parts) | 11% UI | stage bench (`make stage CORNER=...`), clean-clone CI of 7bea0e9 (the same figures as that of 9aa1367) |
-| Drawn stage: DRC, LVS, area, wiring | no violation (KLayout deck and Magic's full rules), 218 devices and 28 ports match, 18,698 um2, 2,658 fF | layout | zero errors, match | `signoff run signoff/txout.toml`, clean-clone CI of 7bea0e9 (the same figures as that of 9aa1367) (SIGNOFF PASS) |
-| De-emphasis at code 15, smallest step, at the bond pad | tt 8.21, 0.340; ss_hot 8.39, 0.357; ss_cold 8.15, 0.336; ff_cold 7.93, 0.319 dB | extracted | at least 6 dB, monotonic | deemph bench (`make deemph CORNER=...`), clean-clone CI of 7bea0e9 (the same figures as that of 9aa1367) |
-| Launch level at the bond pad into 50 ohm, tap 0, and the pad's series resistance | tt 48.26%, ss_hot 47.10%, ss_cold 47.88%, ff_cold 49.20% of VDD; 4.85, 6.15, 5.30, 3.99 ohm | extracted | 44.9 to 50.8% of VDD (own row) | same deemph runs |
-| Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, clean-clone CI of 7bea0e9 (the same figures as that of 9aa1367) |
-| Logic bench failures, unknown outputs after reset | 0 (small_eye slicer levels 1.54 and 1.73 mV below the eye centre at ss_cold), 0 | model | 0, 0 | logic bench (`make logic`), clean-clone CI of 7bea0e9 |
-| Logic flow I/O windows: d setup and hold at ser8, rq after rising rck, rck high | 9.5 ps (ff 1.95 V -40 C), 72.8 ps (ss 1.60 V 100 C); 158.4 to 355.9 ps; 978.4 ps | schematic | constraints of the flow | design run of `make flow` (windows at both Liberty corners) |
-| Logic flow, routed: setup and hold slack at slow and fast, routing and antenna violations, cells, area | +0.0083 and +0.5099 ns setup, +0.5032 and +0.0979 ns hold at ss 1.60 V 100 C and ff 1.95 V -40 C, 5% derate; 0 and 0; 27,223 cells, 297,165 um2; pin access and detailed routing twice. The design runs of `make flow` on 56e75d3 at 8 and at 4 threads, whose windows put rq's latest change 0.1 ps later, both gave +0.1006 and +0.5108 ns setup, +0.5123 and +0.1066 ns hold, 27,185 cells | logic flow, routed, read back with its extraction | no negative slack and no violation, routed | flow bench, clean-clone CI of e70c148 (1,641 s wall and 4,311 CPU s on 8 threads beside the lanes), timed by `flow/report.tcl` |
+| PRBS7 bits compared, bit errors, codes trained on the model | 256, 0 at tt, ss_hot, ss_cold and ff_cold | schematic | at least 254, zero, every corner | lane bench (`make lane CORNER=...`), clean-clone CI of e1b083b |
+| Far-end eye height and width on trained codes | tt 384.5 mV, 0.795 UI; ss_hot 305.0 mV, 0.747 UI; ss_cold 339.1 mV, 0.807 UI; ff_cold 407.5 mV, 0.861 UI | schematic | 80 mV and 0.5 UI at ss_hot and ss_cold | same lane runs |
+| Model eye height against the lane | tt 2.71%, ss_hot 11.01%, ss_cold 9.96%, ff_cold 3.28% | model and schematic | 20% | same lane runs |
+| Sampling instant, lane against model | tt 0.001 UI, ss_hot 0.019 UI, ss_cold 0.036 UI, ff_cold 0.023 UI | model and schematic | 0.05 UI (own row) | same lane runs |
+| Energy, row figure / DQ only / strobe only (tt) | 17.33, 15.85, 23.59 pJ/bit | schematic | 28 pJ/bit (16 stretch, not met) | lane at tt, clean-clone CI of e1b083b |
+| Model far-end eye and timing margin at 1e-12, trained in loopback | tt 394.9 mV, 0.910 UI, 0.400 UI; ss_hot 338.6 mV, 0.796 UI, 0.334 UI; ss_cold 372.9 mV, 0.881 UI, 0.307 UI; ff_cold 420.9 mV, 0.890 UI, 0.378 UI | model | 80 mV, 0.5 UI at ss_hot and ss_cold (own rows); 0.2 UI margin (stretch) | model bench (`make model CORNER=...`), clean-clone CI of e1b083b |
+| Pull-up and pull-down V/I after calibration, farthest of three levels from 50 ohm | tt 48.34, 47.11; ss_hot 49.31, 48.24; ss_cold 48.34, 47.46; ff_cold 47.05, 54.59 ohm | schematic | 45 to 55 ohm | zcal bench (`make zcal CORNER=...`), clean-clone CI of e1b083b |
+| Coarse codes found by the impedance sweep (zcu, zcd) | tt 3, 2; ss_hot 8, 8; ss_cold 5, 2; ff_cold 1, 1; ss 1.71 V -40 C low passives 4, 2; ff 1.71 V 125 C low passives 3, 3 (every one inside 1 to 14; see dr1_margin) | schematic | a spare code at each end | `make dr1 CORNER=...`, design runs |
+| Transmitter jitter at the near-end pad, tap 0 | ss_hot 6.01% UI, ss_cold 4.80% UI | schematic | 11% UI at the slow corner | txdj bench (`make txdj CORNER=...`), clean-clone CI of e1b083b |
+| Pad rise against fall crossing offset | ss_hot -0.03 ps, ss_cold -3.50 ps | schematic | 5 ps (budget) | same txdj runs |
+| Data lead over the mux clock, flop clock to output, launch to latch output | ss_hot 168.7, 307.4, 903.7 ps; ss_cold 143.8, 332.6, 909.9 ps (latch figure listed) | schematic | at least 100, at most 400, at most 900 ps (plan) | same txdj runs |
+| Largest predriver, mux and retimer time constant | ss_hot 94.8 ps, ss_cold 96.1 ps (the 1-unit branch's pd1) | schematic | 100 ps (plan) | same txdj runs |
+| Stage jitter at the pad, tap 0, txout alone | ss_hot 7.68% UI, ss_cold 6.56% UI (met on the schematic, listed until the stage is drawn) | schematic (controls from bench sources behind the zqdac's output resistance, pad and channel as bench parts) | 11% UI | stage bench (`make stage CORNER=...`), clean-clone CI of e1b083b |
+| De-emphasis at code 15, smallest step, at the bond pad | tt 8.22, 0.342; ss_hot 8.40, 0.358; ss_cold 8.20, 0.340; ff_cold 7.93, 0.319 dB | schematic | at least 6 dB, monotonic | deemph bench (`make deemph CORNER=...`), clean-clone CI of e1b083b |
+| Launch level at the bond pad into 50 ohm, tap 0 | tt 48.46%, ss_hot 47.41%, ss_cold 48.28%, ff_cold 49.20% of VDD | schematic | 44.9 to 50.8% of VDD (own row) | same deemph runs |
+| txout supply power from vdd, pattern run at tap 8 | tt 9.47 mW, ss_cold 8.16 mW (listed as txout_power) | schematic | 2.5 mW (budget) | `benches/deemph.py --pattern`, design runs |
+| Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, clean-clone CI of e1b083b |
+| Logic bench failures, unknown outputs after reset | 0, 0 | model | 0, 0 | logic bench (`make logic`), clean-clone CI of e1b083b |
+| Logic flow, routed: setup and hold slack at slow and fast, routing and antenna violations, cells, area | +0.0573 and +0.5047 ns setup, +0.1687 and +0.0784 ns hold at ss 1.60 V 100 C and ff 1.95 V -40 C, 5% derate; 0 and 0; 26,935 cells, 295,443 um2; pin access and detailed routing twice | logic flow, routed, read back with its extraction | no negative slack and no violation, routed | flow bench, clean-clone CI of e1b083b (1,732 s wall and 4,324 CPU s on 8 threads beside the lanes), timed by `flow/report.tcl` |
 | Strobe delay line range and largest step (tt) | 2.20 UI, 20.3 ps | schematic | 2.25 UI and 30 ps in the plan | `make dr5` |
 | Channel loss at 1 GHz, pulse response against the IFFT of S21 | 7.97 dB, 0.22% | channel model | 8 dB | `channel/check.py` |
-
-The clean-clone CI runs of 77e9393 and e70c148 repeated every figure of the table that names an earlier CI run, and
-the flow's figures come from that of e70c148.
 
 The PRBS figures are bit counts of one simulated run each, so they show no error in that many bits and prove no low
 error rate. The model's timing margin is an estimate at 1e-12 from a bathtub with 2 ps rms of random jitter and 1 mV
