@@ -12,7 +12,8 @@ xgck ck en_l ck_n vdd vss txout_nand2 wn=8 wp=9.5
 xick ckb ck_i vdd vss txout_inv wn=5.75 wp=13.5
 * 13.5/22.5 and a 25/33 NAND for about 150 fF of mux and retimer clock and the bundle.
 * The rising edges lead the falling ones by a few picoseconds, which lengthens the
-* ck_g high half and so the even bit by about as much as txclk shortens it.
+* ck_g high half and so the even bit. With matched edges the even bit came out 10 ps
+* short at ss_hot and ss_cold.
 xbck ck_n ck_g vdd vss txout_inv wn=13.5 wp=22.5
 xbckb ck_i en_l ckb_g vdd vss txout_nand2 wn=25 wp=33
 

@@ -440,6 +440,19 @@ Held stage in the static benches
   operating point, because a state picked by the solver flipped d on the first
   clock edge and left the control lines 20 mV off.
 
+Circuit faults on the rearranged stage
+  In the clean-clone CI run of e1b083b every specification row was met (23
+  of 23) but two of the four faults were not caught. With the 8-unit
+  branch's tap pins swapped, the de-emphasis bench refused the stage instead
+  of measuring it, because its held-point check expects each branch's
+  predriver on the rail that its tap bit selects and found xb8's d at 0 V at
+  tap 0. The check has to tell a wrong held retimer state, which it exists to
+  catch, from a branch that is wired wrong, which the de-emphasis figures
+  should show. With the slow pull-up predriver, the strobe transmitters lost
+  edges and the transmit-pair run at ss_hot gave 11 ck and 8 strobe edges, so
+  the chain stopped before the model's eye width had a value. Both are listed
+  as misses in signoff/pending.
+
 Receiver
 --------
 

@@ -311,7 +311,11 @@ rearranged output stage, which is not built yet, the last column says so.
        gives a launch level of 6.46 to 9.81% of VDD against 44.9 to 50.8 at
        the four corners (clean 47.10 to 49.20%). In the clean-clone CI run of
        9aa1367 both faults, and the other two of signoff/dq.toml, were caught
-       (faults 4 of 4).
+       (faults 4 of 4). On the rearranged stage (clean-clone CI of
+       e1b083b) the slow pull-up again stops the chain, at ss_hot on 8 strobe
+       edges against 11 ck edges, and the miswired tap branch is refused by
+       the de-emphasis bench's held-point check, so both are listed as
+       misses.
    * - DR20
      - Vref training found the window on vsel taps 14 mV apart and only
        rounded the centre with the trims. On the ss_cold parameters the

@@ -193,22 +193,20 @@ written by model/synthetic.py, not a simulation result.
 | `make lane-effort` | The lane alone on given codes (`CODES=zcu=4,...`), with its CPU time, time points and Newton iterations |
 | `make dr1`, `make dr2`, `make dr5`, `make dr13` | Design-review runs at one corner (`CORNER=ss_cold`, or a crossed corner such as `CORNER=ss:1.71:-40:low:low`) |
 
-`.ci/run` on a clean clone of commit e70c148 took 44 minutes of wall time on 8 cores:
+`.ci/run` on a clean clone of commit 02b6809 took 56 minutes of wall time on 8 cores:
 
 | Group | Wall time |
 |---|---|
-| Set-up and unit tests (426 passed) | 2 minutes |
-| signoff/dq.toml, specification group (21 of 23 items met, the other two listed) | 36 minutes |
-| signoff/dq.toml, faults (4 of 4 caught) | 6 minutes |
-| signoff/txout.toml, beside dq (SIGNOFF PASS) | 2 minutes |
+| Set-up and unit tests (558 passed) | 5 minutes |
+| signoff/dq.toml, specification group (23 of 23 items met) | 40 minutes |
+| signoff/dq.toml, faults (2 of 4 caught, the other two listed) | 9 minutes |
+| signoff/txout.toml, beside dq (SIGNOFF OPEN, stage_dj met on the schematic and listed until the stage is drawn) | 2 minutes |
 
-The ff_cold lane ended the specification group. The flow bench started with the lanes, took 27 minutes on 8 threads
-beside them and ended 9 minutes before that lane.
-dq ended in SIGNOFF OPEN and `.ci/run` exited 0. The rows that failed (transmitter jitter and the sampling agreement at
-ss_cold) are on the pending list with their figures. The lanes took 1,001 to 1,324 CPU s with the flow's 8 threads
-beside them, against 819 to 1,134 in the run of 77e9393, where the flow had 4 threads (34 minutes in all, specification
-group 28); on a slower machine of this kind CI can again take as long as the 89 minutes of 5102280. Both are over the
-30 minutes that CI aims at (pending item ci_time).
+dq ended in SIGNOFF OPEN and `.ci/run` exited 0. The lanes took 966 to 1,288 CPU s and the block runs 344 to 571 CPU s
+a corner with the flow's 8 threads beside them, against 819 to 1,324 and 178 to 403 before the stage was rearranged.
+The run of e1b083b, without the two fault rows in signoff/pending, gave the same specification figures (the table
+above) and ended in SIGNOFF FAIL on those two faults. CI is still over the 30 minutes that it aims at (pending item
+ci_time).
 
 Both commands set up a fresh machine by themselves. The Python packages (numpy, scipy, matplotlib, pytest, klayout) are
 installed into build/venv from PyPI. ngspice 45, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT`, `signoff` and, for `make flow`, OpenROAD with its flow scripts under `$FLOW_HOME`
