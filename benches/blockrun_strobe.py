@@ -89,6 +89,13 @@ def launch_deck(env, folder, codes, cycles=LAUNCH_CYCLES, name="launch"):
 
 
 def launch_figures(folder, probes, vdd, t50_main, name="launch", cycles=LAUNCH_CYCLES, first=LAUNCH_FIRST):
+    """Strobe launch offset against the data's 50% point, and the launch edges that the far end kept.
+
+    Every ck edge from first on is counted. An edge is kept when it belongs to the run of edges at
+    the end of the window whose far-end crossings all lie within LAUNCH_SPREAD of each other, and
+    lost when it has no crossing or comes before that run. Returns the mean offset of the kept
+    edges (None when none is kept), the edges counted and the edges kept.
+    """
     try:
         data = measure.read_wrdata(os.path.join(folder, name + ".dat"), probes)
     except ValueError as error:
@@ -96,27 +103,33 @@ def launch_figures(folder, probes, vdd, t50_main, name="launch", cycles=LAUNCH_C
     time = data["time"]
     ck = measure.edges(time, data["v(ck)"], vdd / 2, rising=True)
     strobe = measure.edges(time, data["v(stf)"] - data["v(scf)"], 0.0, rising=True)
-    if ck.size < cycles - 1 or strobe.size < cycles - 2:
-        raise BlockRunError("the transmit pair gave %d ck and %d strobe edges" % (ck.size, strobe.size))
+    if ck.size < cycles - 1 or ck.size <= first:
+        raise BlockRunError("the transmit pair gave %d ck edges for %d clock cycles" % (ck.size, cycles))
 
     # Pair each ck edge with the strobe crossing nearest half a UI after the data's 50% point
     offsets = []
     for edge in ck[first:]:
         expected = edge + t50_main + UI / 2
-        nearest = strobe[np.argmin(np.abs(strobe - expected))]
-        if abs(nearest - expected) < UI:
-            offsets.append(nearest - edge - t50_main)
-    if len(offsets) < 3:
-        raise BlockRunError("only %d strobe crossings pair with a launch edge" % len(offsets))
-    if np.ptp(offsets) > LAUNCH_SPREAD:
-        raise BlockRunError("the strobe launch offset moves by %.1f ps over the run" % (np.ptp(offsets) * 1e12))
+        nearest = strobe[np.argmin(np.abs(strobe - expected))] if strobe.size else np.inf
+        offsets.append(nearest - edge - t50_main if abs(nearest - expected) < UI else None)
 
-    return float(np.mean(offsets))
+    # Keep the settled run at the end of the window
+    kept = []
+    for offset in reversed(offsets):
+        if offset is None or max(kept + [offset]) - min(kept + [offset]) > LAUNCH_SPREAD:
+            break
+        kept.insert(0, offset)
+    launch = float(np.mean(kept)) if kept else None
+    return launch, len(offsets), len(kept)
 
 
 # Far-end strobe of the transmit pair
 
-class StrobeMoving(BlockRunError):
+class NoStrobePeriod(BlockRunError):
+    pass
+
+
+class StrobeMoving(NoStrobePeriod):
     pass
 
 
@@ -137,11 +150,11 @@ def far_end_strobe(folder, name="launch", further=0):
     pad = data["v(stf)"] - data["v(scf)"]
     live = np.flatnonzero(np.abs(pad) > STROBE_LIVE)
     if live.size == 0:
-        raise BlockRunError("the strobe never reaches the far-end pads")
+        raise NoStrobePeriod("the strobe never reaches the far-end pads")
     rising = measure.edges(time, pad, 0.0, rising=True)
     rising = rising[rising > time[live[0]]]
     if rising.size < 3 + further:
-        raise BlockRunError("the transmit pair gave %d strobe crossings at the far end" % rising.size)
+        raise NoStrobePeriod("the transmit pair gave %d strobe crossings at the far end" % rising.size)
 
     # Take the first period that repeats the one before it
     first = rising.size - 2 - further

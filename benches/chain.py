@@ -25,10 +25,11 @@ KEYS = {
     "zq": ("corner_vdd", "corner_temp", "r_unit_pu", "r_unit_pd", "r_zq_pu", "r_zq_pd", "zq_offset_v",
            "rzq_ohm"),
     "tx": ("pulse_dt", "pulse_main", "pulse_r_ohm", "xtalk_a", "xtalk_b", "pulse_dram", "dram_vddq", "rx_delay_s"),
-    "strobe": ("strobe_launch_s", "dly_s", "ckf_skew_s", "strobe_min_pulse_s", "rj_rms_s"),
+    "strobe": ("strobe_launch_s", "dly_s", "ckf_skew_s", "strobe_min_pulse_s", "rj_rms_s", "strobe_edges"),
     "rx": ("vref_v", "trim_v", "slicer_offset_v", "slicer_sigma_v", "slicer_noise_v", "slicer_aperture_s",
            "sample_offset_s"),
 }
+STROBE_TIMING = ("strobe_launch_s", "dly_s", "ckf_skew_s")
 CODES = ("zcu", "zpu", "zcd", "zpd", "tap", "vsel", "trim0", "trim1", "dly")
 CODE_WIDTHS = {"zcu": 4, "zpu": 6, "zcd": 4, "zpd": 6, "tap": 4, "vsel": 5, "trim0": 5, "trim1": 5, "dly": 6}
 MODEL_FIGURES = ("eye_height_mv", "eye_width_ui", "margin_ui", "rj_rms_ps", "noise_rms_mv", "sample_offset_ui")
@@ -162,22 +163,29 @@ def block_runs(env, run_dir, parts=None, jobs=2):
     # Far-end strobe of the transmit pair
     # A strobe still moving from one period to the next gets one longer run of a fixed count of
     # further periods, and the first period in it that repeats the one before is replayed. A slow
-    # slip in the transmitters then fails its rows instead of stopping the chain.
-    launch_name, launch_cycles, further = "launch", strobe.LAUNCH_CYCLES, 0
+    # slip in the transmitters then fails its rows instead of stopping the chain. A strobe that
+    # gives no period to replay skips the delay sweep, and its launch edges decide below.
+    launch_name, launch_cycles, further, terms, unsettled = "launch", strobe.LAUNCH_CYCLES, 0, None, None
     if "strobe" in parts:
         try:
-            terms, _, moved = strobe.far_end_strobe(folder)
-        except strobe.StrobeMoving as error:
-            progress("%s, so the transmit pair runs %d periods longer" % (error, strobe.SETTLE_PERIODS))
-            launch_name, launch_cycles = "launch_settle", strobe.LAUNCH_CYCLES + strobe.SETTLE_PERIODS
-            longer, launch_probes = strobe.launch_deck(env, folder, codes, launch_cycles, launch_name)
-            longer.write(os.path.join(folder, launch_name + ".sp"))
-            logs.update(run_decks([(launch_name, os.path.join(folder, launch_name + ".sp"))], jobs))
-            terms, further, moved = strobe.far_end_strobe(folder, launch_name, strobe.SETTLE_PERIODS)
-        progress("the far-end strobe repeats within %.1f mV, further periods to settle: %d" % (moved * 1e3, further))
+            try:
+                terms, _, moved = strobe.far_end_strobe(folder)
+            except strobe.StrobeMoving as error:
+                progress("%s, so the transmit pair runs %d periods longer" % (error, strobe.SETTLE_PERIODS))
+                launch_name, launch_cycles = "launch_settle", strobe.LAUNCH_CYCLES + strobe.SETTLE_PERIODS
+                longer, launch_probes = strobe.launch_deck(env, folder, codes, launch_cycles, launch_name)
+                longer.write(os.path.join(folder, launch_name + ".sp"))
+                logs.update(run_decks([(launch_name, os.path.join(folder, launch_name + ".sp"))], jobs))
+                further = strobe.SETTLE_PERIODS
+                terms, further, moved = strobe.far_end_strobe(folder, launch_name, strobe.SETTLE_PERIODS)
+            progress("the far-end strobe repeats within %.1f mV, further periods to settle: %d"
+                     % (moved * 1e3, further))
+        except strobe.NoStrobePeriod as error:
+            unsettled = str(error)
+            progress("%s, so the strobe delay sweep has no period to replay" % error)
 
     # Strobe delay sweep with the far-end strobe that the transmit pair gave
-    if "strobe" in parts:
+    if "strobe" in parts and terms is not None:
         half = len(strobe.DLY_CODES) // 2
         sweeps = []
         for name, subset in (("dly", strobe.DLY_CODES[:half]), ("dly_high", strobe.DLY_CODES[half:])):
@@ -197,15 +205,19 @@ def block_runs(env, run_dir, parts=None, jobs=2):
                       pulse_dram=list(tx.dram_figures(folder, dram_probes)))
         for key, response in tx.xtalk_figures(folder, xtalk_probes, aggressors, pulse["pulse_main"].max()).items():
             values[key] = list(response)
+    lost = 0
     if "strobe" in parts:
-        launch_s = strobe.launch_figures(folder, launch_probes, vdd, t50, launch_name, launch_cycles,
-                                         strobe.LAUNCH_FIRST + further)
-        progress("strobe crosses %.1f ps after the data step's 50%% point" % (launch_s * 1e12))
-        delays, skew, error = strobe.dly_figures(folder, vdd)
-        progress("pad to ckr %.1f to %.1f ps over the codes, bit weights miss code 63 by %.1f ps"
-                 % (delays[0] * 1e12, delays[-1] * 1e12, error * 1e12))
-        values.update(strobe_launch_s=launch_s, dly_s=delays, ckf_skew_s=skew,
-                      strobe_min_pulse_s=strobe.min_pulse_figure(folder, vdd), rj_rms_s=rx.RJ_RMS_S)
+        values.update(launch_values(folder, launch_probes, vdd, t50, launch_name, launch_cycles,
+                                    strobe.LAUNCH_FIRST + further))
+        lost, counted = strobe_loss(values)
+        if terms is not None:
+            delays, skew, error = strobe.dly_figures(folder, vdd)
+            progress("pad to ckr %.1f to %.1f ps over the codes, bit weights miss code 63 by %.1f ps"
+                     % (delays[0] * 1e12, delays[-1] * 1e12, error * 1e12))
+            values.update(dly_s=delays, ckf_skew_s=skew)
+        elif not lost:
+            raise ChainError("%s, although every launch edge kept its place at the far end" % unsettled)
+        values.update(strobe_min_pulse_s=strobe.min_pulse_figure(folder, vdd), rj_rms_s=rx.RJ_RMS_S)
     if "rx" in parts:
         vref, trim = rx.rxref_figures(logs["rxref"][0], vdd)
         values.update(vref_v=vref, trim_v=trim, slicer_sigma_v=rx.SLICER_SIGMA_V,
@@ -225,8 +237,15 @@ def block_runs(env, run_dir, parts=None, jobs=2):
                       % (strobe.REPLAY_TOLERANCE * 1e3, strobe.LAUNCH_CYCLES))
         header.append("strobe timing comes from a run of %d cycles (further periods to settle: %d)."
                       % (launch_cycles, further))
+    if lost:
+        header.append("The strobe lost %d of %d launch edges at the far end of the transmit-pair run, so the"
+                      % (lost, counted))
+        header.append("model closes its eye.")
+        absent = [key for key in STROBE_TIMING if key not in values]
+        if absent:
+            header.append("Not measured on the strobe that lost edges: %s." % ", ".join(absent))
     simulated = [key for part in parts for key in KEYS[part]]
-    missing = [key for part in PARTS for key in KEYS[part] if key not in values]
+    missing = [key for part in PARTS if part not in parts for key in KEYS[part] if key not in values]
     if missing:
         source = committed_params(env.get("SIGNOFF_CORNER", ""))
         stored = read_params(source)
@@ -236,12 +255,38 @@ def block_runs(env, run_dir, parts=None, jobs=2):
             values[key] = stored[key]
         header.append("Not simulated in this run, copied from %s: %s"
                       % (os.path.relpath(source, ROOT), ", ".join(missing)))
-    unexpected = [key for key in simulated if key not in values]
+    unexpected = [key for key in simulated if key not in values and not (lost and key in STROBE_TIMING)]
     if unexpected:
         raise ChainError("the block runs gave no %s" % ", ".join(unexpected))
     os.makedirs(os.path.join(env["SIGNOFF_DIR"], "model"), exist_ok=True)
-    ordered = {key: values[key] for part in PARTS for key in KEYS[part]}
+    ordered = {key: values[key] for part in PARTS for key in KEYS[part] if key in values}
     return write_params(os.path.join(env["SIGNOFF_DIR"], "model", "params.txt"), ordered, header)
+
+
+def launch_values(folder, probes, vdd, t50, name, cycles, first):
+    """Parameter entries of the transmit-pair run: the edge counts, and the launch offset of the edges kept."""
+    launch_s, counted, kept = strobe.launch_figures(folder, probes, vdd, t50, name, cycles, first)
+    values = {"strobe_edges": [counted, kept]}
+    if kept < counted:
+        progress("the strobe lost %d of %d edges at the far end (no crossing within %.0f ps of the settled edges "
+                 "that end the run)" % (counted - kept, counted, strobe.LAUNCH_SPREAD * 1e12))
+    if launch_s is not None:
+        values["strobe_launch_s"] = launch_s
+        progress("strobe crosses %.1f ps after the data step's 50%% point" % (launch_s * 1e12))
+    return values
+
+
+def strobe_loss(values):
+    """Edges that the strobe lost at the far end, and the launch edges counted."""
+    edges = values.get("strobe_edges")
+    if edges is None:
+        raise ChainError("the parameters hold no strobe_edges")
+    whole = all(isinstance(count, (int, float)) and not isinstance(count, bool) and math.isfinite(count)
+                and count == int(count) for count in edges)
+    if len(edges) != 2 or not whole or edges[0] < 1 or not 0 <= edges[1] <= edges[0]:
+        raise ChainError("strobe_edges %s is not a count of launch edges and of those kept at the far end"
+                         % (list(edges),))
+    return int(edges[0] - edges[1]), int(edges[0])
 
 
 def committed_params(corner):
@@ -343,7 +388,7 @@ def train(env, params_path, run_dir, far_end="loopback", steps="all"):
     with subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, cwd=folder) as run:
         for line in run.stdout:
             lines.append(line)
-            if line.startswith("train:") or "training state" in line:
+            if line.startswith(("train:", "model: the strobe")) or "training state" in line:
                 progress(line.strip())
         status = run.wait()
     text = "".join(lines)
@@ -410,6 +455,10 @@ def main():
         run_dir = env["SIGNOFF_DIR"]
         progress("corner %s" % env["SIGNOFF_CORNER"])
         params = block_runs(env, run_dir, jobs=args.jobs)
+        lost, counted = strobe_loss(read_params(params))
+        if lost and args.command == "lane":
+            raise ChainError("the strobe lost %d of %d edges at the far end, so a transistor lane on the codes "
+                             "trained behind it has no meaning" % (lost, counted))
         codes, figures = train(env, params, run_dir)
         if args.command == "lane":
             import lane

@@ -56,13 +56,13 @@ module jdq_byte_model #(
 
   // Parameter keys
   localparam int  PULSE_CAP = 16384;
-  localparam int  KEYS = 28;
+  localparam int  KEYS = 29;
   localparam int  K_VDD = 0, K_TEMP = 1, K_PU = 2, K_PD = 3, K_ZQOFF = 4, K_RZQ = 5,
                   K_DT = 6, K_MAIN = 7, K_ROHM = 8, K_XA = 9, K_XB = 10, K_DRAM = 11,
                   K_DRAMVDD = 12, K_VREF = 13, K_TRIM = 14, K_SOFF = 15, K_SSIG = 16,
                   K_SNOISE = 17, K_SAPER = 18, K_LAUNCH = 19, K_DLY = 20, K_CKF = 21,
                   K_MINPULSE = 22, K_RXDLY = 23, K_SAMPLE = 24, K_RJ = 25, K_ZQPU = 26,
-                  K_ZQPD = 27;
+                  K_ZQPD = 27, K_EDGES = 28;
 
   function string key_name(input int id);
     case (id)
@@ -94,6 +94,7 @@ module jdq_byte_model #(
       K_RJ: return "rj_rms_s";
       K_ZQPU: return "r_zq_pu";
       K_ZQPD: return "r_zq_pd";
+      K_EDGES: return "strobe_edges";
       default: return "";
     endcase
   endfunction
@@ -104,6 +105,7 @@ module jdq_byte_model #(
       K_PU, K_PD, K_ZQPU, K_ZQPD: return 1024;
       K_VREF, K_TRIM: return 32;
       K_DLY: return 64;
+      K_EDGES: return 2;
       K_MAIN, K_XA, K_XB, K_DRAM: return 0;
       default: return 1;
     endcase
@@ -128,6 +130,7 @@ module jdq_byte_model #(
       K_LAUNCH: return -2e-9;
       K_CKF: return -250e-12;
       K_SAMPLE: return -500e-12;
+      K_EDGES: return 0.0;
       default: return 0.0;
     endcase
   endfunction
@@ -157,6 +160,7 @@ module jdq_byte_model #(
       K_RXDLY: return 1e-9;
       K_SAMPLE: return 500e-12;
       K_RJ: return 50e-12;
+      K_EDGES: return 1000.0;
       default: return 0.0;
     endcase
   endfunction
@@ -253,6 +257,23 @@ module jdq_byte_model #(
   bit    loaded = 0;
   int    seed = 1;
   real   rzq_ohm, rdrv_force, rodt_force, eye_scale;
+  int    edges_launched, edges_kept;
+  bit    strobe_lost;
+
+  // Timing keys of the strobe, which a strobe that lost edges may come without
+  function bit strobe_timing(input int id);
+    return id == K_LAUNCH || id == K_DLY || id == K_CKF;
+  endfunction
+
+  task check_key(input string path, input int id);
+    if (count[id] == 0) $fatal(1, "model: %s: key %s is missing", path, key_name(id));
+    if (key_size(id) != 0 && count[id] != key_size(id))
+      $fatal(1, "model: %s: key %s has %0d entries, %0d expected", path, key_name(id), count[id],
+             key_size(id));
+    for (int index = 0; index < count[id]; index++)
+      if (!seen[base[id] + index])
+        $fatal(1, "model: %s: key %s index %0d is missing", path, key_name(id), index);
+  endtask
 
   task read_params(input string path);
     int fd, line_number, fields, id, index, total;
@@ -305,16 +326,19 @@ module jdq_byte_model #(
     end
     $fclose(fd);
 
-    // Check that every key and index is there
-    for (id = 0; id < KEYS; id++) begin
-      if (count[id] == 0) $fatal(1, "model: %s: key %s is missing", path, key_name(id));
-      if (key_size(id) != 0 && count[id] != key_size(id))
-        $fatal(1, "model: %s: key %s has %0d entries, %0d expected", path, key_name(id), count[id],
-               key_size(id));
-      for (index = 0; index < count[id]; index++)
-        if (!seen[base[id] + index])
-          $fatal(1, "model: %s: key %s index %0d is missing", path, key_name(id), index);
-    end
+    // Check the edge counts first, because they decide whether the strobe timing must be there
+    check_key(path, K_EDGES);
+    if (p(K_EDGES, 0) != $floor(p(K_EDGES, 0)) || p(K_EDGES, 1) != $floor(p(K_EDGES, 1))
+        || p(K_EDGES, 0) < 1 || p(K_EDGES, 1) > p(K_EDGES, 0))
+      $fatal(1, "model: %s: strobe_edges %g, %g is not a count of launch edges and of those kept at the far end",
+             path, p(K_EDGES, 0), p(K_EDGES, 1));
+    edges_launched = $rtoi(p(K_EDGES, 0));
+    edges_kept = $rtoi(p(K_EDGES, 1));
+    strobe_lost = edges_kept < edges_launched;
+
+    // Check that every other key and index is there
+    for (id = 0; id < KEYS; id++)
+      if (!(strobe_lost && strobe_timing(id) && count[id] == 0)) check_key(path, id);
     $display("model: read %0d lines of %s", line_number, path);
   endtask
 
@@ -462,7 +486,7 @@ module jdq_byte_model #(
   task check_params();
     if ($abs(UI / dt - $rtoi(UI / dt + 0.5)) > 1e-6 * UI / dt)
       $fatal(1, "model: pulse_dt %g s does not divide the UI", dt);
-    for (int code = 1; code < 64; code++)
+    for (int code = 1; code < 64 && count[K_DLY] != 0; code++)
       assert (p(K_DLY, code) > p(K_DLY, code - 1))
         else $fatal(1, "model: dly_s is not monotonic at code %0d", code);
     for (int code = 1; code < 32; code++)
@@ -473,6 +497,11 @@ module jdq_byte_model #(
     for (int kind = 0; kind < KINDS; kind++)
       if (count[kind_key(kind)] < steps) $fatal(1, "model: %s is shorter than one UI", key_name(kind_key(kind)));
   endtask
+
+  function string strobe_reason();
+    return $sformatf("the strobe lost %0d of %0d edges at the far end", edges_launched - edges_kept,
+                     edges_launched);
+  endfunction
 
   // Plusargs and start-up
   initial begin
@@ -513,12 +542,14 @@ module jdq_byte_model #(
     for (int code = 0; code < 64; code++) dly_table[code] = p(K_DLY, code) * 1e12;
 
     // Strobe edge m crosses the far-end pad at strobe_start + m * UI, rising for even m.
-    // The DRAM's read strobe is edge-aligned with the data it returns.
+    // The DRAM's read strobe is edge-aligned with the data it returns. A timing key that a strobe
+    // with lost edges left out reads as zero here and then only paces rck.
     data_kind = dram_mode ? DRAM : MAIN;
     data_latency = dram_mode ? DRAM_LATENCY : 0;
     strobe_start = 1e12 * (dram_mode ? T_BIT0 + DRAM_LATENCY * UI + t50_dram : T_BIT0 + t50_main + p(K_LAUNCH, 0));
     $display("model: corner %.3f V %.0f C, far end %s, data 50%% point %.1f ps after launch, seed %0d",
              vdd, p(K_TEMP, 0), far_end, 1e12 * (dram_mode ? t50_dram : t50_main), seed);
+    if (strobe_lost) $display("model: %s, so the slicers receive no data", strobe_reason());
     loaded = 1;
   end
 
@@ -759,6 +790,12 @@ module jdq_byte_model #(
         int  slot, phase, shift, data_shift, row, x_row_a, x_row_b, group, which;
         real v, threshold;
         if (!codes_known[g]) return 1'bx;
+
+        // Answer at random on data after a strobe that lost edges, because its demux slips
+        if (strobe_lost && !cal[g]) begin
+          noise_index = noise_index == NOISE_SAMPLES - 1 ? 0 : noise_index + 1;
+          return unit_noise[noise_index] > 0;
+        end
         which = 2 * g + slicer;
         if (!cal[g] && t >= T_BIT0_PS) begin
           slot = $rtoi((t - T_BIT0_PS) * PHASES_PER_PS + 0.5);
@@ -1046,6 +1083,21 @@ module jdq_byte_model #(
     centre = found ? (opening + closing) / 2 : peak;
     width = found ? (closing - opening) / EYE_PHASES : 0.0;
     if (width > 1.0) width = 1.0;
+
+    // Close the eye behind a strobe that lost edges
+    // The data eye is still printed for reference, but no instant samples it, so the margin is
+    // that of a closed eye and the sampling instant is taken half a UI from the centre.
+    if (strobe_lost) begin
+      $display("model: %s, so the eye is closed (the data alone gives %.2f mV and %.3f UI at vref)",
+               strobe_reason(), 1e3 * (eye_high[peak] - eye_low[peak]), width);
+      $display("model.eye_height_mv = %.2f", 0.0);
+      $display("model.eye_width_ui = %.3f", 0.0);
+      $display("model.margin_ui = %.3f", -0.5);
+      $display("model.rj_rms_ps = %.2f", 1e12 * p(K_RJ, 0));
+      $display("model.noise_rms_mv = %.2f", 1e3 * noise_rms);
+      $display("model.sample_offset_ui = %.3f", 0.5);
+      return;
+    end
 
     // Heights on a flat eye differ only by rounding, so ties within 1 uV go to the centre
     best = peak;

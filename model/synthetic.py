@@ -90,6 +90,9 @@ def typical():
         "rx_delay_s": [30e-12],
         "sample_offset_s": [40e-12],
         "rj_rms_s": [3e-12],
+
+        # Every launch edge of the transmit-pair window reaches the far end
+        "strobe_edges": [4, 4],
     }
 
 

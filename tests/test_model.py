@@ -423,3 +423,40 @@ def test_unknown_code_stops(top):
 
 def test_ramps_are_not_modelled(top):
     stops(simulate(top, os.path.join(ROOT, "tests/cases/model_synthetic.params"), "+vdd_ramp"), "not modelled")
+
+
+def test_missing_edge_counts_stop(top, tmp_path):
+    path = broken(tmp_path, lambda text: re.sub(r"^strobe_edges .*\n", "", text, flags=re.M))
+    stops(simulate(top, path), "strobe_edges is missing")
+
+
+def test_one_edge_count_stops(top, tmp_path):
+    path = broken(tmp_path, lambda text: text.replace("strobe_edges 1 4\n", ""))
+    stops(simulate(top, path), "strobe_edges has 1 entries, 2 expected")
+
+
+@pytest.mark.parametrize("launched, kept", [("4", "3.5"), ("4", "5"), ("0", "0"), ("4.25", "4")])
+def test_garbled_edge_counts_stop(top, tmp_path, launched, kept):
+    counts = "strobe_edges 0 %s\nstrobe_edges 1 %s\n" % (launched, kept)
+    path = broken(tmp_path, lambda text: text.replace("strobe_edges 0 4\nstrobe_edges 1 4\n", counts))
+    stops(simulate(top, path), "is not a count of launch edges")
+
+
+def test_lost_edges_close_the_eye(top, tmp_path):
+    # The data eye itself stays open, and only the strobe closes it
+    params = os.path.join(ROOT, "tests/cases/model_synthetic.params")
+    plain = figures(simulate(top, params))
+    result = simulate(top, broken(tmp_path, lambda text: text.replace("strobe_edges 1 4\n", "strobe_edges 1 1\n")))
+    values = figures(result)
+    assert "the strobe lost 3 of 4 edges at the far end, so the eye is closed" in result.stdout
+    assert "the data alone gives %.2f mV" % plain["model.eye_height_mv"] in result.stdout
+    assert values["model.eye_height_mv"] == 0.0 and values["model.eye_width_ui"] == 0.0
+    assert values["model.margin_ui"] == -0.5 and values["model.sample_offset_ui"] == 0.5
+    assert values["model.rj_rms_ps"] == plain["model.rj_rms_ps"]
+
+
+def test_more_edges_kept_in_a_longer_run_change_nothing(top, tmp_path):
+    params = os.path.join(ROOT, "tests/cases/model_synthetic.params")
+    longer = broken(tmp_path, lambda text: text.replace("strobe_edges 0 4\nstrobe_edges 1 4\n",
+                                                       "strobe_edges 0 8\nstrobe_edges 1 8\n"))
+    assert figures(simulate(top, longer)) == figures(simulate(top, params))
