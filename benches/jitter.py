@@ -223,3 +223,50 @@ def data_lead(time, output, clock, clock_b, threshold, t_start, t_stop=math.inf,
     if np.any(np.abs(select - select_b) > (select - ends) / 2):
         raise ValueError("clock and clock_b select more than a quarter period apart")
     return _summary(np.minimum(select, select_b) - times, directions, np.min)
+
+
+def retimer_window(time, data, clock, threshold, t_start, t_stop=math.inf, min_edges=4):
+    """Return the setup and hold of a retimer's input against the rising clock edge that closes it.
+
+    Each data crossing from t_start to t_stop holds from the last closing edge before it and
+    sets up for the first closing edge after it. setup_s and hold_s are the shortest of each,
+    and the rise and fall entries the shortest of each data direction.
+    """
+    times, directions = _stream(time, data, threshold, t_start, t_stop, min_edges)
+    closing = _clock(time, clock, threshold, True)
+
+    # Find the closing edges on either side of each crossing
+    before = np.searchsorted(closing, times, side="left") - 1
+    if np.any(before < 0):
+        raise ValueError("a data crossing at %g s has no closing edge before it" % times[np.argmax(before < 0)])
+    after = before + 1
+    if np.any(after >= closing.size):
+        raise ValueError("no closing edge follows the data crossing at %g s"
+                         % times[np.argmax(after >= closing.size)])
+
+    setup = _summary(closing[after] - times, directions, np.min)
+    hold = _summary(times - closing[before], directions, np.min)
+    return dict(setup_s=setup["worst_s"], hold_s=hold["worst_s"],
+                setup_rise_s=setup["rise_s"], setup_fall_s=setup["fall_s"],
+                hold_rise_s=hold["rise_s"], hold_fall_s=hold["fall_s"], edges=setup["edges"])
+
+
+def pair_offset(time, clock, clock_b, threshold, t_start, t_stop=math.inf, min_edges=4):
+    """Mean time by which clock_b crosses after clock, for each edge of clock, in seconds.
+
+    Each edge of clock pairs with the opposite edge of clock_b nearest to it, which must
+    lie within a quarter of the clock's mean period.
+    """
+    times, directions = _stream(time, clock, threshold, t_start, t_stop, min_edges)
+    period = 2 * float(np.mean(np.diff(times)))
+    found = {}
+    for direction, name in ((1, "rise_s"), (0, "fall_s")):
+        edges = _clock(time, clock_b, threshold, rising=direction == 0)
+        own = times[directions == direction]
+        nearest = edges[np.clip(np.searchsorted(edges, own), 1, edges.size - 1) - 1]
+        later = edges[np.clip(np.searchsorted(edges, own), 0, edges.size - 1)]
+        pick = np.where(np.abs(later - own) < np.abs(nearest - own), later, nearest)
+        if own.size == 0 or np.any(np.abs(pick - own) > period / 4):
+            raise ValueError("an edge of the clock has no opposite edge of its complement nearby")
+        found[name] = float(np.mean(pick - own))
+    return found

@@ -23,13 +23,29 @@ BRANCHES = {"xb33": None, "xb8": 3, "xb4": 2, "xb2": 1, "xb1": 0}
 NODES = ["ck_g", "ckb_g", "ev_r", "od_r", "evp_r", "odp_r"]
 NODES += ["%s.%s" % (branch, node) for branch in BRANCHES
           for node in ("d", "pu1", "pu2", "pug", "pd1", "pd2", "pdg")]
-LIMITS = {"data_lead_ps": (100, None), "latch_delay_ps": (None, 900), "flop_cq_ps": (None, 400),
-          "max_tau_ps": (None, 100), "pad_skew_ps": (-5, 5)}
+RETIMERS = {"ev": "xrev", "evp": "xrevp", "od": "xrod", "odp": "xrodp"}
+
+# Plan limits and the design's own margins
+# latch_delay_ps is printed with no bound, because the latches open on ck_g, which trails
+# ser8's launch edge by the clock gate's delay. data_lead_ps bounds them against their mux clock.
+LIMITS = {"data_lead_ps": (100, None), "flop_cq_ps": (None, 400), "max_tau_ps": (None, 100),
+          "pad_skew_ps": (-5, 5)}
+MARGINS = {"retimer_hold_ps": (50, None)}
 
 
 def driver_nodes(netlist, driver=DRIVER):
     """Probed nets inside the driver's txout, keyed by the name that their figures take."""
     return {node.replace(".", "_"): "%s.%s" % (driver, benchenv.stage_net(netlist, node)) for node in NODES}
+
+
+def retimer_inputs(driver=DRIVER):
+    """The nets at the retimers' inputs, keyed by stream.
+
+    A port of txout takes the name of the net outside it in ngspice, so each stream is
+    probed on the slice's net that feeds the port.
+    """
+    outside = driver.rsplit(".", 1)[0]
+    return {stream: "%s.%s" % (outside, stream) for stream in RETIMERS}
 
 
 def mux_streams(branch, tap=TAP):
@@ -67,26 +83,52 @@ def retiming(time, waves, nodes, launch, vdd, t_start, t_stop, tap=TAP):
     return found
 
 
-def limit_lines(lines):
-    """Progress lines that hold the printed figures against the specification's limits."""
+def retimer_windows(time, waves, nodes, inputs, vdd, t_start, t_stop):
+    """Return each retimer's setup and hold against its closing ck_g edge, and the worst of each, in seconds.
+
+    The ev and evp latches close and the od and odp flops take their input on the rising edge of ck_g.
+    """
+    clock = waves["v(%s)" % nodes["ck_g"]]
+    setups, holds = [], []
+    for stream in RETIMERS:
+        window = jitter.retimer_window(time, waves["v(%s)" % inputs[stream]], clock, vdd / 2, t_start, t_stop)
+        setups.append(("%s_setup" % stream, window["setup_s"]))
+        holds.append(("%s_hold" % stream, window["hold_s"]))
+    found = [pair for both in zip(setups, holds) for pair in both]
+    found.append(("retimer_setup", min(value for _, value in setups)))
+    found.append(("retimer_hold", min(value for _, value in holds)))
+    return found
+
+
+def bound_lines(lines, limits, source):
     values = dict(line.split(" = ") for line in lines)
     report = []
-    for name, (low, high) in LIMITS.items():
+    for name, (low, high) in limits.items():
         value = float(values[name])
         met = (low is None or value >= low) and (high is None or value <= high)
         if low is not None and high is not None:
             bound = "from %g to %g ps" % (low, high)
         else:
             bound = "at least %g ps" % low if low is not None else "at most %g ps" % high
-        report.append("txdj: %s is %s, the specification's limit is %s, %s"
-                      % (name, values[name], bound, "met" if met else "NOT MET"))
+        report.append("txdj: %s is %s, %s is %s, %s" % (name, values[name], source, bound,
+                                                        "met" if met else "NOT MET"))
     return report
+
+
+def limit_lines(lines):
+    """Progress lines that hold the printed figures against the specification's limits."""
+    return bound_lines(lines, LIMITS, "the specification's limit")
+
+
+def margin_lines(lines):
+    """Progress lines that hold the retimers' figures against the design's own margins."""
+    return bound_lines(lines, MARGINS, "the design's margin")
 
 
 def figures(result, taus, timing=()):
     """Return the printed figures, and refuse any that is missing or not finite.
 
-    timing holds (name, seconds) pairs from retiming, printed in ps after the pad's figures.
+    timing holds (name, seconds) pairs from retiming and retimer_windows, printed in ps after the pad's figures.
     """
     values = [("dj_pct", 100 * result["dj_ui"], "%.3f"), ("dj_ps", 1e12 * result["dj_s"], "%.2f"),
               ("even_ui_ps", 1e12 * result["even_ui_s"], "%.2f"),
@@ -154,7 +196,7 @@ def far_end(deck, control=True):
              "r_stn stn 0 50", "r_stf stf 0 50", "r_scn scn 0 50", "r_scf scf 0 50")
 
 
-def build(env, codes, t_capture, words, tmax, table, nodes):
+def build(env, codes, t_capture, words, tmax, table, nodes, inputs):
     deck = Deck("* transmitter jitter", env)
     for path in ("slice/txslice.spice", "channel/channel.spice"):
         deck.include(path)
@@ -198,6 +240,7 @@ def build(env, codes, t_capture, words, tmax, table, nodes):
 
     # Write the waves with enough digits for sub-picosecond crossings
     probes = ["v(dqn)", "v(%s)" % LAUNCH] + ["v(%s)" % net for net in nodes.values()]
+    probes += ["v(%s)" % net for net in inputs.values()]
     deck.add(".save %s" % " ".join(probes),
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
              "tran 1p %g 0 %g" % (tstop, tmax),
@@ -227,7 +270,8 @@ def main():
     if os.path.exists(table):
         os.remove(table)
     nodes = driver_nodes(env["SIGNOFF_NETLIST"])
-    deck, sent, probes, tstop = build(env, codes, t_capture, args.words, args.tmax, table, nodes)
+    inputs = retimer_inputs()
+    deck, sent, probes, tstop = build(env, codes, t_capture, args.words, args.tmax, table, nodes, inputs)
     print("txdj: simulating %d PRBS7 bits into the channel, time step at most %g ps"
           % (len(sent), args.tmax * 1e12), flush=True)
     cpu = run(deck, os.path.join(run_dir, "txdj.sp"), os.path.join(run_dir, "txdj.log"))
@@ -272,10 +316,23 @@ def main():
     except ValueError as error:
         fail("retimers and mux inputs: %s" % error)
 
+    # Time each retimer's input against its closing edge
+    try:
+        timing += retimer_windows(time, data, nodes, inputs, vdd, t_start, t_stop)
+        pair = jitter.pair_offset(time, data["v(%s)" % nodes["ck_g"]], data["v(%s)" % nodes["ckb_g"]], vdd / 2,
+                                  t_start, t_stop)
+        timing += [("clock_pair_rise", pair["rise_s"]), ("clock_pair_fall", pair["fall_s"])]
+    except ValueError as error:
+        fail("retimer and clock pair timing: %s" % error)
+    found = dict(timing)
+    thinnest = min(RETIMERS, key=lambda stream: found["%s_hold" % stream])
+    print("txdj: thinnest retimer hold %s, %.1f ps after the closing ck_g edge"
+          % (RETIMERS[thinnest], found["%s_hold" % thinnest] * 1e12), flush=True)
+
     # Print the figures after their limit checks
     try:
         lines = figures(result, taus, timing)
-        checks = limit_lines(lines)
+        checks = limit_lines(lines) + margin_lines(lines)
     except (KeyError, TypeError, ValueError) as error:
         fail("figures: %s" % error)
     print("\n".join(checks), flush=True)

@@ -1,4 +1,5 @@
 # Jitter measurement tests
+import importlib.util
 import math
 import os
 import sys
@@ -10,6 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import jitter  # noqa: E402
 import measure  # noqa: E402
+import txdj  # noqa: E402
 
 UI = 500e-12
 EDGE = 100e-12
@@ -396,3 +398,283 @@ def test_latch_delay_needs_a_launch_before_each_opening():
     late = clock(3 * PERIOD)
     with pytest.raises(ValueError):
         jitter.latch_delay(waves["time"], waves["output"], waves["ck_g"], late, 0.9, 0.0)
+
+
+# Retimer setup and hold
+
+RISE = 150e-12
+FALL = 130e-12
+AFTER_START = 2e-9
+
+
+def launched(rise=RISE, fall=FALL, moved=None, bits=STREAM):
+    # Change in period k at k * PERIOD plus the delay of the direction, or at moved[k]
+    moved = moved or {}
+    changes = [(k * PERIOD + moved.get(k, rise if bits[k] else fall), bits[k])
+               for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
+    return levels(changes, bits[0], (len(STREAM) + 3) * PERIOD)[1]
+
+
+def window(data, ck_g=None, time=None, t_start=AFTER_START):
+    waves = retimed(RISE, FALL, 0.0)
+    time = waves["time"] if time is None else time
+    ck_g = waves["ck_g"] if ck_g is None else ck_g
+    return jitter.retimer_window(time, data, ck_g, 0.9, t_start)
+
+
+def planted(tmp_path, old, new):
+    # Import a copy of jitter.py with one line changed
+    source = open(os.path.join(ROOT, "benches", "jitter.py")).read()
+    assert source.count(old) == 1
+    path = tmp_path / "jitter_planted.py"
+    path.write_text(source.replace(old, new))
+    spec = importlib.util.spec_from_file_location("jitter_planted", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_window_of_a_stream_launched_before_the_gated_clock():
+    # Launched at ck rising and closed GATE later on ck_g rising
+    result = window(launched())
+    report("setup_ps", result["setup_s"] * 1e12)
+    report("hold_ps", result["hold_s"] * 1e12)
+    assert result["hold_s"] == pytest.approx(FALL - GATE, abs=1e-14)
+    assert result["hold_rise_s"] == pytest.approx(RISE - GATE, abs=1e-14)
+    assert result["hold_fall_s"] == pytest.approx(FALL - GATE, abs=1e-14)
+    assert result["setup_s"] == pytest.approx(PERIOD + GATE - RISE, abs=1e-14)
+    assert result["setup_rise_s"] == pytest.approx(PERIOD + GATE - RISE, abs=1e-14)
+    assert result["setup_fall_s"] == pytest.approx(PERIOD + GATE - FALL, abs=1e-14)
+    assert result["edges"] == sum(a != b for k, (a, b) in enumerate(zip(STREAM, STREAM[1:]), 1)
+                                  if k * PERIOD > AFTER_START)
+
+
+def test_window_on_the_falling_edge_gives_another_answer():
+    # ckb_g rises where ck_g falls, half a period after the closing edge
+    waves = retimed(RISE, FALL, 0.0)
+    result = window(launched(), ck_g=waves["ckb_g"])
+    assert result["hold_s"] == pytest.approx(PERIOD / 2 + FALL - GATE, abs=1e-14)
+    assert result["setup_s"] == pytest.approx(PERIOD / 2 + GATE - RISE, abs=1e-14)
+    assert result["hold_s"] != pytest.approx(FALL - GATE, abs=10e-12)
+
+
+def test_a_swapped_closing_edge_is_caught(tmp_path):
+    # Take the falling clock edge in a copy and check that the known answer no longer holds
+    module = planted(tmp_path, "closing = _clock(time, clock, threshold, True)",
+                     "closing = _clock(time, clock, threshold, False)")
+    waves = retimed(RISE, FALL, 0.0)
+    result = module.retimer_window(waves["time"], launched(), waves["ck_g"], 0.9, AFTER_START)
+    report("swapped_hold_ps", result["hold_s"] * 1e12)
+    assert result["hold_s"] != pytest.approx(FALL - GATE, abs=10e-12)
+    assert result["setup_s"] != pytest.approx(PERIOD + GATE - RISE, abs=10e-12)
+
+
+def test_a_swapped_setup_and_hold_is_caught(tmp_path):
+    module = planted(tmp_path, "setup = _summary(closing[after] - times, directions, np.min)",
+                     "setup = _summary(times - closing[before], directions, np.min)")
+    waves = retimed(RISE, FALL, 0.0)
+    result = module.retimer_window(waves["time"], launched(), waves["ck_g"], 0.9, AFTER_START)
+    assert result["setup_s"] != pytest.approx(PERIOD + GATE - RISE, abs=10e-12)
+
+
+def test_twice_the_timing_gives_twice_the_window():
+    waves = retimed(RISE, FALL, 0.0)
+    result = window(launched(), time=2 * waves["time"], t_start=2 * AFTER_START)
+    assert result["hold_s"] == pytest.approx(2 * (FALL - GATE), abs=1e-14)
+    assert result["setup_s"] == pytest.approx(2 * (PERIOD + GATE - RISE), abs=1e-14)
+    assert result["hold_s"] != pytest.approx(FALL - GATE, abs=10e-12)
+
+
+@pytest.mark.parametrize("first, second", [(100e-12, 115e-12), (115e-12, 100e-12)])
+def test_hold_takes_the_earliest_change_in_either_order(first, second):
+    # Move the rising change of period 4 and the one of period 13 early
+    result = window(launched(moved={4: first, 13: second}))
+    report("hold_ps", result["hold_s"] * 1e12)
+    assert result["hold_s"] == pytest.approx(100e-12 - GATE, abs=1e-14)
+    assert result["hold_rise_s"] == pytest.approx(100e-12 - GATE, abs=1e-14)
+    assert result["hold_fall_s"] == pytest.approx(FALL - GATE, abs=1e-14)
+
+
+@pytest.mark.parametrize("first, second", [(1010e-12, 990e-12), (990e-12, 1010e-12)])
+def test_setup_takes_the_latest_change_in_either_order(first, second):
+    # Move the falling change of period 5 and the one of period 12 late, both still before the next edge
+    result = window(launched(moved={5: first, 12: second}))
+    report("setup_ps", result["setup_s"] * 1e12)
+    assert result["setup_s"] == pytest.approx(PERIOD + GATE - 1010e-12, abs=1e-14)
+    assert result["setup_fall_s"] == pytest.approx(PERIOD + GATE - 1010e-12, abs=1e-14)
+    assert result["setup_rise_s"] == pytest.approx(PERIOD + GATE - RISE, abs=1e-14)
+
+
+def test_a_change_after_the_next_edge_counts_against_the_later_edge():
+    # A change past the closing edge of the next period holds from that edge
+    result = window(launched(moved={5: 1100e-12}))
+    assert result["hold_s"] == pytest.approx(1100e-12 - PERIOD - GATE, abs=1e-14)
+
+
+def test_a_glitch_before_the_closing_edge_is_measured():
+    # Pulse the held data of period 6 across the threshold 30 ps before the edge of period 7
+    data = launched()
+    time = retimed(RISE, FALL, 0.0)["time"]
+    centre = 7 * PERIOD + GATE - 30e-12 - 20e-12
+    span = (time > centre - 20e-12) & (time < centre + 20e-12)
+    data = data.copy()
+    data[span] = 1.8 - data[span]
+    result = window(data)
+    assert result["setup_s"] == pytest.approx(30e-12, abs=1.5e-12)
+
+
+@pytest.mark.parametrize("change", ["flat_clock", "late_clock", "clock_stops", "flat_data", "short_data",
+                                    "short_clock", "nan_data", "nan_clock", "text", "empty", "one_change"])
+def test_window_rejects(change):
+    waves = retimed(RISE, FALL, 0.0)
+    time, data, ck_g = waves["time"], launched(), waves["ck_g"]
+    if change == "flat_clock":
+        ck_g = np.zeros(time.size)
+    elif change == "late_clock":
+        ck_g = clock(10 * PERIOD)
+    elif change == "clock_stops":
+        ck_g = np.where(time < 10 * PERIOD, ck_g, 0.0)
+    elif change == "flat_data":
+        data = np.full(time.size, 1.8)
+    elif change == "short_data":
+        data = data[:-1]
+    elif change == "short_clock":
+        ck_g = ck_g[:-1]
+    elif change == "nan_data":
+        data = data.copy()
+        data[data.size // 2] = math.nan
+    elif change == "nan_clock":
+        ck_g = ck_g.copy()
+        ck_g[ck_g.size // 3] = math.nan
+    elif change == "text":
+        data = "0 1.8"
+    elif change == "empty":
+        data = np.array([])
+    elif change == "one_change":
+        # One rise after the start and nothing more
+        data = np.where(time > 5 * PERIOD, 1.8, 0.0)
+    with pytest.raises(ValueError):
+        jitter.retimer_window(time, data, ck_g, 0.9, AFTER_START)
+
+
+# Retimer figures of the transmitter jitter bench
+
+def bench_waves(delays):
+    # ck_g and the four retimer inputs as the bench's table names them
+    waves = retimed(RISE, FALL, 0.0)
+    nodes = {"ck_g": "xtx.xdrv.ck_g"}
+    inputs = txdj.retimer_inputs()
+    table = {"v(xtx.xdrv.ck_g)": waves["ck_g"]}
+    for stream, (rise, fall) in delays.items():
+        table["v(%s)" % inputs[stream]] = launched(rise, fall)
+    return waves["time"], table, nodes, inputs
+
+
+def test_retimer_inputs_are_the_slice_nets():
+    assert txdj.retimer_inputs() == {"ev": "xtx.ev", "evp": "xtx.evp", "od": "xtx.od", "odp": "xtx.odp"}
+
+
+@pytest.mark.parametrize("thin, wide", [("ev", "odp"), ("odp", "ev")])
+def test_retimer_windows_name_each_retimer_and_the_worst(thin, wide):
+    delays = {"ev": (150e-12, 130e-12), "evp": (150e-12, 130e-12), "od": (150e-12, 130e-12),
+              "odp": (150e-12, 130e-12)}
+    delays[thin] = (120e-12, 125e-12)
+    delays[wide] = (300e-12, 280e-12)
+    time, table, nodes, inputs = bench_waves(delays)
+    found = dict(txdj.retimer_windows(time, table, nodes, inputs, 1.8, AFTER_START, math.inf))
+    for name, value in sorted(found.items()):
+        report(name + "_ps", value * 1e12)
+    assert found["%s_hold" % thin] == pytest.approx(120e-12 - GATE, abs=1e-14)
+    assert found["%s_setup" % wide] == pytest.approx(PERIOD + GATE - 300e-12, abs=1e-14)
+    assert found["retimer_hold"] == pytest.approx(120e-12 - GATE, abs=1e-14)
+    assert found["retimer_setup"] == pytest.approx(PERIOD + GATE - 300e-12, abs=1e-14)
+    assert set(found) == {"%s_%s" % (stream, part) for stream in ("ev", "evp", "od", "odp", "retimer")
+                          for part in ("setup", "hold")}
+
+
+def test_retimer_windows_fail_on_a_missing_input():
+    time, table, nodes, inputs = bench_waves({"ev": (150e-12, 130e-12), "od": (150e-12, 130e-12),
+                                              "odp": (150e-12, 130e-12)})
+    with pytest.raises(KeyError):
+        txdj.retimer_windows(time, table, nodes, inputs, 1.8, AFTER_START, math.inf)
+
+
+TIMING = [("data_lead", 144e-12), ("latch_delay", 910e-12), ("flop_cq", 330e-12)]
+RESULT = dict(dj_ui=0.05, dj_s=25e-12, even_ui_s=500e-12, odd_ui_s=500e-12, rise_offset_s=1e-12,
+              fall_offset_s=0.0, crossings=64)
+
+
+@pytest.mark.parametrize("hold, verdict", [(70e-12, "met"), (50e-12, "met"), (49e-12, "NOT MET"),
+                                           (25e-12, "NOT MET")])
+def test_margin_line_holds_the_retimer_hold_to_50_ps(hold, verdict):
+    timing = TIMING + [("retimer_setup", 900e-12), ("retimer_hold", hold)]
+    lines = txdj.figures(RESULT, {"xb1_pd1": 95e-12}, timing)
+    checks = txdj.margin_lines(lines)
+    print("\n".join(checks))
+    assert "retimer_hold_ps = %.1f" % (hold * 1e12) in lines
+    assert len(checks) == 1 and checks[0].endswith(", " + verdict)
+
+
+def test_latch_delay_is_printed_without_a_limit():
+    timing = TIMING + [("retimer_setup", 900e-12), ("retimer_hold", 70e-12)]
+    lines = txdj.figures(RESULT, {"xb1_pd1": 95e-12}, timing)
+    checks = txdj.limit_lines(lines) + txdj.margin_lines(lines)
+    assert "latch_delay_ps = 910.0" in lines
+    assert not [line for line in checks if "latch_delay" in line]
+    assert [line for line in checks if "data_lead_ps is 144.0" in line][0].endswith(", met")
+
+
+def test_margin_line_refuses_a_missing_hold():
+    with pytest.raises(KeyError):
+        txdj.margin_lines(txdj.figures(RESULT, {"xb1_pd1": 95e-12}, TIMING))
+
+
+# ck_g against ckb_g
+
+def clock_pair(rise_lag, fall_lag, period=1e-9, edge=40e-12, cycles=8, dt=1e-12):
+    """ck_g and a complement that crosses rise_lag after each rising and fall_lag after each falling edge."""
+    time = np.arange(0.0, cycles * period, dt)
+    rises = np.arange(cycles) * period + 0.25 * period
+    clock = np.zeros_like(time)
+    clock_b = np.zeros_like(time)
+    for start in rises:
+        clock += np.clip((time - start) / edge + 0.5, 0, 1) - np.clip((time - start - period / 2) / edge + 0.5, 0, 1)
+        clock_b += (np.clip((time - start - rise_lag) / edge + 0.5, 0, 1)
+                    - np.clip((time - start - period / 2 - fall_lag) / edge + 0.5, 0, 1))
+    return time, 1.8 * clock, 1.8 * (1 - clock_b)
+
+
+def test_pair_offset_of_a_known_pair():
+    time, clock, clock_b = clock_pair(12e-12, -7e-12)
+    found = jitter.pair_offset(time, clock, clock_b, 0.9, 1e-9, 7e-9)
+    assert found["rise_s"] == pytest.approx(12e-12, abs=0.05e-12)
+    assert found["fall_s"] == pytest.approx(-7e-12, abs=0.05e-12)
+
+
+def test_pair_offset_with_the_clocks_swapped_changes_sign_and_edge():
+    time, clock, clock_b = clock_pair(12e-12, -7e-12)
+    found = jitter.pair_offset(time, clock_b, clock, 0.9, 1e-9, 7e-9)
+    assert found["fall_s"] == pytest.approx(-12e-12, abs=0.05e-12)
+    assert found["rise_s"] == pytest.approx(7e-12, abs=0.05e-12)
+
+
+def test_pair_offset_scales_with_time():
+    time, clock, clock_b = clock_pair(12e-12, -7e-12)
+    found = jitter.pair_offset(2 * time, clock, clock_b, 0.9, 2e-9, 14e-9)
+    assert found["rise_s"] == pytest.approx(24e-12, abs=0.1e-12)
+    assert found["rise_s"] != pytest.approx(12e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("bad", ["flat", "nan", "short", "far"])
+def test_pair_offset_of_a_garbled_pair_fails(bad):
+    time, clock, clock_b = clock_pair(12e-12, -7e-12)
+    if bad == "flat":
+        clock_b = np.zeros_like(clock_b)
+    elif bad == "nan":
+        clock_b[5000] = np.nan
+    elif bad == "short":
+        clock_b = clock_b[:-3]
+    else:
+        time, clock, clock_b = clock_pair(400e-12, 0.0)
+    with pytest.raises(ValueError):
+        jitter.pair_offset(time, clock, clock_b, 0.9, 1e-9, 7e-9)
