@@ -14,8 +14,8 @@ class BlockRunError(Exception):
     pass
 
 
-def progress(text):
-    print("chain: " + text, file=sys.stderr, flush=True)
+def progress(text, tool="chain"):
+    print("%s: %s" % (tool, text), file=sys.stderr, flush=True)
 
 
 def code_bits(value, width):
@@ -64,8 +64,11 @@ def pulse_points(start, width, edge, high, low=0.0):
     return [(0.0, low), (rise, low), (rise + edge, high), (fall, high), (fall + edge, low)]
 
 
-def run_decks(jobs, limit=2):
-    """Run (name, deck path) jobs, at most limit at once, and return name -> (log, cpu seconds, peak MB)."""
+def run_decks(jobs, limit=2, tool="chain", done=DONE):
+    """Run (name, deck path) jobs, at most limit at once, and return name -> (log, cpu seconds, peak MB).
+
+    Every deck must echo done before it quits, unless done is None.
+    """
     waiting = list(jobs)
     running = {}
     results = {}
@@ -80,22 +83,26 @@ def run_decks(jobs, limit=2):
                 f.write("set ngbehavior=hs\n")
             log = open(path + ".log", "w")
             process = subprocess.Popen(["ngspice", "-b", path], stdout=log, stderr=subprocess.STDOUT, cwd=folder)
-            running[process.pid] = (name, path, log, time.monotonic())
-            progress("started %s" % name)
+
+            # Hold the process object until wait4 reaps it. The next Popen polls a dropped
+            # object and can reap the child first, after which wait4 never sees its exit.
+            running[process.pid] = (name, path, log, time.monotonic(), process)
+            progress("started %s" % (name,), tool)
         pid, status, usage = os.wait4(-1, 0)
         if pid not in running:
             continue
-        name, path, log, started = running.pop(pid)
+        name, path, log, started, process = running.pop(pid)
         log.close()
         cpu = usage.ru_utime + usage.ru_stime
         peak = usage.ru_maxrss / 1024
         with open(path + ".log") as f:
             text = f.read()
         code = os.waitstatus_to_exitcode(status)
+        process.returncode = code
         lowered = text.lower()
         if code != 0:
             failures.append("%s: ngspice exited with %d, see %s.log" % (name, code, path))
-        elif DONE not in text:
+        elif done is not None and done not in text:
             failures.append("%s: ngspice stopped before the end, see %s.log" % (name, path))
         else:
             for bad in ("timestep too small", "simulation interrupted", "singular matrix", "no such vector"):
@@ -103,7 +110,8 @@ def run_decks(jobs, limit=2):
                     failures.append("%s: ngspice reported '%s', see %s.log" % (name, bad, path))
                     break
         results[name] = (text, cpu, peak)
-        progress("%s took %.1f CPU s (%.1f s wall, %.0f MB peak)" % (name, cpu, time.monotonic() - started, peak))
+        progress("%s took %.1f CPU s (%.1f s wall, %.0f MB peak)" % (name, cpu, time.monotonic() - started, peak),
+                 tool)
     if failures:
         raise BlockRunError("; ".join(failures))
     return results

@@ -1,10 +1,9 @@
 # Output stage held at a level
 import math
 import os
-import subprocess
-import time
 
 import benchenv
+import blockrun_deck
 
 PERIOD = 1e-9
 PERIODS = 4
@@ -16,9 +15,14 @@ RAIL = 0.05
 DRIFT_V = 0.5e-3
 SPREAD = 5e-4
 BRANCHES = ("xb33", "xb8", "xb4", "xb2", "xb1")
-TAP_BIT = {"xb33": None, "xb8": 3, "xb4": 2, "xb2": 1, "xb1": 0}
 PREDRIVER = ("d", "pug", "pdg")
 STREAMS = ("ev", "od", "evp", "odp")
+HELD = ("ev_r", "od_r", "evp_r", "odp_r", "ck_g", "ckb_g")
+DONE = blockrun_deck.DONE
+
+# Retimer nodes that hold the data, and whether each holds it inverted
+STATE = {"ev": (("m", 0), ("mb", 1)), "evp": (("m", 0), ("mb", 1)),
+         "od": (("m", 0), ("mb", 1), ("s", 1), ("q", 0)), "odp": (("m", 0), ("mb", 1), ("s", 1), ("q", 0))}
 
 
 def clock(level):
@@ -45,21 +49,26 @@ def clock_lines(vdd, level, ck="ck", ckb="ckb"):
     return lines, stop
 
 
+def state_terms(netlist, data, vdd, names, prefix="xtx"):
+    """Node assignments that put the named retimers in the held data's state."""
+    terms = []
+    for name in names:
+        bit = data[name]
+        for node, inverted in STATE[name]:
+            path = benchenv.stage_net(netlist, "xr%s.%s" % (name, node))
+            terms.append("v(%s.%s)=%g" % (prefix, path, (1 - bit if inverted else bit) * vdd))
+    return terms
+
+
 def flop_ic(netlist, data, vdd, prefix="xtx"):
-    """Start the od and odp flops' slaves in the held data's state.
+    """Start the od and odp flops, master and slave, in the held data's state.
 
     The flops' slaves hold whatever the operating point picks while ck is low. A wrong
     pick flips d at the first edge, and the kick on the control lines takes about a
     microsecond to leave the DAC's high-impedance output, so the state is forced here
     and the clocked run then has to keep it.
     """
-    terms = []
-    for name in ("od", "odp"):
-        bit = data[name]
-        for node, value in (("s", 1 - bit), ("q", bit)):
-            path = benchenv.stage_net(netlist, "xr%s.%s" % (name, node))
-            terms.append("v(%s.%s)=%g" % (prefix, path, value * vdd))
-    return ".ic " + " ".join(terms)
+    return ".ic " + " ".join(state_terms(netlist, data, vdd, ("od", "odp"), prefix))
 
 
 def retimer_ic(netlist, data, vdd, prefix="xtx"):
@@ -69,23 +78,13 @@ def retimer_ic(netlist, data, vdd, prefix="xtx"):
     state from the operating point. A wrong pick drives the pad for a few periods and
     kicks the control lines, whose recovery outlasts a pulse response's window.
     """
-    terms = []
-    for name in ("ev", "evp"):
-        bit = data[name]
-        for node, value in (("m", bit), ("mb", 1 - bit)):
-            path = benchenv.stage_net(netlist, "xr%s.%s" % (name, node))
-            terms.append("v(%s.%s)=%g" % (prefix, path, value * vdd))
-    return ".ic " + " ".join(terms) + flop_ic(netlist, data, vdd, prefix)[3:]
+    return ".ic " + " ".join(state_terms(netlist, data, vdd, ("ev", "evp", "od", "odp"), prefix))
 
 
 def probes(netlist, prefix="xtx"):
-    """Predriver nodes of every branch: label -> ngspice vector."""
-    found = {}
-    for branch in BRANCHES:
-        for node in PREDRIVER:
-            label = "%s.%s" % (branch, node)
-            found[label] = "v(%s.%s)" % (prefix, benchenv.stage_net(netlist, label))
-    return found
+    """Retimed streams, gated clock and every branch's predriver nodes: label -> ngspice vector."""
+    labels = list(HELD) + ["%s.%s" % (branch, node) for branch in BRANCHES for node in PREDRIVER]
+    return {label: "v(%s.%s)" % (prefix, benchenv.stage_net(netlist, label)) for label in labels}
 
 
 def control_nets(prefix="xtx"):
@@ -150,30 +149,31 @@ def parse(text, tag, count, labels=()):
     return found
 
 
-def expected(data, taps, oe=1, odt=0, level="high"):
-    """Rails that the predriver nodes must sit at: label -> 0, 1, or None for either rail.
+def expected(data, oe=1, level="high"):
+    """Rails of the probed nets: label -> 0, 1, or None for either rail.
 
-    With oe high, d is the branch's main or post stream (ev or evp with ck stopped high,
-    od or odp with ck low), and pug and pdg are both its complement. With oe low the
-    clock gate stops with the mux on the od pair, pug is off, and pdg is on for ODT and
-    off for high impedance.
+    The bench sets the held data and the clock, so the retimed streams (each the
+    inverse of its input) and the gated clock must sit at the rails that these give.
+    With oe low the clock gate stops with ck_g low and ckb_g high. The predriver nodes
+    follow the branches' own wiring and need only sit at a rail, so that a stage built
+    wrong is measured as it is.
     """
-    rails = {}
-    pair = ("ev", "evp") if oe and level == "high" else ("od", "odp")
+    if level not in ("high", "low"):
+        raise ValueError("ck stops high or low, not %r" % (level,))
+    for name in STREAMS:
+        if data.get(name) not in (0, 1):
+            raise ValueError("held %s is %r, not 0 or 1" % (name, data.get(name)))
+    rails = {"%s_r" % name: 1 - data[name] for name in STREAMS}
+    high = 1 if oe and level == "high" else 0
+    rails.update(ck_g=high, ckb_g=1 - high)
     for branch in BRANCHES:
-        bit = TAP_BIT[branch]
-        post = bit is not None and (taps >> bit) & 1
-        d = data[pair[1] if post else pair[0]]
-        if oe:
-            pug = pdg = 1 - d
-        else:
-            pug, pdg = 1, 1 if odt else 0
-        rails.update({branch + ".d": d, branch + ".pug": pug, branch + ".pdg": pdg})
+        for node in PREDRIVER:
+            rails["%s.%s" % (branch, node)] = None
     return rails
 
 
 def check(point, rails, vdd, settle=None, limit=None):
-    """Refuse a held point whose predriver is off its rail, or that has not settled.
+    """Refuse a held point that is not what the bench set, has a predriver between the rails, or has not settled.
 
     rails comes from expected(). The spread over the last WINDOW must stay within limit,
     or within SPREAD of the point's value named by settle. Returns the point.
@@ -182,15 +182,24 @@ def check(point, rails, vdd, settle=None, limit=None):
     missing = [label for label in needed if label not in point]
     if missing:
         raise ValueError("held point lacks %s" % ", ".join(missing))
-    off = []
+
+    # Compare each probed net with its rail
+    wrong = []
+    between = []
     for label, rail in rails.items():
         volts = point[label]
-        targets = (0.0, vdd) if rail is None else (rail * vdd,)
-        if min(abs(volts - target) for target in targets) > RAIL * vdd:
-            off.append("%s at %.3f V" % (label, volts))
-    if off:
-        raise ValueError("predriver off its rail: %s" % ", ".join(off))
-    if point["drift"] > DRIFT_V:
+        if rail is None:
+            if not min(abs(volts), abs(volts - vdd)) <= RAIL * vdd:
+                between.append("%s at %.3f V" % (label, volts))
+        elif not abs(volts - rail * vdd) <= RAIL * vdd:
+            wrong.append("%s at %.3f V, not %.3g V" % (label, volts, rail * vdd))
+    if wrong:
+        raise ValueError("stage not at the held level: %s" % ", ".join(wrong))
+    if between:
+        raise ValueError("predriver between the rails: %s" % ", ".join(between))
+
+    # Check the controls and the settling
+    if not point["drift"] <= DRIFT_V:
         raise ValueError("a control line moved %.2f mV during the run" % (point["drift"] * 1e3))
     if settle:
         limit = SPREAD * abs(point[settle])
@@ -210,42 +219,14 @@ def levels_text(point):
     return "d/pug/pdg " + ", ".join(parts)
 
 
-def run(jobs, tool, limit=2):
-    """Run (name, deck path) jobs on at most limit ngspice processes: name -> (stdout, CPU s)."""
-    waiting = list(jobs)
-    running = {}
-    results = {}
-    failures = []
-    while waiting or running:
-        while waiting and len(running) < limit:
-            name, path = waiting.pop(0)
-            folder = os.path.dirname(os.path.abspath(path))
+def run(jobs, tool, limit=2, done=DONE):
+    """Run (name, deck path) jobs on at most limit ngspice processes: name -> (stdout, CPU s).
 
-            # Expand the kit's per-instance models in HSPICE mode
-            with open(os.path.join(folder, ".spiceinit"), "w") as f:
-                f.write("set ngbehavior=hs\n")
-            log = open(path + ".log", "w")
-            process = subprocess.Popen(["ngspice", "-b", os.path.basename(path)], stdout=log,
-                                       stderr=subprocess.STDOUT, cwd=folder)
-            running[process.pid] = (name, path, log, time.monotonic())
-            print("%s: started %s" % (tool, name), flush=True)
-        pid, status, usage = os.wait4(-1, 0)
-        if pid not in running:
-            continue
-        name, path, log, started = running.pop(pid)
-        log.close()
-        cpu = usage.ru_utime + usage.ru_stime
-        with open(path + ".log") as f:
-            text = f.read()
-        code = os.waitstatus_to_exitcode(status)
-        if code != 0:
-            failures.append("%s: ngspice exited with %d, see %s.log" % (name, code, path))
-        for bad in ("timestep too small", "singular matrix", "no such vector"):
-            if bad in text.lower():
-                failures.append("%s: ngspice reported '%s', see %s.log" % (name, bad, path))
-                break
-        results[name] = (text, cpu)
-        print("%s: %s took %.1f CPU s (%.1f s wall)" % (tool, name, cpu, time.monotonic() - started), flush=True)
-    if failures:
-        raise RuntimeError("; ".join(failures))
-    return results
+    Every deck must echo done before it quits, unless done is None.
+    """
+    jobs = [(name, os.path.abspath(path)) for name, path in jobs]
+    try:
+        results = blockrun_deck.run_decks(jobs, limit, tool, done)
+    except blockrun_deck.BlockRunError as error:
+        raise RuntimeError(str(error)) from None
+    return {name: (text, cpu) for name, (text, cpu, _) in results.items()}

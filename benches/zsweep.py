@@ -78,7 +78,7 @@ def deck(header, netlist, vdd, mode, points):
         lines += ["alter vpad dc = %g" % (level * vdd), "tran 20p %g 0 200p" % stop]
         lines += stagehold.readout(mode, index, finals, "i(vpad)", stagehold.control_nets(), stop)
         lines.append("destroy all")
-    lines += ["quit", ".endc", ".end"]
+    lines += ['echo "%s"' % stagehold.DONE, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -105,7 +105,7 @@ def run(header, netlist, workdir, vdd, points, tag, tool="zsweep"):
         jobs.append((mode, path))
     print("%s: %d held points (%s)" % (tool, len(points), tag), flush=True)
     try:
-        logs = stagehold.run(jobs, tool)
+        logs = stagehold.run(jobs, tool, done=stagehold.DONE)
     except RuntimeError as error:
         benchenv.fail(tool, str(error))
 
@@ -116,8 +116,7 @@ def run(header, netlist, workdir, vdd, points, tag, tool="zsweep"):
             found = stagehold.parse(logs[mode][0], mode, len(chosen), LABELS + tuple(stagehold.probes(netlist)))
         except ValueError as error:
             benchenv.fail(tool, "%s (%s, %s)" % (error, tag, mode))
-        oe, odt = MODES[mode]
-        rails = stagehold.expected(DATA[mode], 0, oe, odt)
+        rails = stagehold.expected(DATA[mode], oe=MODES[mode][0])
         for index, point in enumerate(chosen):
             _, coarse, fine, level = point
             values = found[index]

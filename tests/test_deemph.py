@@ -1,4 +1,5 @@
 # De-emphasis bench measurement tests
+import math
 import os
 import sys
 
@@ -51,6 +52,60 @@ def test_launch_without_its_point_fails():
         deemph.launch(levels, VDD)
     with pytest.raises(ValueError):
         deemph.launch({(0, 1, 1): (0.9,)}, VDD)
+
+
+# de-emphasis from the held levels
+
+def ideal_levels(weights):
+    """Pad levels of tap codes 0 to 15 into a resistive divider, the post branch unit counts given per code."""
+    level = {}
+    for code, post in enumerate(weights):
+        main = 48 - post
+        level[(code, 1, 0)] = 0.9
+        level[(code, 0, 1)] = 0.0
+        level[(code, 1, 1)] = 0.9 * main / 48
+        level[(code, 0, 0)] = 0.9 * post / 48
+    return level
+
+
+def test_deemphasis_of_an_ideal_stage():
+    emphasis = deemph.deemphasis(ideal_levels([code for code in range(16)]))
+    for code, value in enumerate(emphasis):
+        assert value == pytest.approx(20 * math.log10(48 / (48 - 2 * code)))
+    assert emphasis[15] == pytest.approx(8.519, abs=1e-3)
+
+
+def test_swapped_branch_gives_a_falling_step():
+    swapped = [code ^ 8 for code in range(16)]
+    emphasis = deemph.deemphasis(ideal_levels(swapped))
+    steps = [after - before for before, after in zip(emphasis, emphasis[1:])]
+    assert min(steps) == pytest.approx(-20 * math.log10(48 / 18), abs=1e-9)
+    assert steps.index(min(steps)) == 7
+    assert emphasis[0] == pytest.approx(20 * math.log10(48 / 32))
+
+
+def test_deemphasis_compares_transition_with_held_swing_not_the_reverse():
+    level = ideal_levels([4] * 16)
+    assert deemph.deemphasis(level, 1)[0] == pytest.approx(20 * math.log10(48 / 40))
+    level[(0, 1, 0)], level[(0, 1, 1)] = level[(0, 1, 1)], level[(0, 1, 0)]
+    level[(0, 0, 1)], level[(0, 0, 0)] = level[(0, 0, 0)], level[(0, 0, 1)]
+    assert deemph.deemphasis(level, 1)[0] == pytest.approx(20 * math.log10(40 / 48))
+
+
+@pytest.mark.parametrize("key, value", [((3, 1, 1), 0.0), ((3, 0, 0), 0.9), ((3, 1, 0), 0.0),
+                                        ((3, 1, 1), float("nan"))])
+def test_deemphasis_without_a_swing_fails(key, value):
+    level = ideal_levels(range(16))
+    level[key] = value
+    with pytest.raises(ValueError, match="tap code 3"):
+        deemph.deemphasis(level)
+
+
+def test_deemphasis_with_a_missing_pattern_fails():
+    level = ideal_levels(range(16))
+    del level[(15, 0, 1)]
+    with pytest.raises(ValueError, match="tap code 15"):
+        deemph.deemphasis(level)
 
 
 # held streams
