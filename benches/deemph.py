@@ -8,6 +8,7 @@ import tomllib
 import numpy
 import benchenv
 import stagehold
+import supply
 
 UI = 500e-12
 EDGE = 50e-12
@@ -46,6 +47,7 @@ def options():
     parser.add_argument("--zpd", type=int, default=codes["zpd"])
     parser.add_argument("--pattern", action="store_true", help="run the 2 Gb/s pattern instead")
     parser.add_argument("--tap", type=int, default=8, help="tap code of the pattern run")
+    parser.add_argument("--gated", action="store_true", help="pattern run with oe low and ck running")
     args = parser.parse_args()
     for name, top in (("zcu", 15), ("zpu", 63), ("zcd", 15), ("zpd", 63), ("tap", 15)):
         if not 0 <= getattr(args, name) <= top:
@@ -53,13 +55,13 @@ def options():
     return args
 
 
-def common(header, netlist, args, tap):
+def common(header, netlist, args, tap, oe=1):
     codes = {}
     for prefix, value, count in (("zcu", args.zcu, 4), ("zcd", args.zcd, 4), ("zpu", args.zpu, 6),
                                  ("zpd", args.zpd, 6), ("tap", tap, 4)):
         for b in range(count):
             codes["%s%d" % (prefix, b)] = (value >> b) & 1
-    codes["oe"] = 1
+    codes["oe"] = oe
     codes["odt"] = 0
     lines = [".include %s" % header, ".include %s" % netlist, "vdd vdd 0 {vdd}", "vddq vddq 0 {vdd}"]
     for name, value in sorted(codes.items()):
@@ -95,6 +97,25 @@ def launch(level, vdd, load=LOAD_OHM):
     return 100 * pad / vdd, (core - pad) * load / pad
 
 
+def deemphasis(level, codes=16):
+    """De-emphasis in dB of tap codes 0 to codes - 1 from the pad levels, keyed (code, bit, bit before).
+
+    The swing of a transition (1 after 0 against 0 after 1) is compared with the held
+    swing (1 after 1 against 0 after 0) at the same code.
+    """
+    emphasis = []
+    for code in range(codes):
+        try:
+            full = level[(code, 1, 0)] - level[(code, 0, 1)]
+            held = level[(code, 1, 1)] - level[(code, 0, 0)]
+        except KeyError:
+            raise ValueError("tap code %d lacks a held pattern" % code) from None
+        if not (full > 0 and held > 0):
+            raise ValueError("no swing at tap code %d" % code)
+        emphasis.append(20 * math.log10(full / held))
+    return emphasis
+
+
 def static_deck(header, netlist, vdd, args, now, post):
     """Every tap code with one bit pattern held, each a clocked run from its own operating point."""
     data = streams(now, post)
@@ -116,7 +137,7 @@ def static_deck(header, netlist, vdd, args, now, post):
         lines.append("tran 20p %g 0 200p" % stop)
         lines += stagehold.readout("p%d%d" % (now, post), code, finals, "v(pad)", stagehold.control_nets(), stop)
         lines.append("destroy all")
-    lines += ["quit", ".endc", ".end"]
+    lines += ['echo "%s"' % stagehold.DONE, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -129,11 +150,11 @@ def static(header, netlist, workdir, vdd, args):
         jobs.append(((now, post), path))
     print("deemph: running 16 tap codes for each of %d held patterns" % len(PATTERNS), flush=True)
     try:
-        logs = stagehold.run(jobs, "deemph")
+        logs = stagehold.run(jobs, "deemph", done=stagehold.DONE)
     except RuntimeError as error:
         fail(str(error))
 
-    # Check every predriver and read the levels
+    # Check what the bench held and read the levels
     labels = ("pad", "core") + tuple(stagehold.probes(netlist))
     both = {}
     for now, post in PATTERNS:
@@ -143,7 +164,7 @@ def static(header, netlist, workdir, vdd, args):
             fail("%s, bit %d after %d" % (error, now, post))
         for code in range(16):
             values = found[code]
-            rails = stagehold.expected(streams(now, post), code)
+            rails = stagehold.expected(streams(now, post))
             try:
                 stagehold.check(values, rails, vdd, limit=SETTLED_V * vdd)
             except ValueError as error:
@@ -154,19 +175,17 @@ def static(header, netlist, workdir, vdd, args):
     level = {key: value[0] for key, value in both.items()}
 
     # Compare the transition and the held swing per tap code at the bond pad
+    try:
+        emphasis = deemphasis(level)
+    except ValueError as error:
+        fail(str(error))
     print("code  V(1,0)   V(1,1)   V(0,0)   V(0,1)   de-emphasis dB  ideal dB")
-    emphasis = []
     for code in range(16):
-        full = level[(code, 1, 0)] - level[(code, 0, 1)]
-        held = level[(code, 1, 1)] - level[(code, 0, 0)]
-        if full <= 0 or held <= 0:
-            fail("no swing at tap code %d" % code)
-        emphasis.append(20 * math.log10(full / held))
         ideal = 20 * math.log10(48.0 / (48 - 2 * code))
         print("%4d  %.4f   %.4f   %.4f   %.4f   %7.3f         %6.3f" % (
             code, level[(code, 1, 0)], level[(code, 1, 1)], level[(code, 0, 0)], level[(code, 0, 1)],
-            emphasis[-1], ideal))
-    steps = [emphasis[k + 1] - emphasis[k] for k in range(15)]
+            emphasis[code], ideal))
+    steps = [after - before for before, after in zip(emphasis, emphasis[1:])]
     print("range_db = %.3f" % emphasis[15])
     print("min_step_db = %.3f" % min(steps))
     print("max_step_db = %.3f" % max(steps))
@@ -247,7 +266,19 @@ def pattern(header, netlist, workdir, vdd, args):
     odd = sequence[1::2]
     even_post = [1 - bit for bit in [0] + odd[:-1]]
     odd_post = [1 - bit for bit in even]
-    lines = ["* txout 2 Gb/s pattern"] + common(header, netlist, args, args.tap)
+
+    # Give each group of txout its own ammeter
+    with open(netlist) as f:
+        text = f.read()
+    try:
+        metered_text, ammeters = supply.split(text)
+        meters = supply.vectors(ammeters, supply.instances(text, "xtx"))
+    except ValueError as error:
+        fail("supply split: %s" % error)
+    metered = os.path.join(workdir, "cells_metered.spice")
+    with open(metered, "w") as f:
+        f.write(metered_text)
+    lines = ["* txout 2 Gb/s pattern"] + common(header, metered, args, args.tap, oe=0 if args.gated else 1)
 
     # Clock through 50 ohm, ck rising at 1 ns + n * 1 ns
     lines += ["vck cks 0 pulse(0 {vdd} %gp %gp %gp %gp %gp)" % (
@@ -270,23 +301,35 @@ def pattern(header, netlist, workdir, vdd, args):
     if os.path.exists(wave):
         os.remove(wave)
     lines += [".control", "set num_threads=1", "set numdgt=16", "tran 10p %gp" % (stop * 1e12),
-              "wrdata %s v(ck) v(pad) i(vddq) i(vddtx) %s" % (wave, " ".join("v(%s)" % n for n in nodes)),
-              "quit", ".endc", ".end"]
+              "wrdata %s v(ck) v(pad) i(vddq) i(vddtx) %s %s" % (
+                  wave, " ".join("v(%s)" % n for n in nodes), " ".join(vector for vector, _, _ in meters)),
+              'echo "%s"' % stagehold.DONE, "quit", ".endc", ".end"]
     path = os.path.join(workdir, "deemph_pattern.cir")
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
-    print("deemph: running %d bits at 2 Gb/s, tap code %d" % (len(sequence), args.tap), flush=True)
+    print("deemph: running %d bits at 2 Gb/s, tap code %d%s" % (len(sequence), args.tap,
+                                                                ", oe low" if args.gated else ""), flush=True)
     try:
-        logs = stagehold.run([("pattern", path)], "deemph")
+        logs = stagehold.run([("pattern", path)], "deemph", done=stagehold.DONE)
     except RuntimeError as error:
         fail(str(error))
     if not os.path.exists(wave):
         fail("ngspice wrote no waveform, see %s.log" % path)
     table = numpy.loadtxt(wave)
-    if table.ndim != 2 or table.shape[1] != 2 * (4 + len(nodes)) or table[-1, 0] < 0.99 * stop:
+    if table.ndim != 2 or table.shape[1] != 2 * (4 + len(nodes) + len(meters)) or table[-1, 0] < 0.99 * stop:
         fail("waveform file is incomplete: %s" % wave)
     time = table[:, 0]
     ck, pad, iq, idd = (table[:, 2 * k + 1] for k in range(4))
+    currents = [(group, kind, table[:, 2 * (4 + len(nodes) + k) + 1]) for k, (_, group, kind) in enumerate(meters)]
+
+    # Read a gated stage's supply alone, over whole clock cycles after the start
+    if args.gated:
+        rising = [crossing(time, ck, vdd / 2, True, 1000e-12 + k * period - 100e-12) for k in (8, cycles)]
+        if None in rising:
+            fail("the clock did not run")
+        print("vdd_mw = %.3f" % (1e3 * split_lines(time, currents, idd, vdd, rising)))
+        print("deemph: the gated pattern took %.1f CPU s of ngspice" % logs["pattern"][1])
+        return
 
     # Measure the launch-to-pad latency from the bits themselves
     keep = time >= settle
@@ -365,6 +408,7 @@ def pattern(header, netlist, workdir, vdd, args):
     print("vdd_ma = %.3f" % (1e3 * average["vdd"]))
     print("vdd_mw = %.3f" % (1e3 * average["vdd"] * vdd))
     print("vdd_pj_per_bit = %.3f" % (1e12 * average["vdd"] * vdd * UI))
+    split_lines(time, currents, idd, vdd, (rising[0], rising[-1]))
 
     # Time constant of each predriver node from its slowest 20-80% edge
     for k, node in enumerate(nodes):
@@ -382,6 +426,20 @@ def pattern(header, netlist, workdir, vdd, args):
             fail("node %s never switched" % node)
         print("%s_tau_ps = %.1f" % (node.replace("xtx.", "").replace(".", "_"), 1e12 * worst / math.log(4)))
     print("deemph: the pattern took %.1f CPU s of ngspice" % logs["pattern"][1])
+
+
+def split_lines(time, currents, idd, vdd, span):
+    """Print txout's vdd power by group and refuse a split that misses the measured total."""
+    try:
+        groups, whole = supply.powers(time, currents, -idd, vdd, span)
+        added = supply.check(groups, whole)
+    except ValueError as error:
+        fail("supply split: %s" % error)
+    for group in supply.ORDER:
+        if group in groups:
+            print("split_%s_mw = %.3f" % (group, 1e3 * groups[group]))
+    print("split_sum_mw = %.3f" % (1e3 * added))
+    return whole
 
 
 def crossing(time, volts, level, rising, after):
