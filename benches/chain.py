@@ -211,10 +211,17 @@ def block_runs(env, run_dir, parts=None, jobs=2):
                                     strobe.LAUNCH_FIRST + further))
         lost, counted = strobe_loss(values)
         if terms is not None:
-            delays, skew, error = strobe.dly_figures(folder, vdd)
-            progress("pad to ckr %.1f to %.1f ps over the codes, bit weights miss code 63 by %.1f ps"
-                     % (delays[0] * 1e12, delays[-1] * 1e12, error * 1e12))
-            values.update(dly_s=delays, ckf_skew_s=skew)
+            # A strobe that lost edges closes the model's eye, so its delay table may be left out
+            try:
+                delays, skew, error = strobe.dly_figures(folder, vdd)
+            except BlockRunError as failure:
+                if not lost:
+                    raise
+                progress("the strobe delay table is not measured on the strobe that lost edges: %s" % failure)
+            else:
+                progress("pad to ckr %.1f to %.1f ps over the codes, bit weights miss code 63 by %.1f ps"
+                         % (delays[0] * 1e12, delays[-1] * 1e12, error * 1e12))
+                values.update(dly_s=delays, ckf_skew_s=skew)
         elif not lost:
             raise ChainError("%s, although every launch edge kept its place at the far end" % unsettled)
         values.update(strobe_min_pulse_s=strobe.min_pulse_figure(folder, vdd), rj_rms_s=rx.RJ_RMS_S)
