@@ -37,10 +37,10 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 # streams reach the pins with different edges (falls of 105 to 163 ps at ss_hot) and every stream takes
 # the mean, because the retimers take the data about half a ck period after it settles.
 DRIVERS = {
-    "ss_hot": dict(data_rise_ps=132.6, data_fall_ps=120.4, data_delay_ps=297.2, data_up_ohm=4530,
+    "ss_hot": dict(data_rise_ps=132.5, data_fall_ps=120.3, data_delay_ps=297.1, data_up_ohm=4530,
                    data_down_ohm=4202, clock_rise_ps=78.7, clock_fall_ps=60.4, ck_fall_at_ps=498.9,
-                   ckb_rise_at_ps=499.4, ckb_fall_at_ps=998.7, clock_up_ohm=875, clock_down_ohm=730),
-    "ss_cold": dict(data_rise_ps=139.8, data_fall_ps=98.9, data_delay_ps=307.1, data_up_ohm=5509,
+                   ckb_rise_at_ps=499.5, ckb_fall_at_ps=998.7, clock_up_ohm=875, clock_down_ohm=730),
+    "ss_cold": dict(data_rise_ps=139.7, data_fall_ps=98.8, data_delay_ps=307.1, data_up_ohm=5509,
                     data_down_ohm=3297, clock_rise_ps=83.9, clock_fall_ps=48.8, ck_fall_at_ps=509.6,
                     ckb_rise_at_ps=499.6, ckb_fall_at_ps=1009.5, clock_up_ohm=1058, clock_down_ohm=598),
 }

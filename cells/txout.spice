@@ -10,7 +10,8 @@
 xenl oe_t en_l ck ckb vdd vss txout_latch
 xgck ck en_l ck_n vdd vss txout_nand2 wn=8 wp=9.5
 xick ckb ck_i vdd vss txout_inv wn=5.75 wp=13.5
-* 13.5/22.5 and a 25/33 NAND for about 150 fF of mux and retimer clock and the bundle.
+* 13.5/22.5 and a 25/33 NAND, sized for about 150 fF of mux and retimer clock and the
+* bundle. The smaller mux gates now leave about 110 fF.
 * The rising edges lead the falling ones by a few picoseconds, which lengthens the
 * ck_g high half and so the even bit. With matched edges the even bit came out 10 ps
 * short at ss_hot and ss_cold.
@@ -54,9 +55,9 @@ cw_hz hz vss 20f
 xin d m cb c vdd vss txout_tg wn=1.5 wp=1.5
 xinv m mb vdd vss txout_inv wn=2 wp=4
 xhold mb m c cb vdd vss txout_tinv wn=0.42 wp=0.84
-xbuf mb x vdd vss txout_inv wn=5 wp=10
-* 12/24 for the bundle and five mux inputs, about 150 fF
-xout x y vdd vss txout_inv wn=12 wp=24
+xbuf mb x vdd vss txout_inv wn=3.75 wp=7.5
+* 9/18 for the bundle and five mux inputs, about 110 fF
+xout x y vdd vss txout_inv wn=9 wp=18
 .ends txout_retime_latch
 
 * flop on rising c, inverted output
@@ -67,7 +68,7 @@ xmhold mb m c cb vdd vss txout_tinv wn=0.42 wp=0.84
 xpass mb s c cb vdd vss txout_tg wn=1.5 wp=1.5
 xslave s q vdd vss txout_inv wn=4 wp=8
 xshold q s cb c vdd vss txout_tinv wn=0.42 wp=0.84
-xout q y vdd vss txout_inv wn=12 wp=24
+xout q y vdd vss txout_inv wn=9 wp=18
 .ends txout_retime_flop
 
 * enable latch, transparent while c is low
@@ -80,15 +81,15 @@ xout mb q vdd vss txout_inv wn=1 wp=2
 
 * branch of identical units
 * Sizes scale with the unit count plus four units for the wiring of the predriver and
-* the feed into the array. The mux and the first two predriver stages of the 1, 2, 4
-* and 8-unit branches are sized as for 12 units, because the fixed wiring of their
-* nodes held them near the 100 ps time constant line.
+* the feed into the array. The mux and the first two predriver stages of the 1, 2 and
+* 4-unit branches are sized as for 8 units, because the mux output's own load holds d
+* near 80 ps at the slow corners and its fixed wiring adds the rest.
 .subckt txout_branch ev_r od_r evp_r odp_r ck_g ckb_g tap tap_b oe hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 vctln pad vddq vdd vss units=1
-.param front={(max(units, 12)+4)/33} last={(units+4)/33}
+.param front={(max(units, 8)+4)/33} last={(units+4)/33}
 
 * select the pair of the tap bit
 * Each stream reaches its mux through wire alone and only d switches at full rate.
-xmux ev_r od_r evp_r odp_r ck_g ckb_g tap tap_b d vdd vss txout_cmux wn={10*front} wp={24*front}
+xmux ev_r od_r evp_r odp_r ck_g ckb_g tap tap_b d vdd vss txout_cmux wn={8*front} wp={24*front}
 
 * drive the pull-up switches
 * The pad's fall follows the pull-up turning off, because the far-end termination
@@ -96,16 +97,16 @@ xmux ev_r od_r evp_r odp_r ck_g ckb_g tap tap_b d vdd vss txout_cmux wn={10*fron
 * the pad's rise against fall skew at both slow corners. Scaling the off-edge devices
 * by 1.3 moves the skew by about 36 ps at ss_hot and ss_cold alike, while the pull-down's
 * off edge moves it half as much again at ss_cold as at ss_hot.
-xpu1 d oe pu1 vdd vss txout_nand2 wn={6*front} wp={7.07*front}
-xpu2 pu1 pu2 vdd vss txout_inv wn={13.4*front} wp={24*front}
-xpu3 pu2 pug vdd vss txout_inv wn={max(0.42, 40*last)} wp={max(0.84, 129*last)}
+xpu1 d oe pu1 vdd vss txout_nand2 wn={4.8*front} wp={5.32*front}
+xpu2 pu1 pu2 vdd vss txout_inv wn={10.08*front} wp={19.2*front}
+xpu3 pu2 pug vdd vss txout_inv wn={max(0.42, 32*last)} wp={max(0.84, 97.04*last)}
 
 * drive the pull-down switches
 * The off edge (pd1 down, pd2 up, pdg down) trails the pull-up's on edge and so shapes
 * the pad's rise.
 xpd1 d oe hz pd1 vdd vss txout_aoi21 wn={5.42*front} wp={10*front}
-xpd2 pd1 pd2 vdd vss txout_inv wn={10*front} wp={18.1*front}
-xpd3 pd2 pdg vdd vss txout_inv wn={max(0.42, 21.7*last)} wp={max(0.84, 80*last)}
+xpd2 pd1 pd2 vdd vss txout_inv wn={8*front} wp={14.48*front}
+xpd3 pd2 pdg vdd vss txout_inv wn={max(0.42, 17.36*last)} wp={max(0.84, 64*last)}
 
 * estimate the branch's wiring
 * The switch gate lines run over the branch's units.
@@ -125,15 +126,16 @@ xunit pad pug pdg gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 vctln vddq vss txout_uni
 * The tap bit enables one tri-state inverter of each half, so the node before each
 * transmission gate is always driven. Clocked inverters with the clock device at d left
 * the off side's inner node floating, and its charge moved d's edges by 25 ps with the
-* previous bits at ss_cold. The gates' PMOS are 3.5 times the NMOS, which keeps the rise
-* and fall of d within about 15 ps of each other at ss_hot and ss_cold.
+* previous bits at ss_cold. The gates' PMOS are 2.5 times the NMOS, down from 3.5, to take
+* clock off ck_g and ckb_g, and the tri-state PMOS are 3 times the NMOS to give d back the
+* rise that the smaller gates took.
 .subckt txout_cmux ev_r od_r evp_r odp_r ck_g ckb_g tap tap_b d vdd vss wn=1 wp=2
 xse ev_r a_e tap_b tap vdd vss txout_tinv wn={wn} wp={wp}
 xsep evp_r a_e tap tap_b vdd vss txout_tinv wn={wn} wp={wp}
 xso od_r a_o tap_b tap vdd vss txout_tinv wn={wn} wp={wp}
 xsop odp_r a_o tap tap_b vdd vss txout_tinv wn={wn} wp={wp}
-xte a_e d ck_g ckb_g vdd vss txout_tg wn={wn} wp={3.5*wn}
-xto a_o d ckb_g ck_g vdd vss txout_tg wn={wn} wp={3.5*wn}
+xte a_e d ck_g ckb_g vdd vss txout_tg wn={wn} wp={2.5*wn}
+xto a_o d ckb_g ck_g vdd vss txout_tg wn={wn} wp={2.5*wn}
 .ends txout_cmux
 
 * one 2.4 k unit pair
