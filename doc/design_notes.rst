@@ -423,13 +423,13 @@ Small branches at the time constant line
   below 97 ps. The last stage still scales with the units.
 
 Retimer latch delay
-  The launch to latch output time must stay within 900 ps. The latch opens on
-  ck_g, about 110 ps behind ck, and its transmission gate and three inverters
-  into the bundle took the rest. A 0.84 um gate and an 8/16 output gave 901
-  and 903 ps, a 1.2 um gate with 1.5/3 and 3.5/7 inverters 894 to 922 ps over
-  the sizing attempts above, and a 1.5 um gate with 2/4, 5/10 and 12/24
-  inverters 904 and 910 ps. The mux selects on the same ck_g, so the data
-  still leads it by over 140 ps, and the figure stays listed.
+  The first bound put ser8's launch to the latch output within 900 ps. The
+  latch opens on ck_g, about 110 ps behind ck, and three sizings of the latch
+  gave 901 to 922 ps while the data still led the mux's own clock by over
+  140 ps. The bound left out the clock gate's insertion delay, so the latches
+  are now held by each branch's data lead over its mux clock (at least
+  100 ps at ss_hot and ss_cold), and txdj prints the launch-to-latch time as a
+  figure without a limit.
 
 Held stage in the static benches
   The impedance and de-emphasis benches now clock the stage for four periods
@@ -444,14 +444,114 @@ Circuit faults on the rearranged stage
   In the clean-clone CI run of e1b083b every specification row was met (23
   of 23) but two of the four faults were not caught. With the 8-unit
   branch's tap pins swapped, the de-emphasis bench refused the stage instead
-  of measuring it, because its held-point check expects each branch's
-  predriver on the rail that its tap bit selects and found xb8's d at 0 V at
-  tap 0. The check has to tell a wrong held retimer state, which it exists to
-  catch, from a branch that is wired wrong, which the de-emphasis figures
-  should show. With the slow pull-up predriver, the strobe transmitters lost
-  edges and the transmit-pair run at ss_hot gave 11 ck and 8 strobe edges, so
-  the chain stopped before the model's eye width had a value. Both are listed
-  as misses in signoff/pending.
+  of measuring it, because its held-point check held each branch's predriver
+  to the rail that its tap bit selects and found xb8's d at 0 V at tap 0.
+  The check now holds what the bench sets, the four retimed streams and the
+  stopped clock pair, and takes any branch's predriver at either rail, so the
+  miswired stage is measured (tt, design run on a patched copy: range 2.82 dB,
+  smallest step -8.22 dB, launch level 40.2% of VDD). With the slow pull-up
+  predriver the strobe transmitters started late after the park and settled
+  over about seven periods, so the transmit-pair run at ss_hot gave 11 ck and
+  8 far-end strobe edges and the chain stopped before the model's eye width
+  had a value. The block runs now count the launch edges and the far-end
+  edges that keep their offset within 5 ps of the settled run, write both
+  into the model's parameters (strobe_edges), and the model closes its eye
+  with the reason when an edge is lost. On a patched copy of the first
+  rearranged schematic the model bench gave 1 of 5 edges lost at ss_hot and
+  1 of 6 at ss_cold, and an eye width of 0 UI at both (model, design runs).
+
+Supply split of the stage (``benches/deemph.py --pattern``, tt, tap 8)
+  The pattern run gives every group of txout its own ammeter on vdd, and an
+  ammeter at the driver of each of ck_g, ckb_g, pug and pdg, whose charge on
+  the rising edges is taken out of its driver's group. The groups add up to
+  the measured vdd power within 0.1% in every run below. Figures in mW, on
+  the schematic:
+
+  ========================== ======== ======= ====================
+  Group                      Before   After   Review's estimate
+  ========================== ======== ======= ====================
+  Clock gate inner nodes     0.699    0.728   0.5
+  ck_g and ckb_g lines       1.233    0.837   about 2
+  Retimers                   0.909    0.742
+  Branch muxes               1.199    0.822
+  Predriver fronts           2.288    1.750
+  Last predriver stages      0.562    0.431   1.4 with their inputs
+  Switch gate lines          2.583    2.567   4
+  Total                      9.471    7.877   5.8 floor
+  ========================== ======== ======= ====================
+
+  Before is the stage of 68fdda1 and after the kept sizing, both with the
+  clock gate of 68fdda1, whose xick takes 0.297 mW of the first row. The fronts include the charge of the last stages' inputs (pu2 and pd2,
+  about 450 um of gate over the five branches after the cuts), which is the
+  larger part of that group. The switch gate lines are the floor of this
+  driver, near 2.6 mW rather than the 4 mW of the review's count. At ss_cold
+  the same run gives 8.163 mW before and 6.807 mW after, with 2.237 mW in the
+  switch gate lines.
+
+Power cuts held against txdj (tt power, ss_hot and ss_cold txdj, schematic)
+  Each attempt was a design run of the pattern run at tt and of txdj at both
+  slow corners, from a copy of the tree. Skew is the rising less falling
+  offset at the pad, and every node stayed under 100 ps unless said. The
+  first four attempts ran with one of the clock gates of the next note.
+
+  1. Small branches' mux and first stages floored at 8 units instead of 12,
+     transmission gate PMOS 2.5 times the NMOS instead of 3.5: 8.62 mW, skew
+     +14.7 and +14.7 ps, dj 8.21 and 7.30% UI. The smaller gates slowed d's
+     rise.
+  2. Tri-state PMOS 3 times the NMOS instead of 2.4: 8.74 mW, skew +2.1 and
+     -3.3 ps, dj 5.52 and 5.15% UI, largest node 94.9 and 97.6 ps (xb1 pd1).
+  3. Last two pull-up and pull-down stages at 0.8 times, then the clock
+     drivers and retimer outputs at 0.75 times: 8.26 mW with skew +6.1 and
+     +6.3 ps, then 8.01 mW with skew +4.2 and -1.6 ps, dj 6.63 and 5.44% UI,
+     largest node 88.6 and 88.2 ps.
+  4. Muxes and first stages at 0.8 times: 7.58 mW, but xb1's pd1 reached
+     101.1 ps at ss_cold. With the AOI back at its size, 7.63 mW and skew
+     +7.5 and +7.4 ps. With the pull-up off edge at 0.94 times, 7.58 mW, skew
+     -1.1 and +1.4 ps, dj 5.91 and 5.02% UI.
+  5. The sizes of attempt 4 behind the clock gate of 68fdda1, with its
+     drivers: 7.88 mW, skew +0.4 and +4.8 ps, dj 4.81 and 5.05% UI, largest
+     node 89.3 and 88.2 ps, data lead 196.7 and 173.2 ps, and the far-end
+     strobe's high pulse 508.7 ps at ss_cold. This sizing is kept.
+
+  txout stays above the 7 mW aimed at and the 5.0 mW of the power budget,
+  and the pending item txout_power keeps the best figure. What is left above
+  the switch gate lines is spread over every group, and the next cut that
+  the time constants allow is in the fronts' charge of the last stages.
+
+Clock gate in the first gate
+  With oe low the gate of 68fdda1 still clocks xick on ckb, 0.297 mW of the
+  stage's 1.03 mW in a pattern run with oe low and ck running (tt). The kept
+  sizing draws 0.847 mW there, 0.189 mW in the clock gate and 0.623 mW in
+  the retimers and muxes, because the ev latches stand open and pass ser8's
+  data. Three
+  gates with the enable in the first gate of both paths were tried, and none
+  is kept (pending item clock_gate_first):
+
+  1. A NOR with the enable on ckb, stopping ck_g low: the clock power went,
+     but the ev latches were then transparent and passed ser8's data to the
+     muxes, 0.71 to 0.77 mW with oe low.
+  2. A NOR with the enable on ck and a NAND with it on ckb, the enable latch
+     open while ck is high, stopping ck_g high where every retimer is opaque:
+     0.000 mW with oe low and the data running, and txdj met its rows at both
+     slow corners (dj 5.91 and 5.02% UI with attempt 4's sizes). But the
+     model bench's block runs at ss_cold stopped on "code 32: 0 ckr edges
+     for 4 strobe edges": the far-end strobe's high pulse fell to 471 to
+     477 ps (500.6 and 501.0 ps with the gate of 68fdda1), and dqsdly passes
+     no pulse much shorter than 500 ps at its long codes (pending item
+     strobe_min_pulse). The NOR loaded ck with 24.3 um of gate against the
+     NAND's 13.1 um on ckb, and the strobe pair hangs both its txouts on cq
+     and cqb from 3.4/6.8 inverters.
+  3. The same gate with dummy gates that equal the pins' loads: 482 to
+     485 ps. With ckb_g's inverter PMOS at 15.5 um instead of 17, 491 to
+     493 ps and code 63 still short of edges. At 14 um the strobe passed
+     (501 to 504 ps), but the data pad's skew went to -7.8 and -9.6 ps and
+     its even bit to 504.7 and 512.6 ps, outside the 5 ps skew budget.
+
+  The DQ's txout and the strobe pair's take the same cell behind clock
+  drivers of different strength, and a gate whose two paths are built of
+  unlike stages gives them different duty errors. The gate of 68fdda1, whose
+  two paths pass one NAND and one inverter each, kept both, so it stays until
+  a first-gate enable of the same symmetry is drawn.
 
 Receiver
 --------

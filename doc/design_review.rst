@@ -312,10 +312,9 @@ rearranged output stage, which is not built yet, the last column says so.
        the four corners (clean 47.10 to 49.20%). In the clean-clone CI run of
        9aa1367 both faults, and the other two of signoff/dq.toml, were caught
        (faults 4 of 4). On the rearranged stage (clean-clone CI of
-       e1b083b) the slow pull-up again stops the chain, at ss_hot on 8 strobe
-       edges against 11 ck edges, and the miswired tap branch is refused by
-       the de-emphasis bench's held-point check, so both are listed as
-       misses.
+       e1b083b) the slow pull-up again stopped the chain, at ss_hot on 8 strobe
+       edges against 11 ck edges, until the lost edges were carried into the
+       model (DR32).
    * - DR20
      - Vref training found the window on vsel taps 14 mV apart and only
        rounded the centre with the trims. On the ss_cold parameters the
@@ -406,8 +405,8 @@ rearranged output stage, which is not built yet, the last column says so.
      - The budget is rebuilt from measured lines, and the stage's clock is
        gated glitch-free while oe is low.
      - The clock is gated by a latch on oe that is open while ck is low and
-       two NANDs. The mended pattern run (``benches/deemph.py --pattern``)
-       gives txout 9.47 mW from vdd at tt, tap 8, schematic (design run),
+       two NANDs. The pattern run (``benches/deemph.py --pattern``) gives
+       txout 7.88 mW from vdd at tt, tap 8, schematic (design run, DR33),
        listed as txout_power. The lane's energy is in the README. Extracted
        figures wait for the new drawing.
    * - DR27
@@ -515,6 +514,78 @@ review itself.
        125 C is stated.
      - Not built yet (pending item demux_low_supply). The demux bench at
        ss 1.60 V 100 C and at its lowest working supply.
+
+Findings on the rearranged stage
+--------------------------------
+
+DR32 to DR37 were found by reading cells/txout.spice, the txdj deck and its
+waves and the pending list of the rearranged stage on its schematic, with one
+reviewer new to the plan. The impedance loop's findings (DR34, DR36) are not
+built yet and are listed under dr1_margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR32
+     - With the 8-unit branch's tap pins swapped the de-emphasis bench
+       refused the stage instead of measuring it, and with the slow pull-up
+       predriver the strobe lost edges and the chain stopped before the
+       model's eye width had a value, so two faults went uncaught.
+     - Serious
+     - The held-point check holds what the bench sets (the retimed streams
+       and the stopped clock pair) and takes a predriver at either rail. The
+       block runs write the transmit pair's launch and kept far-end edges
+       into the model's parameters, and the model closes its eye with the
+       reason when an edge is lost.
+     - Unit tests with a recorded held point of the miswired stage and a
+       recorded transmit pair short of edges (tests/test_stagehold.py,
+       tests/test_strobe_edges.py). Design runs on patched copies: deemph at
+       tt gives a smallest step of -8.22 dB, and the model bench gives 0 UI
+       at ss_hot and ss_cold. The fault group of CI (design notes).
+   * - DR33
+     - txout drew 9.47 mW from vdd at tt against 4.71 mW before the
+       retiming and 5.0 mW in the budget, and the lane rose to 17.33
+       pJ/bit.
+     - Serious
+     - The pattern run splits txout's vdd power by group, and the groups
+       above the switch gate lines are cut with txdj's time constants, skew
+       and data lead held at both slow corners.
+     - ``benches/deemph.py --pattern`` at tt prints the split (groups within
+       0.1% of the total): 9.471 mW before and 7.877 mW after, five recorded
+       attempts in the design notes, and txdj at ss_hot and ss_cold on the
+       kept sizing (dj 4.81 and 5.05% UI, skew +0.4 and +4.8 ps, largest node
+       89.3 ps). txout_power stays listed with 7.88 mW.
+   * - DR35
+     - The 900 ps bound from ser8's launch to the latch output left out the
+       clock gate's insertion delay, so a stage with over 140 ps of data lead
+       over its mux clock read as a miss.
+     - Minor
+     - The latches are bound by each branch's data lead over its mux clock,
+       at least 100 ps at ss_hot and ss_cold, and the launch-to-latch time is
+       printed without a limit.
+     - txdj at ss_hot and ss_cold prints both (data lead 196.7 and 173.2 ps
+       on the kept sizing), and retimer_latch_delay left the pending list.
+   * - DR37
+     - With oe low, xick still clocked on ckb (about 0.3 mW), and the lane's
+       terminating txout had its clock tied, so it did not count it.
+     - Moderate
+     - The enable enters the first gate of both clock paths, sized so that
+       ckb_g keeps its match to ck_g.
+     - Not built yet (pending item clock_gate_first). The pattern run with oe
+       low and ck running (``benches/deemph.py --pattern --gated``) measures
+       the gated stage: 1.03 mW at tt before the cuts, of which xick takes
+       0.297 mW. Three first-gate gates were run: one passed ser8's data
+       through the open latches (0.77 mW), one stopped ck_g high and drew
+       0.000 mW but shortened the strobe pair's high pulse to 471 to 493 ps
+       at ss_cold, which dqsdly drops at code 32 or 63, and its variant that
+       kept the strobe skewed the data pad by -7.8 and -9.6 ps (design
+       notes). txdj now prints ckb_g's crossing after ck_g at both edges.
 
 Cases from a second review
 --------------------------
