@@ -6,7 +6,7 @@ RUN = build/runs
 SIM = signoff sim signoff/dq.toml
 
 .PHONY: all venv lane model zcal txdj deemph slicer logic check test signoff pending channel params \
-	logic-synth lane-effort dr1 dr2 dr5 dr13 clean layout layout-gds stage flow
+	logic-synth lane-effort dr1 dr2 dr5 dr13 clean layout layout-gds stage flow power
 
 all: check
 
@@ -131,6 +131,12 @@ CODES ?= zcu=4,zpu=9,zcd=3,zpd=20,tap=8,vsel=17,trim0=19,trim1=14,dly=37
 lane-effort: venv
 	@rm -rf $(RUN)/lane/$(CORNER)
 	@eval $$($(PYTHON) benches/simenv.py $(RUN)/lane/$(CORNER) $(CORNER)) && $(PYTHON) benches/lane.py --codes $(CODES) | grep -E "CPU s|^[a-z_]+ = "
+
+# txout's supply split from the 2 Gb/s pattern run, then with oe low and ck running
+power: venv
+	@rm -rf $(RUN)/power/$(CORNER)
+	@eval $$($(PYTHON) benches/simenv.py $(RUN)/power/$(CORNER) $(CORNER) --cells txctl,txout,zqdac,pad) && \
+	  $(PYTHON) benches/deemph.py --pattern && $(PYTHON) benches/deemph.py --pattern --gated
 
 # Design-review runs at one corner
 dr1: venv

@@ -456,9 +456,33 @@ Circuit faults on the rearranged stage
   had a value. The block runs now count the launch edges and the far-end
   edges that keep their offset within 5 ps of the settled run, write both
   into the model's parameters (strobe_edges), and the model closes its eye
-  with the reason when an edge is lost. On a patched copy of the first
-  rearranged schematic the model bench gave 1 of 5 edges lost at ss_hot and
-  1 of 6 at ss_cold, and an eye width of 0 UI at both (model, design runs).
+  with the reason when an edge is lost. On a patched copy of the cut stage
+  the model bench gave 2 of 5 edges lost at ss_hot and an eye width of 0 UI
+  at ss_hot and ss_cold (model, design runs), and the miswired branch gave a
+  smallest step of -8.224 dB at tt (deemph, design run). At ss_hot the
+  strobe delay table of the slow pull-up missed its bit weights by 27.2 ps
+  and stopped the chain until a strobe that lost edges was allowed to leave
+  that table out, as the model does not use it then.
+
+Retimers at the fast corner (``make txdj CORNER=ff_cold`` and ``CORNER=tt``)
+  ser8 launches on the rising edge of ck, and the retimers close on the
+  rising edge of ck_g, which the clock gate delays, so at the fast corner the
+  next launch comes soonest after the closing edge. txdj prints each
+  retimer's setup and hold against that edge (worst over the run, ps):
+
+  ========== ================= ================= =================
+  Retimer    ff_cold before    ff_cold after     tt after
+  ========== ================= ================= =================
+  ev         868.7 / 79.7      860.0 / 96.3      810.2 / 119.5
+  evp        890.1 / 62.2      882.0 / 70.8      857.1 / 91.5
+  od         906.9 / 62.5      890.2 / 79.4      853.1 / 95.7
+  odp        850.1 / 75.4      841.5 / 92.7      797.3 / 122.7
+  ========== ================= ================= =================
+
+  Before is the stage of 68fdda1 and after the cut stage. Every hold is above
+  the 50 ps the design keeps, so nothing was changed for it. At ff_cold the
+  cut stage gives dj 4.39% UI and a pad skew of -3.25 ps, and at tt 3.96%
+  UI and +0.67 ps.
 
 Supply split of the stage (``benches/deemph.py --pattern``, tt, tap 8)
   The pattern run gives every group of txout its own ammeter on vdd, and an
@@ -512,6 +536,13 @@ Power cuts held against txdj (tt power, ss_hot and ss_cold txdj, schematic)
      drivers: 7.88 mW, skew +0.4 and +4.8 ps, dj 4.81 and 5.05% UI, largest
      node 89.3 and 88.2 ps, data lead 196.7 and 173.2 ps, and the far-end
      strobe's high pulse 508.7 ps at ss_cold. This sizing is kept.
+
+  The lane at tt in the clean-clone CI run of 0489b07 gives 16.44 pJ/bit
+  (DQ alone 15.09, strobe alone 21.61) against 17.33 before the cuts, still
+  0.44 pJ/bit above the 16 pJ/bit stretch figure. The DQ's txout takes 3.94
+  pJ/bit of it from vdd (7.88 mW at 2 Gb/s), of which the switch gate lines
+  are 1.28, and the signalling through both terminations from vddq takes
+  most of the rest.
 
   txout stays above the 7 mW aimed at and the 5.0 mW of the power budget,
   and the pending item txout_power keeps the best figure. What is left above
@@ -1789,10 +1820,15 @@ Strobe clock duty cycle at ss_cold (``make dr5 CORNER=ss_cold``)
   now delays its capture clocks, which removed the bit lost at ss_cold, but
   the duty cycle itself has not been trimmed at the slow corner.
 
-txout supply power (``benches/deemph.py --pattern --tap 0``, tt)
-  2.62 mA from vdd (4.71 mW) for the muxes, tap switches and predrivers
-  against 2.5 mW budgeted, unchanged by the predriver resize. The energy row
-  is met (14.28 pJ/bit).
+txout supply power (``make power``, tt)
+  7.88 mW from vdd at tap 8 against the 5.0 mW of the power budget, after
+  five recorded cuts from 9.47 mW (Power cuts held against txdj, above). The
+  first drawn stage, with one mux for the whole array, drew 4.71 mW.
+
+First gate of the clock gate
+  Three gates with the enable in the first gate of both paths are recorded
+  above (Clock gate in the first gate). None is kept, and a gated stage
+  draws 0.847 mW at tt with ck and ser8's data running.
 
 CI time (``.ci/run`` on a clean clone, 8 cores)
   69 minutes of wall time (55 in the specification group, 11 in the faults),
@@ -1809,4 +1845,6 @@ CI time (``.ci/run`` on a clean clone, 8 cores)
   flow took 27 minutes and ended 9 minutes before the ff_cold lane, which
   ended the group; the lanes took 1,001 to 1,324 CPU s with the flow's
   threads beside them, against 819 to 1,134 in the run of 77e9393, so the
-  lanes and block runs now set CI's time.
+  lanes and block runs now set CI's time. The clean-clone CI run of 0489b07, on the cut
+  stage, took 59 minutes: set-up and unit tests 4, specification group 46,
+  faults 9, with two design runs beside it for its first 10 minutes.

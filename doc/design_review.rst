@@ -545,9 +545,10 @@ built yet and are listed under dr1_margin.
        reason when an edge is lost.
      - Unit tests with a recorded held point of the miswired stage and a
        recorded transmit pair short of edges (tests/test_stagehold.py,
-       tests/test_strobe_edges.py). Design runs on patched copies: deemph at
-       tt gives a smallest step of -8.22 dB, and the model bench gives 0 UI
-       at ss_hot and ss_cold. The fault group of CI (design notes).
+       tests/test_strobe_edges.py). Design runs on patched copies of the cut
+       stage: deemph at tt gives a smallest step of -8.224 dB, and the model
+       bench gives 0 UI at ss_hot (2 of 5 strobe edges lost) and ss_cold.
+       The fault group of CI (README).
    * - DR33
      - txout drew 9.47 mW from vdd at tt against 4.71 mW before the
        retiming and 5.0 mW in the budget, and the lane rose to 17.33
@@ -560,7 +561,8 @@ built yet and are listed under dr1_margin.
        0.1% of the total): 9.471 mW before and 7.877 mW after, five recorded
        attempts in the design notes, and txdj at ss_hot and ss_cold on the
        kept sizing (dj 4.81 and 5.05% UI, skew +0.4 and +4.8 ps, largest node
-       89.3 ps). txout_power stays listed with 7.88 mW.
+       89.3 ps). txout_power stays listed with 7.88 mW. The lane at tt gives
+       16.44 pJ/bit in the clean-clone CI run of 0489b07 (17.33 before).
    * - DR35
      - The 900 ps bound from ser8's launch to the latch output left out the
        clock gate's insertion delay, so a stage with over 140 ps of data lead
