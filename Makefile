@@ -6,7 +6,7 @@ RUN = build/runs
 SIM = signoff sim signoff/dq.toml
 
 .PHONY: all venv lane model zcal txdj deemph slicer logic check test signoff pending channel params \
-	logic-synth lane-effort dr1 dr2 dr5 dr13 clean layout layout-gds stage flow power
+	logic-synth lane-effort dr1 dr36 dr2 dr5 dr13 clean layout layout-gds stage flow power
 
 all: check
 
@@ -139,9 +139,30 @@ power: venv
 	  $(PYTHON) benches/deemph.py --pattern && $(PYTHON) benches/deemph.py --pattern --gated
 
 # Design-review runs at one corner
+# Impedance over every coarse code's fine ends, then calibration and its codes' spans
 dr1: venv
 	@rm -rf $(RUN)/dr1/$(CORNER)
-	@eval $$($(PYTHON) benches/simenv.py $(RUN)/dr1/$(CORNER) $(CORNER)) && $(PYTHON) benches/zsweep.py
+	@eval $$($(PYTHON) benches/simenv.py $(RUN)/dr1/$(CORNER)/ends $(CORNER) --cells txctl,txout,zqdac) && \
+	  $(PYTHON) benches/zsweep.py --ends
+	@eval $$($(PYTHON) benches/simenv.py $(RUN)/dr1/$(CORNER)/cal $(CORNER)) && $(PYTHON) benches/zcal.py --spans
+
+# Settling of the replica's control lines after a fine step and a coarse bit
+dr36: venv
+	@rm -rf $(RUN)/dr36/$(CORNER)
+	@eval $$($(PYTHON) benches/simenv.py $(RUN)/dr36/$(CORNER) $(CORNER) --cells zqdac,zqrep) && \
+	  $(PYTHON) benches/zqsettle.py
+
+# Codes that calibration finds at the four corners, for the benches that judge something else
+# tests/test_zcodes.py compares benches/zcodes.toml with tests/cases/zcodes.txt, this output redirected.
+.PHONY: zcodes
+zcodes: venv
+	@for corner in tt ss_hot ss_cold ff_cold; do \
+	  rm -rf $(RUN)/zcodes/$$corner; mkdir -p $(RUN)/zcodes; \
+	  (eval $$($(PYTHON) benches/simenv.py $(RUN)/zcodes/$$corner $$corner) && \
+	   $(PYTHON) benches/zcodes.py one > $(RUN)/zcodes/$$corner.log 2>&1) & \
+	done; wait
+	@$(PYTHON) benches/zcodes.py table $(RUN)/zcodes/tt.log $(RUN)/zcodes/ss_hot.log \
+	  $(RUN)/zcodes/ss_cold.log $(RUN)/zcodes/ff_cold.log
 
 dr2: venv
 	@rm -rf $(RUN)/dr2/$(CORNER)

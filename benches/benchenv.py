@@ -67,13 +67,13 @@ def clock_phases(period=1e-9, edge=50e-12, start=1e-9):
 # Output stage
 
 STAGE_LINKS = ("tap0_t", "tap0_b", "tap1_t", "tap1_b", "tap2_t", "tap2_b", "tap3_t", "tap3_b", "oe_t", "hz",
-               "gp0", "gp1", "gp2", "gp3", "gn0", "gn1", "gn2", "gn3")
+               "gp0", "gp1", "gp2", "gp3", "gn0", "gn1", "gn2", "gn3", "gn4")
 
 
 def output_stage(name, data, controls, pad, supplies, control=True):
     """Lines of one output stage, txctl as NAME_ctl and txout as NAME, joined by nets NAME_hz and so on.
 
-    data holds ev od evp odp ck ckb, controls tap0 to tap3, zcu0 to zcd3, oe, odt, vctlp and vctln, and
+    data holds ev od evp odp ck ckb, controls tap0 to tap3, zcu0 to zcu3, zcd0 to zcd4, oe, odt, vctlp and vctln, and
     supplies vddq vdd vss, each as nets in port order. With control false txctl is left out, and the
     bench drives the NAME_ nets itself.
     """

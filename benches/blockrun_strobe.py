@@ -73,7 +73,7 @@ def launch_deck(env, folder, codes, cycles=LAUNCH_CYCLES, name="launch"):
     deck.add(*data_stage("tx_core"))
     deck.add("xpad dqn tx_core vdd_pad 0 pad",
              "cw_tx_core tx_core 0 15f", "cw_ev ev 0 4f", "cw_od od 0 4f", "cw_evp evp 0 4f", "cw_odp odp 0 4f",
-             "xstx cq cqb zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 vctlp vctln stn scn vddq vdd 0 strobe_tx")
+             "xstx cq cqb zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 zcd4 vctlp vctln stn scn vddq vdd 0 strobe_tx")
 
     # Channel, parked far-end data and the strobe receiver
     deck.add("xch dqn dqf an af bn bf stn stf scn scf 0 channel", "r_dqf dqf 0 50",

@@ -10,7 +10,8 @@ from blockrun_deck import BlockRunError, Deck, pulse_points
 
 UI = 500e-12
 UNITS = 48
-COARSE = 16
+COARSE = {"pu": 16, "pd": 32}
+COARSE_BITS = {"pu": 4, "pd": 5}
 FINE = 64
 SWEEP_STEP = 0.0025
 DAC_CHECK = (0, 1, 22, 41, 62, 63)
@@ -79,11 +80,12 @@ def sweep_deck(env, folder):
     # by a pair of resistors whose values are swapped between sweeps.
     deck.add("v_pug pug 0 0", "v_pdg pdg 0 0", "v_vctlp vctlp 0 0", "v_vctln vctln 0 {vdd}",
              "v_pad pad 0 {vdd/2}")
-    for bit in range(4):
-        deck.add("r_gp%d_on gp%d vctlp 1e12" % (bit, bit), "r_gp%d_off gp%d vddq 1" % (bit, bit),
-                 "r_gn%d_on gn%d vctln 1e12" % (bit, bit), "r_gn%d_off gn%d 0 1" % (bit, bit))
+    for bit in range(COARSE_BITS["pu"]):
+        deck.add("r_gp%d_on gp%d vctlp 1e12" % (bit, bit), "r_gp%d_off gp%d vddq 1" % (bit, bit))
+    for bit in range(COARSE_BITS["pd"]):
+        deck.add("r_gn%d_on gn%d vctln 1e12" % (bit, bit), "r_gn%d_off gn%d 0 1" % (bit, bit))
     # Sweep zqrep's device-for-device copy of the unit, because txout has no unit subcircuit once extracted
-    deck.add("xunit pad pug pdg gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 vctln vddq 0 zqrep_unit units=1")
+    deck.add("xunit pad pug pdg gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 gn4 vctln vddq 0 zqrep_unit units=1")
 
     # Sweep one coarse code at a time
     # The pull-up control range is 0 to 0.28 VDD and the pull-down's 0.75 VDD to VDD, so each sweep
@@ -93,10 +95,10 @@ def sweep_deck(env, folder):
         on = mode == "pu"
         lines += ["alter v_pad dc = %g" % (pad * deck.vdd),
                   "alter v_pug dc = %g" % (0 if on else deck.vdd), "alter v_pdg dc = %g" % (0 if on else deck.vdd)]
-        for coarse in range(COARSE):
-            for bit in range(4):
-                enabled = (coarse >> bit) & 1
-                for leg, active in (("gp", on and enabled), ("gn", not on and enabled)):
+        for coarse in range(COARSE[mode]):
+            for leg, side in (("gp", "pu"), ("gn", "pd")):
+                for bit in range(COARSE_BITS[side]):
+                    active = side == mode and (coarse >> bit) & 1
                     lines += ["alter r_%s%d_on = %g" % (leg, bit, 1 if active else 1e12),
                               "alter r_%s%d_off = %g" % (leg, bit, 1e12 if active else 1)]
             if on:
@@ -144,7 +146,8 @@ def sweep_table(path):
 
 
 def impedance_table(folder, levels, vdd):
-    """Interpolate every coarse and fine code from the sweeps, 1024 unit resistances a table.
+    """Interpolate every coarse and fine code from the sweeps, 1024 unit resistances a pull-up table
+    and 2048 a pull-down table, indexed coarse * 64 + fine.
 
     Each resistance is the leg's voltage over its current at the table's pad level. The
     driver's tables also go out under "pu" and "pd".
@@ -153,7 +156,7 @@ def impedance_table(folder, levels, vdd):
     for name, mode, pad in TABLES:
         volts = pad * vdd if mode == "pd" else (1 - pad) * vdd
         table[name] = []
-        for coarse in range(COARSE):
+        for coarse in range(COARSE[mode]):
             path = os.path.join(folder, "sweep_%s_%d.dat" % (name, coarse))
             control, current = sweep_table(path)
             for fine in range(FINE):
@@ -176,7 +179,10 @@ def nearest_codes(table):
     """Coarse and fine codes whose 48 units come nearest 50 ohm, ties going to mid-trim."""
     codes = {}
     for mode, coarse_name, fine_name in (("pu", "zcu", "zpu"), ("pd", "zcd", "zpd")):
-        index = min(range(COARSE * FINE),
+        if len(table[mode]) != COARSE[mode] * FINE:
+            raise BlockRunError("the %s table holds %d entries, not %d"
+                                % (mode, len(table[mode]), COARSE[mode] * FINE))
+        index = min(range(COARSE[mode] * FINE),
                     key=lambda i: (round(abs(table[mode][i] / UNITS - TARGET_OHM), 3), abs(i % FINE - 32)))
         codes[coarse_name] = index // FINE
         codes[fine_name] = index % FINE
@@ -189,7 +195,8 @@ def nearest_codes(table):
 def data_stage(pad):
     """The data output stage on the bench's code, data and clock nets."""
     return benchenv.output_stage("xtx", "ev od evp odp ck ckb",
-                                 "tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 oe odt vctlp vctln",
+                                 "tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 zcd4"
+                                 " oe odt vctlp vctln",
                                  pad, "vddq vdd 0")
 
 
@@ -198,8 +205,8 @@ def common_tx(deck, codes):
     deck.add("vdd vdd 0 {vdd}", "vddq vddq 0 {vdd}", "vdd_pad vdd_pad 0 {vdd}")
     deck.code("zpu", codes["zpu"], 6)
     deck.code("zpd", codes["zpd"], 6)
-    deck.code("zcu", codes["zcu"], 4)
-    deck.code("zcd", codes["zcd"], 4)
+    deck.code("zcu", codes["zcu"], COARSE_BITS["pu"])
+    deck.code("zcd", codes["zcd"], COARSE_BITS["pd"])
     deck.add(DAC.format(p="vctlp", n="vctln"), "cw_vctlp vctlp 0 50f", "cw_vctln vctln 0 50f")
 
 
@@ -211,7 +218,7 @@ def far_end(deck, pad):
     deck.static("rx_odt", 1)
     deck.add("xrxpad %s rx_core vdd_pad 0 pad" % pad)
     deck.add(*benchenv.output_stage("xodt", "0 0 0 0 0 vdd",
-                                    "0 0 0 0 zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 rx_oe rx_odt vctlp vctln",
+                                    "0 0 0 0 zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 zcd4 rx_oe rx_odt vctlp vctln",
                                     "rx_core", "vddq vdd 0"))
     deck.add("v_rx_ref rx_ref_src 0 {vdd*32/128}", "r_rx_ref rx_ref_src rx_ref 3.5k", "cw_rx_ref rx_ref 0 10f",
              "v_rx_off rx_off 0 0",

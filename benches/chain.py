@@ -2,6 +2,7 @@
 # Block runs, model and training chain
 import argparse
 import glob
+import importlib
 import math
 import os
 import re
@@ -23,7 +24,7 @@ CELLS = ("txclk", "ser8", "txctl", "txout", "zqdac", "zqrep", "pad", "rxref", "s
 RZQ_OHM = 600.0
 KEYS = {
     "zq": ("corner_vdd", "corner_temp", "r_unit_pu", "r_unit_pd", "r_zq_pu", "r_zq_pd", "zq_offset_v",
-           "rzq_ohm"),
+           "zq_settle_s", "rzq_ohm"),
     "tx": ("pulse_dt", "pulse_main", "pulse_r_ohm", "xtalk_a", "xtalk_b", "pulse_dram", "dram_vddq", "rx_delay_s"),
     "strobe": ("strobe_launch_s", "dly_s", "ckf_skew_s", "strobe_min_pulse_s", "rj_rms_s", "strobe_edges"),
     "rx": ("vref_v", "trim_v", "slicer_offset_v", "slicer_sigma_v", "slicer_noise_v", "slicer_aperture_s",
@@ -31,7 +32,9 @@ KEYS = {
 }
 STROBE_TIMING = ("strobe_launch_s", "dly_s", "ckf_skew_s")
 CODES = ("zcu", "zpu", "zcd", "zpd", "tap", "vsel", "trim0", "trim1", "dly")
-CODE_WIDTHS = {"zcu": 4, "zpu": 6, "zcd": 4, "zpd": 6, "tap": 4, "vsel": 5, "trim0": 5, "trim1": 5, "dly": 6}
+CODE_WIDTHS = {"zcu": 4, "zpu": 6, "zcd": 5, "zpd": 6, "tap": 4, "vsel": 5, "trim0": 5, "trim1": 5, "dly": 6,
+               "zq_zcu": 4, "zq_zpu": 6, "zq_zcd": 5, "zq_zpd": 6}
+TABLE_SIZES = {"r_unit_pu": 1024, "r_unit_pd": 2048, "r_zq_pu": 1024, "r_zq_pd": 2048}
 MODEL_FIGURES = ("eye_height_mv", "eye_width_ui", "margin_ui", "rj_rms_ps", "noise_rms_mv", "sample_offset_ui")
 UI = 500e-12
 ASSUMPTIONS = (
@@ -98,7 +101,7 @@ def read_params(path):
 
 # Block runs
 
-def block_runs(env, run_dir, parts=None, jobs=2):
+def block_runs(env, run_dir, parts=None, jobs=2, stand_in=None):
     """Simulate the blocks at the environment's corner and write $SIGNOFF_DIR/model/params.txt."""
     parts = tuple(PARTS if parts is None else parts)
     unknown = [part for part in parts if part not in PARTS]
@@ -125,6 +128,7 @@ def block_runs(env, run_dir, parts=None, jobs=2):
     tx.sweep_deck(env, folder).write(os.path.join(folder, "sweep.sp"))
     logs = run_decks([("dac", os.path.join(folder, "dac.sp")), ("sweep", os.path.join(folder, "sweep.sp"))], jobs)
     table = tx.impedance_table(folder, tx.dac_levels(logs["dac"][0], vdd), vdd)
+    check_tables(table)
     codes = tx.nearest_codes(table)
     progress("codes nearest 50 ohm at VDD/2: zcu %d zpu %d (%.2f ohm), zcd %d zpd %d (%.2f ohm)"
              % (codes["zcu"], codes["zpu"], codes["pu_ohm"], codes["zcd"], codes["zpd"], codes["pd_ohm"]))
@@ -133,6 +137,8 @@ def block_runs(env, run_dir, parts=None, jobs=2):
     if "zq" in parts:
         values["zq_offset_v"] = comparator_offset(env, os.path.join(folder, "zq"))
         progress("zqrep comparator offset %.2f mV" % (values["zq_offset_v"] * 1e3))
+        values["zq_settle_s"] = settle_time(env, os.path.join(folder, "zq"))
+        progress("replica control lines settle with %.1f ns" % (values["zq_settle_s"] * 1e9))
 
     # Transistor decks, longest first
     decks = []
@@ -176,7 +182,6 @@ def block_runs(env, run_dir, parts=None, jobs=2):
                 longer, launch_probes = strobe.launch_deck(env, folder, codes, launch_cycles, launch_name)
                 longer.write(os.path.join(folder, launch_name + ".sp"))
                 logs.update(run_decks([(launch_name, os.path.join(folder, launch_name + ".sp"))], jobs))
-                further = strobe.SETTLE_PERIODS
                 terms, further, moved = strobe.far_end_strobe(folder, launch_name, strobe.SETTLE_PERIODS)
             progress("the far-end strobe repeats within %.1f mV, further periods to settle: %d"
                      % (moved * 1e3, further))
@@ -254,7 +259,10 @@ def block_runs(env, run_dir, parts=None, jobs=2):
     simulated = [key for part in parts for key in KEYS[part]]
     missing = [key for part in PARTS if part not in parts for key in KEYS[part] if key not in values]
     if missing:
-        source = committed_params(env.get("SIGNOFF_CORNER", ""))
+        corner = env.get("SIGNOFF_CORNER", "")
+        if stand_in and not os.path.isfile(os.path.join(ROOT, "tests", "cases", "model_%s.params" % corner)):
+            corner = stand_in
+        source = committed_params(corner)
         stored = read_params(source)
         for key in missing:
             if key not in stored:
@@ -304,19 +312,38 @@ def committed_params(corner):
     return path
 
 
-def comparator_offset(env, run_dir):
+def zq_run(module, function, what, env, run_dir):
+    """One of zqrep's transistor runs, as a finite number, or a ChainError that says which run failed."""
     try:
-        import zqruns
+        runs = importlib.import_module(module)
     except ImportError as error:
-        raise ChainError("the zqrep comparator run cannot be imported (%s)" % error) from None
+        raise ChainError("the %s run cannot be imported (%s)" % (what, error)) from None
     os.makedirs(run_dir, exist_ok=True)
     try:
-        offset = zqruns.comparator_offset(env, run_dir)
+        value = getattr(runs, function)(env, run_dir)
     except Exception as error:
-        raise ChainError("the zqrep comparator run failed: %s" % error) from None
-    if isinstance(offset, bool) or not isinstance(offset, (int, float)) or not math.isfinite(offset):
-        raise ChainError("the zqrep comparator run returned %r, not a voltage" % (offset,))
-    return float(offset)
+        raise ChainError("the %s run failed: %s" % (what, error)) from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ChainError("the %s run returned %r, not a number" % (what, value))
+    return float(value)
+
+
+def comparator_offset(env, run_dir):
+    return zq_run("zqruns", "comparator_offset", "zqrep comparator", env, run_dir)
+
+
+def settle_time(env, run_dir):
+    tau = zq_run("zqsettle", "time_constant", "replica settling", env, run_dir)
+    if not tau > 0:
+        raise ChainError("the replica settling run returned %r, not a time constant" % (tau,))
+    return tau
+
+
+def check_tables(table):
+    # Refuse impedance tables of the wrong length, which the model would index out of step
+    for name, size in TABLE_SIZES.items():
+        if len(table.get(name, ())) != size:
+            raise ChainError("impedance table %s holds %d entries, not %d" % (name, len(table.get(name, ())), size))
 
 
 # Training on the model

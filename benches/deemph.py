@@ -49,7 +49,7 @@ def options():
     parser.add_argument("--tap", type=int, default=8, help="tap code of the pattern run")
     parser.add_argument("--gated", action="store_true", help="pattern run with oe low and ck running")
     args = parser.parse_args()
-    for name, top in (("zcu", 15), ("zpu", 63), ("zcd", 15), ("zpd", 63), ("tap", 15)):
+    for name, top in (("zcu", 15), ("zpu", 63), ("zcd", 31), ("zpd", 63), ("tap", 15)):
         if not 0 <= getattr(args, name) <= top:
             fail("%s out of range" % name)
     return args
@@ -57,7 +57,7 @@ def options():
 
 def common(header, netlist, args, tap, oe=1):
     codes = {}
-    for prefix, value, count in (("zcu", args.zcu, 4), ("zcd", args.zcd, 4), ("zpu", args.zpu, 6),
+    for prefix, value, count in (("zcu", args.zcu, 4), ("zcd", args.zcd, 5), ("zpu", args.zpu, 6),
                                  ("zpd", args.zpd, 6), ("tap", tap, 4)):
         for b in range(count):
             codes["%s%d" % (prefix, b)] = (value >> b) & 1
@@ -69,7 +69,7 @@ def common(header, netlist, args, tap, oe=1):
     lines += ["xdac zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 vctlp vctln vdd 0 zqdac"]
 
     # Give txout a vdd of its own, so that its supply current is read alone
-    controls = "tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 oe odt vctlp vctln"
+    controls = "tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 zcd4 oe odt vctlp vctln"
     lines.append(benchenv.output_stage("xtx", "ev od evp odp ck ckb", controls, "core", "vddq vdd 0")[0])
     lines += ["vddtx vddtx 0 {vdd}"]
     lines += benchenv.output_stage("xtx", "ev od evp odp ck ckb", controls, "core", "vddq vddtx 0", control=False)

@@ -33,7 +33,7 @@ CLOCK_PERIOD = 1e-9
 CLOCK_START = 1e-9
 NEIGHBOUR_EDGE = 50e-12
 TMAX = 25e-12
-CODE_WIDTHS = dict(zcu=4, zpu=6, zcd=4, zpd=6, tap=4, vsel=5, trim0=5, trim1=5, dly=6)
+CODE_WIDTHS = dict(zcu=4, zpu=6, zcd=5, zpd=6, tap=4, vsel=5, trim0=5, trim1=5, dly=6)
 
 
 def fail(message):
@@ -266,7 +266,7 @@ def lane(env, codes, run_dir):
     # Codes
     for side in ("tx", "rx", "st"):
         deck.code("%s_zcu" % side, codes["zcu"], 4)
-        deck.code("%s_zcd" % side, codes["zcd"], 4)
+        deck.code("%s_zcd" % side, codes["zcd"], 5)
     deck.code("tx_zpu", codes["zpu"], 6)
     deck.code("tx_zpd", codes["zpd"], 6)
     deck.code("tx_tap", codes["tap"], 4)
@@ -279,11 +279,11 @@ def lane(env, codes, run_dir):
 
     # Transmitting slice and strobe transmitters
     deck.add("xtx d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 rstn"
-             " tx_tap0 tx_tap1 tx_tap2 tx_tap3 tx_zcu0 tx_zcu1 tx_zcu2 tx_zcu3 tx_zcd0 tx_zcd1 tx_zcd2 tx_zcd3"
+             " tx_tap0 tx_tap1 tx_tap2 tx_tap3 tx_zcu0 tx_zcu1 tx_zcu2 tx_zcu3 tx_zcd0 tx_zcd1 tx_zcd2 tx_zcd3 tx_zcd4"
              " tx_zpu0 tx_zpu1 tx_zpu2 tx_zpu3 tx_zpu4 tx_zpu5 tx_zpd0 tx_zpd1 tx_zpd2 tx_zpd3 tx_zpd4 tx_zpd5"
              " tx_oe tx_odt dqn cq cqb ck250 vctlp vctln vddq_tx vdd_tx 0 txslice",
              "cl_ck250 ck250 0 10f",
-             "xstx cq cqb st_zcu0 st_zcu1 st_zcu2 st_zcu3 st_zcd0 st_zcd1 st_zcd2 st_zcd3 vctlp vctln"
+             "xstx cq cqb st_zcu0 st_zcu1 st_zcu2 st_zcu3 st_zcd0 st_zcd1 st_zcd2 st_zcd3 st_zcd4 vctlp vctln"
              " stn scn vddq_st vdd_st 0 strobe_tx",
              "cw_vctlp vctlp 0 50f", "cw_vctln vctln 0 50f")
 
@@ -298,7 +298,8 @@ def lane(env, codes, run_dir):
     deck.add("xsrx stf scf dqs vdd_load vdd_amp 0 strobe_rx",
              "xrx dqf dqs rx_dly0 rx_dly1 rx_dly2 rx_dly3 rx_dly4 rx_dly5 rrst rx_cal"
              " rx_vsel0 rx_vsel1 rx_vsel2 rx_vsel3 rx_vsel4 rx_trim00 rx_trim01 rx_trim02 rx_trim03 rx_trim04"
-             " rx_trim10 rx_trim11 rx_trim12 rx_trim13 rx_trim14 rx_zcu0 rx_zcu1 rx_zcu2 rx_zcu3 rx_zcd0 rx_zcd1 rx_zcd2 rx_zcd3"
+             " rx_trim10 rx_trim11 rx_trim12 rx_trim13 rx_trim14 rx_zcu0 rx_zcu1 rx_zcu2 rx_zcu3"
+             " rx_zcd0 rx_zcd1 rx_zcd2 rx_zcd3 rx_zcd4"
              " rx_oe rx_odt vctlp vctln rq0 rq1 rq2 rq3 rck vref vddq_rx vdd_rx 0 rxslice")
     for net in ("rq0", "rq1", "rq2", "rq3", "rck"):
         deck.add("cl_%s %s 0 10f" % (net, net))

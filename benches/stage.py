@@ -50,8 +50,8 @@ DRIVERS = {
 # build/runs/stage/zqdac_CORNER CORNER --cells zqdac) && build/venv/bin/python benches/zqdac_rout.py` at ss_hot
 # and ss_cold. The lines that txctl passes vctlp or vctln to take the same source.
 ZQDAC = {
-    "ss_hot": dict(zpu=28, zpd=31, vctlp_v=0.2620, vctlp_ohm=75070, vctln_v=1.4968, vctln_ohm=79850),
-    "ss_cold": dict(zpu=41, zpd=63, vctlp_v=0.1676, vctlp_ohm=45735, vctln_v=1.7100, vctln_ohm=26000),
+    "ss_hot": dict(zpu=42, zpd=45, vctlp_v=0.1572, vctlp_ohm=54150, vctln_v=1.5901, vctln_ohm=57500),
+    "ss_cold": dict(zpu=39, zpd=51, vctlp_v=0.1828, vctlp_ohm=48565, vctln_v=1.6285, vctln_ohm=47100),
 }
 
 
@@ -197,6 +197,7 @@ def control_levels(codes, oe, odt):
     levels["hz"] = int(not oe and not odt)
     for bit in range(4):
         levels["gp%d" % bit] = "vctlp" if codes["zcu"] >> bit & 1 else 1
+    for bit in range(5):
         levels["gn%d" % bit] = "vctln" if codes["zcd"] >> bit & 1 else 0
     return levels
 
@@ -272,7 +273,7 @@ def build(env, codes, edges, zqdac, bits, tmax, table, nodes):
     deck.add("xpad dqn core vdd_pad 0 pad", "cw_core core 0 15f")
     deck.add(*benchenv.output_stage("xdrv", "ev od evp odp ck ckb",
                                     "tx_tap0 tx_tap1 tx_tap2 tx_tap3 tx_zcu0 tx_zcu1 tx_zcu2 tx_zcu3"
-                                    " tx_zcd0 tx_zcd1 tx_zcd2 tx_zcd3 tx_oe tx_odt vctlp vctln",
+                                    " tx_zcd0 tx_zcd1 tx_zcd2 tx_zcd3 tx_zcd4 tx_oe tx_odt vctlp vctln",
                                     "core", "vddq_tx vdd_tx 0", control=False))
     controls(deck, "xdrv", control_levels(codes, oe=1, odt=0), zqdac, caps["txctl"])
 

@@ -394,7 +394,8 @@ def slice_wires():
 def stage_off(deck):
     # Place txout with its units off and oe high, so the clock gate, retimers and predrivers run
     deck.add(*benchenv.output_stage("xdrv", " ".join(DATA + CLOCKS),
-                                    "tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 oe odt vctlp vctln",
+                                    "tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 zcd4"
+                                    " oe odt vctlp vctln",
                                     "core", "vdd vdd 0", control=False))
     for pin, level in stage.control_levels(dict(zcu=0, zcd=0), oe=1, odt=0).items():
         deck.static("xdrv_%s" % pin, level)

@@ -88,7 +88,8 @@ def probes(netlist, prefix="xtx"):
 
 
 def control_nets(prefix="xtx"):
-    return ["vctlp", "vctln"] + ["%s_g%s%d" % (prefix, side, bit) for side in "pn" for bit in range(4)]
+    fingers = ["%s_gp%d" % (prefix, bit) for bit in range(4)] + ["%s_gn%d" % (prefix, bit) for bit in range(5)]
+    return ["vctlp", "vctln"] + fingers
 
 
 def readout(tag, index, finals, settle, controls, stop):

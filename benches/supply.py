@@ -30,6 +30,12 @@ def _nodes(words):
     return range(1, last - 1)
 
 
+def _cell(words):
+    """The subcircuit an instance line places, empty when the line names none."""
+    nodes = _nodes(words)
+    return words[nodes.stop] if nodes.stop < len(words) else ""
+
+
 def split(text, supply="vdd"):
     """Give every group of txout its own ammeter on the supply, and each line one at its driver.
 
@@ -69,7 +75,7 @@ def split(text, supply="vdd"):
         # An instance of a split subcircuit is metered inside it.
         name = words[0]
         nodes = _nodes(words)
-        cell = words[nodes.stop] if nodes.stop < len(words) else ""
+        cell = _cell(words)
         if cell not in GROUPS and any(words[k] == supply for k in nodes):
             group = GROUPS[inside].get(name, "rest")
             used[group] = True
@@ -101,8 +107,7 @@ def instances(text, top):
         elif head == ".ends":
             inside = False
         elif inside and head.startswith("x"):
-            nodes = _nodes(words)
-            cell = words[nodes.stop] if nodes.stop < len(words) else ""
+            cell = _cell(words)
             if cell in GROUPS and cell != "txout":
                 paths.setdefault(cell, []).append("%s.%s" % (top, words[0]))
     missing = [cell for cell in GROUPS if not paths.get(cell)]

@@ -105,7 +105,7 @@ def build(env, codes, vsel, terminated, folder, name):
     deck.code("zpu", codes["zpu"], 6)
     deck.code("zpd", codes["zpd"], 6)
     deck.code("zcu", codes["zcu"], 4)
-    deck.code("zcd", codes["zcd"], 4)
+    deck.code("zcd", codes["zcd"], 5)
     deck.code("dly", codes["dly"], 6)
     deck.code("vsel", vsel, 5)
     deck.code("trim0", 16, 5)
@@ -122,7 +122,7 @@ def build(env, codes, vsel, terminated, folder, name):
     deck.add("xzq zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 vctlp vctln vdd 0 zqdac",
              "xrx dqf dqs dly0 dly1 dly2 dly3 dly4 dly5 rrst cal"
              " vsel0 vsel1 vsel2 vsel3 vsel4 trim00 trim01 trim02 trim03 trim04"
-             " trim10 trim11 trim12 trim13 trim14 zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3"
+             " trim10 trim11 trim12 trim13 trim14 zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 zcd4"
              " oe odt vctlp vctln rq0 rq1 rq2 rq3 rck vref vddq vdd 0 rxslice")
     for net in ("rq0", "rq1", "rq2", "rq3", "rck"):
         deck.add("cl_%s %s 0 10f" % (net, net))

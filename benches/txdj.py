@@ -184,7 +184,8 @@ def far_end(deck, control=True):
     deck.static("rx_ckb", 1)
     deck.add("xfpad dqf fcore vdd_pad 0 pad", "cw_fcore fcore 0 15f")
     deck.add(*benchenv.output_stage("xodt", "rx_ev rx_od rx_evp rx_odp rx_ck rx_ckb",
-                                    "rx_tap0 rx_tap1 rx_tap2 rx_tap3 rx_zcu0 rx_zcu1 rx_zcu2 rx_zcu3 rx_zcd0 rx_zcd1 rx_zcd2 rx_zcd3"
+                                    "rx_tap0 rx_tap1 rx_tap2 rx_tap3 rx_zcu0 rx_zcu1 rx_zcu2 rx_zcu3"
+                                    " rx_zcd0 rx_zcd1 rx_zcd2 rx_zcd3 rx_zcd4"
                                     " rx_oe rx_odt vctlp vctln", "fcore", "vddq_rx vdd_rx 0", control))
 
     # Hold the neighbours and strobe lines quiet
@@ -220,7 +221,7 @@ def build(env, codes, t_capture, words, tmax, table, nodes, inputs):
     # Set the codes with pre-emphasis off
     for side in ("tx", "rx"):
         deck.code("%s_zcu" % side, codes["zcu"], 4)
-        deck.code("%s_zcd" % side, codes["zcd"], 4)
+        deck.code("%s_zcd" % side, codes["zcd"], 5)
     deck.code("tx_zpu", codes["zpu"], 6)
     deck.code("tx_zpd", codes["zpd"], 6)
     deck.code("tx_tap", TAP, 4)
@@ -230,7 +231,7 @@ def build(env, codes, t_capture, words, tmax, table, nodes, inputs):
 
     # Place the transmitting slice
     deck.add("xtx d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 rstn"
-             " tx_tap0 tx_tap1 tx_tap2 tx_tap3 tx_zcu0 tx_zcu1 tx_zcu2 tx_zcu3 tx_zcd0 tx_zcd1 tx_zcd2 tx_zcd3"
+             " tx_tap0 tx_tap1 tx_tap2 tx_tap3 tx_zcu0 tx_zcu1 tx_zcu2 tx_zcu3 tx_zcd0 tx_zcd1 tx_zcd2 tx_zcd3 tx_zcd4"
              " tx_zpu0 tx_zpu1 tx_zpu2 tx_zpu3 tx_zpu4 tx_zpu5 tx_zpd0 tx_zpd1 tx_zpd2 tx_zpd3 tx_zpd4 tx_zpd5"
              " tx_oe tx_odt dqn cq cqb ck250 vctlp vctln vddq_tx vdd_tx 0 txslice",
              "cl_ck250 ck250 0 10f", "cl_cq cq 0 30f", "cl_cqb cqb 0 30f",

@@ -11,8 +11,8 @@ STOP = 65e-9
 SEARCH_SPAN = 0.8
 SEARCH_STEPS = 14
 RAIL_FRACTION = 0.2
-OFFSET_CODES = {"zcu": 6, "zpu": 32, "zcd": 6, "zpd": 32}
-WIDTHS = {"zcu": 4, "zcd": 4, "zpu": 6, "zpd": 6}
+OFFSET_CODES = {"zcu": 5, "zpu": 32, "zcd": 8, "zpd": 32}
+WIDTHS = {"zcu": 4, "zcd": 5, "zpu": 6, "zpd": 6}
 RZQ_OHM = 600.0
 RZQ_PIN_F = 2e-12
 
@@ -67,7 +67,7 @@ def deck(env, vdd, codes, rzq_lines, control):
               "rzck zcks zck 50", ""]
 
     lines += ["xdac zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 vctlp vctln vdd 0 zqdac",
-              "xzq vctlp vctln zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 zsel zck rzq zcmp vddq vdd 0 zqrep", ""]
+              "xzq vctlp vctln zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 zcd4 zsel zck rzq zcmp vddq vdd 0 zqrep", ""]
     lines += rzq_lines
 
     # load zcmp with a flop input of the logic

@@ -3,11 +3,12 @@
 import math
 import os
 import resource
+import sys
 
 import benchenv
 import stagehold
 
-COARSE = range(16)
+COARSE = {"pu": range(16), "pd": range(32), "odt": range(32)}
 FINE = (0, 16, 32, 48, 63)
 ENDS = (0, 63)
 LEVELS = {"pu": (0.25, 0.375, 0.5), "pd": (0.1, 0.25, 0.5), "odt": (0.1, 0.25, 0.5)}
@@ -22,7 +23,7 @@ DATA = {"pu": {"ev": 1, "od": 1, "evp": 0, "odp": 0},
 LABELS = ("vpad", "ipad", "vctlp", "vctln")
 MODES = {"pu": (1, 0), "pd": (1, 0), "odt": (0, 1)}
 INPUTS = (["oe", "odt"] + ["tap%d" % b for b in range(4)] + ["zcu%d" % b for b in range(4)]
-          + ["zcd%d" % b for b in range(4)] + ["zpu%d" % b for b in range(6)] + ["zpd%d" % b for b in range(6)])
+          + ["zcd%d" % b for b in range(5)] + ["zpu%d" % b for b in range(6)] + ["zpd%d" % b for b in range(6)])
 
 
 def environment():
@@ -39,9 +40,9 @@ def drive(mode, coarse, fine):
     levels = {"oe": oe, "odt": odt}
     levels.update(bits("tap", 0, 4))
     if mode == "pu":
-        levels.update(bits("zcu", coarse, 4) + bits("zpu", fine, 6) + bits("zcd", 0, 4) + bits("zpd", 0, 6))
+        levels.update(bits("zcu", coarse, 4) + bits("zpu", fine, 6) + bits("zcd", 0, 5) + bits("zpd", 0, 6))
     else:
-        levels.update(bits("zcd", coarse, 4) + bits("zpd", fine, 6) + bits("zcu", 0, 4) + bits("zpu", 0, 6))
+        levels.update(bits("zcd", coarse, 5) + bits("zpd", fine, 6) + bits("zcu", 0, 4) + bits("zpu", 0, 6))
     return levels
 
 
@@ -64,7 +65,7 @@ def deck(header, netlist, vdd, mode, points):
         lines += ["v%s %ss 0 0" % (name, name), "r%s %ss %s 1k" % (name, name, name)]
     lines += ["xdac zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 vctlp vctln vdd 0 zqdac"]
     lines += benchenv.output_stage("xtx", "ev od evp odp ck ckb",
-                                   "tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 oe odt vctlp vctln",
+                                   "tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 zcd4 oe odt vctlp vctln",
                                    "pad", "vddq vdd 0")
     lines += ["vpad pad 0 0", stagehold.flop_ic(netlist, data, vdd)]
 
@@ -195,31 +196,67 @@ def candidates(ends, count=3):
     return sorted(sorted(ends, key=rank)[:count])
 
 
+def range_steps(ends):
+    """Fine range over coarse step at each code with a stronger neighbour: {code: ratio}.
+
+    ends holds {code: (ohm at the weakest fine code, ohm at the strongest)} at one level,
+    and the step is the larger of the two ends' differences to the next code up.
+    """
+    ratios = {}
+    for code in sorted(ends):
+        if code + 1 not in ends:
+            continue
+        weak, strong = ends[code]
+        step = max(weak - ends[code + 1][0], strong - ends[code + 1][1])
+        if not weak > strong or not step > 0:
+            raise ValueError("code %d is not weaker than code %d over the fine range" % (code, code + 1))
+        ratios[code] = (weak - strong) / step
+    if not ratios:
+        raise ValueError("no coarse code has a neighbour")
+    return ratios
+
+
 def spare(table, mode, coarse, levels):
     """The coarse codes below and above the chosen one that also reach the target, -1 where none does."""
-    low = coarse - 1 if coarse > min(COARSE) and reaches(table, mode, coarse - 1, levels) else -1
-    high = coarse + 1 if coarse < max(COARSE) and reaches(table, mode, coarse + 1, levels) else -1
+    low = coarse - 1 if coarse > min(COARSE[mode]) and reaches(table, mode, coarse - 1, levels) else -1
+    high = coarse + 1 if coarse < max(COARSE[mode]) and reaches(table, mode, coarse + 1, levels) else -1
     return low, high
 
 
 def main():
+    ends_only = "--ends" in sys.argv[1:]
     header, netlist, workdir, vdd = environment()
     os.makedirs(workdir, exist_ok=True)
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     print("zsweep: corner %s, vdd %g V" % (corner, vdd), flush=True)
 
     # Find the coarse codes near the target from the fine ends at the middle level
-    points = [(mode, c, f, MIDDLE[mode]) for mode in ("pu", "pd") for c in COARSE for f in ENDS]
+    points = [(mode, c, f, MIDDLE[mode]) for mode in ("pu", "pd") for c in COARSE[mode] for f in ENDS]
     table = run(header, netlist, workdir, vdd, points, "ends")
-    picked = {}
+    picked, fewest = {}, {}
     for mode in ("pu", "pd"):
-        ends = {c: tuple(table[(mode, c, f, MIDDLE[mode])][0] for f in ENDS) for c in COARSE}
-        print("zsweep: %s ohm at %g vdd, fine %d to %d" % (mode, MIDDLE[mode], ENDS[0], ENDS[1]))
-        for c in COARSE:
+        ends = {c: tuple(table[(mode, c, f, MIDDLE[mode])][0] for f in ENDS) for c in COARSE[mode]}
+        try:
+            ratios = range_steps(ends)
+        except ValueError as error:
+            benchenv.fail("zsweep", "%s: %s" % (mode, error))
+        fewest[mode] = min(ratios.values())
+        print("zsweep: %s ohm at %g vdd, fine %d to %d, and the fine range in coarse steps"
+              % (mode, MIDDLE[mode], ENDS[0], ENDS[1]))
+        for c in COARSE[mode]:
             reach = "reaches %g" % TARGET if reaches(table, mode, c, (MIDDLE[mode],)) else ""
-            print("zsweep:   code %2d  %8.2f  %8.2f  %s" % (c, ends[c][0], ends[c][1], reach))
+            steps = "%6.2f" % ratios[c] if c in ratios else "      "
+            print("zsweep:   code %2d  %8.2f  %8.2f  %s  %s" % (c, ends[c][0], ends[c][1], steps, reach))
         picked[mode] = candidates(ends)
         print("zsweep: %s coarse codes for the full grid: %s" % (mode, " ".join(str(c) for c in picked[mode])))
+
+    # Stop at the ends when only the coarse codes' spans are wanted
+    if ends_only:
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print("zsweep: %d held points, %.1f CPU s of ngspice" % (len(table), usage.ru_utime + usage.ru_stime))
+        print("pullup_range_steps_min = %.3f" % fewest["pu"])
+        print("pulldown_range_steps_min = %.3f" % fewest["pd"])
+        return
 
     # Sweep those codes at five fine codes and three levels
     points = [(mode, c, f, lv) for mode in ("pu", "pd") for c in picked[mode] for f in FINE for lv in LEVELS[mode]
@@ -289,6 +326,8 @@ def main():
     print("zcu_spare_high = %d" % figures["pu"][5])
     print("zcd_spare_low = %d" % figures["pd"][4])
     print("zcd_spare_high = %d" % figures["pd"][5])
+    print("pullup_range_steps_min = %.3f" % fewest["pu"])
+    print("pulldown_range_steps_min = %.3f" % fewest["pd"])
     print("pullup_step_pct = %.3f" % figures["pu"][3])
     print("pulldown_step_pct = %.3f" % figures["pd"][3])
 

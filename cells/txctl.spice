@@ -1,5 +1,5 @@
 * output stage control
-.subckt txctl tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 oe odt vctlp vctln tap0_t tap0_b tap1_t tap1_b tap2_t tap2_b tap3_t tap3_b oe_t hz gp0 gp1 gp2 gp3 gn0 gn1 gn2 gn3 vddq vdd vss
+.subckt txctl tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 zcd4 oe odt vctlp vctln tap0_t tap0_b tap1_t tap1_b tap2_t tap2_b tap3_t tap3_b oe_t hz gp0 gp1 gp2 gp3 gn0 gn1 gn2 gn3 gn4 vddq vdd vss
 
 * buffer the tap code
 xtb0 tap0 tap0_b vdd vss txctl_inv wn=0.5 wp=1
@@ -28,21 +28,24 @@ xzcd0 zcd0 vctln gn0 vdd vss txctl_znsw
 xzcd1 zcd1 vctln gn1 vdd vss txctl_znsw
 xzcd2 zcd2 vctln gn2 vdd vss txctl_znsw
 xzcd3 zcd3 vctln gn3 vdd vss txctl_znsw
+xzcd4 zcd4 vctln gn4 vdd vss txctl_znsw
 
 * decouple the control lines
 * Each finger drain swings a few hundred millivolts per edge and couples into its
 * gate line. A local MIM capacitor to the finger's source supply holds the line.
-* 3.2 pF each, and 6.4 pF on the 8-finger lines, over twice the gate of each line
+* 3.2 pF each, 6.4 pF on the 8-finger and 8 pF on the 16-finger pull-down lines, over
+* twice the gate of each line
 xdcp vctlp vddq sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xdgp0 gp0 vddq sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xdgp1 gp1 vddq sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xdgp2 gp2 vddq sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xdgp3 gp3 vddq sky130_fd_pr__cap_mim_m3_1 w=40 l=80
+xdgp3 gp3 vddq sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xdcn vctln vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xdgn0 gn0 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xdgn1 gn1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xdgn2 gn2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xdgn3 gn3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=80
+xdgn4 gn4 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=100
 
 * estimate the leaf's own wiring
 * The lines run on into the drawn output stage, whose share comes from its extraction.
@@ -56,6 +59,7 @@ cw_gn0 gn0 vss 10f
 cw_gn1 gn1 vss 10f
 cw_gn2 gn2 vss 10f
 cw_gn3 gn3 vss 10f
+cw_gn4 gn4 vss 10f
 cw_vctlp vctlp vss 10f
 cw_vctln vctln vss 10f
 .ends txctl

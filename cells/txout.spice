@@ -1,5 +1,5 @@
 * txout output stage
-.subckt txout ev od evp odp ck ckb tap0_t tap0_b tap1_t tap1_b tap2_t tap2_b tap3_t tap3_b oe_t hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 vctln pad vddq vdd vss
+.subckt txout ev od evp odp ck ckb tap0_t tap0_b tap1_t tap1_b tap2_t tap2_b tap3_t tap3_b oe_t hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 gn4 vctln pad vddq vdd vss
 
 * gate the clock while oe is low
 * The enable latch is open while ck is low, so both NANDs switch only while their
@@ -41,11 +41,11 @@ cw_evp evp vss 10f
 cw_odp odp vss 10f
 
 * build the 33, 8, 4, 2 and 1 unit branches
-xb33 ev_r od_r evp_r odp_r ck_g ckb_g vss vdd oe_t hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 vctln pad vddq vdd vss txout_branch units=33
-xb8 ev_r od_r evp_r odp_r ck_g ckb_g tap3_t tap3_b oe_t hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 vctln pad vddq vdd vss txout_branch units=8
-xb4 ev_r od_r evp_r odp_r ck_g ckb_g tap2_t tap2_b oe_t hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 vctln pad vddq vdd vss txout_branch units=4
-xb2 ev_r od_r evp_r odp_r ck_g ckb_g tap1_t tap1_b oe_t hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 vctln pad vddq vdd vss txout_branch units=2
-xb1 ev_r od_r evp_r odp_r ck_g ckb_g tap0_t tap0_b oe_t hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 vctln pad vddq vdd vss txout_branch units=1
+xb33 ev_r od_r evp_r odp_r ck_g ckb_g vss vdd oe_t hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 gn4 vctln pad vddq vdd vss txout_branch units=33
+xb8 ev_r od_r evp_r odp_r ck_g ckb_g tap3_t tap3_b oe_t hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 gn4 vctln pad vddq vdd vss txout_branch units=8
+xb4 ev_r od_r evp_r odp_r ck_g ckb_g tap2_t tap2_b oe_t hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 gn4 vctln pad vddq vdd vss txout_branch units=4
+xb2 ev_r od_r evp_r odp_r ck_g ckb_g tap1_t tap1_b oe_t hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 gn4 vctln pad vddq vdd vss txout_branch units=2
+xb1 ev_r od_r evp_r odp_r ck_g ckb_g tap0_t tap0_b oe_t hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 gn4 vctln pad vddq vdd vss txout_branch units=1
 cw_oe_t oe_t vss 20f
 cw_hz hz vss 20f
 .ends txout
@@ -84,7 +84,7 @@ xout mb q vdd vss txout_inv wn=1 wp=2
 * the feed into the array. The mux and the first two predriver stages of the 1, 2 and
 * 4-unit branches are sized as for 8 units, because the mux output's own load holds d
 * near 80 ps at the slow corners and its fixed wiring adds the rest.
-.subckt txout_branch ev_r od_r evp_r odp_r ck_g ckb_g tap tap_b oe hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 vctln pad vddq vdd vss units=1
+.subckt txout_branch ev_r od_r evp_r odp_r ck_g ckb_g tap tap_b oe hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 gn4 vctln pad vddq vdd vss units=1
 .param front={(max(units, 8)+4)/33} last={(units+4)/33}
 
 * select the pair of the tap bit
@@ -119,7 +119,7 @@ cw_pug pug vss {(5+1.5*units)*1f}
 cw_pdg pdg vss {(5+1.5*units)*1f}
 
 * attach the units
-xunit pad pug pdg gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 vctln vddq vss txout_unit units={units}
+xunit pad pug pdg gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 gn4 vctln vddq vss txout_unit units={units}
 .ends txout_branch
 
 * clocked 2:1 mux with static pair select
@@ -139,43 +139,49 @@ xto a_o d ckb_g ck_g vdd vss txout_tg wn={wn} wp={2.5*wn}
 .ends txout_cmux
 
 * one 2.4 k unit pair
-* Every device is drawn as fingers of one width (2.3 um P and 1 um N control fingers,
+* Every device is drawn as fingers of one size (1.15 um P and 0.5 um N control fingers,
 * 4 and 2 um switch fingers), so the schematic, the replica and the drawing share
 * model bins. Each device takes m because ngspice drops an m given on the subckt
 * instance of these kit devices.
-.subckt txout_unit pad pug pdg gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 vctln vddq vss units=1
+.subckt txout_unit pad pug pdg gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 gn4 vctln vddq vss units=1
 
 * place the pull-up fingers at vddq
 * The control fingers sit at the supply and the switch sits between them and the
 * ballast. With the switch at the supply, each edge swung the finger sources by about
 * a volt and the kick on the control lines took over 500 ps to settle. Low-Vt fingers
 * keep the overdrive at ss_cold, where the standard PMOS leaves under 0.8 V.
-* base finger plus 1, 2, 4 and 8
-xcp0 up1 vctlp vddq vddq sky130_fd_pr__pfet_01v8_lvt w=2.3 l=0.35 ad=0.667 as=0.667 pd=5.18 ps=5.18 m={units}
-xcp1 up1 gp0 vddq vddq sky130_fd_pr__pfet_01v8_lvt w=2.3 l=0.35 ad=0.667 as=0.667 pd=5.18 ps=5.18 m={units}
-xcp2 up1 gp1 vddq vddq sky130_fd_pr__pfet_01v8_lvt w=2.3 l=0.35 ad=0.667 as=0.667 pd=5.18 ps=5.18 m={2*units}
-xcp3 up1 gp2 vddq vddq sky130_fd_pr__pfet_01v8_lvt w=2.3 l=0.35 ad=0.667 as=0.667 pd=5.18 ps=5.18 m={4*units}
-xcp4 up1 gp3 vddq vddq sky130_fd_pr__pfet_01v8_lvt w=2.3 l=0.35 ad=0.667 as=0.667 pd=5.18 ps=5.18 m={8*units}
+* A base of four fingers keeps one coarse step within a sixth of the unit's control
+* conductance, so the fine range spans about two coarse steps at the lowest code.
+* base of 4 fingers plus 1, 2, 4 and 8
+xcp0 up1 vctlp vddq vddq sky130_fd_pr__pfet_01v8_lvt w=1.15 l=0.35 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 m={4*units}
+xcp1 up1 gp0 vddq vddq sky130_fd_pr__pfet_01v8_lvt w=1.15 l=0.35 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 m={units}
+xcp2 up1 gp1 vddq vddq sky130_fd_pr__pfet_01v8_lvt w=1.15 l=0.35 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 m={2*units}
+xcp3 up1 gp2 vddq vddq sky130_fd_pr__pfet_01v8_lvt w=1.15 l=0.35 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 m={4*units}
+xcp4 up1 gp3 vddq vddq sky130_fd_pr__pfet_01v8_lvt w=1.15 l=0.35 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 m={8*units}
 * switch about a tenth of the unit
 xsp up2 pug up1 vddq sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={4*units}
 cw_up1 up1 vss {4*units*1f}
 
 * add the ballasts at the pad
-* 1.45 k each, 60% of the unit
+* 1.45 k for the pull-up, 60% of the unit. The pull-down's is 1.5 k, which takes the
+* control device's share down and with it the bend of the V/I at the low-resistor corners.
 xrp up2 pad vss sky130_fd_pr__res_high_po w=1 l=3.3 m={units}
-xrn pad dn2 vss sky130_fd_pr__res_high_po w=1 l=3.3 m={units}
+xrn pad dn2 vss sky130_fd_pr__res_high_po w=1 l=3.45 m={units}
 
 * place the pull-down fingers at ground
-* The fingers are 0.5 um long to stay in triode with about 0.45 V across them at
-* ff_cold, where a short channel saturates.
+* Low-Vt fingers 1 um long stay deeper in triode than standard ones at 0.5 um. The
+* calibrated pull-down spreads 5.9 ohm over its three pad levels at ss, 1.71 V, -40 C
+* with low passives, against 10.6 ohm on the standard fingers.
+* The 0.5 um fingers need a fifth code bit to reach ss_hot from a base of five fingers.
 * switch about a twentieth of the unit
 xsn dn2 pdg dn1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={4*units}
-* base finger plus 1, 2, 4 and 8
-xcn0 dn1 vctln vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={units}
-xcn1 dn1 gn0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={units}
-xcn2 dn1 gn1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={2*units}
-xcn3 dn1 gn2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={4*units}
-xcn4 dn1 gn3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={8*units}
+* base of 5 fingers plus 1, 2, 4, 8 and 16
+xcn0 dn1 vctln vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={5*units}
+xcn1 dn1 gn0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={units}
+xcn2 dn1 gn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={2*units}
+xcn3 dn1 gn2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={4*units}
+xcn4 dn1 gn3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={8*units}
+xcn5 dn1 gn4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={16*units}
 cw_dn1 dn1 vss {4*units*1f}
 .ends txout_unit
 

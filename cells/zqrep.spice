@@ -1,5 +1,5 @@
 * zqrep calibration replica
-.subckt zqrep vctlp vctln zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 zsel zck rzq zcmp vddq vdd vss
+.subckt zqrep vctlp vctln zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 zcd4 zsel zck rzq zcmp vddq vdd vss
 
 * switch the coarse finger gates
 xzcu0 zcu0 vctlp gp0 vddq vdd vss zqrep_zpsw
@@ -10,6 +10,7 @@ xzcd0 zcd0 vctln gn0 vdd vss zqrep_znsw
 xzcd1 zcd1 vctln gn1 vdd vss zqrep_znsw
 xzcd2 zcd2 vctln gn2 vdd vss zqrep_znsw
 xzcd3 zcd3 vctln gn3 vdd vss zqrep_znsw
+xzcd4 zcd4 vctln gn4 vdd vss zqrep_znsw
 cw_gp0 gp0 vss 20f
 cw_gp1 gp1 vss 20f
 cw_gp2 gp2 vss 20f
@@ -18,6 +19,7 @@ cw_gn0 gn0 vss 20f
 cw_gn1 gn1 vss 20f
 cw_gn2 gn2 vss 20f
 cw_gn3 gn3 vss 20f
+cw_gn4 gn4 vss 20f
 cw_vctlp vctlp vss 30f
 cw_vctln vctln vss 30f
 
@@ -33,14 +35,14 @@ cw_sel_t sel_t vss 10f
 * Two units against rzq null at VDD/3, where the pull-up sits between its pad levels of
 * VDD/4 and 3VDD/8, so the V/I's bend is split across the window rather than put all on
 * one side of VDD/2.
-xrepa rzq sel_t vss gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 vctln vddq vss zqrep_unit units=2
+xrepa rzq sel_t vss gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 gn4 vctln vddq vss zqrep_unit units=2
 cw_rzq rzq vss 50f
 
 * pull down against the pull-up while zsel is high
 * Four pull-down units under two pull-up units null at VDD/3 too, so the pull-up keeps the
 * operating point that it was calibrated at, and the pull-down nulls between VDD/4 and VDD/2.
-xrepbu mid sel_b vss gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 vctln vddq vss zqrep_unit units=2
-xrepbd mid vddq sel_t gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 vctln vddq vss zqrep_unit units=4
+xrepbu mid sel_b vss gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 gn4 vctln vddq vss zqrep_unit units=2
+xrepbd mid vddq sel_t gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 gn4 vctln vddq vss zqrep_unit units=4
 cw_mid mid vss 10f
 
 * divide vddq for the two nulls
@@ -144,22 +146,26 @@ cw_zcmp zcmp vss 20f
 * tests/test_cells.py compares them. The block runs sweep zqrep_unit, because the
 * extracted txout holds no unit subcircuit.
 * unit pair, as txout_unit
-.subckt zqrep_unit pad pug pdg gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 vctln vddq vss units=1
-xcp0 up1 vctlp vddq vddq sky130_fd_pr__pfet_01v8_lvt w=2.3 l=0.35 ad=0.667 as=0.667 pd=5.18 ps=5.18 m={units}
-xcp1 up1 gp0 vddq vddq sky130_fd_pr__pfet_01v8_lvt w=2.3 l=0.35 ad=0.667 as=0.667 pd=5.18 ps=5.18 m={units}
-xcp2 up1 gp1 vddq vddq sky130_fd_pr__pfet_01v8_lvt w=2.3 l=0.35 ad=0.667 as=0.667 pd=5.18 ps=5.18 m={2*units}
-xcp3 up1 gp2 vddq vddq sky130_fd_pr__pfet_01v8_lvt w=2.3 l=0.35 ad=0.667 as=0.667 pd=5.18 ps=5.18 m={4*units}
-xcp4 up1 gp3 vddq vddq sky130_fd_pr__pfet_01v8_lvt w=2.3 l=0.35 ad=0.667 as=0.667 pd=5.18 ps=5.18 m={8*units}
+.subckt zqrep_unit pad pug pdg gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 gn4 vctln vddq vss units=1
+* place the pull-up fingers at vddq
+xcp0 up1 vctlp vddq vddq sky130_fd_pr__pfet_01v8_lvt w=1.15 l=0.35 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 m={4*units}
+xcp1 up1 gp0 vddq vddq sky130_fd_pr__pfet_01v8_lvt w=1.15 l=0.35 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 m={units}
+xcp2 up1 gp1 vddq vddq sky130_fd_pr__pfet_01v8_lvt w=1.15 l=0.35 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 m={2*units}
+xcp3 up1 gp2 vddq vddq sky130_fd_pr__pfet_01v8_lvt w=1.15 l=0.35 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 m={4*units}
+xcp4 up1 gp3 vddq vddq sky130_fd_pr__pfet_01v8_lvt w=1.15 l=0.35 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 m={8*units}
 xsp up2 pug up1 vddq sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={4*units}
 cw_up1 up1 vss {4*units*1f}
+* add the ballasts at the pad
 xrp up2 pad vss sky130_fd_pr__res_high_po w=1 l=3.3 m={units}
-xrn pad dn2 vss sky130_fd_pr__res_high_po w=1 l=3.3 m={units}
+xrn pad dn2 vss sky130_fd_pr__res_high_po w=1 l=3.45 m={units}
+* place the pull-down fingers at ground
 xsn dn2 pdg dn1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={4*units}
-xcn0 dn1 vctln vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={units}
-xcn1 dn1 gn0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={units}
-xcn2 dn1 gn1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={2*units}
-xcn3 dn1 gn2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={4*units}
-xcn4 dn1 gn3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={8*units}
+xcn0 dn1 vctln vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={5*units}
+xcn1 dn1 gn0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={units}
+xcn2 dn1 gn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={2*units}
+xcn3 dn1 gn2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={4*units}
+xcn4 dn1 gn3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={8*units}
+xcn5 dn1 gn4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={16*units}
 cw_dn1 dn1 vss {4*units*1f}
 .ends zqrep_unit
 

@@ -34,8 +34,8 @@ set_max_fanout 20 [current_design]
 # The register interface, the user words and the analog codes meet registers of the byte lane
 # on the same core clock tree, so their budgets count from the mean clock arrival.
 set core_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_we reg_re tx_word[*]}]
-set core_outputs [get_ports {reg_rdata[*] rx_word[*] rx_valid[*] zcu[*] zcd[*] zpu[*] zpd[*] zsel zck rrst
-    tap[*] vsel[*] trim0[*] trim1[*] dly[*] cal[*] oe[*] odt[*]}]
+set core_outputs [get_ports {reg_rdata[*] rx_word[*] rx_valid[*] zcu[*] zcd[*] zpu[*] zpd[*]
+    zq_zcu[*] zq_zcd[*] zq_zpu[*] zq_zpd[*] zsel zck rrst tap[*] vsel[*] trim0[*] trim1[*] dly[*] cal[*] oe[*] odt[*]}]
 set core_clock [at_mean_arrival clk]
 set_input_delay {*}$core_clock -max 1.0 $core_inputs
 set_input_delay {*}$core_clock -min 0.1 $core_inputs

@@ -5,9 +5,13 @@ module jdq_byte_model #(
   parameter int NDQ = 16
 ) (
   input  logic [3:0]       zcu,
-  input  logic [3:0]       zcd,
+  input  logic [4:0]       zcd,
   input  logic [5:0]       zpu,
   input  logic [5:0]       zpd,
+  input  logic [3:0]       zq_zcu,
+  input  logic [4:0]       zq_zcd,
+  input  logic [5:0]       zq_zpu,
+  input  logic [5:0]       zq_zpd,
   input  logic             zsel,
   input  logic             zck,
   output logic             zcmp,
@@ -56,13 +60,13 @@ module jdq_byte_model #(
 
   // Parameter keys
   localparam int  PULSE_CAP = 16384;
-  localparam int  KEYS = 29;
+  localparam int  KEYS = 30;
   localparam int  K_VDD = 0, K_TEMP = 1, K_PU = 2, K_PD = 3, K_ZQOFF = 4, K_RZQ = 5,
                   K_DT = 6, K_MAIN = 7, K_ROHM = 8, K_XA = 9, K_XB = 10, K_DRAM = 11,
                   K_DRAMVDD = 12, K_VREF = 13, K_TRIM = 14, K_SOFF = 15, K_SSIG = 16,
                   K_SNOISE = 17, K_SAPER = 18, K_LAUNCH = 19, K_DLY = 20, K_CKF = 21,
                   K_MINPULSE = 22, K_RXDLY = 23, K_SAMPLE = 24, K_RJ = 25, K_ZQPU = 26,
-                  K_ZQPD = 27, K_EDGES = 28;
+                  K_ZQPD = 27, K_EDGES = 28, K_ZQSETTLE = 29;
 
   function string key_name(input int id);
     case (id)
@@ -95,6 +99,7 @@ module jdq_byte_model #(
       K_ZQPU: return "r_zq_pu";
       K_ZQPD: return "r_zq_pd";
       K_EDGES: return "strobe_edges";
+      K_ZQSETTLE: return "zq_settle_s";
       default: return "";
     endcase
   endfunction
@@ -102,7 +107,8 @@ module jdq_byte_model #(
   // Entries a key must have (0 for a pulse of any length up to PULSE_CAP)
   function int key_size(input int id);
     case (id)
-      K_PU, K_PD, K_ZQPU, K_ZQPD: return 1024;
+      K_PU, K_ZQPU: return 1024;
+      K_PD, K_ZQPD: return 2048;
       K_VREF, K_TRIM: return 32;
       K_DLY: return 64;
       K_EDGES: return 2;
@@ -131,6 +137,7 @@ module jdq_byte_model #(
       K_CKF: return -250e-12;
       K_SAMPLE: return -500e-12;
       K_EDGES: return 0.0;
+      K_ZQSETTLE: return 1e-9;
       default: return 0.0;
     endcase
   endfunction
@@ -161,6 +168,7 @@ module jdq_byte_model #(
       K_SAMPLE: return 500e-12;
       K_RJ: return 50e-12;
       K_EDGES: return 1000.0;
+      K_ZQSETTLE: return 1e-5;
       default: return 0.0;
     endcase
   endfunction
@@ -190,7 +198,7 @@ module jdq_byte_model #(
     return p(K_PU, coarse * 64 + fine);
   endfunction
 
-  function real r_unit_pd(input logic [3:0] coarse, input logic [5:0] fine);
+  function real r_unit_pd(input logic [4:0] coarse, input logic [5:0] fine);
     return p(K_PD, coarse * 64 + fine);
   endfunction
 
@@ -199,7 +207,7 @@ module jdq_byte_model #(
     return p(K_ZQPU, coarse * 64 + fine);
   endfunction
 
-  function real r_zq_pd(input logic [3:0] coarse, input logic [5:0] fine);
+  function real r_zq_pd(input logic [4:0] coarse, input logic [5:0] fine);
     return p(K_ZQPD, coarse * 64 + fine);
   endfunction
 
@@ -256,7 +264,7 @@ module jdq_byte_model #(
   bit    dram_mode;
   bit    loaded = 0;
   int    seed = 1;
-  real   rzq_ohm, rdrv_force, rodt_force, eye_scale;
+  real   rzq_ohm, zq_settle, rdrv_force, rodt_force, eye_scale;
   int    edges_launched, edges_kept;
   bit    strobe_lost;
 
@@ -523,14 +531,16 @@ module jdq_byte_model #(
 
     rzq_ohm = p(K_RZQ, 0);
     void'($value$plusargs("rzq_ohm=%f", rzq_ohm));
+    zq_settle = p(K_ZQSETTLE, 0);
+    void'($value$plusargs("zq_settle_s=%f", zq_settle));
     rdrv_force = 0;
     rodt_force = 0;
     eye_scale = 1;
     void'($value$plusargs("rdrv_ohm=%f", rdrv_force));
     void'($value$plusargs("rodt_ohm=%f", rodt_force));
     void'($value$plusargs("eye_scale=%f", eye_scale));
-    if (rzq_ohm <= 0 || rdrv_force < 0 || rodt_force < 0 || eye_scale <= 0)
-      $fatal(1, "model: +rzq_ohm, +rdrv_ohm, +rodt_ohm and +eye_scale must be positive");
+    if (rzq_ohm <= 0 || rdrv_force < 0 || rodt_force < 0 || eye_scale <= 0 || zq_settle <= 0)
+      $fatal(1, "model: +rzq_ohm, +rdrv_ohm, +rodt_ohm, +eye_scale and +zq_settle_s must be positive");
 
     edge_timing(K_MAIN, t50_main, peak_main);
     edge_timing(K_DRAM, t50_dram, peak_dram);
@@ -931,13 +941,43 @@ module jdq_byte_model #(
   // pull-up units at ZQ_NULL_PD, where the legs take their V/I from the tables made there.
   localparam real ZQ_NULL_PD = 0.3293;
 
+  // Each leg settles towards the table value of its new codes on the line of the replica's own
+  // DAC. The whole leg follows the one time constant, coarse fingers too, which zqrep switches
+  // at once, so the model is slow on coarse steps.
+  real up_old, up_new, up_change, down_old, down_new, down_change;
+  bit  up_known = 0, down_known = 0;
+
+  function real effective(input real r_old, input real r_new, input real t_change);
+    return r_new + (r_old - r_new) * $exp(-($realtime - t_change) * 1e-12 / zq_settle);
+  endfunction
+
+  always @(zq_zcu, zq_zpu, loaded) if (loaded) begin
+    if (!known({zq_zcu, zq_zpu})) up_known = 0;
+    else begin
+      up_old = up_known ? effective(up_old, up_new, up_change) : r_zq_pu(zq_zcu, zq_zpu) / 2;
+      up_new = r_zq_pu(zq_zcu, zq_zpu) / 2;
+      up_change = $realtime;
+      up_known = 1;
+    end
+  end
+
+  always @(zq_zcd, zq_zpd, loaded) if (loaded) begin
+    if (!known({zq_zcd, zq_zpd})) down_known = 0;
+    else begin
+      down_old = down_known ? effective(down_old, down_new, down_change) : r_zq_pd(zq_zcd, zq_zpd) / 4;
+      down_new = r_zq_pd(zq_zcd, zq_zpd) / 4;
+      down_change = $realtime;
+      down_known = 1;
+    end
+  end
+
   initial zcmp = 0;
   always @(posedge zck) if (loaded) begin
     real r_up, r_down, node;
-    if (!known({zsel, zcu, zpu, zcd, zpd})) zcmp <= 1'bx;
+    if (!known(zsel) || !up_known || !down_known) zcmp <= 1'bx;
     else begin
-      r_up = r_zq_pu(zcu, zpu) / 2;
-      r_down = r_zq_pd(zcd, zpd) / 4;
+      r_up = effective(up_old, up_new, up_change);
+      r_down = effective(down_old, down_new, down_change);
       node = zsel ? vdd * r_down / (r_up + r_down) : vdd * rzq_ohm / (rzq_ohm + r_up);
       zcmp <= node > vdd * (zsel ? ZQ_NULL_PD : 1.0 / 3) + p(K_ZQOFF, 0);
     end

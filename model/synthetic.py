@@ -11,18 +11,35 @@ UI = 500e-12
 DT = UI / 32
 VDD = 1.8
 LENGTH_UI = 32
-CODES = 16 * 64
+UP_CODES = 16 * 64
+DOWN_CODES = 32 * 64
+UP_BASE = 4
+DOWN_BASE = 5
+UP_FINGERS = 1200.0 * 10
+DOWN_FINGERS = 1180.0 * 1.144 * 10
+NARROW_HEADER = ("# Test input chosen by hand for the typical corner with a fine DAC of about 1.2 coarse steps,\n"
+                 "# not a simulation result.\n"
+                 "# The values come from the formulas in model/synthetic.py, and the file was written by\n"
+                 "# build/venv/bin/python model/synthetic.py %s\n")
 HEADER = ("# Test input chosen by hand for the typical corner, not a simulation result.\n"
           "# The values come from the formulas in model/synthetic.py, and the file was written by\n"
           "# build/venv/bin/python model/synthetic.py %s\n")
 
 
-def unit_ohm(coarse, fine, finger_ohm):
-    # Add the control fingers to the ballast. The coarse code switches fingers of 1, 2, 4 and 8
-    # beside the base finger, so 1 + coarse of them conduct, and the fine DAC trims them all.
+def unit_ohm(coarse, fine, finger_ohm, base, slope=0.006):
+    # Add the control fingers to the ballast. The coarse code switches binary groups of fingers
+    # beside the base fingers, so base + coarse of them conduct, and the fine DAC trims them all.
     ballast = 1200.0
-    fingers = finger_ohm * 7.0 / (1 + coarse)
-    return ballast + fingers / (1 + 0.006 * (fine - 30))
+    fingers = finger_ohm / (base + coarse)
+    return ballast + fingers / (1 + slope * (fine - 30))
+
+
+def up_table(finger_ohm, slope=0.006):
+    return [unit_ohm(code // 64, code % 64, finger_ohm, UP_BASE, slope) for code in range(UP_CODES)]
+
+
+def down_table(finger_ohm, slope=0.006):
+    return [unit_ohm(code // 64, code % 64, finger_ohm, DOWN_BASE, slope) for code in range(DOWN_CODES)]
 
 
 def step(delay, skin_db, sigma, swing):
@@ -62,13 +79,14 @@ def typical():
     return {
         "corner_vdd": [VDD],
         "corner_temp": [25.0],
-        "r_unit_pu": [unit_ohm(code // 64, code % 64, 1200.0) for code in range(CODES)],
-        "r_unit_pd": [unit_ohm(code // 64, code % 64, 1180.0 * 1.144 * 6 / 7) for code in range(CODES)],
+        "r_unit_pu": up_table(UP_FINGERS),
+        "r_unit_pd": down_table(DOWN_FINGERS),
 
         # The synthetic unit does not bend with its voltage, so the replica's tables repeat the driver's
-        "r_zq_pu": [unit_ohm(code // 64, code % 64, 1200.0) for code in range(CODES)],
-        "r_zq_pd": [unit_ohm(code // 64, code % 64, 1180.0 * 1.144 * 6 / 7) for code in range(CODES)],
+        "r_zq_pu": up_table(UP_FINGERS),
+        "r_zq_pd": down_table(DOWN_FINGERS),
         "zq_offset_v": [0.004],
+        "zq_settle_s": [200e-9],
         "rzq_ohm": [600.0],
         "pulse_dt": [DT],
         "pulse_main": list(main),
@@ -96,6 +114,16 @@ def typical():
     }
 
 
+def narrow():
+    # Give the fine DAC about 1.2 coarse steps where calibration lands, with the targets placed
+    # so that a coarse search at fine code 32 leaves both fine codes below 8
+    values = typical()
+    up = up_table(13400.0, 0.0019)
+    down = down_table(13250.0, 0.0019)
+    values.update(r_unit_pu=up, r_unit_pd=down, r_zq_pu=list(up), r_zq_pd=list(down))
+    return values
+
+
 def ideal(height, width_ui=1.0):
     # Replace the pulse by a one-UI rectangle and remove crosstalk, offsets and noise
     values = typical()
@@ -119,9 +147,15 @@ def main():
     parser = argparse.ArgumentParser(description="Write a synthetic model parameter file")
     parser.add_argument("path")
     parser.add_argument("--ideal", type=float, help="rectangular one-UI pulse of this height (V)")
+    parser.add_argument("--narrow", action="store_true", help="fine DAC of about 1.2 coarse steps")
     args = parser.parse_args()
-    values = typical() if args.ideal is None else ideal(args.ideal)
-    write(args.path, values)
+    if args.ideal is not None and args.narrow:
+        parser.error("--ideal and --narrow cannot be combined")
+    if args.narrow:
+        values, header = narrow(), NARROW_HEADER
+    else:
+        values, header = typical() if args.ideal is None else ideal(args.ideal), HEADER
+    write(args.path, values, header % " ".join(sys.argv[1:]))
     print("synthetic: wrote %d keys to %s" % (len(values), args.path))
 
 

@@ -13,9 +13,11 @@ module jdq_ctrl #(
     parameter int TAP_COUNT   = 3,
     parameter int TRIM_SETTLE = 16,
     parameter int ALIGN_WAIT  = 16,
-    parameter int ZQ_SETTLE   = 16,
+    parameter int ZQ_SETTLE   = 160,     // 1.28 us, five time constants of the replica's DAC line (237 ns at ss_cold)
     parameter int TRAIN_LIMIT = 200000,
-    parameter int ZQ_LIMIT    = 4096,
+    // Worst case is 32 coarse and 4 x 6 fine decisions on each half, ZQ_SETTLE + 7 cycles each
+    // (18,704 cycles at 160), so the limit leaves 75% on top of that
+    parameter int ZQ_LIMIT    = 2 * (32 + 6 * 4) * (ZQ_SETTLE + 7) * 7 / 4,
     parameter int RELOCK_WORDS = 16      // core cycles a relock holds the checkers, more than the loop back to them
 ) (
     input  logic              clk,       // core clock, ck250 divided by two
@@ -33,9 +35,14 @@ module jdq_ctrl #(
     output logic [NDQ-1:0]    rx_valid,
     // byte lane
     output logic [3:0]        zcu,
-    output logic [3:0]        zcd,
+    output logic [4:0]        zcd,
     output logic [5:0]        zpu,
     output logic [5:0]        zpd,
+    // replica's own DAC and zqrep
+    output logic [3:0]        zq_zcu,
+    output logic [4:0]        zq_zcd,
+    output logic [5:0]        zq_zpu,
+    output logic [5:0]        zq_zpd,
     output logic              zsel,
     output logic              zck,
     input  logic              zcmp,
@@ -107,8 +114,8 @@ module jdq_ctrl #(
             CONTROL:  write_ok = reg_wdata[15:6] == 0 && !busy && $countones(reg_wdata[3:0]) <= 1;
             MODE:     write_ok = reg_wdata[15:6] == 0 && !reg_wdata[2] && reg_wdata[1:0] != 2'd3 && !busy;
             STATUS:   write_ok = reg_wdata == 16'h0200;
-            ZUP,
-            ZDOWN:    write_ok = reg_wdata[15:10] == 0 && !busy;
+            ZUP:      write_ok = reg_wdata[15:10] == 0 && !busy;
+            ZDOWN:    write_ok = reg_wdata[15:11] == 0 && !busy;
             DQSEL:    write_ok = reg_wdata < NDQ;
             TAP:      begin write_ok = reg_wdata[15:4] == 0 && !busy; code_which = 5'b00001; end
             VSEL:     begin write_ok = reg_wdata[15:5] == 0 && !busy; code_which = 5'b00010; end
@@ -157,7 +164,7 @@ module jdq_ctrl #(
             MODE:     read_value = {10'd0, odt_normal, oe_normal, user_traffic, 1'b0, order};
             STATUS:   read_value = {6'd0, refused, busy, align_status, train_status, trim_status, zcal_status};
             ZUP:      read_value = {6'd0, zcu, zpu};
-            ZDOWN:    read_value = {6'd0, zcd, zpd};
+            ZDOWN:    read_value = {5'd0, zcd, zpd};
             DQSEL:    read_value = {12'd0, dq_select};
             TAP:      read_value = {12'd0, tap[dq_select*4 +: 4]};
             VSEL:     read_value = {11'd0, vsel[dq_select*5 +: 5]};
@@ -173,10 +180,11 @@ module jdq_ctrl #(
     // Impedance calibration
     zcal #(.SETTLE(ZQ_SETTLE), .LIMIT(ZQ_LIMIT)) impedance (
         .clk(clk), .rst_n(rst_n_core), .start(start_zcal), .zcmp(zcmp),
+        .zq_zcu(zq_zcu), .zq_zpu(zq_zpu), .zq_zcd(zq_zcd), .zq_zpd(zq_zpd),
         .zcu(zcu), .zpu(zpu), .zcd(zcd), .zpd(zpd), .zsel(zsel), .zck(zck),
         .busy(zcal_busy), .status(zcal_status),
         .write_up(accept && reg_addr == ZUP), .write_down(accept && reg_addr == ZDOWN),
-        .write_code(reg_wdata[9:0])
+        .write_code(reg_wdata[10:0])
     );
 
     // Trim, training and alignment

@@ -2,42 +2,66 @@
 `timescale 1ps/1ps
 
 module zcal #(
-    parameter int SETTLE  = 16,    // core cycles from a code change to the zck edge
-    parameter int LIMIT   = 4096,  // core cycles before the loop gives up
-    parameter int RETRIES = 3,     // coarse moves after a fine search ends at a rail
-    parameter bit [3:0] SAFE_COARSE = 4'd6,
-    parameter bit [5:0] SAFE_FINE   = 6'd32
+    parameter int UP_BITS          = 4,      // pull-up coarse code
+    parameter int DOWN_BITS        = 5,      // pull-down coarse code
+    parameter int SETTLE           = 160,    // core cycles from a code change to the zck edge
+    parameter int LIMIT            = 32768,  // core cycles before the loop gives up
+    parameter int RETRIES          = 3,      // coarse moves after a fine result outside the window
+    parameter int TEST_FINE        = 52,     // fine code of the coarse search
+    parameter int FINE_LOW         = 8,
+    parameter int FINE_HIGH        = 55,
+    parameter int SAFE_UP_COARSE   = 5,
+    parameter int SAFE_UP_FINE     = 32,
+    parameter int SAFE_DOWN_COARSE = 8,
+    parameter int SAFE_DOWN_FINE   = 32
 ) (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       start,
-    input  logic       zcmp,
-    output logic [3:0] zcu,
-    output logic [5:0] zpu,
-    output logic [3:0] zcd,
-    output logic [5:0] zpd,
-    output logic       zsel,
-    output logic       zck,
-    output logic       busy,
-    output logic [1:0] status,  // 0 not run, 1 done, 2 timed out with safe codes
-    input  logic       write_up,    // register writes, taken while idle
-    input  logic       write_down,
-    input  logic [9:0] write_code
+    input  logic                   clk,
+    input  logic                   rst_n,
+    input  logic                   start,
+    input  logic                   zcmp,
+    // replica's own DAC and zqrep
+    output logic [UP_BITS-1:0]     zq_zcu,
+    output logic [5:0]             zq_zpu,
+    output logic [DOWN_BITS-1:0]   zq_zcd,
+    output logic [5:0]             zq_zpd,
+    // byte lane
+    output logic [UP_BITS-1:0]     zcu,
+    output logic [5:0]             zpu,
+    output logic [DOWN_BITS-1:0]   zcd,
+    output logic [5:0]             zpd,
+    output logic                   zsel,
+    output logic                   zck,
+    output logic                   busy,
+    output logic [1:0]             status,  // 0 not run, 1 done, 2 timed out with safe codes
+    input  logic                   write_up,    // register writes, taken while idle
+    input  logic                   write_down,
+    input  logic [DOWN_BITS+5:0]   write_code
 );
     typedef enum logic [2:0] {IDLE, SETTLING, LATCH, COARSE, FINE, DECIDE} state_t;
 
-    localparam int WAIT_BITS = $clog2(SETTLE + 8);
-    localparam int TIME_BITS = $clog2(LIMIT + 1);
+    localparam int COARSE_BITS = DOWN_BITS > UP_BITS ? DOWN_BITS : UP_BITS;
+    localparam int UP_CODE     = UP_BITS + 6;
+    localparam int DOWN_CODE   = DOWN_BITS + 6;
+    localparam int WAIT_BITS   = $clog2(SETTLE + 8);
+    localparam int TIME_BITS   = $clog2(LIMIT + 1);
+    localparam int TRY_BITS    = $clog2(RETRIES + 2);
 
-    state_t         state, after;
-    logic [3:0]     coarse;
-    logic [2:0]     bit_index;
-    logic [5:0]     fine, trial, next_trial;
-    logic [1:0]     retries;
+    localparam bit [COARSE_BITS-1:0] UP_TOP   = COARSE_BITS'((1 << UP_BITS) - 1);
+    localparam bit [COARSE_BITS-1:0] DOWN_TOP = COARSE_BITS'((1 << DOWN_BITS) - 1);
+    localparam bit [5:0]             TEST     = 6'(TEST_FINE);
+    localparam bit [UP_CODE-1:0]     SAFE_UP   = {UP_BITS'(SAFE_UP_COARSE), 6'(SAFE_UP_FINE)};
+    localparam bit [DOWN_CODE-1:0]   SAFE_DOWN = {DOWN_BITS'(SAFE_DOWN_COARSE), 6'(SAFE_DOWN_FINE)};
+
+    state_t               state, after;
+    logic [COARSE_BITS-1:0] coarse, top;
+    logic [2:0]           bit_index;
+    logic [5:0]           fine, trial, next_trial;
+    logic [TRY_BITS-1:0]  retries;
     logic [WAIT_BITS-1:0] wait_count;
     logic [TIME_BITS-1:0] elapsed;
-    logic [9:0]     up_code, down_code;
-    logic           zcmp_sync, stronger, give_up;
+    logic [UP_CODE-1:0]   result_up, lane_up;
+    logic [DOWN_CODE-1:0] lane_down;
+    logic                 zcmp_sync, stronger, give_up, below, above, movable, rail;
 
     sync2 compare_sync (.clk(clk), .rst_n(rst_n), .in(zcmp), .out(zcmp_sync));
 
@@ -45,6 +69,13 @@ module zcal #(
     assign stronger   = zsel ? !zcmp_sync : zcmp_sync;
     assign next_trial = (stronger ? fine : trial) | (6'd1 << (bit_index - 3'd1));
     assign give_up    = elapsed == LIMIT[TIME_BITS-1:0];
+
+    // Place the fine result against its window
+    assign top     = zsel ? DOWN_TOP : UP_TOP;
+    assign below   = fine < 6'(FINE_LOW);
+    assign above   = fine > 6'(FINE_HIGH);
+    assign rail    = fine == 6'd0 || fine == 6'd63;
+    assign movable = below ? coarse != '0 : coarse != top;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -57,8 +88,9 @@ module zcal #(
             retries    <= '0;
             wait_count <= '0;
             elapsed    <= '0;
-            up_code    <= {SAFE_COARSE, SAFE_FINE};
-            down_code  <= {SAFE_COARSE, SAFE_FINE};
+            result_up  <= SAFE_UP;
+            lane_up    <= SAFE_UP;
+            lane_down  <= SAFE_DOWN;
             zsel       <= 1'b0;
             zck        <= 1'b0;
             status     <= 2'd0;
@@ -69,21 +101,21 @@ module zcal #(
                 after      <= COARSE;
                 zsel       <= 1'b0;
                 coarse     <= '0;
-                trial      <= 6'd32;
+                trial      <= TEST;
                 retries    <= '0;
                 wait_count <= '0;
                 elapsed    <= '0;
                 status     <= 2'd0;
             end else if (write_up) begin
-                up_code <= write_code;
+                lane_up <= write_code[UP_CODE-1:0];
             end else if (write_down) begin
-                down_code <= write_code;
+                lane_down <= write_code;
             end
         end else if (give_up) begin
             // Leave the safe codes on both halves
             state     <= IDLE;
-            up_code   <= {SAFE_COARSE, SAFE_FINE};
-            down_code <= {SAFE_COARSE, SAFE_FINE};
+            lane_up   <= SAFE_UP;
+            lane_down <= SAFE_DOWN;
             zsel      <= 1'b0;
             zck       <= 1'b0;
             status    <= 2'd2;
@@ -109,18 +141,18 @@ module zcal #(
                         wait_count <= wait_count + 1'b1;
                     end
 
-                // Raise the coarse code until the replica at mid fine code is the stronger
-                // The top coarse code goes on to the fine search even while it is the weaker
-                // at mid code, because its upper fine codes can still reach the target.
+                // Raise the coarse code until the replica at TEST_FINE is the stronger
+                // The top coarse code goes on to the fine search even while it is the weaker,
+                // because its upper fine codes can still reach the target.
                 COARSE:
-                    if (stronger || coarse == 4'd15) begin
+                    if (stronger || coarse == top) begin
                         bit_index <= 3'd5;
                         trial     <= 6'd32;
                         fine      <= '0;
                         state     <= SETTLING;
                         after     <= FINE;
                     end else begin
-                        coarse <= coarse + 4'd1;
+                        coarse <= coarse + 1'b1;
                         state  <= SETTLING;
                     end
 
@@ -136,32 +168,30 @@ module zcal #(
                     end
                 end
 
-                // Accept, move the coarse code one step, or give up
+                // Move the coarse code one step and search again, give up at a rail, or accept
                 DECIDE:
-                    if (fine == 6'd63 || fine == 6'd0) begin
-                        if (retries == RETRIES[1:0] || (fine == 6'd63 && coarse == 4'd15)
-                                || (fine == 6'd0 && coarse == 4'd0)) begin
-                            elapsed <= LIMIT[TIME_BITS-1:0];
-                        end else begin
-                            retries   <= retries + 2'd1;
-                            coarse    <= fine == 6'd0 ? coarse - 4'd1 : coarse + 4'd1;
-                            bit_index <= 3'd5;
-                            trial     <= 6'd32;
-                            fine      <= '0;
-                            state     <= SETTLING;
-                            after     <= FINE;
-                        end
+                    if ((below || above) && movable && retries != TRY_BITS'(RETRIES)) begin
+                        retries   <= retries + 1'b1;
+                        coarse    <= below ? coarse - 1'b1 : coarse + 1'b1;
+                        bit_index <= 3'd5;
+                        trial     <= 6'd32;
+                        fine      <= '0;
+                        state     <= SETTLING;
+                        after     <= FINE;
+                    end else if (rail) begin
+                        elapsed <= LIMIT[TIME_BITS-1:0];
                     end else if (!zsel) begin
                         // Pull-down next, against the calibrated pull-up
-                        up_code <= {coarse, fine};
-                        zsel    <= 1'b1;
-                        coarse  <= '0;
-                        trial   <= 6'd32;
-                        retries <= '0;
-                        state   <= SETTLING;
-                        after   <= COARSE;
+                        result_up <= {coarse[UP_BITS-1:0], fine};
+                        zsel      <= 1'b1;
+                        coarse    <= '0;
+                        trial     <= TEST;
+                        retries   <= '0;
+                        state     <= SETTLING;
+                        after     <= COARSE;
                     end else begin
-                        down_code <= {coarse, fine};
+                        lane_up   <= result_up;
+                        lane_down <= {coarse[DOWN_BITS-1:0], fine};
                         zsel      <= 1'b0;
                         status    <= 2'd1;
                         state     <= IDLE;
@@ -171,8 +201,10 @@ module zcal #(
             endcase
         end
 
-    // Drive the half under search from the search registers
-    assign busy       = state != IDLE;
-    assign {zcu, zpu} = busy && !zsel ? {coarse, trial} : up_code;
-    assign {zcd, zpd} = busy && zsel ? {coarse, trial} : down_code;
+    // The lane keeps its codes until a calibration ends, and the replica runs on the search codes
+    assign busy             = state != IDLE;
+    assign {zcu, zpu}       = lane_up;
+    assign {zcd, zpd}       = lane_down;
+    assign {zq_zcu, zq_zpu} = !busy ? lane_up : zsel ? result_up : {coarse[UP_BITS-1:0], trial};
+    assign {zq_zcd, zq_zpd} = busy && zsel ? {coarse[DOWN_BITS-1:0], trial} : lane_down;
 endmodule

@@ -16,6 +16,8 @@ BENCH_CASES = [
     ("registers", "registers", "model_synthetic.params", []),
     ("rzq_open", "rzq_open", "model_synthetic.params", ["+rzq_ohm=1e9"]),
     ("rzq_short", "rzq_short", "model_synthetic.params", ["+rzq_ohm=0.1"]),
+    ("narrow_fine", "zcal", "model_narrow.params", []),
+    ("slow_replica", "slow_replica", "model_synthetic.params", ["+zq_settle_s=2e-6"]),
     ("loopback_synthetic", "loopback", "model_synthetic.params", []),
     ("loopback", "loopback", "model_tt.params", []),
     ("dram_1v89", "dram", "model_ff_cold.params", ["+far_end=dram"]),
@@ -133,7 +135,8 @@ def main():
         log = os.path.join(run_dir, "%s.log" % name)
         say("case %s started (%s)" % (name, " ".join(["+case=" + scenario, params] + extra)))
         text, code = simulate(bench_vvp, ["+params=" + path, "+case=" + scenario] + extra, log, run_dir)
-        shown = ("check ", "logic_bench: vsel", "logic_bench: dram", "logic_bench: small_eye")
+        shown = ("check ", "logic_bench: vsel", "logic_bench: dram", "logic_bench: small_eye",
+                 "logic_bench: zcal codes", "logic_bench: slow_zcal codes", "logic_bench: slow_replica")
         lines = [line for line in text.splitlines() if line.startswith(shown)]
         return name, figures(text), troubles(text, code), lines
 

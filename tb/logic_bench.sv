@@ -6,6 +6,10 @@ module logic_bench;
 
     lane_harness #(.NDQ(NDQ)) lane ();
 
+    localparam bit [9:0]  SAFE_UP   = {4'd5, 6'd32};
+    localparam bit [10:0] SAFE_DOWN = {5'd8, 6'd32};
+    localparam int FINE_LOW = 8, FINE_HIGH = 55;
+
     string scenario;
     int failures = 0, checks = 0;
 
@@ -15,7 +19,7 @@ module logic_bench;
         $display("check %s: %s (%s)", name, pass ? "pass" : "FAIL", detail);
     endtask
 
-    // Start a loop and check how it ends
+    // Start a loop and check how it ends, where an expected status of -1 takes any end
     task automatic run_loop(input string name, input logic [15:0] start, input int polls, input int field,
                             input int expected);
         bit finished;
@@ -24,12 +28,48 @@ module logic_bench;
         lane.run(start, polls, finished);
         lane.read(lane.STATUS, status);
         check({name, "_finished"}, finished, $sformatf("within %0d polls", polls));
-        check({name, "_status"}, status[field*2 +: 2] == expected,
-              $sformatf("status %0d, %0d expected", status[field*2 +: 2], expected));
+        if (expected < 0)
+            check({name, "_status"}, status[field*2 +: 2] != 0, $sformatf("status %0d", status[field*2 +: 2]));
+        else
+            check({name, "_status"}, status[field*2 +: 2] == expected,
+                  $sformatf("status %0d, %0d expected", status[field*2 +: 2], expected));
+    endtask
+
+    // The lane's codes must hold while a calibration runs, and the replica's follow them after it
+    logic [20:0] lane_codes;
+    int          lane_moves = 0;
+
+    always @(negedge lane.clk)
+        if (!lane.logic_top.zcal_busy) lane_codes = {lane.zcu, lane.zpu, lane.zcd, lane.zpd};
+        else if ({lane.zcu, lane.zpu, lane.zcd, lane.zpd} !== lane_codes) lane_moves++;
+
+    task automatic run_zcal(input string name, input int expected, output logic [9:0] up, output logic [10:0] down);
+        logic [15:0] data;
+        lane_moves = 0;
+        run_loop(name, 16'h0001, lane.ZCAL_POLLS, 0, expected);
+        lane.read(lane.ZUP, data);
+        up = data[9:0];
+        lane.read(lane.ZDOWN, data);
+        down = data[10:0];
+        $display("logic_bench: %s codes zcu %0d zpu %0d zcd %0d zpd %0d", name, up[9:6], up[5:0], down[10:6], down[5:0]);
+        check({name, "_lane_held"}, lane_moves == 0, $sformatf("%0d core cycles with the lane's codes moved", lane_moves));
+        check({name, "_replica_follows"}, {lane.zq_zcu, lane.zq_zpu, lane.zq_zcd, lane.zq_zpd} === {up, down},
+              $sformatf("replica zcu %0d zpu %0d zcd %0d zpd %0d", lane.zq_zcu, lane.zq_zpu, lane.zq_zcd, lane.zq_zpd));
+    endtask
+
+    // Both fine codes inside the window that leaves room for drift
+    task automatic check_fine_window(input string name, input logic [9:0] up, input logic [10:0] down);
+        check({name, "_zpu_window"}, up[5:0] >= FINE_LOW && up[5:0] <= FINE_HIGH,
+              $sformatf("zcu %0d zpu %0d", up[9:6], up[5:0]));
+        check({name, "_zpd_window"}, down[5:0] >= FINE_LOW && down[5:0] <= FINE_HIGH,
+              $sformatf("zcd %0d zpd %0d", down[10:6], down[5:0]));
     endtask
 
     task automatic calibrate(input logic [15:0] mode);
-        run_loop("zcal", 16'h0001, 64, 0, 1);
+        logic [9:0]  up;
+        logic [10:0] down;
+        run_zcal("zcal", 1, up, down);
+        check_fine_window("zcal", up, down);
         lane.write(lane.MODE, mode);
         run_loop("trim", 16'h0002, 64, 1, 1);
     endtask
@@ -49,13 +89,8 @@ module logic_bench;
 
     // Every code of every DQ off the ends of its range
     task automatic check_codes();
-        logic [15:0] data;
         int value;
         bit clear;
-        lane.read(lane.ZUP, data);
-        check("zpu_inside", data[5:0] != 0 && data[5:0] != 63, $sformatf("zcu %0d zpu %0d", data[9:6], data[5:0]));
-        lane.read(lane.ZDOWN, data);
-        check("zpd_inside", data[5:0] != 0 && data[5:0] != 63, $sformatf("zcd %0d zpd %0d", data[9:6], data[5:0]));
         clear = 1'b1;
         for (int dq = 0; dq < NDQ; dq++) begin
             lane.code(dq, lane.TRIM0, value); if (value == 0 || value == 31) clear = 1'b0;
@@ -158,14 +193,19 @@ module logic_bench;
     task automatic check_refusals();
         logic [15:0] status, data;
         int value;
-        logic [4:0]  addresses [6] = '{lane.TAP, lane.VSEL, lane.DLY, lane.ZUP, lane.MODE, lane.DQSEL};
-        logic [15:0] values [6] = '{16'd16, 16'd32, 16'd64, 16'h0400, 16'h0003, 16'(NDQ)};
-        string       names [6] = '{"tap 16", "vsel 32", "dly 64", "zup 0x400", "polynomial 3", "DQ beyond the lane"};
+        logic [4:0]  addresses [7] = '{lane.TAP, lane.VSEL, lane.DLY, lane.ZUP, lane.ZDOWN, lane.MODE, lane.DQSEL};
+        logic [15:0] values [7] = '{16'd16, 16'd32, 16'd64, 16'h0400, 16'h0800, 16'h0003, 16'(NDQ)};
+        string       names [7] = '{"tap 16", "vsel 32", "dly 64", "zup 0x400", "zdown 0x800", "polynomial 3",
+                                   "DQ beyond the lane"};
         lane.write(lane.DQSEL, 16'd1);
         lane.write(lane.TAP, 16'd5);
         lane.read(lane.STATUS, status);
         check("write_taken", !status[9], "tap 5 on DQ 1");
-        for (int k = 0; k < 6; k++) begin
+        lane.read(lane.ZUP, data);
+        check("zup_reset", data == 16'(SAFE_UP), $sformatf("zup %h", data));
+        lane.read(lane.ZDOWN, data);
+        check("zdown_reset", data == 16'(SAFE_DOWN), $sformatf("zdown %h", data));
+        for (int k = 0; k < 7; k++) begin
             lane.write(addresses[k], values[k]);
             lane.read(lane.STATUS, status);
             lane.write(lane.STATUS, 16'h0200);
@@ -173,9 +213,19 @@ module logic_bench;
         end
         lane.code(1, lane.TAP, value);
         lane.read(lane.ZUP, data);
-        check("refused_unwritten", value == 5 && data == {4'd6, 6'd32}, $sformatf("tap %0d, zup %h", value, data));
+        check("refused_unwritten", value == 5 && data == 16'(SAFE_UP), $sformatf("tap %0d, zup %h", value, data));
         lane.read(lane.MODE, data);
         check("mode_unwritten", data == 16'd0, $sformatf("mode %h", data));
+
+        // Full-width codes written by register reach the lane and the replica
+        lane.write(lane.ZUP, {6'd0, 4'd15, 6'd41});
+        lane.write(lane.ZDOWN, {5'd0, 5'd29, 6'd43});
+        lane.read(lane.STATUS, status);
+        lane.read(lane.ZDOWN, data);
+        check("zdown_written", !status[9] && data == {5'd0, 5'd29, 6'd43} && lane.zcd == 5'd29 && lane.zpd == 6'd43,
+              $sformatf("zdown %h, zcd %0d zpd %0d", data, lane.zcd, lane.zpd));
+        check("replica_written", {lane.zq_zcu, lane.zq_zpu, lane.zq_zcd, lane.zq_zpd} === {4'd15, 6'd41, 5'd29, 6'd43},
+              $sformatf("replica zcu %0d zpu %0d zcd %0d zpd %0d", lane.zq_zcu, lane.zq_zpu, lane.zq_zcd, lane.zq_zpd));
     endtask
 
     // Eye of DQ 0 at the model's tallest phase
@@ -239,12 +289,40 @@ module logic_bench;
         else if (scenario == "registers") check_refusals();
 
         else if (scenario == "rzq_open" || scenario == "rzq_short") begin
-            logic [15:0] up, down;
-            run_loop("zcal", 16'h0001, 64, 0, 2);
-            lane.read(lane.ZUP, up);
-            lane.read(lane.ZDOWN, down);
-            check("safe_codes", up == {4'd6, 6'd32} && down == {4'd6, 6'd32},
-                  $sformatf("zcu %0d zpu %0d zcd %0d zpd %0d", up[9:6], up[5:0], down[9:6], down[5:0]));
+            logic [9:0]  up;
+            logic [10:0] down;
+            run_zcal("zcal", 2, up, down);
+            check("safe_codes", up == SAFE_UP && down == SAFE_DOWN,
+                  $sformatf("zcu %0d zpu %0d zcd %0d zpd %0d", up[9:6], up[5:0], down[10:6], down[5:0]));
+        end
+
+        // Calibration alone, which on a fine DAC of about 1.2 coarse steps would end below the
+        // window if it searched the coarse code at mid fine code
+        else if (scenario == "zcal") begin
+            logic [9:0]  up;
+            logic [10:0] down;
+            run_zcal("zcal", 1, up, down);
+            check_fine_window("zcal", up, down);
+        end
+
+        // A replica line far slower than the settling wait must still let calibration end. The
+        // slow run starts from reset, and a second run at the file's time constant gives the
+        // codes that it is compared with.
+        else if (scenario == "slow_replica") begin
+            logic [9:0]  up, slow_up;
+            logic [10:0] down, slow_down;
+            real slow;
+            slow = lane.model.zq_settle;
+            $display("logic_bench: replica line settling at %.3g s", slow);
+            run_zcal("slow_zcal", -1, slow_up, slow_down);
+            lane.model.zq_settle = lane.model.p(lane.model.K_ZQSETTLE, 0);
+            $display("logic_bench: replica line settling at %.3g s", lane.model.zq_settle);
+            run_zcal("zcal", 1, up, down);
+            check_fine_window("zcal", up, down);
+            $display("logic_bench: slow_replica pull-up %+.2f%%, pull-down %+.2f%% from the settled codes",
+                     100 * (lane.model.r_unit_pu(slow_up[9:6], slow_up[5:0]) / lane.model.r_unit_pu(up[9:6], up[5:0]) - 1),
+                     100 * (lane.model.r_unit_pd(slow_down[10:6], slow_down[5:0])
+                            / lane.model.r_unit_pd(down[10:6], down[5:0]) - 1));
         end
 
         // Vref against the DRAM far end

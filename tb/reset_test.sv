@@ -16,8 +16,9 @@ module reset_test;
     logic [15:0]       reg_rdata;
     logic [NDQ*16-1:0] rx_word;
     logic [NDQ-1:0]    rx_valid, cal, oe, odt;
-    logic [3:0] zcu, zcd;
-    logic [5:0] zpu, zpd;
+    logic [3:0] zcu, zq_zcu;
+    logic [4:0] zcd, zq_zcd;
+    logic [5:0] zpu, zpd, zq_zpu, zq_zpd;
     logic zsel, zck, rrst;
     logic [NDQ*4-1:0] tap;
     logic [NDQ*5-1:0] vsel, trim0, trim1;
@@ -46,7 +47,9 @@ module reset_test;
         unknown += unknown_bits(rx_word, NDQ*16);
         unknown += unknown_bits(rx_valid, NDQ) + unknown_bits(cal, NDQ) + unknown_bits(oe, NDQ)
                  + unknown_bits(odt, NDQ);
-        unknown += unknown_bits(zcu, 4) + unknown_bits(zcd, 4) + unknown_bits(zpu, 6) + unknown_bits(zpd, 6);
+        unknown += unknown_bits(zcu, 4) + unknown_bits(zcd, 5) + unknown_bits(zpu, 6) + unknown_bits(zpd, 6);
+        unknown += unknown_bits(zq_zcu, 4) + unknown_bits(zq_zcd, 5) + unknown_bits(zq_zpu, 6)
+                 + unknown_bits(zq_zpd, 6);
         unknown += unknown_bits(zsel, 1) + unknown_bits(zck, 1) + unknown_bits(rrst, 1);
         unknown += unknown_bits(tap, NDQ*4) + unknown_bits(vsel, NDQ*5) + unknown_bits(trim0, NDQ*5)
                  + unknown_bits(trim1, NDQ*5) + unknown_bits(dly, NDQ*6) + unknown_bits(d, NDQ*8);

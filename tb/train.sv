@@ -13,6 +13,9 @@ module lane_harness #(
                          DQSEL = 5'h05, TAP = 5'h06, VSEL = 5'h07, TRIM0 = 5'h08, TRIM1 = 5'h09,
                          DLY = 5'h0a, ERRORS = 5'h0b, ERRCOUNT = 5'h0c;
 
+    // Polls of 64 core cycles that outlast the calibration's own limit
+    localparam int ZCAL_POLLS = 640;
+
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic [4:0]  reg_addr = '0;
@@ -22,8 +25,9 @@ module lane_harness #(
     logic [NDQ*16-1:0] tx_word = '0, rx_word;
     logic [NDQ-1:0]    rx_valid;
 
-    logic [3:0] zcu, zcd;
-    logic [5:0] zpu, zpd;
+    logic [3:0] zcu, zq_zcu;
+    logic [4:0] zcd, zq_zcd;
+    logic [5:0] zpu, zpd, zq_zpu, zq_zpd;
     logic zsel, zck, zcmp, ck250, rrst;
     logic [NDQ*4-1:0] tap, rq;
     logic [NDQ*5-1:0] vsel, trim0, trim1;
@@ -104,7 +108,7 @@ module lane_harness #(
         $display("code.zcu = %0d", data[9:6]);
         $display("code.zpu = %0d", data[5:0]);
         read(ZDOWN, data);
-        $display("code.zcd = %0d", data[9:6]);
+        $display("code.zcd = %0d", data[10:6]);
         $display("code.zpd = %0d", data[5:0]);
         code(dq, TAP, value);   $display("code.tap = %0d", value);
         code(dq, VSEL, value);  $display("code.vsel = %0d", value);
@@ -136,7 +140,7 @@ module train;
 
         lane.reset();
         $display("train: impedance calibration");
-        lane.run(16'h0001, 64, finished);
+        lane.run(16'h0001, lane.ZCAL_POLLS, finished);
         if (!finished) $fatal(1, "train: impedance calibration did not finish");
 
         if (steps == "all") begin

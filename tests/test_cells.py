@@ -78,8 +78,11 @@ def test_null_matches_the_model_and_the_block_runs(tmp_path):
     assert replica_units(text) == {"xrepa": 2, "xrepbu": 2, "xrepbd": 4}
     with open(os.path.join(ROOT, "model", "jdq_byte_model.sv")) as f:
         model = f.read()
-    assert "r_up = r_zq_pu(zcu, zpu) / 2;" in model
-    assert "r_down = r_zq_pd(zcd, zpd) / 4;" in model
+    # The replica runs on its own DAC and codes, so the model reads its legs at the zq_ codes
+    assert re.findall(r"r_zq_pu\((\w+), (\w+)\) / (\d+);", model) and \
+        set(re.findall(r"r_zq_pu\((\w+), (\w+)\) / (\d+);", model)) == {("zq_zcu", "zq_zpu", "2")}
+    assert re.findall(r"r_zq_pd\((\w+), (\w+)\) / (\d+);", model) and \
+        set(re.findall(r"r_zq_pd\((\w+), (\w+)\) / (\d+);", model)) == {("zq_zcd", "zq_zpd", "4")}
     assert "zcmp <= node > vdd * (zsel ? ZQ_NULL_PD : 1.0 / 3) + p(K_ZQOFF, 0);" in model
     assert "localparam real ZQ_NULL_PD = %s;" % blockrun_tx.ZQ_NULL_PD in model
 
@@ -93,10 +96,13 @@ def test_divider_with_a_leg_missing_fails(tmp_path):
 
 # Output stage and its control leaf
 
-def ports(cell):
-    # Port names of a cell's own subcircuit
+def ports(cell, subckt=None):
+    # Port names of a subcircuit, the cell's own unless named
+    subckt = subckt or cell
     with open(os.path.join(ROOT, "cells", cell + ".spice")) as f:
-        match = re.search(r"^\.subckt %s\s+(.*)$" % cell, f.read(), re.M)
+        match = re.search(r"^\.subckt %s\s+(.*)$" % subckt, f.read(), re.M)
+    if match is None:
+        raise ValueError("cells/%s.spice has no subckt %s" % (cell, subckt))
     return [word for word in match.group(1).split() if "=" not in word]
 
 
@@ -130,11 +136,22 @@ def stages(lines):
 
 def test_split_ports():
     print("checking the port lists of txctl and txout")
-    assert ports("txctl") == ("tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 oe odt vctlp vctln tap0_t tap0_b "
-                              "tap1_t tap1_b tap2_t tap2_b tap3_t tap3_b oe_t hz gp0 gp1 gp2 gp3 gn0 gn1 gn2 gn3 "
-                              "vddq vdd vss").split()
+    assert ports("txctl") == ("tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 zcd4 oe odt vctlp vctln "
+                              "tap0_t tap0_b tap1_t tap1_b tap2_t tap2_b tap3_t tap3_b oe_t hz gp0 gp1 gp2 gp3 "
+                              "gn0 gn1 gn2 gn3 gn4 vddq vdd vss").split()
     assert ports("txout") == ("ev od evp odp ck ckb tap0_t tap0_b tap1_t tap1_b tap2_t tap2_b tap3_t tap3_b oe_t hz "
-                              "gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 vctln pad vddq vdd vss").split()
+                              "gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 gn4 vctln pad vddq vdd vss").split()
+
+
+def test_replica_ports():
+    print("checking the port lists of zqrep and of both unit pairs")
+    assert ports("zqrep") == ("vctlp vctln zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 zcd4 zsel zck rzq zcmp "
+                              "vddq vdd vss").split()
+    unit = "pad pug pdg gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 gn4 vctln vddq vss".split()
+    assert ports("txout", "txout_unit") == unit
+    assert ports("zqrep", "zqrep_unit") == unit
+    with pytest.raises(ValueError):
+        ports("zqrep", "zqrep_nothing")
 
 
 @pytest.mark.parametrize("path, count", [("slice/txslice.spice", 1), ("slice/rxslice.spice", 1),

@@ -3,6 +3,7 @@ import math
 import os
 import re
 import sys
+import types
 
 import numpy as np
 import pytest
@@ -92,7 +93,10 @@ def test_committed_params_hold_every_key(corner):
     for part in chain.PARTS:
         for key in chain.KEYS[part]:
             assert key in values, key
-    assert len(values["r_unit_pu"]) == 1024 and len(values["dly_s"]) == 64 and len(values["vref_v"]) == 32
+    for key, size in chain.TABLE_SIZES.items():
+        assert len(values[key]) == size, key
+    assert len(values["zq_settle_s"]) == 1 and values["zq_settle_s"][0] > 0
+    assert len(values["dly_s"]) == 64 and len(values["vref_v"]) == 32
     assert all(later > earlier for earlier, later in zip(values["dly_s"], values["dly_s"][1:]))
 
 
@@ -137,21 +141,37 @@ def test_train_refuses_bad_output(edit):
 
 def test_nearest_codes_in_both_orders():
     for first, second in ((51.0, 49.5), (49.5, 51.0)):
-        table = {"pu": [5000.0] * 1024, "pd": [5000.0] * 1024}
+        table = {"pu": [5000.0] * 1024, "pd": [5000.0] * 2048}
         table["pu"][3 * 64 + 10] = first * 48
         table["pu"][5 * 64 + 40] = second * 48
-        table["pd"][2 * 64 + 20] = 50.0 * 48
+        table["pd"][2 * 64 + 20] = second * 48
+        table["pd"][21 * 64 + 5] = first * 48
         codes = tx.nearest_codes(table)
         expect = (3, 10) if first == 49.5 else (5, 40)
         assert (codes["zcu"], codes["zpu"]) == expect
         assert codes["pu_ohm"] == pytest.approx(49.5)
-        assert (codes["zcd"], codes["zpd"]) == (2, 20)
+        assert (codes["zcd"], codes["zpd"]) == ((21, 5) if first == 49.5 else (2, 20))
+        assert codes["pd_ohm"] == pytest.approx(49.5)
+
+
+def test_nearest_codes_reach_the_top_pulldown_code():
+    table = {"pu": [5000.0] * 1024, "pd": [5000.0] * 2048}
+    table["pd"][31 * 64 + 63] = 50.0 * 48
+    codes = tx.nearest_codes(table)
+    assert (codes["zcd"], codes["zpd"]) == (31, 63)
 
 
 def test_nearest_codes_tie_goes_to_mid_trim():
-    table = {"pu": [50.0 * 48] * 1024, "pd": [50.0 * 48] * 1024}
+    table = {"pu": [50.0 * 48] * 1024, "pd": [50.0 * 48] * 2048}
     codes = tx.nearest_codes(table)
     assert codes["zpu"] == 32 and codes["zpd"] == 32
+
+
+@pytest.mark.parametrize("sizes", [(1024, 1024), (2048, 2048), (1023, 2048), (1024, 2047)])
+def test_nearest_codes_refuse_wrong_table_sizes(sizes):
+    table = {"pu": [50.0 * 48] * sizes[0], "pd": [50.0 * 48] * sizes[1]}
+    with pytest.raises(BlockRunError):
+        tx.nearest_codes(table)
 
 
 def dac_log(taps=63, checks=tx.DAC_CHECK, shift=0.0):
@@ -179,26 +199,65 @@ def test_impedance_table_known_answer(tmp_path):
     # A unit of 2.4 kohm at every control voltage takes 0.375 mA at VDD/2
     # Every table file holds the VDD/2 current, so the replica tables, whose legs see other
     # voltages, must scale by them
-    control = np.arange(0, 1.81, 0.01)
-    for name, mode, _ in tx.TABLES:
-        sign = 1 if mode == "pu" else -1
-        for coarse in range(16):
-            rows = "\n".join("%.4f %.8e" % (v, sign * 0.9 / (2400.0 * (1 + coarse))) for v in control)
-            (tmp_path / ("sweep_%s_%d.dat" % (name, coarse))).write_text(" v-sweep i(v_pad)\n" + rows + "\n")
+    write_sweeps(tmp_path, lambda mode, coarse: (1 if mode == "pu" else -1) * 0.9 / (2400.0 * (1 + coarse)))
     levels = [(0.3, 1.5)] * 64
     table = tx.impedance_table(str(tmp_path), levels, 1.8)
+    assert [len(table[name]) for name in ("pu", "pd", "r_zq_pu", "r_zq_pd")] == [1024, 2048, 1024, 2048]
     assert table["pu"][0] == pytest.approx(2400.0, rel=1e-6)
+    assert table["pu"][15 * 64 + 63] == pytest.approx(2400.0 * 16, rel=1e-6)
     assert table["pd"][3 * 64 + 7] == pytest.approx(9600.0, rel=1e-6)
+    assert table["pd"][20 * 64 + 7] == pytest.approx(2400.0 * 21, rel=1e-6)
+    assert table["pd"][31 * 64 + 63] == pytest.approx(2400.0 * 32, rel=1e-6)
     assert table["r_zq_pu"][0] == pytest.approx(2400.0 * 2 * (1 - tx.ZQ_NULL_PU), rel=1e-6)
     assert table["r_zq_pd"][3 * 64 + 7] == pytest.approx(9600.0 * 2 * tx.ZQ_NULL_PD, rel=1e-6)
+    assert table["r_zq_pd"][17 * 64] == pytest.approx(2400.0 * 18 * 2 * tx.ZQ_NULL_PD, rel=1e-6)
+
+
+def write_sweeps(folder, amps, skip=None):
+    # Write a flat sweep for every coarse code of every table, leaving out the one named by skip
+    control = np.arange(0, 1.81, 0.01)
+    for name, mode, _ in tx.TABLES:
+        for coarse in range({"pu": 16, "pd": 32}[mode]):
+            if (name, coarse) == skip:
+                continue
+            rows = "\n".join("%.4f %.8e" % (v, amps(mode, coarse)) for v in control)
+            (folder / ("sweep_%s_%d.dat" % (name, coarse))).write_text(" v-sweep i(v_pad)\n" + rows + "\n")
+
+
+@pytest.mark.parametrize("skip", [("r_unit_pd", 31), ("r_zq_pd", 16), ("r_unit_pu", 15)])
+def test_impedance_table_refuses_a_missing_coarse_code(tmp_path, skip):
+    write_sweeps(tmp_path, lambda mode, coarse: (1 if mode == "pu" else -1) * 1e-3, skip)
+    with pytest.raises(BlockRunError):
+        tx.impedance_table(str(tmp_path), [(0.3, 1.5)] * 64, 1.8)
+
+
+def test_sweep_deck_steps_every_coarse_code(tmp_path):
+    env = {"vdd": 1.8, "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}
+    lines = tx.sweep_deck(env, str(tmp_path)).lines
+    written = [re.search(r"sweep_(\w+)_(\d+)\.dat", line).groups() for line in lines if line.startswith("wrdata")]
+    expect = [(name, str(coarse)) for name, mode, _ in tx.TABLES for coarse in range({"pu": 16, "pd": 32}[mode])]
+    assert written == expect
+    assert "xunit pad pug pdg gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 gn4 vctln vddq 0 zqrep_unit units=1" in lines
+
+    # Find the finger lines on before each sweep
+    on, states = {}, []
+    for line in lines:
+        match = re.match(r"alter r_(g[pn]\d)_on = (\S+)$", line)
+        if match:
+            on[match.group(1)] = float(match.group(2)) == 1
+        elif line.startswith("wrdata"):
+            states.append(dict(on))
+    for (name, coarse), state in zip(expect, states):
+        mode = "pu" if name.endswith("pu") else "pd"
+        leg, bits = ("gp", 4) if mode == "pu" else ("gn", 5)
+        assert sorted(state) == ["gn%d" % b for b in range(5)] + ["gp%d" % b for b in range(4)]
+        assert sum(1 << b for b in range(bits) if state["%s%d" % (leg, b)]) == int(coarse), (name, coarse)
+        other = "gn" if leg == "gp" else "gp"
+        assert not any(value for key, value in state.items() if key.startswith(other)), (name, coarse)
 
 
 def test_impedance_table_refuses_wrong_direction(tmp_path):
-    control = np.arange(0, 1.81, 0.01)
-    for name, _, _ in tx.TABLES:
-        for coarse in range(16):
-            rows = "\n".join("%.4f %.8e" % (v, -1e-3) for v in control)
-            (tmp_path / ("sweep_%s_%d.dat" % (name, coarse))).write_text(" v-sweep i(v_pad)\n" + rows + "\n")
+    write_sweeps(tmp_path, lambda mode, coarse: -1e-3)
     with pytest.raises(BlockRunError):
         tx.impedance_table(str(tmp_path), [(0.3, 1.5)] * 64, 1.8)
 
@@ -210,6 +269,110 @@ def test_sweep_table_refuses_garbled_file(tmp_path):
         tx.sweep_table(str(path))
     with pytest.raises(BlockRunError):
         tx.sweep_table(str(tmp_path / "absent.dat"))
+
+
+# Replica settling
+
+class SettleError(RuntimeError):
+    pass
+
+
+def settle_module(monkeypatch, result):
+    # Put a stand-in for the settling run where chain imports it
+    module = types.ModuleType("zqsettle")
+    module.SettleError = SettleError
+    calls = []
+
+    def time_constant(env, run_dir):
+        calls.append((env, run_dir))
+        if isinstance(result, Exception):
+            raise result
+        return result
+    module.time_constant = time_constant
+    monkeypatch.setitem(sys.modules, "zqsettle", module)
+    return calls
+
+
+def test_settle_time_known_answer(tmp_path, monkeypatch):
+    calls = settle_module(monkeypatch, 37.5e-9)
+    run_dir = str(tmp_path / "zq")
+    assert chain.settle_time({"vdd": 1.8}, run_dir) == 37.5e-9
+    assert calls == [({"vdd": 1.8}, run_dir)] and os.path.isdir(run_dir)
+
+
+@pytest.mark.parametrize("result", [SettleError("the line never settled"), ValueError("garbled"),
+                                    float("nan"), float("inf"), 0.0, -2e-9, True, "37e-9", None])
+def test_settle_time_refuses(tmp_path, monkeypatch, result):
+    settle_module(monkeypatch, result)
+    with pytest.raises(chain.ChainError):
+        chain.settle_time({"vdd": 1.8}, str(tmp_path))
+
+
+def test_settle_time_refuses_a_missing_module(tmp_path, monkeypatch):
+    monkeypatch.setitem(sys.modules, "zqsettle", None)
+    with pytest.raises(chain.ChainError):
+        chain.settle_time({"vdd": 1.8}, str(tmp_path))
+
+
+class Written:
+    def write(self, path):
+        with open(path, "w") as f:
+            f.write("* stand-in deck\n")
+
+
+def impedance_runs(monkeypatch, pd_size=2048, settle=41e-9):
+    # Replace the impedance and replica runs with known tables and figures
+    table = {"r_unit_pu": [2400.0] * 1024, "r_unit_pd": [2300.0] * pd_size,
+             "r_zq_pu": [1600.0] * 1024, "r_zq_pd": [1500.0] * pd_size}
+    table["pu"], table["pd"] = table["r_unit_pu"], table["r_unit_pd"]
+    monkeypatch.setattr(tx, "dac_deck", lambda env: Written())
+    monkeypatch.setattr(tx, "sweep_deck", lambda env, folder: Written())
+    monkeypatch.setattr(tx, "dac_levels", lambda log, vdd: [(0.3, 1.5)] * 64)
+    monkeypatch.setattr(tx, "impedance_table", lambda folder, levels, vdd: table)
+    monkeypatch.setattr(chain, "run_decks", lambda decks, jobs: {name: ("", 1.0, 10.0) for name, _ in decks})
+    monkeypatch.setattr(chain, "comparator_offset", lambda env, run_dir: -2.5e-3)
+    settle_module(monkeypatch, settle)
+
+
+def zq_env(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt txout_branch a\n.ends txout_branch\n")
+    return {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path / "out"),
+            "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27", "vdd": 1.8}
+
+
+def test_zq_part_writes_the_settling_time(tmp_path, monkeypatch):
+    if not os.path.isfile(os.path.join(ROOT, "tests", "cases", "model_tt.params")):
+        pytest.fail("tests/cases/model_tt.params is missing, and the parts not simulated come from it")
+    impedance_runs(monkeypatch)
+    print("writing the zq part with a stand-in settling run")
+    values = chain.read_params(chain.block_runs(zq_env(tmp_path), str(tmp_path / "run"), parts=("zq",)))
+    assert values["zq_settle_s"] == [41e-9]
+    assert values["zq_offset_v"] == [-2.5e-3]
+    assert [len(values[name]) for name in chain.TABLE_SIZES] == [1024, 2048, 1024, 2048]
+    assert values["r_unit_pd"][2047] == 2300.0
+
+
+@pytest.mark.parametrize("pd_size, settle", [(1024, 41e-9), (2048, SettleError("no settling"))])
+def test_zq_part_refuses(tmp_path, monkeypatch, pd_size, settle):
+    impedance_runs(monkeypatch, pd_size, settle)
+    with pytest.raises((chain.ChainError, BlockRunError)):
+        chain.block_runs(zq_env(tmp_path), str(tmp_path / "run"), parts=("zq",))
+    assert not os.path.exists(os.path.join(str(tmp_path / "out"), "model", "params.txt"))
+
+
+@pytest.mark.parametrize("line, fits", [("code.zcd = 31", True), ("code.zcd = 32", False),
+                                        ("code.zcu = 15", True), ("code.zcu = 16", False),
+                                        ("code.zq_zcd = 31", True), ("code.zq_zcd = 32", False)])
+def test_train_code_widths(line, fits):
+    name = line.split()[0]
+    text = "\n".join(row for row in TRAIN_OUTPUT.splitlines() if not row.startswith(name + " ")) + "\n" + line + "\n"
+    if fits:
+        codes, _, _ = chain.parse_train(text)
+        assert codes[name.split(".")[1]] == int(line.split()[-1])
+    else:
+        with pytest.raises(chain.ChainError):
+            chain.parse_train(text)
 
 
 # Strobe timing

@@ -2,6 +2,7 @@
 import math
 import os
 import sys
+import types
 
 import numpy
 import pytest
@@ -16,6 +17,18 @@ VDD = 1.8
 def sweep(pad, core):
     """Levels of tap code 0 with the steady one at the given voltages and every other point apart."""
     return {(0, 1, 1): (pad, core), (0, 1, 0): (0.7, 0.75), (0, 0, 0): (0.001, 0.0011), (0, 0, 1): (0.002, 0.0022)}
+
+
+# codes
+
+def test_common_deck_drives_the_fifth_pulldown_bit():
+    args = types.SimpleNamespace(zcu=9, zpu=30, zcd=21, zpd=40)
+    lines = deemph.common("header.spice", "cells.spice", args, 0)
+    levels = {line.split()[0]: line.split()[-1] for line in lines if line.startswith("vzc")}
+    assert [levels["vzcd%d" % bit] for bit in range(5)] == ["{vdd}", "0", "{vdd}", "0", "{vdd}"]
+    assert [levels["vzcu%d" % bit] for bit in range(4)] == ["{vdd}", "0", "0", "{vdd}"]
+    placed = [line for line in lines if line.startswith("xtx_ctl ")]
+    assert len(placed) == 1 and " zcd3 zcd4 oe odt " in placed[0]
 
 
 # launch level

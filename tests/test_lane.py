@@ -88,6 +88,29 @@ def test_lane_deck_sets_no_breakpoints(monkeypatch, tmp_path):
     assert source_value(decks[0], "rrst", lane.T_RRST + 0.2e-9) == pytest.approx(0.0, abs=1e-3)
 
 
+def test_lane_deck_drives_the_fifth_pulldown_bit(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch)
+    lane.lane(ENV, dict(CODES, zcd=21), str(tmp_path))
+    print("checking the 5-bit pull-down code in the lane deck")
+    for side in ("tx", "rx", "st"):
+        levels = [next(line.split()[-1] for line in decks[0] if line.startswith("v_%s_zcd%d " % (side, bit)))
+                  for bit in range(5)]
+        assert levels == ["{vdd}", "0", "{vdd}", "0", "{vdd}"], side
+    joined = " ".join(decks[0])
+    for net in ("tx_zcd4", "rx_zcd4", "st_zcd4"):
+        assert " %s " % net in joined, net
+
+
+@pytest.mark.parametrize("name, value, fits", [("zcd", 31, True), ("zcd", 32, False), ("zcu", 15, True),
+                                               ("zcu", 16, False)])
+def test_code_widths(name, value, fits):
+    if fits:
+        assert lane.check_codes(dict(CODES, **{name: value}))[name] == value
+    else:
+        with pytest.raises(SystemExit):
+            lane.check_codes(dict(CODES, **{name: value}))
+
+
 def test_run_writes_start_up_settings(monkeypatch, tmp_path):
     fake_ngspice(monkeypatch)
     deck = lane.Deck("* test", ENV)

@@ -74,10 +74,14 @@ def prbs7_errors(received):
 
 # Known answers
 
-def test_synthetic_file_is_current(tmp_path):
-    written = tmp_path / "model_synthetic.params"
-    synthetic.write(str(written), synthetic.typical(), title=synthetic.HEADER % "tests/cases/model_synthetic.params")
-    with open(os.path.join(ROOT, "tests/cases/model_synthetic.params")) as handle:
+@pytest.mark.parametrize("name, values, header, command", [
+    ("model_synthetic.params", synthetic.typical, synthetic.HEADER, "tests/cases/model_synthetic.params"),
+    ("model_narrow.params", synthetic.narrow, synthetic.NARROW_HEADER, "--narrow tests/cases/model_narrow.params"),
+])
+def test_synthetic_file_is_current(tmp_path, name, values, header, command):
+    written = tmp_path / name
+    synthetic.write(str(written), values(), title=header % command)
+    with open(os.path.join(ROOT, "tests", "cases", name)) as handle:
         committed = handle.read().splitlines()
     fresh = written.read_text().splitlines()
     assert len(fresh) == len(committed)
@@ -311,15 +315,38 @@ def comparator(result):
 
 
 def test_comparator_follows_the_pull_up(top):
-    # zpu 0, 21, 42, 63 against rzq, then zpd 42, 47, 63 against the pull-up at zpu 30
+    # Replica zpu 0, 21, 42, 63 against rzq, then zpd 42, 47, 63 against the pull-up at zpu 30,
+    # on a replica line of 100 ps that settles within the 1 ns before each zck edge
     # Two pull-up units put rzq at 0.327, 0.341 and 0.353 of vdd for zpu 21, 42 and 63 against
     # the VDD/3 tap and 4 mV of offset. Four pull-down units under two pull-up units put the
     # node at 0.3369, 0.3338 and 0.3246 of vdd, and zpd 47 reads 1 only because the pull-down's
     # tap lies 1.2% below VDD/3.
     params = os.path.join(ROOT, "tests/cases/model_synthetic.params")
-    assert comparator(simulate(top, params)) == ["0", "0", "1", "1", "1", "1", "0"]
-    assert comparator(simulate(top, params, "+rzq_ohm=1e9"))[:4] == ["1"] * 4
-    assert comparator(simulate(top, params, "+rzq_ohm=0.1"))[:4] == ["0"] * 4
+    fast = "+zq_settle_s=1e-10"
+    assert comparator(simulate(top, params, fast)) == ["0", "0", "1", "1", "1", "1", "0"]
+    assert comparator(simulate(top, params, fast, "+rzq_ohm=1e9"))[:4] == ["1"] * 4
+    assert comparator(simulate(top, params, fast, "+rzq_ohm=0.1"))[:4] == ["0"] * 4
+
+
+def test_comparator_reads_the_unsettled_replica(top):
+    # At the default 200 ns the replica has barely left zpu 30, where two units null rzq 4 mV
+    # short of the tap, when zck rises 1 ns after each step, so zpu 42 and 63 read 0 too
+    params = os.path.join(ROOT, "tests/cases/model_synthetic.params")
+    assert comparator(simulate(top, params))[:4] == ["0"] * 4
+
+
+@pytest.mark.parametrize("argument, tau", [(None, 200e-9), ("+zq_settle_s=1e-7", 1e-7)])
+def test_replica_leg_settles_exponentially(top, argument, tau):
+    # zpu 0, then 63 for 200 ns, then 21 for 100 ns at zcu 6, each step from where the leg stood
+    params = os.path.join(ROOT, "tests/cases/model_synthetic.params")
+    result = simulate(top, params, "+settle_probe", *([argument] if argument else []))
+    legs = [float(line.split()[-1]) for line in lines(result, "leg")]
+    table = synthetic.typical()["r_zq_pu"]
+    start, high, low = (table[6 * 64 + fine] / 2 for fine in (0, 63, 21))
+    middle = high + (start - high) * np.exp(-200e-9 / tau)
+    expected = [start, start, middle, low + (middle - low) * np.exp(-100e-9 / tau)]
+    print("legs %s, expected %s" % (legs, expected))
+    assert legs == pytest.approx(expected, abs=1e-3)
 
 
 # Parameter reader
@@ -379,6 +406,25 @@ def test_table_of_eight_coarse_codes_stops(top, tmp_path):
     for key in ("r_unit_pu", "r_unit_pd", "r_zq_pu", "r_zq_pd"):
         values[key] = values[key][:512]
     stops(simulate(top, params_file(tmp_path, values)), "r_unit_pu has 512 entries, 1024 expected")
+
+
+def test_pull_down_table_of_sixteen_coarse_codes_stops(top, tmp_path):
+    # A file written for the 4-bit pull-down coarse code holds 1024 entries a pull-down table
+    values = synthetic.typical()
+    for key in ("r_unit_pd", "r_zq_pd"):
+        values[key] = values[key][:1024]
+    stops(simulate(top, params_file(tmp_path, values)), "r_unit_pd has 1024 entries, 2048 expected")
+
+
+def test_missing_settling_stops(top, tmp_path):
+    path = broken(tmp_path, lambda text: text.replace("zq_settle_s 0 2e-07\n", ""))
+    stops(simulate(top, path), "zq_settle_s is missing")
+
+
+@pytest.mark.parametrize("value", ["0", "1e-4"])
+def test_settling_out_of_range_stops(top, tmp_path, value):
+    path = broken(tmp_path, lambda text: text.replace("zq_settle_s 0 2e-07\n", "zq_settle_s 0 %s\n" % value))
+    stops(simulate(top, path), "zq_settle_s index 0 value")
 
 
 def test_missing_index_stops(top, tmp_path):

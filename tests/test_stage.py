@@ -406,6 +406,10 @@ def test_control_levels_follow_the_coarse_codes():
     levels = stage.control_levels(dict(zcu=2, zcd=5), oe=1, odt=0)
     assert [levels["gp%d" % bit] for bit in range(3)] == [1, "vctlp", 1]
     assert [levels["gn%d" % bit] for bit in range(3)] == ["vctln", 0, "vctln"]
+    levels = stage.control_levels(dict(zcu=9, zcd=18), oe=1, odt=0)
+    assert [levels["gp%d" % bit] for bit in range(4)] == ["vctlp", 1, 1, "vctlp"]
+    assert [levels["gn%d" % bit] for bit in range(5)] == [0, "vctln", 0, 0, "vctln"]
+    assert "gp4" not in levels and "gn5" not in levels
 
 
 def test_control_levels_park_or_drive():

@@ -62,6 +62,13 @@ def test_ckb_is_the_complement():
 
 # forced retimer state
 
+def test_control_nets_hold_every_finger_line():
+    nets = stagehold.control_nets()
+    assert nets == ["vctlp", "vctln", "xtx_gp0", "xtx_gp1", "xtx_gp2", "xtx_gp3",
+                    "xtx_gn0", "xtx_gn1", "xtx_gn2", "xtx_gn3", "xtx_gn4"]
+    assert stagehold.control_nets("xodt")[-1] == "xodt_gn4"
+
+
 def test_flop_ic_follows_the_held_data(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt txout a\n.ends\n.subckt txout_branch a\n.ends\n")

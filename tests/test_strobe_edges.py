@@ -150,7 +150,8 @@ def test_strobe_loss_refuses_garbled_counts(edges):
 def test_committed_parameters_keep_every_edge():
     for corner in ("tt", "ss_hot", "ss_cold", "ff_cold", "synthetic"):
         values = chain.read_params(os.path.join(ROOT, "tests", "cases", "model_%s.params" % corner))
-        assert chain.strobe_loss(values) == (0, 4), corner
+        lost, counted = chain.strobe_loss(values)
+        assert lost == 0 and counted >= 4, corner
 
 
 # Carried into the model

@@ -142,6 +142,53 @@ def test_no_spare_past_the_coarse_range():
     assert zsweep.spare(table, "pu", 15, levels) == (14, -1)
 
 
+def test_pulldown_spare_reaches_its_fifth_bit():
+    levels = (0.5,)
+    table = grid("pd", 14, {0.5: (49.0, 41.0)})
+    table.update(grid("pd", 15, {0.5: (52.0, 45.0)}))
+    table.update(grid("pd", 16, {0.5: (55.0, 44.0)}))
+    table.update(grid("pd", 17, {0.5: (58.0, 51.0)}))
+    table.update(grid("pd", 31, {0.5: (60.0, 40.0)}))
+    table.update(grid("pd", 30, {0.5: (65.0, 45.0)}))
+    assert zsweep.spare(table, "pd", 16, levels) == (15, -1)
+    assert zsweep.spare(table, "pd", 15, levels) == (-1, 16)
+    assert zsweep.spare(table, "pd", 31, levels) == (30, -1)
+
+
+# replica codes
+
+def test_replica_codes_take_five_pulldown_bits():
+    codes = {"zcu": 15, "zpu": 63, "zcd": 31, "zpd": 0}
+    zqruns.check_codes(codes)
+    lines = zqruns.code_lines(dict(codes, zcd=18), VDD)
+    assert "vzcd4 zcd4s 0 %g" % VDD in lines and "vzcd1 zcd1s 0 %g" % VDD in lines
+    assert "vzcd0 zcd0s 0 0" in lines and "vzcd3 zcd3s 0 0" in lines
+    assert zqruns.alter_lines("zcd", 16, VDD) == ["alter vzcd%d dc = %g" % (bit, VDD if bit == 4 else 0)
+                                                  for bit in range(5)]
+    zqruns.check_codes(zqruns.OFFSET_CODES)
+
+
+@pytest.mark.parametrize("change", [{"zcd": 32}, {"zcu": 16}, {"zpd": 64}, {"zcd": -1}, {"zcd": True},
+                                    {"zcd": 3.0}, {"zcd": None}])
+def test_replica_codes_out_of_range_fail(change):
+    codes = {"zcu": 5, "zpu": 32, "zcd": 8, "zpd": 32}
+    codes.update(change)
+    with pytest.raises(zqruns.ZqError):
+        zqruns.check_codes(codes)
+    with pytest.raises(zqruns.ZqError):
+        zqruns.check_codes({name: value for name, value in codes.items() if name != "zcd"})
+
+
+def test_replica_deck_places_every_pulldown_bit():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    text = zqruns.deck(env, VDD, zqruns.OFFSET_CODES, [], ["op"])
+    placed = [line.split() for line in text.splitlines() if line.startswith("xzq ")]
+    assert len(placed) == 1
+    assert placed[0][1:-1] == ("vctlp vctln zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 zcd4 zsel zck rzq zcmp "
+                               "vddq vdd 0").split()
+    assert "rzcd4 zcd4s zcd4 1k" in text.splitlines()
+
+
 # comparator decisions
 
 def test_decisions_read_rails_and_margins():

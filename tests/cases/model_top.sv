@@ -4,8 +4,9 @@
 module model_top;
   localparam int NDQ = 16;
 
-  logic [3:0] zcu = 6, zcd = 5;
-  logic [5:0] zpu = 30, zpd = 54;
+  logic [3:0] zcu = 6, zq_zcu = 6;
+  logic [4:0] zcd = 5, zq_zcd = 5;
+  logic [5:0] zpu = 30, zpd = 54, zq_zpu = 30, zq_zpd = 54;
   logic zsel = 0, zck = 0, rrst = 1;
   logic zcmp, ck250;
   logic [NDQ*4-1:0] tap, rq;
@@ -70,13 +71,18 @@ module model_top;
   always @(negedge rck[0])
     for (int j = 0; j < 4; j++) received = {received, rq[j] === 1'b1 ? "1" : rq[j] === 1'b0 ? "0" : "x"};
 
-  // Clock the comparator once and print its decision at the present codes
+  // Clock the comparator once and print its decision at the present replica codes
   int pd_steps[3] = '{42, 47, 63};
 
   task automatic compare();
     #1000 zck = 1;
     #1000 zck = 0;
-    $display("zq: zsel %0d zpu %0d zpd %0d zcmp %b", zsel, zpu, zpd, zcmp);
+    $display("zq: zsel %0d zpu %0d zpd %0d zcmp %b", zsel, zq_zpu, zq_zpd, zcmp);
+  endtask
+
+  // Print the replica's pull-up leg as the comparator would take it now
+  task automatic print_leg(input string moment);
+    $display("leg: %s %.6f", moment, model.effective(model.up_old, model.up_new, model.up_change));
   endtask
 
   initial begin
@@ -84,17 +90,28 @@ module model_top;
 
     // Step the comparator against rzq over the fine pull-up code, then pull-down against pull-up
     for (fine = 0; fine < 64; fine += 21) begin
-      zpu = fine;
+      zq_zpu = fine;
       compare();
     end
-    zpu = 30;
+    zq_zpu = 30;
     zsel = 1;
     foreach (pd_steps[k]) begin
-      zpd = pd_steps[k];
+      zq_zpd = pd_steps[k];
       compare();
     end
-    zpd = 54;
+    zq_zpd = 54;
     zsel = 0;
+
+    // Step the replica's pull-up from fine code 0 to 63 and back to 21 before it settles
+    if ($test$plusargs("settle_probe")) begin
+      zq_zpu = 0;
+      #4000000 print_leg("settled");
+      zq_zpu = 63;
+      print_leg("at the step");
+      #200000 print_leg("200 ns after the step");
+      zq_zpu = 21;
+      #100000 print_leg("100 ns after the second step");
+    end
 
     if (words > 0) begin
       received = "";
