@@ -658,12 +658,13 @@ Trim search probing a closed interval
 Design-review runs
 ------------------
 
-Impedance over the coarse codes (``make dr1``)
+Impedance over the first coarse codes (``make dr1``)
   ``benches/zsweep.py`` measures the large-signal V/I of the pull-up at pad
   levels of VDD/4, 3VDD/8 and VDD/2 and of the pull-down (and ODT) at VDD/10,
   VDD/4 and VDD/2, over every coarse code and fine codes 0, 16, 32, 48 and 63,
-  then searches the fine code near the best coarse code. The worst of the three
-  levels nearest 50 ohm is:
+  then searches the fine code near the best coarse code. On the first fingers
+  (a 3-bit code on each half), the worst of the three levels nearest 50 ohm
+  was:
 
   ======== ========== ======================= ========== ======================= =================
   Corner   zcu / zpu  Pull-up (ohm)           zcd / zpd  Pull-down (ohm)         Step (%/code)
@@ -681,6 +682,141 @@ Impedance over the coarse codes (``make dr1``)
   asks for is missing there, and the ff_cold pull-down passes 45 to 55 ohm by
   only 0.37 ohm. The recorded sweep over resistor corner, temperature and
   supply, and the corner ff with low resistors at 125 C, have not been run.
+
+Pull-down bend at the low-resistor corners (DR34)
+  On the 4-bit fingers the pull-down's V/I spread 9.21 ohm over its three
+  levels at ff_cold (45.44 to 54.65 ohm at 1/23) and 10.56 ohm at ss, 1.71 V,
+  -40 C with low passives (44.56 to 55.12 ohm). With the poly low the NMOS
+  control device carries about 40% of the unit, and at VDD/2 it has 0.4 V
+  across it with under 1 V of overdrive, so it leaves deep triode as the pad
+  rises (26.99 against 20.2 ohm at VDD/10, and the switch 3.68 against
+  2.04 ohm, at full gate drive). The attempts were made on a 48-unit
+  pull-down leg alone, from operating points at the fine code where VDD/4
+  reads 50 ohm, with the finger count taken as continuous (these decks are
+  not benches and are not kept):
+
+  ===================================== ============= ============= ==============
+  Control fingers, ballast              ss -40 C low  ff_cold       ss_hot fingers
+                                        fine 32 / 63  fine 32 / 63  at fine 32
+  ===================================== ============= ============= ==============
+  standard 1/0.5 um, 3.3 um (first)     11.57 / 8.61  9.45 / 6.85   8.7
+  low-Vt 1/0.5 um, 3.3 um               8.93 / 6.94   7.03 / 5.50   7.5
+  low-Vt 1/1 um, 3.3 um                 7.85 / 6.09   6.20 / 4.78   14.2
+  low-Vt 1/1 um, low-Vt switch, 3.3 um  7.52 / 5.70   6.04 / 4.60   14.0
+  low-Vt 1/1 um, 3.6 um                 6.69 / 5.21   5.25 / 4.08   17.9
+  low-Vt 1/1 um, 3.9 um                 5.57 / 4.42   4.36 / 3.44   24.5
+  ===================================== ============= ============= ==============
+
+  A vctln floor of 0.85 vdd instead of 0.75 vdd took the spread at fine 8
+  from 8.65 to 6.80 ohm (low-Vt 1/1 um, 3.6 um) but shrank the control
+  width that the fine range covers from 1.37:1 to 1.17:1 at ff_cold, which
+  would need a coarse step of under 11%, so it was not kept. The low-Vt
+  switch took off 0.3 ohm for a larger leakage and was not kept either. The
+  kept unit has low-Vt 0.5/1 um fingers (half the width of the 1/1 um rows,
+  so that one coarse step is small) and a 3.45 um ballast. It needs about 33
+  to 46 of these fingers at ss_hot, which a base of five and a 5-bit code
+  give. The calibrated pull-down then spreads 5.87 ohm at ss, 1.71 V, -40 C with
+  low passives and 4.49 ohm at ff_cold (table below).
+
+Fine range against the coarse step (DR34)
+  The first unit had one base finger and a code of 1, 2, 4 and 8 fingers, so
+  at codes 0 to 2 one coarse step changed the control width by half or a
+  third, and at tt the fine range spanned 0.87 coarse steps at code 0 and
+  1.19 at code 1 (``make dr1`` ends on the 4-bit fingers). The pull-up now has
+  a base of four 1.15 um fingers and the pull-down a base of five 0.5 um
+  fingers, and over every coarse code the fine range spans at least 1.64
+  coarse steps at the six corners below (``make dr1``, ends of every code at
+  the middle level, smallest at code 0 of the ff_cold pull-down). The pull-down code widened to 5 bits, so
+  txctl, zqrep, the slices, the logic's ZDOWN register and calibration, and
+  the model's pull-down tables (2048 entries) changed with it.
+
+Coarse test point (DR34)
+  Calibration tested the coarse code at fine code 32 and moved it again only
+  on a fine result of 0 or 63, so with a fine range of r coarse steps the
+  result could land anywhere from 32 - 64/r to 31. It now tests the coarse
+  code at fine code 52 and moves it again on any fine result outside 8 to
+  55, up to three times. On a synthetic parameter file whose fine range spans
+  about 1.2 coarse steps (logic bench case narrow_fine), the old search
+  would end at fine codes 3 and 5 and the new one ends at 48 and 50.
+
+Settling of the replica's control lines (``make dr36``, DR36)
+  ``benches/zqsettle.py`` runs zqrep with its own zqdac and rzq on
+  transistors, steps the fine code by 16 and then switches on the top
+  coarse bit of each half, and reads each control line at the comparator's
+  clock, ZQ_SETTLE core cycles after the change (schematic):
+
+  ======== ========================= ========= ============= ======== ================
+  Corner   Event                     Step (mV) Largest (mV)  Tau (ns) Residual (mV)
+  ======== ========================= ========= ============= ======== ================
+  ss_hot   pull-up fine +16          -120.0    120.0         138      +0.01
+  ss_hot   pull-up coarse bit 3 on   0         110.1         157      +0.03
+  ss_hot   pull-down fine +16        +106.4    106.4         167      -0.09
+  ss_hot   pull-down coarse bit 4 on 0         193.5         225      -0.41
+  ss_cold  pull-up fine +16          -121.9    121.9         114      +0.01
+  ss_cold  pull-up coarse bit 3 on   0         93.1          128      +0.01
+  ss_cold  pull-down fine +16        +108.5    108.6         170      -0.07
+  ss_cold  pull-down coarse bit 4 on 0         181.8         237      -0.41
+  ======== ========================= ========= ============= ======== ================
+
+  Half a fine step is 3.80 mV on vctlp and 3.39 mV on vctln at 1.71 V, so
+  every residual at 1.28 us (160 core cycles) lies inside it. With the 16
+  cycles (128 ns) that calibration used to wait, the same run at ss_cold
+  left 40.2, 34.6, 51.3 and 111.4 mV, 10 to 33 half steps. The replica has a
+  DAC of its own. On the byte lane's shared lines the same DAC would drive
+  every txctl's hold capacitors (3.2 pF on vctln and 3.2 to 8 pF on each
+  enabled finger line). The same run with the four txctl of the lane deck on
+  the lines (``benches/zqsettle.py --loads 4`` at ss_hot, 706 CPU s) gave
+  time constants of 2.7 to 6.4 us and a coarse kick of 737 mV, about 28 us
+  when scaled to the eighteen txctl of a byte lane. Calibration therefore
+  drives the replica's own DAC, and the byte lane's DAC takes the results at
+  the end. Those lines then need about 5.4 of their time constants (160 us)
+  before the last coarse bit's kick lies within half a fine step. A wait of
+  20,000 core cycles at the end of calibration was tried, but the model runs
+  every DQ through it, and each calibration case of the logic bench went
+  from about 10 s to about 100 s, so the wait is left to the user for now
+  (pending item zq_lane_settle). The model's comparator takes the slowest
+  time constant of the chain's own run at its corner (zq_settle_s, 237 ns at
+  ss_cold), and calibration's time-out grew from 4,096 to 32,732 core cycles.
+
+Codes that every bench uses (``make zcodes``)
+  benches/zcodes.toml held the zsweep bench's codes nearest 50 ohm, which
+  were not the codes that calibration chose (zcd 2 with zpd 63 at ss_cold
+  against 3 with 28). ``make zcodes`` now runs calibration on the model from
+  zqrep's block runs at the four corners and writes the table, and
+  tests/test_zcodes.py compares it with the target's saved output
+  (tests/cases/zcodes.txt).
+
+Impedance calibration at six corners (``make dr1``)
+  Each row is a design run of ``make dr1`` on the schematic: the coarse
+  codes' fine ends over every code (``benches/zsweep.py --ends``), then
+  calibration on the model from zqrep's block runs at the corner and the V/I
+  of txout at the codes it found (``benches/zcal.py --spans``). A crossed
+  corner has no parameter file of its own, so the typical one stands in for
+  the keys that calibration does not read. Range is the fine range in coarse
+  steps, smallest over every code and at the chosen code. Margin is the
+  nearest level's distance inside 45 to 55 ohm.
+
+  ================ ========= ===================== ====== ========== ========= ===================== ====== ========== ======
+  Corner           zcu/zpu   Pull-up (ohm)         Spread Range      zcd/zpd   Pull-down (ohm)       Spread Range      Margin
+  ================ ========= ===================== ====== ========== ========= ===================== ====== ========== ======
+  tt               4/39      51.13/49.62/48.47     2.65   1.92, 3.89 7/46      47.93/48.75/50.50     2.57   1.82, 4.23 2.93
+  ss_hot           13/42     50.48/49.87/49.35     1.12   1.92, 8.11 30/45     48.60/48.97/49.72     1.12   1.90, 12.7 3.60
+  ss_cold          9/39      51.22/49.60/48.45     2.77   2.34, 8.61 8/51      48.17/48.81/50.14     1.97   2.03, 5.52 3.17
+  ff_cold          1/30      52.07/49.22/47.26     4.81   1.82, 2.06 1/41      46.93/48.31/51.42     4.49   1.64, 1.77 1.93
+  ss 1.71 -40 low  5/46      53.59/48.69/45.74     7.85   2.41, 7.05 4/38      46.48/48.18/52.35     5.87   2.10, 3.73 0.74
+  ff 1.71 125 low  3/38      51.45/49.90/48.65     2.80   1.91, 3.16 9/47      48.16/48.69/50.74     2.58   1.77, 4.78 3.16
+  ================ ========= ===================== ====== ========== ========= ===================== ====== ========== ======
+
+  Every fine code lies 12 or more codes from either rail, and every coarse
+  code has a spare code on each side (the pull-down at ss_hot uses code 30
+  of 31). Every level lies at least 1 ohm inside 45 to 55 ohm but the
+  pull-up at ss, 1.71 V, -40 C with low passives, whose V/I spreads 7.85 ohm
+  and which zqrep nulls at VDD/3, so it sits 0.74 ohm inside at VDD/2 (listed
+  as dr1_margin). The pull-up's bend there was not worked on. On transistors
+  zqrep flips between the chosen fine code and its neighbour at tt, ss_cold,
+  ff_cold and ss, 1.71 V, -40 C, and one or two codes higher at ss_hot
+  (0.04 mV short of the flip at the next code) and at ff, 1.71 V, 125 C
+  (1.4 to 2.9 mV), where one code moves the impedance by 0.06 to 0.14 ohm.
 
 Calibration with ODT on and neighbours switching (``make dr2``)
   ``benches/trim_odt.py`` places the receiving slice at the far end of the
@@ -1387,7 +1523,9 @@ No pull-down code in the window at ss, 1.71 V, -40 C, low resistors
   (pull-up 2.68, 5.37 and 10.73 um, pull-down 1.17, 2.33 and 4.67 um, bases
   unchanged) the same sweep gives 46.1, 48.2 and 54.0 ohm at code 1/56, and
   ss_hot lands on code 6 for both halves instead of code 7. The change is
-  proposed for txout and not applied yet.
+  proposed for txout and not applied yet. The pull-down was later rebuilt on
+  low-Vt fingers with a 5-bit code (Pull-down bend at the low-resistor
+  corners), which mended it.
 
 Replica subcircuits from another cell's file
   zqrep first used txout's own unit and switch subcircuits, which only the
@@ -1824,6 +1962,13 @@ txout supply power (``make power``, tt)
   7.88 mW from vdd at tap 8 against the 5.0 mW of the power budget, after
   five recorded cuts from 9.47 mW (Power cuts held against txdj, above). The
   first drawn stage, with one mux for the whole array, drew 4.71 mW.
+
+Pull-up margin at ss, 1.71 V, -40 C with low passives (``make dr1``)
+  The calibrated pull-up reads 53.59, 48.69 and 45.74 ohm at VDD/4, 3VDD/8
+  and VDD/2 (code 5/46), inside 45 to 55 ohm but 0.74 ohm from its end,
+  where 1 ohm is aimed at. Its V/I spreads 7.85 ohm there, which would allow
+  1.07 ohm at each end if zqrep's null at VDD/3 centred it. No attempt has
+  been made on it yet.
 
 First gate of the clock gate
   Three gates with the enable in the first gate of both paths are recorded

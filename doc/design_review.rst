@@ -37,8 +37,10 @@ Findings on the plan
        8 of 16 cases have been run (design notes). zqrep nulls the pull-up
        at VDD/3 and the pull-down 1.2% below it, which meets 45 to 55 ohm at
        the four locked corners (ff_cold with about one fine code to spare).
-       Open: ss_hot has no spare coarse code at the top, and ss at 1.71 V,
-       -40 C with low resistors has no pull-down code that fits.
+       With the 5-bit pull-down code of DR34 every corner of ``make dr1``
+       has a spare coarse code at each end and a pull-down inside the
+       window. Open: the pull-up at ss at 1.71 V, -40 C with low resistors
+       sits 0.74 ohm inside 45 ohm (dr1_margin).
    * - DR2
      - A calibration switch from the terminated pad to the vref tap pulls
        vref to a few millivolts, and the trim runs to an end code.
@@ -394,8 +396,9 @@ rearranged output stage, which is not built yet, the last column says so.
      - ``make dr1`` on the schematic: zcu/zcd 3/2 at tt, 8/8 at ss_hot,
        5/2 at ss_cold, 1/1 at ff_cold, 4/2 at ss 1.71 V -40 C and 3/3 at ff
        1.71 V 125 C with low passives, every one inside 1 to 14. The next
-       weaker code reaches 50 ohm only at ss_hot, and the ss -40 C pull-down
-       spans 44.56 to 55.12 ohm (dr1_margin).
+       weaker code reached 50 ohm only at ss_hot, and the ss -40 C pull-down
+       spanned 44.56 to 55.12 ohm, which DR34 mended with a 5-bit pull-down
+       code.
    * - DR26
      - The retimers and branch muxes add about 140 fF of clock to each
        clocked txout, which takes the lane from 15.4 to about 15.9 pJ/bit,
@@ -520,8 +523,7 @@ Findings on the rearranged stage
 
 DR32 to DR37 were found by reading cells/txout.spice, the txdj deck and its
 waves and the pending list of the rearranged stage on its schematic, with one
-reviewer new to the plan. The impedance loop's findings (DR34, DR36) are not
-built yet and are listed under dr1_margin.
+reviewer new to the plan.
 
 .. list-table::
    :header-rows: 1
@@ -563,6 +565,40 @@ built yet and are listed under dr1_margin.
        kept sizing (dj 4.81 and 5.05% UI, skew +0.4 and +4.8 ps, largest node
        89.3 ps). txout_power stays listed with 7.88 mW. The lane at tt gives
        16.44 pJ/bit in the clean-clone CI run of 0489b07 (17.33 before).
+   * - DR34
+     - One coarse step at codes 1 to 5 moved the impedance about as far as
+       the whole fine range, so the fine code ended within 8 codes of a rail
+       at ff_cold and ss_cold, the test at fine code 32 let it land anywhere
+       from 32 - 64/r to 31, benches/zcodes.toml held codes that
+       calibration did not choose, and the pull-down spread 9.21 ohm at
+       ff_cold and 10.56 ohm at ss 1.71 V -40 C with low passives.
+     - Serious
+     - Low-Vt 0.5/1 um pull-down fingers on a 3.45 um ballast, a base of
+       four 1.15 um pull-up fingers and five pull-down fingers with a 5-bit
+       pull-down code, the coarse code tested at fine code 52 and moved again
+       outside 8 to 55, and the code table written by ``make zcodes``.
+     - ``make dr1`` at the four locked corners and at ss 1.71 V -40 C and ff
+       1.71 V 125 C with low passives (design runs, schematic; design
+       notes): every fine code 12 or more codes from a rail, the fine range at least 1.64 coarse steps at every code, the pull-down spread 4.49 ohm at ff_cold and 5.87 ohm at ss 1.71 V -40 C, and every level at least 1 ohm inside 45 to 55 ohm but the pull-up at ss 1.71 V -40 C (0.74 ohm, dr1_margin). The logic bench's narrow_fine case, and
+       tests/test_zcodes.py against the saved output of ``make zcodes``.
+   * - DR36
+     - zcal latched the comparator 16 core cycles (128 ns) after a code
+       change while the control line settles with a time constant of 114 to
+       237 ns behind its own DAC and far longer behind the byte lane's, so a
+       16-code fine step was still 34 to 111 mV from its final value.
+     - Serious
+     - The replica has its own DAC copy, every decision waits 160 core
+       cycles (1.28 us), the time-out follows the number of decisions, and
+       the model's comparator settles with the time constant measured at its
+       corner (zq_settle_s).
+     - ``make dr36`` at ss_hot and ss_cold (benches/zqsettle.py,
+       schematic): every residual at 1.28 us lies within 0.41 mV, against
+       half a fine step of 3.39 to 3.80 mV, against 34 to 111 mV after the
+       old 128 ns. With the lane deck's four txctl on the same lines the
+       time constants are 2.7 to 6.4 us (``--loads 4``), so the byte lane's
+       DAC takes the results at the end, and the 160 us that its lines then
+       need is not waited for yet (zq_lane_settle). The logic bench's slow_replica case and its calibration cases
+       on the corner parameter files.
    * - DR35
      - The 900 ps bound from ser8's launch to the latch output left out the
        clock gate's insertion delay, so a stage with over 140 ps of data lead

@@ -26,7 +26,7 @@ model, and the transistor lane then runs on the codes that it found.
 
 The output stage txout has been rearranged: ser8 launches all four half-rate streams on the rising edge of ck, txout
 retimes them in latches and flops, gates its clock while oe is low, and gives each branch its own clocked 2:1 mux, with
-a 4-bit coarse code on fingers of the drawn sizes. Its supply power was split by group and cut from 9.47 to 7.88 mW at
+coarse codes of 4 bits for the pull-up and 5 bits for the pull-down on low-Vt fingers of the drawn sizes. Its supply power was split by group and cut from 9.47 to 7.88 mW at
 tt with txdj's figures held at both slow corners (design notes). This stage is not drawn yet, so every bench simulates its schematic
 with estimated wiring, and the View column says schematic. The figures of the first drawing, which had one mux for the
 whole array, are in doc/design_notes.rst. The model figures are from the real-number model with parameters from the
@@ -41,8 +41,11 @@ run on codes that the logic found on the model in loopback.
 | Sampling instant, lane against model | tt 0.002 UI, ss_hot 0.026 UI, ss_cold 0.041 UI, ff_cold 0.020 UI | model and schematic | 0.05 UI (own row) | same lane runs |
 | Energy, row figure / DQ only / strobe only (tt) | 16.44, 15.09, 21.61 pJ/bit (17.33, 15.85, 23.59 before the cuts) | schematic | 28 pJ/bit (16 stretch, not met) | lane at tt, clean-clone CI of 0489b07 |
 | Model far-end eye and timing margin at 1e-12, trained in loopback | tt 393.8 mV, 0.904 UI, 0.387 UI; ss_hot 336.2 mV, 0.801 UI, 0.351 UI; ss_cold 345.3 mV, 0.812 UI, 0.303 UI; ff_cold 418.0 mV, 0.878 UI, 0.364 UI | model | 80 mV, 0.5 UI at ss_hot and ss_cold (own rows); 0.2 UI margin (stretch) | model bench (`make model CORNER=...`), clean-clone CI of 0489b07 |
-| Pull-up and pull-down V/I after calibration, farthest of three levels from 50 ohm | tt 48.34, 47.11; ss_hot 49.31, 48.24; ss_cold 48.34, 47.46; ff_cold 47.05, 54.59 ohm | schematic | 45 to 55 ohm | zcal bench (`make zcal CORNER=...`), clean-clone CI of 0489b07 |
-| Coarse codes found by the impedance sweep (zcu, zcd) | tt 3, 2; ss_hot 8, 8; ss_cold 5, 2; ff_cold 1, 1; ss 1.71 V -40 C low passives 4, 2; ff 1.71 V 125 C low passives 3, 3 (every one inside 1 to 14; see dr1_margin) | schematic | a spare code at each end | `make dr1 CORNER=...`, design runs |
+| Pull-up and pull-down V/I after calibration, farthest of three levels from 50 ohm | tt 51.13, 47.93; ss_hot 49.35, 48.60; ss_cold 48.45, 48.17; ff_cold 47.26, 46.93 ohm | schematic | 45 to 55 ohm | `make dr1 CORNER=...` (zcal with `--spans`), design runs |
+| Codes found by calibration (zcu/zpu, zcd/zpd) | tt 4/39, 7/46; ss_hot 13/42, 30/45; ss_cold 9/39, 8/51; ff_cold 1/30, 1/41; ss 1.71 V -40 C low passives 5/46, 4/38; ff 1.71 V 125 C low passives 3/38, 9/47 (zcu of 0 to 15, zcd of 0 to 31) | schematic | a spare coarse code at each end, fine code 8 to 55 | `make dr1 CORNER=...`, design runs |
+| Fine range in coarse steps, smallest over every coarse code | 1.64 (ff_cold pull-down, code 0); 1.82 to 2.41 at the other corners and halves | schematic | at least 1.5 | `make dr1 CORNER=...`, design runs |
+| Pull-down V/I spread over its three levels after calibration | ff_cold 4.49, ss 1.71 V -40 C low passives 5.87 ohm | schematic | at most 7 ohm | `make dr1 CORNER=...`, design runs |
+| Replica control line at the comparator's clock, 1.28 us after a fine step of 16 or a coarse bit | within 0.41 mV at ss_hot and ss_cold, against half a fine step of 3.39 mV | schematic | half a fine step | `make dr36 CORNER=...`, design runs |
 | Transmitter jitter at the near-end pad, tap 0 | ss_hot 4.81% UI, ss_cold 5.05% UI | schematic | 11% UI at the slow corner | txdj bench (`make txdj CORNER=...`), clean-clone CI of 0489b07 |
 | Pad rise against fall crossing offset | ss_hot +0.43 ps, ss_cold +4.79 ps | schematic | 5 ps (budget) | same txdj runs |
 | Data lead over the mux clock, flop clock to output, launch to latch output | ss_hot 196.7, 289.3, 879.4 ps; ss_cold 173.2, 318.6, 886.6 ps | schematic | at least 100, at most 400 ps (plan), latch time without a bound | same txdj runs |
@@ -99,7 +102,7 @@ checker for each DQ.
 | `tx_word[NDQ*16-1:0]` | in | user words, bit 0 sent first |
 | `rx_word[NDQ*16-1:0]` | out | received words, bit 0 received first |
 | `rx_valid[NDQ-1:0]` | out | `rx_word` is valid |
-| analog controls | out | `zcu`, `zcd`, `zpu`, `zpd`, `zsel`, `zck`, and per DQ `tap`, `vsel`, `trim0`, `trim1`, `dly`, `cal`, `oe`, `odt`, `d`, `rrst` |
+| analog controls | out | `zcu`, `zcd`, `zpu`, `zpd` to the byte lane's DAC and drivers, `zq_zcu`, `zq_zcd`, `zq_zpu`, `zq_zpd` to the replica's own DAC and zqrep, `zsel`, `zck`, and per DQ `tap`, `vsel`, `trim0`, `trim1`, `dly`, `cal`, `oe`, `odt`, `d`, `rrst` |
 | analog returns | in | `zcmp`, and per DQ `rq[3:0]`, `rck` |
 
 You start each loop with a bit of `CONTROL` and poll `STATUS` until the busy bit falls. Run impedance calibration
@@ -110,12 +113,18 @@ rises, so the first bits on the pad after `oe` rises are not the data. You must 
 word (16 UI) before the first word that has to reach the pad, and relock the PRBS checkers after the write. Training
 and word alignment raise `oe` themselves, well ahead of the words they check.
 
-Impedance calibration steps the coarse code up at fine code 32 until the replica is the stronger or the top coarse code
-is reached, then finds the fine code by successive approximation. When the fine search ends at a rail it moves the
-coarse code by one and searches again, at most three times. The pull-up is calibrated against rzq with `zsel` low, the
+Impedance calibration runs on the replica's own DAC and zqrep, so the byte lane's drivers keep their codes until it
+completes. It steps the coarse code up at fine code 52, near the top of the fine range, until the replica is the
+stronger or the top coarse code is reached, then finds the fine code by successive approximation. A fine result outside
+8 to 55 moves the coarse code by one and searches again, at most three times, and a result still at a rail then times
+out. Every decision waits 160 core cycles (1.28 us) after a code change, about five time constants of the replica's
+control lines. The pull-up is calibrated against rzq with `zsel` low, the
 pull-down against the calibrated pull-up with `zsel` high. zqrep nulls two pull-up units against rzq at VDD/3, and four
 pull-down units under two pull-up units 1.2% below VDD/3, which centres each half's V/I on 50 ohm over its three pad
-levels rather than at VDD/2. The offset trim asserts `cal` with ODT on and finds `trim0`
+levels rather than at VDD/2. The results go to `zcu`, `zpu`, `zcd` and `zpd` at the end. The byte lane's control lines
+carry every txctl's hold capacitors and settle with a time constant of about 28 us, so you must wait 160 us after
+calibration ends before you train. The logic does not yet wait for them itself.
+The offset trim asserts `cal` with ODT on and finds `trim0`
 and `trim1` of every DQ by successive approximation on the outputs of slicer r and slicer f, read through rq.
 
 Training measures a setting by seeding the checkers from one word and then checking eight words (one PRBS7 period) on
@@ -135,8 +144,8 @@ lane, or when a code or start bit is written while a loop runs. A refused write 
 | 0x00 | CONTROL | W | [0] start impedance calibration, [1] start offset trim, [2] start training, [3] start word alignment alone, [4] relock the PRBS checkers and clear their errors (held for 16 core cycles, longer than the loop back to the checkers), [5] pulse `rrst`. One start bit at a time. |
 | 0x01 | MODE | R/W | [1:0] polynomial (0 PRBS7, 1 PRBS15, 2 PRBS31), [3] send `tx_word` instead of the PRBS, [4] `oe`, [5] `odt` outside training. Reset 0. |
 | 0x02 | STATUS | R/W | [1:0] calibration, [3:2] trim, [5:4] training, [7:6] alignment, each 0 not run, 1 done, 2 timed out with safe codes. [8] busy, [9] refused write. Write 0x0200 to clear [9]. |
-| 0x03 | ZUP | R/W | [9:6] `zcu`, [5:0] `zpu`. Reset 6 and 32. |
-| 0x04 | ZDOWN | R/W | [9:6] `zcd`, [5:0] `zpd`. Reset 6 and 32. |
+| 0x03 | ZUP | R/W | [9:6] `zcu`, [5:0] `zpu`. Reset 5 and 32. |
+| 0x04 | ZDOWN | R/W | [10:6] `zcd`, [5:0] `zpd`. Reset 8 and 32. |
 | 0x05 | DQSEL | R/W | [3:0] DQ of the per-DQ registers and of `ERRCOUNT`. |
 | 0x06 | TAP | R/W | [3:0] `tap`. Reset 0. |
 | 0x07 | VSEL | R/W | [4:0] `vsel`, also the starting code of training. Reset 20. |
@@ -146,7 +155,7 @@ lane, or when a code or start bit is written while a loop runs. A refused write 
 | 0x0b | ERRORS | R | One bit a DQ, set by an error word on its PRBS7 checker since the last relock. |
 | 0x0c | ERRCOUNT | R | Error words of the selected DQ against the selected polynomial since the last relock, held at 0xffff. |
 
-A time-out leaves safe codes. Calibration leaves `zcu` = `zcd` = 6 and `zpu` = `zpd` = 32, the offset trim leaves code
+A time-out leaves safe codes. Calibration leaves `zcu` = 5, `zcd` = 8 and `zpu` = `zpd` = 32, the offset trim leaves code
 16 on a DQ whose search ended at either end, and training leaves tap 0 and `dly` 32 on a DQ without a window (`vsel`
 20 when the `vsel` sweep found none).
 
@@ -189,12 +198,13 @@ written by model/synthetic.py, not a simulation result.
 | `make layout` | Draws the first output stage (one mux for the whole array) into build/layout/txout.gds, extracts it with `signoff extract` and merges its parallel devices into build/layout/txout.spice; the configurations do not use it until the rearranged stage is drawn |
 | `make stage` | The stage's jitter bench, txout alone, at one corner (`CORNER=ss_hot`) |
 | `make stage-sources` | Measures ser8 and txclk driving txout at ss_hot and ss_cold and prints the source table of the stage bench (saved in tests/cases/stage_sources.txt) |
+| `make zcodes` | Runs calibration on the model at the four locked corners and writes benches/zcodes.toml, the codes of txdj, deemph and the trim bench (output saved in tests/cases/zcodes.txt) |
 | `make doc/txout_layout.png` | Redraws the layout picture with `layout/plot.py` |
 | `make logic-synth` | Synthesises the logic with Yosys and prints its cell count |
 | `make flow` | The logic flow: measures the I/O windows on ser8 and demux at the flow's corners, writes the SDC, takes the logic through the kit's OpenROAD flow to detailed routing (`FLOW_THROUGH=global_route` stops after global routing) and prints the slack, violations, cells, area, its CPU time, each stock step's wall and CPU time and the route step's rounds; `NUM_CORES` sets the threads (every core when unset) |
 | `make power` | txout's supply power at one corner from the 2 Gb/s pattern run at tap 8, split by group (clock gate, clock lines, retimers, muxes, predriver fronts, last stages, switch gate lines), then again with oe low and ck running |
 | `make lane-effort` | The lane alone on given codes (`CODES=zcu=4,...`), with its CPU time, time points and Newton iterations |
-| `make dr1`, `make dr2`, `make dr5`, `make dr13` | Design-review runs at one corner (`CORNER=ss_cold`, or a crossed corner such as `CORNER=ss:1.71:-40:low:low`) |
+| `make dr1`, `make dr36`, `make dr2`, `make dr5`, `make dr13` | Design-review runs at one corner (`CORNER=ss_cold`, or a crossed corner such as `CORNER=ss:1.71:-40:low:low`) |
 
 `.ci/run` on a clean clone of commit 0489b07 took 59 minutes of wall time on 8 cores:
 
