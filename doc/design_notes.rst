@@ -1063,6 +1063,16 @@ Detailed routing of the logic
   whole route step 24.6 minutes. The flow is now a bench of signoff/dq.toml,
   placed first so that it runs beside the lanes.
 
+Pins beside the last power strap
+  With the 5-bit pull-down code and the replica's own codes the logic grew
+  by 22 ports, and at 35% utilisation the core came out 854.6 um wide, so
+  the last met4 strap fell at the right core edge. The met3 pads of its via
+  stacks on every rail then sat beside the met3 pins placed there, and the
+  detailed router stayed at 54 met3 spacing violations (vsel pins against
+  VSS) from its 21st pass to its 24th (clean-clone CI run of 49d520d,
+  stopped). At 34% the core is about 867 um wide and the last strap lies
+  about 12 um inside the edge.
+
 Removal check of the receive reset release
   In the clean-clone CI run of 6b95e27 the flow bench routed the logic with
   0 violations and +0.1061 ns of setup slack at ss 1.60 V 100 C, but hold

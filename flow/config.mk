@@ -20,7 +20,10 @@ export FAST_LIB_FILES = $(JDQ_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # Floorplan and placement
 # Ports get buf_2: the stock choice, the smallest buffer, is a delay cell that takes much of rq's window
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
-export CORE_UTILIZATION = 35
+# 34% puts the last met4 strap about 12 um inside the right core edge. At 35% the grown logic put it at
+# the edge, and its via stacks' met3 pads sat next to the met3 pins there (54 spacing violations that
+# the detailed router could not clear)
+export CORE_UTILIZATION = 34
 export PLACE_DENSITY = 0.50
 # Padding of two sites in global placement and one in detailed placement: the router's pin
 # access then took 95 s in place of 387 s on 4 threads
