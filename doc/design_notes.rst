@@ -1071,7 +1071,11 @@ Pins beside the last power strap
   detailed router stayed at 54 met3 spacing violations (vsel pins against
   VSS) from its 21st pass to its 24th (clean-clone CI run of 49d520d,
   stopped). At 34% the core is about 867 um wide and the last strap lies
-  about 12 um inside the edge.
+  about 12 um inside the edge. The clean-clone CI run of f0a5858 then routed
+  to zero violations, but the one antenna repair after detailed routing
+  left two nets over the side-area limit of 400 (1,032 and 418), so
+  flow_violations read 2. The repair may now run twice. This has not been
+  run yet.
 
 Removal check of the receive reset release
   In the clean-clone CI run of 6b95e27 the flow bench routed the logic with

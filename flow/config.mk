@@ -34,11 +34,11 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export FASTROUTE_TCL = $(JDQ_FLOW)/fastroute.tcl
 
 # Antennas: the stock repair after global routing is skipped, because it uses jumpers, and
-# flow/antennas.tcl places diodes with margin in its place, so that the repair after detailed
-# routing runs once at most
+# flow/antennas.tcl places diodes with margin in its place. The repair after detailed routing may
+# run twice: at 34% its first round left two nets over the side-area limit (clean-clone CI of f0a5858)
 export SKIP_ANTENNA_REPAIR = 1
 export POST_GLOBAL_ROUTE_TCL = $(JDQ_FLOW)/antennas.tcl
-export MAX_REPAIR_ANTENNAS_ITER_DRT = 1
+export MAX_REPAIR_ANTENNAS_ITER_DRT = 2
 
 # Timing repair
 # The tree's own repair is skipped, and flow/post_cts.tcl repairs after the SDC is read again
