@@ -6,12 +6,13 @@ import numpy as np
 import benchenv
 import measure
 import stagehold
+import zqruns
 from blockrun_deck import BlockRunError, Deck, pulse_points
 
 UI = 500e-12
 UNITS = 48
-COARSE = {"pu": 16, "pd": 32}
-COARSE_BITS = {"pu": 4, "pd": 5}
+COARSE_BITS = {"pu": zqruns.WIDTHS["zcu"], "pd": zqruns.WIDTHS["zcd"]}
+COARSE = {mode: 1 << bits for mode, bits in COARSE_BITS.items()}
 FINE = 64
 SWEEP_STEP = 0.0025
 DAC_CHECK = (0, 1, 22, 41, 62, 63)

@@ -80,11 +80,10 @@ def pwl(name, bit, vdd, spacing=SPACING):
     points = [(0, vdd * ((codes[name] >> bit) & 1))]
     for index, (_, _, setup, changed, after) in enumerate(EVENTS):
         window = index * spacing
-        for key, value in ((None, None),) + tuple(setup.items()):
-            if key is not None:
-                points += [(window + 1e-9, vdd * ((codes[name] >> bit) & 1))]
-                codes[key] = value
-                points += [(window + 1.1e-9, vdd * ((codes[name] >> bit) & 1))]
+        for key, value in setup.items():
+            points += [(window + 1e-9, vdd * ((codes[name] >> bit) & 1))]
+            codes[key] = value
+            points += [(window + 1.1e-9, vdd * ((codes[name] >> bit) & 1))]
         points += [(window + START, vdd * ((codes[name] >> bit) & 1))]
         codes[changed] = after
         points += [(window + START + 0.1e-9, vdd * ((codes[name] >> bit) & 1))]

@@ -7,8 +7,10 @@ import sys
 
 import benchenv
 import stagehold
+import zqruns
 
-COARSE = {"pu": range(16), "pd": range(32), "odt": range(32)}
+COARSE = {"pu": range(1 << zqruns.WIDTHS["zcu"]), "pd": range(1 << zqruns.WIDTHS["zcd"]),
+          "odt": range(1 << zqruns.WIDTHS["zcd"])}
 FINE = (0, 16, 32, 48, 63)
 ENDS = (0, 63)
 LEVELS = {"pu": (0.25, 0.375, 0.5), "pd": (0.1, 0.25, 0.5), "odt": (0.1, 0.25, 0.5)}

@@ -951,24 +951,23 @@ module jdq_byte_model #(
     return r_new + (r_old - r_new) * $exp(-($realtime - t_change) * 1e-12 / zq_settle);
   endfunction
 
+  // Start a leg's settling from wherever it stands towards its new table value
+  task automatic retarget(inout real r_old, inout real r_new, inout real t_change, inout bit leg_known,
+                          input real target);
+    r_old = leg_known ? effective(r_old, r_new, t_change) : target;
+    r_new = target;
+    t_change = $realtime;
+    leg_known = 1;
+  endtask
+
   always @(zq_zcu, zq_zpu, loaded) if (loaded) begin
     if (!known({zq_zcu, zq_zpu})) up_known = 0;
-    else begin
-      up_old = up_known ? effective(up_old, up_new, up_change) : r_zq_pu(zq_zcu, zq_zpu) / 2;
-      up_new = r_zq_pu(zq_zcu, zq_zpu) / 2;
-      up_change = $realtime;
-      up_known = 1;
-    end
+    else retarget(up_old, up_new, up_change, up_known, r_zq_pu(zq_zcu, zq_zpu) / 2);
   end
 
   always @(zq_zcd, zq_zpd, loaded) if (loaded) begin
     if (!known({zq_zcd, zq_zpd})) down_known = 0;
-    else begin
-      down_old = down_known ? effective(down_old, down_new, down_change) : r_zq_pd(zq_zcd, zq_zpd) / 4;
-      down_new = r_zq_pd(zq_zcd, zq_zpd) / 4;
-      down_change = $realtime;
-      down_known = 1;
-    end
+    else retarget(down_old, down_new, down_change, down_known, r_zq_pd(zq_zcd, zq_zpd) / 4);
   end
 
   initial zcmp = 0;

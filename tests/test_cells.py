@@ -79,10 +79,10 @@ def test_null_matches_the_model_and_the_block_runs(tmp_path):
     with open(os.path.join(ROOT, "model", "jdq_byte_model.sv")) as f:
         model = f.read()
     # The replica runs on its own DAC and codes, so the model reads its legs at the zq_ codes
-    assert re.findall(r"r_zq_pu\((\w+), (\w+)\) / (\d+);", model) and \
-        set(re.findall(r"r_zq_pu\((\w+), (\w+)\) / (\d+);", model)) == {("zq_zcu", "zq_zpu", "2")}
-    assert re.findall(r"r_zq_pd\((\w+), (\w+)\) / (\d+);", model) and \
-        set(re.findall(r"r_zq_pd\((\w+), (\w+)\) / (\d+);", model)) == {("zq_zcd", "zq_zpd", "4")}
+    assert re.findall(r"r_zq_pu\((\w+), (\w+)\) / (\d+)\)?;", model) and \
+        set(re.findall(r"r_zq_pu\((\w+), (\w+)\) / (\d+)\)?;", model)) == {("zq_zcu", "zq_zpu", "2")}
+    assert re.findall(r"r_zq_pd\((\w+), (\w+)\) / (\d+)\)?;", model) and \
+        set(re.findall(r"r_zq_pd\((\w+), (\w+)\) / (\d+)\)?;", model)) == {("zq_zcd", "zq_zpd", "4")}
     assert "zcmp <= node > vdd * (zsel ? ZQ_NULL_PD : 1.0 / 3) + p(K_ZQOFF, 0);" in model
     assert "localparam real ZQ_NULL_PD = %s;" % blockrun_tx.ZQ_NULL_PD in model
 
