@@ -1074,8 +1074,8 @@ Pins beside the last power strap
   about 12 um inside the edge. The clean-clone CI run of f0a5858 then routed
   to zero violations, but the one antenna repair after detailed routing
   left two nets over the side-area limit of 400 (1,032 and 418), so
-  flow_violations read 2. The repair may now run twice. This has not been
-  run yet.
+  flow_violations read 2. The repair may now run twice, and the CI run of
+  892694e, on the same logic, passed with the flow's violations row met.
 
 Removal check of the receive reset release
   In the clean-clone CI run of 6b95e27 the flow bench routed the logic with
@@ -1984,6 +1984,26 @@ Pull-up margin at ss, 1.71 V, -40 C with low passives (``make dr1``)
   1.07 ohm at each end if zqrep's null at VDD/3 centred it. No attempt has
   been made on it yet.
 
+Pad skew on the 5-bit pull-down unit (``make txdj``, clean-clone CI run of f0a5858)
+  txdj's rising less falling crossing offset at the near-end pad reads
+  +7.62 ps at ss_cold and +3.48 ps at ss_hot, against +4.79 and +0.43 ps on
+  the 4-bit unit (CI run of 0489b07) and the 5 ps budget; dj_pct is 5.61
+  and 5.13% UI. The bench now runs on calibration's codes (zcd 8 with zpd
+  51 at ss_cold, where it ran zcd 2 with zpd 63 before) on the low-Vt
+  fingers, and the pad's rising crossings now come later than its falling
+  ones; which of the two changes moved them is not measured yet. No attempt
+  has been made on it yet; the drawing loads the branches again, and the
+  balance is to be set on it.
+
+Tap trained at ss_cold
+  In the clean-clone CI run of f0a5858 training on the model chose tap 0 at
+  ss_cold, where it chose tap 4 in the run of 0489b07, and the transistor
+  eye there came to 277.9 mV and 0.642 UI against 311.3 mV and 0.736 UI.
+  Training keeps the tap with the widest dly window and the lower one on a
+  tie, and its dly steps are about 20 ps, so taps 0 and 4 can tie. Both
+  figures stay inside 80 mV and 0.5 UI; the model's eye at the chosen code
+  is 311.6 mV and 0.742 UI.
+
 First gate of the clock gate
   Three gates with the enable in the first gate of both paths are recorded
   above (Clock gate in the first gate). None is kept, and a gated stage
@@ -2006,4 +2026,6 @@ CI time (``.ci/run`` on a clean clone, 8 cores)
   threads beside them, against 819 to 1,134 in the run of 77e9393, so the
   lanes and block runs now set CI's time. The clean-clone CI run of 0489b07, on the cut
   stage, took 59 minutes: set-up and unit tests 4, specification group 46,
-  faults 9, with two design runs beside it for its first 10 minutes.
+  faults 9, with two design runs beside it for its first 10 minutes. On the
+  5-bit pull-down unit the CI run of 892694e took 66 minutes, and that of
+  f0a5858 about 60 (specification group 45, faults 10).

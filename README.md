@@ -35,29 +35,29 @@ run on codes that the logic found on the model in loopback.
 
 | Figure | Value | View | Specification | Run |
 |---|---|---|---|---|
-| PRBS7 bits compared, bit errors, codes trained on the model | 256, 0 at tt, ss_hot, ss_cold and ff_cold | schematic | at least 254, zero, every corner | lane bench (`make lane CORNER=...`), clean-clone CI of 0489b07 |
-| Far-end eye height and width on trained codes | tt 384.9 mV, 0.811 UI; ss_hot 303.6 mV, 0.678 UI; ss_cold 311.3 mV, 0.736 UI; ff_cold 408.0 mV, 0.869 UI | schematic | 80 mV and 0.5 UI at ss_hot and ss_cold | same lane runs |
-| Model eye height against the lane | tt 2.30%, ss_hot 10.74%, ss_cold 10.91%, ff_cold 2.45% | model and schematic | 20% | same lane runs |
-| Sampling instant, lane against model | tt 0.002 UI, ss_hot 0.026 UI, ss_cold 0.041 UI, ff_cold 0.020 UI | model and schematic | 0.05 UI (own row) | same lane runs |
-| Energy, row figure / DQ only / strobe only (tt) | 16.44, 15.09, 21.61 pJ/bit (17.33, 15.85, 23.59 before the cuts) | schematic | 28 pJ/bit (16 stretch, not met) | lane at tt, clean-clone CI of 0489b07 |
-| Model far-end eye and timing margin at 1e-12, trained in loopback | tt 393.8 mV, 0.904 UI, 0.387 UI; ss_hot 336.2 mV, 0.801 UI, 0.351 UI; ss_cold 345.3 mV, 0.812 UI, 0.303 UI; ff_cold 418.0 mV, 0.878 UI, 0.364 UI | model | 80 mV, 0.5 UI at ss_hot and ss_cold (own rows); 0.2 UI margin (stretch) | model bench (`make model CORNER=...`), clean-clone CI of 0489b07 |
-| Pull-up and pull-down V/I after calibration, farthest of three levels from 50 ohm | tt 51.13, 47.93; ss_hot 49.35, 48.60; ss_cold 48.45, 48.17; ff_cold 47.26, 46.93 ohm | schematic | 45 to 55 ohm | `make dr1 CORNER=...` (zcal with `--spans`), design runs |
+| PRBS7 bits compared, bit errors, codes trained on the model | 256, 0 at tt, ss_hot, ss_cold and ff_cold | schematic | at least 254, zero, every corner | lane bench (`make lane CORNER=...`), clean-clone CI of f0a5858 |
+| Far-end eye height and width on trained codes | tt 383.3 mV, 0.768 UI; ss_hot 345.0 mV, 0.840 UI; ss_cold 277.9 mV, 0.642 UI (training chose tap 0 there); ff_cold 401.1 mV, 0.833 UI | schematic | 80 mV and 0.5 UI at ss_hot and ss_cold | same lane runs |
+| Model eye height against the lane | tt 1.06%, ss_hot 5.07%, ss_cold 12.12%, ff_cold 2.13% | model and schematic | 20% | same lane runs |
+| Sampling instant, lane against model | tt 0.004 UI, ss_hot 0.015 UI, ss_cold 0.028 UI, ff_cold 0.029 UI | model and schematic | 0.05 UI (own row) | same lane runs |
+| Energy, row figure / DQ only / strobe only (tt) | 16.43, 15.08, 21.61 pJ/bit (17.33, 15.85, 23.59 before the cuts) | schematic | 28 pJ/bit (16 stretch, not met) | lane at tt, clean-clone CI of f0a5858 |
+| Model far-end eye and timing margin at 1e-12, trained in loopback | tt 387.3 mV, 0.903 UI, 0.403 UI; ss_hot 362.5 mV, 0.876 UI, 0.354 UI; ss_cold 311.6 mV, 0.742 UI, 0.281 UI; ff_cold 409.7 mV, 0.909 UI, 0.364 UI | model | 80 mV, 0.5 UI at ss_hot and ss_cold (own rows); 0.2 UI margin (stretch) | model bench (`make model CORNER=...`), clean-clone CI of f0a5858 |
+| Pull-up and pull-down V/I after calibration, farthest of three levels from 50 ohm | tt 48.47, 47.93; ss_hot 49.36, 48.60; ss_cold 48.45, 48.17; ff_cold 47.26, 46.93 ohm | schematic | 45 to 55 ohm | zcal bench (`make zcal CORNER=...`), clean-clone CI of f0a5858; the same in `make dr1` design runs |
 | Codes found by calibration (zcu/zpu, zcd/zpd) | tt 4/39, 7/46; ss_hot 13/42, 30/45; ss_cold 9/39, 8/51; ff_cold 1/30, 1/41; ss 1.71 V -40 C low passives 5/46, 4/38; ff 1.71 V 125 C low passives 3/38, 9/47 (zcu of 0 to 15, zcd of 0 to 31) | schematic | a spare coarse code at each end, fine code 8 to 55 | `make dr1 CORNER=...`, design runs |
 | Fine range in coarse steps, smallest over every coarse code | 1.64 (ff_cold pull-down, code 0); 1.82 to 2.41 at the other corners and halves | schematic | at least 1.5 | `make dr1 CORNER=...`, design runs |
 | Pull-down V/I spread over its three levels after calibration | ff_cold 4.49, ss 1.71 V -40 C low passives 5.87 ohm | schematic | at most 7 ohm | `make dr1 CORNER=...`, design runs |
 | Replica control line at the comparator's clock, 1.28 us after a fine step of 16 or a coarse bit | within 0.41 mV at ss_hot and ss_cold, against half a fine step of 3.39 mV | schematic | half a fine step | `make dr36 CORNER=...`, design runs |
-| Transmitter jitter at the near-end pad, tap 0 | ss_hot 4.81% UI, ss_cold 5.05% UI | schematic | 11% UI at the slow corner | txdj bench (`make txdj CORNER=...`), clean-clone CI of 0489b07 |
-| Pad rise against fall crossing offset | ss_hot +0.43 ps, ss_cold +4.79 ps | schematic | 5 ps (budget) | same txdj runs |
+| Transmitter jitter at the near-end pad, tap 0 | ss_hot 5.13% UI, ss_cold 5.61% UI | schematic | 11% UI at the slow corner | txdj bench (`make txdj CORNER=...`), clean-clone CI of f0a5858 |
+| Pad rise against fall crossing offset | ss_hot +3.48 ps, ss_cold +7.62 ps (over the budget; listed as pad_skew) | schematic | 5 ps (budget) | same txdj runs |
 | Data lead over the mux clock, flop clock to output, launch to latch output | ss_hot 196.7, 289.3, 879.4 ps; ss_cold 173.2, 318.6, 886.6 ps | schematic | at least 100, at most 400 ps (plan), latch time without a bound | same txdj runs |
 | Largest predriver, mux and retimer time constant | ss_hot 89.3 ps, ss_cold 88.2 ps (the 1-unit branch's pd1) | schematic | 100 ps (plan) | same txdj runs |
-| Retimer setup and hold at the closing ck_g edge, worst of the four | ss_hot 732.7 and 137.6 ps, ss_cold 685.6 and 120.9 ps, ff_cold 841.5 and 70.8 ps, tt 797.3 and 91.5 ps | schematic | hold at least 50 ps (design margin) | same txdj runs, and `make txdj CORNER=ff_cold` and `CORNER=tt`, design runs |
-| Stage jitter at the pad, tap 0, txout alone | ss_hot 5.58% UI, ss_cold 6.29% UI (met on the schematic, listed until the stage is drawn) | schematic (controls from bench sources behind the zqdac's output resistance, pad and channel as bench parts) | 11% UI | stage bench (`make stage CORNER=...`), clean-clone CI of 0489b07 |
-| De-emphasis at code 15, smallest step, at the bond pad | tt 8.22, 0.342; ss_hot 8.40, 0.358; ss_cold 8.20, 0.340; ff_cold 7.93, 0.319 dB | schematic | at least 6 dB, monotonic | deemph bench (`make deemph CORNER=...`), clean-clone CI of 0489b07 |
-| Launch level at the bond pad into 50 ohm, tap 0 | tt 48.46%, ss_hot 47.41%, ss_cold 48.28%, ff_cold 49.20% of VDD | schematic | 44.9 to 50.8% of VDD (own row) | same deemph runs |
+| Retimer setup and hold at the closing ck_g edge, worst of the four | ss_hot 732.7 and 137.6 ps, ss_cold 685.7 and 120.8 ps, ff_cold 841.5 and 70.8 ps, tt 797.3 and 91.5 ps | schematic | hold at least 50 ps (design margin) | same txdj runs, and `make txdj CORNER=ff_cold` and `CORNER=tt`, design runs before the 5-bit pull-down code |
+| Stage jitter at the pad, tap 0, txout alone | ss_hot 6.12% UI, ss_cold 6.74% UI (met on the schematic, listed until the stage is drawn) | schematic (controls from bench sources behind the zqdac's output resistance, pad and channel as bench parts) | 11% UI | stage bench (`make stage CORNER=...`), clean-clone CI of f0a5858 |
+| De-emphasis at code 15, smallest step, at the bond pad | tt 8.26, 0.345; ss_hot 8.42, 0.361; ss_cold 8.24, 0.343; ff_cold 8.00, 0.327 dB | schematic | at least 6 dB, monotonic | deemph bench (`make deemph CORNER=...`), clean-clone CI of f0a5858 |
+| Launch level at the bond pad into 50 ohm, tap 0 | tt 48.51%, ss_hot 47.45%, ss_cold 48.32%, ff_cold 49.61% of VDD | schematic | 44.9 to 50.8% of VDD (own row) | same deemph runs |
 | txout supply power from vdd, pattern run at tap 8 | tt 7.88 mW, ss_cold 6.81 mW (9.47 and 8.16 before the cuts; listed as txout_power) | schematic | 5.0 mW (budget), 7 mW aimed at | `make power`, design runs, split by group in the design notes |
-| Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, clean-clone CI of 0489b07 |
-| Logic bench failures, unknown outputs after reset | 0, 0 | model | 0, 0 | logic bench (`make logic`), clean-clone CI of 0489b07 |
-| Logic flow, routed: setup and hold slack at slow and fast, routing and antenna violations, cells, area | +0.0573 and +0.5047 ns setup, +0.1687 and +0.0784 ns hold at ss 1.60 V 100 C and ff 1.95 V -40 C, 5% derate; 0 and 0; 26,935 cells, 295,443 um2; pin access and detailed routing twice | logic flow, routed, read back with its extraction | no negative slack and no violation, routed | flow bench, clean-clone CI of 0489b07 (1,732 s wall and 4,324 CPU s on 8 threads beside the lanes), timed by `flow/report.tcl` |
+| Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, clean-clone CI of f0a5858 |
+| Logic bench failures, unknown outputs after reset | 0, 0 | model | 0, 0 | logic bench (`make logic`), clean-clone CI of f0a5858 |
+| Logic flow, routed: setup and hold slack at slow and fast, routing and antenna violations, cells, area | +0.0957 and +0.4841 ns setup, +0.3865 and +0.1033 ns hold at ss 1.60 V 100 C and ff 1.95 V -40 C, 5% derate; 0 and 2 (the antenna repair after detailed routing ran once; it runs twice since e9487b1, and the CI run of 892694e met the violations row); 27,191 cells, 297,473 um2; pin access and detailed routing twice | logic flow, routed, read back with its extraction | no negative slack and no violation, routed | flow bench, clean-clone CI of f0a5858 (1,721 s wall and 4,462 CPU s on 8 threads beside the lanes), timed by `flow/report.tcl` |
 | Strobe delay line range and largest step (tt) | 2.20 UI, 20.3 ps | schematic | 2.25 UI and 30 ps in the plan | `make dr5` |
 | Channel loss at 1 GHz, pulse response against the IFFT of S21 | 7.97 dB, 0.22% | channel model | 8 dB | `channel/check.py` |
 
@@ -206,19 +206,19 @@ written by model/synthetic.py, not a simulation result.
 | `make lane-effort` | The lane alone on given codes (`CODES=zcu=4,...`), with its CPU time, time points and Newton iterations |
 | `make dr1`, `make dr36`, `make dr2`, `make dr5`, `make dr13` | Design-review runs at one corner (`CORNER=ss_cold`, or a crossed corner such as `CORNER=ss:1.71:-40:low:low`) |
 
-`.ci/run` on a clean clone of commit 0489b07 took 59 minutes of wall time on 8 cores:
+`.ci/run` on a clean clone of commit 892694e passed in 66 minutes (3,953 s) of wall time on 8 cores. Its groups
+are taken from the clean-clone run of f0a5858, the same circuits and logic, which took about 60 minutes:
 
 | Group | Wall time |
 |---|---|
-| Set-up and unit tests (684 passed) | 4 minutes |
-| signoff/dq.toml, specification group (23 of 23 items met) | 46 minutes |
-| signoff/dq.toml, faults (4 of 4 caught) | 9 minutes |
-| signoff/txout.toml, beside dq (SIGNOFF OPEN, stage_dj met on the schematic and listed until the stage is drawn) | 3 minutes |
+| Set-up and unit tests (770 passed) | 6 minutes |
+| signoff/dq.toml, specification group (22 of 23 items met; 2 antenna violations in the flow, mended in e9487b1) | 45 minutes |
+| signoff/dq.toml, faults (4 of 4 caught) | 10 minutes |
+| signoff/txout.toml, beside dq (SIGNOFF OPEN, stage_dj met on the schematic and listed until the stage is drawn) | 2 minutes |
 
-dq ended in SIGNOFF PASS and `.ci/run` exited 0. The lanes took 1,014 to 1,407 CPU s and the block runs 411 to 712 CPU s
-a corner with the flow's 8 threads beside them (4,616 CPU s and 1,959 s of wall time), against 966 to 1,288 and 344 to
-571 in the run of 02b6809. Two design runs of one ngspice process each shared the machine for the first 10 minutes of
-this run. CI is still over the 30 minutes that it aims at (pending item ci_time).
+In the run of f0a5858 the lanes took 945 to 1,431 CPU s and the block runs 283 to 648 CPU s a corner with the flow's
+8 threads beside them (4,462 CPU s and 1,721 s of wall time), against 1,014 to 1,407 and 411 to 712 in the run of
+0489b07. CI is still over the 30 minutes that it aims at (pending item ci_time).
 
 Both commands set up a fresh machine by themselves. The Python packages (numpy, scipy, matplotlib, pytest, klayout) are
 installed into build/venv from PyPI. ngspice 45, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT`, `signoff` and, for `make flow`, OpenROAD with its flow scripts under `$FLOW_HOME`
