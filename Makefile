@@ -50,8 +50,11 @@ flow: venv
 	  NUM_CORES=$(NUM_CORES) $(PYTHON) flow/jdq_flow.py --through $(FLOW_THROUGH)
 
 # Drawn output stage: layout, Magic's extraction, parallel devices merged
+# LVS compares the drawing with txout's circuit less its estimated wire loads (cw_ lines),
+# which signoff/dq.toml still simulates until the drawn stage meets its timing.
 layout-gds: venv
 	$(PYTHON) layout/txout.py --out build/layout/txout.gds
+	grep -v '^cw_' cells/txout.spice > build/layout/txout_circuit.spice
 
 # The extraction runs with the project's netlist taken away, because the
 # configurations simulate that netlist and it is made from this extraction.
@@ -59,7 +62,7 @@ layout: layout-gds
 	signoff extract signoff/txout.toml txout -D txout_netlist=
 	$(PYTHON) layout/reduce.py build/extracted/txout.spice build/layout/txout.spice
 
-stage: venv
+stage: layout
 	signoff sim signoff/txout.toml stage --corner $(CORNER)
 
 # Edges, timing and output resistance of ser8 and txclk for the stage bench's sources
@@ -100,7 +103,7 @@ pending:
 # Build, unit tests, whole sign-off, open items
 # The configurations run side by side, each into its own log, and both verdicts count.
 CHECK_LOG = build/check
-check: venv channel test
+check: venv channel layout test
 	@rm -rf $(CHECK_LOG) && mkdir -p $(CHECK_LOG)
 	@started=$$(date +%s); \
 	for config in signoff/*.toml; do \

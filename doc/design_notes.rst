@@ -584,6 +584,84 @@ Clock gate in the first gate
   two paths pass one NAND and one inverter each, kept both, so it stays until
   a first-gate enable of the same symmetry is drawn.
 
+Rearranged stage drawn
+----------------------
+
+``layout/txout.py`` draws the rearranged stage in 309.5 by 221.2 um
+(68,480 um2). A horizontal logic spine of two gate rows carries the bundle
+(ck_g, ckb_g, ev_r, od_r, evp_r, odp_r) on six adjacent met3 tracks between
+them, with the clock gate and the four retimers at its left end where the
+streams enter. The units, 10.0 by 46.07 um each, stand in rows above and
+below the spine. The 33-unit branch takes two rows on each side in nine
+columns, with its mux in the upper gate row and its predrivers in the lower
+one, and each tap branch takes one row beside its own mux and predriver.
+Each unit has its pull-down control fingers in three pairs of rows around the
+substrate ties, the pull-down switch, both ballasts side by side on a met1
+pad strap, then the pull-up switch and control fingers around the well tie,
+every finger at the schematic's size. DRC is clean in the KLayout deck and in
+Magic's full rules, and LVS matches cells/txout.spice less its estimated wire
+loads (347 merged devices, 31 ports). The farthest unit of the 33-unit branch
+lies 102.7 um from its mux, against about 60 um aimed at; the tap branches'
+lie 32.8 to 57.1 um from theirs.
+
+Wiring against the estimates
+  The first version gave 7,799 fF of wiring capacitance, because every unit
+  carried full-height met2 columns for its inner nets. Columns cut to their
+  own rows and met4 drops onto the switch gate tracks gave 6,193 fF, the
+  drawing that is kept. The wiring stays two to three times the schematic's
+  estimates (fF, sums of the extraction's capacitors on each net):
+
+  ========================  ==========  =============  ========
+  Net                       Estimate    First version  Kept
+  ========================  ==========  =============  ========
+  ck_g, ckb_g               40, 40      122.5, 127.4   121.4, 126.3
+  ev_r, od_r                30, 30      61.8, 79.2     60.3, 78.0
+  xb33 up1, dn1             132, 132    584.9, 871.3   285.5, 634.7
+  xb33 pug, pdg (wire)      54.5, 54.5  405.6, 361.5   141.0, 123.4
+  xb8 d                     5           16.1           17.3
+  ========================  ==========  =============  ========
+
+  Of xb33's dn1, 424 fF is coupling to vss: each pull-down control row has
+  its dn1 track 0.19 um from a vss rail.
+
+Timing on the extraction (design runs, txdj and the stage bench)
+  The stage misses its timing on the kept drawing. Three sizings were run
+  (ss_cold, then ss_hot):
+
+  ==========================  ===============  ===============  ===============
+  Figure                      Schematic sizes  Attempt 1        Attempt 2
+  ==========================  ===============  ===============  ===============
+  txdj dj_pct (% UI)          24.42, 20.14     30.44, 25.62     22.19, 13.24
+  Data lead (ps, >= 100)      -12.2, +61.4     -61.2, +16.1     +53.5, +89.2
+  Flop clock to output (ps)   471.8, 412.8     531.2, 460.5     325.4, 301.7
+  Largest node (ps, <= 100)   148.8, 146.1     136.2, 127.1     155.2, 126.6
+  Pad skew (ps, within 5)     +0.46, -5.94     -6.88, -11.86    +26.19, +9.72
+  Retimer hold (ps)           27.7, 46.8       45.5, 57.3       48.7, 65.5
+  ==========================  ===============  ===============  ===============
+
+  Attempt 1 took the clock drivers to about 1.6 times, the retimer outputs to
+  14/28, the mux to 11 times the front factor and the small branches' front
+  floor from 8 to 12 units. The larger mux inputs loaded od_r, and the
+  flop's weak master inverter (0.84/1.68) now had to drive a larger slave
+  through its pass gate, so the flop slowed. Attempt 2 kept the mux and
+  fronts and took the flop's master to 2/4, its pass gate to 3/3 and its
+  slave to 6/12, the latch's inner stages to 3/6 and 6/12, both retimer
+  outputs to 14/28 and the clock drivers to about 1.3 times. The flop met
+  its 400 ps and the hold its 50 ps at ss_hot, but the mux outputs d stayed
+  at 127 to 155 ps, because d carries 16 to 29 fF of wire and follows
+  ck_g's slow edge (68 to 75 ps), and the pad's rise against fall skew grew
+  to +26.2 ps at ss_cold. Neither attempt is kept, so the schematic's sizes
+  stand. The stage bench on the kept drawing gives 38.14% UI at ss_cold and
+  21.34% at ss_hot, with mux outputs of 134 to 175 ps and ck_g at 98.5 ps,
+  and the even bit 475.7 ps long at ss_cold.
+
+  The signoff/dq.toml benches therefore still simulate txout's schematic
+  with its estimated wire loads, which these figures show to be too low, and
+  txout_drawing stays listed. What the drawing needs next: d drawn short
+  between each mux and its predriver, the clock drivers placed at the middle
+  of the bundle rather than at its end, dn1 tracks kept off the vss rails,
+  and a flop and mux sized on the extraction.
+
 Receiver
 --------
 

@@ -15,8 +15,8 @@ def main():
     parser = argparse.ArgumentParser(description="draw the layout as a small PNG")
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=1400)
-    parser.add_argument("--height", type=int, default=520)
+    parser.add_argument("--width", type=int, default=1000)
+    parser.add_argument("--height", type=int, default=720)
     args = parser.parse_args()
 
     view = lay.LayoutView()

@@ -27,8 +27,10 @@ model, and the transistor lane then runs on the codes that it found.
 The output stage txout has been rearranged: ser8 launches all four half-rate streams on the rising edge of ck, txout
 retimes them in latches and flops, gates its clock while oe is low, and gives each branch its own clocked 2:1 mux, with
 coarse codes of 4 bits for the pull-up and 5 bits for the pull-down on low-Vt fingers of the drawn sizes. Its supply power was split by group and cut from 9.47 to 7.88 mW at
-tt with txdj's figures held at both slow corners (design notes). This stage is not drawn yet, so every bench simulates its schematic
-with estimated wiring, and the View column says schematic. The figures of the first drawing, which had one mux for the
+tt with txdj's figures held at both slow corners (design notes). This stage is now drawn (doc/txout_layout.png), with a clean
+DRC and a matching LVS, but on its extraction it misses its timing (stage jitter 38.1% UI at ss_cold, txdj 24.4% UI, design
+runs), so the lane and block benches still simulate its schematic with estimated wiring, which the extraction shows to be two
+to three times too low, and the View column says schematic. The figures of the first drawing, which had one mux for the
 whole array, are in doc/design_notes.rst. The model figures are from the real-number model with parameters from the
 transistor block runs at the same corner. The run that made each figure is named beside it, and the lane and model rows
 run on codes that the logic found on the model in loopback.
@@ -51,7 +53,9 @@ run on codes that the logic found on the model in loopback.
 | Data lead over the mux clock, flop clock to output, launch to latch output | ss_hot 196.7, 289.3, 879.4 ps; ss_cold 173.2, 318.6, 886.6 ps | schematic | at least 100, at most 400 ps (plan), latch time without a bound | same txdj runs |
 | Largest predriver, mux and retimer time constant | ss_hot 89.3 ps, ss_cold 88.2 ps (the 1-unit branch's pd1) | schematic | 100 ps (plan) | same txdj runs |
 | Retimer setup and hold at the closing ck_g edge, worst of the four | ss_hot 732.7 and 137.6 ps, ss_cold 685.7 and 120.8 ps, ff_cold 841.5 and 70.8 ps, tt 797.3 and 91.5 ps | schematic | hold at least 50 ps (design margin) | same txdj runs, and `make txdj CORNER=ff_cold` and `CORNER=tt`, design runs before the 5-bit pull-down code |
-| Stage jitter at the pad, tap 0, txout alone | ss_hot 6.12% UI, ss_cold 6.74% UI (met on the schematic, listed until the stage is drawn) | schematic (controls from bench sources behind the zqdac's output resistance, pad and channel as bench parts) | 11% UI | stage bench (`make stage CORNER=...`), clean-clone CI of f0a5858 |
+| Stage jitter at the pad, tap 0, txout alone | ss_hot 6.12% UI, ss_cold 6.74% UI (met on the schematic; the drawn stage misses, next row) | schematic (controls from bench sources behind the zqdac's output resistance, pad and channel as bench parts) | 11% UI | stage bench (`make stage CORNER=...`), clean-clone CI of f0a5858 |
+| Stage jitter at the pad, tap 0, txout alone, drawn stage | ss_hot 21.34% UI, ss_cold 38.14% UI (not met, listed as txout:spec:stage_dj) | extracted layout | 11% UI | stage bench on the extraction (`make stage CORNER=...`), design runs; txdj on the extraction gives 20.14 and 24.42% UI |
+| Drawn stage: DRC, LVS, area, wiring | 0 errors in the KLayout deck and in Magic's full rules; 347 merged devices and 31 ports match; 68,480 um2; 6,193 fF | extracted layout | clean, matched | `signoff run signoff/txout.toml --only drc,lvs,pex`, design run |
 | De-emphasis at code 15, smallest step, at the bond pad | tt 8.26, 0.345; ss_hot 8.42, 0.361; ss_cold 8.24, 0.343; ff_cold 8.00, 0.327 dB | schematic | at least 6 dB, monotonic | deemph bench (`make deemph CORNER=...`), clean-clone CI of f0a5858 |
 | Launch level at the bond pad into 50 ohm, tap 0 | tt 48.51%, ss_hot 47.45%, ss_cold 48.32%, ff_cold 49.61% of VDD | schematic | 44.9 to 50.8% of VDD (own row) | same deemph runs |
 | txout supply power from vdd, pattern run at tap 8 | tt 7.88 mW, ss_cold 6.81 mW (9.47 and 8.16 before the cuts; listed as txout_power) | schematic | 5.0 mW (budget), 7 mW aimed at | `make power`, design runs, split by group in the design notes |
@@ -195,7 +199,7 @@ written by model/synthetic.py, not a simulation result.
 | `make check` | Builds the Python environment, regenerates the channel, runs the unit tests, runs `signoff run` on every configuration in signoff/ side by side (each into its own log under build/check, printed when both end, both verdicts counted) and prints signoff/pending |
 | `make model`, `make zcal`, `make txdj`, `make deemph`, `make slicer`, `make logic` | One bench of the configuration at one corner, through `signoff sim` |
 | `make params` | Regenerates the model parameter files of the four corners in tests/cases/ |
-| `make layout` | Draws the first output stage (one mux for the whole array) into build/layout/txout.gds, extracts it with `signoff extract` and merges its parallel devices into build/layout/txout.spice; the configurations do not use it until the rearranged stage is drawn |
+| `make layout` | Draws the rearranged output stage into build/layout/txout.gds, writes its circuit less the estimated wire loads for LVS, extracts it with `signoff extract` and merges its parallel devices into build/layout/txout.spice; signoff/txout.toml judges the drawing, and signoff/dq.toml does not use it until the drawn stage meets its timing |
 | `make stage` | The stage's jitter bench, txout alone, at one corner (`CORNER=ss_hot`) |
 | `make stage-sources` | Measures ser8 and txclk driving txout at ss_hot and ss_cold and prints the source table of the stage bench (saved in tests/cases/stage_sources.txt) |
 | `make zcodes` | Runs calibration on the model at the four locked corners and writes benches/zcodes.toml, the codes of txdj, deemph and the trim bench (output saved in tests/cases/zcodes.txt) |
@@ -231,7 +235,7 @@ are expected on the machine. `.ci/run` installs what it can from Debian and then
 | cells/ | Leaf blocks, one SPICE subcircuit each |
 | slice/ | Transmitting slice, receiving slice and strobe path |
 | channel/ | Channel fit, its generated netlist and its check |
-| layout/ | Layout script of the first output stage, the merge of its extraction and its picture |
+| layout/ | Layout script of the output stage, the merge of its extraction and its picture |
 | rtl/ | Logic of the byte lane |
 | tb/ | Logic bench, reset test and the training top of the chain |
 | model/ | Real-number model |
