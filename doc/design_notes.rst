@@ -2106,4 +2106,7 @@ CI time (``.ci/run`` on a clean clone, 8 cores)
   stage, took 59 minutes: set-up and unit tests 4, specification group 46,
   faults 9, with two design runs beside it for its first 10 minutes. On the
   5-bit pull-down unit the CI run of 892694e took 66 minutes, and that of
-  f0a5858 about 60 (specification group 45, faults 10).
+  f0a5858 about 60 (specification group 45, faults 10). That of 19b600e,
+  which adds the drawn stage's DRC, LVS and stage bench beside dq, took 76
+  (specification group 54, faults 16), with the lanes at 1,114 to 1,589 CPU
+  s and the flow at 5,395 CPU s against 945 to 1,431 and 4,462.

@@ -61,7 +61,7 @@ run on codes that the logic found on the model in loopback.
 | txout supply power from vdd, pattern run at tap 8 | tt 7.88 mW, ss_cold 6.81 mW (9.47 and 8.16 before the cuts; listed as txout_power) | schematic | 5.0 mW (budget), 7 mW aimed at | `make power`, design runs, split by group in the design notes |
 | Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, clean-clone CI of f0a5858 |
 | Logic bench failures, unknown outputs after reset | 0, 0 | model | 0, 0 | logic bench (`make logic`), clean-clone CI of f0a5858 |
-| Logic flow, routed: setup and hold slack at slow and fast, routing and antenna violations, cells, area | +0.0957 and +0.4841 ns setup, +0.3865 and +0.1033 ns hold at ss 1.60 V 100 C and ff 1.95 V -40 C, 5% derate; 0 and 2 (the antenna repair after detailed routing ran once; it runs twice since e9487b1, and the CI run of 892694e met the violations row); 27,191 cells, 297,473 um2; pin access and detailed routing twice | logic flow, routed, read back with its extraction | no negative slack and no violation, routed | flow bench, clean-clone CI of f0a5858 (1,721 s wall and 4,462 CPU s on 8 threads beside the lanes), timed by `flow/report.tcl` |
+| Logic flow, routed: setup and hold slack at slow and fast, routing and antenna violations, cells, area | +0.0957 and +0.4841 ns setup, +0.3865 and +0.1033 ns hold at ss 1.60 V 100 C and ff 1.95 V -40 C, 5% derate; 0 and 0; 27,193 cells, 297,478 um2; pin access and detailed routing three times | logic flow, routed, read back with its extraction | no negative slack and no violation, routed | flow bench, clean-clone CI of 19b600e (2,097 s wall and 5,395 CPU s on 8 threads beside the lanes), timed by `flow/report.tcl` |
 | Strobe delay line range and largest step (tt) | 2.20 UI, 20.3 ps | schematic | 2.25 UI and 30 ps in the plan | `make dr5` |
 | Channel loss at 1 GHz, pulse response against the IFFT of S21 | 7.97 dB, 0.22% | channel model | 8 dB | `channel/check.py` |
 
@@ -210,19 +210,19 @@ written by model/synthetic.py, not a simulation result.
 | `make lane-effort` | The lane alone on given codes (`CODES=zcu=4,...`), with its CPU time, time points and Newton iterations |
 | `make dr1`, `make dr36`, `make dr2`, `make dr5`, `make dr13` | Design-review runs at one corner (`CORNER=ss_cold`, or a crossed corner such as `CORNER=ss:1.71:-40:low:low`) |
 
-`.ci/run` on a clean clone of commit 892694e passed in 66 minutes (3,953 s) of wall time on 8 cores. Its groups
-are taken from the clean-clone run of f0a5858, the same circuits and logic, which took about 60 minutes:
+`.ci/run` on a clean clone of commit 19b600e took 76 minutes of wall time on 8 cores and exited 0:
 
 | Group | Wall time |
 |---|---|
-| Set-up and unit tests (770 passed) | 6 minutes |
-| signoff/dq.toml, specification group (22 of 23 items met; 2 antenna violations in the flow, mended in e9487b1) | 45 minutes |
-| signoff/dq.toml, faults (4 of 4 caught) | 10 minutes |
-| signoff/txout.toml, beside dq (SIGNOFF OPEN, stage_dj met on the schematic and listed until the stage is drawn) | 2 minutes |
+| Set-up, layout and unit tests (770 passed) | 6 minutes |
+| signoff/dq.toml, specification group (23 of 23 items met) | 54 minutes |
+| signoff/dq.toml, faults (4 of 4 caught) | 16 minutes |
+| signoff/txout.toml, beside dq (SIGNOFF OPEN: DRC, LVS and the layout fault pass; stage_dj missed on the extraction and listed) | 4 minutes |
 
-In the run of f0a5858 the lanes took 945 to 1,431 CPU s and the block runs 283 to 648 CPU s a corner with the flow's
-8 threads beside them (4,462 CPU s and 1,721 s of wall time), against 1,014 to 1,407 and 411 to 712 in the run of
-0489b07. CI is still over the 30 minutes that it aims at (pending item ci_time).
+dq ended in SIGNOFF PASS. Its figures equal those of the run of f0a5858 in the results above, on the same circuits. The lanes
+took 1,114 to 1,589 CPU s and the block runs 370 to 899 CPU s a corner with the flow's 8 threads beside them (5,395 CPU s and
+2,097 s of wall time), against 945 to 1,431 and 283 to 648 in the run of f0a5858 (about 60 minutes in all), and the CI run of
+892694e passed in 66 minutes. CI is still over the 30 minutes that it aims at (pending item ci_time).
 
 Both commands set up a fresh machine by themselves. The Python packages (numpy, scipy, matplotlib, pytest, klayout) are
 installed into build/venv from PyPI. ngspice 45, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT`, `signoff` and, for `make flow`, OpenROAD with its flow scripts under `$FLOW_HOME`
