@@ -37,30 +37,30 @@ run on codes that the logic found on the model in loopback.
 
 | Figure | Value | View | Specification | Run |
 |---|---|---|---|---|
-| PRBS7 bits compared, bit errors, codes trained on the model | 256, 0 at tt, ss_hot, ss_cold and ff_cold | schematic | at least 254, zero, every corner | lane bench (`make lane CORNER=...`), clean-clone CI of f0a5858 |
+| PRBS7 bits compared, bit errors, codes trained on the model | 256, 0 at tt, ss_hot, ss_cold and ff_cold | schematic | at least 254, zero, every corner | lane bench (`make lane CORNER=...`), clean-clone CI of 19b600e (the same figures as that of f0a5858) |
 | Far-end eye height and width on trained codes | tt 383.3 mV, 0.768 UI; ss_hot 345.0 mV, 0.840 UI; ss_cold 277.9 mV, 0.642 UI (training chose tap 0 there); ff_cold 401.1 mV, 0.833 UI | schematic | 80 mV and 0.5 UI at ss_hot and ss_cold | same lane runs |
 | Model eye height against the lane | tt 1.06%, ss_hot 5.07%, ss_cold 12.12%, ff_cold 2.13% | model and schematic | 20% | same lane runs |
 | Sampling instant, lane against model | tt 0.004 UI, ss_hot 0.015 UI, ss_cold 0.028 UI, ff_cold 0.029 UI | model and schematic | 0.05 UI (own row) | same lane runs |
-| Energy, row figure / DQ only / strobe only (tt) | 16.43, 15.08, 21.61 pJ/bit (17.33, 15.85, 23.59 before the cuts) | schematic | 28 pJ/bit (16 stretch, not met) | lane at tt, clean-clone CI of f0a5858 |
-| Model far-end eye and timing margin at 1e-12, trained in loopback | tt 387.3 mV, 0.903 UI, 0.403 UI; ss_hot 362.5 mV, 0.876 UI, 0.354 UI; ss_cold 311.6 mV, 0.742 UI, 0.281 UI; ff_cold 409.7 mV, 0.909 UI, 0.364 UI | model | 80 mV, 0.5 UI at ss_hot and ss_cold (own rows); 0.2 UI margin (stretch) | model bench (`make model CORNER=...`), clean-clone CI of f0a5858 |
-| Pull-up and pull-down V/I after calibration, farthest of three levels from 50 ohm | tt 48.47, 47.93; ss_hot 49.36, 48.60; ss_cold 48.45, 48.17; ff_cold 47.26, 46.93 ohm | schematic | 45 to 55 ohm | zcal bench (`make zcal CORNER=...`), clean-clone CI of f0a5858; the same in `make dr1` design runs |
+| Energy, row figure / DQ only / strobe only (tt) | 16.43, 15.08, 21.61 pJ/bit (17.33, 15.85, 23.59 before the cuts) | schematic | 28 pJ/bit (16 stretch, not met) | lane at tt, clean-clone CI of 19b600e (the same figures as that of f0a5858) |
+| Model far-end eye and timing margin at 1e-12, trained in loopback | tt 387.3 mV, 0.903 UI, 0.403 UI; ss_hot 362.5 mV, 0.876 UI, 0.354 UI; ss_cold 311.6 mV, 0.742 UI, 0.281 UI; ff_cold 409.7 mV, 0.909 UI, 0.364 UI | model | 80 mV, 0.5 UI at ss_hot and ss_cold (own rows); 0.2 UI margin (stretch) | model bench (`make model CORNER=...`), clean-clone CI of 19b600e (the same figures as that of f0a5858) |
+| Pull-up and pull-down V/I after calibration, farthest of three levels from 50 ohm | tt 48.47, 47.93; ss_hot 49.36, 48.60; ss_cold 48.45, 48.17; ff_cold 47.26, 46.93 ohm | schematic | 45 to 55 ohm | zcal bench (`make zcal CORNER=...`), clean-clone CI of 19b600e; the same in `make dr1` design runs |
 | Codes found by calibration (zcu/zpu, zcd/zpd) | tt 4/39, 7/46; ss_hot 13/42, 30/45; ss_cold 9/39, 8/51; ff_cold 1/30, 1/41; ss 1.71 V -40 C low passives 5/46, 4/38; ff 1.71 V 125 C low passives 3/38, 9/47 (zcu of 0 to 15, zcd of 0 to 31) | schematic | a spare coarse code at each end, fine code 8 to 55 | `make dr1 CORNER=...`, design runs |
 | Fine range in coarse steps, smallest over every coarse code | 1.64 (ff_cold pull-down, code 0); 1.82 to 2.41 at the other corners and halves | schematic | at least 1.5 | `make dr1 CORNER=...`, design runs |
 | Pull-down V/I spread over its three levels after calibration | ff_cold 4.49, ss 1.71 V -40 C low passives 5.87 ohm | schematic | at most 7 ohm | `make dr1 CORNER=...`, design runs |
 | Replica control line at the comparator's clock, 1.28 us after a fine step of 16 or a coarse bit | within 0.41 mV at ss_hot and ss_cold, against half a fine step of 3.39 mV | schematic | half a fine step | `make dr36 CORNER=...`, design runs |
-| Transmitter jitter at the near-end pad, tap 0 | ss_hot 5.13% UI, ss_cold 5.61% UI | schematic | 11% UI at the slow corner | txdj bench (`make txdj CORNER=...`), clean-clone CI of f0a5858 |
+| Transmitter jitter at the near-end pad, tap 0 | ss_hot 5.13% UI, ss_cold 5.61% UI | schematic | 11% UI at the slow corner | txdj bench (`make txdj CORNER=...`), clean-clone CI of 19b600e (the same figures as that of f0a5858) |
 | Pad rise against fall crossing offset | ss_hot +3.48 ps, ss_cold +7.62 ps (over the budget; listed as pad_skew) | schematic | 5 ps (budget) | same txdj runs |
 | Data lead over the mux clock, flop clock to output, launch to latch output | ss_hot 196.7, 289.3, 879.4 ps; ss_cold 173.2, 318.6, 886.6 ps | schematic | at least 100, at most 400 ps (plan), latch time without a bound | same txdj runs |
 | Largest predriver, mux and retimer time constant | ss_hot 89.3 ps, ss_cold 88.2 ps (the 1-unit branch's pd1) | schematic | 100 ps (plan) | same txdj runs |
 | Retimer setup and hold at the closing ck_g edge, worst of the four | ss_hot 732.7 and 137.6 ps, ss_cold 685.7 and 120.8 ps, ff_cold 841.5 and 70.8 ps, tt 797.3 and 91.5 ps | schematic | hold at least 50 ps (design margin) | same txdj runs, and `make txdj CORNER=ff_cold` and `CORNER=tt`, design runs before the 5-bit pull-down code |
-| Stage jitter at the pad, tap 0, txout alone | ss_hot 6.12% UI, ss_cold 6.74% UI (met on the schematic; the drawn stage misses, next row) | schematic (controls from bench sources behind the zqdac's output resistance, pad and channel as bench parts) | 11% UI | stage bench (`make stage CORNER=...`), clean-clone CI of f0a5858 |
-| Stage jitter at the pad, tap 0, txout alone, drawn stage | ss_hot 21.34% UI, ss_cold 38.14% UI (not met, listed as txout:spec:stage_dj) | extracted layout | 11% UI | stage bench on the extraction (`make stage CORNER=...`), design runs; txdj on the extraction gives 20.14 and 24.42% UI |
-| Drawn stage: DRC, LVS, area, wiring | 0 errors in the KLayout deck and in Magic's full rules; 347 merged devices and 31 ports match; 68,480 um2; 6,193 fF | extracted layout | clean, matched | `signoff run signoff/txout.toml --only drc,lvs,pex`, design run |
-| De-emphasis at code 15, smallest step, at the bond pad | tt 8.26, 0.345; ss_hot 8.42, 0.361; ss_cold 8.24, 0.343; ff_cold 8.00, 0.327 dB | schematic | at least 6 dB, monotonic | deemph bench (`make deemph CORNER=...`), clean-clone CI of f0a5858 |
+| Stage jitter at the pad, tap 0, txout alone | ss_hot 6.12% UI, ss_cold 6.74% UI (met on the schematic; the drawn stage misses, next row) | schematic (controls from bench sources behind the zqdac's output resistance, pad and channel as bench parts) | 11% UI | stage bench (`make stage CORNER=...`), clean-clone CI of 19b600e (the same figures as that of f0a5858) |
+| Stage jitter at the pad, tap 0, txout alone, drawn stage | ss_hot 21.34% UI, ss_cold 38.14% UI (not met, listed as txout:spec:stage_dj) | extracted layout | 11% UI | stage bench on the extraction (`make stage CORNER=...`), clean-clone CI of 19b600e; txdj on the extraction gives 20.14 and 24.42% UI (design runs) |
+| Drawn stage: DRC, LVS, area, wiring | 0 errors in the KLayout deck and in Magic's full rules; 347 merged devices and 31 ports match; 68,480 um2; 6,193 fF | extracted layout | clean, matched | signoff/txout.toml, clean-clone CI of 19b600e |
+| De-emphasis at code 15, smallest step, at the bond pad | tt 8.26, 0.345; ss_hot 8.42, 0.361; ss_cold 8.24, 0.343; ff_cold 8.00, 0.327 dB | schematic | at least 6 dB, monotonic | deemph bench (`make deemph CORNER=...`), clean-clone CI of 19b600e (the same figures as that of f0a5858) |
 | Launch level at the bond pad into 50 ohm, tap 0 | tt 48.51%, ss_hot 47.45%, ss_cold 48.32%, ff_cold 49.61% of VDD | schematic | 44.9 to 50.8% of VDD (own row) | same deemph runs |
 | txout supply power from vdd, pattern run at tap 8 | tt 7.88 mW, ss_cold 6.81 mW (9.47 and 8.16 before the cuts; listed as txout_power) | schematic | 5.0 mW (budget), 7 mW aimed at | `make power`, design runs, split by group in the design notes |
-| Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, clean-clone CI of f0a5858 |
-| Logic bench failures, unknown outputs after reset | 0, 0 | model | 0, 0 | logic bench (`make logic`), clean-clone CI of f0a5858 |
+| Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, clean-clone CI of 19b600e (the same figures as that of f0a5858) |
+| Logic bench failures, unknown outputs after reset | 0, 0 | model | 0, 0 | logic bench (`make logic`), clean-clone CI of 19b600e (the same figures as that of f0a5858) |
 | Logic flow, routed: setup and hold slack at slow and fast, routing and antenna violations, cells, area | +0.0957 and +0.4841 ns setup, +0.3865 and +0.1033 ns hold at ss 1.60 V 100 C and ff 1.95 V -40 C, 5% derate; 0 and 0; 27,193 cells, 297,478 um2; pin access and detailed routing three times | logic flow, routed, read back with its extraction | no negative slack and no violation, routed | flow bench, clean-clone CI of 19b600e (2,097 s wall and 5,395 CPU s on 8 threads beside the lanes), timed by `flow/report.tcl` |
 | Strobe delay line range and largest step (tt) | 2.20 UI, 20.3 ps | schematic | 2.25 UI and 30 ps in the plan | `make dr5` |
 | Channel loss at 1 GHz, pulse response against the IFFT of S21 | 7.97 dB, 0.22% | channel model | 8 dB | `channel/check.py` |
