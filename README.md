@@ -53,7 +53,7 @@ run on codes that the logic found on the model in loopback.
 | Data lead over the mux clock, flop clock to output, launch to latch output | ss_hot 196.7, 289.3, 879.4 ps; ss_cold 173.2, 318.6, 886.6 ps | schematic | at least 100, at most 400 ps (plan), latch time without a bound | same txdj runs |
 | Largest predriver, mux and retimer time constant | ss_hot 89.3 ps, ss_cold 88.2 ps (the 1-unit branch's pd1) | schematic | 100 ps (plan) | same txdj runs |
 | Retimer setup and hold at the closing ck_g edge, worst of the four | ss_hot 732.7 and 137.6 ps, ss_cold 685.7 and 120.8 ps, ff_cold 841.5 and 70.8 ps, tt 797.3 and 91.5 ps | schematic | hold at least 50 ps (design margin) | same txdj runs, and `make txdj CORNER=ff_cold` and `CORNER=tt`, design runs before the 5-bit pull-down code |
-| Stage jitter at the pad, tap 0, txout alone | ss_hot 6.12% UI, ss_cold 6.74% UI (met on the schematic; the drawn stage misses, next row) | schematic (controls from bench sources behind the zqdac's output resistance, pad and channel as bench parts) | 11% UI | stage bench (`make stage CORNER=...`), clean-clone CI of 19b600e (the same figures as that of f0a5858) |
+| Stage jitter at the pad, tap 0, txout alone | ss_hot 6.12% UI, ss_cold 6.74% UI (met on the schematic; the drawn stage misses, next row) | schematic (controls from bench sources behind the zqdac's output resistance, pad and channel as bench parts) | 11% UI | stage bench (`make stage CORNER=...`), clean-clone CI of f0a5858, before the stage was drawn |
 | Stage jitter at the pad, tap 0, txout alone, drawn stage | ss_hot 21.34% UI, ss_cold 38.14% UI (not met, listed as txout:spec:stage_dj) | extracted layout | 11% UI | stage bench on the extraction (`make stage CORNER=...`), clean-clone CI of 19b600e; txdj on the extraction gives 20.14 and 24.42% UI (design runs) |
 | Drawn stage: DRC, LVS, area, wiring | 0 errors in the KLayout deck and in Magic's full rules; 347 merged devices and 31 ports match; 68,480 um2; 6,193 fF | extracted layout | clean, matched | signoff/txout.toml, clean-clone CI of 19b600e |
 | De-emphasis at code 15, smallest step, at the bond pad | tt 8.26, 0.345; ss_hot 8.42, 0.361; ss_cold 8.24, 0.343; ff_cold 8.00, 0.327 dB | schematic | at least 6 dB, monotonic | deemph bench (`make deemph CORNER=...`), clean-clone CI of 19b600e (the same figures as that of f0a5858) |
