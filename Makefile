@@ -136,9 +136,11 @@ lane-effort: venv
 	@eval $$($(PYTHON) benches/simenv.py $(RUN)/lane/$(CORNER) $(CORNER)) && $(PYTHON) benches/lane.py --codes $(CODES) | grep -E "CPU s|^[a-z_]+ = "
 
 # txout's supply split from the 2 Gb/s pattern run, then with oe low and ck running
+# The split meters each group's subcircuit, so it runs on txout's schematic with its estimated
+# wire loads; the flat extraction has no groups to meter.
 power: venv
 	@rm -rf $(RUN)/power/$(CORNER)
-	@eval $$($(PYTHON) benches/simenv.py $(RUN)/power/$(CORNER) $(CORNER) --cells txctl,txout,zqdac,pad) && \
+	@eval $$($(PYTHON) benches/simenv.py $(RUN)/power/$(CORNER) $(CORNER) --cells txctl,txout,zqdac,pad --schematic) && \
 	  $(PYTHON) benches/deemph.py --pattern && $(PYTHON) benches/deemph.py --pattern --gated
 
 # Design-review runs at one corner

@@ -32,7 +32,7 @@ def crossed(text):
     return {"name": text.replace(":", "_"), "process": process, "vdd": vdd, "temp": temp, "res": res, "cap": cap}
 
 
-def library(only=None):
+def library(only=None, schematic=False):
     """Netlists of the cells: the extracted one for a drawn cell, else the schematic."""
     with open(os.path.join(ROOT, "signoff/dq.toml"), "rb") as f:
         config = tomllib.load(f)
@@ -46,7 +46,7 @@ def library(only=None):
             drawn[cell["name"]] = os.path.join(ROOT, path)
     paths = []
     for name in only or lib["cells"]:
-        if name in drawn:
+        if name in drawn and not schematic:
             if not os.path.isfile(drawn[name]):
                 sys.exit("simenv: %s is drawn and its extracted netlist %s is missing (make layout)"
                          % (name, os.path.relpath(drawn[name], ROOT)))
@@ -79,12 +79,15 @@ def header(corner, seed):
 def main():
     args = sys.argv[1:]
     only = None
+    schematic = "--schematic" in args
+    if schematic:
+        args.remove("--schematic")
     if "--cells" in args:
         at = args.index("--cells")
         only = args[at + 1].split(",")
         del args[at:at + 2]
     if len(args) < 2:
-        sys.exit("usage: simenv.py DIR CORNER [SEED] [--cells a,b], CORNER a locked name or process:vdd:temp:res:cap")
+        sys.exit("usage: simenv.py DIR CORNER [SEED] [--cells a,b] [--schematic], CORNER a locked name or process:vdd:temp:res:cap")
     out, name = args[0], args[1]
     seed = int(args[2]) if len(args) > 2 else 0
     table = corners()
@@ -96,7 +99,7 @@ def main():
     with open(os.path.join(out, "header.spice"), "w") as f:
         f.write(header(corner, seed))
     with open(os.path.join(out, "cells.spice"), "w") as f:
-        for path in library(only):
+        for path in library(only, schematic):
             with open(path) as cell:
                 f.write(cell.read() + "\n")
     env = {"SIGNOFF_DIR": os.path.abspath(out), "SIGNOFF_CORNER": name,

@@ -25,8 +25,8 @@ CELLS = ("txout",)
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 # Edges, timing and output resistance of the blocks that drive the stage
-# Printed by benches/stage_sources.py through `make stage-sources`, from ser8 and txclk driving txout on
-# the schematic (PRBS7 words, 2 ps steps) and DC sweeps of their output inverters. tests/test_stage.py
+# Printed by benches/stage_sources.py through `make stage-sources`, from ser8 and txclk driving txout's
+# extraction (PRBS7 words, 2 ps steps) and DC sweeps of their output inverters. tests/test_stage.py
 # holds this table to the saved output in tests/cases/stage_sources.txt. The resistances are the pull-up
 # and pull-down equivalents over half the swing. The ramps (20-80% times), the data delay and the clock
 # edges' times are fitted so that the stage's pins here see the mean edges and crossings that ser8 and
@@ -34,16 +34,18 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 # resistance, and centred clock edges left ck high for 491 ps at ss_cold, where txclk gives 500 ps.
 # The data delay runs from the ck rise to the data crossing at the pins, and each clock time runs from
 # the centre of the ck rise to the centre of the named edge (ckb's fall closes the period). The four
-# streams reach the pins with different edges (falls of 105 to 163 ps at ss_hot) and every stream takes
+# streams reach the pins with different edges (falls of 86 to 161 ps at ss_hot) and every stream takes
 # the mean, because the retimers take the data about half a ck period after it settles.
 DRIVERS = {
-    "ss_hot": dict(data_rise_ps=132.5, data_fall_ps=120.3, data_delay_ps=297.1, data_up_ohm=4530,
-                   data_down_ohm=4202, clock_rise_ps=78.7, clock_fall_ps=60.4, ck_fall_at_ps=498.9,
-                   ckb_rise_at_ps=499.5, ckb_fall_at_ps=998.7, clock_up_ohm=875, clock_down_ohm=730),
-    "ss_cold": dict(data_rise_ps=139.7, data_fall_ps=98.8, data_delay_ps=307.1, data_up_ohm=5509,
-                    data_down_ohm=3297, clock_rise_ps=83.9, clock_fall_ps=48.8, ck_fall_at_ps=509.6,
-                    ckb_rise_at_ps=499.6, ckb_fall_at_ps=1009.5, clock_up_ohm=1058, clock_down_ohm=598),
+    "ss_hot": dict(data_rise_ps=120.9, data_fall_ps=108.2, data_delay_ps=313.8, data_up_ohm=4530,
+                   data_down_ohm=4202, clock_rise_ps=86.4, clock_fall_ps=65.6, ck_fall_at_ps=500.3,
+                   ckb_rise_at_ps=499.4, ckb_fall_at_ps=1000.0, clock_up_ohm=875, clock_down_ohm=730),
+    "ss_cold": dict(data_rise_ps=125.7, data_fall_ps=90.3, data_delay_ps=328.5, data_up_ohm=5509,
+                    data_down_ohm=3297, clock_rise_ps=92.7, clock_fall_ps=52.9, ck_fall_at_ps=512.2,
+                    ckb_rise_at_ps=499.6, ckb_fall_at_ps=1012.1, clock_up_ohm=1058, clock_down_ohm=598),
 }
+
+
 
 # Output level and resistance of the zqdac at the stage's codes
 # From the zqdac schematic, +-0.1 uA pushed into each output, by `eval $(build/venv/bin/python benches/simenv.py

@@ -21,8 +21,8 @@ HELD = ("ev_r", "od_r", "evp_r", "odp_r", "ck_g", "ckb_g")
 DONE = blockrun_deck.DONE
 
 # Retimer nodes that hold the data, and whether each holds it inverted
-STATE = {"ev": (("m", 0), ("mb", 1)), "evp": (("m", 0), ("mb", 1)),
-         "od": (("m", 0), ("mb", 1), ("s", 1), ("q", 0)), "odp": (("m", 0), ("mb", 1), ("s", 1), ("q", 0))}
+STATE = {"ev": (("m", 1), ("mb", 0)), "evp": (("m", 1), ("mb", 0)),
+         "od": (("m", 1), ("mb", 0), ("s", 0), ("q", 1)), "odp": (("m", 1), ("mb", 0), ("s", 0), ("q", 1))}
 
 
 def clock(level):

@@ -8,14 +8,14 @@
 * one falling stage of the same kind. A NOR on ckb left ckb_g 56 ps behind ck_g at
 * ss_hot. The gate stops with ck_g low and ckb_g high.
 xenl oe_t en_l ck ckb vdd vss txout_latch
-xgck ck en_l ck_n vdd vss txout_nand2 wn=8 wp=9.5
-xick ckb ck_i vdd vss txout_inv wn=5.75 wp=13.5
-* 13.5/22.5 and a 25/33 NAND, sized for about 150 fF of mux and retimer clock and the
-* bundle. The smaller mux gates now leave about 110 fF.
-* The rising edges lead the falling ones by a few picoseconds, which lengthens the
-* ck_g high half and so the even bit. With matched edges the even bit came out 10 ps
-* short at ss_hot and ss_cold.
-xbck ck_n ck_g vdd vss txout_inv wn=13.5 wp=22.5
+xgck ck en_l ck_n vdd vss txout_nand2 wn=8.5 wp=9.5
+xick ckb ck_i vdd vss txout_inv wn=5.75 wp=15.5
+* Each line carries about 125 fF of drawn wire and 110 fF of mux and retimer gates.
+* ck_g's rise and ckb_g's fall open the even half, so their drivers' pull-up and
+* pull-down set the even bit's length. With xgck's NMOS at 8, xick's PMOS at 13.5 and
+* xbck's at 22.5 the extracted stage's even bit was 9 ps short at ss_cold, and the
+* strobe's high pulse was lost at dly 63. At 8.5, 15.5 and 24 it is 504 ps.
+xbck ck_n ck_g vdd vss txout_inv wn=13.5 wp=24
 xbckb ck_i en_l ckb_g vdd vss txout_nand2 wn=25 wp=33
 
 * retime the four streams
@@ -51,24 +51,29 @@ cw_hz hz vss 20f
 .ends txout
 
 * latch transparent while c is low, inverted output
+* A clocked inverter takes the stream in, so m is driven from the latch's own supply.
+* Through a transmission gate, m charged from ser8's 5 kohm output and the extracted
+* latch opened 480 ps before ev_r moved at ss_cold.
 .subckt txout_retime_latch d y c cb vdd vss
-xin d m cb c vdd vss txout_tg wn=1.5 wp=1.5
-xinv m mb vdd vss txout_inv wn=2 wp=4
+xin d m cb c vdd vss txout_tinv wn=2 wp=4
+xinv m mb vdd vss txout_inv wn=3 wp=6
 xhold mb m c cb vdd vss txout_tinv wn=0.42 wp=0.84
-xbuf mb x vdd vss txout_inv wn=3.75 wp=7.5
-* 9/18 for the bundle and five mux inputs, about 110 fF
-xout x y vdd vss txout_inv wn=9 wp=18
+* 12/24 for the bundle's wire and five mux inputs, about 180 fF drawn
+xout mb y vdd vss txout_inv wn=12 wp=24
 .ends txout_retime_latch
 
 * flop on rising c, inverted output
+* The slave's clocked inverter drives the output stage straight from m, so ck_g reaches
+* od_r through two stages. The transmission-gate slave behind the 0.84 um master took
+* 470 ps from ck_g to od_r on the extraction at ss_cold.
 .subckt txout_retime_flop d y c cb vdd vss
-xin d m cb c vdd vss txout_tg wn=0.84 wp=0.84
+xin d m cb c vdd vss txout_tinv wn=1 wp=2
 xmaster m mb vdd vss txout_inv wn=0.84 wp=1.68
 xmhold mb m c cb vdd vss txout_tinv wn=0.42 wp=0.84
-xpass mb s c cb vdd vss txout_tg wn=1.5 wp=1.5
-xslave s q vdd vss txout_inv wn=4 wp=8
+xpass m s c cb vdd vss txout_tinv wn=4 wp=8
+xslave s q vdd vss txout_inv wn=0.42 wp=0.84
 xshold q s cb c vdd vss txout_tinv wn=0.42 wp=0.84
-xout q y vdd vss txout_inv wn=9 wp=18
+xout s y vdd vss txout_inv wn=12 wp=24
 .ends txout_retime_flop
 
 * enable latch, transparent while c is low

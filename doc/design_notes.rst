@@ -655,12 +655,65 @@ Timing on the extraction (design runs, txdj and the stage bench)
   21.34% at ss_hot, with mux outputs of 134 to 175 ps and ck_g at 98.5 ps,
   and the even bit 475.7 ps long at ss_cold.
 
-  The signoff/dq.toml benches therefore still simulate txout's schematic
-  with its estimated wire loads, which these figures show to be too low, and
-  txout_drawing stays listed. What the drawing needs next: d drawn short
-  between each mux and its predriver, the clock drivers placed at the middle
-  of the bundle rather than at its end, dn1 tracks kept off the vss rails,
-  and a flop and mux sized on the extraction.
+  The signoff/dq.toml benches went on simulating txout's schematic with its
+  estimated wire loads until the retimers below were rebuilt.
+
+Retimers too slow on the extraction
+  The stage bench's waves on the kept drawing (ss_cold) showed where the
+  jitter came from. ck_g rose 220 to 237 ps after ck and ckb_g 704 to 719 ps
+  after it, but od_r rose 701 to 711 ps after ck, with ckb_g, and ev_r fell
+  206 to 214 ps after it, with ck_g. Both retimed streams changed while their
+  mux was passing them, so the pad's crossings spread over 190 ps. The latch
+  took 480 to 510 ps from opening to ev_r, because its transmission gate
+  charged m from ser8's output, about 5 kohm at ss_cold, and the flop took
+  330 to 475 ps from ck_g to od_r through a 0.84 um master inverter, a
+  transmission gate and two inverters.
+
+  Each retimer now takes its stream through a clocked inverter, so m is
+  driven from the retimer's own supply. The latch is that inverter, one
+  inverter with its keeper and the output inverter (12/24). The flop's slave
+  is a clocked inverter (4/8) from m straight to the output inverter (12/24),
+  with a small keeper, so ck_g reaches od_r through two stages. On the
+  extraction (design runs, clock gate unchanged) the stage bench gave 9.73%
+  UI at ss_cold and 9.16% at ss_hot, against 38.14 and 21.34, and txdj gave
+  8.62 and 8.25% UI with a data lead of 150.7 and 171.0 ps and the flop's
+  clock to output at 237.6 and 245.5 ps.
+
+  With the same clock gate the chain at ss_cold lost one of four strobe edges
+  at the far end (lane bench, design run), because the extracted stage's even
+  bit was 491 ps long and the strobe's high pulse follows it, and the strobe
+  path drops a pulse under 500 ps at dly 63. The even bit starts on ck_g's
+  rise and ckb_g's fall, so the drivers of those two edges were tried at both
+  slow corners (stage bench, ss_cold then ss_hot, extraction; NMOS of xgck,
+  PMOS of xick and xbck, NMOS of xbckb):
+
+  ===========================  ===============  ===============  ===============
+  Clock gate                   dj_pct (% UI)    Even bit (ps)    Pad skew (ps)
+  ===========================  ===============  ===============  ===============
+  8, 13.5, 22.5, 25            9.73, 9.16       491.0, 492.3     +1.77, -1.47
+  10, 13.5, 30, 25             12.04, not run   520.5, not run   +15.95, not run
+  8.5, 13.5, 25, 25            7.62, 7.21       500.9, 500.8     +6.92, +3.05
+  9, 13.5, 22.5, 25            9.07, 7.93       493.8, 494.2     +2.42, +7.89
+  9, 13.5, 26, 25              7.92, 7.45       505.7, 505.4     +10.09, +5.69
+  9, 16, 26, 28                10.01, not run   518.0, not run   +4.77, not run
+  8.5, 15.5, 24, 25 (kept)     7.63, 7.61       503.9, 502.3     +2.65, +6.74
+  ===========================  ===============  ===============  ===============
+
+  The second to fourth rows ran with the stage bench's source table measured
+  on the schematic, the others with the one measured on the extraction of the
+  unchanged clock gate. A stronger ck_g rise alone moved only the even bit's
+  falling edges, so the pad's rise against fall skew grew with it. Widening
+  xick's PMOS with it moves ckb_g's fall too, and the kept sizes give both
+  edges of the even bit. With them the strobe kept its four edges in the chain
+  at ss_cold.
+
+  Two inverters in front of each retimer's input were tried for hold. txdj
+  measures the hold at the retimer's pin against ck_g, so the figure stayed
+  at 38.8 ps (39.2 ps without them, ss_cold), and they were not kept.
+  Moving both predriver fronts of each tap branch next to its mux's
+  transmission gates took d's wiring from 17 to 13 fF and its time constant
+  from 118 to 106 ps at ss_cold, but the stage bench gave 8.20% UI and a pad
+  skew of +9.94 ps there, so that order was not kept either.
 
 Receiver
 --------

@@ -379,22 +379,20 @@ def unit_cell(layout):
 # Each gate is (name, kind, wn, wp, pins); a net named after a branch ("b8.d") is local.
 def retimer(name, d, y, flop):
     m, mb = name + ".m", name + ".mb"
-    gates = [(name + ".xin", "tg", 0.84 if flop else 1.5, 0.84 if flop else 1.5,
-              {"a": d, "b": m, "c": "ckb_g", "cb": "ck_g"})]
+    gates = [(name + ".xin", "tinv", 1 if flop else 2, 2 if flop else 4,
+              {"a": d, "y": m, "en": "ckb_g", "en_b": "ck_g"})]
     if flop:
         s, q = name + ".s", name + ".q"
         gates += [(name + ".xmaster", "inv", 0.84, 1.68, {"a": m, "y": mb}),
                   (name + ".xmhold", "tinv", 0.42, 0.84, {"a": mb, "y": m, "en": "ck_g", "en_b": "ckb_g"}),
-                  (name + ".xpass", "tg", 1.5, 1.5, {"a": mb, "b": s, "c": "ck_g", "cb": "ckb_g"}),
-                  (name + ".xslave", "inv", 4, 8, {"a": s, "y": q}),
+                  (name + ".xpass", "tinv", 4, 8, {"a": m, "y": s, "en": "ck_g", "en_b": "ckb_g"}),
+                  (name + ".xslave", "inv", 0.42, 0.84, {"a": s, "y": q}),
                   (name + ".xshold", "tinv", 0.42, 0.84, {"a": q, "y": s, "en": "ckb_g", "en_b": "ck_g"}),
-                  (name + ".xout", "inv", 9, 18, {"a": q, "y": y})]
+                  (name + ".xout", "inv", 12, 24, {"a": s, "y": y})]
     else:
-        x = name + ".x"
-        gates += [(name + ".xinv", "inv", 2, 4, {"a": m, "y": mb}),
+        gates += [(name + ".xinv", "inv", 3, 6, {"a": m, "y": mb}),
                   (name + ".xhold", "tinv", 0.42, 0.84, {"a": mb, "y": m, "en": "ck_g", "en_b": "ckb_g"}),
-                  (name + ".xbuf", "inv", 3.75, 7.5, {"a": mb, "y": x}),
-                  (name + ".xout", "inv", 9, 18, {"a": x, "y": y})]
+                  (name + ".xout", "inv", 12, 24, {"a": mb, "y": y})]
     return gates
 
 
@@ -403,9 +401,9 @@ CLOCK_GATE = [
     ("xenl.xinv", "inv", 0.42, 0.84, {"a": "xenl.m", "y": "xenl.mb"}),
     ("xenl.xhold", "tinv", 0.42, 0.84, {"a": "xenl.mb", "y": "xenl.m", "en": "ck", "en_b": "ckb"}),
     ("xenl.xout", "inv", 1, 2, {"a": "xenl.mb", "y": "en_l"}),
-    ("xgck", "nand2", 8, 9.5, {"a": "ck", "b": "en_l", "y": "ck_n"}),
-    ("xbck", "inv", 13.5, 22.5, {"a": "ck_n", "y": "ck_g"}),
-    ("xick", "inv", 5.75, 13.5, {"a": "ckb", "y": "ck_i"}),
+    ("xgck", "nand2", 8.5, 9.5, {"a": "ck", "b": "en_l", "y": "ck_n"}),
+    ("xbck", "inv", 13.5, 24, {"a": "ck_n", "y": "ck_g"}),
+    ("xick", "inv", 5.75, 15.5, {"a": "ckb", "y": "ck_i"}),
     ("xbckb", "nand2", 25, 33, {"a": "ck_i", "b": "en_l", "y": "ckb_g"}),
 ]
 

@@ -73,26 +73,26 @@ def test_flop_ic_follows_the_held_data(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt txout a\n.ends\n.subckt txout_branch a\n.ends\n")
     line = stagehold.flop_ic(str(netlist), ONE, VDD)
-    assert line == (".ic v(xtx.xrod.m)=1.8 v(xtx.xrod.mb)=0 v(xtx.xrod.s)=0 v(xtx.xrod.q)=1.8"
-                    " v(xtx.xrodp.m)=0 v(xtx.xrodp.mb)=1.8 v(xtx.xrodp.s)=1.8 v(xtx.xrodp.q)=0")
-    line = stagehold.flop_ic(str(netlist), ZERO, VDD)
     assert line == (".ic v(xtx.xrod.m)=0 v(xtx.xrod.mb)=1.8 v(xtx.xrod.s)=1.8 v(xtx.xrod.q)=0"
                     " v(xtx.xrodp.m)=1.8 v(xtx.xrodp.mb)=0 v(xtx.xrodp.s)=0 v(xtx.xrodp.q)=1.8")
+    line = stagehold.flop_ic(str(netlist), ZERO, VDD)
+    assert line == (".ic v(xtx.xrod.m)=1.8 v(xtx.xrod.mb)=0 v(xtx.xrod.s)=0 v(xtx.xrod.q)=1.8"
+                    " v(xtx.xrodp.m)=0 v(xtx.xrodp.mb)=1.8 v(xtx.xrodp.s)=1.8 v(xtx.xrodp.q)=0")
 
 
 def test_retimer_ic_sets_latches_then_flops(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt txout a\n.ends\n.subckt txout_branch a\n.ends\n")
     line = stagehold.retimer_ic(str(netlist), {"ev": 1, "od": 0, "evp": 0, "odp": 1}, VDD)
-    assert line == (".ic v(xtx.xrev.m)=1.8 v(xtx.xrev.mb)=0 v(xtx.xrevp.m)=0 v(xtx.xrevp.mb)=1.8"
-                    " v(xtx.xrod.m)=0 v(xtx.xrod.mb)=1.8 v(xtx.xrod.s)=1.8 v(xtx.xrod.q)=0"
-                    " v(xtx.xrodp.m)=1.8 v(xtx.xrodp.mb)=0 v(xtx.xrodp.s)=0 v(xtx.xrodp.q)=1.8")
+    assert line == (".ic v(xtx.xrev.m)=0 v(xtx.xrev.mb)=1.8 v(xtx.xrevp.m)=1.8 v(xtx.xrevp.mb)=0"
+                    " v(xtx.xrod.m)=1.8 v(xtx.xrod.mb)=0 v(xtx.xrod.s)=0 v(xtx.xrod.q)=1.8"
+                    " v(xtx.xrodp.m)=0 v(xtx.xrodp.mb)=1.8 v(xtx.xrodp.s)=1.8 v(xtx.xrodp.q)=0")
 
 
 def test_flat_extraction_names(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt txout a\n.ends\n")
-    assert stagehold.flop_ic(str(netlist), ONE, VDD, "xs").startswith(".ic v(xs.xrod_m)=1.8 v(xs.xrod_mb)=0 v(xs.xrod_s)=0")
+    assert stagehold.flop_ic(str(netlist), ONE, VDD, "xs").startswith(".ic v(xs.xrod_m)=0 v(xs.xrod_mb)=1.8 v(xs.xrod_s)=1.8")
     found = stagehold.probes(str(netlist))
     assert found["xb33.d"] == "v(xtx.xb33_d)" and found["xb1.pdg"] == "v(xtx.xb1_pdg)"
     assert found["ev_r"] == "v(xtx.ev_r)" and found["ckb_g"] == "v(xtx.ckb_g)"
