@@ -707,13 +707,27 @@ Retimers too slow on the extraction
   edges of the even bit. With them the strobe kept its four edges in the chain
   at ss_cold.
 
-  Two inverters in front of each retimer's input were tried for hold. txdj
-  measures the hold at the retimer's pin against ck_g, so the figure stayed
-  at 38.8 ps (39.2 ps without them, ss_cold), and they were not kept.
+  Two inverters in front of each retimer's input were tried for hold, with
+  the clock gate of the table's third row. txdj measures the hold at the
+  retimer's pin against ck_g, where the inverters add no delay, and gave
+  38.8 ps at ss_cold, so they were not kept and the hold stays listed.
   Moving both predriver fronts of each tap branch next to its mux's
   transmission gates took d's wiring from 17 to 13 fF and its time constant
   from 118 to 106 ps at ss_cold, but the stage bench gave 8.20% UI and a pad
   skew of +9.94 ps there, so that order was not kept either.
+
+  On the kept drawing the clean-clone CI run of ca85af8 gives 7.71 and 7.63%
+  UI at ss_cold and ss_hot in the stage bench, and 8.46 and 8.48% UI in txdj
+  on the same extraction, so the two agree within 0.9% UI. The pad's rise
+  against fall offset is +3.90 and +2.42 ps in txdj, but +2.35 and +6.70 ps
+  in the stage bench, whose four streams share one mean launch.
+
+  The rebuilt retimers and clock gate cost power. ``make power`` at tt, which
+  runs on the schematic with its estimated wiring because the extraction is
+  flat, gives 8.048 mW from vdd against 7.877 mW: clock gate 0.743, clock
+  lines 0.912, retimers 0.823, muxes 0.821, fronts 1.750, last stages 0.434
+  and switch gate lines 2.565 mW. With oe low and ck running it gives
+  0.928 mW (design runs).
 
 Receiver
 --------

@@ -67,8 +67,12 @@ Findings on the plan
        ss_cold (``benches/txclk.py``). With txout drawn and extracted the
        same bench gives 11.76 and 12.91% UI, even and odd bits 501.7 and
        498.3 ps at ss_hot, and predriver time constants up to 141 and 157 ps
-       (open, listed as tx_dj and dr3_nodes; design notes, drawn output
-       stage).
+       (design notes, drawn output stage). On the extraction of the
+       rearranged drawing, which every dq bench now simulates, txdj gives
+       8.48 and 8.46% UI at ss_hot and ss_cold, even bits of 505.7 and 506.1
+       ps (duty error 0.6%), and d of the tap branches at 121.6 and 120.6 ps,
+       over the 100 ps line (clean-clone CI run of ca85af8; open, listed as
+       dr3_nodes).
    * - DR4
      - Codes trained against the DRAM far end (vref near 0.37 V, strobe
        edge-aligned) put the loopback lane's threshold 53 to 89 mV low and
@@ -194,9 +198,10 @@ by hand from the kit's tables.
      - The txdj bench at ss_hot and ss_cold: after five sizing attempts
        (design notes) the offsets differ by +2.25 and -2.24 ps, with 7.51
        and 7.20% UI of jitter (schematic, with the reset retimer in txclk). The skew at tt is 4.4 ps
-       (``benches/deemph.py --pattern --tap 0``). On the extracted stage
-       the offsets differ by 0.67 ps at ss_hot and 14.8 ps at ss_cold
-       (open, listed as dr12_extracted).
+       (``benches/deemph.py --pattern --tap 0``). On the first drawing's
+       extraction the offsets differed by 0.67 ps at ss_hot and 14.8 ps at
+       ss_cold. On the extraction of the rearranged drawing they differ by
+       +2.42 and +3.90 ps (clean-clone CI run of ca85af8).
    * - DR13
      - Sixteen two-flop retimers in ser8 let each slice leave reset on its
        own edge when the release lands in their window, so one DQ of a
@@ -272,7 +277,10 @@ rearranged output stage, which is not built yet, the last column says so.
        schematic, where each branch's mux is a tri-state select on the tap
        bit and a transmission gate on ck_g and ckb_g, txdj gives 6.01 and
        4.80% UI at ss_hot and ss_cold with every node below 96.1 ps (design
-       runs). The new drawing is not made yet (txout_drawing).
+       runs). On the extraction of the rearranged drawing, with the
+       retimers rebuilt (design notes), txdj gives 8.48 and 8.46% UI at
+       ss_hot and ss_cold (clean-clone CI run of ca85af8). The folded array
+       about the logic is DR38's redraw (txout_drawing).
    * - DR17
      - ser8 launches ev on falling ck and the mux selects it on the next
        rising edge, so ev led ck by 57 ps on the schematic and 4 to 12 ps on
@@ -282,7 +290,9 @@ rearranged output stage, which is not built yet, the last column says so.
        latches and flops at the array's input.
      - txdj prints each branch's data lead over its mux clock: 168.7 and
        143.8 ps at ss_hot and ss_cold on the schematic (design runs), set by
-       od_r. On the drawing it waits for the new layout (txout_drawing).
+       od_r. On the extraction of the rearranged drawing, with the
+       retimers rebuilt, the lead is 160.1 and 138.9 ps (clean-clone CI run
+       of ca85af8).
    * - DR18
      - zqrep keeps wide single devices while the drawn unit has narrow
        fingers in other model bins, so the drawn stage calibrates 4 to 12%
@@ -292,8 +302,9 @@ rearranged output stage, which is not built yet, the last column says so.
        keeps a spare code at each end.
      - zqrep_unit is now txout's fingered unit, and a test compares the two.
        zcal at tt on the schematic gives 48.34 and 47.11 ohm (design run).
-       zcal on the extracted stage waits for the new drawing
-       (txout_drawing), and ``make dr1`` is under DR25.
+       zcal on the extraction gives 47.26 to 49.36 ohm at the four corners,
+       the same to 0.01 ohm as the schematic (clean-clone CI run of
+       ca85af8), and ``make dr1`` is under DR25.
    * - DR19
      - With the slow pull-up predriver planted, the model bench at ss_cold
        stopped on a far-end strobe still moving 10.2 mV a period, and with
@@ -410,8 +421,9 @@ rearranged output stage, which is not built yet, the last column says so.
      - The clock is gated by a latch on oe that is open while ck is low and
        two NANDs. The pattern run (``benches/deemph.py --pattern``) gives
        txout 7.88 mW from vdd at tt, tap 8, schematic (design run, DR33),
-       listed as txout_power. The lane's energy is in the README. Extracted
-       figures wait for the new drawing.
+       listed as txout_power, and 8.05 mW with the rebuilt retimers and clock
+       gate. The split runs on the schematic only, because the extraction is
+       flat. The lane's energy on the extraction is in the README.
    * - DR27
      - The specification group, the faults and the drawn stage's
        configuration ran one after another (56, 8 and 8 of 76 minutes), and a
@@ -624,6 +636,110 @@ reviewer new to the plan.
        at ss_cold, which dqsdly drops at code 32 or 63, and its variant that
        kept the strobe skewed the data pad by -7.8 and -9.6 ps (design
        notes). txdj now prints ckb_g's crossing after ck_g at both edges.
+
+Findings on the drawn rearranged stage
+--------------------------------------
+
+DR38 to DR45 were found by reading the drawn stage's script, picture and
+extraction, and by txdj and lane runs on the extraction of the drawing of
+19b600e.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR38
+     - The clock gate and the retimers stand at one end of the spine, so
+       ck_g and ckb_g run about 258 um with 121 and 126 fF of wire, 44 fF of
+       it between each other, and the streams couple 18 to 25 fF into them.
+     - Serious
+     - The clock gate, its drivers and the retimers move to the centre of
+       the branches, with the bundle at most about 50 um long and the clocks
+       shielded from the streams and from each other.
+     - Open, the stage is not redrawn (txout_drawing). txdj on the
+       extraction prints the clock time constants and the pair's crossing
+       offsets beside dj_pct: 96.1 ps for ck_g and -49.3 and +28.2 ps at
+       ss_cold with the rebuilt retimers and the unchanged clock gate
+       (design run). The coupling by net pair is not printed yet.
+   * - DR39
+     - Each tap branch's mux output d carries 16 to 29 fF of wire and reaches
+       a time constant of 148.8 ps at ss_cold against 100 ps.
+     - Serious
+     - Each mux output abuts its predriver's inputs, and the mux, the flop
+       and the fronts are sized on the drawn loads.
+     - Open (dr3_nodes). With the retimers rebuilt, d reaches 116 to 122 ps
+       at ss_hot and ss_cold (txdj and stage bench, design runs). Moving the
+       fronts next to each tap branch's mux took d's wiring to 13 fF and its
+       time constant to 106 ps, but raised the stage's jitter and pad skew
+       (design notes).
+   * - DR40
+     - The pad strap and the supply rails are single met1 lines fed from the
+       far end, about 62 and 56 ohm for the pull-up and pull-down against 50,
+       and the capacitance-only extraction hides it.
+     - Serious
+     - Wide upper-metal straps tied at every unit, pins at the array's
+       centre, a series-resistance estimate printed by the layout script and
+       a V/I run with it.
+     - Open, not built (dr40_straps).
+   * - DR41
+     - The stage bench's sources were fitted on the schematic's pins with one
+       mean delay for all four streams and no ff_cold entry, and the stage
+       bench gave 38.1% UI where txdj gave 24.4% on the same extraction.
+     - Serious
+     - Fit the sources on the extracted pins, each stream with its own delay
+       and spread, add ff_cold, and hold the stage bench within 2% UI of
+       txdj.
+     - Partly built. ``make stage-sources`` now fits on the extraction
+       (tests/cases/stage_sources.txt). The streams still share one delay and
+       ff_cold has no entry (stage_sources_streams). With the unchanged clock
+       gate the stage bench gave 9.73% UI at ss_cold and txdj 8.62% on one
+       extraction (design runs).
+   * - DR42
+     - The retimers close on ck_g while ser8 launches on ck, so their holds
+       on the extraction were 27.7 ps at ss_cold and 7.9 ps at ff_cold.
+     - Serious
+     - A matched delay at txout's entry, or a clock insertion delay that
+       ser8's earliest launch allows, for at least 50 ps of hold at ff_cold
+       and tt.
+     - Open (retimer_hold). txdj on the kept extraction at tt and ff_cold
+       (design runs) gives holds of 63.6, 39.8, 31.5 and 63.3 ps and 40.5,
+       19.4, 15.9 and 34.4 ps for ev, evp, od and odp, and the clean-clone
+       CI run of ca85af8 gives 47.4 ps at ss_cold (evp). Two inverters ahead
+       of each retimer input add no delay where txdj measures the hold, at
+       the pin, and were not kept.
+   * - DR43
+     - signoff/dq.toml judged txout's schematic, and on the extraction the
+       chain at ss_cold stopped on a strobe that lost its pulses at dly 63.
+     - Serious
+     - txout takes its layout key and extraction in signoff/dq.toml, every
+       row is judged on it, and the chain measures which dly codes pass the
+       strobe.
+     - Built in part. Every dq bench simulates the extraction. The
+       retimers' clocked-inverter inputs and the clock gate's edge drivers
+       (design notes) give the even bit 504 ps at ss_cold, so the strobe
+       keeps its edges, and the lanes ran on the extraction at all four
+       corners with 256 bits and no error each (clean-clone CI run of
+       ca85af8, figures in the README). The
+       chain's measure of a lost strobe is not built (strobe_lost_codes).
+   * - DR44
+     - The stage was sized against wire estimates two to five times below
+       the drawing's.
+     - Moderate
+     - The cw_ lines take the extraction's figures, the stage is sized on
+       that schematic, and the two agree on txdj within 1.5% UI.
+     - Open (dr44_annotation).
+   * - DR45
+     - Tap training decides on a two-code dly step and one PRBS7 period and
+       takes the lower tap on a tie, so it took tap 0 at ss_cold.
+     - Moderate
+     - Resolve the window to one code on PRBS15 or longer and break a tie
+       on the inner opening.
+     - Open (dr45_tap_training).
 
 Cases from a second review
 --------------------------

@@ -24,44 +24,42 @@ model, and the transistor lane then runs on the codes that it found.
 
 ## Results
 
-The output stage txout has been rearranged: ser8 launches all four half-rate streams on the rising edge of ck, txout
-retimes them in latches and flops, gates its clock while oe is low, and gives each branch its own clocked 2:1 mux, with
-coarse codes of 4 bits for the pull-up and 5 bits for the pull-down on low-Vt fingers of the drawn sizes. Its supply power was split by group and cut from 9.47 to 7.88 mW at
-tt with txdj's figures held at both slow corners (design notes). This stage is now drawn (doc/txout_layout.png), with a clean
-DRC and a matching LVS, but on its extraction it misses its timing (stage jitter 38.1% UI at ss_cold, txdj 24.4% UI, design
-runs), so the lane and block benches still simulate its schematic with estimated wiring, which the extraction shows to be two
-to three times too low, and the View column says schematic. The figures of the first drawing, which had one mux for the
+The output stage txout is drawn (doc/txout_layout.png), with a clean DRC and a matching LVS, and every bench of
+signoff/dq.toml simulates its extraction. ser8 launches all four half-rate streams on the rising edge of ck, and txout
+retimes them in latches and flops whose inputs are clocked inverters, gates its clock while oe is low, and gives each
+branch its own clocked 2:1 mux, with coarse codes of 4 bits for the pull-up and 5 bits for the pull-down on low-Vt
+fingers. In the View column, "extracted txout" means that txout is its extraction and every other block its
+schematic. Figures of the schematic stage with estimated wiring, and of the first drawing, which had one mux for the
 whole array, are in doc/design_notes.rst. The model figures are from the real-number model with parameters from the
-transistor block runs at the same corner. The run that made each figure is named beside it, and the lane and model rows
-run on codes that the logic found on the model in loopback.
+transistor block runs at the same corner. The run that made each figure is named beside it, and the lane and model
+rows run on codes that the logic found on the model in loopback.
 
 | Figure | Value | View | Specification | Run |
 |---|---|---|---|---|
-| PRBS7 bits compared, bit errors, codes trained on the model | 256, 0 at tt, ss_hot, ss_cold and ff_cold | schematic | at least 254, zero, every corner | lane bench (`make lane CORNER=...`), clean-clone CI of 19b600e (the same figures as that of f0a5858) |
-| Far-end eye height and width on trained codes | tt 383.3 mV, 0.768 UI; ss_hot 345.0 mV, 0.840 UI; ss_cold 277.9 mV, 0.642 UI (training chose tap 0 there); ff_cold 401.1 mV, 0.833 UI | schematic | 80 mV and 0.5 UI at ss_hot and ss_cold | same lane runs |
-| Model eye height against the lane | tt 1.06%, ss_hot 5.07%, ss_cold 12.12%, ff_cold 2.13% | model and schematic | 20% | same lane runs |
-| Sampling instant, lane against model | tt 0.004 UI, ss_hot 0.015 UI, ss_cold 0.028 UI, ff_cold 0.029 UI | model and schematic | 0.05 UI (own row) | same lane runs |
-| Energy, row figure / DQ only / strobe only (tt) | 16.43, 15.08, 21.61 pJ/bit (17.33, 15.85, 23.59 before the cuts) | schematic | 28 pJ/bit (16 stretch, not met) | lane at tt, clean-clone CI of 19b600e (the same figures as that of f0a5858) |
-| Model far-end eye and timing margin at 1e-12, trained in loopback | tt 387.3 mV, 0.903 UI, 0.403 UI; ss_hot 362.5 mV, 0.876 UI, 0.354 UI; ss_cold 311.6 mV, 0.742 UI, 0.281 UI; ff_cold 409.7 mV, 0.909 UI, 0.364 UI | model | 80 mV, 0.5 UI at ss_hot and ss_cold (own rows); 0.2 UI margin (stretch) | model bench (`make model CORNER=...`), clean-clone CI of 19b600e (the same figures as that of f0a5858) |
-| Pull-up and pull-down V/I after calibration, farthest of three levels from 50 ohm | tt 48.47, 47.93; ss_hot 49.36, 48.60; ss_cold 48.45, 48.17; ff_cold 47.26, 46.93 ohm | schematic | 45 to 55 ohm | zcal bench (`make zcal CORNER=...`), clean-clone CI of 19b600e; the same in `make dr1` design runs |
-| Codes found by calibration (zcu/zpu, zcd/zpd) | tt 4/39, 7/46; ss_hot 13/42, 30/45; ss_cold 9/39, 8/51; ff_cold 1/30, 1/41; ss 1.71 V -40 C low passives 5/46, 4/38; ff 1.71 V 125 C low passives 3/38, 9/47 (zcu of 0 to 15, zcd of 0 to 31) | schematic | a spare coarse code at each end, fine code 8 to 55 | `make dr1 CORNER=...`, design runs |
+| PRBS7 bits compared, bit errors, codes trained on the model | 256, 0 at tt, ss_hot, ss_cold and ff_cold | extracted txout | at least 254, zero, every corner | lane bench (`make lane CORNER=...`), clean-clone CI of ca85af8 |
+| Far-end eye height and width on trained codes | tt 308.6 mV, 0.689 UI; ss_hot 278.1 mV, 0.657 UI; ss_cold 327.5 mV, 0.831 UI; ff_cold 374.0 mV, 0.790 UI (383.3, 345.0, 277.9 and 401.1 mV on the schematic stage in the CI run of 19b600e) | extracted txout | 80 mV and 0.5 UI at ss_hot and ss_cold | same lane runs |
+| Model eye height against the lane | tt 9.94%, ss_hot 12.95%, ss_cold 8.20%, ff_cold 5.09% | model and extracted txout | 20% | same lane runs |
+| Sampling instant, lane against model | tt 0.006 UI, ss_hot 0.028 UI, ss_cold 0.044 UI, ff_cold 0.007 UI | model and extracted txout | 0.05 UI (own row) | same lane runs |
+| Energy, row figure / DQ only / strobe only (tt) | 17.30, 15.78, 24.29 pJ/bit (16.43, 15.08, 21.61 on the schematic stage in the CI run of 19b600e) | extracted txout | 28 pJ/bit (16 stretch, not met) | lane at tt, clean-clone CI of ca85af8 |
+| Model far-end eye and timing margin at 1e-12, trained in loopback | tt 339.3 mV, 0.803 UI, 0.337 UI; ss_hot 314.2 mV, 0.802 UI, 0.315 UI; ss_cold 354.4 mV, 0.854 UI, 0.375 UI; ff_cold 393.1 mV, 0.906 UI, 0.377 UI | model (block runs on extracted txout) | 80 mV, 0.5 UI at ss_hot and ss_cold (own rows); 0.2 UI margin (stretch) | model bench (`make model CORNER=...`), clean-clone CI of ca85af8 |
+| Pull-up and pull-down V/I after calibration, farthest of three levels from 50 ohm | tt 48.47, 47.93; ss_hot 49.36, 48.60; ss_cold 48.45, 48.18; ff_cold 47.26, 46.93 ohm | extracted txout | 45 to 55 ohm | zcal bench (`make zcal CORNER=...`), clean-clone CI of ca85af8 |
+| Codes found by calibration (zcu/zpu, zcd/zpd) | tt 4/39, 7/46; ss_hot 13/42, 30/45; ss_cold 9/39, 8/51; ff_cold 1/30, 1/41; ss 1.71 V -40 C low passives 5/46, 4/38; ff 1.71 V 125 C low passives 3/38, 9/47 (zcu of 0 to 15, zcd of 0 to 31) | schematic | a spare coarse code at each end, fine code 8 to 55 | `make dr1 CORNER=...`, design runs before the stage was extracted; the four locked corners give the same codes in the clean-clone CI of ca85af8 |
 | Fine range in coarse steps, smallest over every coarse code | 1.64 (ff_cold pull-down, code 0); 1.82 to 2.41 at the other corners and halves | schematic | at least 1.5 | `make dr1 CORNER=...`, design runs |
 | Pull-down V/I spread over its three levels after calibration | ff_cold 4.49, ss 1.71 V -40 C low passives 5.87 ohm | schematic | at most 7 ohm | `make dr1 CORNER=...`, design runs |
 | Replica control line at the comparator's clock, 1.28 us after a fine step of 16 or a coarse bit | within 0.41 mV at ss_hot and ss_cold, against half a fine step of 3.39 mV | schematic | half a fine step | `make dr36 CORNER=...`, design runs |
-| Transmitter jitter at the near-end pad, tap 0 | ss_hot 5.13% UI, ss_cold 5.61% UI | schematic | 11% UI at the slow corner | txdj bench (`make txdj CORNER=...`), clean-clone CI of 19b600e (the same figures as that of f0a5858) |
-| Pad rise against fall crossing offset | ss_hot +3.48 ps, ss_cold +7.62 ps (over the budget; listed as pad_skew) | schematic | 5 ps (budget) | same txdj runs |
-| Data lead over the mux clock, flop clock to output, launch to latch output | ss_hot 196.7, 289.3, 879.4 ps; ss_cold 173.2, 318.6, 886.6 ps | schematic | at least 100, at most 400 ps (plan), latch time without a bound | same txdj runs |
-| Largest predriver, mux and retimer time constant | ss_hot 89.3 ps, ss_cold 88.2 ps (the 1-unit branch's pd1) | schematic | 100 ps (plan) | same txdj runs |
-| Retimer setup and hold at the closing ck_g edge, worst of the four | ss_hot 732.7 and 137.6 ps, ss_cold 685.7 and 120.8 ps, ff_cold 841.5 and 70.8 ps, tt 797.3 and 91.5 ps | schematic | hold at least 50 ps (design margin) | same txdj runs, and `make txdj CORNER=ff_cold` and `CORNER=tt`, design runs before the 5-bit pull-down code |
-| Stage jitter at the pad, tap 0, txout alone | ss_hot 6.12% UI, ss_cold 6.74% UI (met on the schematic; the drawn stage misses, next row) | schematic (controls from bench sources behind the zqdac's output resistance, pad and channel as bench parts) | 11% UI | stage bench (`make stage CORNER=...`), clean-clone CI of f0a5858, before the stage was drawn |
-| Stage jitter at the pad, tap 0, txout alone, drawn stage | ss_hot 21.34% UI, ss_cold 38.14% UI (not met, listed as txout:spec:stage_dj) | extracted layout | 11% UI | stage bench on the extraction (`make stage CORNER=...`), clean-clone CI of 19b600e; txdj on the extraction gives 20.14 and 24.42% UI (design runs) |
-| Drawn stage: DRC, LVS, area, wiring | 0 errors in the KLayout deck and in Magic's full rules; 347 merged devices and 31 ports match; 68,480 um2; 6,193 fF | extracted layout | clean, matched | signoff/txout.toml, clean-clone CI of 19b600e |
-| De-emphasis at code 15, smallest step, at the bond pad | tt 8.26, 0.345; ss_hot 8.42, 0.361; ss_cold 8.24, 0.343; ff_cold 8.00, 0.327 dB | schematic | at least 6 dB, monotonic | deemph bench (`make deemph CORNER=...`), clean-clone CI of 19b600e (the same figures as that of f0a5858) |
-| Launch level at the bond pad into 50 ohm, tap 0 | tt 48.51%, ss_hot 47.45%, ss_cold 48.32%, ff_cold 49.61% of VDD | schematic | 44.9 to 50.8% of VDD (own row) | same deemph runs |
-| txout supply power from vdd, pattern run at tap 8 | tt 7.88 mW, ss_cold 6.81 mW (9.47 and 8.16 before the cuts; listed as txout_power) | schematic | 5.0 mW (budget), 7 mW aimed at | `make power`, design runs, split by group in the design notes |
-| Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, clean-clone CI of 19b600e (the same figures as that of f0a5858) |
-| Logic bench failures, unknown outputs after reset | 0, 0 | model | 0, 0 | logic bench (`make logic`), clean-clone CI of 19b600e (the same figures as that of f0a5858) |
-| Logic flow, routed: setup and hold slack at slow and fast, routing and antenna violations, cells, area | +0.0957 and +0.4841 ns setup, +0.3865 and +0.1033 ns hold at ss 1.60 V 100 C and ff 1.95 V -40 C, 5% derate; 0 and 0; 27,193 cells, 297,478 um2; pin access and detailed routing three times | logic flow, routed, read back with its extraction | no negative slack and no violation, routed | flow bench, clean-clone CI of 19b600e (2,097 s wall and 5,395 CPU s on 8 threads beside the lanes), timed by `flow/report.tcl` |
+| Transmitter jitter at the near-end pad, tap 0 | ss_hot 8.48% UI, ss_cold 8.46% UI (5.13 and 5.61 on the schematic stage in the CI run of 19b600e) | extracted txout | 11% UI at the slow corner | txdj bench (`make txdj CORNER=...`), clean-clone CI of ca85af8 |
+| Even and odd bit, pad rise against fall crossing offset | ss_hot 505.7 and 494.4 ps, +2.42 ps; ss_cold 506.1 and 493.9 ps, +3.90 ps | extracted txout | duty error 1%, 5 ps (budget) | same txdj runs |
+| Data lead over the mux clock, flop clock to output, launch to latch output | ss_hot 160.1, 244.1, 993.1 ps; ss_cold 138.9, 235.6, 1009.7 ps | extracted txout | at least 100, at most 400 ps (plan), latch time without a bound | same txdj runs |
+| Largest predriver, mux and retimer time constant | ss_hot 121.6 ps, ss_cold 120.6 ps (the 8-unit branch's d; listed as dr3_nodes) | extracted txout | 100 ps (plan) | same txdj runs |
+| Retimer setup and hold at the closing ck_g edge, worst of the four, at the pin | ss_hot 803.9 and 56.2 ps, ss_cold 770.0 and 47.4 ps; tt 31.5 ps and ff_cold 15.9 ps of hold (listed as retimer_hold) | extracted txout | hold at least 50 ps (design margin) | same txdj runs, and `make txdj CORNER=tt` and `CORNER=ff_cold`, design runs |
+| Stage jitter at the pad, tap 0, txout alone | ss_hot 7.63% UI, ss_cold 7.71% UI | extracted layout (controls from bench sources behind the zqdac's output resistance, pad and channel as bench parts) | 11% UI | stage bench (`make stage CORNER=...`), signoff/txout.toml in the clean-clone CI of ca85af8 |
+| Drawn stage: DRC, LVS, area, wiring | 0 errors in the KLayout deck and in Magic's full rules; 355 merged devices and 31 ports match; 68,107 um2; 6,197 fF | extracted layout | clean, matched | signoff/txout.toml, clean-clone CI of ca85af8 (SIGNOFF PASS) |
+| De-emphasis at code 15, smallest step, at the bond pad | tt 8.26, 0.345; ss_hot 8.42, 0.361; ss_cold 8.24, 0.343; ff_cold 8.00, 0.327 dB | extracted txout | at least 6 dB, monotonic | deemph bench (`make deemph CORNER=...`), clean-clone CI of ca85af8 |
+| Launch level at the bond pad into 50 ohm, tap 0 | tt 48.51%, ss_hot 47.45%, ss_cold 48.32%, ff_cold 49.61% of VDD | extracted txout | 44.9 to 50.8% of VDD (own row) | same deemph runs |
+| txout supply power from vdd, pattern run at tap 8 | tt 8.05 mW (7.88 before the retimers and clock gate were rebuilt, 9.47 before the cuts; listed as txout_power) | schematic | 5.0 mW (budget), 7 mW aimed at | `make power`, design run, split by group in the design notes |
+| Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, clean-clone CI of ca85af8 |
+| Logic bench failures, unknown outputs after reset | 0, 0 | model | 0, 0 | logic bench (`make logic`), clean-clone CI of ca85af8 |
+| Logic flow, routed: setup and hold slack at slow and fast, routing and antenna violations, cells, area | +0.0957 and +0.4841 ns setup, +0.3865 and +0.1033 ns hold at ss 1.60 V 100 C and ff 1.95 V -40 C, 5% derate; 0 and 0; 27,193 cells, 297,478 um2; pin access and detailed routing three times | logic flow, routed, read back with its extraction | no negative slack and no violation, routed | flow bench, clean-clone CI of ca85af8 (1,786 s wall and 4,672 CPU s on 8 threads beside the lanes), timed by `flow/report.tcl` |
 | Strobe delay line range and largest step (tt) | 2.20 UI, 20.3 ps | schematic | 2.25 UI and 30 ps in the plan | `make dr5` |
 | Channel loss at 1 GHz, pulse response against the IFFT of S21 | 7.97 dB, 0.22% | channel model | 8 dB | `channel/check.py` |
 
@@ -199,30 +197,32 @@ written by model/synthetic.py, not a simulation result.
 | `make check` | Builds the Python environment, regenerates the channel, runs the unit tests, runs `signoff run` on every configuration in signoff/ side by side (each into its own log under build/check, printed when both end, both verdicts counted) and prints signoff/pending |
 | `make model`, `make zcal`, `make txdj`, `make deemph`, `make slicer`, `make logic` | One bench of the configuration at one corner, through `signoff sim` |
 | `make params` | Regenerates the model parameter files of the four corners in tests/cases/ |
-| `make layout` | Draws the rearranged output stage into build/layout/txout.gds, writes its circuit less the estimated wire loads for LVS, extracts it with `signoff extract` and merges its parallel devices into build/layout/txout.spice; signoff/txout.toml judges the drawing, and signoff/dq.toml does not use it until the drawn stage meets its timing |
+| `make layout` | Draws the output stage into build/layout/txout.gds, writes its circuit less the estimated wire loads for LVS, extracts it with `signoff extract` and merges its parallel devices into build/layout/txout.spice, which every bench of signoff/dq.toml and the stage bench of signoff/txout.toml simulate |
 | `make stage` | The stage's jitter bench, txout alone, at one corner (`CORNER=ss_hot`) |
 | `make stage-sources` | Measures ser8 and txclk driving txout at ss_hot and ss_cold and prints the source table of the stage bench (saved in tests/cases/stage_sources.txt) |
 | `make zcodes` | Runs calibration on the model at the four locked corners and writes benches/zcodes.toml, the codes of txdj, deemph and the trim bench (output saved in tests/cases/zcodes.txt) |
 | `make doc/txout_layout.png` | Redraws the layout picture with `layout/plot.py` |
 | `make logic-synth` | Synthesises the logic with Yosys and prints its cell count |
 | `make flow` | The logic flow: measures the I/O windows on ser8 and demux at the flow's corners, writes the SDC, takes the logic through the kit's OpenROAD flow to detailed routing (`FLOW_THROUGH=global_route` stops after global routing) and prints the slack, violations, cells, area, its CPU time, each stock step's wall and CPU time and the route step's rounds; `NUM_CORES` sets the threads (every core when unset) |
-| `make power` | txout's supply power at one corner from the 2 Gb/s pattern run at tap 8, split by group (clock gate, clock lines, retimers, muxes, predriver fronts, last stages, switch gate lines), then again with oe low and ck running |
+| `make power` | txout's supply power at one corner from the 2 Gb/s pattern run at tap 8, split by group (clock gate, clock lines, retimers, muxes, predriver fronts, last stages, switch gate lines), then again with oe low and ck running; it runs on txout's schematic with its estimated wiring, because the flat extraction has no groups to meter |
 | `make lane-effort` | The lane alone on given codes (`CODES=zcu=4,...`), with its CPU time, time points and Newton iterations |
 | `make dr1`, `make dr36`, `make dr2`, `make dr5`, `make dr13` | Design-review runs at one corner (`CORNER=ss_cold`, or a crossed corner such as `CORNER=ss:1.71:-40:low:low`) |
 
-`.ci/run` on a clean clone of commit 19b600e took 76 minutes of wall time on 8 cores and exited 0:
+`.ci/run` on a clean clone of commit ca85af8 took 59 minutes of wall time on 8 cores and exited 0:
 
 | Group | Wall time |
 |---|---|
 | Set-up, layout and unit tests (770 passed) | 6 minutes |
-| signoff/dq.toml, specification group (23 of 23 items met) | 54 minutes |
-| signoff/dq.toml, faults (4 of 4 caught) | 16 minutes |
-| signoff/txout.toml, beside dq (SIGNOFF OPEN: DRC, LVS and the layout fault pass; stage_dj missed on the extraction and listed) | 4 minutes |
+| signoff/dq.toml, specification group (23 of 23 items met) | 41 minutes |
+| signoff/dq.toml, faults (4 of 4 caught) | 12 minutes |
+| signoff/txout.toml, beside dq (SIGNOFF PASS: DRC, LVS, stage_dj and the layout fault) | 3 minutes |
 
-dq ended in SIGNOFF PASS. Its figures equal those of the run of f0a5858 in the results above, on the same circuits. The lanes
-took 1,114 to 1,589 CPU s and the block runs 370 to 899 CPU s a corner with the flow's 8 threads beside them (5,395 CPU s and
-2,097 s of wall time), against 945 to 1,431 and 283 to 648 in the run of f0a5858 (about 60 minutes in all), and the CI run of
-892694e passed in 66 minutes. CI is still over the 30 minutes that it aims at (pending item ci_time).
+dq ended in SIGNOFF PASS with txout's extraction in every bench. Its report calls each row "met on the schematic",
+although the run folders' netlists hold txout's extraction, and its notes name the other eleven blocks as simulated
+from their schematics. The lanes took 991 to 1,352 CPU s and the block runs 317 to 531 CPU s a corner with the flow's
+8 threads beside them (4,672 CPU s and 1,786 s of wall time), against 1,114 to 1,589 and 370 to 899 on the schematic
+stage in the CI run of 19b600e, which took 76 minutes. CI is still over the 30 minutes that it aims at (pending item
+ci_time).
 
 Both commands set up a fresh machine by themselves. The Python packages (numpy, scipy, matplotlib, pytest, klayout) are
 installed into build/venv from PyPI. ngspice 45, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT`, `signoff` and, for `make flow`, OpenROAD with its flow scripts under `$FLOW_HOME`
