@@ -51,7 +51,7 @@ flow: venv
 
 # Drawn output stage: layout, Magic's extraction, parallel devices merged
 # LVS compares the drawing with txout's circuit less its estimated wire loads (cw_ lines),
-# which signoff/dq.toml still simulates until the drawn stage meets its timing.
+# which only the supply split of `make power` still simulates.
 layout-gds: venv
 	$(PYTHON) layout/txout.py --out build/layout/txout.gds
 	grep -v '^cw_' cells/txout.spice > build/layout/txout_circuit.spice

@@ -45,8 +45,6 @@ DRIVERS = {
                     ckb_rise_at_ps=499.6, ckb_fall_at_ps=1012.1, clock_up_ohm=1058, clock_down_ohm=598),
 }
 
-
-
 # Output level and resistance of the zqdac at the stage's codes
 # From the zqdac schematic, +-0.1 uA pushed into each output, by `eval $(build/venv/bin/python benches/simenv.py
 # build/runs/stage/zqdac_CORNER CORNER --cells zqdac) && build/venv/bin/python benches/zqdac_rout.py` at ss_hot
