@@ -289,48 +289,105 @@ def strobe_edges(folder, name, vdd):
             "ckf_rise": measure.edges(time, data["v(ckf)"], vdd / 2, rising=True)}
 
 
-def dly_figures(folder, vdd):
-    """Pad-to-ckr delay at the simulated codes, every other code filled by adding bit weights."""
-    delays = {}
-    skews = []
-    for code in DLY_CODES:
-        edges = strobe_edges(folder, "dly%02d.dat" % code, vdd)
+def code_timing(code, edges):
+    """Pad-to-ckr delay and ckf skew at one code, or None when the line loses the strobe there.
 
-        # Pair the last edges, which the parked strobe makes unambiguous
-        # The first pulse after the park is narrowed by the channel and a long line may drop it.
-        if edges["pad_rise"].size != STROBE_CYCLES or not STROBE_CYCLES - 1 <= edges["ckr_rise"].size <= STROBE_CYCLES:
-            raise BlockRunError("code %d: %d ckr edges for %d strobe edges"
-                                % (code, edges["ckr_rise"].size, edges["pad_rise"].size))
-        # A last pulse still inside the line would leave out its ckr edge, so the run must go on
-        # well past the last ckr edge seen.
-        if edges["stop"] - edges["ckr_rise"][-1] < QUIET_END:
-            raise BlockRunError("code %d: the run ends %.0f ps after the last ckr edge"
-                                % (code, (edges["stop"] - edges["ckr_rise"][-1]) * 1e12))
-        delays[code] = float(edges["ckr_rise"][-1] - edges["pad_rise"][-1])
-        after = edges["ckf_rise"][edges["ckf_rise"] > edges["ckr_rise"][-1]]
-        if after.size == 0:
-            raise BlockRunError("code %d: no ckf edge after the last ckr edge" % code)
-        skews.append(float(after[0] - edges["ckr_rise"][-1] - PERIOD / 2))
+    The last edges are paired, because the parked strobe makes them unambiguous. The first pulse
+    after the park is narrowed by the channel and a long line may drop it, so one missing ckr
+    edge still passes. Fewer ckr edges, or no ckf edge after the last one, loses the strobe.
+    """
+    if edges["pad_rise"].size != STROBE_CYCLES:
+        raise BlockRunError("code %d: the far-end pads gave %d strobe edges for %d cycles"
+                            % (code, edges["pad_rise"].size, STROBE_CYCLES))
+    if edges["ckr_rise"].size > STROBE_CYCLES:
+        raise BlockRunError("code %d: %d ckr edges for %d strobe edges"
+                            % (code, edges["ckr_rise"].size, STROBE_CYCLES))
+    if edges["ckr_rise"].size < STROBE_CYCLES - 1:
+        return None
 
-    table, error = fill_codes(delays)
-    return table, float(np.mean(skews)), error
+    # A last pulse still inside the line would leave out its ckr edge, so the run must go on
+    # well past the last ckr edge seen.
+    if edges["stop"] - edges["ckr_rise"][-1] < QUIET_END:
+        raise BlockRunError("code %d: the run ends %.0f ps after the last ckr edge"
+                            % (code, (edges["stop"] - edges["ckr_rise"][-1]) * 1e12))
+    after = edges["ckf_rise"][edges["ckf_rise"] > edges["ckr_rise"][-1]]
+    if after.size == 0:
+        return None
+    return float(edges["ckr_rise"][-1] - edges["pad_rise"][-1]), float(after[0] - edges["ckr_rise"][-1] - PERIOD / 2)
 
 
-def fill_codes(delays):
-    """Every code from code 0 and the single-bit codes, the remainder at code 63 spread over the set bits."""
-    needed = (0, 1, 2, 4, 8, 16, 32, 63)
-    missing = [code for code in needed if code not in delays]
+def dly_timing(folder, vdd, codes):
+    """code_timing at every simulated code, read from dlyCC.dat."""
+    return {code: code_timing(code, strobe_edges(folder, "dly%02d.dat" % code, vdd)) for code in codes}
+
+
+def dly_figures(timing):
+    """Delay table, pass flags and ckf skew of the line from the codes simulated so far.
+
+    timing maps each simulated code to code_timing's result. Returns the table of 64 delays, 64
+    flags that are 1 where the strobe passes, the codes still undecided, the mean ckf skew over
+    the passing codes (None when none passes) and the bit weights' miss at the passing code with
+    the most bits set (None when no such code was simulated).
+    """
+    missing = [code for code in DLY_CODES if code not in timing]
     if missing:
-        raise BlockRunError("no strobe delay at code %s" % ", ".join(str(code) for code in missing))
-    weights = [delays[1 << bit] - delays[0] for bit in range(6)]
+        raise BlockRunError("no strobe run at code %s" % ", ".join(str(code) for code in missing))
+    delays = {code: value[0] for code, value in timing.items() if value is not None}
+    if 0 not in delays:
+        return [0.0] * 64, [0] * 64, [], None, None
+
+    # Weigh each bit
+    # A bit whose own code loses the strobe takes twice the weight of the bit below, because the
+    # line's loads are binary-weighted.
+    weights = []
+    for bit in range(6):
+        if (1 << bit) in delays:
+            weights.append(delays[1 << bit] - delays[0])
+        else:
+            weights.append(2 * weights[-1] if weights else 0.0)
     table = [delays[0] + sum(weights[bit] for bit in range(6) if (code >> bit) & 1) for code in range(64)]
-    error = delays[63] - table[63]
-    if abs(error) > SUPERPOSITION_TOLERANCE:
-        raise BlockRunError("the bit weights miss code 63 by %.1f ps" % (error * 1e12))
-    table = [value + error * bin(code).count("1") / 6 for code, value in enumerate(table)]
-    if any(later <= earlier for earlier, later in zip(table, table[1:])):
-        raise BlockRunError("the strobe delay is not monotonic over the codes")
-    return table, error
+
+    # Spread the miss at the fullest passing code over its set bits
+    error = None
+    fullest = max(delays, key=lambda code: (bin(code).count("1"), code))
+    if bin(fullest).count("1") > 1:
+        error = delays[fullest] - table[fullest]
+        if abs(error) > SUPERPOSITION_TOLERANCE:
+            raise BlockRunError("the bit weights miss code %d by %.1f ps" % (fullest, error * 1e12))
+        per_bit = error / bin(fullest).count("1")
+        table = [value + per_bit * bin(code).count("1") for code, value in enumerate(table)]
+
+    # Sort the codes by delay
+    # Every stage loads its node more at a longer delay and passes a shorter pulse, so a code
+    # passes when a simulated code of longer delay passed, and loses the strobe when one of
+    # shorter delay lost it. Codes between the two are undecided.
+    lost = [table[code] for code, value in timing.items() if value is None]
+    shortest_lost = min(lost) if lost else np.inf
+    longest_pass = max((table[code] for code in delays if table[code] < shortest_lost), default=-np.inf)
+    passes, undecided = [], []
+    for code in range(64):
+        if code in timing:
+            passes.append(int(timing[code] is not None))
+        elif table[code] <= longest_pass:
+            passes.append(1)
+        elif table[code] >= shortest_lost:
+            passes.append(0)
+        else:
+            passes.append(0)
+            undecided.append(code)
+    passing = [table[code] for code in range(64) if passes[code]]
+    if any(later <= earlier for earlier, later in zip(passing, passing[1:])):
+        raise BlockRunError("the strobe delay is not monotonic over the passing codes")
+    skew = float(np.mean([value[1] for value in timing.values() if value is not None]))
+    return table, passes, sorted(undecided, key=lambda code: table[code]), skew, error
+
+
+def probe_codes(table, undecided, count):
+    """Up to count undecided codes spread evenly in delay between the last pass and the first loss."""
+    if len(undecided) <= count:
+        return list(undecided)
+    picks = np.linspace(0, len(undecided) - 1, count + 2)[1:-1]
+    return sorted({undecided[int(round(pick))] for pick in picks}, key=lambda code: table[code])
 
 
 def min_pulse_figure(folder, vdd):

@@ -26,17 +26,20 @@ KEYS = {
     "zq": ("corner_vdd", "corner_temp", "r_unit_pu", "r_unit_pd", "r_zq_pu", "r_zq_pd", "zq_offset_v",
            "zq_settle_s", "rzq_ohm"),
     "tx": ("pulse_dt", "pulse_main", "pulse_r_ohm", "xtalk_a", "xtalk_b", "pulse_dram", "dram_vddq", "rx_delay_s"),
-    "strobe": ("strobe_launch_s", "dly_s", "ckf_skew_s", "strobe_min_pulse_s", "rj_rms_s", "strobe_edges"),
+    "strobe": ("strobe_launch_s", "dly_s", "dly_pass", "ckf_skew_s", "strobe_min_pulse_s", "rj_rms_s",
+               "strobe_edges"),
     "rx": ("vref_v", "trim_v", "slicer_offset_v", "slicer_sigma_v", "slicer_noise_v", "slicer_aperture_s",
            "sample_offset_s"),
 }
-STROBE_TIMING = ("strobe_launch_s", "dly_s", "ckf_skew_s")
+STROBE_TIMING = ("strobe_launch_s", "dly_s", "dly_pass", "ckf_skew_s")
 CODES = ("zcu", "zpu", "zcd", "zpd", "tap", "vsel", "trim0", "trim1", "dly")
 CODE_WIDTHS = {"zcu": 4, "zpu": 6, "zcd": 5, "zpd": 6, "tap": 4, "vsel": 5, "trim0": 5, "trim1": 5, "dly": 6,
                "zq_zcu": 4, "zq_zpu": 6, "zq_zcd": 5, "zq_zpd": 6}
 TABLE_SIZES = {"r_unit_pu": 1024, "r_unit_pd": 2048, "r_zq_pu": 1024, "r_zq_pd": 2048}
 MODEL_FIGURES = ("eye_height_mv", "eye_width_ui", "margin_ui", "rj_rms_ps", "noise_rms_mv", "sample_offset_ui")
 UI = 500e-12
+PROBE_ROUNDS = 3
+PROBE_CODES = 6
 ASSUMPTIONS = (
     "slicer_sigma_v, slicer_noise_v and rj_rms_s are assumptions, not measured: the transient runs",
     "are noiseless and a mismatch sample needs a run of its own. 7.9 mV is the slicer input pair's",
@@ -211,6 +214,7 @@ def block_runs(env, run_dir, parts=None, jobs=2, stand_in=None):
         for key, response in tx.xtalk_figures(folder, xtalk_probes, aggressors, pulse["pulse_main"].max()).items():
             values[key] = list(response)
     lost = 0
+    closed = None
     if "strobe" in parts:
         values.update(launch_values(folder, launch_probes, vdd, t50, launch_name, launch_cycles,
                                     strobe.LAUNCH_FIRST + further))
@@ -218,15 +222,14 @@ def block_runs(env, run_dir, parts=None, jobs=2, stand_in=None):
         if terms is not None:
             # A strobe that lost edges closes the model's eye, so its delay table may be left out
             try:
-                delays, skew, error = strobe.dly_figures(folder, vdd)
+                dly = strobe_codes(env, folder, terms, vdd, jobs, logs)
             except BlockRunError as failure:
                 if not lost:
                     raise
                 progress("the strobe delay table is not measured on the strobe that lost edges: %s" % failure)
             else:
-                progress("pad to ckr %.1f to %.1f ps over the codes, bit weights miss code 63 by %.1f ps"
-                         % (delays[0] * 1e12, delays[-1] * 1e12, error * 1e12))
-                values.update(dly_s=delays, ckf_skew_s=skew)
+                values.update(dly["values"])
+                closed = dly["header"]
         elif not lost:
             raise ChainError("%s, although every launch edge kept its place at the far end" % unsettled)
         values.update(strobe_min_pulse_s=strobe.min_pulse_figure(folder, vdd), rj_rms_s=rx.RJ_RMS_S)
@@ -256,6 +259,8 @@ def block_runs(env, run_dir, parts=None, jobs=2, stand_in=None):
         absent = [key for key in STROBE_TIMING if key not in values]
         if absent:
             header.append("Not measured on the strobe that lost edges: %s." % ", ".join(absent))
+    if closed:
+        header += closed
     simulated = [key for part in parts for key in KEYS[part]]
     missing = [key for part in PARTS if part not in parts for key in KEYS[part] if key not in values]
     if missing:
@@ -270,12 +275,76 @@ def block_runs(env, run_dir, parts=None, jobs=2, stand_in=None):
             values[key] = stored[key]
         header.append("Not simulated in this run, copied from %s: %s"
                       % (os.path.relpath(source, ROOT), ", ".join(missing)))
-    unexpected = [key for key in simulated if key not in values and not (lost and key in STROBE_TIMING)]
+    dead = lost or values.get("dly_pass") == [0] * 64
+    unexpected = [key for key in simulated if key not in values and not (dead and key in STROBE_TIMING)]
     if unexpected:
         raise ChainError("the block runs gave no %s" % ", ".join(unexpected))
     os.makedirs(os.path.join(env["SIGNOFF_DIR"], "model"), exist_ok=True)
     ordered = {key: values[key] for part in PARTS for key in KEYS[part] if key in values}
     return write_params(os.path.join(env["SIGNOFF_DIR"], "model", "params.txt"), ordered, header)
+
+
+def strobe_codes(env, folder, terms, vdd, jobs, logs):
+    """Delay table of the line and the codes that pass the strobe, with probe runs between the last pass and the first loss.
+
+    Returns the parameter entries and the header lines that say which codes lose the strobe.
+    """
+    timing = strobe.dly_timing(folder, vdd, strobe.DLY_CODES)
+    table, passes, undecided, skew, error = strobe.dly_figures(timing)
+
+    # Probe the codes between the last pass and the first loss
+    for number in range(PROBE_ROUNDS):
+        if not undecided:
+            break
+        picks = strobe.probe_codes(table, undecided, PROBE_CODES)
+        progress("the strobe is lost above %.1f ps, so the line runs at codes %s"
+                 % (min(table[code] for code, value in timing.items() if value is None) * 1e12,
+                    ", ".join(str(code) for code in picks)))
+        decks = []
+        for half, subset in enumerate((picks[0::2], picks[1::2])):
+            if subset:
+                name = "dly_probe%d_%d" % (number, half)
+                strobe.dly_deck(env, folder, "sweep", terms, subset).write(os.path.join(folder, name + ".sp"))
+                decks.append((name, os.path.join(folder, name + ".sp")))
+        logs.update(run_decks(decks, jobs))
+        timing.update(strobe.dly_timing(folder, vdd, picks))
+        table, passes, undecided, skew, error = strobe.dly_figures(timing)
+
+    # Report the codes that lose the strobe
+    lost_codes = [code for code in range(64) if not passes[code]]
+    header = []
+    if not lost_codes:
+        progress("pad to ckr %.1f to %.1f ps over the codes, bit weights miss code 63 by %.1f ps"
+                 % (table[0] * 1e12, table[-1] * 1e12, error * 1e12))
+        return {"values": dict(dly_s=table, dly_pass=passes, ckf_skew_s=skew), "header": header}
+    ranges = code_ranges(lost_codes)
+    progress("the strobe path loses the strobe at dly %s (%d of 64 codes, runs at codes %s)"
+             % (ranges, len(lost_codes), ", ".join(str(code) for code in sorted(timing))))
+    if skew is None:
+        header.append("The strobe path loses the strobe at every dly code, so the model closes its eye.")
+        return {"values": dict(dly_pass=passes), "header": header}
+    header.append("The strobe path loses the strobe at dly %s (%d of 64 codes), so the model's slicers"
+                  % (ranges, len(lost_codes)))
+    header.append("receive no data there. Each other code passes it, from runs at codes %s."
+                  % ", ".join(str(code) for code in sorted(timing)))
+    if undecided:
+        header.append("After %d probe rounds, codes %s are still undecided and are taken as lost."
+                      % (PROBE_ROUNDS, code_ranges(undecided)))
+    header.append("dly_s at a lost code comes from the bit weights and only paces rck in the model.")
+    if error is None:
+        header.append("No passing code with more than one bit set was run, so the bit weights are not checked.")
+    return {"values": dict(dly_s=table, dly_pass=passes, ckf_skew_s=skew), "header": header}
+
+
+def code_ranges(codes):
+    """Codes as runs, for example 33 to 63 or 5, 7 to 9."""
+    runs = []
+    for code in sorted(codes):
+        if runs and code == runs[-1][1] + 1:
+            runs[-1][1] = code
+        else:
+            runs.append([code, code])
+    return ", ".join("%d" % first if first == last else "%d to %d" % (first, last) for first, last in runs)
 
 
 def launch_values(folder, probes, vdd, t50, name, cycles, first):
@@ -489,11 +558,15 @@ def main():
         run_dir = env["SIGNOFF_DIR"]
         progress("corner %s" % env["SIGNOFF_CORNER"])
         params = block_runs(env, run_dir, jobs=args.jobs)
-        lost, counted = strobe_loss(read_params(params))
-        if lost and args.command == "lane":
-            raise ChainError("the strobe lost %d of %d edges at the far end, so a transistor lane on the codes "
-                             "trained behind it has no meaning" % (lost, counted))
         codes, figures = train(env, params, run_dir)
+        values = read_params(params)
+        lost, counted = strobe_loss(values)
+        passes = values.get("dly_pass", [0] * 64)
+        if args.command == "lane" and (lost or not passes[codes["dly"]]):
+            # Run the lane on a lost strobe all the same, so that its errors measure the miss
+            reason = "the strobe lost %d of %d edges at the far end" % (lost, counted) if lost else \
+                "the strobe path loses the strobe at dly %d" % codes["dly"]
+            progress("%s, so the lane runs on the codes that training left and counts its errors" % reason)
         if args.command == "lane":
             import lane
             progress("transistor lane with the trained codes")

@@ -1043,6 +1043,11 @@ A case statement on a string in the bench
   and took the first branch for every case name (``VVP ERROR: %cmp/u operand
   width mismatch``). The bench chooses its case with ``if`` on string equality.
 
+A conditional operator on strings in the model
+  Icarus 13 ended the model with a segmentation fault, and no message, when
+  the reason for a closed eye was chosen between two string function calls
+  with ``?:``. The model sets the string with ``if`` and ``else``.
+
 An 80 mV eye from eye_scale lies below every vref tap
   The small-eye case scales the data pulse with ``+eye_scale`` until the eye
   of DQ 0 is 80 mV (eye_scale 0.172 with the typed-in typical parameters,
@@ -1532,6 +1537,27 @@ Bit weights of dqsdly do not add exactly
   because the bits share their side-net drivers. The remainder is spread over
   the set bits so that code 63 is exact, and a remainder above 25 ps stops the
   run.
+
+Strobe lost at the top dly codes
+  On the extraction of the first drawn stage (commit fc8d1ae), the strobe
+  pair's drawn transmitters passed pulses at ss_cold that dqsdly could not
+  carry at its longest codes. The delay sweep found no ckr edge for four
+  strobe edges at code 63, and the chain stopped there, so no model or lane
+  ran at that corner. A longer delay loads every stage more and narrows the
+  pulse further, so a code passes when a longer one passed and loses the
+  strobe when a shorter one lost it. The chain now reads each swept code as
+  passing or lost and runs up to three probe rounds of six codes between the
+  last pass and the first loss. A bit whose own code is lost takes twice the
+  weight of the bit below, because the line's loads are binary-weighted. The
+  parameter file carries one dly_pass flag for each code. In the model a lost
+  code gives the slicers no data, so training finds its window among the
+  passing codes, and a trained code that is lost closes the model's eye. The
+  lane runs on a lost strobe all the same and prints its errors. On the old
+  drawing at ss_cold the sweep and two probe rounds (codes 37 to 58, then 42
+  to 44, about 56 CPU s) put the loss at codes 44 to 63.
+  tests/cases/dly_edges_lost.txt keeps the edges of those runs, written by
+  benches/dly_edges.py. The kept drawing passes the strobe at every code and
+  corner (``make params`` on the extraction of c7a02e1).
 
 A far-end strobe still settling under a slow pull-up
   With the last pull-up predriver NMOS at a tenth of its width (the

@@ -724,8 +724,11 @@ extraction, and by txdj and lane runs on the extraction of the drawing of
        (design notes) give the even bit 504 ps at ss_cold, so the strobe
        keeps its edges, and the lanes ran on the extraction at all four
        corners with 256 bits and no error each (clean-clone CI run of
-       ca85af8, figures in the README). The
-       chain's measure of a lost strobe is not built (strobe_lost_codes).
+       ca85af8, figures in the README). The chain finds which dly codes
+       pass the strobe, the model and training keep to them and the lane
+       runs on a lost strobe all the same (design notes, "Strobe lost at the
+       top dly codes"). tests/test_strobe_codes.py replays the ss_cold delay
+       sweep of the first drawing, which loses codes 44 to 63.
    * - DR44
      - The stage was sized against wire estimates two to five times below
        the drawing's.

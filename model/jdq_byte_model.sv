@@ -60,13 +60,13 @@ module jdq_byte_model #(
 
   // Parameter keys
   localparam int  PULSE_CAP = 16384;
-  localparam int  KEYS = 30;
+  localparam int  KEYS = 31;
   localparam int  K_VDD = 0, K_TEMP = 1, K_PU = 2, K_PD = 3, K_ZQOFF = 4, K_RZQ = 5,
                   K_DT = 6, K_MAIN = 7, K_ROHM = 8, K_XA = 9, K_XB = 10, K_DRAM = 11,
                   K_DRAMVDD = 12, K_VREF = 13, K_TRIM = 14, K_SOFF = 15, K_SSIG = 16,
                   K_SNOISE = 17, K_SAPER = 18, K_LAUNCH = 19, K_DLY = 20, K_CKF = 21,
                   K_MINPULSE = 22, K_RXDLY = 23, K_SAMPLE = 24, K_RJ = 25, K_ZQPU = 26,
-                  K_ZQPD = 27, K_EDGES = 28, K_ZQSETTLE = 29;
+                  K_ZQPD = 27, K_EDGES = 28, K_ZQSETTLE = 29, K_DLYPASS = 30;
 
   function string key_name(input int id);
     case (id)
@@ -100,6 +100,7 @@ module jdq_byte_model #(
       K_ZQPD: return "r_zq_pd";
       K_EDGES: return "strobe_edges";
       K_ZQSETTLE: return "zq_settle_s";
+      K_DLYPASS: return "dly_pass";
       default: return "";
     endcase
   endfunction
@@ -110,7 +111,7 @@ module jdq_byte_model #(
       K_PU, K_ZQPU: return 1024;
       K_PD, K_ZQPD: return 2048;
       K_VREF, K_TRIM: return 32;
-      K_DLY: return 64;
+      K_DLY, K_DLYPASS: return 64;
       K_EDGES: return 2;
       K_MAIN, K_XA, K_XB, K_DRAM: return 0;
       default: return 1;
@@ -136,7 +137,7 @@ module jdq_byte_model #(
       K_LAUNCH: return -2e-9;
       K_CKF: return -250e-12;
       K_SAMPLE: return -500e-12;
-      K_EDGES: return 0.0;
+      K_EDGES, K_DLYPASS: return 0.0;
       K_ZQSETTLE: return 1e-9;
       default: return 0.0;
     endcase
@@ -169,6 +170,7 @@ module jdq_byte_model #(
       K_RJ: return 50e-12;
       K_EDGES: return 1000.0;
       K_ZQSETTLE: return 1e-5;
+      K_DLYPASS: return 1.0;
       default: return 0.0;
     endcase
   endfunction
@@ -266,11 +268,12 @@ module jdq_byte_model #(
   int    seed = 1;
   real   rzq_ohm, zq_settle, rdrv_force, rodt_force, eye_scale;
   int    edges_launched, edges_kept;
-  bit    strobe_lost;
+  bit    strobe_lost, launch_lost;
+  bit    dly_passes [0:63];
 
   // Timing keys of the strobe, which a strobe that lost edges may come without
   function bit strobe_timing(input int id);
-    return id == K_LAUNCH || id == K_DLY || id == K_CKF;
+    return id == K_LAUNCH || id == K_DLY || id == K_CKF || id == K_DLYPASS;
   endfunction
 
   task check_key(input string path, input int id);
@@ -342,7 +345,20 @@ module jdq_byte_model #(
              path, p(K_EDGES, 0), p(K_EDGES, 1));
     edges_launched = $rtoi(p(K_EDGES, 0));
     edges_kept = $rtoi(p(K_EDGES, 1));
-    strobe_lost = edges_kept < edges_launched;
+    launch_lost = edges_kept < edges_launched;
+    strobe_lost = launch_lost;
+
+    // Check the codes that pass the strobe, because a line that passes none needs no timing either
+    if (!launch_lost) begin
+      check_key(path, K_DLYPASS);
+      strobe_lost = 1;
+      for (int code = 0; code < 64; code++) begin
+        if (p(K_DLYPASS, code) != 0 && p(K_DLYPASS, code) != 1)
+          $fatal(1, "model: %s: dly_pass %0d is %g, not 0 or 1", path, code, p(K_DLYPASS, code));
+        dly_passes[code] = p(K_DLYPASS, code) == 1;
+        if (dly_passes[code]) strobe_lost = 0;
+      end
+    end
 
     // Check that every other key and index is there
     for (id = 0; id < KEYS; id++)
@@ -492,11 +508,17 @@ module jdq_byte_model #(
 
   // Invariants of the parameter file
   task check_params();
+    int last_pass;
     if ($abs(UI / dt - $rtoi(UI / dt + 0.5)) > 1e-6 * UI / dt)
       $fatal(1, "model: pulse_dt %g s does not divide the UI", dt);
-    for (int code = 1; code < 64 && count[K_DLY] != 0; code++)
-      assert (p(K_DLY, code) > p(K_DLY, code - 1))
-        else $fatal(1, "model: dly_s is not monotonic at code %0d", code);
+    // A code that loses the strobe only paces rck, so its delay may be an estimate
+    last_pass = -1;
+    for (int code = 0; code < 64 && count[K_DLY] != 0; code++) begin
+      if (last_pass >= 0 && dly_passes[code])
+        assert (p(K_DLY, code) > p(K_DLY, last_pass))
+          else $fatal(1, "model: dly_s is not monotonic at code %0d", code);
+      if (dly_passes[code]) last_pass = code;
+    end
     for (int code = 1; code < 32; code++)
       assert (p(K_VREF, code) > p(K_VREF, code - 1))
         else $fatal(1, "model: vref_v is not monotonic at code %0d", code);
@@ -507,6 +529,7 @@ module jdq_byte_model #(
   endtask
 
   function string strobe_reason();
+    if (!launch_lost) return "the strobe path loses the strobe at every dly code";
     return $sformatf("the strobe lost %0d of %0d edges at the far end", edges_launched - edges_kept,
                      edges_launched);
   endfunction
@@ -802,7 +825,7 @@ module jdq_byte_model #(
         if (!codes_known[g]) return 1'bx;
 
         // Answer at random on data after a strobe that lost edges, because its demux slips
-        if (strobe_lost && !cal[g]) begin
+        if ((strobe_lost || !dly_passes[dly[g*6 +: 6]]) && !cal[g]) begin
           noise_index = noise_index == NOISE_SAMPLES - 1 ? 0 : noise_index + 1;
           return unit_noise[noise_index] > 0;
         end
@@ -1078,6 +1101,7 @@ module jdq_byte_model #(
     real threshold [0:1];
     int  s, n, start, peak, best, index, phase, lag, shift, row, x_row_a, x_row_b;
     bit  found;
+    string reason;
 
     if (!loaded || dq < 0 || dq >= NDQ || !codes_known[dq])
       $fatal(1, "model: report_eye(%0d) needs a DQ whose codes are known", dq);
@@ -1126,9 +1150,11 @@ module jdq_byte_model #(
     // Close the eye behind a strobe that lost edges
     // The data eye is still printed for reference, but no instant samples it, so the margin is
     // that of a closed eye and the sampling instant is taken half a UI from the centre.
-    if (strobe_lost) begin
+    if (strobe_lost || !dly_passes[dly[dq*6 +: 6]]) begin
+      if (strobe_lost) reason = strobe_reason();
+      else reason = $sformatf("the strobe path loses the strobe at dly %0d", dly[dq*6 +: 6]);
       $display("model: %s, so the eye is closed (the data alone gives %.2f mV and %.3f UI at vref)",
-               strobe_reason(), 1e3 * (eye_high[peak] - eye_low[peak]), width);
+               reason, 1e3 * (eye_high[peak] - eye_low[peak]), width);
       $display("model.eye_height_mv = %.2f", 0.0);
       $display("model.eye_width_ui = %.3f", 0.0);
       $display("model.margin_ui = %.3f", -0.5);

@@ -103,6 +103,7 @@ def typical():
         "slicer_aperture_s": [20e-12],
         "strobe_launch_s": [260e-12],
         "dly_s": dly,
+        "dly_pass": [1] * 64,
         "ckf_skew_s": [3e-12],
         "strobe_min_pulse_s": [150e-12],
         "rx_delay_s": [30e-12],

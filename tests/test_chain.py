@@ -392,44 +392,6 @@ def test_step_t50_refuses_no_step():
         strobe.step_t50(np.zeros(200), 10e-12)
 
 
-def test_fill_codes_known_answer():
-    delays = {code: 1e-9 + code * 10e-12 for code in (0, 1, 2, 4, 8, 16, 32, 63)}
-    table, error = strobe.fill_codes(delays)
-    assert error == pytest.approx(0.0, abs=1e-15)
-    assert table[37] == pytest.approx(1.37e-9)
-    assert len(table) == 64
-
-
-def test_fill_codes_refuses_large_remainder():
-    delays = {code: 1e-9 + code * 100e-12 for code in (0, 1, 2, 4, 8, 16, 32)}
-    delays[63] = 1e-9 + 6.3e-9 + 30e-12
-    with pytest.raises(BlockRunError):
-        strobe.fill_codes(delays)
-    delays[63] = 1e-9 + 6.3e-9 + 20e-12
-    assert strobe.fill_codes(delays)[1] == pytest.approx(20e-12)
-
-
-def test_fill_codes_spreads_small_remainder():
-    delays = {code: 1e-9 + code * 10e-12 for code in (0, 1, 2, 4, 8, 16, 32)}
-    delays[63] = 1e-9 + 630e-12 + 3e-12
-    table, error = strobe.fill_codes(delays)
-    assert error == pytest.approx(3e-12)
-    assert table[63] == pytest.approx(delays[63])
-    assert table[32] == pytest.approx(delays[32] + 0.5e-12)
-
-
-@pytest.mark.parametrize("change", [
-    lambda d: d.pop(16),
-    lambda d: d.update({32: d[0] + 100e-12}),
-    lambda d: d.update({63: d[63] + 18e-12}),
-])
-def test_fill_codes_refuses(change):
-    delays = {code: 1e-9 + code * 10e-12 for code in (0, 1, 2, 4, 8, 16, 32, 63)}
-    change(delays)
-    with pytest.raises(BlockRunError):
-        strobe.fill_codes(delays)
-
-
 def write_launch(path, amplitude=lambda cycle: 0.42, vectors=("v(ck)", "v(stf)", "v(scf)"), stop=10e-9,
                  complement=None):
     # Far-end strobe pads: parked, then a smooth 1 GHz strobe whose rising crossings fall at 3.3 + k ns

@@ -243,19 +243,3 @@ def test_training_behind_a_lost_strobe_times_out_with_safe_codes(tmp_path):
     assert "status.train = 2" in output and "status.align = 2" in output
     assert (codes["tap"], codes["vsel"], codes["dly"]) == (0, 20, 32)
     assert values["eye_width_ui"] == 0.0 and values["eye_height_mv"] == 0.0
-
-
-def test_lane_refuses_a_strobe_that_lost_edges(tmp_path, monkeypatch, capsys):
-    values = synthetic.typical()
-    values["strobe_edges"] = [5, 4]
-    params = chain.write_params(str(tmp_path / "params.txt"), values, ["test input"])
-    monkeypatch.setattr(chain.benchenv, "environment",
-                        lambda *args: {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "ss_hot"})
-    monkeypatch.setattr(chain, "block_runs", lambda *args, **kwargs: params)
-    monkeypatch.setattr(chain, "train", lambda *args, **kwargs: pytest.fail("training ran behind a lost strobe"))
-    monkeypatch.setattr(sys, "argv", ["chain.py", "lane"])
-    print("test_strobe_edges: lane command on a strobe that lost edges", flush=True)
-    with pytest.raises(SystemExit) as stop:
-        chain.main()
-    assert stop.value.code == 1
-    assert "the strobe lost 1 of 5 edges at the far end" in capsys.readouterr().err
