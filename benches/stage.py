@@ -14,6 +14,7 @@ import measure  # noqa: E402
 import txdj  # noqa: E402
 from lane import Deck, run  # noqa: E402
 
+DATA = ("ev", "od", "evp", "odp")
 UI = 500e-12
 PERIOD = 2 * UI
 FIRST_RISE = 1e-9
@@ -28,30 +29,46 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 # Printed by benches/stage_sources.py through `make stage-sources`, from ser8 and txclk driving txout's
 # extraction (PRBS7 words, 2 ps steps) and DC sweeps of their output inverters. tests/test_stage.py
 # holds this table to the saved output in tests/cases/stage_sources.txt. The resistances are the pull-up
-# and pull-down equivalents over half the swing. The ramps (20-80% times), the data delay and the clock
-# edges' times are fitted so that the stage's pins here see the mean edges and crossings that ser8 and
-# txclk gave them. Ramps equal to the pins' own edges came out 1 to 12 ps slower behind the source
-# resistance, and centred clock edges left ck high for 491 ps at ss_cold, where txclk gives 500 ps.
-# The data delay runs from the ck rise to the data crossing at the pins, and each clock time runs from
-# the centre of the ck rise to the centre of the named edge (ckb's fall closes the period). The four
-# streams reach the pins with different edges (falls of 86 to 161 ps at ss_hot) and every stream takes
-# the mean, because the retimers take the data about half a ck period after it settles.
+# and pull-down equivalents over half the swing. Each stream has its own ramps (20-80% times) and its
+# own launch for a rise and for a fall, because ser8's launch is set by the stream and the direction of
+# its edge (at ss_hot ev rises 300 to 303 ps and falls 381 to 382 ps after the ck rise, and no stream
+# spreads by more than 3 ps in one direction). A launch runs from the ck rise to the crossing at the pin,
+# and each clock time from the centre of the ck rise to the centre of the named edge (ckb's fall closes
+# the period). The ramps and times are fitted so that the stage's pins here see the mean edges and
+# crossings that ser8 and txclk gave them. Ramps equal to the pins' own edges came out up to 15 ps slower
+# behind the source resistance, and centred clock edges brought ck's fall 16 ps early at ss_cold.
 DRIVERS = {
-    "ss_hot": dict(data_rise_ps=120.9, data_fall_ps=108.2, data_delay_ps=313.8, data_up_ohm=4530,
-                   data_down_ohm=4202, clock_rise_ps=86.4, clock_fall_ps=65.6, ck_fall_at_ps=500.3,
-                   ckb_rise_at_ps=499.4, ckb_fall_at_ps=1000.0, clock_up_ohm=875, clock_down_ohm=730),
-    "ss_cold": dict(data_rise_ps=125.7, data_fall_ps=90.3, data_delay_ps=328.5, data_up_ohm=5509,
-                    data_down_ohm=3297, clock_rise_ps=92.7, clock_fall_ps=52.9, ck_fall_at_ps=512.2,
-                    ckb_rise_at_ps=499.6, ckb_fall_at_ps=1012.1, clock_up_ohm=1058, clock_down_ohm=598),
+    "ss_hot": dict(ev_rise_ps=145.7, ev_fall_ps=149.1, ev_rise_at_ps=286.6, ev_fall_at_ps=372.0,
+                   od_rise_ps=124.7, od_fall_ps=126.1, od_rise_at_ps=261.1, od_fall_at_ps=325.2,
+                   evp_rise_ps=110.2, evp_fall_ps=82.9, evp_rise_at_ps=290.4, evp_fall_at_ps=252.9,
+                   odp_rise_ps=98.8, odp_fall_ps=79.5, odp_rise_at_ps=385.0, odp_fall_at_ps=317.4,
+                   data_up_ohm=4530, data_down_ohm=4202, clock_up_ohm=875, clock_down_ohm=730,
+                   clock_rise_ps=86.4, clock_fall_ps=65.6,
+                   ck_fall_at_ps=500.3, ckb_rise_at_ps=499.4, ckb_fall_at_ps=1000.0),
+    "ss_cold": dict(ev_rise_ps=144.5, ev_fall_ps=128.8, ev_rise_at_ps=285.9, ev_fall_at_ps=405.7,
+                    od_rise_ps=126.8, od_fall_ps=109.7, od_rise_at_ps=265.2, od_fall_at_ps=351.8,
+                    evp_rise_ps=125.2, evp_fall_ps=64.6, evp_rise_at_ps=322.7, evp_fall_at_ps=250.2,
+                    odp_rise_ps=111.4, odp_fall_ps=61.4, odp_rise_at_ps=430.1, odp_fall_at_ps=309.4,
+                    data_up_ohm=5509, data_down_ohm=3297, clock_up_ohm=1058, clock_down_ohm=598,
+                    clock_rise_ps=92.7, clock_fall_ps=52.9,
+                    ck_fall_at_ps=512.2, ckb_rise_at_ps=499.6, ckb_fall_at_ps=1012.1),
+    "ff_cold": dict(ev_rise_ps=99.4, ev_fall_ps=86.4, ev_rise_at_ps=155.5, ev_fall_at_ps=207.9,
+                    od_rise_ps=86.9, od_fall_ps=71.9, od_rise_at_ps=144.9, od_fall_at_ps=183.8,
+                    evp_rise_ps=88.2, evp_fall_ps=43.9, evp_rise_at_ps=172.6, evp_fall_at_ps=141.0,
+                    odp_rise_ps=76.1, odp_fall_ps=42.2, odp_rise_at_ps=221.5, odp_fall_at_ps=173.8,
+                    data_up_ohm=3653, data_down_ohm=2253, clock_up_ohm=661, clock_down_ohm=405,
+                    clock_rise_ps=62.0, clock_fall_ps=40.5,
+                    ck_fall_at_ps=507.3, ckb_rise_at_ps=499.6, ckb_fall_at_ps=1007.1),
 }
 
 # Output level and resistance of the zqdac at the stage's codes
 # From the zqdac schematic, +-0.1 uA pushed into each output, by `eval $(build/venv/bin/python benches/simenv.py
-# build/runs/stage/zqdac_CORNER CORNER --cells zqdac) && build/venv/bin/python benches/zqdac_rout.py` at ss_hot
-# and ss_cold. The lines that txctl passes vctlp or vctln to take the same source.
+# build/runs/stage/zqdac_CORNER CORNER --cells zqdac) && build/venv/bin/python benches/zqdac_rout.py` at ss_hot,
+# ss_cold and ff_cold. The lines that txctl passes vctlp or vctln to take the same source.
 ZQDAC = {
     "ss_hot": dict(zpu=42, zpd=45, vctlp_v=0.1572, vctlp_ohm=54150, vctln_v=1.5901, vctln_ohm=57500),
     "ss_cold": dict(zpu=39, zpd=51, vctlp_v=0.1828, vctlp_ohm=48565, vctln_v=1.6285, vctln_ohm=47100),
+    "ff_cold": dict(zpu=30, zpd=41, vctlp_v=0.2796, vctlp_ohm=45030, vctln_v=1.7238, vctln_ohm=45900),
 }
 
 
@@ -98,12 +115,15 @@ def streams(bits):
     return dict(ev=even, od=odd, evp=[1 - bit for bit in before], odp=[1 - bit for bit in even])
 
 
-def changes(levels, first, initial):
-    """Return (time, level) pairs that set level k at first + k * PERIOD, after the initial level."""
+def changes(levels, first, initial, rise_at=0.0, fall_at=0.0):
+    """Return (time, level) pairs that set level k at first + k * PERIOD, after the initial level.
+
+    A change to 1 comes rise_at later and a change to 0 fall_at later.
+    """
     result = [(0.0, initial)]
     for period, level in enumerate(levels):
         if level != result[-1][1]:
-            result.append((first + period * PERIOD, level))
+            result.append((first + period * PERIOD + (rise_at if level else fall_at), level))
     return result
 
 
@@ -238,10 +258,10 @@ def drive_inputs(deck, edges, bits, vdd):
                edges["clock_up_ohm"], edges["clock_down_ohm"])
 
     # Launch every stream on the ck rise a period ahead of its selection, as ser8 does
-    first = FIRST_RISE - PERIOD + edges["data_delay_ps"] * 1e-12
     for net, levels in streams(bits).items():
-        points = ramps(changes(levels, first, levels[0]), edges["data_rise_ps"] * 1e-12,
-                       edges["data_fall_ps"] * 1e-12, vdd)
+        rise_at, fall_at = (edges["%s_%s_at_ps" % (net, edge)] * 1e-12 for edge in ("rise", "fall"))
+        timed = changes(levels, FIRST_RISE - PERIOD, levels[0], rise_at, fall_at)
+        points = ramps(timed, edges["%s_rise_ps" % net] * 1e-12, edges["%s_fall_ps" % net] * 1e-12, vdd)
         source(deck, net, points, edges["data_up_ohm"], edges["data_down_ohm"])
 
 
@@ -285,7 +305,7 @@ def build(env, codes, edges, zqdac, bits, tmax, table, nodes):
     tstop = FIRST_RISE + len(bits) * UI + 1e-9
     saved = ["v(dqn)", "v(ck)", "v(ev)"] + list(nodes.values())
     deck.add(".save %s" % " ".join(saved),
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=16",
              "tran 1p %g 0 %g" % (tstop, tmax),
              "wrdata %s %s" % (table, " ".join(saved)),
              "rusage all", "quit", ".endc")
@@ -311,12 +331,15 @@ def main():
     nodes = probes(env["SIGNOFF_NETLIST"])
     print("stage: corner %s, codes zcu %d zpu %d zcd %d zpd %d, tap 0" % (
         corner, codes["zcu"], codes["zpu"], codes["zcd"], codes["zpd"]), flush=True)
-    print("stage: data edges %.1f/%.1f ps behind %d/%d ohm, clock edges %.1f/%.1f ps behind %d/%d ohm" % (
-        edges["data_rise_ps"], edges["data_fall_ps"], edges["data_up_ohm"], edges["data_down_ohm"],
-        edges["clock_rise_ps"], edges["clock_fall_ps"], edges["clock_up_ohm"], edges["clock_down_ohm"]),
-        flush=True)
-    print("stage: data %.1f ps after the ck rise, ck falls at %.1f ps, ckb rises at %.1f ps and falls at %.1f ps"
-          % tuple(edges[name] for name in ("data_delay_ps",) + CLOCK_TIMES), flush=True)
+    for net in DATA:
+        print("stage: %s edges %.1f/%.1f ps, rising %.1f ps and falling %.1f ps after the ck rise" % (
+            net, *(edges["%s_%s" % (net, name)] for name in ("rise_ps", "fall_ps", "rise_at_ps", "fall_at_ps"))),
+            flush=True)
+    print("stage: data behind %d/%d ohm, clock edges %.1f/%.1f ps behind %d/%d ohm" % (
+        edges["data_up_ohm"], edges["data_down_ohm"], edges["clock_rise_ps"], edges["clock_fall_ps"],
+        edges["clock_up_ohm"], edges["clock_down_ohm"]), flush=True)
+    print("stage: ck falls at %.1f ps, ckb rises at %.1f ps and falls at %.1f ps"
+          % tuple(edges[name] for name in CLOCK_TIMES), flush=True)
     print("stage: vctlp %.4f V behind %.0f ohm, vctln %.4f V behind %.0f ohm" % (
         zqdac["vctlp_v"], zqdac["vctlp_ohm"], zqdac["vctln_v"], zqdac["vctln_ohm"]), flush=True)
 

@@ -17,13 +17,15 @@ import stage  # noqa: E402
 from lane import CLOCK_EDGE, DATA_EDGE, DATA_SOURCE_OHM, T_RST, WORD, Deck, run, word_phase  # noqa: E402
 
 CELLS = ("txclk", "ser8", "txout")
-DATA = ("ev", "od", "evp", "odp")
+DATA = stage.DATA
 CLOCKS = ("ck", "ckb")
-FORMS = dict(data_rise_ps="%.1f", data_fall_ps="%.1f", data_delay_ps="%.1f", data_up_ohm="%.0f",
-             data_down_ohm="%.0f", clock_rise_ps="%.1f", clock_fall_ps="%.1f", ck_fall_at_ps="%.1f",
-             ckb_rise_at_ps="%.1f", ckb_fall_at_ps="%.1f", clock_up_ohm="%.0f", clock_down_ohm="%.0f")
-EDGES = ("data_rise_ps", "data_fall_ps", "clock_rise_ps", "clock_fall_ps")
-SHIFTS = ("data_delay_ps",) + stage.CLOCK_TIMES
+STREAM_FIGURES = ("rise_ps", "fall_ps", "rise_at_ps", "fall_at_ps")
+EDGES = tuple("%s_%s" % (net, name) for net in DATA for name in STREAM_FIGURES[:2]) + ("clock_rise_ps", "clock_fall_ps")
+SHIFTS = tuple("%s_%s" % (net, name) for net in DATA for name in STREAM_FIGURES[2:]) + stage.CLOCK_TIMES
+FORMS = {"%s_%s" % (net, name): "%.1f" for net in DATA for name in STREAM_FIGURES}
+FORMS.update(data_up_ohm="%.0f", data_down_ohm="%.0f", clock_rise_ps="%.1f", clock_fall_ps="%.1f",
+             ck_fall_at_ps="%.1f", ckb_rise_at_ps="%.1f", ckb_fall_at_ps="%.1f", clock_up_ohm="%.0f",
+             clock_down_ohm="%.0f")
 CLOCK_LABELS = dict(ck_fall_at_ps=("ck", "fall at"), ckb_rise_at_ps=("ckb", "rise at"),
                     ckb_fall_at_ps=("ckb", "next fall at"))
 TOLERANCE = 0.02
@@ -37,6 +39,7 @@ WORDS = 7
 SKIPPED_WORDS = 2
 BLOCKS_TMAX = 2e-12
 MIN_EDGES = 4
+MAX_LAUNCH_SPREAD_PS = 10
 
 # Bench sources fitted to the pins
 BENCH_BITS = 48
@@ -311,15 +314,15 @@ def swings(time, wave, vdd, t_start):
 
 
 def launch_delays(time, data, clock, vdd, t_start):
-    """Time from the last ck rise to each data crossing at vdd/2 after t_start."""
+    """Time from the last ck rise to each rising and each falling data crossing at vdd/2 after t_start."""
     rises = measure.edges(time, clock, vdd / 2, rising=True)
-    crossings, _ = jitter.crossings(time, data, vdd / 2, t_start)
-    delays = []
-    for when in crossings:
+    crossings, directions = jitter.crossings(time, data, vdd / 2, t_start)
+    delays = {"rise at": [], "fall at": []}
+    for when, rising in zip(crossings, directions):
         before = rises[rises < when]
         if before.size:
-            delays.append(when - before[-1])
-    return np.array(delays)
+            delays["rise at" if rising else "fall at"].append(when - before[-1])
+    return {label: np.array(values) for label, values in delays.items()}
 
 
 def clock_times(time, ck, ckb, vdd, t_start):
@@ -342,7 +345,11 @@ def clock_times(time, ck, ckb, vdd, t_start):
 
 
 def pins(time, waves, vdd, t_start):
-    """Mean edges, data delay and clock edge times at txout's inputs (ps), with each net's own figures."""
+    """Mean edges and edge times at txout's inputs (ps), with each net's own figures.
+
+    Each stream gets its own edges and its own launch for a rise and a fall. The clocks share
+    their edges.
+    """
     found = {}
     for net in DATA + CLOCKS:
         edges = swings(time, waves[net], vdd, t_start)
@@ -350,13 +357,26 @@ def pins(time, waves, vdd, t_start):
             raise ValueError("%s swings fully %d times up and %d down after %.1f ns, %d each way needed"
                              % (net, edges["rise"].size, edges["fall"].size, t_start * 1e9, MIN_EDGES))
         found[net] = dict(rise=1e12 * edges["rise"], fall=1e12 * edges["fall"])
-        if net in DATA:
-            found[net]["delay"] = 1e12 * launch_delays(time, waves[net], waves["ck"], vdd, t_start)
     figures = {}
-    for kind, nets in (("data", DATA), ("clock", CLOCKS)):
-        for edge in ("rise", "fall"):
-            figures["%s_%s_ps" % (kind, edge)] = float(np.mean(np.concatenate([found[net][edge] for net in nets])))
-    figures["data_delay_ps"] = float(np.mean(np.concatenate([found[net]["delay"] for net in DATA])))
+    for edge in ("rise", "fall"):
+        figures["clock_%s_ps" % edge] = float(np.mean(np.concatenate([found[net][edge] for net in CLOCKS])))
+
+    # Time each stream's rising and falling launches from the ck rise
+    # The sources give a stream one launch for each direction, so a stream whose launches in one
+    # direction spread further than that can stand for is refused.
+    for net in DATA:
+        for label, delays in launch_delays(time, waves[net], waves["ck"], vdd, t_start).items():
+            edge = label.split()[0]
+            if delays.size < MIN_EDGES:
+                raise ValueError("%s has %d launches that %s after %.1f ns, %d needed"
+                                 % (net, delays.size, edge, t_start * 1e9, MIN_EDGES))
+            spread = 1e12 * np.ptp(delays)
+            if spread > MAX_LAUNCH_SPREAD_PS:
+                raise ValueError("%s's launches that %s spread over %.1f ps, more than the %g ps allowed"
+                                 % (net, edge, spread, MAX_LAUNCH_SPREAD_PS))
+            found[net][label] = 1e12 * delays
+        for label in ("rise", "fall", "rise at", "fall at"):
+            figures["%s_%s_ps" % (net, label.replace(" ", "_"))] = float(np.mean(found[net][label]))
 
     # Time the clock edges from each ck rise
     for name, values in clock_times(time, waves["ck"], waves["ckb"], vdd, t_start).items():
@@ -408,7 +428,7 @@ def transient(deck, run_dir, name, tstop, tmax):
     table = os.path.join(run_dir, "%s.dat" % name)
     saved = ["v(%s)" % net for net in DATA + CLOCKS]
     deck.add(".save %s" % " ".join(saved),
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=16",
              "tran 1p %g 0 %g" % (tstop, tmax),
              "wrdata %s %s" % (table, " ".join(saved)),
              "rusage all", "quit", ".endc")
@@ -480,9 +500,12 @@ def next_trial(target, trials):
     return result
 
 
-def fitted(target, measured):
-    return all(abs(measured[name] - target[name]) <= FIT_EDGE * target[name] for name in EDGES) and \
-        all(abs(measured[name] - target[name]) <= FIT_SHIFT_PS for name in SHIFTS)
+def fitted(target, measured, names=EDGES + SHIFTS):
+    for name in names:
+        bound = FIT_EDGE * target[name] if name in EDGES else FIT_SHIFT_PS
+        if not abs(measured[name] - target[name]) <= bound:
+            return False
+    return True
 
 
 def main():
@@ -533,8 +556,8 @@ def main():
 
     # Fit the bench sources until the pins see the blocks' edges and timing
     # Ramps equal to the pins' own edges come out slower at the pin behind the source resistance, and
-    # a rise and a fall lag their source by different times. Each ramp, the data delay and the clock
-    # edges' times are therefore moved until the bench's pins match.
+    # a rise and a fall lag their source by different times. Each ramp, each stream's launches and the
+    # clock edges' times are therefore moved until the bench's pins match.
     settings = dict(target, **figures)
     trials = []
     for trial in range(MAX_TRIALS):
@@ -543,10 +566,12 @@ def main():
             measured, found = pins(time, waves, vdd, stage.FIRST_RISE + 2 * stage.PERIOD)
         except ValueError as error:
             fail("bench run %d: %s" % (trial, error))
-        print("%s: bench run %d (%.0f CPU s): %s" % (TOOL, trial, cpu, ", ".join(
-            "%s %.1f gives %.1f (want %.1f)" % (name, settings[name], measured[name], target[name])
-            for name in EDGES + SHIFTS)), flush=True)
-        if fitted(target, measured):
+        misses = [name for name in EDGES + SHIFTS if not fitted(target, measured, (name,))]
+        print("%s: bench run %d (%.0f CPU s), %d of %d figures off: %s" % (
+            TOOL, trial, cpu, len(misses), len(EDGES + SHIFTS), ", ".join(
+                "%s %.1f gives %.1f (want %.1f)" % (name, settings[name], measured[name], target[name])
+                for name in misses) or "none"), flush=True)
+        if not misses:
             break
         trials.append((dict(settings), measured))
         settings = dict(next_trial(target, trials), **figures)

@@ -2177,3 +2177,76 @@ CI time (``.ci/run`` on a clean clone, 8 cores)
   which adds the drawn stage's DRC, LVS and stage bench beside dq, took 76
   (specification group 54, faults 16), with the lanes at 1,114 to 1,589 CPU
   s and the flow at 5,395 CPU s against 945 to 1,431 and 4,462.
+
+Stage bench sources for each stream
+-----------------------------------
+
+The stage bench drives txout's ev, od, evp, odp, ck and ckb from bench
+sources fitted to what ser8 and txclk give at the extracted txout's pins
+(``make stage-sources``). Each stream now has its own 20-80% ramps and its own
+launch for a rising and for a falling edge, timed from the ck rise to the
+crossing at the pin. Before this change the four streams shared one pair of
+ramps and one mean launch.
+
+ser8's launch is set by the stream and by the direction of its edge. Over
+five PRBS7 words no stream's launches in one direction spread by more than
+2.3 ps, while the rise and the fall of one stream lie 29 to 133 ps apart. The
+fit stops on a stream whose launches in one direction spread by more than
+10 ps, because one launch for each direction could not stand for it. The
+launches at the pins, from ser8 into the extracted txout (``make
+stage-sources`` on the extraction of commit c7a02e1), are given below as
+rising / falling, in ps after the ck rise.
+
+====== ============== ============== ==============
+Stream ss_hot         ss_cold        ff_cold
+====== ============== ============== ==============
+ev     301.2 / 381.5  300.1 / 399.4  169.2 / 206.5
+od     257.8 / 318.6  260.1 / 334.4  144.6 / 173.7
+evp    303.3 / 260.0  336.1 / 242.7  185.1 / 137.7
+odp    380.9 / 310.1  425.1 / 291.7  219.6 / 163.1
+====== ============== ============== ==============
+
+With the fitted sources the bench's pins see each of these launches within
+0.5 ps and each stream's ramps within 0.5%. The fit now runs at ff_cold too,
+and the bench takes the zqdac's output at ff_cold's codes (zpu 30, zpd 41)
+from ``benches/zqdac_rout.py``: vctlp at 0.2796 V behind 45.0 kohm and vctln
+at 1.7238 V behind 45.9 kohm.
+
+The stage bench's figures on the extracted txout are given below, before and
+after the change. Each is a design run of ``signoff sim signoff/txout.toml
+stage`` on the extraction of commit c7a02e1. That commit leaves the layout
+script and the cells of ca85af8 unchanged, so this is the extraction that
+txdj ran on in the clean-clone CI run of ca85af8.
+
+======= ======= ============== ============== ============== =================
+Corner  Sources dj_pct (% UI)  Pad skew (ps)  Even bit (ps)  Largest node (ps)
+======= ======= ============== ============== ============== =================
+ss_hot  before  7.626          +6.70          502.37         118.3
+ss_hot  after   7.628          +6.71          502.36         118.4
+ss_cold before  7.706          +2.35          503.99         118.7
+ss_cold after   7.688          +2.42          503.97         118.7
+ff_cold before  not run        not run        not run        not run
+ff_cold after   6.777          -4.95          507.37         73.9
+======= ======= ============== ============== ============== =================
+
+The earlier table had no ff_cold sources, and the bench refuses a corner
+without them, so there is no earlier ff_cold figure. At ff_cold the pad skew
+is 0.05 ps inside the 5 ps budget that txdj holds it to. The stage row itself
+is judged at ss_hot and ss_cold only.
+
+txdj on the same extraction (clean-clone CI run of ca85af8) gives 8.48% UI at
+ss_hot and 8.46% at ss_cold. The stage bench with the new sources reads 0.85
+and 0.77% UI below it, inside the 2% UI that the two benches must agree
+within at both slow corners.
+
+The new sources moved the stage bench by at most 0.02% UI and its pad skew by
+at most 0.07 ps. The retimers pass each stream on ck_g, so a launch does not
+reach the pad as long as it stays inside their setup and hold window. The
+pad's rise against fall offset still differs from txdj's (+6.71 against +2.42
+ps at ss_hot, +2.42 against +3.90 ps at ss_cold), so the shared launch was not
+its cause. What is left between the two benches lies in the parts that the
+stage bench replaces with sources: txctl's outputs and the vctlp and vctln
+lines (Stage row on txout alone, above), and the clock, whose edges move by
+about 1 ps from period to period with ser8's data where txclk drives it
+(``make stage-sources``) and not at all on the bench. Which of them sets the
+0.8% UI has not been measured.

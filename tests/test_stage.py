@@ -73,6 +73,12 @@ def test_changes_start_from_the_initial_level():
     assert stage.changes([0, 1], 1e-9, 1) == [(0.0, 1), (1e-9, 0), (1e-9 + stage.PERIOD, 1)]
 
 
+def test_changes_delay_each_direction_by_its_own_launch():
+    found = stage.changes([1, 0, 0, 1], 1e-9, 0, rise_at=300e-12, fall_at=380e-12)
+    assert found == [(0.0, 0), (pytest.approx(1.3e-9), 1), (pytest.approx(1.38e-9 + stage.PERIOD), 0),
+                     (pytest.approx(1.3e-9 + 3 * stage.PERIOD), 1)]
+
+
 def test_clocks_are_complementary():
     ck = stage.clock_changes(1e-9, 3)
     ckb = stage.clock_changes(1e-9, 3, inverted=True)
@@ -121,13 +127,24 @@ def test_inputs_launch_every_stream_a_period_ahead_of_its_selection():
     edges = stage.drivers("ss_hot")
     bits = PATTERN * 2
     stage.drive_inputs(deck, edges, bits, 1.71)
-    delay = edges["data_delay_ps"] * 1e-12
     for net, levels in stage.streams(bits).items():
         centres, line = source_centres(deck.lines, net)
         periods = [period for period in range(1, len(levels)) if levels[period] != levels[period - 1]]
         print("stage: %s changes in periods %s" % (net, periods))
-        assert centres == pytest.approx([stage.FIRST_RISE + (period - 1) * stage.PERIOD + delay for period in periods])
+        launches = [edges["%s_%s_at_ps" % (net, "rise" if levels[period] else "fall")] * 1e-12 for period in periods]
+        assert centres == pytest.approx([stage.FIRST_RISE + (period - 1) * stage.PERIOD + launch
+                                         for period, launch in zip(periods, launches)])
         assert float(line.split("pwl(")[1].split()[1]) == levels[0] * 1.71
+
+
+def test_inputs_give_each_stream_its_own_ramps():
+    deck = stage.Deck("* t", dict(SIGNOFF_HEADER="h", SIGNOFF_NETLIST="n", vdd=1.71))
+    edges = dict(stage.drivers("ss_hot"), od_rise_ps=60.0, od_fall_ps=120.0)
+    stage.drive_inputs(deck, edges, PATTERN * 2, 1.71)
+    line = [line for line in deck.lines if line.startswith("v_od ")][0]
+    points = [float(value) for value in re.search(r"pwl\((.*)\)", line).group(1).split()]
+    lengths = {round(points[index + 3]): points[index + 2] - points[index] for index in range(2, len(points) - 2, 4)}
+    assert lengths[2] == pytest.approx(100e-12) and lengths[0] == pytest.approx(200e-12)
 
 
 def test_inputs_place_each_clock_edge_after_its_ck_rise():
@@ -156,8 +173,9 @@ def test_options_refuse_a_settling_time_shorter_than_two_periods(monkeypatch, se
 
 # Name the corners and probes
 def test_drivers_cover_the_row_corners_and_refuse_others():
-    for corner in ("ss_hot", "ss_cold"):
+    for corner in ("ss_hot", "ss_cold", "ff_cold"):
         edges = stage.drivers(corner)
+        assert set(edges) == set(stage_sources.FORMS)
         assert all(value > 0 for value in edges.values())
     with pytest.raises(SystemExit):
         stage.drivers("ss_lukewarm")
@@ -384,9 +402,9 @@ def test_points_refuse_garbled_lines(line):
 
 # Keep the bench's zqdac figures on the stage's codes
 def test_zqdac_table_matches_the_corner_codes():
-    for corner in ("ss_hot", "ss_cold"):
+    for corner in ("ss_hot", "ss_cold", "ff_cold"):
         found = stage.zqdac_sources(corner, txdj.corner_codes(corner))
-        assert 0 < found["vctlp_v"] < found["vctln_v"] <= 1.71
+        assert 0 < found["vctlp_v"] < found["vctln_v"] <= 1.89
         assert all(found[key] > 1000 for key in ("vctlp_ohm", "vctln_ohm"))
 
 
@@ -488,7 +506,7 @@ def deck_lines(tmp_path, corner):
     return deck.lines
 
 
-@pytest.mark.parametrize("corner", ["ss_hot", "ss_cold"])
+@pytest.mark.parametrize("corner", ["ss_hot", "ss_cold", "ff_cold"])
 def test_deck_holds_txout_alone_with_every_control_driven(tmp_path, corner):
     lines = deck_lines(tmp_path, corner)
     cells = [line.split()[-1] for line in lines if line[:1].lower() == "x"]
@@ -521,12 +539,17 @@ def test_output_stage_without_its_control():
     assert alone == both[1:]
 
 # Read a saved run of the source generator
-KNOWN = {"ss_hot": dict(data_rise_ps=120.5, data_fall_ps=110.0, data_delay_ps=300.2, data_up_ohm=4530,
-                        data_down_ohm=4202, clock_rise_ps=80.1, clock_fall_ps=60.3, ck_fall_at_ps=496.2,
-                        ckb_rise_at_ps=502.4, ckb_fall_at_ps=995.0, clock_up_ohm=875, clock_down_ohm=730),
-         "ss_cold": dict(data_rise_ps=118.0, data_fall_ps=100.4, data_delay_ps=310.9, data_up_ohm=5509,
-                         data_down_ohm=3297, clock_rise_ps=90.0, clock_fall_ps=50.2, ck_fall_at_ps=509.5,
-                         ckb_rise_at_ps=500.3, ckb_fall_at_ps=1009.1, clock_up_ohm=1058, clock_down_ohm=598)}
+STREAMS = dict(ev=(150.5, 110.0, 300.2, 380.9), od=(125.0, 130.4, 257.6, 318.5), evp=(120.0, 100.3, 303.1, 260.2),
+               odp=(103.4, 85.5, 380.7, 310.6))
+KNOWN = {corner: dict({"%s_%s" % (net, name): round(value + shift, 1) for net, values in STREAMS.items()
+                       for name, value in zip(stage_sources.STREAM_FIGURES, values)}, **figures)
+         for corner, shift, figures in (
+             ("ss_hot", 0.0, dict(data_up_ohm=4530, data_down_ohm=4202, clock_rise_ps=80.1, clock_fall_ps=60.3,
+                                  ck_fall_at_ps=496.2, ckb_rise_at_ps=502.4, ckb_fall_at_ps=995.0, clock_up_ohm=875,
+                                  clock_down_ohm=730)),
+             ("ss_cold", 7.3, dict(data_up_ohm=5509, data_down_ohm=3297, clock_rise_ps=90.0, clock_fall_ps=50.2,
+                                   ck_fall_at_ps=509.5, ckb_rise_at_ps=500.3, ckb_fall_at_ps=1009.1, clock_up_ohm=1058,
+                                   clock_down_ohm=598)))}
 CASE = os.path.join(ROOT, "tests", "cases", "stage_sources.txt")
 
 
@@ -565,7 +588,7 @@ def test_compare_flags_a_figure_off_by_more_than_the_tolerance(scale, flagged):
         assert all("ss_cold clock_fall_ps" in problem for problem in problems)
 
 
-@pytest.mark.parametrize("name", ["data_delay_ps", "clock_down_ohm"])
+@pytest.mark.parametrize("name", ["odp_fall_at_ps", "clock_down_ohm"])
 def test_compare_flags_a_missing_figure_on_either_side(name):
     shorter = {corner: dict(figures) for corner, figures in KNOWN.items()}
     del shorter["ss_hot"][name]
@@ -581,12 +604,13 @@ def test_compare_flags_a_missing_corner_on_either_side():
     assert stage_sources.compare(found, KNOWN) == ["ss_cold has figures in the run but no row in the table"]
 
 
-@pytest.mark.parametrize("change", [("data_rise_ps = 120.5", "data_rise_ps = 12O.5"),
-                                    ("data_rise_ps = 120.5", "data_rise_ps = nan"),
-                                    ("data_rise_ps = 120.5", "data_rise_ps: 120.5"),
-                                    ("data_rise_ps = 120.5", "data_rise_ps = 120.5 ps"),
-                                    ("data_rise_ps = 120.5", "data_rise_ps = 120.5\ndata_rise_ps = 120.5"),
-                                    ("data_rise_ps = 120.5", "data_ris_ps = 120.5"),
+@pytest.mark.parametrize("change", [("ev_rise_ps = 150.5", "ev_rise_ps = 15O.5"),
+                                    ("ev_rise_ps = 150.5", "ev_rise_ps = nan"),
+                                    ("ev_rise_ps = 150.5", "ev_rise_ps: 150.5"),
+                                    ("ev_rise_ps = 150.5", "ev_rise_ps = 150.5 ps"),
+                                    ("ev_rise_ps = 150.5", "ev_rise_ps = 150.5\nev_rise_ps = 150.5"),
+                                    ("ev_rise_ps = 150.5", "ev_ris_ps = 150.5"),
+                                    ("ev_rise_ps = 150.5", "data_rise_ps = 150.5"),
                                     ("[ss_hot]", "[ss_hot"),
                                     ("[ss_cold]", "[ss_hot]"),
                                     ("# Generated by make stage-sources", "data_up_ohm = 4530"),
@@ -615,7 +639,7 @@ def test_committed_table_matches_the_committed_output():
     with open(CASE) as f:
         found = stage_sources.read_figures(f.read())
     print("stage_sources: %s holds %s" % (os.path.relpath(CASE, ROOT), ", ".join(found)))
-    assert set(found) == {"ss_hot", "ss_cold"}
+    assert set(found) == {"ss_hot", "ss_cold", "ff_cold"}
     assert all(set(figures) == set(stage_sources.FORMS) for figures in found.values())
     assert stage_sources.compare(stage.DRIVERS, found) == []
 
@@ -629,8 +653,8 @@ def test_generator_prints_and_checks_a_saved_run(tmp_path):
     run = generator("--check", CASE)
     print(run.stdout, run.stderr)
     assert run.returncode == 0
-    assert "[ss_hot]" in run.stdout and "[ss_cold]" in run.stdout
-    assert len([line for line in run.stdout.splitlines() if " = " in line]) == 2 * len(stage_sources.FORMS)
+    assert "[ss_hot]" in run.stdout and "[ss_cold]" in run.stdout and "[ff_cold]" in run.stdout
+    assert len([line for line in run.stdout.splitlines() if " = " in line]) == 3 * len(stage_sources.FORMS)
 
     # Stop on a changed, missing or garbled figure
     with open(CASE) as f:
@@ -711,41 +735,69 @@ def test_output_inverters_refuse_a_net_with_two_drivers(tmp_path):
 
 
 # Time edges and launch at the pins
-def ramp_wave(time, changes, length, first=0, high=1.8):
+def ramp_wave(time, changes, length, first=0, high=1.8, fall=None):
     points = [(0.0, first * high)]
     for when, level in changes:
-        points += [(when - length / 2, points[-1][1]), (when + length / 2, level * high)]
+        span = length if level or fall is None else fall
+        points += [(when - span / 2, points[-1][1]), (when + span / 2, level * high)]
     points.append((time[-1], points[-1][1]))
     where, value = (np.array(column) for column in zip(*points))
     return np.interp(time, where, value)
 
 
-def test_pins_give_known_edges_and_delay():
+LAUNCHES = dict(ev=(280e-12, 360e-12), od=(300e-12, 250e-12), evp=(320e-12, 400e-12), odp=(340e-12, 270e-12))
+
+
+def pin_waves():
+    # ck rises each ns, and every stream toggles with a rise and a fall launch of its own
     time = np.arange(0, 12e-9, 0.5e-12)
     clock = ramp_wave(time, [(k * 1e-9 + offset, level) for k in range(1, 11)
                              for offset, level in ((0.0, 1), (0.49e-9, 0))], 100e-12)
     bar = ramp_wave(time, [(k * 1e-9 + offset, level) for k in range(1, 11)
                            for offset, level in ((-8e-12, 0), (0.503e-9, 1))], 100e-12, first=1)
     waves = {"ck": clock, "ckb": bar}
-    for net, delay in (("ev", 280e-12), ("od", 300e-12), ("evp", 320e-12), ("odp", 340e-12)):
-        waves[net] = ramp_wave(time, [(k * 1e-9 + delay, k % 2) for k in range(1, 11)], 200e-12)
+    for net, (rise_at, fall_at) in LAUNCHES.items():
+        changes = [(k * 1e-9 + (rise_at if k % 2 else fall_at), k % 2) for k in range(1, 11)]
+        waves[net] = ramp_wave(time, changes, 200e-12, fall=100e-12)
+    return time, waves
+
+
+def test_pins_give_known_edges_and_launches():
+    time, waves = pin_waves()
     figures, found = stage_sources.pins(time, waves, 1.8, 1.5e-9)
     print("stage_sources: %s" % figures)
-    assert figures["data_rise_ps"] == pytest.approx(120.0, abs=0.1)
-    assert figures["data_fall_ps"] == pytest.approx(120.0, abs=0.1)
+    for net, (rise_at, fall_at) in LAUNCHES.items():
+        assert figures["%s_rise_ps" % net] == pytest.approx(120.0, abs=0.1)
+        assert figures["%s_fall_ps" % net] == pytest.approx(60.0, abs=0.1)
+        assert figures["%s_rise_at_ps" % net] == pytest.approx(rise_at * 1e12, abs=0.1)
+        assert figures["%s_fall_at_ps" % net] == pytest.approx(fall_at * 1e12, abs=0.1)
+    assert np.allclose(found["evp"]["fall at"], 400.0, atol=0.1)
     assert figures["clock_rise_ps"] == pytest.approx(60.0, abs=0.1)
-    assert figures["data_delay_ps"] == pytest.approx(310.0, abs=0.1)
-    assert np.allclose(found["evp"]["delay"], 320.0, atol=0.1)
     assert figures["ck_fall_at_ps"] == pytest.approx(490.0, abs=0.1)
     assert figures["ckb_rise_at_ps"] == pytest.approx(503.0, abs=0.1)
     assert figures["ckb_fall_at_ps"] == pytest.approx(992.0, abs=0.1)
 
 
+def test_launch_delays_split_rises_from_falls():
+    time, waves = pin_waves()
+    found = stage_sources.launch_delays(time, waves["od"], waves["ck"], 1.8, 1.5e-9)
+    assert np.allclose(found["rise at"], 300.0e-12, atol=0.1e-12)
+    assert np.allclose(found["fall at"], 250.0e-12, atol=0.1e-12)
+    assert found["rise at"].size + found["fall at"].size == 9
+
+
+def test_pins_refuse_a_stream_whose_launches_spread():
+    # Launch one rise of ev 15 ps late
+    time, waves = pin_waves()
+    changes = [(k * 1e-9 + (280e-12 if k % 2 else 360e-12), k % 2) for k in range(1, 11)]
+    changes[4] = (changes[4][0] + 15e-12, 1)
+    waves["ev"] = ramp_wave(time, changes, 200e-12, fall=100e-12)
+    with pytest.raises(ValueError, match="spread"):
+        stage_sources.pins(time, waves, 1.8, 1.5e-9)
+
+
 def test_pins_refuse_a_stream_that_stops():
-    time = np.arange(0, 12e-9, 1e-12)
-    clock = ramp_wave(time, [(k * 1e-9 + offset, level) for k in range(1, 11)
-                             for offset, level in ((0.0, 1), (0.5e-9, 0))], 100e-12)
-    waves = {net: clock for net in ("ck", "ckb", "ev", "od", "evp")}
+    time, waves = pin_waves()
     waves["odp"] = np.zeros(time.size)
     with pytest.raises(ValueError):
         stage_sources.pins(time, waves, 1.8, 1.5e-9)
@@ -753,13 +805,16 @@ def test_pins_refuse_a_stream_that_stops():
 
 # Fit the bench sources
 def test_next_trial_reaches_a_linear_pin_in_two_steps():
-    target = dict(data_rise_ps=100.0, data_fall_ps=90.0, clock_rise_ps=70.0, clock_fall_ps=60.0, data_delay_ps=300.0,
-                  ck_fall_at_ps=500.0, ckb_rise_at_ps=502.0, ckb_fall_at_ps=990.0)
+    target = dict(clock_rise_ps=70.0, clock_fall_ps=60.0, ck_fall_at_ps=500.0, ckb_rise_at_ps=502.0,
+                  ckb_fall_at_ps=990.0)
+    for net, (rise, fall, rise_at, fall_at) in STREAMS.items():
+        target.update({"%s_rise_ps" % net: rise, "%s_fall_ps" % net: fall, "%s_rise_at_ps" % net: rise_at,
+                       "%s_fall_at_ps" % net: fall_at})
 
     def pin(settings):
         measured = {name: 0.5 * settings[name] + 20.0 for name in stage_sources.EDGES}
         measured.update({name: settings[name] - 9.0 for name in stage_sources.SHIFTS})
-        measured["data_delay_ps"] = settings["data_delay_ps"] + 15.0
+        measured["od_fall_at_ps"] = settings["od_fall_at_ps"] + 15.0
         return measured
 
     trials = []
@@ -772,7 +827,19 @@ def test_next_trial_reaches_a_linear_pin_in_two_steps():
         settings = stage_sources.next_trial(target, trials)
     print("stage_sources: fitted after %d trials to %s" % (len(trials), settings))
     assert len(trials) == 2
-    assert settings["data_rise_ps"] == pytest.approx(160.0)
+    assert settings["ev_rise_ps"] == pytest.approx(2 * 150.5 - 40.0)
     assert settings["clock_fall_ps"] == pytest.approx(80.0)
-    assert settings["data_delay_ps"] == pytest.approx(285.0)
+    assert settings["od_fall_at_ps"] == pytest.approx(318.5 - 15.0)
+    assert settings["odp_rise_at_ps"] == pytest.approx(380.7 + 9.0)
     assert settings["ckb_fall_at_ps"] == pytest.approx(999.0)
+
+
+def test_fitted_holds_each_figure_to_its_own_bound():
+    target = {name: 200.0 for name in stage_sources.EDGES + stage_sources.SHIFTS}
+    assert stage_sources.fitted(target, dict(target))
+    for name, off, fits in (("ev_rise_ps", 0.9, True), ("ev_rise_ps", 1.1, False), ("odp_fall_at_ps", 0.4, True),
+                            ("odp_fall_at_ps", -0.6, False)):
+        assert stage_sources.fitted(target, dict(target, **{name: 200.0 + off})) == fits, (name, off)
+    del target["evp_fall_at_ps"]
+    with pytest.raises(KeyError):
+        stage_sources.fitted(target, target)
