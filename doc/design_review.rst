@@ -694,11 +694,15 @@ extraction, and by txdj and lane runs on the extraction of the drawing of
      - Fit the sources on the extracted pins, each stream with its own delay
        and spread, add ff_cold, and hold the stage bench within 2% UI of
        txdj.
-     - Partly built. ``make stage-sources`` now fits on the extraction
-       (tests/cases/stage_sources.txt). The streams still share one delay and
-       ff_cold has no entry (stage_sources_streams). With the unchanged clock
-       gate the stage bench gave 9.73% UI at ss_cold and txdj 8.62% on one
-       extraction (design runs).
+     - Built. ``make stage-sources`` fits on the extraction at ss_hot,
+       ss_cold and ff_cold, each stream with its own ramps and its own rising
+       and falling launch (tests/cases/stage_sources.txt, tests/test_stage.py).
+       On the extraction that txdj ran on in the clean-clone CI run of
+       ca85af8 (8.48 and 8.46% UI), the stage bench gives 7.63% UI at ss_hot
+       and 7.69% at ss_cold (design runs), 0.85 and 0.77% UI below txdj, and
+       6.78% at ff_cold. The pad's rise against fall offset still differs
+       between the two benches (design notes, "Stage bench sources for each
+       stream").
    * - DR42
      - The retimers close on ck_g while ser8 launches on ck, so their holds
        on the extraction were 27.7 ps at ss_cold and 7.9 ps at ff_cold.
@@ -719,7 +723,7 @@ extraction, and by txdj and lane runs on the extraction of the drawing of
      - txout takes its layout key and extraction in signoff/dq.toml, every
        row is judged on it, and the chain measures which dly codes pass the
        strobe.
-     - Built in part. Every dq bench simulates the extraction. The
+     - Built. Every dq bench simulates the extraction. The
        retimers' clocked-inverter inputs and the clock gate's edge drivers
        (design notes) give the even bit 504 ps at ss_cold, so the strobe
        keeps its edges, and the lanes ran on the extraction at all four

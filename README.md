@@ -199,7 +199,7 @@ written by model/synthetic.py, not a simulation result.
 | `make params` | Regenerates the model parameter files of the four corners in tests/cases/ |
 | `make layout` | Draws the output stage into build/layout/txout.gds, writes its circuit less the estimated wire loads for LVS, extracts it with `signoff extract` and merges its parallel devices into build/layout/txout.spice, which every bench of signoff/dq.toml and the stage bench of signoff/txout.toml simulate |
 | `make stage` | The stage's jitter bench, txout alone, at one corner (`CORNER=ss_hot`) |
-| `make stage-sources` | Measures ser8 and txclk driving txout at ss_hot and ss_cold and prints the source table of the stage bench (saved in tests/cases/stage_sources.txt) |
+| `make stage-sources` | Measures ser8 and txclk driving the extracted txout at ss_hot, ss_cold and ff_cold and prints the source table of the stage bench, with each stream's own ramps and rising and falling launch (saved in tests/cases/stage_sources.txt) |
 | `make zcodes` | Runs calibration on the model at the four locked corners and writes benches/zcodes.toml, the codes of txdj, deemph and the trim bench (output saved in tests/cases/zcodes.txt) |
 | `make doc/txout_layout.png` | Redraws the layout picture with `layout/plot.py` |
 | `make logic-synth` | Synthesises the logic with Yosys and prints its cell count |
