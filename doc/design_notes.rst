@@ -2202,7 +2202,13 @@ CI time (``.ci/run`` on a clean clone, 8 cores)
   f0a5858 about 60 (specification group 45, faults 10). That of 19b600e,
   which adds the drawn stage's DRC, LVS and stage bench beside dq, took 76
   (specification group 54, faults 16), with the lanes at 1,114 to 1,589 CPU
-  s and the flow at 5,395 CPU s against 945 to 1,431 and 4,462.
+  s and the flow at 5,395 CPU s against 945 to 1,431 and 4,462. With txout's
+  extraction in every dq bench, that of ca85af8 took 59 minutes
+  (specification group 41, faults 12). That of 7c6cae1 took 72 (set-up and
+  unit tests 9, specification group 51, faults 12) with every dq row figure
+  unchanged, so the same decks ran slower: the lanes took 1,165 to 1,522 CPU
+  s against 991 to 1,352, the block runs 393 to 764 against 317 to 531 and
+  the flow 5,513 CPU s against 4,672.
 
 Stage bench sources for each stream
 -----------------------------------
