@@ -1,7 +1,5 @@
 # Strobe delay codes that pass or lose the strobe, from the block runs to the lane
 import os
-import shutil
-import subprocess
 import sys
 
 import numpy as np
@@ -15,6 +13,7 @@ import chain  # noqa: E402
 import dly_edges  # noqa: E402
 import synthetic  # noqa: E402
 from blockrun_deck import BlockRunError  # noqa: E402
+from test_strobe_edges import run_model, top  # noqa: E402,F401
 
 RECORDED = os.path.join(ROOT, "tests", "cases", "dly_edges_lost.txt")
 PAD = [1.25e-9 + k * strobe.PERIOD for k in range(strobe.STROBE_CYCLES)]
@@ -185,34 +184,15 @@ def test_header_names_the_lost_range():
 
 # Carried into the model
 
-@pytest.fixture(scope="module")
-def top(tmp_path_factory):
-    assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog and vvp must be on PATH"
-    folder = tmp_path_factory.mktemp("model")
-    binary = str(folder / "top.vvp")
-    print("test_strobe_codes: compiling the model and its test top", flush=True)
-    result = subprocess.run(["iverilog", "-g2012", "-o", binary, os.path.join(ROOT, "model", "jdq_byte_model.sv"),
-                             os.path.join(ROOT, "tests", "cases", "model_top.sv")], capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return binary
-
-
 def lost_params(tmp_path, lost_from):
     values = synthetic.typical()
     values["dly_pass"] = [int(code < lost_from) for code in range(64)]
     return chain.write_params(str(tmp_path / "lost.params"), values, ["test input"])
 
 
-def run_model(binary, params, *args):
-    print("test_strobe_codes: vvp %s %s" % (os.path.basename(str(params)), " ".join(args)), flush=True)
-    result = subprocess.run(["vvp", "-n", binary, "+params=%s" % params, *args], capture_output=True, text=True,
-                            cwd=os.path.dirname(binary))
-    return result.returncode, result.stdout + result.stderr
-
-
 def test_model_closes_the_eye_at_a_lost_code(top, tmp_path):
-    status, text = run_model(top, lost_params(tmp_path, 40), "+dly=41")
-    assert status == 0 and "the strobe path loses the strobe at dly 41, so the eye is closed" in text, text
+    result, text = run_model(top, lost_params(tmp_path, 40), "+dly=41")
+    assert result.returncode == 0 and "the strobe path loses the strobe at dly 41, so the eye is closed" in text, text
     assert "model.eye_width_ui = 0.000" in text
 
 
@@ -229,8 +209,8 @@ def test_model_with_no_passing_code_needs_no_timing(top, tmp_path):
     values["dly_pass"] = [0] * 64
     for key in ("dly_s", "ckf_skew_s"):
         values.pop(key)
-    status, text = run_model(top, chain.write_params(str(tmp_path / "dead.params"), values, ["test input"]))
-    assert status == 0 and "the strobe path loses the strobe at every dly code" in text, text
+    result, text = run_model(top, chain.write_params(str(tmp_path / "dead.params"), values, ["test input"]))
+    assert result.returncode == 0 and "the strobe path loses the strobe at every dly code" in text, text
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -241,8 +221,8 @@ def test_model_with_no_passing_code_needs_no_timing(top, tmp_path):
 def test_model_refuses_bad_pass_flags(top, tmp_path, edit, message):
     values = synthetic.typical()
     edit(values)
-    status, text = run_model(top, chain.write_params(str(tmp_path / "bad.params"), values, ["test input"]))
-    assert status != 0 and message in text, text
+    result, text = run_model(top, chain.write_params(str(tmp_path / "bad.params"), values, ["test input"]))
+    assert result.returncode != 0 and message in text, text
 
 
 def test_training_keeps_to_the_passing_codes(tmp_path):
