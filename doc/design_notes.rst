@@ -2208,7 +2208,9 @@ CI time (``.ci/run`` on a clean clone, 8 cores)
   unit tests 9, specification group 51, faults 12) with every dq row figure
   unchanged, so the same decks ran slower: the lanes took 1,165 to 1,522 CPU
   s against 991 to 1,352, the block runs 393 to 764 against 317 to 531 and
-  the flow 5,513 CPU s against 4,672.
+  the flow 5,513 CPU s against 4,672. That of 0af763c took 64 (set-up and
+  unit tests 7, specification group 46, faults 11), again with every row
+  figure unchanged, the lanes at 1,138 to 1,461 CPU s and the flow at 4,947.
 
 Stage bench sources for each stream
 -----------------------------------

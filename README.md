@@ -36,30 +36,30 @@ rows run on codes that the logic found on the model in loopback.
 
 | Figure | Value | View | Specification | Run |
 |---|---|---|---|---|
-| PRBS7 bits compared, bit errors, codes trained on the model | 256, 0 at tt, ss_hot, ss_cold and ff_cold | extracted txout | at least 254, zero, every corner | lane bench (`make lane CORNER=...`), clean-clone CI of 7c6cae1 |
+| PRBS7 bits compared, bit errors, codes trained on the model | 256, 0 at tt, ss_hot, ss_cold and ff_cold | extracted txout | at least 254, zero, every corner | lane bench (`make lane CORNER=...`), clean-clone CI of 0af763c |
 | Far-end eye height and width on trained codes | tt 308.6 mV, 0.689 UI; ss_hot 278.1 mV, 0.657 UI; ss_cold 327.5 mV, 0.831 UI; ff_cold 374.0 mV, 0.790 UI (383.3, 345.0, 277.9 and 401.1 mV on the schematic stage in the CI run of 19b600e) | extracted txout | 80 mV and 0.5 UI at ss_hot and ss_cold | same lane runs |
 | Model eye height against the lane | tt 9.94%, ss_hot 12.95%, ss_cold 8.20%, ff_cold 5.09% | model and extracted txout | 20% | same lane runs |
 | Sampling instant, lane against model | tt 0.006 UI, ss_hot 0.028 UI, ss_cold 0.044 UI, ff_cold 0.007 UI | model and extracted txout | 0.05 UI (own row) | same lane runs |
-| Energy, row figure / DQ only / strobe only (tt) | 17.30, 15.78, 24.29 pJ/bit (16.43, 15.08, 21.61 on the schematic stage in the CI run of 19b600e) | extracted txout | 28 pJ/bit (16 stretch, not met) | lane at tt, clean-clone CI of 7c6cae1 |
-| Model far-end eye and timing margin at 1e-12, trained in loopback | tt 339.3 mV, 0.803 UI, 0.337 UI; ss_hot 314.2 mV, 0.802 UI, 0.315 UI; ss_cold 354.4 mV, 0.854 UI, 0.375 UI; ff_cold 393.1 mV, 0.906 UI, 0.377 UI | model (block runs on extracted txout) | 80 mV, 0.5 UI at ss_hot and ss_cold (own rows); 0.2 UI margin (stretch) | model bench (`make model CORNER=...`), clean-clone CI of 7c6cae1 |
-| Pull-up and pull-down V/I after calibration, farthest of three levels from 50 ohm | tt 48.47, 47.93; ss_hot 49.36, 48.60; ss_cold 48.45, 48.18; ff_cold 47.26, 46.93 ohm | extracted txout | 45 to 55 ohm | zcal bench (`make zcal CORNER=...`), clean-clone CI of 7c6cae1 |
-| Codes found by calibration (zcu/zpu, zcd/zpd) | tt 4/39, 7/46; ss_hot 13/42, 30/45; ss_cold 9/39, 8/51; ff_cold 1/30, 1/41; ss 1.71 V -40 C low passives 5/46, 4/38; ff 1.71 V 125 C low passives 3/38, 9/47 (zcu of 0 to 15, zcd of 0 to 31) | schematic | a spare coarse code at each end, fine code 8 to 55 | `make dr1 CORNER=...`, design runs before the stage was extracted; the four locked corners give the same codes in the clean-clone CI of 7c6cae1 |
+| Energy, row figure / DQ only / strobe only (tt) | 17.30, 15.78, 24.29 pJ/bit (16.43, 15.08, 21.61 on the schematic stage in the CI run of 19b600e) | extracted txout | 28 pJ/bit (16 stretch, not met) | lane at tt, clean-clone CI of 0af763c |
+| Model far-end eye and timing margin at 1e-12, trained in loopback | tt 339.3 mV, 0.803 UI, 0.337 UI; ss_hot 314.2 mV, 0.802 UI, 0.315 UI; ss_cold 354.4 mV, 0.854 UI, 0.375 UI; ff_cold 393.1 mV, 0.906 UI, 0.377 UI | model (block runs on extracted txout) | 80 mV, 0.5 UI at ss_hot and ss_cold (own rows); 0.2 UI margin (stretch) | model bench (`make model CORNER=...`), clean-clone CI of 0af763c |
+| Pull-up and pull-down V/I after calibration, farthest of three levels from 50 ohm | tt 48.47, 47.93; ss_hot 49.36, 48.60; ss_cold 48.45, 48.18; ff_cold 47.26, 46.93 ohm | extracted txout | 45 to 55 ohm | zcal bench (`make zcal CORNER=...`), clean-clone CI of 0af763c |
+| Codes found by calibration (zcu/zpu, zcd/zpd) | tt 4/39, 7/46; ss_hot 13/42, 30/45; ss_cold 9/39, 8/51; ff_cold 1/30, 1/41; ss 1.71 V -40 C low passives 5/46, 4/38; ff 1.71 V 125 C low passives 3/38, 9/47 (zcu of 0 to 15, zcd of 0 to 31) | schematic | a spare coarse code at each end, fine code 8 to 55 | `make dr1 CORNER=...`, design runs before the stage was extracted; the four locked corners give the same codes in the clean-clone CI of 0af763c |
 | Fine range in coarse steps, smallest over every coarse code | 1.64 (ff_cold pull-down, code 0); 1.82 to 2.41 at the other corners and halves | schematic | at least 1.5 | `make dr1 CORNER=...`, design runs |
 | Pull-down V/I spread over its three levels after calibration | ff_cold 4.49, ss 1.71 V -40 C low passives 5.87 ohm | schematic | at most 7 ohm | `make dr1 CORNER=...`, design runs |
 | Replica control line at the comparator's clock, 1.28 us after a fine step of 16 or a coarse bit | within 0.41 mV at ss_hot and ss_cold, against half a fine step of 3.39 mV | schematic | half a fine step | `make dr36 CORNER=...`, design runs |
-| Transmitter jitter at the near-end pad, tap 0 | ss_hot 8.48% UI, ss_cold 8.46% UI (5.13 and 5.61 on the schematic stage in the CI run of 19b600e) | extracted txout | 11% UI at the slow corner | txdj bench (`make txdj CORNER=...`), clean-clone CI of 7c6cae1 |
+| Transmitter jitter at the near-end pad, tap 0 | ss_hot 8.48% UI, ss_cold 8.46% UI (5.13 and 5.61 on the schematic stage in the CI run of 19b600e) | extracted txout | 11% UI at the slow corner | txdj bench (`make txdj CORNER=...`), clean-clone CI of 0af763c |
 | Even and odd bit, pad rise against fall crossing offset | ss_hot 505.7 and 494.4 ps, +2.42 ps; ss_cold 506.1 and 493.9 ps, +3.90 ps | extracted txout | duty error 1%, 5 ps (budget) | same txdj runs |
 | Data lead over the mux clock, flop clock to output, launch to latch output | ss_hot 160.1, 244.1, 993.1 ps; ss_cold 138.9, 235.6, 1009.7 ps | extracted txout | at least 100, at most 400 ps (plan), latch time without a bound | same txdj runs |
 | Largest predriver, mux and retimer time constant | ss_hot 121.6 ps, ss_cold 120.6 ps (the 8-unit branch's d; listed as dr3_nodes) | extracted txout | 100 ps (plan) | same txdj runs |
 | Retimer setup and hold at the closing ck_g edge, worst of the four, at the pin | ss_hot 803.9 and 56.2 ps, ss_cold 770.0 and 47.4 ps; tt 31.5 ps and ff_cold 15.9 ps of hold (listed as retimer_hold) | extracted txout | hold at least 50 ps (design margin) | same txdj runs, and `make txdj CORNER=tt` and `CORNER=ff_cold`, design runs |
-| Stage jitter at the pad, tap 0, txout alone | ss_hot 7.63% UI, ss_cold 7.69% UI (ff_cold 6.78% UI in a design run) | extracted layout (controls from bench sources behind the zqdac's output resistance, pad and channel as bench parts) | 11% UI | stage bench (`make stage CORNER=...`), signoff/txout.toml in the clean-clone CI of 7c6cae1 |
-| Drawn stage: DRC, LVS, area, wiring | 0 errors in the KLayout deck and in Magic's full rules; 355 merged devices and 31 ports match; 68,107 um2; 6,197 fF | extracted layout | clean, matched | signoff/txout.toml, clean-clone CI of 7c6cae1 (SIGNOFF PASS) |
-| De-emphasis at code 15, smallest step, at the bond pad | tt 8.26, 0.345; ss_hot 8.42, 0.361; ss_cold 8.24, 0.343; ff_cold 8.00, 0.327 dB | extracted txout | at least 6 dB, monotonic | deemph bench (`make deemph CORNER=...`), clean-clone CI of 7c6cae1 |
+| Stage jitter at the pad, tap 0, txout alone | ss_hot 7.63% UI, ss_cold 7.69% UI (ff_cold 6.78% UI in a design run) | extracted layout (controls from bench sources behind the zqdac's output resistance, pad and channel as bench parts) | 11% UI | stage bench (`make stage CORNER=...`), signoff/txout.toml in the clean-clone CI of 0af763c |
+| Drawn stage: DRC, LVS, area, wiring | 0 errors in the KLayout deck and in Magic's full rules; 355 merged devices and 31 ports match; 68,107 um2; 6,197 fF | extracted layout | clean, matched | signoff/txout.toml, clean-clone CI of 0af763c (SIGNOFF PASS) |
+| De-emphasis at code 15, smallest step, at the bond pad | tt 8.26, 0.345; ss_hot 8.42, 0.361; ss_cold 8.24, 0.343; ff_cold 8.00, 0.327 dB | extracted txout | at least 6 dB, monotonic | deemph bench (`make deemph CORNER=...`), clean-clone CI of 0af763c |
 | Launch level at the bond pad into 50 ohm, tap 0 | tt 48.51%, ss_hot 47.45%, ss_cold 48.32%, ff_cold 49.61% of VDD | extracted txout | 44.9 to 50.8% of VDD (own row) | same deemph runs |
 | txout supply power from vdd, pattern run at tap 8 | tt 8.05 mW (7.88 before the retimers and clock gate were rebuilt, 9.47 before the cuts; listed as txout_power) | schematic | 5.0 mW (budget), 7 mW aimed at | `make power`, design run, split by group in the design notes |
-| Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, clean-clone CI of 7c6cae1 |
-| Logic bench failures, unknown outputs after reset | 0, 0 | model | 0, 0 | logic bench (`make logic`), clean-clone CI of 7c6cae1 |
-| Logic flow, routed: setup and hold slack at slow and fast, routing and antenna violations, cells, area | +0.0957 and +0.4841 ns setup, +0.3865 and +0.1033 ns hold at ss 1.60 V 100 C and ff 1.95 V -40 C, 5% derate; 0 and 0; 27,193 cells, 297,478 um2; pin access and detailed routing three times | logic flow, routed, read back with its extraction | no negative slack and no violation, routed | flow bench, clean-clone CI of 7c6cae1 (1,786 s wall and 4,672 CPU s on 8 threads beside the lanes), timed by `flow/report.tcl` |
+| Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, clean-clone CI of 0af763c |
+| Logic bench failures, unknown outputs after reset | 0, 0 | model | 0, 0 | logic bench (`make logic`), clean-clone CI of 0af763c |
+| Logic flow, routed: setup and hold slack at slow and fast, routing and antenna violations, cells, area | +0.0957 and +0.4841 ns setup, +0.3865 and +0.1033 ns hold at ss 1.60 V 100 C and ff 1.95 V -40 C, 5% derate; 0 and 0; 27,193 cells, 297,478 um2; pin access and detailed routing three times | logic flow, routed, read back with its extraction | no negative slack and no violation, routed | flow bench, clean-clone CI of 0af763c (1,786 s wall and 4,672 CPU s on 8 threads beside the lanes), timed by `flow/report.tcl` |
 | Strobe delay line range and largest step (tt) | 2.20 UI, 20.3 ps | schematic | 2.25 UI and 30 ps in the plan | `make dr5` |
 | Channel loss at 1 GHz, pulse response against the IFFT of S21 | 7.97 dB, 0.22% | channel model | 8 dB | `channel/check.py` |
 
@@ -211,22 +211,21 @@ written by model/synthetic.py, not a simulation result.
 | `make lane-effort` | The lane alone on given codes (`CODES=zcu=4,...`), with its CPU time, time points and Newton iterations |
 | `make dr1`, `make dr36`, `make dr2`, `make dr5`, `make dr13` | Design-review runs at one corner (`CORNER=ss_cold`, or a crossed corner such as `CORNER=ss:1.71:-40:low:low`) |
 
-`.ci/run` on a clean clone of commit 7c6cae1 took 72 minutes of wall time on 8 cores and exited 0:
+`.ci/run` on a clean clone of commit 0af763c took 64 minutes of wall time on 8 cores and exited 0:
 
 | Group | Wall time |
 |---|---|
-| Set-up, layout and unit tests (806 passed) | 9 minutes |
-| signoff/dq.toml, specification group (23 of 23 items met) | 51 minutes |
-| signoff/dq.toml, faults (4 of 4 caught) | 12 minutes |
-| signoff/txout.toml, beside dq (SIGNOFF PASS: DRC, LVS, stage_dj and the layout fault) | 6 minutes |
+| Set-up, layout and unit tests (806 passed) | 7 minutes |
+| signoff/dq.toml, specification group (23 of 23 items met) | 46 minutes |
+| signoff/dq.toml, faults (4 of 4 caught) | 11 minutes |
+| signoff/txout.toml, beside dq (SIGNOFF PASS: DRC, LVS, stage_dj and the layout fault) | 5 minutes |
 
 dq ended in SIGNOFF PASS with txout's extraction in every bench. Its report calls each row "met on the schematic",
 although the run folders' netlists hold txout's extraction, and its notes name the other eleven blocks as simulated
-from their schematics. The lanes took 1,165 to 1,522 CPU s and the block runs 461 to 764 CPU s a corner with the flow's
-8 threads beside them (5,513 CPU s and 2,182 s of wall time). Every row figure of dq matched the CI run of ca85af8, which took 59
-minutes with the lanes at 991 to 1,352 CPU s, the block runs at 317 to 531 and the flow at 4,672 CPU s, so the same
-decks ran about a quarter slower on the machine this time. CI is still over the 30 minutes that it aims at (pending
-item ci_time).
+from their schematics. The lanes took 1,138 to 1,461 CPU s and the block runs 347 to 624 CPU s a corner with the flow's
+8 threads beside them (4,947 CPU s and 1,943 s of wall time). Every row figure of dq and txout matched the CI run of
+7c6cae1, which took 72 minutes with the same decks running slower (lanes 1,165 to 1,522 CPU s), and that of ca85af8,
+which took 59. CI is still over the 30 minutes that it aims at (pending item ci_time).
 
 Both commands set up a fresh machine by themselves. The Python packages (numpy, scipy, matplotlib, pytest, klayout) are
 installed into build/venv from PyPI. ngspice 45, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT`, `signoff` and, for `make flow`, OpenROAD with its flow scripts under `$FLOW_HOME`
