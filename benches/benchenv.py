@@ -94,6 +94,22 @@ def txout_extracted(netlist):
         return not re.search(r"^\.subckt\s+txout_branch\s", f.read(), re.M | re.I)
 
 
+# Strap wrapper of txout
+STRAPPED_CELL = "txout_metal"
+STRAPPED_INSTANCE = "xmetal"
+
+
+@functools.lru_cache(maxsize=None)
+def txout_strapped(netlist):
+    """Whether the netlist's txout is a wrapper around the stage renamed STRAPPED_CELL."""
+    with open(netlist) as f:
+        return bool(re.search(r"^\.subckt\s+%s\s" % STRAPPED_CELL, f.read(), re.M | re.I))
+
+
 def stage_net(netlist, path):
-    """A net inside txout as the netlist names it: xb33.d on the schematic, xb33_d once txout is extracted flat."""
-    return path.replace(".", "_") if txout_extracted(netlist) else path
+    """A net inside txout as the netlist names it: xb33.d on the schematic, xb33_d once txout is extracted flat.
+
+    Inside the strap wrapper the same net is a level further down (xmetal.xb33_d).
+    """
+    net = path.replace(".", "_") if txout_extracted(netlist) else path
+    return "%s.%s" % (STRAPPED_INSTANCE, net) if txout_strapped(netlist) else net

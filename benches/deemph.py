@@ -16,6 +16,8 @@ LAUNCH = 200e-12
 LOAD_OHM = 50.0
 PATTERNS = ((1, 0), (1, 1), (0, 0), (0, 1))
 SETTLED_V = 1e-4
+PATTERN_BITS = 80
+PATTERN_TAP = 8
 
 
 def fail(message):
@@ -46,7 +48,7 @@ def options():
     parser.add_argument("--zcd", type=int, default=codes["zcd"])
     parser.add_argument("--zpd", type=int, default=codes["zpd"])
     parser.add_argument("--pattern", action="store_true", help="run the 2 Gb/s pattern instead")
-    parser.add_argument("--tap", type=int, default=8, help="tap code of the pattern run")
+    parser.add_argument("--tap", type=int, default=PATTERN_TAP, help="tap code of the pattern run")
     parser.add_argument("--gated", action="store_true", help="pattern run with oe low and ck running")
     args = parser.parse_args()
     for name, top in (("zcu", 15), ("zpu", 63), ("zcd", 31), ("zpd", 63), ("tap", 15)):
@@ -257,28 +259,19 @@ def latency(time, pad, mid, sequence, first, last, period):
     return trials[(best[0] + best[1] - 1) // 2]
 
 
-def pattern(header, netlist, workdir, vdd, args):
-    # PRBS7, two bits per 1 GHz clock cycle
-    sequence = prbs7(80)
+def pattern_deck(header, netlist, workdir, vdd, args, sequence, meters=()):
+    """Write the 2 Gb/s deck of sequence on netlist; return its path, its wave file, the probed nodes and its end.
+
+    The wave file holds time with v(ck), v(pad), i(vddq), i(vddtx), the nodes and the meters' vectors.
+    """
+    # Send two bits per 1 GHz clock cycle
     cycles = len(sequence) // 2
     period = 2 * UI
     even = sequence[0::2]
     odd = sequence[1::2]
     even_post = [1 - bit for bit in [0] + odd[:-1]]
     odd_post = [1 - bit for bit in even]
-
-    # Give each group of txout its own ammeter
-    with open(netlist) as f:
-        text = f.read()
-    try:
-        metered_text, ammeters = supply.split(text)
-        meters = supply.vectors(ammeters, supply.instances(text, "xtx"))
-    except ValueError as error:
-        fail("supply split: %s" % error)
-    metered = os.path.join(workdir, "cells_metered.spice")
-    with open(metered, "w") as f:
-        f.write(metered_text)
-    lines = ["* txout 2 Gb/s pattern"] + common(header, metered, args, args.tap, oe=0 if args.gated else 1)
+    lines = ["* txout 2 Gb/s pattern"] + common(header, netlist, args, args.tap, oe=0 if args.gated else 1)
 
     # Clock through 50 ohm, ck rising at 1 ns + n * 1 ns
     lines += ["vck cks 0 pulse(0 {vdd} %gp %gp %gp %gp %gp)" % (
@@ -293,7 +286,6 @@ def pattern(header, netlist, workdir, vdd, args):
         lines += ["v%s %ss 0 %s" % (name, name, pwl(stream, 1000e-12 + LAUNCH, period, vdd)),
                   "r%s %ss %s 1k" % (name, name, name)]
     stop = 1000e-12 + (cycles + 2) * period
-    settle = 1000e-12 + 8 * period
     nodes = ["xtx.ck_g", "xtx.ev_r", "xtx.od_r", "xtx.evp_r", "xtx.odp_r"]
     nodes += ["xtx." + benchenv.stage_net(netlist, "xb33." + n)
               for n in ("d", "pu1", "pu2", "pug", "pd1", "pd2", "pdg")]
@@ -307,6 +299,28 @@ def pattern(header, netlist, workdir, vdd, args):
     path = os.path.join(workdir, "deemph_pattern.cir")
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
+    return path, wave, nodes, stop
+
+
+def pattern(header, netlist, workdir, vdd, args):
+    # Take the bits and the run's timing
+    sequence = prbs7(PATTERN_BITS)
+    cycles = len(sequence) // 2
+    period = 2 * UI
+    settle = 1000e-12 + 8 * period
+
+    # Give each group of txout its own ammeter
+    with open(netlist) as f:
+        text = f.read()
+    try:
+        metered_text, ammeters = supply.split(text)
+        meters = supply.vectors(ammeters, supply.instances(text, "xtx"))
+    except ValueError as error:
+        fail("supply split: %s" % error)
+    metered = os.path.join(workdir, "cells_metered.spice")
+    with open(metered, "w") as f:
+        f.write(metered_text)
+    path, wave, nodes, stop = pattern_deck(header, metered, workdir, vdd, args, sequence, meters)
     print("deemph: running %d bits at 2 Gb/s, tap code %d%s" % (len(sequence), args.tap,
                                                                 ", oe low" if args.gated else ""), flush=True)
     try:

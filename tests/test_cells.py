@@ -179,10 +179,11 @@ def test_benches_join_each_stage_to_its_control(tmp_path):
 def test_no_bench_places_a_stage_subcircuit():
     # The extracted txout is flat, so only txout itself may be placed
     # benches/supply.py meters the schematic's own subcircuits by name and refuses a flat stage.
+    # The strap bench's txout_metal is txout itself, renamed inside its strap wrapper.
     for name in sorted(os.listdir(os.path.join(ROOT, "benches"))):
         if name.endswith(".py") and name != "supply.py":
             with open(os.path.join(ROOT, "benches", name)) as f:
-                assert not re.search(r"\btxout_\w+(\s+\w+=|\")", f.read()), name
+                assert not re.search(r"\btxout_(?!metal\b)\w+(\s+\w+=|\")", f.read()), name
 
 
 def test_probes_follow_the_netlist(tmp_path):
