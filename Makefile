@@ -6,7 +6,7 @@ RUN = build/runs
 SIM = signoff sim signoff/dq.toml
 
 .PHONY: all venv lane model zcal txdj deemph slicer logic check test signoff pending channel params \
-	logic-synth lane-effort dr1 dr36 dr2 dr5 dr13 clean layout layout-gds stage flow power
+	logic-synth lane-effort dr1 dr36 dr2 dr5 dr13 clean layout layout-gds stage flow power straps
 
 all: check
 
@@ -150,6 +150,14 @@ dr1: venv
 	@eval $$($(PYTHON) benches/simenv.py $(RUN)/dr1/$(CORNER)/ends $(CORNER) --cells txctl,txout,zqdac) && \
 	  $(PYTHON) benches/zsweep.py --ends
 	@eval $$($(PYTHON) benches/simenv.py $(RUN)/dr1/$(CORNER)/cal $(CORNER)) && $(PYTHON) benches/zcal.py --spans
+
+# Impedance and island drop with the straps' series resistance from the layout
+# The pattern run for the island's vdd current needs the pad cell besides the impedance decks' cells.
+STRAPS ?= build/layout/straps.txt
+straps: venv
+	@rm -rf $(RUN)/straps/$(CORNER)
+	@eval $$($(PYTHON) benches/simenv.py $(RUN)/straps/$(CORNER) $(CORNER) --cells txctl,txout,zqdac,pad) && \
+	  $(PYTHON) benches/straps.py --straps $(STRAPS)
 
 # Settling of the replica's control lines after a fine step and a coarse bit
 dr36: venv
