@@ -61,6 +61,7 @@ layout-gds: venv
 layout: layout-gds
 	signoff extract signoff/txout.toml txout -D txout_netlist=
 	$(PYTHON) layout/reduce.py build/extracted/txout.spice build/layout/txout.spice
+	$(PYTHON) layout/coupling.py build/layout/txout.spice
 
 stage: layout
 	signoff sim signoff/txout.toml stage --corner $(CORNER)

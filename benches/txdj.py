@@ -38,14 +38,10 @@ def driver_nodes(netlist, driver=DRIVER):
     return {node.replace(".", "_"): "%s.%s" % (driver, benchenv.stage_net(netlist, node)) for node in NODES}
 
 
-def retimer_inputs(driver=DRIVER):
-    """The nets at the retimers' inputs, keyed by stream.
-
-    A port of txout takes the name of the net outside it in ngspice, so each stream is
-    probed on the slice's net that feeds the port.
-    """
-    outside = driver.rsplit(".", 1)[0]
-    return {stream: "%s.%s" % (outside, stream) for stream in RETIMERS}
+def retimer_inputs(netlist, driver=DRIVER):
+    """The nets at the retimers' own inputs, behind their hold delay, keyed by stream."""
+    return {stream: "%s.%s" % (driver, benchenv.stage_net(netlist, retimer + ".db"))
+            for stream, retimer in RETIMERS.items()}
 
 
 def mux_streams(branch, tap=TAP):
@@ -271,7 +267,7 @@ def main():
     if os.path.exists(table):
         os.remove(table)
     nodes = driver_nodes(env["SIGNOFF_NETLIST"])
-    inputs = retimer_inputs()
+    inputs = retimer_inputs(env["SIGNOFF_NETLIST"])
     deck, sent, probes, tstop = build(env, codes, t_capture, args.words, args.tmax, table, nodes, inputs)
     print("txdj: simulating %d PRBS7 bits into the channel, time step at most %g ps"
           % (len(sent), args.tmax * 1e12), flush=True)

@@ -16,12 +16,14 @@ xick ckb ck_i vdd vss txout_inv wn=5.75 wp=15.5
 * xbck's at 22.5 the extracted stage's even bit was 9 ps short at ss_cold, and the
 * strobe's high pulse was lost at dly 63. At 8.5, 15.5 and 24 it is 504 ps.
 xbck ck_n ck_g vdd vss txout_inv wn=13.5 wp=24
-xbckb ck_i en_l ckb_g vdd vss txout_nand2 wn=25 wp=33
+xbckb ck_i en_l ckb_g vdd vss txout_nand2 wn=22.6 wp=35.4
 
 * retime the four streams
 * ev and evp wait in latches that open while ck is low, so ser8's launch on the rising
 * edge has the whole period before the mux selects them. od and odp pass flops on the
-* rising edge and are selected half a period later.
+* rising edge and are selected half a period later. ser8 launches on ck while the
+* retimers close on ck_g, which trails ck by the clock gate's delay, so each retimer
+* takes its stream through two minimum inverters to hold it past the closing edge.
 xrev ev ev_r ck_g ckb_g vdd vss txout_retime_latch
 xrevp evp evp_r ck_g ckb_g vdd vss txout_retime_latch
 xrod od od_r ck_g ckb_g vdd vss txout_retime_flop
@@ -55,7 +57,9 @@ cw_hz hz vss 20f
 * Through a transmission gate, m charged from ser8's 5 kohm output and the extracted
 * latch opened 480 ps before ev_r moved at ss_cold.
 .subckt txout_retime_latch d y c cb vdd vss
-xin d m cb c vdd vss txout_tinv wn=2 wp=4
+xdelay d da vdd vss txout_inv wn=0.42 wp=0.84
+xdelay2 da db vdd vss txout_inv wn=1.5 wp=3
+xin db m cb c vdd vss txout_tinv wn=2 wp=4
 xinv m mb vdd vss txout_inv wn=3 wp=6
 xhold mb m c cb vdd vss txout_tinv wn=0.42 wp=0.84
 * 12/24 for the bundle's wire and five mux inputs, about 180 fF drawn
@@ -67,7 +71,9 @@ xout mb y vdd vss txout_inv wn=12 wp=24
 * od_r through two stages. The transmission-gate slave behind the 0.84 um master took
 * 470 ps from ck_g to od_r on the extraction at ss_cold.
 .subckt txout_retime_flop d y c cb vdd vss
-xin d m cb c vdd vss txout_tinv wn=1 wp=2
+xdelay d da vdd vss txout_inv wn=0.42 wp=0.84
+xdelay2 da db vdd vss txout_inv wn=1.5 wp=3
+xin db m cb c vdd vss txout_tinv wn=1 wp=2
 xmaster m mb vdd vss txout_inv wn=0.84 wp=1.68
 xmhold mb m c cb vdd vss txout_tinv wn=0.42 wp=0.84
 xpass m s c cb vdd vss txout_tinv wn=4 wp=8
@@ -90,7 +96,7 @@ xout mb q vdd vss txout_inv wn=1 wp=2
 * 4-unit branches are sized as for 8 units, because the mux output's own load holds d
 * near 80 ps at the slow corners and its fixed wiring adds the rest.
 .subckt txout_branch ev_r od_r evp_r odp_r ck_g ckb_g tap tap_b oe hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 gn4 vctln pad vddq vdd vss units=1
-.param front={(max(units, 8)+4)/33} last={(units+4)/33}
+.param front={(max(units, 11)+4)/33} last={(units+4)/33}
 
 * select the pair of the tap bit
 * Each stream reaches its mux through wire alone and only d switches at full rate.
@@ -102,9 +108,9 @@ xmux ev_r od_r evp_r odp_r ck_g ckb_g tap tap_b d vdd vss txout_cmux wn={8*front
 * the pad's rise against fall skew at both slow corners. Scaling the off-edge devices
 * by 1.3 moves the skew by about 36 ps at ss_hot and ss_cold alike, while the pull-down's
 * off edge moves it half as much again at ss_cold as at ss_hot.
-xpu1 d oe pu1 vdd vss txout_nand2 wn={4.8*front} wp={5.32*front}
-xpu2 pu1 pu2 vdd vss txout_inv wn={10.08*front} wp={19.2*front}
-xpu3 pu2 pug vdd vss txout_inv wn={max(0.42, 32*last)} wp={max(0.84, 97.04*last)}
+xpu1 d oe pu1 vdd vss txout_nand2 wn={4.8*front} wp={4.94*front}
+xpu2 pu1 pu2 vdd vss txout_inv wn={9.35*front} wp={19.2*front}
+xpu3 pu2 pug vdd vss txout_inv wn={max(0.42, 32*last)} wp={max(0.84, 90.05*last)}
 
 * drive the pull-down switches
 * The off edge (pd1 down, pd2 up, pdg down) trails the pull-up's on edge and so shapes

@@ -3,8 +3,11 @@
 import argparse
 import math
 import os
+import re
 
 import klayout.db as db
+
+import txout_straps
 
 GRID = 0.005
 
@@ -12,9 +15,9 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "li": (67, 20),
     "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "rpm": (86, 20), "polyres": (66, 13),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "rpm": (86, 20), "polyres": (66, 13),
     "li.label": (67, 5), "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5),
-    "met1.pin": (68, 16), "met2.pin": (69, 16), "met3.pin": (70, 16),
+    "met5.label": (72, 5), "met1.pin": (68, 16), "met2.pin": (69, 16), "met3.pin": (70, 16), "met5.pin": (72, 16),
 }
 
 # Routing pitches
@@ -375,71 +378,64 @@ def unit_cell(layout):
 
 
 # Logic
-# The clock gate and retimers stand where the streams enter, then the five branches.
-# Each gate is (name, kind, wn, wp, pins); a net named after a branch ("b8.d") is local.
-def retimer(name, d, y, flop):
-    m, mb = name + ".m", name + ".mb"
-    gates = [(name + ".xin", "tinv", 1 if flop else 2, 2 if flop else 4,
-              {"a": d, "y": m, "en": "ckb_g", "en_b": "ck_g"})]
-    if flop:
-        s, q = name + ".s", name + ".q"
-        gates += [(name + ".xmaster", "inv", 0.84, 1.68, {"a": m, "y": mb}),
-                  (name + ".xmhold", "tinv", 0.42, 0.84, {"a": mb, "y": m, "en": "ck_g", "en_b": "ckb_g"}),
-                  (name + ".xpass", "tinv", 4, 8, {"a": m, "y": s, "en": "ck_g", "en_b": "ckb_g"}),
-                  (name + ".xslave", "inv", 0.42, 0.84, {"a": s, "y": q}),
-                  (name + ".xshold", "tinv", 0.42, 0.84, {"a": q, "y": s, "en": "ckb_g", "en_b": "ck_g"}),
-                  (name + ".xout", "inv", 12, 24, {"a": s, "y": y})]
-    else:
-        gates += [(name + ".xinv", "inv", 3, 6, {"a": m, "y": mb}),
-                  (name + ".xhold", "tinv", 0.42, 0.84, {"a": mb, "y": m, "en": "ck_g", "en_b": "ckb_g"}),
-                  (name + ".xout", "inv", 12, 24, {"a": mb, "y": y})]
+# Every gate, its size and its nets come from the schematic, named by their path in it
+# ("xb8.xmux.xte", "xb8.d"). The units are drawn by unit_cell.
+SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "txout.spice")
+KINDS = {"txout_inv": "inv", "txout_tg": "tg", "txout_tinv": "tinv", "txout_nand2": "nand2", "txout_aoi21": "aoi21"}
+
+
+def read_schematic(path=SCHEMATIC):
+    """Each subcircuit as its ports, its parameters in order and its instances."""
+    circuits, body = {}, None
+    with open(path) as f:
+        for words in (re.sub(r"{[^}]*}", lambda match: match.group(0).replace(" ", ""), line).split() for line in f):
+            if not words or words[0].startswith("*"):
+                continue
+            values = [tuple(word.split("=", 1)) for word in words if "=" in word]
+            nets = [word for word in words[1:] if "=" not in word]
+            if words[0] == ".subckt":
+                body = circuits[nets[0]] = (nets[1:], values, [])
+            elif words[0] == ".param":
+                body[1].extend(values)
+            elif words[0].startswith("x") and body:
+                body[2].append((words[0], nets[:-1], nets[-1], dict(values)))
+    return circuits
+
+
+def flatten(circuits, name="txout", nets=None, values=None, prefix=""):
+    """The gates under a subcircuit as (path, kind, wn, wp, {pin: net})."""
+    ports, defaults, instances = circuits[name]
+    nets = nets or {port: port for port in ports}
+    scope = dict(values or {})
+    for key, text in defaults:
+        if key not in scope:
+            scope[key] = eval(text.strip("{}"), {"max": max}, dict(scope))
+    gates = []
+    for instance, pins, cell, given in instances:
+        given = {key: eval(text.strip("{}"), {"max": max}, dict(scope)) for key, text in given.items()}
+        outer = [nets.get(net, prefix + net) for net in pins]
+        if cell in KINDS:
+            mapping = {pin: net for pin, net in zip(circuits[cell][0], outer) if pin not in ("vdd", "vss")}
+            gates.append((prefix + instance, KINDS[cell], given["wn"], given["wp"], mapping))
+        elif cell != "txout_unit":
+            gates += flatten(circuits, cell, dict(zip(circuits[cell][0], outer)), given, prefix + instance + ".")
     return gates
 
 
-CLOCK_GATE = [
-    ("xenl.xin", "tg", 0.42, 0.42, {"a": "oe_t", "b": "xenl.m", "c": "ckb", "cb": "ck"}),
-    ("xenl.xinv", "inv", 0.42, 0.84, {"a": "xenl.m", "y": "xenl.mb"}),
-    ("xenl.xhold", "tinv", 0.42, 0.84, {"a": "xenl.mb", "y": "xenl.m", "en": "ck", "en_b": "ckb"}),
-    ("xenl.xout", "inv", 1, 2, {"a": "xenl.mb", "y": "en_l"}),
-    ("xgck", "nand2", 8.5, 9.5, {"a": "ck", "b": "en_l", "y": "ck_n"}),
-    ("xbck", "inv", 13.5, 24, {"a": "ck_n", "y": "ck_g"}),
-    ("xick", "inv", 5.75, 15.5, {"a": "ckb", "y": "ck_i"}),
-    ("xbckb", "nand2", 25, 33, {"a": "ck_i", "b": "en_l", "y": "ckb_g"}),
-]
-
-
-def branch_gates(name, units, tap, tap_b):
-    """Mux and predriver of one branch, sized as the schematic's parameters."""
-    front, last = (max(units, 8) + 4) / 33, (units + 4) / 33
-    wn, wp = 8 * front, 24 * front
-    a_e, a_o, d, pu1, pu2, pug, pd1, pd2, pdg = (name + "." + net for net in
-                                                 ("a_e", "a_o", "d", "pu1", "pu2", "pug", "pd1", "pd2", "pdg"))
-    mux = [(name + ".xse", "tinv", wn, wp, {"a": "ev_r", "y": a_e, "en": tap_b, "en_b": tap}),
-           (name + ".xsep", "tinv", wn, wp, {"a": "evp_r", "y": a_e, "en": tap, "en_b": tap_b}),
-           (name + ".xte", "tg", wn, 2.5 * wn, {"a": a_e, "b": d, "c": "ck_g", "cb": "ckb_g"}),
-           (name + ".xto", "tg", wn, 2.5 * wn, {"a": a_o, "b": d, "c": "ckb_g", "cb": "ck_g"}),
-           (name + ".xso", "tinv", wn, wp, {"a": "od_r", "y": a_o, "en": tap_b, "en_b": tap}),
-           (name + ".xsop", "tinv", wn, wp, {"a": "odp_r", "y": a_o, "en": tap, "en_b": tap_b})]
-    pull_up = [(name + ".xpu1", "nand2", 4.8 * front, 5.32 * front, {"a": d, "b": "oe_t", "y": pu1}),
-               (name + ".xpu2", "inv", 10.08 * front, 19.2 * front, {"a": pu1, "y": pu2}),
-               (name + ".xpu3", "inv", max(0.42, 32 * last), max(0.84, 97.04 * last), {"a": pu2, "y": pug})]
-    pull_down = [(name + ".xpd1", "aoi21", 5.42 * front, 10 * front, {"a": d, "b": "oe_t", "c": "hz", "y": pd1}),
-                 (name + ".xpd2", "inv", 8 * front, 14.48 * front, {"a": pd1, "y": pd2}),
-                 (name + ".xpd3", "inv", max(0.42, 17.36 * last), max(0.84, 64 * last), {"a": pd2, "y": pdg})]
-    return mux, pull_up, pull_down
-
-
-# Branches with their unit counts and tap pins, and the logic row of each tap branch
-BRANCHES = [("b33", 33, "vss", "vdd"), ("b8", 8, "tap3_t", "tap3_b"), ("b4", 4, "tap2_t", "tap2_b"),
-            ("b2", 2, "tap1_t", "tap1_b"), ("b1", 1, "tap0_t", "tap0_b")]
-TAP_SIDE = {"b8": "upper", "b2": "upper", "b4": "lower", "b1": "lower"}
-MAIN_COLUMNS = 9      # 36 slots in four rows, the three farthest from the mux left empty
-BUNDLE = ["ev_r", "od_r", "ck_g", "ckb_g", "evp_r", "odp_r"]
-CHANNEL = set(BUNDLE) | {"oe_t", "hz", "b33.d"}
+# Floorplan
+# Each logic row runs left to right about its entry group, a branch left of the entry drawn
+# mirrored so that its mux faces the entry. The unit rows share b33's middle columns.
+BRANCHES = ["xb33", "xb8", "xb4", "xb2", "xb1"]
+ENTRY = {"flops": ["xrod", "xrodp"], "latches": ["xrev", "xenl", "xgck", "xbck", "xick", "xbckb", "xrevp"]}
+CLOCK_GATE = ENTRY["latches"][1:-1]
+LOGIC_ROWS = {"L1": [("xb8", -1), "flops", ("xb33", 1)], "L2": [("xb4", -1), "latches", ("xb2", 1), ("xb1", 1)]}
+UNIT_ROWS = {"A1": [("xb8", 8), ("xb33", 16)], "B1": [("xb4", 4), ("xb33", 17), ("xb2", 2), ("xb1", 1)]}
+BUNDLE = ["ev_r", "od_r", "shield", "ck_g", "shield", "ckb_g", "shield", "evp_r", "odp_r"]
+CHANNEL = set(BUNDLE) - {"shield"} | {"oe_t", "hz"}
 PORTS = {"ev", "od", "evp", "odp", "ck", "ckb", "oe_t", "hz"} | {"tap%d_%s" % (k, c) for k in range(4) for c in "tb"}
 SPINE_GAP = 1.5       # logic rail to unit edge
 WIRE_START = 0.9      # first met3 track from a logic row's vss rail
-SEGMENT_GAP = 2.0
+SEGMENT_GAP = 1.0
 
 
 def via34(cell, x, y, pad=True):
@@ -462,38 +458,32 @@ def draw(layout):
     def length(gates):
         return sum(gate(kind, wn, wp).width for _, kind, wn, wp, _ in gates)
 
-    # Lay out the segments of both logic rows and the unit slots
-    entry = {"L1": retimer("xrod", "od", "od_r", True) + retimer("xrodp", "odp", "odp_r", True),
-             "L2": CLOCK_GATE + retimer("xrev", "ev", "ev_r", False) + retimer("xrevp", "evp", "evp_r", False)}
-    segments = {"L1": [(0.0, entry["L1"])], "L2": [(0.0, entry["L2"])]}
-    x_main = max(length(gates) for gates in entry.values()) + SEGMENT_GAP
-    span = MAIN_COLUMNS * UNIT_PITCH
-    mux, pull_up, pull_down = branch_gates("b33", 33, "vss", "vdd")
-    mux_x = x_main + span / 2
-    segments["L1"].append((mux_x - length(mux) / 2, mux))
-    segments["L2"].append((x_main + (span - length(pull_up + pull_down)) / 2, pull_up + pull_down))
-    slots = sorted((math.hypot(c + 0.5 - MAIN_COLUMNS / 2, (0.5 + far) * height / UNIT_PITCH), row, c) for far, pair
-                   in enumerate((("A1", "B1"), ("A2", "B2"))) for row in pair for c in range(MAIN_COLUMNS))
-    slots = [("b33", row, x_main + c * UNIT_PITCH) for _, row, c in slots[:33]]
-    mux_at = [("b33", "L1", mux_x)]
-    ends = dict.fromkeys(segments, x_main + span + SEGMENT_GAP)
-    for name, units, tap, tap_b in BRANCHES[1:]:
-        row = "L1" if TAP_SIDE[name] == "upper" else "L2"
-        gates = sum(branch_gates(name, units, tap, tap_b), [])
-        width = max(length(gates), units * UNIT_PITCH)
-        x = ends[row]
-        segments[row].append((x + (width - length(gates)) / 2, gates))
-        first = x + (width - units * UNIT_PITCH) / 2
-        slots += [(name, "A1" if row == "L1" else "B1", first + i * UNIT_PITCH) for i in range(units)]
-        mux_at.append((name, row, x + (width - length(gates)) / 2 + length(gates[:6]) / 2))
-        ends[row] = x + width + SEGMENT_GAP
+    # Order each row's groups about its entry group, centred on x = 0
+    # A branch runs from its stream selects through both clocked gates to its predriver, so the
+    # mux output d reaches only the predriver's first gates.
+    schematic = flatten(read_schematic())
+    owned = {owner: [gate for gate in schematic if gate[0].split(".")[0] == owner] for owner in
+             BRANCHES + sum(ENTRY.values(), [])}
+    groups = {group: sum((owned[owner] for owner in owners), []) for group, owners in ENTRY.items()}
+    for name in BRANCHES:
+        pull_up, pull_down = ([gate for gate in owned[name] if ".x%s" % side in gate[0]] for side in ("pu", "pd"))
+        groups[name] = [gate for gate in owned[name] if ".xmux." in gate[0]] + sum(map(list, zip(pull_up, pull_down)), [])
+    segments = {}
+    for row, order in LOGIC_ROWS.items():
+        parts = [groups[item] if isinstance(item, str) else groups[item[0]][::item[1]] for item in order]
+        middle = next(k for k, item in enumerate(order) if isinstance(item, str))
+        x = -sum(length(part) + SEGMENT_GAP for part in parts[:middle]) - length(parts[middle]) / 2
+        segments[row] = []
+        for part in parts:
+            segments[row].append((x, part))
+            x += length(part) + SEGMENT_GAP
 
     # Place the gates and collect their pins
     # A lower gate moves right until none of its channel pins lies under an upper one,
     # because both rows' pin columns reach into the channel.
-    pins, placed, upper = [], [], []
+    pins, placed, upper, where = [], [], [], {}
     for row, row_segments in segments.items():
-        cursor = 0.0
+        cursor = -1e9
         for x, gates in row_segments:
             x = max(x, cursor)
             for name, kind, wn, wp, nets in gates:
@@ -506,16 +496,29 @@ def draw(layout):
                     upper += [x + p for p in ours]
                 pins += [(row, name, pin, net, x, cell) for pin, net in nets.items()]
                 placed.append((row, x, cell))
+                where[name] = (row, x + cell.width / 2, cell.width)
                 x += cell.width
             cursor = x + SEGMENT_GAP
-        ends[row] = max(ends[row], cursor)
+    x_lo, x_hi = min(x for _, x, _ in placed), max(x + cell.width for _, x, cell in placed)
     depth = next(iter(cells.values())).height
 
-    # Feed each branch's switch gate lines at one or two unit columns
+    # Set the unit rows' slots, centred on the logic
+    columns = max(sum(count for _, count in row) for row in UNIT_ROWS.values())
+    left = snap((x_lo + x_hi - columns * UNIT_PITCH) / 2)
+    slots = []
+    for row, branches in UNIT_ROWS.items():
+        x = left
+        for name, count in branches:
+            slots += [(name, row, x + i * UNIT_PITCH) for i in range(count)]
+            x += count * UNIT_PITCH
+
+    # Feed each branch's switch gate lines at one or two columns that hold its units in every row
     # The met1 gate tracks carry them along the row, well under a picosecond to the far unit.
-    feeds = {}
-    for name, _, _, _ in BRANCHES:
-        xs = sorted({x for branch, row, x in slots if branch == name and row in ("A1", "B1")})
+    feeds, shared = {}, {}
+    for name in BRANCHES:
+        rows = [{x for branch, r, x in slots if branch == name and r == row} for row in UNIT_ROWS]
+        shared[name] = sorted(set.intersection(*[xs for xs in rows if xs]))
+        xs = shared[name]
         feeds[name] = xs[len(xs) // 4::len(xs) // 2] if len(xs) > 5 else [xs[len(xs) // 2]]
 
     # Sort the nets into the rows' own tracks and the channel between the rows
@@ -531,18 +534,20 @@ def draw(layout):
             xs += [x + COLUMN_X[net.split(".")[1]] for x in feeds[net.split(".")[0]]]
         return min(xs) - (1.0 if net in PORTS else 0.0), max(xs)
 
-    index = {net: k for k, net in enumerate(BUNDLE)}
-    used = {("channel", k): [extent(net)] for k, net in enumerate(BUNDLE)}
+    # Keep a vss shield between each clock and its neighbours along the whole channel
+    span = (x_lo - 2.0, x_hi + 2.0)
+    index = {net: k for k, net in enumerate(BUNDLE) if net != "shield"}
+    used = {("channel", k): [span if net == "shield" else extent(net)] for k, net in enumerate(BUNDLE)}
     for net in sorted(nets, key=lambda n: (extent(n), n)):
         if net in index:
             continue
-        left, right = extent(net)
+        left_end, right_end = extent(net)
         k = 0
-        while any(left - 1.0 < high and right + 1.0 > low for low, high in used.get((region[net], k), [])):
+        while any(left_end - 1.0 < high and right_end + 1.0 > low for low, high in used.get((region[net], k), [])):
             k += 1
         index[net] = k
-        used.setdefault((region[net], k), []).append((left, right))
-    channel = max(index[net] for net in nets if region[net] == "channel") + 1
+        used.setdefault((region[net], k), []).append((left_end, right_end))
+    channel = max(max(index[net] for net in nets if region[net] == "channel"), len(BUNDLE) - 1) + 1
     y_lower = -(2 * WIRE_START + (channel - 1) * WIRE3_PITCH)
     if WIRE_START + max(index[net] for net in nets if region[net] != "channel") * WIRE3_PITCH > depth - 1.0:
         raise SystemExit("layout: the wires do not fit over a logic row")
@@ -558,34 +563,42 @@ def draw(layout):
     # Place the logic rows, the lower one mirrored, with rails and wells across them
     for row, x, cell in placed:
         top.place(cell, x, 0.0 if row == "L1" else y_lower, mirror=row == "L2")
-    x_logic_end = max(ends.values())
+    rail = (x_lo - 3.0, x_hi + 3.0)
     low, high = next(iter(cells.values())).nwell
     for y_vss, sign in ((0.0, 1), (y_lower, -1)):
-        track(top, 0.0, x_logic_end, y_vss, RAIL)
-        track(top, 0.0, x_logic_end, y_vss + sign * depth, RAIL)
-        top.box("nwell", 0.0, y_vss + sign * low, x_logic_end, y_vss + sign * high)
+        track(top, rail[0], rail[1], y_vss, RAIL)
+        track(top, rail[0], rail[1], y_vss + sign * depth, RAIL)
+        top.box("nwell", rail[0], y_vss + sign * low, rail[1], y_vss + sign * high)
 
     # Wire the logic
     for row, name, pin, net, x, cell in pins:
         low, high = pin_y(row, cell.spans[pin])
         x += cell.pins[pin]
         if net in ("vss", "vdd"):
-            rail = (0.0 if net == "vss" else depth) if row == "L1" else (y_lower if net == "vss" else y_lower - depth)
-            top.box("met2", x - COLUMN / 2, min(low, rail - 0.13), x + COLUMN / 2, max(high, rail + 0.13))
-            via1(top, x, rail)
+            level = (0.0 if net == "vss" else depth) if row == "L1" else (y_lower if net == "vss" else y_lower - depth)
+            top.box("met2", x - COLUMN / 2, min(low, level - 0.13), x + COLUMN / 2, max(high, level + 0.13))
+            via1(top, x, level)
             continue
         y = wire_y(net)
         top.box("met2", x - COLUMN / 2, min(low, y - 0.185), x + COLUMN / 2, max(high, y + 0.185))
         via2(top, x, y)
     for net in nets:
-        (left, right), y = extent(net), wire_y(net)
-        top.box("met3", left - 0.25, y - WIRE3 / 2, right + 0.25, y + WIRE3 / 2)
+        (left_end, right_end), y = extent(net), wire_y(net)
+        top.box("met3", left_end - 0.25, y - WIRE3 / 2, right_end + 0.25, y + WIRE3 / 2)
         if net in PORTS:
-            top.label("met3", net, left + 0.2, y)
+            top.label("met3", net, left_end + 0.2, y)
 
-    # Place the units: A rows above the logic, B rows below, the second of each mirrored
-    origin = {"A1": (depth + SPINE_GAP, False), "A2": (depth + SPINE_GAP + 2 * height, True),
-              "B1": (y_lower - depth - SPINE_GAP, True), "B2": (y_lower - depth - SPINE_GAP - 2 * height, False)}
+    # Tie each shield to the upper vss rail at both ends
+    for k, net in enumerate(BUNDLE):
+        if net == "shield":
+            y = -(WIRE_START + k * WIRE3_PITCH)
+            top.box("met3", span[0], y - WIRE3 / 2, span[1], y + WIRE3 / 2)
+            for x in (span[0] + 0.3, span[1] - 0.3):
+                via2(top, x, y)
+                column(top, x, y, 0.0, [0.0])
+
+    # Place the units: the A row above the logic, the B row below it mirrored
+    origin = {"A1": (depth + SPINE_GAP, False), "B1": (y_lower - depth - SPINE_GAP, True)}
 
     def unit_y(row, y):
         return origin[row][0] - y if origin[row][1] else origin[row][0] + y
@@ -614,25 +627,11 @@ def draw(layout):
                 lines.append((x + COLUMN_X[net], [y], [stretch(net, row)[0] for row in origin
                                                        if taken.get((row, snap(x))) == name]))
 
-    # Join the main branch's rows once, each link between the facing ends of a net's stretch
-    x_dn, x_up = (sorted({x for name, row, x in slots if row == "B2"})[k] for k in (2, 4))
+    # Join b33's rows once, each link between the facing ends of a net's stretch
+    x_dn, x_up = shared["xb33"][len(shared["xb33"]) // 2 - 1], shared["xb33"][len(shared["xb33"]) // 2 + 1]
     for net, x in (("dn1", x_dn), ("dn2", x_dn), ("up1", x_up), ("up2", x_up)):
-        for first, second in (("A1", "A2"), ("A1", "B1"), ("B1", "B2")):
-            pairs = [(a, b) for a in stretch(net, first) for b in stretch(net, second)]
-            lines.append((x + COLUMN_X[net], [], list(min(pairs, key=lambda pair: abs(pair[0] - pair[1])))))
-
-    # Join the outer rows' code lines to the inner rows' over their last unit
-    # The outer rows then stop at their own end instead of running on to the join columns.
-    jumps = [("gp0", 2.1), ("gp1", 2.9), ("gp2", 3.7), ("gp3", 4.5), ("vctlp", 5.3), ("gn0", 2.1), ("gn1", 2.9),
-             ("gn2", 3.7), ("gn3", 4.5), ("gn4", 5.3), ("vctln", 7.0)]
-    for outer, inner in (("A2", "A1"), ("B2", "B1")):
-        x = max(x for _, row, x in slots if row == outer)
-        for net, offset in jumps:
-            ys = [unit_y(row, y) for row in (outer, inner) for name, y in unit.globals if name == net]
-            if net.startswith("gn") or net == "vctln":
-                lines.append((x + offset, [], ys))
-            else:
-                column(top, x + offset, min(ys), max(ys), ys)
+        pairs = [(a, b) for a in stretch(net, "A1") for b in stretch(net, "B1")]
+        lines.append((x + COLUMN_X[net], [], list(min(pairs, key=lambda pair: abs(pair[0] - pair[1])))))
     for x, wire, stacks in lines:
         top.box("met4", x - 0.2, min(wire + stacks) - 0.2, x + 0.2, max(wire + stacks) + 0.2)
         for y in stacks:
@@ -640,45 +639,37 @@ def draw(layout):
             via2(top, x, y)
             via34(top, x, y)
 
-    # Join the rows' code lines and supplies in columns beyond the array
-    x_join = max(x_logic_end, max(x for _, _, x in slots) + UNIT_PITCH) + 2.0
-    joins = [(net, COLUMN) for net in ("gp0", "gp1", "gp2", "gp3", "vctlp", "gn0", "gn1", "gn2", "gn3", "gn4")]
-    joins += [("vctln", COLUMN), ("vddq", 1.0), ("vss", 1.0), ("vdd", 1.0), ("pad", 2.0)]
-    joins_width = dict(joins)
-    column_x = {net: x_join + sum(w + 0.4 for _, w in joins[:k]) + width / 2 for k, (net, width) in enumerate(joins)}
-    rows = {row: min(x for _, r, x in slots if r == row) for row in origin}
+    # Join the rows' code lines in columns beyond the array
+    x_join = max(rail[1], max(x for _, _, x in slots) + UNIT_PITCH) + 2.0
+    joins = ("gp0", "gp1", "gp2", "gp3", "vctlp", "gn0", "gn1", "gn2", "gn3", "gn4", "vctln")
+    column_x = {net: x_join + k * (COLUMN + 0.4) for k, net in enumerate(joins)}
     taps = {}
-    for row, left in rows.items():
-        top.box("nwell", left, unit_y(row, unit.well[0]), max(x for _, r, x in slots if r == row) + UNIT_PITCH,
+    for row in origin:
+        row_left = min(x for _, r, x in slots if r == row)
+        top.box("nwell", row_left, unit_y(row, unit.well[0]), max(x for _, r, x in slots if r == row) + UNIT_PITCH,
                 unit_y(row, unit.well[1]))
-        strips = [(net, unit_y(row, y), TRACK) for net, y in unit.globals if row in ("A1", "B1")]
-        strips += [(net, unit_y(row, y), RAIL) for net, y in unit.rails]
-        strips += [("pad", unit_y(row, unit.pad), unit.pad_width)]
-        for net, y, width in strips:
-            top.box("met1", left, y - width / 2, column_x[net] + max(0.2, joins_width[net] / 2), y + width / 2)
-            taps.setdefault(net, []).append((y, width))
-    for net, y in (("vss", 0.0), ("vss", y_lower), ("vdd", depth), ("vdd", y_lower - depth)):
-        track(top, x_logic_end, column_x[net] + 0.5, y, RAIL)
-        taps.setdefault(net, []).append((y, RAIL))
-    for net, width in joins:
-        x = column_x[net]
-        top.box("met2", x - width / 2, min(y - strip / 2 for y, strip in taps[net]) - 0.1,
-                x + width / 2, max(y + strip / 2 for y, strip in taps[net]) + 0.1)
-        for y, strip in taps[net]:
-            for xv in contacts_along(x - width / 2, x + width / 2, 0.15, 0.17, 0.085):
-                for yv in contacts_along(y - strip / 2, y + strip / 2, 0.15, 0.17, 0.055):
-                    via1(top, xv, yv)
-        top.label("met2", net, x, taps[net][0][0])
+        for net, y in unit.globals:
+            track(top, row_left, column_x[net] + 0.2, unit_y(row, y))
+            taps.setdefault(net, []).append(unit_y(row, y))
+    for net in joins:
+        column(top, column_x[net], min(taps[net]), max(taps[net]), taps[net])
+        top.label("met2", net, column_x[net], taps[net][0])
 
-    # Report each branch's farthest unit from its mux
-    for name, row_mux, x_mux in mux_at:
-        y_mux = depth / 2 if row_mux == "L1" else y_lower - depth / 2
-        far = max(math.hypot(x + UNIT_PITCH / 2 - x_mux, unit_y(row, height / 2) - y_mux)
-                  for branch, row, x in slots if branch == name)
-        print("layout: %s farthest unit %.1f um from its mux" % (name, far))
+    # Strap the supplies and the pad, and hand the geometry to the estimate
+    level = {"L1": depth / 2, "L2": y_lower - depth / 2}
+    plan = {
+        "unit": unit, "slots": slots, "rows": {row: (origin[row][0], origin[row][1]) for row in origin},
+        "left": left, "width": columns * UNIT_PITCH, "lines": lines, "pins": pins, "channel": CHANNEL,
+        "rail": rail, "span": span, "depth": depth, "y_lower": y_lower, "gates": where, "levels": level,
+        "clock_gate": [name for name in where if name.split(".")[0] in CLOCK_GATE],
+        "drivers": ["xbck", "xbckb", "xrod.xout", "xrodp.xout", "xrev.xout", "xrevp.xout"],
+        "muxes": [name + gate for name in BRANCHES for gate in (".xmux.xte", ".xmux.xto")],
+        "branch_units": {name: [(x + UNIT_PITCH / 2, unit_y(row, height / 2)) for branch, row, x in slots
+                                if branch == name] for name in BRANCHES}}
+    geometry = txout_straps.draw(top, plan)
     print("layout: %.1f by %.1f um, unit %.2f by %.2f um" % (top.cell.dbbox().width(), top.cell.dbbox().height(),
                                                          UNIT_PITCH, height))
-    return top
+    return top, geometry
 
 
 def main():
@@ -687,9 +678,13 @@ def main():
     args = parser.parse_args()
     layout = db.Layout()
     layout.dbu = 0.001
-    draw(layout)
+    _, geometry = draw(layout)
+    figures = txout_straps.report(geometry)
     os.makedirs(os.path.dirname(args.out) or ".", exist_ok=True)
     layout.write(args.out)
+    with open(os.path.join(os.path.dirname(args.out) or ".", "straps.txt"), "w") as f:
+        f.write("# Generated by layout/txout.py: strap series resistance in ohms\n")
+        f.write("".join("%s = %.4f\n" % item for item in figures.items()))
     print("layout: wrote %s" % args.out)
 
 

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCHEMATIC = os.path.join(ROOT, "cells", "txout.spice")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import jitter  # noqa: E402
 import measure  # noqa: E402
@@ -563,15 +564,19 @@ def bench_waves(delays):
     # ck_g and the four retimer inputs as the bench's table names them
     waves = retimed(RISE, FALL, 0.0)
     nodes = {"ck_g": "xtx.xdrv.ck_g"}
-    inputs = txdj.retimer_inputs()
+    inputs = txdj.retimer_inputs(SCHEMATIC)
     table = {"v(xtx.xdrv.ck_g)": waves["ck_g"]}
     for stream, (rise, fall) in delays.items():
         table["v(%s)" % inputs[stream]] = launched(rise, fall)
     return waves["time"], table, nodes, inputs
 
 
-def test_retimer_inputs_are_the_slice_nets():
-    assert txdj.retimer_inputs() == {"ev": "xtx.ev", "evp": "xtx.evp", "od": "xtx.od", "odp": "xtx.odp"}
+def test_retimer_inputs_follow_the_hold_delay_into_each_retimer(tmp_path):
+    assert txdj.retimer_inputs(SCHEMATIC) == {"ev": "xtx.xdrv.xrev.db", "evp": "xtx.xdrv.xrevp.db",
+                                              "od": "xtx.xdrv.xrod.db", "odp": "xtx.xdrv.xrodp.db"}
+    flat = tmp_path / "flat.spice"
+    flat.write_text(".subckt txout ev od evp odp\n.ends txout\n")
+    assert txdj.retimer_inputs(str(flat))["odp"] == "xtx.xdrv.xrodp_db"
 
 
 @pytest.mark.parametrize("thin, wide", [("ev", "odp"), ("odp", "ev")])
