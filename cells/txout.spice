@@ -29,18 +29,19 @@ xrevp evp evp_r ck_g ckb_g vdd vss txout_retime_latch
 xrod od od_r ck_g ckb_g vdd vss txout_retime_flop
 xrodp odp odp_r ck_g ckb_g vdd vss txout_retime_flop
 
-* estimate the bundle
-* ck_g, ckb_g and the four retimed streams run together past the five branches.
-cw_ck_g ck_g vss 40f
-cw_ckb_g ckb_g vss 40f
-cw_ev_r ev_r vss 30f
-cw_od_r od_r vss 30f
-cw_evp_r evp_r vss 30f
-cw_odp_r odp_r vss 30f
-cw_ev ev vss 10f
-cw_od od vss 10f
-cw_evp evp vss 10f
-cw_odp odp vss 10f
+* annotate the bundle's wiring
+* Each cw_ line holds the sum of the extraction's capacitors on its net, coupling
+* included, from the drawing of commit 6bf1d81.
+cw_ck_g ck_g vss 124.3f
+cw_ckb_g ckb_g vss 134.3f
+cw_ev_r ev_r vss 70.1f
+cw_od_r od_r vss 72.8f
+cw_evp_r evp_r vss 70.2f
+cw_odp_r odp_r vss 75.6f
+cw_ev ev vss 2.7f
+cw_od od vss 2.7f
+cw_evp evp vss 2.7f
+cw_odp odp vss 2.6f
 
 * build the 33, 8, 4, 2 and 1 unit branches
 xb33 ev_r od_r evp_r odp_r ck_g ckb_g vss vdd oe_t hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 gn4 vctln pad vddq vdd vss txout_branch units=33
@@ -48,8 +49,8 @@ xb8 ev_r od_r evp_r odp_r ck_g ckb_g tap3_t tap3_b oe_t hz gp0 gp1 gp2 gp3 vctlp
 xb4 ev_r od_r evp_r odp_r ck_g ckb_g tap2_t tap2_b oe_t hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 gn4 vctln pad vddq vdd vss txout_branch units=4
 xb2 ev_r od_r evp_r odp_r ck_g ckb_g tap1_t tap1_b oe_t hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 gn4 vctln pad vddq vdd vss txout_branch units=2
 xb1 ev_r od_r evp_r odp_r ck_g ckb_g tap0_t tap0_b oe_t hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 gn4 vctln pad vddq vdd vss txout_branch units=1
-cw_oe_t oe_t vss 20f
-cw_hz hz vss 20f
+cw_oe_t oe_t vss 96.5f
+cw_hz hz vss 78.5f
 .ends txout
 
 * latch transparent while c is low, inverted output
@@ -119,15 +120,15 @@ xpd1 d oe hz pd1 vdd vss txout_aoi21 wn={5.42*front} wp={10*front}
 xpd2 pd1 pd2 vdd vss txout_inv wn={8*front} wp={14.48*front}
 xpd3 pd2 pdg vdd vss txout_inv wn={max(0.42, 17.36*last)} wp={max(0.84, 64*last)}
 
-* estimate the branch's wiring
-* The switch gate lines run over the branch's units.
-cw_d d vss 5f
-cw_pu1 pu1 vss 5f
-cw_pu2 pu2 vss 5f
-cw_pd1 pd1 vss 5f
-cw_pd2 pd2 vss 5f
-cw_pug pug vss {(5+1.5*units)*1f}
-cw_pdg pdg vss {(5+1.5*units)*1f}
+* annotate the branch's wiring
+* Extraction of commit 6bf1d81, for the 33, 8, 4, 2 and 1 unit branches in turn.
+cw_d d vss {(units == 33 ? 26.5 : units == 8 ? 18 : units == 4 ? 16.6 : units == 2 ? 16 : 16)*1f}
+cw_pu1 pu1 vss {(units == 33 ? 13 : units == 8 ? 9.6 : units == 4 ? 9 : units == 2 ? 8.4 : 8)*1f}
+cw_pu2 pu2 vss {(units == 33 ? 20.5 : units == 8 ? 11.3 : units == 4 ? 9.4 : units == 2 ? 8.3 : 8)*1f}
+cw_pd1 pd1 vss {(units == 33 ? 16.4 : units == 8 ? 9.3 : units == 4 ? 8.8 : units == 2 ? 9.8 : 9.2)*1f}
+cw_pd2 pd2 vss {(units == 33 ? 18.6 : units == 8 ? 10.3 : units == 4 ? 8.9 : units == 2 ? 7.6 : 6.7)*1f}
+cw_pug pug vss {(units == 33 ? 152.1 : units == 8 ? 49.8 : units == 4 ? 23.3 : units == 2 ? 27.5 : 13.5)*1f}
+cw_pdg pdg vss {(units == 33 ? 127.1 : units == 8 ? 43.7 : units == 4 ? 20.6 : units == 2 ? 22 : 9.9)*1f}
 
 * attach the units
 xunit pad pug pdg gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 gn4 vctln vddq vss txout_unit units={units}
@@ -171,7 +172,8 @@ xcp3 up1 gp2 vddq vddq sky130_fd_pr__pfet_01v8_lvt w=1.15 l=0.35 ad=0.3335 as=0.
 xcp4 up1 gp3 vddq vddq sky130_fd_pr__pfet_01v8_lvt w=1.15 l=0.35 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 m={8*units}
 * switch about a tenth of the unit
 xsp up2 pug up1 vddq sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={4*units}
-cw_up1 up1 vss {4*units*1f}
+cw_up1 up1 vss {8.9*units*1f}
+cw_up2 up2 vss {5.4*units*1f}
 
 * add the ballasts at the pad
 * 1.45 k for the pull-up, 60% of the unit. The pull-down's is 1.5 k, which takes the
@@ -193,7 +195,8 @@ xcn2 dn1 gn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=
 xcn3 dn1 gn2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={4*units}
 xcn4 dn1 gn3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={8*units}
 xcn5 dn1 gn4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={16*units}
-cw_dn1 dn1 vss {4*units*1f}
+cw_dn1 dn1 vss {19.7*units*1f}
+cw_dn2 dn2 vss {4.5*units*1f}
 .ends txout_unit
 
 .subckt txout_inv a y vdd vss wn=0.5 wp=1
