@@ -2284,3 +2284,55 @@ lines (Stage row on txout alone, above), and the clock, whose edges move by
 about 1 ps from period to period with ser8's data where txclk drives it
 (``make stage-sources``) and not at all on the bench. Which of them sets the
 0.8% UI has not been measured.
+
+Stage drawn about a logic island
+--------------------------------
+
+``layout/txout.py`` now draws the stage in 249.4 by 130.9 um with its logic
+in one island between two rows of 24 units. The clock gate, its drivers and
+the four retimers stand at the island's centre, each branch's mux faces them
+and runs straight into its own predriver, and the bundle sits in a met3
+channel with a vss shield between each clock and every other track. The
+layout script takes every gate's size and nets from cells/txout.spice.
+``layout/txout_straps.py`` draws the met5 straps over each unit row, every
+unit tied by its own stack, met4 bars across the island and the pins on met5
+strips at the array's centre line, and estimates their series resistance.
+DRC and LVS are clean (``signoff run signoff/txout.toml --only drc,lvs``).
+
+Each attempt below is a txdj design run on the extraction (dj_pct in % UI at
+ss_hot and ss_cold, then the even bit and the pad skew at ss_cold):
+
+=========================================  ============  ==========  ==========
+Attempt                                    dj_pct        Even (ps)   Skew (ps)
+=========================================  ============  ==========  ==========
+One-ended drawing, CI run of 0af763c       8.48, 8.46    not kept    +3.90
+Island, no straps                          8.16, 8.40    508.57      +9.65
+Island with straps                         8.65, 8.91    508.17      +10.73
+xbckb 21/37                                not run, 10.51  494.77    +17.18
+Pull-up off edge x0.92                     not run, 9.18   508.31    -5.10
+Both                                       not run, 7.94   494.93    +1.45
+xbckb 22.6/35.4, off edge x0.928, delays   8.43, 7.42    499.24      +0.73
+Second delay inverter 1.5/3                7.62, 7.10    500.07      +1.32
+Small fronts at 15 units (kept, 6bf1d81)   7.77, 7.33    499.50      +0.49
+=========================================  ============  ==========  ==========
+
+Two inverters now stand in front of each retimer's own input, and txdj
+measures the hold there. On 6bf1d81 the thinnest hold is 135.2 ps at ff_cold
+and 192.3 ps at tt, the data lead 126.9 ps at ss_cold, the flop's clock to
+output 269.6 ps. The largest node stays xb8_d at 110.0 and 110.3 ps at
+ss_hot and ss_cold against 100.
+
+The layout script estimates 0.315, 0.301 and 0.241 ohm in series with the
+array for the pad, vddq and vss straps, and 1.49 and 1.93 ohm from the clock
+gate to its vdd and vss pins. ``make straps`` puts them in series with the
+extraction: the calibrated pull-up moves by 0.723 ohm at tt and 0.773 ohm at
+ss_cold and the pull-down by 0.579 and 0.580 ohm, inside 1 ohm, and the
+clock gate's drop at the stage's vdd current (5.71 mA at tt, 5.19 mA at
+ss_cold) is 19.5 and 17.7 mV, inside 20 mV (design runs).
+
+The extraction's coupling (``layout/coupling.py``) gives at most 0.89 fF from
+any stream into ck_g or ckb_g, against 18 to 25 fF on the one-ended drawing,
+but 20.8 fF between the two clocks inside the mux and retimer cells and 16.0
+to 26.5 fF of wire on each mux output d. The lanes, zcal, deemph and the
+stage bench have not run on this drawing yet.
+
