@@ -658,7 +658,7 @@ def draw(layout):
     # Strap the supplies and the pad, and hand the geometry to the estimate
     level = {"L1": depth / 2, "L2": y_lower - depth / 2}
     plan = {
-        "unit": unit, "slots": slots, "rows": {row: (origin[row][0], origin[row][1]) for row in origin},
+        "unit": unit, "slots": slots, "rows": origin, "unit_y": unit_y,
         "left": left, "width": columns * UNIT_PITCH, "lines": lines, "pins": pins, "channel": CHANNEL,
         "rail": rail, "span": span, "depth": depth, "y_lower": y_lower, "gates": where, "levels": level,
         "clock_gate": [name for name in where if name.split(".")[0] in CLOCK_GATE],

@@ -7,7 +7,7 @@ from txout import RAIL, contacts_along, via1
 STRAP = 3.0           # met5 strap over a unit row
 BAR, BAR_X = 3.4, 7.9     # met4 bar across the island, its centre in a unit column
 TIE_X = 5.0           # each unit's stack, clear of its met2 columns and the met4 feed lines
-RAIL_STRAP = {"vdd": 1.1, "vss": 0.8}     # met3 over the island's rails
+RAIL_STRAP = {"vdd": 1.1, "vss": 0.8}     # met3 over the island's rails, vdd reaching outwards
 
 
 def fill(cell, layer, x1, y1, x2, y2, size, space, edge):
@@ -36,10 +36,7 @@ def draw(top, plan):
     """Strap the unit rows and the logic island and return the geometry that the estimate needs."""
     unit, slots, lines, pins, left, width = (plan[key] for key in ("unit", "slots", "lines", "pins", "left", "width"))
     depth, y_lower, rail, span, where = (plan[key] for key in ("depth", "y_lower", "rail", "span", "gates"))
-    origin = plan["rows"]
-
-    def unit_y(row, y):
-        return origin[row][0] - y if origin[row][1] else origin[row][0] + y
+    origin, unit_y = plan["rows"], plan["unit_y"]
 
     # Strap pad, vddq and vss over each unit row in met5, every unit tied by its own stack
     ties = {"vss": (unit.rails[1][1], RAIL), "pad": (unit.pad, unit.pad_width), "vddq": (unit.rails[-1][1], RAIL)}
@@ -82,9 +79,9 @@ def draw(top, plan):
             taken_x = [x + cell.pins[pin] for r, _, pin, n, x, cell in pins if r == row and (
                 n == net or (net == "vss" and n in plan["channel"]))] + ([span[0] + 0.3, span[1] - 0.3] if y == 0 else [])
             outer = 1 if y > y_lower / 2 else -1
-            low, high = (y - 0.3, y + 0.8) if outer > 0 else (y - 0.8, y + 0.3)
-            if net == "vss":
-                low, high = y - 0.4, y + 0.4
+            low, high = (y - 0.3, y + RAIL_STRAP[net] - 0.3) if net == "vdd" else (y - 0.4, y + 0.4)
+            if outer < 0:
+                low, high = 2 * y - high, 2 * y - low
             top.box("met3", rail[0], low, rail[1], high)
             spots = [rail[0] + 0.5 + 0.6 * k for k in range(int((rail[1] - rail[0] - 1.0) / 0.6) + 1)]
             spots = [x for x in spots if all(abs(x - xc) > 0.65 for xc in taken_x)]
@@ -97,7 +94,6 @@ def draw(top, plan):
                 top.square("via2", x, y + (0.3 * outer if net == "vdd" else 0.0), 0.2)
             via3 = [fill(top, "via3", x - BAR / 2, low + 0.1, x + BAR / 2, high - 0.1, 0.2, 0.2, 0.09) for x in bars[net]]
             rail_ties[(net, row)] = (y, spots, min(via3))
-
 
     return {**plan, "units": {row: [x + TIE_X for _, r, x in slots if r == row] for row in origin}, "rail": RAIL,
             "ties": {(net, row): (unit_y(row, ties[net][0]), tied[(net, row)]) for net in ties for row in origin},
@@ -174,11 +170,10 @@ def island_rails(geometry):
             worst[name] = (abs(x_tie - x) / geometry["rail"] * SHEET["met1"] + spread + CUT["via3"] / via3 +
                            abs(x_bar - x_tie) / geometry["rail_strap"][net] * SHEET["met3"] +
                            bar_ohms(geometry, net, y) + sum(ohms for _, ohms in strip_path(geometry, net, x_bar)))
-        clock = max(worst.get(name, 0.0) for name in geometry["clock_gate"])
-        if clock:
-            figures["island_" + net] = max(figures.get("island_" + net, 0.0), clock)
-        print("layout: %s rail of %s %.2f ohm from its farthest gate to its pin, %.2f ohm from the clock gate" % (
-            net, row, max(worst.values()), clock))
+        print("layout: %s rail of %s %.2f ohm from its farthest gate to its pin" % (net, row, max(worst.values())))
+        if geometry["clock_gate"][0] in worst:
+            figures["island_" + net] = max(worst[name] for name in geometry["clock_gate"])
+            print("layout: %s rail of %s %.2f ohm from the clock gate to its pin" % (net, row, figures["island_" + net]))
     return figures
 
 
