@@ -154,7 +154,8 @@ xcp2 up1 gp1 vddq vddq sky130_fd_pr__pfet_01v8_lvt w=1.15 l=0.35 ad=0.3335 as=0.
 xcp3 up1 gp2 vddq vddq sky130_fd_pr__pfet_01v8_lvt w=1.15 l=0.35 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 m={4*units}
 xcp4 up1 gp3 vddq vddq sky130_fd_pr__pfet_01v8_lvt w=1.15 l=0.35 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 m={8*units}
 xsp up2 pug up1 vddq sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={4*units}
-cw_up1 up1 vss {4*units*1f}
+cw_up1 up1 vss {8.9*units*1f}
+cw_up2 up2 vss {5.4*units*1f}
 * add the ballasts at the pad
 xrp up2 pad vss sky130_fd_pr__res_high_po w=1 l=3.3 m={units}
 xrn pad dn2 vss sky130_fd_pr__res_high_po w=1 l=3.45 m={units}
@@ -166,7 +167,8 @@ xcn2 dn1 gn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=
 xcn3 dn1 gn2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={4*units}
 xcn4 dn1 gn3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={8*units}
 xcn5 dn1 gn4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={16*units}
-cw_dn1 dn1 vss {4*units*1f}
+cw_dn1 dn1 vss {19.7*units*1f}
+cw_dn2 dn2 vss {4.5*units*1f}
 .ends zqrep_unit
 
 * pull-up finger gate, as txctl_zpsw
