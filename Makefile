@@ -50,8 +50,8 @@ flow: venv
 	  NUM_CORES=$(NUM_CORES) $(PYTHON) flow/jdq_flow.py --through $(FLOW_THROUGH)
 
 # Drawn output stage: layout, Magic's extraction, parallel devices merged
-# LVS compares the drawing with txout's circuit less its estimated wire loads (cw_ lines),
-# which only the supply split of `make power` still simulates.
+# LVS compares the drawing with txout's circuit less its wire loads (cw_ lines, annotated
+# from an extraction), which the supply split of `make power` simulates.
 layout-gds: venv
 	$(PYTHON) layout/txout.py --out build/layout/txout.gds
 	grep -v '^cw_' cells/txout.spice > build/layout/txout_circuit.spice

@@ -31,34 +31,34 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 # holds this table to the saved output in tests/cases/stage_sources.txt. The resistances are the pull-up
 # and pull-down equivalents over half the swing. Each stream has its own ramps (20-80% times) and its
 # own launch for a rise and for a fall, because ser8's launch is set by the stream and the direction of
-# its edge (at ss_hot ev rises 300 to 303 ps and falls 381 to 382 ps after the ck rise, and no stream
-# spreads by more than 3 ps in one direction). A launch runs from the ck rise to the crossing at the pin,
-# and each clock time from the centre of the ck rise to the centre of the named edge (ckb's fall closes
-# the period). The ramps and times are fitted so that the stage's pins here see the mean edges and
+# its edge (on the island drawing at ss_hot, ev rises 278 to 280 ps and falls 360 ps after the ck rise at
+# its pin, and no stream spreads by more than 2 ps in one direction). A launch runs from the ck rise to the
+# crossing at the pin, and each clock time from the centre of the ck rise to the centre of the named edge
+# (ckb's fall closes the period). The ramps and times are fitted so that the stage's pins here see the mean edges and
 # crossings that ser8 and txclk gave them. Ramps equal to the pins' own edges came out up to 15 ps slower
 # behind the source resistance, and centred clock edges brought ck's fall 16 ps early at ss_cold.
 DRIVERS = {
-    "ss_hot": dict(ev_rise_ps=145.7, ev_fall_ps=149.1, ev_rise_at_ps=286.6, ev_fall_at_ps=372.0,
-                   od_rise_ps=124.7, od_fall_ps=126.1, od_rise_at_ps=261.1, od_fall_at_ps=325.2,
-                   evp_rise_ps=110.2, evp_fall_ps=82.9, evp_rise_at_ps=290.4, evp_fall_at_ps=252.9,
-                   odp_rise_ps=98.8, odp_fall_ps=79.5, odp_rise_at_ps=385.0, odp_fall_at_ps=317.4,
+    "ss_hot": dict(ev_rise_ps=126.2, ev_fall_ps=135.4, ev_rise_at_ps=289.9, ev_fall_at_ps=372.3,
+                   od_rise_ps=117.8, od_fall_ps=122.2, od_rise_at_ps=261.9, od_fall_at_ps=329.5,
+                   evp_rise_ps=92.5, evp_fall_ps=76.2, evp_rise_at_ps=298.5, evp_fall_at_ps=259.7,
+                   odp_rise_ps=93.4, odp_fall_ps=77.1, odp_rise_at_ps=389.2, odp_fall_at_ps=321.6,
                    data_up_ohm=4530, data_down_ohm=4202, clock_up_ohm=875, clock_down_ohm=730,
-                   clock_rise_ps=86.4, clock_fall_ps=65.6,
-                   ck_fall_at_ps=500.3, ckb_rise_at_ps=499.4, ckb_fall_at_ps=1000.0),
-    "ss_cold": dict(ev_rise_ps=144.5, ev_fall_ps=128.8, ev_rise_at_ps=285.9, ev_fall_at_ps=405.7,
-                    od_rise_ps=126.8, od_fall_ps=109.7, od_rise_at_ps=265.2, od_fall_at_ps=351.8,
-                    evp_rise_ps=125.2, evp_fall_ps=64.6, evp_rise_at_ps=322.7, evp_fall_at_ps=250.2,
-                    odp_rise_ps=111.4, odp_fall_ps=61.4, odp_rise_at_ps=430.1, odp_fall_at_ps=309.4,
+                   clock_rise_ps=87.2, clock_fall_ps=66.0,
+                   ck_fall_at_ps=500.4, ckb_rise_at_ps=499.2, ckb_fall_at_ps=999.9),
+    "ss_cold": dict(ev_rise_ps=122.5, ev_fall_ps=118.8, ev_rise_at_ps=290.8, ev_fall_at_ps=404.7,
+                    od_rise_ps=117.8, od_fall_ps=105.5, od_rise_at_ps=265.5, od_fall_at_ps=355.3,
+                    evp_rise_ps=104.9, evp_fall_ps=58.7, evp_rise_at_ps=331.0, evp_fall_at_ps=255.7,
+                    odp_rise_ps=104.7, odp_fall_ps=59.2, odp_rise_at_ps=434.4, odp_fall_at_ps=312.8,
                     data_up_ohm=5509, data_down_ohm=3297, clock_up_ohm=1058, clock_down_ohm=598,
-                    clock_rise_ps=92.7, clock_fall_ps=52.9,
-                    ck_fall_at_ps=512.2, ckb_rise_at_ps=499.6, ckb_fall_at_ps=1012.1),
-    "ff_cold": dict(ev_rise_ps=99.4, ev_fall_ps=86.4, ev_rise_at_ps=155.5, ev_fall_at_ps=207.9,
-                    od_rise_ps=86.9, od_fall_ps=71.9, od_rise_at_ps=144.9, od_fall_at_ps=183.8,
-                    evp_rise_ps=88.2, evp_fall_ps=43.9, evp_rise_at_ps=172.6, evp_fall_at_ps=141.0,
-                    odp_rise_ps=76.1, odp_fall_ps=42.2, odp_rise_at_ps=221.5, odp_fall_at_ps=173.8,
+                    clock_rise_ps=93.6, clock_fall_ps=53.3,
+                    ck_fall_at_ps=512.4, ckb_rise_at_ps=499.4, ckb_fall_at_ps=1012.2),
+    "ff_cold": dict(ev_rise_ps=80.9, ev_fall_ps=78.3, ev_rise_at_ps=160.2, ev_fall_at_ps=207.7,
+                    od_rise_ps=78.1, od_fall_ps=69.9, od_rise_at_ps=146.5, od_fall_at_ps=186.5,
+                    evp_rise_ps=71.1, evp_fall_ps=40.4, evp_rise_at_ps=178.6, evp_fall_at_ps=144.8,
+                    odp_rise_ps=70.9, odp_fall_ps=40.8, odp_rise_at_ps=224.4, odp_fall_at_ps=176.5,
                     data_up_ohm=3653, data_down_ohm=2253, clock_up_ohm=661, clock_down_ohm=405,
-                    clock_rise_ps=62.0, clock_fall_ps=40.5,
-                    ck_fall_at_ps=507.3, ckb_rise_at_ps=499.6, ckb_fall_at_ps=1007.1),
+                    clock_rise_ps=62.6, clock_fall_ps=40.8,
+                    ck_fall_at_ps=507.4, ckb_rise_at_ps=499.5, ckb_fall_at_ps=1007.2),
 }
 
 # Output level and resistance of the zqdac at the stage's codes

@@ -10,12 +10,14 @@
 xenl oe_t en_l ck ckb vdd vss txout_latch
 xgck ck en_l ck_n vdd vss txout_nand2 wn=8.5 wp=9.5
 xick ckb ck_i vdd vss txout_inv wn=5.75 wp=15.5
-* Each line carries about 125 fF of drawn wire and 110 fF of mux and retimer gates.
-* ck_g's rise and ckb_g's fall open the even half, so their drivers' pull-up and
+* Each line carries about 125 to 135 fF of drawn wire and 110 fF of mux and retimer
+* gates. ck_g's rise and ckb_g's fall open the even half, so their drivers' pull-up and
 * pull-down set the even bit's length. With xgck's NMOS at 8, xick's PMOS at 13.5 and
-* xbck's at 22.5 the extracted stage's even bit was 9 ps short at ss_cold, and the
-* strobe's high pulse was lost at dly 63. At 8.5, 15.5 and 24 it is 504 ps.
+* xbck's at 22.5 the first drawing's even bit was 9 ps short at ss_cold, and the
+* strobe's high pulse was lost at dly 63. At 8.5, 15.5 and 24 it was 504 ps.
 xbck ck_n ck_g vdd vss txout_inv wn=13.5 wp=24
+* On the island ckb_g carries 10 fF more than ck_g. xbckb at 22.6/35.4 puts the even
+* bit at 499.5 ps at ss_cold; 21/37 took it to 494.8 ps and the pad skew to +17.2 ps.
 xbckb ck_i en_l ckb_g vdd vss txout_nand2 wn=22.6 wp=35.4
 
 * retime the four streams
@@ -23,7 +25,8 @@ xbckb ck_i en_l ckb_g vdd vss txout_nand2 wn=22.6 wp=35.4
 * edge has the whole period before the mux selects them. od and odp pass flops on the
 * rising edge and are selected half a period later. ser8 launches on ck while the
 * retimers close on ck_g, which trails ck by the clock gate's delay, so each retimer
-* takes its stream through two minimum inverters to hold it past the closing edge.
+* takes its stream through two inverters (0.42/0.84, then 1.5/3 to drive the clocked
+* input) to hold it past the closing edge: 135 ps of hold at ff_cold on the island.
 xrev ev ev_r ck_g ckb_g vdd vss txout_retime_latch
 xrevp evp evp_r ck_g ckb_g vdd vss txout_retime_latch
 xrod od od_r ck_g ckb_g vdd vss txout_retime_flop
@@ -42,6 +45,11 @@ cw_ev ev vss 2.7f
 cw_od od vss 2.7f
 cw_evp evp vss 2.7f
 cw_odp odp vss 2.6f
+cw_ck ck vss 11.8f
+cw_ckb ckb vss 13.5f
+cw_en_l en_l vss 24.1f
+cw_ck_n ck_n vss 12.8f
+cw_ck_i ck_i vss 16.3f
 
 * build the 33, 8, 4, 2 and 1 unit branches
 xb33 ev_r od_r evp_r odp_r ck_g ckb_g vss vdd oe_t hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 gn4 vctln pad vddq vdd vss txout_branch units=33
@@ -51,6 +59,28 @@ xb2 ev_r od_r evp_r odp_r ck_g ckb_g tap1_t tap1_b oe_t hz gp0 gp1 gp2 gp3 vctlp
 xb1 ev_r od_r evp_r odp_r ck_g ckb_g tap0_t tap0_b oe_t hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 gn4 vctln pad vddq vdd vss txout_branch units=1
 cw_oe_t oe_t vss 96.5f
 cw_hz hz vss 78.5f
+
+* annotate the pad strap and the control and tap lines, from the same extraction
+cw_pad pad vss 373.7f
+cw_gp0 gp0 vss 111.8f
+cw_gp1 gp1 vss 150.6f
+cw_gp2 gp2 vss 170f
+cw_gp3 gp3 vss 310.6f
+cw_vctlp vctlp vss 131.4f
+cw_gn0 gn0 vss 123.7f
+cw_gn1 gn1 vss 148.9f
+cw_gn2 gn2 vss 199.2f
+cw_gn3 gn3 vss 298.9f
+cw_gn4 gn4 vss 493.4f
+cw_vctln vctln vss 174.6f
+cw_tap0_t tap0_t vss 13.2f
+cw_tap0_b tap0_b vss 14.8f
+cw_tap1_t tap1_t vss 14.5f
+cw_tap1_b tap1_b vss 15.6f
+cw_tap2_t tap2_t vss 13.8f
+cw_tap2_b tap2_b vss 12.2f
+cw_tap3_t tap3_t vss 14.1f
+cw_tap3_b tap3_b vss 11.3f
 .ends txout
 
 * latch transparent while c is low, inverted output
@@ -65,6 +95,11 @@ xinv m mb vdd vss txout_inv wn=3 wp=6
 xhold mb m c cb vdd vss txout_tinv wn=0.42 wp=0.84
 * 12/24 for the bundle's wire and five mux inputs, about 180 fF drawn
 xout mb y vdd vss txout_inv wn=12 wp=24
+* extraction of commit 6bf1d81, mean of xrev and xrevp
+cw_da da vss 3.9f
+cw_db db vss 4.9f
+cw_m m vss 9.6f
+cw_mb mb vss 10.2f
 .ends txout_retime_latch
 
 * flop on rising c, inverted output
@@ -81,6 +116,13 @@ xpass m s c cb vdd vss txout_tinv wn=4 wp=8
 xslave s q vdd vss txout_inv wn=0.42 wp=0.84
 xshold q s cb c vdd vss txout_tinv wn=0.42 wp=0.84
 xout s y vdd vss txout_inv wn=12 wp=24
+* extraction of commit 6bf1d81, mean of xrod and xrodp
+cw_da da vss 3.9f
+cw_db db vss 4.4f
+cw_m m vss 11.9f
+cw_mb mb vss 4.4f
+cw_s s vss 15.5f
+cw_q q vss 4.4f
 .ends txout_retime_flop
 
 * enable latch, transparent while c is low
@@ -89,26 +131,33 @@ xin d m cb c vdd vss txout_tg wn=0.42 wp=0.42
 xinv m mb vdd vss txout_inv wn=0.42 wp=0.84
 xhold mb m c cb vdd vss txout_tinv wn=0.42 wp=0.84
 xout mb q vdd vss txout_inv wn=1 wp=2
+* extraction of commit 6bf1d81
+cw_m m vss 8.7f
+cw_mb mb vss 6.3f
 .ends txout_latch
 
 * branch of identical units
 * Sizes scale with the unit count plus four units for the wiring of the predriver and
-* the feed into the array. The mux and the first two predriver stages of the 1, 2 and
-* 4-unit branches are sized as for 8 units, because the mux output's own load holds d
-* near 80 ps at the slow corners and its fixed wiring adds the rest.
+* the feed into the array. The mux and the first two predriver stages of the 1, 2, 4
+* and 8-unit branches are sized as for 11 units, because d's own wiring on the island
+* (16 to 18 fF) is the same in every small branch. A front of 12/33 (as for 8 units)
+* put xb8's d at 114 ps at the slow corners and 15/33 at 110 ps, for 0.2% UI more jitter.
 .subckt txout_branch ev_r od_r evp_r odp_r ck_g ckb_g tap tap_b oe hz gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 gn4 vctln pad vddq vdd vss units=1
 .param front={(max(units, 11)+4)/33} last={(units+4)/33}
 
 * select the pair of the tap bit
 * Each stream reaches its mux through wire alone and only d switches at full rate.
 xmux ev_r od_r evp_r odp_r ck_g ckb_g tap tap_b d vdd vss txout_cmux wn={8*front} wp={24*front}
++ wae={36.6*(units == 33) + 18.9*(units == 8) + 17.8*(units == 4) + 17.5*(units == 2) + 18*(units == 1)}
++ wao={32.5*(units == 33) + 17.3*(units == 8) + 16.9*(units == 4) + 15.8*(units == 2) + 15.6*(units == 1)}
 
 * drive the pull-up switches
 * The pad's fall follows the pull-up turning off, because the far-end termination
 * pulls the pad low by itself. The off edge (pu1 up, pu2 down, pug up) therefore sets
 * the pad's rise against fall skew at both slow corners. Scaling the off-edge devices
 * by 1.3 moves the skew by about 36 ps at ss_hot and ss_cold alike, while the pull-down's
-* off edge moves it half as much again at ss_cold as at ss_hot.
+* off edge moves it half as much again at ss_cold as at ss_hot. On the island the
+* off edge stands at 0.928 of its one-ended size (xpu1's PMOS, xpu2's NMOS, xpu3's PMOS).
 xpu1 d oe pu1 vdd vss txout_nand2 wn={4.8*front} wp={4.94*front}
 xpu2 pu1 pu2 vdd vss txout_inv wn={9.35*front} wp={19.2*front}
 xpu3 pu2 pug vdd vss txout_inv wn={max(0.42, 32*last)} wp={max(0.84, 90.05*last)}
@@ -141,13 +190,16 @@ xunit pad pug pdg gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 gn4 vctln vddq vss txout
 * previous bits at ss_cold. The gates' PMOS are 2.5 times the NMOS, down from 3.5, to take
 * clock off ck_g and ckb_g, and the tri-state PMOS are 3 times the NMOS to give d back the
 * rise that the smaller gates took.
-.subckt txout_cmux ev_r od_r evp_r odp_r ck_g ckb_g tap tap_b d vdd vss wn=1 wp=2
+.subckt txout_cmux ev_r od_r evp_r odp_r ck_g ckb_g tap tap_b d vdd vss wn=1 wp=2 wae=5 wao=5
 xse ev_r a_e tap_b tap vdd vss txout_tinv wn={wn} wp={wp}
 xsep evp_r a_e tap tap_b vdd vss txout_tinv wn={wn} wp={wp}
 xso od_r a_o tap_b tap vdd vss txout_tinv wn={wn} wp={wp}
 xsop odp_r a_o tap tap_b vdd vss txout_tinv wn={wn} wp={wp}
 xte a_e d ck_g ckb_g vdd vss txout_tg wn={wn} wp={2.5*wn}
 xto a_o d ckb_g ck_g vdd vss txout_tg wn={wn} wp={2.5*wn}
+* each half's inner node, in fF, given by the branch from the extraction
+cw_a_e a_e vss {wae*1f}
+cw_a_o a_o vss {wao*1f}
 .ends txout_cmux
 
 * one 2.4 k unit pair

@@ -2336,3 +2336,38 @@ but 20.8 fF between the two clocks inside the mux and retimer cells and 16.0
 to 26.5 fF of wire on each mux output d. The lanes, zcal, deemph and the
 stage bench have not run on this drawing yet.
 
+
+Annotated schematic against the extraction
+  The first annotation of 6bf1d81 carried only the nets that had cw_ lines
+  before: the bundle, the branch nets and the units' inner nets. txdj on that
+  schematic gave 6.13 and 6.58% UI at ss_hot and ss_cold, 1.64% UI below the
+  extraction at ss_hot, with a data lead of 236.6 ps against 155.1 and the
+  flop's clock to output at 215.8 ps against 269.6. The extraction also
+  loads nets that had no cw_ line: the pad strap (373.7 fF), the control and
+  tap lines, the clock pins and the clock gate's inner nets (ck_n, ck_i,
+  en_l), the retimers' inner nets (9.5 to 15.8 fF) and each mux half's inner
+  node (15.6 to 36.6 fF). With those annotated as well (design runs, txdj
+  with ``--schematic``):
+
+  ==========================  ====================  ==============
+  Figure                      Annotated schematic   Extraction
+  ==========================  ====================  ==============
+  dj_pct (% UI)               7.85, 6.73            7.77, 7.33
+  Data lead (ps)              169.9, 144.0          155.1, 126.9
+  Flop clock to output (ps)   253.8, 258.8          269.6, 263.5
+  Largest node (ps)           107.3, 111.6          110.0, 110.3
+  Pad skew (ps)               -5.52, +1.42          +0.19, +0.49
+  Even bit (ps)               498.15, 502.00        497.0, 499.5
+  ==========================  ====================  ==============
+
+  The two agree within 0.08 and 0.60% UI at ss_hot and ss_cold.
+
+Stage bench sources on the island
+  ``make stage-sources`` on the extraction of 6bf1d81 gives ser8's crossings
+  at txout's pins 1.4 to 22.5 ps earlier than on the one-ended drawing of
+  c7a02e1 at ss_hot (ev rises 278.7 ps after ck against 301.2) and its ramps
+  up to 25 ps faster, because each stream now enters a minimum inverter
+  ahead of its retimer instead of the retimer's clocked inverter. On the new
+  table the stage bench gives 7.57%
+  UI at ss_hot and 7.50% at ss_cold (design runs), 0.20% UI above and 0.17%
+  UI below txdj on the same extraction.

@@ -8,7 +8,10 @@ COLOURS = {
     (64, 20): ("#b0b0ff", "nwell"), (65, 20): ("#40c040", "diff"), (65, 44): ("#208020", "tap"),
     (66, 20): ("#e03030", "poly"), (86, 20): ("#c080c0", "rpm"), (67, 20): ("#b08040", "li"),
     (68, 20): ("#4060ff", "met1"), (69, 20): ("#e0a000", "met2"), (70, 20): ("#20c0c0", "met3"),
+    (71, 20): ("#606060", "met4"), (72, 20): ("#000000", "met5"),
 }
+# The straps on met4 and met5 are drawn as outlines, so the array shows through them.
+OUTLINED = (71, 72)
 
 
 def main():
@@ -30,7 +33,9 @@ def main():
         props.source = "%d/%d" % (layer, datatype)
         props.fill_color = int(colour[1:], 16)
         props.frame_color = int(colour[1:], 16)
-        props.dither_pattern = 5 if layer in (64, 86) else 2
+        props.dither_pattern = 1 if layer in OUTLINED else 5 if layer in (64, 86) else 2
+        if layer in OUTLINED:
+            props.width = 2
         props.name = name
         view.insert_layer(view.end_layers(), props)
     view.max_hier()

@@ -200,7 +200,8 @@ written by model/synthetic.py, not a simulation result.
 | `make check` | Builds the Python environment, regenerates the channel, runs the unit tests, runs `signoff run` on every configuration in signoff/ side by side (each into its own log under build/check, printed when both end, both verdicts counted) and prints signoff/pending |
 | `make model`, `make zcal`, `make txdj`, `make deemph`, `make slicer`, `make logic` | One bench of the configuration at one corner, through `signoff sim` |
 | `make params` | Regenerates the model parameter files of the four corners in tests/cases/ |
-| `make layout` | Draws the output stage into build/layout/txout.gds, writes its circuit less the estimated wire loads for LVS, extracts it with `signoff extract` and merges its parallel devices into build/layout/txout.spice, which every bench of signoff/dq.toml and the stage bench of signoff/txout.toml simulate |
+| `make layout` | Draws the output stage into build/layout/txout.gds with its straps, prints each branch's farthest unit, the bundle's length and each strap's series resistance (written to build/layout/straps.txt), writes its circuit less the annotated wire loads for LVS, extracts it with `signoff extract`, merges its parallel devices into build/layout/txout.spice, which every bench of signoff/dq.toml and the stage bench of signoff/txout.toml simulate, and lists from the extraction the coupling into ck_g and ckb_g by net pair and each branch's mux output wiring (`layout/coupling.py`) |
+| `make straps` | The calibrated pull-up and pull-down V/I with the straps' series resistance around the extracted stage, and the clock gate's supply drop at the stage's vdd current from the tap-8 pattern run, at one corner (`CORNER=ss_cold`) |
 | `make stage` | The stage's jitter bench, txout alone, at one corner (`CORNER=ss_hot`) |
 | `make stage-sources` | Measures ser8 and txclk driving the extracted txout at ss_hot, ss_cold and ff_cold and prints the source table of the stage bench, with each stream's own ramps and rising and falling launch (saved in tests/cases/stage_sources.txt) |
 | `make zcodes` | Runs calibration on the model at the four locked corners and writes benches/zcodes.toml, the codes of txdj, deemph and the trim bench (output saved in tests/cases/zcodes.txt) |
@@ -238,7 +239,7 @@ are expected on the machine. `.ci/run` installs what it can from Debian and then
 | cells/ | Leaf blocks, one SPICE subcircuit each |
 | slice/ | Transmitting slice, receiving slice and strobe path |
 | channel/ | Channel fit, its generated netlist and its check |
-| layout/ | Layout script of the output stage, the merge of its extraction and its picture |
+| layout/ | Layout script of the output stage and its straps, the merge of its extraction, the coupling report and the picture |
 | rtl/ | Logic of the byte lane |
 | tb/ | Logic bench, reset test and the training top of the chain |
 | model/ | Real-number model |
