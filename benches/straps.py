@@ -21,7 +21,6 @@ SERIES = ("pad", "vddq", "vss")
 SHIFT_LIMIT_OHM = 1.0
 DROP_LIMIT_MV = 20.0
 ASSIGNMENT = re.compile(r"^(\w+)\s*=\s*(\S+)$")
-GEAR = "\n* Gear integration for the strap bench's V/I runs\n.option method=gear\n"
 MODES = (("pu", "pullup", "zcu", "zpu"), ("pd", "pulldown", "zcd", "zpd"))
 
 
@@ -270,13 +269,14 @@ def main():
     except StrapError as error:
         fail(str(error))
 
-    # Integrate both V/I runs with Gear. Trapezoidal integration rings from one time point to the
-    # next on the stage's vss behind a 0.1 ohm strap, and the held point then fails its settling check.
+    # Both V/I runs integrate with Gear, as every zsweep deck does. Trapezoidal integration rang from
+    # one time point to the next on the stage's vss behind a 0.1 ohm strap, and the held point then
+    # failed its settling check.
     netlists = {}
     for tag, text in (("plain", plain_text), ("strapped", strapped_text)):
         netlists[tag] = os.path.join(run_dir, "cells_%s.spice" % tag)
         with open(netlists[tag], "w") as f:
-            f.write(text + GEAR)
+            f.write(text)
     progress("netlists %s and %s" % (netlists["plain"], netlists["strapped"]))
 
     # Measure the V/I without and with the straps

@@ -74,7 +74,10 @@ def deck(header, netlist, vdd, mode, points):
     # run every point
     finals = dict(zip(LABELS, ("v(pad)", "i(vpad)", "v(vctlp)", "v(vctln)")))
     finals.update(stagehold.probes(netlist))
-    lines += [".option klu", ".control", "set num_threads=1"]
+    # Gear integration: on the island drawing's extraction, trapezoidal integration rang from one
+    # time point to the next on the held pad current, and three corners of four failed the
+    # settling check that stagehold makes.
+    lines += [".option klu method=gear", ".control", "set num_threads=1"]
     for index, (_, coarse, fine, level) in enumerate(points):
         for name, value in sorted(drive(mode, coarse, fine).items()):
             lines.append("alter v%s dc = %g" % (name, value * vdd))

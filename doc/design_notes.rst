@@ -2371,3 +2371,16 @@ Stage bench sources on the island
   table the stage bench gives 7.57%
   UI at ss_hot and 7.50% at ss_cold (design runs), 0.20% UI above and 0.17%
   UI below txdj on the same extraction.
+
+Supply power on the island
+  ``make power`` at tt on the annotated schematic (design run) gives
+  10.283 mW from vdd against 8.048 mW on the one-ended drawing's estimated
+  wiring, and the strap bench's pattern run on the extraction 10.3 mW. By
+  group (mW, annotated against estimated): clock gate 0.852 against 0.743,
+  clock lines 1.547 against 0.912, retimers 1.197 against 0.823, muxes
+  1.222 against 0.821, fronts 1.988 against 1.750, last stages 0.422
+  against 0.434, switch gate lines 3.056 against 2.565. With oe low and ck
+  running it gives 1.361 mW against 0.928. The clock lines' drawn wiring
+  and the switch gate lines take most of the rise, then the muxes and the
+  retimers with their two inverters each; the stage stays over the 7 mW
+  aimed at (txout_power).

@@ -661,22 +661,29 @@ extraction, and by txdj and lane runs on the extraction of the drawing of
      - The clock gate, its drivers and the retimers move to the centre of
        the branches, with the bundle at most about 50 um long and the clocks
        shielded from the streams and from each other.
-     - Open, the stage is not redrawn (txout_drawing). txdj on the
-       extraction prints the clock time constants and the pair's crossing
-       offsets beside dj_pct: 96.1 ps for ck_g and -49.3 and +28.2 ps at
-       ss_cold with the rebuilt retimers and the unchanged clock gate
-       (design run). The coupling by net pair is not printed yet.
+     - Partly closed. The island drawing of 6bf1d81 puts the clock gate,
+       its drivers and the retimers at the centre, with a vss shield between
+       each clock and every other track. ``layout/coupling.py`` (run by
+       ``make layout``) lists the coupling by net pair: at most 0.89 fF from
+       any stream into ck_g or ckb_g, against 18 to 25 fF before. txdj on the
+       extraction gives 7.77 and 7.33% UI at ss_hot and ss_cold with ck_g's
+       time constant beside it (design runs). Still open (txout_drawing):
+       the bundle runs 142.4 um from its farthest driver to the farthest mux
+       against about 50, and ck_g and ckb_g couple 20.8 fF to each other
+       inside the mux and retimer cells.
    * - DR39
      - Each tap branch's mux output d carries 16 to 29 fF of wire and reaches
        a time constant of 148.8 ps at ss_cold against 100 ps.
      - Serious
      - Each mux output abuts its predriver's inputs, and the mux, the flop
        and the fronts are sized on the drawn loads.
-     - Open (dr3_nodes). With the retimers rebuilt, d reaches 116 to 122 ps
-       at ss_hot and ss_cold (txdj and stage bench, design runs). Moving the
-       fronts next to each tap branch's mux took d's wiring to 13 fF and its
-       time constant to 106 ps, but raised the stage's jitter and pad skew
-       (design notes).
+     - Open (dr3_nodes). On the island each mux output runs straight into
+       its own predriver, but d still carries 16.0 to 26.5 fF of wire
+       (``layout/coupling.py``). The stage was sized on the annotated
+       schematic and redrawn; txdj on the extraction puts xb8's d at 110.0
+       and 110.3 ps at ss_hot and ss_cold against 100 (design runs). A front
+       floor of 12/33 gave 113.7 and 114.4 ps, and 15/33 is kept (design
+       notes, "Stage drawn about a logic island").
    * - DR40
      - The pad strap and the supply rails are single met1 lines fed from the
        far end, about 62 and 56 ohm for the pull-up and pull-down against 50,
@@ -685,7 +692,16 @@ extraction, and by txdj and lane runs on the extraction of the drawing of
      - Wide upper-metal straps tied at every unit, pins at the array's
        centre, a series-resistance estimate printed by the layout script and
        a V/I run with it.
-     - Open, not built (dr40_straps).
+     - Closed. ``layout/txout_straps.py`` draws met5 straps over each unit
+       row tied at every unit, met4 bars across the island and the pins at
+       the centre line, and prints each strap's series resistance: 0.315,
+       0.301 and 0.241 ohm for the pad, vddq and vss, and 1.49 and 1.93 ohm
+       from the clock gate to its vdd and vss pins. ``make straps`` puts
+       them in series with the extraction: the calibrated pull-up moves
+       0.723 ohm at tt and 0.773 ohm at ss_cold, the pull-down 0.579 and
+       0.580 ohm, and the clock gate drops 19.5 and 17.7 mV at the stage's
+       vdd current (design runs). The estimate is the project's own check,
+       because the extraction is capacitance only.
    * - DR41
      - The stage bench's sources were fitted on the schematic's pins with one
        mean delay for all four streams and no ff_cold entry, and the stage
@@ -702,7 +718,9 @@ extraction, and by txdj and lane runs on the extraction of the drawing of
        and 7.69% at ss_cold (design runs), 0.85 and 0.77% UI below txdj, and
        6.78% at ff_cold. The pad's rise against fall offset still differs
        between the two benches (design notes, "Stage bench sources for each
-       stream").
+       stream"). Refitted on the island drawing of 6bf1d81, the stage bench
+       gives 7.57 and 7.50% UI at ss_hot and ss_cold against txdj's 7.77
+       and 7.33 on the same extraction (design runs).
    * - DR42
      - The retimers close on ck_g while ser8 launches on ck, so their holds
        on the extraction were 27.7 ps at ss_cold and 7.9 ps at ff_cold.
@@ -710,12 +728,10 @@ extraction, and by txdj and lane runs on the extraction of the drawing of
      - A matched delay at txout's entry, or a clock insertion delay that
        ser8's earliest launch allows, for at least 50 ps of hold at ff_cold
        and tt.
-     - Open (retimer_hold). txdj on the kept extraction at tt and ff_cold
-       (design runs) gives holds of 63.6, 39.8, 31.5 and 63.3 ps and 40.5,
-       19.4, 15.9 and 34.4 ps for ev, evp, od and odp, and the clean-clone
-       CI run of ca85af8 gives 47.4 ps at ss_cold (evp). Two inverters ahead
-       of each retimer input add no delay where txdj measures the hold, at
-       the pin, and were not kept.
+     - Closed. Each retimer takes its stream through two inverters ahead
+       of its clocked input, and txdj measures the hold at that input. On
+       the extraction of 6bf1d81 the thinnest hold of the four is 135.2 ps
+       at ff_cold and 192.3 ps at tt (txdj design runs).
    * - DR43
      - signoff/dq.toml judged txout's schematic, and on the extraction the
        chain at ss_cold stopped on a strobe that lost its pulses at dly 63.
@@ -739,7 +755,12 @@ extraction, and by txdj and lane runs on the extraction of the drawing of
      - Moderate
      - The cw_ lines take the extraction's figures, the stage is sized on
        that schematic, and the two agree on txdj within 1.5% UI.
-     - Open (dr44_annotation).
+     - Closed. The cw_ lines of cells/txout.spice carry the extraction of
+       6bf1d81 net by net, including the pad strap, the control lines and
+       the retimers' and muxes' inner nets, with the commit named beside
+       them. txdj on that schematic gives 7.85 and 6.73% UI at ss_hot and
+       ss_cold against 7.77 and 7.33 on the extraction, within 0.08 and
+       0.60% UI (design runs, side by side in the design notes).
    * - DR45
      - Tap training decides on a two-code dly step and one PRBS7 period and
        takes the lower tap on a tie, so it took tap 0 at ss_cold.
