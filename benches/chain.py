@@ -171,7 +171,8 @@ def block_runs(env, run_dir, parts=None, jobs=2, stand_in=None):
 
     # Far-end strobe of the transmit pair
     # A strobe still moving from one period to the next gets one longer run of a fixed count of
-    # further periods, and the first period in it that repeats the one before is replayed. A slow
+    # further periods, and the first period in it that repeats the one before is replayed (a strobe
+    # whose launch edges still move in time gets the same run below). A slow
     # slip in the transmitters then fails its rows instead of stopping the chain. A strobe that
     # gives no period to replay skips the delay sweep, and its launch edges decide below.
     launch_name, launch_cycles, further, terms, unsettled = "launch", strobe.LAUNCH_CYCLES, 0, None, None
@@ -215,10 +216,27 @@ def block_runs(env, run_dir, parts=None, jobs=2, stand_in=None):
             values[key] = list(response)
     lost = 0
     closed = None
+    timing_moved = False
     if "strobe" in parts:
         values.update(launch_values(folder, launch_probes, vdd, t50, launch_name, launch_cycles,
                                     strobe.LAUNCH_FIRST + further))
         lost, counted = strobe_loss(values)
+
+        # A strobe whose far end repeats in voltage but whose launch edges still move in time is still
+        # settling too. It gets the same longer run, and its window of edges moves on by the further
+        # periods, so an edge is lost only when the strobe still loses it there.
+        if longer_launch_needed(lost, launch_name):
+            timing_moved = True
+            progress("the launch edges still move in time, so the transmit pair runs %d periods longer"
+                     % strobe.SETTLE_PERIODS)
+            launch_name, launch_cycles = "launch_settle", strobe.LAUNCH_CYCLES + strobe.SETTLE_PERIODS
+            longer, launch_probes = strobe.launch_deck(env, folder, codes, launch_cycles, launch_name)
+            longer.write(os.path.join(folder, launch_name + ".sp"))
+            logs.update(run_decks([(launch_name, os.path.join(folder, launch_name + ".sp"))], jobs))
+            further = strobe.SETTLE_PERIODS
+            values.update(launch_values(folder, launch_probes, vdd, t50, launch_name, launch_cycles,
+                                        strobe.LAUNCH_FIRST + further))
+            lost, counted = strobe_loss(values)
         if terms is not None:
             # A strobe that lost edges closes the model's eye, so its delay table may be left out
             try:
@@ -247,7 +265,12 @@ def block_runs(env, run_dir, parts=None, jobs=2, stand_in=None):
     view = "schematic with txout extracted" if benchenv.txout_extracted(env["SIGNOFF_NETLIST"]) else "schematic"
     header = ["Block runs at corner %s (%.3g V, %s C), %s, written by benches/chain.py"
               % (env.get("SIGNOFF_CORNER", "?"), vdd, env.get("SIGNOFF_TEMP", "?"), view)] + list(ASSUMPTIONS)
-    if launch_cycles != strobe.LAUNCH_CYCLES:
+    if timing_moved:
+        header.append("The launch edges of the %d-cycle transmit-pair run lay more than %.0f ps apart, so the"
+                      % (strobe.LAUNCH_CYCLES, strobe.LAUNCH_SPREAD * 1e12))
+        header.append("strobe timing comes from a run of %d cycles, counted from edge %d."
+                      % (launch_cycles, strobe.LAUNCH_FIRST + further))
+    elif launch_cycles != strobe.LAUNCH_CYCLES:
         header.append("The far-end strobe moved more than %.0f mV a period in the %d-cycle transmit-pair run, so the"
                       % (strobe.REPLAY_TOLERANCE * 1e3, strobe.LAUNCH_CYCLES))
         header.append("strobe timing comes from a run of %d cycles (further periods to settle: %d)."
@@ -358,6 +381,11 @@ def launch_values(folder, probes, vdd, t50, name, cycles, first):
         values["strobe_launch_s"] = launch_s
         progress("strobe crosses %.1f ps after the data step's 50%% point" % (launch_s * 1e12))
     return values
+
+
+def longer_launch_needed(lost, launch_name):
+    """Whether the transmit pair runs again for longer: it lost launch edges and has not yet run longer."""
+    return lost > 0 and launch_name == "launch"
 
 
 def strobe_loss(values):

@@ -2384,3 +2384,38 @@ Supply power on the island
   and the switch gate lines take most of the rise, then the muxes and the
   retimers with their two inverters each; the stage stays over the 7 mW
   aimed at (txout_power).
+
+Held V/I points rang on the island drawing
+  In the clean-clone CI run of 8c8a077, zcal stopped at tt, ss_hot and
+  ff_cold: "the point has not settled" (pad current spread 7.77 uA against
+  1.87 uA at tt, pull-down code 7/45 at 0.1 VDD). With trapezoidal
+  integration the held pad current rang from one time point to the next on
+  the island drawing's extraction, as the strap bench had found with its vss
+  strap. zsweep's held decks now integrate with Gear, and the strap bench
+  takes that from them. zcal on the same extraction then gives 48.47 and
+  47.93 ohm at tt and 48.45 and 48.17 ohm at ss_cold (design runs), the
+  same as on the one-ended drawing within 0.01 ohm.
+
+Strobe launch edges still settling at ss_cold
+  In the same CI run the chain at ss_cold counted the first of the transmit
+  pair's four window edges as lost. The far-end crossings after the fourth
+  to seventh ck edges lay 179.7, 184.5, 185.3 and 185.0 ps after the data's
+  50% point, so the first lay 5.6 ps from the others against the chain's
+  5 ps spread. The model then gave the slicers no data, training timed out
+  on its safe codes, and the model's eye, its agreement with the lane and
+  the sampling agreement failed; the transistor lane on those codes had no
+  error in 256 bits (248.6 mV, 0.645 UI). A rerun of the transmit-pair deck
+  with the near-end pads saved shows where it comes from: both lines start
+  parked high (1.71 V), and the near-end low level settles from 0.240 to
+  0.311, 0.338 and 0.345 V over the first periods, so the crossings at the
+  stage's core move 18.6, 3.6 and 1.5 ps on the falling edge. The stage's
+  timing does not drift; the line's levels do. The same deck with the
+  one-ended drawing's extraction of 0af763c in place of the island's gave
+  6.2 ps (design run), although the clean-clone CI run of 0af763c had kept
+  all four edges; that difference is not traced.
+
+  The chain already ran the transmit pair for four more periods when the
+  far-end strobe moved in voltage from one period to the next. It now does
+  the same when the launch edges of the short run lie more than 5 ps apart,
+  and counts the window four periods later, so an edge is lost only when the
+  strobe still loses it there. The spread of 5 ps is unchanged.

@@ -134,6 +134,30 @@ def test_launch_values_without_a_kept_edge_have_no_offset(tmp_path):
     assert chain.strobe_loss(values) == (4, 4)
 
 
+@pytest.mark.parametrize("lost, name, expect", [
+    (1, "launch", True),
+    (0, "launch", False),
+    (1, "launch_settle", False),
+    (4, "launch", True),
+])
+def test_longer_launch_only_once_and_only_on_a_loss(lost, name, expect):
+    assert chain.longer_launch_needed(lost, name) is expect
+
+
+def test_settled_window_of_the_longer_run_keeps_a_settling_strobe(tmp_path):
+    # Offsets of the island drawing's start at ss_cold: the fourth edge lies 5.6 ps from the settled
+    # ones in the short run, and the longer run's window starts SETTLE_PERIODS later
+    settling = [None, -20e-12, 159.7e-12, 179.7e-12, 184.5e-12, 185.3e-12, 185.0e-12]
+    (tmp_path / "short").mkdir()
+    _, counted, kept = measured(tmp_path / "short", settling)
+    assert (counted, kept) == (4, 3)
+    longer = settling + [185.1e-12, 185.0e-12, 185.2e-12, 185.0e-12]
+    (tmp_path / "long").mkdir()
+    launch, counted, kept = measured(tmp_path / "long", longer, first=strobe.LAUNCH_FIRST + strobe.SETTLE_PERIODS)
+    assert (counted, kept) == (4, 4)
+    assert launch == pytest.approx(185.075e-12, abs=0.05e-12)
+
+
 def test_strobe_loss_known_answers():
     assert chain.strobe_loss({"strobe_edges": [4.0, 4.0]}) == (0, 4)
     assert chain.strobe_loss({"strobe_edges": [11, 8]}) == (3, 11)
