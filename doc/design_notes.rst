@@ -2334,7 +2334,7 @@ The extraction's coupling (``layout/coupling.py``) gives at most 0.89 fF from
 any stream into ck_g or ckb_g, against 18 to 25 fF on the one-ended drawing,
 but 20.8 fF between the two clocks inside the mux and retimer cells and 16.0
 to 26.5 fF of wire on each mux output d. The lanes, zcal, deemph and the
-stage bench have not run on this drawing yet.
+stage bench on this drawing are in the table of four versions below.
 
 
 Annotated schematic against the extraction
@@ -2419,3 +2419,44 @@ Strobe launch edges still settling at ss_cold
   the same when the launch edges of the short run lie more than 5 ps apart,
   and counts the window four periods later, so an edge is lost only when the
   strobe still loses it there. The spread of 5 ps is unchanged.
+
+Four versions of the stage side by side
+  Each column names its run: the first drawing (one mux for the whole array,
+  txdj and stage bench design runs on the extraction of 19b600e, lanes from
+  the review runs of DR43), the rearranged schematic with estimated wiring
+  (clean-clone CI run of 19b600e), the one-ended drawing (clean-clone CI run
+  of 0af763c) and the island drawing of 6bf1d81 (clean-clone CI run of
+  df2f516). Two figures are given as ss_hot, ss_cold; a dash was not run.
+
+  ==========================  ==============  ==============  ==============  ==============
+  Figure                      First drawing   Schematic       One-ended       Island
+  ==========================  ==============  ==============  ==============  ==============
+  txdj dj_pct (% UI)          20.14, 24.42    5.13, 5.61      8.48, 8.46      7.77, 7.33
+  Data lead, ss_cold (ps)     -12.2           173.2           138.9           126.9
+  Flop clock to out, ss_cold  471.8           318.6           235.6           263.5
+  Largest node, ss_cold (ps)  148.8           88.2            120.6           110.3
+  Pad skew, ss_cold (ps)      +0.46           --              +3.90           +0.49
+  Thinnest hold (ps)          27.7 ss_cold    70.8 ff_cold    15.9 ff_cold    135.2 ff_cold
+  Stage bench (% UI)          21.34, 38.14    6.12, 6.74      7.63, 7.69      7.57, 7.50
+  Lane eye tt (mV, UI)        358.5, 0.805    383.3, 0.768    308.6, 0.689    347.9, 0.793
+  Lane eye ss_hot             285.9, 0.635    345.0, 0.840    278.1, 0.657    308.8, 0.673
+  Lane eye ss_cold            chain stopped   277.9, 0.642    327.5, 0.831    321.8, 0.719
+  Lane eye ff_cold            --              401.1, 0.833    374.0, 0.790    366.4, 0.772
+  Lane bit errors             0, 0            0 each corner   0 each corner   0 each corner
+  zcal farthest (ohm)         --              46.93           46.93           46.93
+  Deemph at code 15 (dB)      --              8.00 to 8.42    8.00 to 8.42    8.00 to 8.42
+  txout vdd power, tt (mW)    --              7.88            8.05            10.28
+  Lane energy, tt (pJ/bit)    --              16.43           17.30           18.20
+  ==========================  ==============  ==============  ==============  ==============
+
+  The zcal row is the calibrated level farthest from 50 ohm over the four
+  corners and both halves (the ff_cold pull-down each time); zcal runs at DC
+  and the annotated wire loads do not move it. The thinnest hold of the
+  one-ended drawing and the island comes from txdj design runs at ff_cold,
+  since CI runs txdj at the slow corners only. Power is ``make power`` on the
+  schematic, with estimated wiring for the first three and the annotation of
+  6bf1d81 for the island; the strap bench's pattern run on the island's
+  extraction gives 10.3 mW. The island drawing keeps the first drawing's
+  problem of length in the bundle (142.4 um) and in each mux output (16 to
+  26.5 fF), so its mux outputs stay over 100 ps and its jitter 1.7 to 2.6% UI
+  above the schematic's.

@@ -667,7 +667,8 @@ extraction, and by txdj and lane runs on the extraction of the drawing of
        ``make layout``) lists the coupling by net pair: at most 0.89 fF from
        any stream into ck_g or ckb_g, against 18 to 25 fF before. txdj on the
        extraction gives 7.77 and 7.33% UI at ss_hot and ss_cold with ck_g's
-       time constant beside it (design runs). Still open (txout_drawing):
+       time constant beside it (clean-clone CI run of df2f516). Still open
+       (txout_drawing):
        the bundle runs 142.4 um from its farthest driver to the farthest mux
        against about 50, and ck_g and ckb_g couple 20.8 fF to each other
        inside the mux and retimer cells.
@@ -681,7 +682,8 @@ extraction, and by txdj and lane runs on the extraction of the drawing of
        its own predriver, but d still carries 16.0 to 26.5 fF of wire
        (``layout/coupling.py``). The stage was sized on the annotated
        schematic and redrawn; txdj on the extraction puts xb8's d at 110.0
-       and 110.3 ps at ss_hot and ss_cold against 100 (design runs). A front
+       and 110.3 ps at ss_hot and ss_cold against 100 (clean-clone CI run of
+       df2f516). A front
        floor of 12/33 gave 113.7 and 114.4 ps, and 15/33 is kept (design
        notes, "Stage drawn about a logic island").
    * - DR40
@@ -701,7 +703,9 @@ extraction, and by txdj and lane runs on the extraction of the drawing of
        0.723 ohm at tt and 0.773 ohm at ss_cold, the pull-down 0.579 and
        0.580 ohm, and the clock gate drops 19.5 and 17.7 mV at the stage's
        vdd current (design runs). The estimate is the project's own check,
-       because the extraction is capacitance only.
+       because the extraction is capacitance only. zcal on the extraction
+       leaves every calibrated level 1.93 ohm or more inside 45 to 55 ohm
+       (clean-clone CI run of df2f516).
    * - DR41
      - The stage bench's sources were fitted on the schematic's pins with one
        mean delay for all four streams and no ff_cold entry, and the stage
@@ -731,7 +735,8 @@ extraction, and by txdj and lane runs on the extraction of the drawing of
      - Closed. Each retimer takes its stream through two inverters ahead
        of its clocked input, and txdj measures the hold at that input. On
        the extraction of 6bf1d81 the thinnest hold of the four is 135.2 ps
-       at ff_cold and 192.3 ps at tt (txdj design runs).
+       at ff_cold and 192.3 ps at tt (txdj design runs), and 272.0 ps at
+       ss_cold (clean-clone CI run of df2f516).
    * - DR43
      - signoff/dq.toml judged txout's schematic, and on the extraction the
        chain at ss_cold stopped on a strobe that lost its pulses at dly 63.
@@ -760,7 +765,8 @@ extraction, and by txdj and lane runs on the extraction of the drawing of
        the retimers' and muxes' inner nets, with the commit named beside
        them. txdj on that schematic gives 7.85 and 6.73% UI at ss_hot and
        ss_cold against 7.77 and 7.33 on the extraction, within 0.08 and
-       0.60% UI (design runs, side by side in the design notes).
+       0.60% UI (design runs on the schematic, the clean-clone CI run of
+       df2f516 on the extraction, side by side in the design notes).
    * - DR45
      - Tap training decides on a two-code dly step and one PRBS7 period and
        takes the lower tap on a tie, so it took tap 0 at ss_cold.

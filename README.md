@@ -24,42 +24,46 @@ model, and the transistor lane then runs on the codes that it found.
 
 ## Results
 
-The output stage txout is drawn (doc/txout_layout.png), with a clean DRC and a matching LVS, and every bench of
-signoff/dq.toml simulates its extraction. ser8 launches all four half-rate streams on the rising edge of ck, and txout
+The output stage txout is drawn (doc/txout_layout.png) as two rows of 24 units folded about a central logic island
+that holds the clock gate, the four retimers and every branch's mux and predriver, with met5 straps over the units and
+the pins at the centre line. DRC is clean, LVS matches, and every bench of signoff/dq.toml simulates its extraction. ser8 launches all four half-rate streams on the rising edge of ck, and txout
 retimes them in latches and flops whose inputs are clocked inverters, gates its clock while oe is low, and gives each
 branch its own clocked 2:1 mux, with coarse codes of 4 bits for the pull-up and 5 bits for the pull-down on low-Vt
 fingers. In the View column, "extracted txout" means that txout is its extraction and every other block its
-schematic. Figures of the schematic stage with estimated wiring, and of the first drawing, which had one mux for the
-whole array, are in doc/design_notes.rst. The model figures are from the real-number model with parameters from the
+schematic. The wire loads of cells/txout.spice are annotated from that extraction. Figures of the schematic stage with
+estimated wiring, of the first drawing, which had one mux for the whole array, and of the one-ended drawing that had
+the clock gate at one end of a logic spine are in doc/design_notes.rst. The model figures are from the real-number model with parameters from the
 transistor block runs at the same corner. The run that made each figure is named beside it, and the lane and model
 rows run on codes that the logic found on the model in loopback.
 
 | Figure | Value | View | Specification | Run |
 |---|---|---|---|---|
-| PRBS7 bits compared, bit errors, codes trained on the model | 256, 0 at tt, ss_hot, ss_cold and ff_cold | extracted txout | at least 254, zero, every corner | lane bench (`make lane CORNER=...`), clean-clone CI of 0af763c |
-| Far-end eye height and width on trained codes | tt 308.6 mV, 0.689 UI; ss_hot 278.1 mV, 0.657 UI; ss_cold 327.5 mV, 0.831 UI; ff_cold 374.0 mV, 0.790 UI (383.3, 345.0, 277.9 and 401.1 mV on the schematic stage in the CI run of 19b600e) | extracted txout | 80 mV and 0.5 UI at ss_hot and ss_cold | same lane runs |
-| Model eye height against the lane | tt 9.94%, ss_hot 12.95%, ss_cold 8.20%, ff_cold 5.09% | model and extracted txout | 20% | same lane runs |
-| Sampling instant, lane against model | tt 0.006 UI, ss_hot 0.028 UI, ss_cold 0.044 UI, ff_cold 0.007 UI | model and extracted txout | 0.05 UI (own row) | same lane runs |
-| Energy, row figure / DQ only / strobe only (tt) | 17.30, 15.78, 24.29 pJ/bit (16.43, 15.08, 21.61 on the schematic stage in the CI run of 19b600e) | extracted txout | 28 pJ/bit (16 stretch, not met) | lane at tt, clean-clone CI of 0af763c |
-| Model far-end eye and timing margin at 1e-12, trained in loopback | tt 339.3 mV, 0.803 UI, 0.337 UI; ss_hot 314.2 mV, 0.802 UI, 0.315 UI; ss_cold 354.4 mV, 0.854 UI, 0.375 UI; ff_cold 393.1 mV, 0.906 UI, 0.377 UI | model (block runs on extracted txout) | 80 mV, 0.5 UI at ss_hot and ss_cold (own rows); 0.2 UI margin (stretch) | model bench (`make model CORNER=...`), clean-clone CI of 0af763c |
-| Pull-up and pull-down V/I after calibration, farthest of three levels from 50 ohm | tt 48.47, 47.93; ss_hot 49.36, 48.60; ss_cold 48.45, 48.18; ff_cold 47.26, 46.93 ohm | extracted txout | 45 to 55 ohm | zcal bench (`make zcal CORNER=...`), clean-clone CI of 0af763c |
+| PRBS7 bits compared, bit errors, codes trained on the model | 256, 0 at tt, ss_hot, ss_cold and ff_cold | extracted txout | at least 254, zero, every corner | lane bench (`make lane CORNER=...`), clean-clone CI of df2f516 |
+| Far-end eye height and width on trained codes | tt 347.9 mV, 0.793 UI; ss_hot 308.8 mV, 0.673 UI; ss_cold 321.8 mV, 0.719 UI; ff_cold 366.4 mV, 0.772 UI, tap 8 at every corner (308.6, 278.1, 327.5 and 374.0 mV on the one-ended drawing in the CI run of 0af763c) | extracted txout | 80 mV and 0.5 UI at ss_hot and ss_cold | same lane runs |
+| Model eye height against the lane | tt 4.12%, ss_hot 4.64%, ss_cold 4.75%, ff_cold 4.88% | model and extracted txout | 20% | same lane runs |
+| Sampling instant, lane against model | tt 0.011 UI, ss_hot 0.034 UI, ss_cold 0.033 UI, ff_cold 0.015 UI | model and extracted txout | 0.05 UI (own row) | same lane runs |
+| Energy, row figure / DQ only / strobe only (tt) | 18.20, 16.62, 25.35 pJ/bit (17.30, 15.78, 24.29 on the one-ended drawing in the CI run of 0af763c) | extracted txout | 28 pJ/bit (16 stretch, not met) | lane at tt, clean-clone CI of df2f516 |
+| Model far-end eye and timing margin at 1e-12, trained in loopback | tt 362.2 mV, 0.841 UI, 0.363 UI; ss_hot 323.2 mV, 0.823 UI, 0.331 UI; ss_cold 337.1 mV, 0.807 UI, 0.273 UI; ff_cold 384.3 mV, 0.905 UI, 0.366 UI | model (block runs on extracted txout) | 80 mV, 0.5 UI at ss_hot and ss_cold (own rows); 0.2 UI margin (stretch) | model bench (`make model CORNER=...`), clean-clone CI of df2f516 |
+| Pull-up and pull-down V/I after calibration, farthest of three levels from 50 ohm | tt 48.47, 47.93; ss_hot 49.36, 48.60; ss_cold 48.45, 48.17; ff_cold 47.26, 46.93 ohm | extracted txout | 45 to 55 ohm | zcal bench (`make zcal CORNER=...`), clean-clone CI of df2f516 |
 | Codes found by calibration (zcu/zpu, zcd/zpd) | tt 4/39, 7/46; ss_hot 13/42, 30/45; ss_cold 9/39, 8/51; ff_cold 1/30, 1/41; ss 1.71 V -40 C low passives 5/46, 4/38; ff 1.71 V 125 C low passives 3/38, 9/47 (zcu of 0 to 15, zcd of 0 to 31) | schematic | a spare coarse code at each end, fine code 8 to 55 | `make dr1 CORNER=...`, design runs before the stage was extracted; the four locked corners give the same codes in the clean-clone CI of 0af763c |
 | Fine range in coarse steps, smallest over every coarse code | 1.64 (ff_cold pull-down, code 0); 1.82 to 2.41 at the other corners and halves | schematic | at least 1.5 | `make dr1 CORNER=...`, design runs |
 | Pull-down V/I spread over its three levels after calibration | ff_cold 4.49, ss 1.71 V -40 C low passives 5.87 ohm | schematic | at most 7 ohm | `make dr1 CORNER=...`, design runs |
 | Replica control line at the comparator's clock, 1.28 us after a fine step of 16 or a coarse bit | within 0.41 mV at ss_hot and ss_cold, against half a fine step of 3.39 mV | schematic | half a fine step | `make dr36 CORNER=...`, design runs |
-| Transmitter jitter at the near-end pad, tap 0 | ss_hot 8.48% UI, ss_cold 8.46% UI (5.13 and 5.61 on the schematic stage in the CI run of 19b600e) | extracted txout | 11% UI at the slow corner | txdj bench (`make txdj CORNER=...`), clean-clone CI of 0af763c |
-| Even and odd bit, pad rise against fall crossing offset | ss_hot 505.7 and 494.4 ps, +2.42 ps; ss_cold 506.1 and 493.9 ps, +3.90 ps | extracted txout | duty error 1%, 5 ps (budget) | same txdj runs |
-| Data lead over the mux clock, flop clock to output, launch to latch output | ss_hot 160.1, 244.1, 993.1 ps; ss_cold 138.9, 235.6, 1009.7 ps | extracted txout | at least 100, at most 400 ps (plan), latch time without a bound | same txdj runs |
-| Largest predriver, mux and retimer time constant | ss_hot 121.6 ps, ss_cold 120.6 ps (the 8-unit branch's d; listed as dr3_nodes) | extracted txout | 100 ps (plan) | same txdj runs |
-| Retimer setup and hold at the closing ck_g edge, worst of the four, at the pin | ss_hot 803.9 and 56.2 ps, ss_cold 770.0 and 47.4 ps; tt 31.5 ps and ff_cold 15.9 ps of hold (listed as retimer_hold) | extracted txout | hold at least 50 ps (design margin) | same txdj runs, and `make txdj CORNER=tt` and `CORNER=ff_cold`, design runs |
-| Stage jitter at the pad, tap 0, txout alone | ss_hot 7.63% UI, ss_cold 7.69% UI (ff_cold 6.78% UI in a design run) | extracted layout (controls from bench sources behind the zqdac's output resistance, pad and channel as bench parts) | 11% UI | stage bench (`make stage CORNER=...`), signoff/txout.toml in the clean-clone CI of 0af763c |
-| Drawn stage: DRC, LVS, area, wiring | 0 errors in the KLayout deck and in Magic's full rules; 355 merged devices and 31 ports match; 68,107 um2; 6,197 fF | extracted layout | clean, matched | signoff/txout.toml, clean-clone CI of 0af763c (SIGNOFF PASS) |
-| De-emphasis at code 15, smallest step, at the bond pad | tt 8.26, 0.345; ss_hot 8.42, 0.361; ss_cold 8.24, 0.343; ff_cold 8.00, 0.327 dB | extracted txout | at least 6 dB, monotonic | deemph bench (`make deemph CORNER=...`), clean-clone CI of 0af763c |
+| Transmitter jitter at the near-end pad, tap 0 | ss_hot 7.77% UI, ss_cold 7.33% UI (8.48 and 8.46 on the one-ended drawing in the CI run of 0af763c; 7.85 and 6.73 on the schematic annotated from the extraction, design runs) | extracted txout | 11% UI at the slow corner | txdj bench (`make txdj CORNER=...`), clean-clone CI of df2f516 |
+| Even and odd bit, pad rise against fall crossing offset | ss_hot 497.0 and 503.0 ps, +0.19 ps; ss_cold 499.5 and 500.5 ps, +0.49 ps | extracted txout | duty error 1%, 5 ps (budget) | same txdj runs |
+| Data lead over the mux clock, flop clock to output | ss_hot 155.1, 269.6 ps; ss_cold 126.9, 263.5 ps | extracted txout | at least 100, at most 400 ps (plan) | same txdj runs |
+| Largest predriver, mux and retimer time constant | ss_hot 110.0 ps, ss_cold 110.3 ps (the 8-unit branch's d; listed as dr3_nodes) | extracted txout | 100 ps (plan) | same txdj runs |
+| Retimer setup and hold at the closing ck_g edge, worst of the four, at each retimer's own clocked input | ss_hot 579.5 and 276.5 ps, ss_cold 543.3 and 272.0 ps; 192.3 ps of hold at tt and 135.2 ps at ff_cold | extracted txout | hold at least 50 ps (design margin) | same txdj runs, and `make txdj CORNER=tt` and `CORNER=ff_cold`, design runs on 6bf1d81 |
+| Stage jitter at the pad, tap 0, txout alone | ss_hot 7.57% UI, ss_cold 7.50% UI | extracted layout (controls from bench sources behind the zqdac's output resistance, pad and channel as bench parts) | 11% UI | stage bench (`make stage CORNER=...`), signoff/txout.toml in the clean-clone CI of df2f516 |
+| Drawn stage: DRC, LVS, area, wiring | no violation; 371 merged devices and 31 ports match; 249.4 by 130.9 um (32,636 um2); 6,493 fF | extracted layout | clean, matched | signoff/txout.toml, clean-clone CI of df2f516 (SIGNOFF PASS) |
+| Straps: series resistance to the pins, calibrated impedance shift, clock gate's supply drop | pad 0.315, vddq 0.301, vss 0.241 ohm; pull-up 0.723 (tt) and 0.773 ohm (ss_cold), pull-down 0.579 and 0.580 ohm; 19.5 mV at 5.71 mA (tt), 17.7 mV at 5.19 mA (ss_cold) | layout script's estimate in series with extracted txout | 1 ohm, 20 mV (design review) | `make layout`, `make straps CORNER=...`, design runs on 6bf1d81 |
+| Coupling into ck_g and ckb_g, mux output wiring | at most 0.89 fF from any stream; 20.8 fF between the two clocks inside the cells; d 16.0 to 26.5 fF (listed as txout_drawing) | extracted layout | under 5 fF aimed at | `layout/coupling.py` in `make layout`, clean-clone CI of df2f516 |
+| De-emphasis at code 15, smallest step, at the bond pad | tt 8.26, 0.345; ss_hot 8.42, 0.361; ss_cold 8.24, 0.343; ff_cold 8.00, 0.327 dB | extracted txout | at least 6 dB, monotonic | deemph bench (`make deemph CORNER=...`), clean-clone CI of df2f516 |
 | Launch level at the bond pad into 50 ohm, tap 0 | tt 48.51%, ss_hot 47.45%, ss_cold 48.32%, ff_cold 49.61% of VDD | extracted txout | 44.9 to 50.8% of VDD (own row) | same deemph runs |
-| txout supply power from vdd, pattern run at tap 8 | tt 8.05 mW (7.88 before the retimers and clock gate were rebuilt, 9.47 before the cuts; listed as txout_power) | schematic | 5.0 mW (budget), 7 mW aimed at | `make power`, design run, split by group in the design notes |
-| Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, clean-clone CI of 0af763c |
-| Logic bench failures, unknown outputs after reset | 0, 0 | model | 0, 0 | logic bench (`make logic`), clean-clone CI of 0af763c |
-| Logic flow, routed: setup and hold slack at slow and fast, routing and antenna violations, cells, area | +0.0957 and +0.4841 ns setup, +0.3865 and +0.1033 ns hold at ss 1.60 V 100 C and ff 1.95 V -40 C, 5% derate; 0 and 0; 27,193 cells, 297,478 um2; pin access and detailed routing three times | logic flow, routed, read back with its extraction | no negative slack and no violation, routed | flow bench, clean-clone CI of 0af763c (1,786 s wall and 4,672 CPU s on 8 threads beside the lanes), timed by `flow/report.tcl` |
+| txout supply power from vdd, pattern run at tap 8 | tt 10.28 mW on the schematic annotated from the extraction, split by group in the design notes (8.05 on the one-ended drawing's estimates); 10.3 mW (5.71 mA) on the extraction in the strap bench's pattern run; listed as txout_power | annotated schematic; extracted txout | 5.0 mW (budget), 7 mW aimed at | `make power` and `make straps`, design runs |
+| Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, clean-clone CI of df2f516 |
+| Logic bench failures, unknown outputs after reset | 0, 0 | model | 0, 0 | logic bench (`make logic`), clean-clone CI of df2f516 |
+| Logic flow, routed: setup and hold slack at slow and fast, routing and antenna violations, cells, area | +0.0957 and +0.4841 ns setup, +0.3865 and +0.1033 ns hold at ss 1.60 V 100 C and ff 1.95 V -40 C, 5% derate; 0 and 0; 27,193 cells, 297,478 um2; pin access and detailed routing three times | logic flow, routed, read back with its extraction | no negative slack and no violation, routed | flow bench, clean-clone CI of df2f516 (2,293 s wall and 5,884 CPU s on 8 threads beside the lanes), timed by `flow/report.tcl` |
 | Strobe delay line range and largest step (tt) | 2.20 UI, 20.3 ps | schematic | 2.25 UI and 30 ps in the plan | `make dr5` |
 | Channel loss at 1 GHz, pulse response against the IFFT of S21 | 7.97 dB, 0.22% | channel model | 8 dB | `channel/check.py` |
 
