@@ -2460,3 +2460,14 @@ Four versions of the stage side by side
   problem of length in the bundle (142.4 um) and in each mux output (16 to
   26.5 fF), so its mux outputs stay over 100 ps and its jitter 1.7 to 2.6% UI
   above the schematic's.
+
+Planted predriver fault stops the chain
+  The planted predriver_width_typo (the last pull-up predriver's NMOS at a
+  tenth of its width) must fail the model's eye width at the slow corners.
+  On the island drawing its far-end data pulse peaks at 54.3 mV at ss_hot
+  and 44.5 mV at ss_cold (clean-clone CI run of df2f516), under the 5% of
+  VDD below which the chain's pulse measurement refuses the run. The model
+  bench then gives no value, and signoff counts no row that went from pass
+  to fail, so the fault is not caught. The chain should carry the weak
+  pulse into the model as measured and let the eye close; until it does,
+  the fault stays listed.

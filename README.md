@@ -216,21 +216,23 @@ written by model/synthetic.py, not a simulation result.
 | `make lane-effort` | The lane alone on given codes (`CODES=zcu=4,...`), with its CPU time, time points and Newton iterations |
 | `make dr1`, `make dr36`, `make dr2`, `make dr5`, `make dr13` | Design-review runs at one corner (`CORNER=ss_cold`, or a crossed corner such as `CORNER=ss:1.71:-40:low:low`) |
 
-`.ci/run` on a clean clone of commit 0af763c took 64 minutes of wall time on 8 cores and exited 0:
+`.ci/run` on a clean clone of commit df2f516 took 76 minutes of wall time on 8 cores and exited 2:
 
 | Group | Wall time |
 |---|---|
-| Set-up, layout and unit tests (806 passed) | 7 minutes |
-| signoff/dq.toml, specification group (23 of 23 items met) | 46 minutes |
-| signoff/dq.toml, faults (4 of 4 caught) | 11 minutes |
-| signoff/txout.toml, beside dq (SIGNOFF PASS: DRC, LVS, stage_dj and the layout fault) | 5 minutes |
+| Set-up, layout and unit tests (859 passed) | 9 minutes |
+| signoff/dq.toml, specification group (23 of 23 items met) | 55 minutes |
+| signoff/dq.toml, faults (3 of 4 caught) | 11 minutes |
+| signoff/txout.toml, beside dq (SIGNOFF PASS: DRC, LVS, stage_dj and the layout fault) | 6 minutes |
 
-dq ended in SIGNOFF PASS with txout's extraction in every bench. Its report calls each row "met on the schematic",
-although the run folders' netlists hold txout's extraction, and its notes name the other eleven blocks as simulated
-from their schematics. The lanes took 1,138 to 1,461 CPU s and the block runs 347 to 624 CPU s a corner with the flow's
-8 threads beside them (4,947 CPU s and 1,943 s of wall time). Every row figure of dq and txout matched the CI run of
-7c6cae1, which took 72 minutes with the same decks running slower (lanes 1,165 to 1,522 CPU s), and that of ca85af8,
-which took 59. CI is still over the 30 minutes that it aims at (pending item ci_time).
+Every specification row of dq was met with txout's island extraction in every bench, but the planted predriver fault
+stopped the model bench (its far-end pulse is under 5% of VDD, which the chain refuses) instead of failing its row, so
+dq ended in SIGNOFF FAIL. That fault is now listed in signoff/pending, and the clean-clone CI run of 23dc861, the same code with that row, took
+69 minutes and exited 0, with dq in SIGNOFF OPEN (23 of 23 rows met, the fault open) and txout in SIGNOFF PASS. The report calls each row "met on the
+schematic", although the run folders' netlists hold txout's extraction, and its notes name the other eleven blocks as
+simulated from their schematics. The lanes took 1,306 to 1,769 CPU s and the block runs 360 to 689 CPU s a corner with
+the flow's 8 threads beside them (5,884 CPU s and 2,293 s of wall time). CI is over the 30 minutes that it aims at, and at 1.6
+times on a slower machine it would take about 121 minutes against the 90 allowed (pending item ci_time).
 
 Both commands set up a fresh machine by themselves. The Python packages (numpy, scipy, matplotlib, pytest, klayout) are
 installed into build/venv from PyPI. ngspice 45, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT`, `signoff` and, for `make flow`, OpenROAD with its flow scripts under `$FLOW_HOME`
