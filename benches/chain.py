@@ -182,10 +182,7 @@ def block_runs(env, run_dir, parts=None, jobs=2, stand_in=None):
                 terms, _, moved = strobe.far_end_strobe(folder)
             except strobe.StrobeMoving as error:
                 progress("%s, so the transmit pair runs %d periods longer" % (error, strobe.SETTLE_PERIODS))
-                launch_name, launch_cycles = "launch_settle", strobe.LAUNCH_CYCLES + strobe.SETTLE_PERIODS
-                longer, launch_probes = strobe.launch_deck(env, folder, codes, launch_cycles, launch_name)
-                longer.write(os.path.join(folder, launch_name + ".sp"))
-                logs.update(run_decks([(launch_name, os.path.join(folder, launch_name + ".sp"))], jobs))
+                launch_name, launch_cycles, launch_probes = longer_launch(env, folder, codes, jobs, logs)
                 terms, further, moved = strobe.far_end_strobe(folder, launch_name, strobe.SETTLE_PERIODS)
             progress("the far-end strobe repeats within %.1f mV, further periods to settle: %d"
                      % (moved * 1e3, further))
@@ -229,10 +226,7 @@ def block_runs(env, run_dir, parts=None, jobs=2, stand_in=None):
             timing_moved = True
             progress("the launch edges still move in time, so the transmit pair runs %d periods longer"
                      % strobe.SETTLE_PERIODS)
-            launch_name, launch_cycles = "launch_settle", strobe.LAUNCH_CYCLES + strobe.SETTLE_PERIODS
-            longer, launch_probes = strobe.launch_deck(env, folder, codes, launch_cycles, launch_name)
-            longer.write(os.path.join(folder, launch_name + ".sp"))
-            logs.update(run_decks([(launch_name, os.path.join(folder, launch_name + ".sp"))], jobs))
+            launch_name, launch_cycles, launch_probes = longer_launch(env, folder, codes, jobs, logs)
             further = strobe.SETTLE_PERIODS
             values.update(launch_values(folder, launch_probes, vdd, t50, launch_name, launch_cycles,
                                         strobe.LAUNCH_FIRST + further))
@@ -381,6 +375,15 @@ def launch_values(folder, probes, vdd, t50, name, cycles, first):
         values["strobe_launch_s"] = launch_s
         progress("strobe crosses %.1f ps after the data step's 50%% point" % (launch_s * 1e12))
     return values
+
+
+def longer_launch(env, folder, codes, jobs, logs):
+    """Run the transmit pair SETTLE_PERIODS longer; its run name, cycle count and probes."""
+    name, cycles = "launch_settle", strobe.LAUNCH_CYCLES + strobe.SETTLE_PERIODS
+    deck, probes = strobe.launch_deck(env, folder, codes, cycles, name)
+    deck.write(os.path.join(folder, name + ".sp"))
+    logs.update(run_decks([(name, os.path.join(folder, name + ".sp"))], jobs))
+    return name, cycles, probes
 
 
 def longer_launch_needed(lost, launch_name):
