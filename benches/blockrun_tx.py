@@ -364,9 +364,11 @@ def main_figures(folder, probes, t_bit, vdd):
         raise BlockRunError("found %d ck edges near the pulse's launch" % near.size)
     t_zero = float(near[0])
     main = resample(time, data["v(dqf)"], t_zero)
+    # A weak pulse is measured as it is, so that a slow or broken driver closes the model's eye;
+    # only a pulse that never rises cannot be timed.
     peak = float(main.max())
-    if peak < 0.05 * vdd:
-        raise BlockRunError("the far-end pulse peaks at %.1f mV only" % (peak * 1e3))
+    if peak <= 0:
+        raise BlockRunError("the far-end pulse never rises (peak %.1f mV)" % (peak * 1e3))
     settled("the far-end pulse", main, peak)
 
     # Time the receive path from the far-end pad to the slicers' in pins on the leading edge

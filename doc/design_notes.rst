@@ -2468,6 +2468,10 @@ Planted predriver fault stops the chain
   and 44.5 mV at ss_cold (clean-clone CI run of df2f516), under the 5% of
   VDD below which the chain's pulse measurement refuses the run. The model
   bench then gives no value, and signoff counts no row that went from pass
-  to fail, so the fault is not caught. The chain should carry the weak
-  pulse into the model as measured and let the eye close; until it does,
-  the fault stays listed.
+  to fail, so the fault was not caught. The chain now carries a weak pulse
+  into the model as measured and refuses only a pulse that never rises.
+  With the typo, the model bench then gives 0 mV and 0 UI at ss_hot and
+  ss_cold (design runs on 7a3be5c with the measured pulse): the strobe, whose
+  transmitters carry the same typo, loses 3 of 7 edges, and the data alone
+  gives -3.97 mV at vref. The clean stage still gives 337.13 mV and
+  0.807 UI at ss_cold.
