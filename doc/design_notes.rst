@@ -2471,7 +2471,7 @@ Planted predriver fault stops the chain
   to fail, so the fault was not caught. The chain now carries a weak pulse
   into the model as measured and refuses only a pulse that never rises.
   With the typo, the model bench then gives 0 mV and 0 UI at ss_hot and
-  ss_cold (design runs on 7a3be5c with the measured pulse): the strobe, whose
+  ss_cold (design runs with the code of 9cca968): the strobe, whose
   transmitters carry the same typo, loses 3 of 7 edges, and the data alone
   gives -3.97 mV at vref. The clean stage still gives 337.13 mV and
   0.807 UI at ss_cold.
