@@ -148,7 +148,7 @@ power: venv
 # Impedance over every coarse code's fine ends, then calibration and its codes' spans
 dr1: venv
 	@rm -rf $(RUN)/dr1/$(CORNER)
-	@eval $$($(PYTHON) benches/simenv.py $(RUN)/dr1/$(CORNER)/ends $(CORNER) --cells txctl,txout,zqdac) && \
+	@eval $$($(PYTHON) benches/simenv.py $(RUN)/dr1/$(CORNER)/ends $(CORNER) --cells txctl,txout,zqdac,pad) && \
 	  $(PYTHON) benches/zsweep.py --ends
 	@eval $$($(PYTHON) benches/simenv.py $(RUN)/dr1/$(CORNER)/cal $(CORNER)) && $(PYTHON) benches/zcal.py --spans
 

@@ -135,7 +135,7 @@ def main():
                              "given) instead of the logic on the model")
     args = parser.parse_args()
 
-    env = benchenv.environment("zcal", ("txctl", "txout", "zqdac", "zqrep"), ("SIGNOFF_VDD", "SIGNOFF_CORNER"))
+    env = benchenv.environment("zcal", ("txctl", "txout", "zqdac", "zqrep", "pad"), ("SIGNOFF_VDD", "SIGNOFF_CORNER"))
     run_dir = env["SIGNOFF_DIR"]
     os.makedirs(run_dir, exist_ok=True)
     corner = env["SIGNOFF_CORNER"]
