@@ -70,9 +70,9 @@ def launch_deck(env, folder, codes, cycles=LAUNCH_CYCLES, name="launch"):
     deck.static("odt", 0)
     for net in ("ev", "od", "evp", "odp"):
         deck.static(net, 0)
-    deck.add(*data_stage("tx_core"))
-    deck.add("xpad dqn tx_core vdd_pad 0 pad",
-             "cw_tx_core tx_core 0 15f", "cw_ev ev 0 4f", "cw_od od 0 4f", "cw_evp evp 0 4f", "cw_odp odp 0 4f",
+    deck.add(*data_stage("dqn"))
+    deck.add("xpad dqn tx_rx vdd_pad 0 pad",
+             "cw_tx_out dqn 0 15f", "cw_ev ev 0 4f", "cw_od od 0 4f", "cw_evp evp 0 4f", "cw_odp odp 0 4f",
              "xstx cq cqb zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 zcd4 vctlp vctln stn scn vddq vdd 0 strobe_tx")
 
     # Channel, parked far-end data and the strobe receiver

@@ -220,12 +220,12 @@ def far_end(deck, pad):
     deck.add("xrxpad %s rx_core vdd_pad 0 pad" % pad)
     deck.add(*benchenv.output_stage("xodt", "0 0 0 0 0 vdd",
                                     "0 0 0 0 zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 zcd4 rx_oe rx_odt vctlp vctln",
-                                    "rx_core", "vddq vdd 0"))
+                                    pad, "vddq vdd 0"))
     deck.add("v_rx_ref rx_ref_src 0 {vdd*32/128}", "r_rx_ref rx_ref_src rx_ref 3.5k", "cw_rx_ref rx_ref 0 10f",
              "v_rx_off rx_off 0 0",
              "xsr rx_core rx_ref rx_ref rx_off rx_off q0 vdd 0 slicer",
              "xsf rx_core rx_ref rx_ref rx_off rx_off q1 vdd 0 slicer",
-             "cw_rx_core rx_core 0 25f", "cw_q0 q0 0 4f", "cw_q1 q1 0 4f")
+             "cw_rx_out %s 0 15f" % pad, "cw_rx_core rx_core 0 10f", "cw_q0 q0 0 4f", "cw_q1 q1 0 4f")
 
 
 def serialiser_load(deck):
@@ -268,12 +268,12 @@ def pulse_deck(env, folder, codes, kind):
     deck.code("tap", 0, 4)
     deck.static("oe", 1)
     deck.static("odt", 0)
-    deck.add(*data_stage("tx_core"))
+    deck.add(*data_stage("dqn"))
 
     # Start the retimers low, as the data sources are
     deck.add(stagehold.retimer_ic(env["SIGNOFF_NETLIST"], {"ev": 0, "od": 0, "evp": 0, "odp": 0}, deck.vdd))
-    deck.add("xpad dqn tx_core vdd_pad 0 pad",
-             "cw_tx_core tx_core 0 15f", "cw_ev ev 0 4f", "cw_od od 0 4f", "cw_evp evp 0 4f", "cw_odp odp 0 4f")
+    deck.add("xpad dqn tx_rx vdd_pad 0 pad",
+             "cw_tx_out dqn 0 15f", "cw_ev ev 0 4f", "cw_od od 0 4f", "cw_evp evp 0 4f", "cw_odp odp 0 4f")
     for net in ("od", "evp", "odp"):
         deck.static(net, 0)
     t_bit = 1e-9 + CLOCK_EDGE / 2 + PULSE_BIT_EDGE * 1e-9

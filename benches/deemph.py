@@ -72,12 +72,12 @@ def common(header, netlist, args, tap, oe=1):
 
     # Give txout a vdd of its own, so that its supply current is read alone
     controls = "tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 zcd4 oe odt vctlp vctln"
-    lines.append(benchenv.output_stage("xtx", "ev od evp odp ck ckb", controls, "core", "vddq vdd 0")[0])
+    lines.append(benchenv.output_stage("xtx", "ev od evp odp ck ckb", controls, "pad", "vddq vdd 0")[0])
     lines += ["vddtx vddtx 0 {vdd}"]
-    lines += benchenv.output_stage("xtx", "ev od evp odp ck ckb", controls, "core", "vddq vddtx 0", control=False)
+    lines += benchenv.output_stage("xtx", "ev od evp odp ck ckb", controls, "pad", "vddq vddtx 0", control=False)
 
     # Load the stage with its pad and the far-end 50 ohm
-    lines += ["xpad pad core vdd 0 pad", "rterm pad 0 %g" % LOAD_OHM]
+    lines += ["xpad pad rx vdd 0 pad", "rterm pad 0 %g" % LOAD_OHM]
     return lines
 
 
@@ -86,17 +86,17 @@ def streams(now, post):
     return {"ev": now, "od": now, "evp": 1 - post, "odp": 1 - post}
 
 
-def launch(level, vdd, load=LOAD_OHM):
-    """Tap-0 steady one at the bond pad in percent of VDD, and the pad's series resistance from it."""
+def launch(level, vdd):
+    """Tap-0 steady one at the bond pad in percent of VDD."""
     try:
-        pad, core = level[(0, 1, 1)]
-    except (KeyError, TypeError, ValueError):
+        pad = level[(0, 1, 1)]
+    except (KeyError, TypeError):
         raise ValueError("no tap-0 steady-one point") from None
-    if not all(isinstance(v, float) and math.isfinite(v) for v in (pad, core, vdd)) or vdd <= 0:
-        raise ValueError("launch point is not a set of finite voltages")
-    if not 0 < pad <= core < vdd:
-        raise ValueError("launch levels out of order: pad %g V, core %g V, vdd %g V" % (pad, core, vdd))
-    return 100 * pad / vdd, (core - pad) * load / pad
+    if not all(isinstance(v, float) and math.isfinite(v) for v in (pad, vdd)) or vdd <= 0:
+        raise ValueError("launch point is not a finite voltage")
+    if not 0 < pad < vdd:
+        raise ValueError("launch level outside the rails: pad %g V, vdd %g V" % (pad, vdd))
+    return 100 * pad / vdd
 
 
 def deemphasis(level, codes=16):
@@ -130,7 +130,7 @@ def static_deck(header, netlist, vdd, args, now, post):
         lines += ["v%s %ss 0 %g" % (name, name, data[name] * vdd), "r%s %ss %s 1k" % (name, name, name)]
     lines.append(stagehold.flop_ic(netlist, data, vdd))
 
-    finals = {"pad": "v(pad)", "core": "v(core)"}
+    finals = {"pad": "v(pad)"}
     finals.update(stagehold.probes(netlist))
     lines += [".option klu", ".control", "set num_threads=1"]
     for code in range(16):
@@ -157,8 +157,8 @@ def static(header, netlist, workdir, vdd, args):
         fail(str(error))
 
     # Check what the bench held and read the levels
-    labels = ("pad", "core") + tuple(stagehold.probes(netlist))
-    both = {}
+    labels = ("pad",) + tuple(stagehold.probes(netlist))
+    level = {}
     for now, post in PATTERNS:
         try:
             found = stagehold.parse(logs[(now, post)][0], "p%d%d" % (now, post), 16, labels)
@@ -171,10 +171,9 @@ def static(header, netlist, workdir, vdd, args):
                 stagehold.check(values, rails, vdd, limit=SETTLED_V * vdd)
             except ValueError as error:
                 fail("%s, tap code %d, bit %d after %d" % (error, code, now, post))
-            print("deemph: code %2d, bit %d after %d: pad %.4f V, core %.4f V, %s"
-                  % (code, now, post, values["pad"], values["core"], stagehold.levels_text(values)))
-            both[(code, now, post)] = (values["pad"], values["core"])
-    level = {key: value[0] for key, value in both.items()}
+            print("deemph: code %2d, bit %d after %d: pad %.4f V, %s"
+                  % (code, now, post, values["pad"], stagehold.levels_text(values)))
+            level[(code, now, post)] = values["pad"]
 
     # Compare the transition and the held swing per tap code at the bond pad
     try:
@@ -195,14 +194,13 @@ def static(header, netlist, workdir, vdd, args):
 
     # Launch level into the far-end load
     try:
-        percent, series = launch(both, vdd)
+        percent = launch(level, vdd)
     except ValueError as error:
         fail(str(error))
-    print("deemph: launch %.4f V at the bond pad, %.4f V at the core side" % both[(0, 1, 1)])
+    print("deemph: launch %.4f V at the bond pad" % level[(0, 1, 1)])
     cpu = sum(seconds for _, seconds in logs.values())
     print("deemph: %d held points took %.1f CPU s of ngspice" % (16 * len(PATTERNS), cpu))
     print("launch_level_pct = %.3f" % percent)
-    print("pad_series_ohm = %.3f" % series)
 
 
 def pwl(bits, start, period, vdd):

@@ -290,11 +290,11 @@ def build(env, codes, edges, zqdac, bits, tmax, table, nodes):
         hold(deck, "dac", net, caps["zqdac"], net, {"vss": "0"})
 
     # Place the stage and its pad
-    deck.add("xpad dqn core vdd_pad 0 pad", "cw_core core 0 15f")
+    deck.add("xpad dqn rx vdd_pad 0 pad", "cw_out dqn 0 15f")
     deck.add(*benchenv.output_stage("xdrv", "ev od evp odp ck ckb",
                                     "tx_tap0 tx_tap1 tx_tap2 tx_tap3 tx_zcu0 tx_zcu1 tx_zcu2 tx_zcu3"
                                     " tx_zcd0 tx_zcd1 tx_zcd2 tx_zcd3 tx_zcd4 tx_oe tx_odt vctlp vctln",
-                                    "core", "vddq_tx vdd_tx 0", control=False))
+                                    "dqn", "vddq_tx vdd_tx 0", control=False))
     controls(deck, "xdrv", control_levels(codes, oe=1, odt=0), zqdac, caps["txctl"])
 
     # Park the far-end stage with odt on

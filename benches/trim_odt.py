@@ -134,11 +134,11 @@ def build(env, codes, vsel, terminated, folder, name):
                  "xpdn dqn dqn_core vdd_pad 0 pad",
                  "xpan an an_core vdd_pad 0 pad", "xpaf af af_core vdd_pad 0 pad",
                  "xpbn bn bn_core vdd_pad 0 pad", "xpbf bf bf_core vdd_pad 0 pad",
-                 "r_af af_core 0 50", "r_bf bf_core 0 50",
+                 "r_af af 0 50", "r_bf bf 0 50",
                  "r_stn stn 0 50", "r_stf stf 0 50", "r_scn scn 0 50", "r_scf scf 0 50")
         count = int(T_STOP / UI) + 2
         for net, seed in SEEDS.items():
-            deck.pwl(net + "_core", measure.prbs(15, count, seed=seed), 50)
+            deck.pwl(net, measure.prbs(15, count, seed=seed), 50)
 
     deck.add(".save %s" % " ".join(PROBES))
     deck.add(".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=16")

@@ -178,11 +178,11 @@ def far_end(deck, control=True):
     for net in ("ev", "od", "evp", "odp", "ck"):
         deck.static("rx_%s" % net, 0)
     deck.static("rx_ckb", 1)
-    deck.add("xfpad dqf fcore vdd_pad 0 pad", "cw_fcore fcore 0 15f")
+    deck.add("xfpad dqf frx vdd_pad 0 pad", "cw_fout dqf 0 15f")
     deck.add(*benchenv.output_stage("xodt", "rx_ev rx_od rx_evp rx_odp rx_ck rx_ckb",
                                     "rx_tap0 rx_tap1 rx_tap2 rx_tap3 rx_zcu0 rx_zcu1 rx_zcu2 rx_zcu3"
                                     " rx_zcd0 rx_zcd1 rx_zcd2 rx_zcd3 rx_zcd4"
-                                    " rx_oe rx_odt vctlp vctln", "fcore", "vddq_rx vdd_rx 0", control))
+                                    " rx_oe rx_odt vctlp vctln", "dqf", "vddq_rx vdd_rx 0", control))
 
     # Hold the neighbours and strobe lines quiet
     deck.add("xch dqn dqf an af bn bf stn stf scn scf 0 channel",

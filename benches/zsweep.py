@@ -68,10 +68,10 @@ def deck(header, netlist, vdd, mode, points):
     lines += ["xdac zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 vctlp vctln vdd 0 zqdac"]
     lines += benchenv.output_stage("xtx", "ev od evp odp ck ckb",
                                    "tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 zcd4 oe odt vctlp vctln",
-                                   "core", "vddq vdd 0")
+                                   "pad", "vddq vdd 0")
 
-    # hold the bond pad behind the pad cell, as the slices wire it
-    lines += ["xpad pad core vdd 0 pad", "cw_core core 0 15f"]
+    # hold the bond pad, with the pad cell and the stage's output wire on it as in the slices
+    lines += ["xpad pad rx vdd 0 pad", "cw_out pad 0 15f"]
     lines += ["vpad pad 0 0", stagehold.flop_ic(netlist, data, vdd)]
 
     # run every point

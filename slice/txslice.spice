@@ -19,8 +19,9 @@ xdac zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 vctlp vctln vdd
 xctl tap0 tap1 tap2 tap3 zcu0 zcu1 zcu2 zcu3 zcd0 zcd1 zcd2 zcd3 zcd4 oe odt vctlp vctln
 + tap0_t tap0_b tap1_t tap1_b tap2_t tap2_b tap3_t tap3_b oe_t hz gp0 gp1 gp2 gp3 gn0 gn1 gn2 gn3 gn4 vddq vdd vss txctl
 xdrv ev od evp odp ck ckb tap0_t tap0_b tap1_t tap1_b tap2_t tap2_b tap3_t tap3_b oe_t hz
-+ gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 gn4 vctln core vddq vdd vss txout
-xpad pad core vdd vss pad
++ gp0 gp1 gp2 gp3 vctlp gn0 gn1 gn2 gn3 gn4 vctln pad vddq vdd vss txout
+* No receiver sits on the transmitting slice's pad, so the pad cell's receiver side is open.
+xpad pad rx vdd vss pad
 
 * routing between blocks
 cw_ev ev vss 4f
@@ -32,5 +33,5 @@ cw_rst rst vss 4f
 cw_ckb ckb vss 8f
 cw_vctlp vctlp vss 10f
 cw_vctln vctln vss 10f
-cw_core core vss 15f
+cw_out pad vss 15f
 .ends txslice

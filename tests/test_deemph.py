@@ -14,9 +14,9 @@ import deemph  # noqa: E402
 VDD = 1.8
 
 
-def sweep(pad, core):
-    """Levels of tap code 0 with the steady one at the given voltages and every other point apart."""
-    return {(0, 1, 1): (pad, core), (0, 1, 0): (0.7, 0.75), (0, 0, 0): (0.001, 0.0011), (0, 0, 1): (0.002, 0.0022)}
+def sweep(pad):
+    """Levels of tap code 0 with the steady one at the given voltage and every other point apart."""
+    return {(0, 1, 1): pad, (0, 1, 0): 0.7, (0, 0, 0): 0.001, (0, 0, 1): 0.002}
 
 
 # codes
@@ -33,33 +33,27 @@ def test_common_deck_drives_the_fifth_pulldown_bit():
 
 # launch level
 
-def test_launch_level_and_series_resistance_from_known_levels():
-    assert deemph.launch(sweep(0.9, 0.99), VDD) == pytest.approx((50.0, 5.0))
-    assert deemph.launch(sweep(0.45, 0.54), VDD) == pytest.approx((25.0, 10.0))
-    assert deemph.launch(sweep(0.9, 0.99), 2 * VDD) == pytest.approx((25.0, 5.0))
+def test_launch_level_from_known_levels():
+    assert deemph.launch(sweep(0.9), VDD) == pytest.approx(50.0)
+    assert deemph.launch(sweep(0.45), VDD) == pytest.approx(25.0)
+    assert deemph.launch(sweep(0.9), 2 * VDD) == pytest.approx(25.0)
+    assert deemph.launch(sweep(0.146676), VDD) == pytest.approx(8.149, abs=0.001)
 
 
 def test_launch_takes_the_steady_one_of_tap_code_zero():
-    levels = sweep(0.9, 0.99)
-    levels[(1, 1, 1)] = (0.6, 0.7)
-    assert deemph.launch(levels, VDD)[0] == pytest.approx(50.0)
+    levels = sweep(0.9)
+    levels[(1, 1, 1)] = 0.6
+    assert deemph.launch(levels, VDD) == pytest.approx(50.0)
 
 
-def test_turned_pad_resistor_reads_far_outside_the_row():
-    percent, series = deemph.launch(sweep(0.146676, 1.66436), VDD)
-    assert percent == pytest.approx(8.149, abs=0.001)
-    assert series == pytest.approx(517.36, abs=0.01)
-
-
-@pytest.mark.parametrize("pad, core", [(0.99, 0.9), (0.0, 0.1), (-0.1, 0.5), (0.9, 1.9),
-                                       (float("nan"), 0.99), (0.9, None), ("0.9", 0.99)])
-def test_launch_of_garbled_levels_fails(pad, core):
+@pytest.mark.parametrize("pad", [0.0, -0.1, 1.9, VDD, float("nan"), None, "0.9"])
+def test_launch_of_garbled_levels_fails(pad):
     with pytest.raises(ValueError):
-        deemph.launch(sweep(pad, core), VDD)
+        deemph.launch(sweep(pad), VDD)
 
 
 def test_launch_without_its_point_fails():
-    levels = sweep(0.9, 0.99)
+    levels = sweep(0.9)
     del levels[(0, 1, 1)]
     with pytest.raises(ValueError):
         deemph.launch(levels, VDD)
