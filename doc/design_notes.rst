@@ -1718,6 +1718,59 @@ Replica subcircuits from another cell's file
   .subckt txout_zpsw". zqrep now carries its own copies, and
   tests/test_cells.py checks that they match txout's device for device.
 
+Pad resistor in the driver's path
+  The 50 ohm line meets the slice at the bond pad, but the driver and the
+  far-end termination sat behind the pad cell's series poly (4.85 ohm at tt,
+  6.15 at ss_hot, 5.30 at ss_cold, 3.99 at ff_cold), and zqrep's replica
+  holds no copy of it. Calibration centred txout's own output on 50 ohm, and
+  the zcal bench, which held that output with no pad cell, never saw the
+  rest. With the bench holding the bond pad behind the pad cell, the
+  calibrated pull-up read 55.12, 56.22 and 55.52 ohm at VDD/4 at tt, ss_hot
+  and ss_cold, and the pull-down 55.69 and 55.15 ohm at VDD/2 at ss_hot and
+  ss_cold (design runs of the zcal bench on 4e0f368, on the codes that the
+  logic found).
+  A replica that copies the resistor would need about 6 ohm more pull-up
+  strength at ss_hot, where calibration already ends on coarse code 13 of
+  15. The resistor therefore feeds only the receivers' gates now, and
+  txout's output and the termination join the bond pad ahead of it, with
+  txout's own ballasts guarding its drains. On the same codes the bond pad
+  then reads as txout's output did.
+
+  ======================= ============ ============ ================
+  Corner                  Pull-up      Pull-down    Codes
+  ======================= ============ ============ ================
+  tt                      48.47        47.93        4/39, 7/46
+  ss_hot                  49.36        48.60        13/42, 30/45
+  ss_cold                 48.45        48.17        9/39, 8/51
+  ff_cold                 47.26        46.93        1/30, 1/41
+  tt 1.71 V -40 C         47.73        47.61        4/44, 4/47
+  tt 1.71 V 125 C         48.96        48.22        6/45, 16/46
+  tt 1.89 V -40 C         48.03        47.70        3/30, 3/50
+  tt 1.89 V 125 C         49.05        48.30        5/34, 14/41
+  ss 1.89 V -40 C high    48.71        48.20        6/40, 7/43
+  ss 1.89 V 125 C high    49.41        48.64        10/42, 25/50
+  ff 1.71 V -40 C low     46.80        46.63        2/35, 2/33
+  ff 1.71 V 125 C low     51.45        48.16        3/38, 9/47
+  ff 1.89 V 125 C low     51.44        48.38        2/37, 8/38
+  ======================= ============ ============ ================
+
+  The table gives the level farthest from 50 ohm of each half in ohm at the
+  bond pad (zcal bench with the pad cell, extracted txout, design runs on
+  00643fd), and every level lies at least 1.63 ohm inside 45 to 55 ohm.
+  The launch level into 50 ohm rose from 48.51% (clean-clone CI run of
+  df2f516) to 50.81% of VDD at tt (deemph, design run on 00643fd), so
+  its row's bounds were derived again from 45 to 55 ohm at the bond pad.
+  The planted pad_resistor_turned fault turns the same resistor, which now
+  carries no current in the de-emphasis bench, so it no longer moves the
+  launch level (pending item dq:faults:pad_resistor_turned).
+
+  In the clean-clone CI run of 00643fd every row stayed met. txdj fell from
+  7.77 and 7.33% UI to 6.86 and 7.05% UI at ss_hot and ss_cold, and the lane
+  at tt rose from 18.20 to 18.60 pJ/bit with the larger swing into the
+  lower termination. The stage bench, txout alone on its bench sources,
+  rose from 7.57 to 9.28% UI at ss_hot with a pad skew of -7.22 ps, against
+  its 11% UI row. That rise has not been traced yet.
+
 Transmitter jitter
 ------------------
 
@@ -2474,4 +2527,8 @@ Planted predriver fault stops the chain
   ss_cold (design runs with the code of 9cca968): the strobe, whose
   transmitters carry the same typo, loses 3 of 7 edges, and the data alone
   gives -3.97 mV at vref. The clean stage still gives 337.13 mV and
-  0.807 UI at ss_cold.
+  0.807 UI at ss_cold. With the driver at the bond pad (clean-clone CI run
+  of 00643fd) ss_cold still runs to 0 mV and 0 UI, but at ss_hot the
+  far-end strobe loses 2 of 4 edges and the strobe delay table then stops
+  on "the bit weights miss code 63 by -84.0 ps", so the fault is listed
+  again.

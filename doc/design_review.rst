@@ -837,3 +837,8 @@ Cases from a second review
      - Logic-bench case dram_1v89: Vref training against the DRAM far end on
        the ff_cold parameter file (1.89 V) put vref at 324.5 mV, inside the
        read eye of 196.4 to 458.3 mV.
+   * - 6
+     - The pad's series poly sat between driver and bond pad, outside the
+       replica, so the pull-up read 56.22 ohm at ss_hot.
+     - It now feeds only the receivers.
+     - zcal at the bond pad, four corners and nine crossings.

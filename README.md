@@ -38,28 +38,28 @@ rows run on codes that the logic found on the model in loopback.
 
 | Figure | Value | View | Specification | Run |
 |---|---|---|---|---|
-| PRBS7 bits compared, bit errors, codes trained on the model | 256, 0 at tt, ss_hot, ss_cold and ff_cold | extracted txout | at least 254, zero, every corner | lane bench (`make lane CORNER=...`), clean-clone CI of df2f516 |
-| Far-end eye height and width on trained codes | tt 347.9 mV, 0.793 UI; ss_hot 308.8 mV, 0.673 UI; ss_cold 321.8 mV, 0.719 UI; ff_cold 366.4 mV, 0.772 UI, tap 8 at every corner (308.6, 278.1, 327.5 and 374.0 mV on the one-ended drawing in the CI run of 0af763c) | extracted txout | 80 mV and 0.5 UI at ss_hot and ss_cold | same lane runs |
-| Model eye height against the lane | tt 4.12%, ss_hot 4.64%, ss_cold 4.75%, ff_cold 4.88% | model and extracted txout | 20% | same lane runs |
-| Sampling instant, lane against model | tt 0.011 UI, ss_hot 0.034 UI, ss_cold 0.033 UI, ff_cold 0.015 UI | model and extracted txout | 0.05 UI (own row) | same lane runs |
-| Energy, row figure / DQ only / strobe only (tt) | 18.20, 16.62, 25.35 pJ/bit (17.30, 15.78, 24.29 on the one-ended drawing in the CI run of 0af763c) | extracted txout | 28 pJ/bit (16 stretch, not met) | lane at tt, clean-clone CI of df2f516 |
-| Model far-end eye and timing margin at 1e-12, trained in loopback | tt 362.2 mV, 0.841 UI, 0.363 UI; ss_hot 323.2 mV, 0.823 UI, 0.331 UI; ss_cold 337.1 mV, 0.807 UI, 0.273 UI; ff_cold 384.3 mV, 0.905 UI, 0.366 UI | model (block runs on extracted txout) | 80 mV, 0.5 UI at ss_hot and ss_cold (own rows); 0.2 UI margin (stretch) | model bench (`make model CORNER=...`), clean-clone CI of df2f516 |
-| Pull-up and pull-down V/I after calibration, farthest of three levels from 50 ohm | tt 48.47, 47.93; ss_hot 49.36, 48.60; ss_cold 48.45, 48.17; ff_cold 47.26, 46.93 ohm | extracted txout | 45 to 55 ohm | zcal bench (`make zcal CORNER=...`), clean-clone CI of df2f516 |
+| PRBS7 bits compared, bit errors, codes trained on the model | 256, 0 at tt, ss_hot, ss_cold and ff_cold | extracted txout | at least 254, zero, every corner | lane bench (`make lane CORNER=...`), clean-clone CI of 00643fd |
+| Far-end eye height and width on trained codes | tt 348.5 mV, 0.763 UI; ss_hot 306.8 mV, 0.695 UI; ss_cold 320.9 mV, 0.740 UI; ff_cold 367.8 mV, 0.791 UI, tap 8 at every corner (347.9, 308.8, 321.8 and 366.4 mV behind the pad's series resistor in the CI run of df2f516) | extracted txout | 80 mV and 0.5 UI at ss_hot and ss_cold | same lane runs |
+| Model eye height against the lane | tt 3.66%, ss_hot 5.68%, ss_cold 4.97%, ff_cold 4.35% | model and extracted txout | 20% | same lane runs |
+| Sampling instant, lane against model | tt 0.003 UI, ss_hot 0.035 UI, ss_cold 0.037 UI, ff_cold 0.018 UI | model and extracted txout | 0.05 UI (own row) | same lane runs |
+| Energy, row figure / DQ only / strobe only (tt) | 18.60, 17.01, 25.57 pJ/bit (18.20, 16.62, 25.35 behind the pad's series resistor in the CI run of df2f516) | extracted txout | 28 pJ/bit (16 stretch, not met) | lane at tt, clean-clone CI of 00643fd |
+| Model far-end eye and timing margin at 1e-12, trained in loopback | tt 361.3 mV, 0.877 UI, 0.386 UI; ss_hot 324.2 mV, 0.811 UI, 0.333 UI; ss_cold 336.9 mV, 0.792 UI, 0.294 UI; ff_cold 383.8 mV, 0.900 UI, 0.373 UI | model (block runs on extracted txout) | 80 mV, 0.5 UI at ss_hot and ss_cold (own rows); 0.2 UI margin (stretch) | model bench (`make model CORNER=...`), clean-clone CI of 00643fd |
+| Pull-up and pull-down V/I at the bond pad after calibration, farthest of three levels from 50 ohm | tt 48.47, 47.93; ss_hot 49.36, 48.60; ss_cold 48.45, 48.17; ff_cold 47.26, 46.93 ohm; 46.63 to 51.45 ohm at nine crossings of 1.71 and 1.89 V with -40 and 125 C (typical, slow with high and fast with low passives), every level at least 1.63 ohm inside the window | extracted txout | 45 to 55 ohm | zcal bench (`make zcal CORNER=...`), clean-clone CI of 00643fd; crossings in design runs on 00643fd, listed in the design notes |
 | Codes found by calibration (zcu/zpu, zcd/zpd) | tt 4/39, 7/46; ss_hot 13/42, 30/45; ss_cold 9/39, 8/51; ff_cold 1/30, 1/41; ss 1.71 V -40 C low passives 5/46, 4/38; ff 1.71 V 125 C low passives 3/38, 9/47 (zcu of 0 to 15, zcd of 0 to 31) | schematic | a spare coarse code at each end, fine code 8 to 55 | `make dr1 CORNER=...`, design runs before the stage was extracted; the four locked corners give the same codes in the clean-clone CI of 0af763c |
 | Fine range in coarse steps, smallest over every coarse code | 1.64 (ff_cold pull-down, code 0); 1.82 to 2.41 at the other corners and halves | schematic | at least 1.5 | `make dr1 CORNER=...`, design runs |
 | Pull-down V/I spread over its three levels after calibration | ff_cold 4.49, ss 1.71 V -40 C low passives 5.87 ohm | schematic | at most 7 ohm | `make dr1 CORNER=...`, design runs |
 | Replica control line at the comparator's clock, 1.28 us after a fine step of 16 or a coarse bit | within 0.41 mV at ss_hot and ss_cold, against half a fine step of 3.39 mV | schematic | half a fine step | `make dr36 CORNER=...`, design runs |
-| Transmitter jitter at the near-end pad, tap 0 | ss_hot 7.77% UI, ss_cold 7.33% UI (8.48 and 8.46 on the one-ended drawing in the CI run of 0af763c; 7.85 and 6.73 on the schematic annotated from the extraction, design runs) | extracted txout | 11% UI at the slow corner | txdj bench (`make txdj CORNER=...`), clean-clone CI of df2f516 |
-| Even and odd bit, pad rise against fall crossing offset | ss_hot 497.0 and 503.0 ps, +0.19 ps; ss_cold 499.5 and 500.5 ps, +0.49 ps | extracted txout | duty error 1%, 5 ps (budget) | same txdj runs |
-| Data lead over the mux clock, flop clock to output | ss_hot 155.1, 269.6 ps; ss_cold 126.9, 263.5 ps | extracted txout | at least 100, at most 400 ps (plan) | same txdj runs |
-| Largest predriver, mux and retimer time constant | ss_hot 110.0 ps, ss_cold 110.3 ps (the 8-unit branch's d; listed as dr3_nodes) | extracted txout | 100 ps (plan) | same txdj runs |
+| Transmitter jitter at the near-end pad, tap 0 | ss_hot 6.86% UI, ss_cold 7.05% UI (7.77 and 7.33 behind the pad's series resistor in the CI run of df2f516) | extracted txout | 11% UI at the slow corner | txdj bench (`make txdj CORNER=...`), clean-clone CI of 00643fd |
+| Even and odd bit, pad rise against fall crossing offset | ss_hot 496.3 and 503.7 ps, -1.16 ps; ss_cold 498.8 and 501.2 ps, +3.08 ps | extracted txout | duty error 1%, 5 ps (budget) | same txdj runs |
+| Data lead over the mux clock, flop clock to output | ss_hot 155.0, 269.6 ps; ss_cold 126.9, 263.5 ps | extracted txout | at least 100, at most 400 ps (plan) | same txdj runs |
+| Largest predriver, mux and retimer time constant | ss_hot 109.9 ps, ss_cold 110.3 ps (the 8-unit branch's d; listed as dr3_nodes) | extracted txout | 100 ps (plan) | same txdj runs |
 | Retimer setup and hold at the closing ck_g edge, worst of the four, at each retimer's own clocked input | ss_hot 579.5 and 276.5 ps, ss_cold 543.3 and 272.0 ps; 192.3 ps of hold at tt and 135.2 ps at ff_cold | extracted txout | hold at least 50 ps (design margin) | same txdj runs, and `make txdj CORNER=tt` and `CORNER=ff_cold`, design runs on 6bf1d81 |
-| Stage jitter at the pad, tap 0, txout alone | ss_hot 7.57% UI, ss_cold 7.50% UI | extracted layout (controls from bench sources behind the zqdac's output resistance, pad and channel as bench parts) | 11% UI | stage bench (`make stage CORNER=...`), signoff/txout.toml in the clean-clone CI of df2f516 |
+| Stage jitter at the pad, tap 0, txout alone | ss_hot 9.28% UI, ss_cold 7.28% UI, pad skew -7.22 and +6.02 ps (7.57 and 7.50% UI behind the pad's series resistor in the CI run of df2f516) | extracted layout (controls from bench sources behind the zqdac's output resistance, pad and channel as bench parts) | 11% UI | stage bench (`make stage CORNER=...`), signoff/txout.toml in the clean-clone CI of 00643fd |
 | Drawn stage: DRC, LVS, area, wiring | no violation; 371 merged devices and 31 ports match; 249.4 by 130.9 um (32,636 um2); 6,493 fF | extracted layout | clean, matched | signoff/txout.toml, clean-clone CI of df2f516 (SIGNOFF PASS) |
 | Straps: series resistance to the pins, calibrated impedance shift, clock gate's supply drop | pad 0.315, vddq 0.301, vss 0.241 ohm; pull-up 0.723 (tt) and 0.773 ohm (ss_cold), pull-down 0.579 and 0.580 ohm; 19.5 mV at 5.71 mA (tt), 17.7 mV at 5.19 mA (ss_cold) | layout script's estimate in series with extracted txout | 1 ohm, 20 mV (design review) | `make layout`, `make straps CORNER=...`, design runs on 6bf1d81 |
 | Coupling into ck_g and ckb_g, mux output wiring | at most 0.89 fF from any stream; 20.8 fF between the two clocks inside the cells; d 16.0 to 26.5 fF (listed as txout_drawing) | extracted layout | under 5 fF aimed at | `layout/coupling.py` in `make layout`, clean-clone CI of df2f516 |
-| De-emphasis at code 15, smallest step, at the bond pad | tt 8.26, 0.345; ss_hot 8.42, 0.361; ss_cold 8.24, 0.343; ff_cold 8.00, 0.327 dB | extracted txout | at least 6 dB, monotonic | deemph bench (`make deemph CORNER=...`), clean-clone CI of df2f516 |
-| Launch level at the bond pad into 50 ohm, tap 0 | tt 48.51%, ss_hot 47.45%, ss_cold 48.32%, ff_cold 49.61% of VDD | extracted txout | 44.9 to 50.8% of VDD (own row) | same deemph runs |
+| De-emphasis at code 15, smallest step, at the bond pad | tt 8.28, 0.347; ss_hot 8.43, 0.361; ss_cold 8.25, 0.344; ff_cold 8.03, 0.329 dB | extracted txout | at least 6 dB, monotonic | deemph bench (`make deemph CORNER=...`), clean-clone CI of 00643fd |
+| Launch level at the bond pad into 50 ohm, tap 0 | tt 50.81%, ss_hot 50.33%, ss_cold 50.82%, ff_cold 51.51% of VDD | extracted txout | 47.62 to 52.63% of VDD (own row) | same deemph runs |
 | txout supply power from vdd, pattern run at tap 8 | tt 10.28 mW on the schematic annotated from the extraction, split by group in the design notes (8.05 on the one-ended drawing's estimates); 10.3 mW (5.71 mA) on the extraction in the strap bench's pattern run; listed as txout_power | annotated schematic; extracted txout | 5.0 mW (budget), 7 mW aimed at | `make power` and `make straps`, design runs |
 | Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, clean-clone CI of df2f516 |
 | Logic bench failures, unknown outputs after reset | 0, 0 | model | 0, 0 | logic bench (`make logic`), clean-clone CI of df2f516 |
@@ -83,9 +83,9 @@ the pending list.
 
 The configuration holds four rows of the project's own: the lane's sampling instant against its eye centre must lie
 within 0.05 UI of the model's at every corner (sampling_agreement), the model's far-end eye must be at least 80 mV and
-0.5 UI at ss_hot and ss_cold (model_eye_height, model_eye_width), and the steady one with tap 0 at the bond pad, behind
-the pad cell and into 50 ohm, must lie within 44.9 to 50.8% of VDD at every corner (launch_level). The launch level's
-bounds follow from the impedance rows (45 to 55 ohm) and the pad's series resistance at the four corners.
+0.5 UI at ss_hot and ss_cold (model_eye_height, model_eye_width), and the steady one with tap 0 at the bond pad into 50 ohm
+must lie within 47.62 to 52.63% of VDD at every corner (launch_level). The launch level's
+bounds follow from the impedance rows, 45 to 55 ohm at the bond pad into 50 ohm.
 
 ## Logic
 
@@ -127,7 +127,8 @@ out. Every decision waits 160 core cycles (1.28 us) after a code change, about f
 control lines. The pull-up is calibrated against rzq with `zsel` low, the
 pull-down against the calibrated pull-up with `zsel` high. zqrep nulls two pull-up units against rzq at VDD/3, and four
 pull-down units under two pull-up units 1.2% below VDD/3, which centres each half's V/I on 50 ohm over its three pad
-levels rather than at VDD/2. The results go to `zcu`, `zpu`, `zcd` and `zpd` at the end. The byte lane's control lines
+levels rather than at VDD/2. Every driver and termination joins its bond pad ahead of the pad cell's series resistor,
+which feeds only the receivers, so the calibrated V/I is the one that the line sees. The results go to `zcu`, `zpu`, `zcd` and `zpd` at the end. The byte lane's control lines
 carry every txctl's hold capacitors and settle with a time constant of about 28 us, so you must wait 160 us after
 calibration ends before you train. The logic does not yet wait for them itself.
 The offset trim asserts `cal` with ODT on and finds `trim0`
@@ -216,23 +217,23 @@ written by model/synthetic.py, not a simulation result.
 | `make lane-effort` | The lane alone on given codes (`CODES=zcu=4,...`), with its CPU time, time points and Newton iterations |
 | `make dr1`, `make dr36`, `make dr2`, `make dr5`, `make dr13` | Design-review runs at one corner (`CORNER=ss_cold`, or a crossed corner such as `CORNER=ss:1.71:-40:low:low`) |
 
-`.ci/run` on a clean clone of commit df2f516 took 76 minutes of wall time on 8 cores and exited 2:
+`.ci/run` on a clean clone of commit 00643fd took 67 minutes of wall time on 8 cores and exited 2:
 
 | Group | Wall time |
 |---|---|
-| Set-up, layout and unit tests (859 passed) | 9 minutes |
-| signoff/dq.toml, specification group (23 of 23 items met) | 55 minutes |
-| signoff/dq.toml, faults (3 of 4 caught) | 11 minutes |
-| signoff/txout.toml, beside dq (SIGNOFF PASS: DRC, LVS, stage_dj and the layout fault) | 6 minutes |
+| Set-up, layout and unit tests (858 passed) | 7 minutes |
+| signoff/dq.toml, specification group (23 of 23 items met) | 49 minutes |
+| signoff/dq.toml, faults (2 of 4 caught) | 11 minutes |
+| signoff/txout.toml, beside dq (SIGNOFF PASS: DRC, LVS, stage_dj and the layout fault) | 4 minutes |
 
-Every specification row of dq was met with txout's island extraction in every bench, but the planted predriver fault
-stopped the model bench (its far-end pulse is under 5% of VDD, which the chain refuses) instead of failing its row, so
-dq ended in SIGNOFF FAIL. That fault is now listed in signoff/pending, and the clean-clone CI run of 23dc861, the same code with that row, took
-69 minutes and exited 0, with dq in SIGNOFF OPEN (23 of 23 rows met, the fault open) and txout in SIGNOFF PASS. The report calls each row "met on the
-schematic", although the run folders' netlists hold txout's extraction, and its notes name the other eleven blocks as
-simulated from their schematics. The lanes took 1,306 to 1,769 CPU s and the block runs 360 to 689 CPU s a corner with
-the flow's 8 threads beside them (5,884 CPU s and 2,293 s of wall time). CI is over the 30 minutes that it aims at, and at 1.6
-times on a slower machine it would take about 121 minutes against the 90 allowed (pending item ci_time).
+Every specification row of dq was met with txout's island extraction in every bench, and dq ended in SIGNOFF FAIL on two
+planted faults. The pad's turned series resistor no longer carries the driver's current, so it does not move the launch
+level, and with the predriver typo the model bench at ss_hot stops in the strobe delay table instead of carrying the
+broken strobe into the model. Both are listed in signoff/pending. The report calls each row "met on the schematic",
+although the run folders' netlists hold txout's extraction, and its notes name the other eleven blocks as simulated
+from their schematics. The lanes took 1,185 to 1,542 CPU s and the block runs 322 to 600 CPU s a corner with the flow's
+8 threads beside them. CI is over the 30 minutes that it aims at, and at 1.6 times on a slower machine it would take
+about 107 minutes against the 90 allowed (pending item ci_time).
 
 Both commands set up a fresh machine by themselves. The Python packages (numpy, scipy, matplotlib, pytest, klayout) are
 installed into build/venv from PyPI. ngspice 45, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT`, `signoff` and, for `make flow`, OpenROAD with its flow scripts under `$FLOW_HOME`
