@@ -842,3 +842,9 @@ Cases from a second review
        replica, so the pull-up read 56.22 ohm at ss_hot.
      - It now feeds only the receivers.
      - zcal at the bond pad, four corners and nine crossings.
+   * - 7
+     - The logic decides each offset-trim code 16 core cycles after setting
+       it, before vr settles, so its trim can end away from the slicer
+       bench's settled search.
+     - None yet.
+     - Not measured on transistors.

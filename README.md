@@ -61,7 +61,7 @@ rows run on codes that the logic found on the model in loopback.
 | De-emphasis at code 15, smallest step, at the bond pad | tt 8.28, 0.347; ss_hot 8.43, 0.361; ss_cold 8.25, 0.344; ff_cold 8.03, 0.329 dB | extracted txout | at least 6 dB, monotonic | deemph bench (`make deemph CORNER=...`), clean-clone CI of 00643fd |
 | Launch level at the bond pad into 50 ohm, tap 0 | tt 50.81%, ss_hot 50.33%, ss_cold 50.82%, ff_cold 51.51% of VDD | extracted txout | 47.62 to 52.63% of VDD (own row) | same deemph runs |
 | txout supply power from vdd, pattern run at tap 8 | tt 10.28 mW on the schematic annotated from the extraction, split by group in the design notes (8.05 on the one-ended drawing's estimates); 10.3 mW (5.71 mA) on the extraction in the strap bench's pattern run; listed as txout_power | annotated schematic; extracted txout | 5.0 mW (budget), 7 mW aimed at | `make power` and `make straps`, design runs |
-| Slicer offset after trim, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, clean-clone CI of df2f516 |
+| Slicer offset after the slicer bench's own trim search, vr settled at each step, worst of 30 mismatch samples (tt) | 5.38 mV | schematic | 12 mV | slicer bench, clean-clone CI of df2f516 |
 | Logic bench failures, unknown outputs after reset | 0, 0 | model | 0, 0 | logic bench (`make logic`), clean-clone CI of df2f516 |
 | Logic flow, routed: setup and hold slack at slow and fast, routing and antenna violations, cells, area | +0.0957 and +0.4841 ns setup, +0.3865 and +0.1033 ns hold at ss 1.60 V 100 C and ff 1.95 V -40 C, 5% derate; 0 and 0; 27,193 cells, 297,478 um2; pin access and detailed routing three times | logic flow, routed, read back with its extraction | no negative slack and no violation, routed | flow bench, clean-clone CI of df2f516 (2,293 s wall and 5,884 CPU s on 8 threads beside the lanes), timed by `flow/report.tcl` |
 | Strobe delay line range and largest step (tt) | 2.20 UI, 20.3 ps | schematic | 2.25 UI and 30 ps in the plan | `make dr5` |
@@ -124,7 +124,7 @@ completes. It steps the coarse code up at fine code 52, near the top of the fine
 stronger or the top coarse code is reached, then finds the fine code by successive approximation. A fine result outside
 8 to 55 moves the coarse code by one and searches again, at most three times, and a result still at a rail then times
 out. Every decision waits 160 core cycles (1.28 us) after a code change, about five time constants of the replica's
-control lines. The pull-up is calibrated against rzq with `zsel` low, the
+control lines. The pull-up is calibrated against rzq with `zsel` low. rzq is a 600 ohm resistor from the rzq pin to ground. The
 pull-down against the calibrated pull-up with `zsel` high. zqrep nulls two pull-up units against rzq at VDD/3, and four
 pull-down units under two pull-up units 1.2% below VDD/3, which centres each half's V/I on 50 ohm over its three pad
 levels rather than at VDD/2. Every driver and termination joins its bond pad ahead of the pad cell's series resistor,
@@ -133,6 +133,7 @@ carry every txctl's hold capacitors and settle with a time constant of about 28 
 calibration ends before you train. The logic does not yet wait for them itself.
 The offset trim asserts `cal` with ODT on and finds `trim0`
 and `trim1` of every DQ by successive approximation on the outputs of slicer r and slicer f, read through rq.
+Each trial code is decided 16 core cycles after it is set, before vr has fully settled, and the trim's result with that wait has not been measured on transistors.
 
 Training measures a setting by seeding the checkers from one word and then checking eight words (one PRBS7 period) on
 every DQ. It sweeps `dly` at taps 0, 4 and 8 and keeps the tap with the widest window, then sweeps `vsel` at the middle
