@@ -218,23 +218,23 @@ written by model/synthetic.py, not a simulation result.
 | `make lane-effort` | The lane alone on given codes (`CODES=zcu=4,...`), with its CPU time, time points and Newton iterations |
 | `make dr1`, `make dr36`, `make dr2`, `make dr5`, `make dr13` | Design-review runs at one corner (`CORNER=ss_cold`, or a crossed corner such as `CORNER=ss:1.71:-40:low:low`) |
 
-`.ci/run` on a clean clone of commit 00643fd took 67 minutes of wall time on 8 cores and exited 2:
+`.ci/run` on a clean clone of commit cc8ff10 took 87 minutes of wall time on 8 cores and exited 0:
 
 | Group | Wall time |
 |---|---|
-| Set-up, layout and unit tests (858 passed) | 7 minutes |
-| signoff/dq.toml, specification group (23 of 23 items met) | 49 minutes |
-| signoff/dq.toml, faults (2 of 4 caught) | 11 minutes |
-| signoff/txout.toml, beside dq (SIGNOFF PASS: DRC, LVS, stage_dj and the layout fault) | 4 minutes |
+| Set-up, layout and unit tests (858 passed) | 9 minutes |
+| signoff/dq.toml, specification group (23 of 23 items met) | 62 minutes |
+| signoff/dq.toml, faults (2 of 4 caught) | 16 minutes |
+| signoff/txout.toml, beside dq (SIGNOFF PASS: DRC, LVS, stage_dj and the layout fault) | 7 minutes |
 
-Every specification row of dq was met with txout's island extraction in every bench, and dq ended in SIGNOFF FAIL on two
-planted faults. The pad's turned series resistor no longer carries the driver's current, so it does not move the launch
-level, and with the predriver typo the model bench at ss_hot stops in the strobe delay table instead of carrying the
-broken strobe into the model. Both are listed in signoff/pending. The report calls each row "met on the schematic",
-although the run folders' netlists hold txout's extraction, and its notes name the other eleven blocks as simulated
-from their schematics. The lanes took 1,185 to 1,542 CPU s and the block runs 322 to 600 CPU s a corner with the flow's
-8 threads beside them. CI is over the 30 minutes that it aims at, and at 1.6 times on a slower machine it would take
-about 107 minutes against the 90 allowed (pending item ci_time).
+Every specification row of dq was met with txout's island extraction in every bench, and dq ended in SIGNOFF OPEN, not
+signed off, on two planted faults that it did not catch. The pad's turned series resistor no longer carries the
+driver's current, so it does not move the launch level, and with the predriver typo the model bench at ss_hot stops in
+the strobe delay table instead of carrying the broken strobe into the model. Both are listed in signoff/pending. The
+report calls each row "met on the schematic", although the run folders' netlists hold txout's extraction, and its notes
+name the other eleven blocks as simulated from their schematics. The lanes took 1,405 to 1,989 CPU s and the block runs
+455 to 823 CPU s a corner with the flow's 8 threads beside them. CI is over the 30 minutes that it aims at, and at 1.6
+times on a slower machine it would take about 139 minutes against the 90 allowed (pending item ci_time).
 
 Both commands set up a fresh machine by themselves. The Python packages (numpy, scipy, matplotlib, pytest, klayout) are
 installed into build/venv from PyPI. ngspice 45, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT`, `signoff` and, for `make flow`, OpenROAD with its flow scripts under `$FLOW_HOME`
