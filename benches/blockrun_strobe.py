@@ -125,6 +125,10 @@ def launch_figures(folder, probes, vdd, t50_main, name="launch", cycles=LAUNCH_C
 
 # Far-end strobe of the transmit pair
 
+class WeightsMiss(BlockRunError):
+    """The bit weights miss a simulated code by more than SUPERPOSITION_TOLERANCE, so only a run at every code gives the table."""
+
+
 class NoStrobePeriod(BlockRunError):
     pass
 
@@ -327,7 +331,9 @@ def dly_figures(timing):
     timing maps each simulated code to code_timing's result. Returns the table of 64 delays, 64
     flags that are 1 where the strobe passes, the codes still undecided, the mean ckf skew over
     the passing codes (None when none passes) and the bit weights' miss at the passing code with
-    the most bits set (None when no such code was simulated).
+    the most bits set (None when no such code was simulated). A miss beyond SUPERPOSITION_TOLERANCE
+    raises WeightsMiss until every code has been simulated; then each passing code keeps its own
+    delay, and only the lost codes take the bit weights.
     """
     missing = [code for code in DLY_CODES if code not in timing]
     if missing:
@@ -349,13 +355,17 @@ def dly_figures(timing):
 
     # Spread the miss at the fullest passing code over its set bits
     error = None
+    every = all(code in timing for code in range(64))
     fullest = max(delays, key=lambda code: (bin(code).count("1"), code))
     if bin(fullest).count("1") > 1:
         error = delays[fullest] - table[fullest]
-        if abs(error) > SUPERPOSITION_TOLERANCE:
-            raise BlockRunError("the bit weights miss code %d by %.1f ps" % (fullest, error * 1e12))
-        per_bit = error / bin(fullest).count("1")
-        table = [value + per_bit * bin(code).count("1") for code, value in enumerate(table)]
+        if abs(error) <= SUPERPOSITION_TOLERANCE:
+            per_bit = error / bin(fullest).count("1")
+            table = [value + per_bit * bin(code).count("1") for code, value in enumerate(table)]
+        elif not every:
+            raise WeightsMiss("the bit weights miss code %d by %.1f ps" % (fullest, error * 1e12))
+    if every:
+        table = [delays.get(code, value) for code, value in enumerate(table)]
 
     # Sort the codes by delay
     # Every stage loads its node more at a longer delay and passes a shorter pulse, so a code

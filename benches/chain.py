@@ -40,6 +40,7 @@ MODEL_FIGURES = ("eye_height_mv", "eye_width_ui", "margin_ui", "rj_rms_ps", "noi
 UI = 500e-12
 PROBE_ROUNDS = 3
 PROBE_CODES = 6
+EVERY_CODE_DECK = 4
 ASSUMPTIONS = (
     "slicer_sigma_v, slicer_noise_v and rj_rms_s are assumptions, not measured: the transient runs",
     "are noiseless and a mismatch sample needs a run of its own. 7.9 mV is the slicer input pair's",
@@ -307,7 +308,27 @@ def strobe_codes(env, folder, terms, vdd, jobs, logs):
     Returns the parameter entries and the header lines that say which codes lose the strobe.
     """
     timing = strobe.dly_timing(folder, vdd, strobe.DLY_CODES)
-    table, passes, undecided, skew, error = strobe.dly_figures(timing)
+    missed = []
+
+    def figures():
+        """dly_figures, after a run at every code when the bit weights miss a simulated one."""
+        try:
+            return strobe.dly_figures(timing)
+        except strobe.WeightsMiss as miss:
+            missed.append(str(miss))
+        rest = [code for code in range(64) if code not in timing]
+        progress("%s, so the line runs at every code" % missed[0])
+        decks = []
+        for start in range(0, len(rest), EVERY_CODE_DECK):
+            name = "dly_every%d" % (start // EVERY_CODE_DECK)
+            strobe.dly_deck(env, folder, "sweep", terms, rest[start:start + EVERY_CODE_DECK]).write(
+                os.path.join(folder, name + ".sp"))
+            decks.append((name, os.path.join(folder, name + ".sp")))
+        logs.update(run_decks(decks, jobs))
+        timing.update(strobe.dly_timing(folder, vdd, rest))
+        return strobe.dly_figures(timing)
+
+    table, passes, undecided, skew, error = figures()
 
     # Probe the codes between the last pass and the first loss
     for number in range(PROBE_ROUNDS):
@@ -325,11 +346,13 @@ def strobe_codes(env, folder, terms, vdd, jobs, logs):
                 decks.append((name, os.path.join(folder, name + ".sp")))
         logs.update(run_decks(decks, jobs))
         timing.update(strobe.dly_timing(folder, vdd, picks))
-        table, passes, undecided, skew, error = strobe.dly_figures(timing)
+        table, passes, undecided, skew, error = figures()
 
     # Report the codes that lose the strobe
     lost_codes = [code for code in range(64) if not passes[code]]
     header = []
+    if missed:
+        header.append("%s, so the line ran at every code and each passing code keeps its own delay." % missed[0])
     if not lost_codes:
         progress("pad to ckr %.1f to %.1f ps over the codes, bit weights miss code 63 by %.1f ps"
                  % (table[0] * 1e12, table[-1] * 1e12, error * 1e12))

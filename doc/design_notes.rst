@@ -1535,8 +1535,9 @@ Bit weights of dqsdly do not add exactly
   code 63, and the other codes are filled by adding the bit weights. The sum
   came out 8.4 ps (tt) and 14.4 ps (ss_cold) longer than code 63 itself,
   because the bits share their side-net drivers. The remainder is spread over
-  the set bits so that code 63 is exact, and a remainder above 25 ps stops the
-  run.
+  the set bits so that code 63 is exact. A remainder above 25 ps runs the
+  line at every code instead, and each passing code then keeps its own
+  simulated delay.
 
 Strobe lost at the top dly codes
   On the extraction of the first drawn stage (commit fc8d1ae), the strobe
@@ -2529,6 +2530,10 @@ Planted predriver fault stops the chain
   gives -3.97 mV at vref. The clean stage still gives 337.13 mV and
   0.807 UI at ss_cold. With the driver at the bond pad (clean-clone CI run
   of 00643fd) ss_cold still runs to 0 mV and 0 UI, but at ss_hot the
-  far-end strobe loses 2 of 4 edges and the strobe delay table then stops
-  on "the bit weights miss code 63 by -84.0 ps", so the fault is listed
-  again.
+  far-end strobe loses 2 of 4 edges, keeps them all after the longer
+  transmit-pair run, and the strobe delay table then stopped on "the bit
+  weights miss code 63 by -84.0 ps". A miss above 25 ps now runs the line
+  at every code, and with the typo the model bench at ss_hot gives pad to
+  ckr 3471.7 to 4731.5 ps over the codes, an eye of 8.84 mV and 0 UI and a
+  margin of -0.5 UI (design run of the strobe-code change on a patched
+  copy).

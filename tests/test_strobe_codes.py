@@ -101,6 +101,54 @@ def test_dly_figures_refuse(change):
         strobe.dly_figures(timing)
 
 
+def bent(code):
+    """Delay of a line whose codes do not add: 10 ps a code and 0.05 ps a code squared."""
+    return 1e-9 + code * 10e-12 + code * code * 0.05e-12
+
+
+def bent_line(codes):
+    return {code: strobe.code_timing(code, edges(bent(code))) for code in codes}
+
+
+def test_weights_miss_asks_for_every_code():
+    # The single bits add to 698.25 ps at code 63, which takes 828.45 ps
+    with pytest.raises(strobe.WeightsMiss, match="miss code 63 by 130.2 ps"):
+        strobe.dly_figures(bent_line(strobe.DLY_CODES))
+
+
+def test_every_code_keeps_its_own_delay():
+    table, passes, undecided, _, error = strobe.dly_figures(bent_line(range(64)))
+    assert table[37] == pytest.approx(bent(37), abs=1e-15) and table[63] == pytest.approx(bent(63), abs=1e-15)
+    assert passes == [1] * 64 and undecided == [] and error == pytest.approx(130.2e-12, abs=1e-15)
+
+
+def test_every_code_gives_lost_codes_the_bit_weights():
+    timing = bent_line(range(64))
+    for code in range(48, 64):
+        timing[code] = None
+    table, passes, _, _, _ = strobe.dly_figures(timing)
+    assert passes == [1] * 48 + [0] * 16
+    assert table[47] == pytest.approx(bent(47), abs=1e-15)
+    # Code 48 takes the weights of bits 4 and 5 and the miss at code 47 is not spread
+    assert table[48] == pytest.approx(bent(0) + (bent(16) - bent(0)) + (bent(32) - bent(0)), abs=1e-15)
+
+
+def test_strobe_codes_runs_every_code_after_a_miss(tmp_path, monkeypatch):
+    runs = []
+    monkeypatch.setattr(strobe, "dly_timing", lambda folder, vdd, codes: bent_line(codes))
+    monkeypatch.setattr(chain, "run_decks", lambda decks, jobs: runs.append([name for name, _ in decks]) or {})
+    monkeypatch.setattr(strobe, "dly_deck", lambda env, folder, kind, terms, codes: type(
+        "Deck", (), {"write": lambda self, path: runs.append(list(codes))})())
+    print("test_strobe_codes: strobe codes of a line whose bits do not add", flush=True)
+    dly = chain.strobe_codes({}, str(tmp_path), "terms", 1.8, 2, {})
+    assert runs[:-1] == [[code for code in range(64) if code not in strobe.DLY_CODES][k:k + 4] for k in range(0, 56, 4)]
+    assert runs[-1] == ["dly_every%d" % k for k in range(14)]
+    assert dly["values"]["dly_s"][37] == pytest.approx(bent(37), abs=1e-15)
+    assert dly["values"]["dly_pass"] == [1] * 64
+    assert dly["header"] == ["the bit weights miss code 63 by 130.2 ps, so the line ran at every code and each passing"
+                             " code keeps its own delay."]
+
+
 def test_lost_top_code_leaves_the_range_above_the_last_pass_undecided():
     table, passes, undecided, _, error = strobe.dly_figures(line(lost_from=40))
     assert passes[:33] == [1] * 33 and passes[63] == 0
