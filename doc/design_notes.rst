@@ -2536,4 +2536,4 @@ Planted predriver fault stops the chain
   at every code, and with the typo the model bench at ss_hot gives pad to
   ckr 3471.7 to 4731.5 ps over the codes, an eye of 8.84 mV and 0 UI and a
   margin of -0.5 UI (design run of the strobe-code change on a patched
-  copy).
+  copy). The clean-clone CI run of d08baba caught the fault.

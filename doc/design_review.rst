@@ -224,10 +224,10 @@ by hand from the kit's tables.
      - The project holds the model's far-end eye at ss_hot and ss_cold to
        80 mV and 0.5 UI, and the model fault is aimed at those rows.
      - Rows model_eye_height and model_eye_width. The planted fault
-       predriver_width_typo fails model_eye_width on the model bench alone
-       (design run at ss_cold: 77.4 mV and 0 UI). A second slip, the pad
-       resistor turned, stops the chain's block runs instead of giving a
-       figure, and is listed.
+       predriver_width_typo fails model_eye_width on the model bench alone,
+       with 0 UI at ss_hot and ss_cold (clean-clone CI run of d08baba). A
+       second slip, the pad resistor turned, now sits before the receivers
+       only, moves no row and is listed.
    * - DR15
      - The lane takes 26 to 40 CPU minutes at tt, so four lanes with the
        chain do not fit the CI time as planned.

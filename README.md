@@ -218,23 +218,24 @@ written by model/synthetic.py, not a simulation result.
 | `make lane-effort` | The lane alone on given codes (`CODES=zcu=4,...`), with its CPU time, time points and Newton iterations |
 | `make dr1`, `make dr36`, `make dr2`, `make dr5`, `make dr13` | Design-review runs at one corner (`CORNER=ss_cold`, or a crossed corner such as `CORNER=ss:1.71:-40:low:low`) |
 
-`.ci/run` on a clean clone of commit cc8ff10 took 87 minutes of wall time on 8 cores and exited 0:
+`.ci/run` on a clean clone of commit d08baba took 123 minutes of wall time on 8 cores and exited 0:
 
 | Group | Wall time |
 |---|---|
-| Set-up, layout and unit tests (858 passed) | 9 minutes |
-| signoff/dq.toml, specification group (23 of 23 items met) | 62 minutes |
-| signoff/dq.toml, faults (2 of 4 caught) | 16 minutes |
-| signoff/txout.toml, beside dq (SIGNOFF PASS: DRC, LVS, stage_dj and the layout fault) | 7 minutes |
+| Set-up, layout and unit tests (862 passed) | 11 minutes |
+| signoff/dq.toml, specification group (23 of 23 items met) | 88 minutes |
+| signoff/dq.toml, faults (3 of 4 caught) | 23 minutes |
+| signoff/txout.toml, beside dq (SIGNOFF PASS: DRC, LVS, stage_dj and the layout fault) | 11 minutes |
 
-Every specification row of dq was met with txout's island extraction in every bench, and dq ended in SIGNOFF OPEN, not
-signed off, on two planted faults that it did not catch. The pad's turned series resistor no longer carries the
-driver's current, so it does not move the launch level, and with the predriver typo the model bench at ss_hot stops in
-the strobe delay table instead of carrying the broken strobe into the model. Both are listed in signoff/pending. The
-report calls each row "met on the schematic", although the run folders' netlists hold txout's extraction, and its notes
-name the other eleven blocks as simulated from their schematics. The lanes took 1,405 to 1,989 CPU s and the block runs
-455 to 823 CPU s a corner with the flow's 8 threads beside them. CI is over the 30 minutes that it aims at, and at 1.6
-times on a slower machine it would take about 139 minutes against the 90 allowed (pending item ci_time).
+Every specification row of dq was met with txout's island extraction in every bench, with the same figures as the run of
+cc8ff10 (87 minutes), and dq ended in SIGNOFF OPEN, not signed off, on one planted fault that it did not catch: the
+pad's turned series resistor no longer carries the driver's current, so it does not move the launch level. It is listed
+in signoff/pending. The report calls each row "met on the schematic", although the run folders' netlists hold txout's
+extraction, and its notes name the other eleven blocks as simulated from their schematics. The lanes took 2,058 to
+2,616 CPU s and the block runs 811 to 1,449 CPU s a corner with the flow's 8 threads beside them, for the same time
+points and Newton iterations as in the run of cc8ff10 (1,405 to 1,989 and 455 to 823 CPU s), so the machine ran about
+a third slower. CI is over the 30 minutes that it aims at, and at 1.6 times on a slower machine it would take about 139
+to 197 minutes against the 90 allowed (pending item ci_time).
 
 Both commands set up a fresh machine by themselves. The Python packages (numpy, scipy, matplotlib, pytest, klayout) are
 installed into build/venv from PyPI. ngspice 45, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT`, `signoff` and, for `make flow`, OpenROAD with its flow scripts under `$FLOW_HOME`
